@@ -1,0 +1,314 @@
+"""The ssls flow: generate, sign off, simulate, check, write the datasheet.
+
+    python -m alevel.flow ssls --out build/ssls            # full corner set (make ssls)
+    python -m alevel.flow ssls --out build/ci --short      # CI's short form, with the planted faults
+    python -m alevel.flow ssls --out build/ssls --upto lvs # stop after a sign-off step
+
+Every step is a gate: the run stops at a DRC error, an LVS mismatch or a tool failure (nothing
+after it would be worth reading), and ends non-zero when a figure and its independent check
+disagree, when the open-figures list is not honest, or when a planted fault is not caught.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spec as specmod
+from .benches.delay import DelayCase, DelayResult, run_delay
+from .cells import ssls, ssls_layout
+from .errors import AlevelError
+from .kit import Kit, load_kit
+from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
+
+STEPS = ("layout", "drc", "lvs", "pex", "sim")
+AGREE = 0.10  # a figure and its independent measurement agree within 10 %
+
+
+def say(msg: str) -> None:
+    print(f"[alevel {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+@dataclass
+class Report:
+    cell: str
+    out: Path
+    short: bool
+    files: dict[str, str] = field(default_factory=dict)
+    drc: dict[str, dict] = field(default_factory=dict)
+    lvs: dict = field(default_factory=dict)
+    figures: list[specmod.Figure] = field(default_factory=list)
+    crosscheck: list[dict] = field(default_factory=list)
+    faults: dict[str, dict[str, bool]] = field(default_factory=dict)
+    fault_notes: dict[str, str] = field(default_factory=dict)
+    problems: list[str] = field(default_factory=list)
+    area_um2: float | None = None
+    bbox_um: tuple[float, float] | None = None
+    seconds: float = 0.0
+
+    def to_json(self) -> dict:
+        return {
+            "cell": self.cell, "short": self.short, "files": self.files, "drc": self.drc, "lvs": self.lvs,
+            "area_um2": self.area_um2, "bbox_um": self.bbox_um,
+            "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
+            "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
+            "seconds": round(self.seconds, 1),
+        }
+
+
+# --------------------------------------------------------------------------- steps
+def make_views(out: Path, sizes: ssls.Sizes | None = None, layout_sizes: ssls.Sizes | None = None,
+               fault: str | None = None, name: str = "ssls") -> tuple[Path, Path]:
+    """Schematic netlist (Hdl21) and GDS; the layout may take other sizes or a planted fault."""
+    out.mkdir(parents=True, exist_ok=True)
+    sch = out / f"{name}.sch.spice"
+    gds = out / f"{name}.gds"
+    ssls.write_schematic(sch, sizes)
+    ssls_layout.write_gds(gds, layout_sizes or sizes, fault=fault)
+    return sch, gds
+
+
+def cell_size(gds: Path, cell: str) -> tuple[tuple[float, float], float]:
+    """Width and height (um) of the cell's extent, and its area (um^2)."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise AlevelError(f"{gds} holds no cell {cell!r}")
+    box = top.dbbox()
+    return (round(box.width(), 3), round(box.height(), 3)), round(box.width() * box.height(), 2)
+
+
+def run_drc(gds: Path, run_dir: Path, kit: Kit) -> dict[str, dict]:
+    res = {"magic": magic_drc(gds, ssls.CELL, run_dir, kit), "klayout": klayout_drc(gds, ssls.CELL, run_dir, kit)}
+    return {k: {"count": r.count, "errors": r.errors, "log": str(r.log)} for k, r in res.items()}
+
+
+def run_lvs(gds: Path, sch: Path, run_dir: Path, kit: Kit) -> dict:
+    lay = extract_lvs(gds, ssls.CELL, run_dir, kit, schematic_spice=sch)
+    r = netgen_lvs(lay, sch, ssls.CELL, run_dir, kit)
+    return {"match": r.match, "pins_ok": r.pins_ok, "property_errors": r.property_errors,
+            "report": str(r.report_path), "netlist": str(lay), "summary": r.summary_lines}
+
+
+def parallel(fn, items, jobs: int):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(fn, items))
+
+
+def delay_cases(sp: specmod.Spec, corners, netlists: dict[str, Path], vddls) -> list[DelayCase]:
+    c = sp.conditions
+    load = sp.row("delay").extra["load"]
+    return [DelayCase(corner, temp, vddl, c["vddh"], load, nl, path)
+            for nl, path in netlists.items() for corner, temp in corners for vddl in vddls]
+
+
+def simulate(cases: list[DelayCase], runs: Path, kit: Kit, jobs: int) -> list[DelayResult]:
+    done = [0]
+
+    def one(case: DelayCase) -> DelayResult:
+        r = run_delay(case, runs / case.name, kit)
+        done[0] += 1
+        m = r.meas
+        fmt = lambda v: "none" if v is None else f"{v * 1e12:.0f} ps"  # noqa: E731
+        say(f"  [{done[0]}/{len(cases)}] {case.name}: rise {fmt(m['tplh'])}, fall {fmt(m['tphl'])}")
+        return r
+
+    return parallel(one, cases, jobs)
+
+
+def figures_of(results: list[DelayResult], sp: specmod.Spec) -> tuple[list[specmod.Figure], list[dict]]:
+    figs, cross = [], []
+    nominal = sp.row("delay").extra["vddl"]
+    for r in results:
+        c = r.case
+        row = "delay" if c.vddl in nominal else "vddl_1v0"
+        for key, edge in (("tplh", "rise"), ("tphl", "fall")):
+            figs.append(specmod.Figure(row, r.meas[key], "s", None, c.corner, c.temp, c.vddl, c.netlist, edge))
+            cross.append(crosscheck(r.meas[key], r.wave[key], f"{row} {edge} {c.corner}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}"))
+        if row == "delay":
+            dcd = None if None in (r.meas["tplh"], r.meas["tphl"]) else r.meas["tplh"] - r.meas["tphl"]
+            figs.append(specmod.Figure("dcd", dcd, "s", None, c.corner, c.temp, c.vddl, c.netlist, "rise-fall"))
+    return specmod.check(figs, sp), cross
+
+
+def crosscheck(meas: float | None, wave: float | None, what: str) -> dict:
+    if meas is None or wave is None:
+        agree = meas is None and wave is None
+    else:
+        agree = abs(meas - wave) <= AGREE * abs(wave)
+    return {"what": what, "meas": meas, "wave": wave, "agree": agree}
+
+
+# --------------------------------------------------------------------------- planted faults
+def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
+    """The brief's planted faults, each held against the check the brief names."""
+    fdir = rep.out / "faults"
+    nominal_sch = rep.out / "ssls.sch.spice"
+
+    # MP3 as strong as MN3, schematic: the delay row must fail at one CI corner at least.
+    strong = ssls.mp3_as_strong_as_mn3()
+    d = fdir / "mp3_strong"
+    d.mkdir(parents=True, exist_ok=True)
+    sch = d / "ssls.sch.spice"
+    ssls.write_schematic(sch, strong)
+    say("fault mp3_strong (schematic): delay bench at the CI corners")
+    res = simulate(delay_cases(sp, sp.ci_corners, {"sch": sch}, sp.row("delay").extra["vddl"]), d / "runs", kit, jobs)
+    figs, _ = figures_of(res, sp)
+    failing = [f"{f.what} {f.corner}/{f.temp:g}C" for f in figs if f.row == "delay" and not f.pass_]
+    rep.faults["mp3_strong"] = {"delay": bool(failing)}
+    rep.fault_notes["mp3_strong"] = "delay row fails at " + (", ".join(failing) or "no corner")
+
+    # Layout faults: LVS (or DRC) must fail.
+    cases = [
+        ("mp3_strong_layout", dict(layout_sizes=strong), "lvs"),
+        ("short_out_outb", dict(fault="short_out_outb"), "lvs"),
+        ("open_mpc", dict(fault="open_mpc"), "lvs"),
+        ("spacing_cut", dict(fault="spacing_cut"), "drc"),
+    ]
+
+    def one(item):
+        name, kw, check = item
+        d = fdir / name
+        sch, gds = make_views(d, **kw)
+        if check == "lvs":
+            try:
+                r = run_lvs(gds, sch, d, kit)
+                caught, note = not r["match"], "; ".join(r["summary"][-3:])
+                if kw.get("layout_sizes") is not None:
+                    caught = caught and r["property_errors"]
+                    note = f"property errors: {r['property_errors']}; " + note
+            except AlevelError as e:  # extraction refusing the layout also catches it
+                caught, note = True, f"extraction refused: {e}"
+        else:
+            r = magic_drc(gds, ssls.CELL, d, kit)
+            caught, note = r.count > 0, str(r)
+        say(f"fault {name}: {'CAUGHT' if caught else 'NOT CAUGHT'} by {check}")
+        return name, check, caught, note
+
+    for name, check, caught, note in parallel(one, cases, jobs):
+        rep.faults[name] = {check: caught}
+        rep.fault_notes[name] = note
+
+
+# --------------------------------------------------------------------------- driver
+def released() -> bool:
+    """alevel is released once a v* tag exists: from then on a miss fails CI."""
+    try:
+        tags = subprocess.run(["git", "tag", "-l", "v*"], capture_output=True, text=True,
+                              cwd=Path(__file__).parent, timeout=30).stdout.split()
+    except (OSError, subprocess.SubprocessError):
+        return False
+    return bool(tags)
+
+
+def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | None = None,
+             jobs: int | None = None, kit: Kit | None = None) -> Report:
+    t0 = time.time()
+    kit = kit or load_kit()
+    jobs = jobs or os.cpu_count() or 1
+    faults = short if faults is None else faults
+    sp = specmod.load_spec()
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    rep = Report(ssls.CELL, out, short)
+    for stale in ("results.json", "summary.txt", "datasheet.md"):
+        (out / stale).unlink(missing_ok=True)
+
+    say(f"ssls: schematic and layout -> {out}")
+    sch, gds = make_views(out)
+    rep.files.update(schematic=str(sch), gds=str(gds))
+    rep.bbox_um, rep.area_um2 = cell_size(gds, ssls.CELL)
+    if upto == "layout":
+        return _finish(rep, sp, t0, partial=True)
+
+    say("DRC: Magic drc(full) and the kit's KLayout deck")
+    rep.drc = run_drc(gds, out / "drc", kit)
+    for tool, r in rep.drc.items():
+        say(f"  {tool}: {r['count']} errors")
+        if r["count"]:
+            rep.problems.append(f"DRC ({tool}): {r['count']} errors: {r['errors']}; log {r['log']}")
+    if rep.problems or upto == "drc":
+        return _finish(rep, sp, t0, partial=True)
+
+    say("LVS: Magic extraction, netgen with pins and sizes")
+    rep.lvs = run_lvs(gds, sch, out / "lvs", kit)
+    rep.files["lvs_netlist"] = rep.lvs["netlist"]
+    say(f"  {'match, no property errors' if rep.lvs['match'] else 'MISMATCH'} ({rep.lvs['report']})")
+    if not rep.lvs["match"]:
+        rep.problems.append("LVS: " + " | ".join(rep.lvs["summary"]))
+    if rep.problems or upto == "lvs":
+        return _finish(rep, sp, t0, partial=True)
+
+    say("R+C extraction (Magic)")
+    rcx = extract_rc(gds, ssls.CELL, out / "pex", kit)
+    rep.files["rcx_netlist"] = str(rcx)
+    for src, dst in ((Path(rep.lvs["netlist"]), out / "ssls.lvs.spice"), (rcx, out / "ssls.rcx.spice")):
+        dst.write_text(src.read_text())
+    if upto == "pex":
+        return _finish(rep, sp, t0, partial=True)
+
+    corners = sp.ci_corners if short else sp.full_corners
+    vddls = sp.row("delay").extra["vddl"] + sp.row("vddl_1v0").extra["vddl"]
+    cases = delay_cases(sp, corners, {"sch": sch, "rcx": out / "ssls.rcx.spice"}, vddls)
+    say(f"delay bench: {len(cases)} runs ({len(corners)} corners x schematic, R+C x VDDL {vddls}), {jobs} at a time")
+    results = simulate(cases, out / "runs", kit, jobs)
+    rep.figures, rep.crosscheck = figures_of(results, sp)
+    for c in rep.crosscheck:
+        if not c["agree"]:
+            rep.problems.append(f"independent check disagrees: {c['what']}: .meas {c['meas']} vs waveform {c['wave']}")
+
+    if faults:
+        planted_faults(rep, sp, kit, jobs)
+    return _finish(rep, sp, t0)
+
+
+def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False) -> Report:
+    rep.seconds = time.time() - t0
+    if not partial:
+        open_items = specmod.load_open()
+        rep.problems += specmod.audit_open(sp, open_items, rep.figures, rep.faults)
+        if released():
+            if open_items:
+                rep.problems.append("a release exists but the open-figures list holds rows")
+            rep.problems += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
+                             for f in rep.figures if sp.row(f.row).binding and not f.pass_]
+    (rep.out / "results.json").write_text(json.dumps(rep.to_json(), indent=1))
+    from .datasheet import summary, write_datasheet
+
+    if not partial:
+        write_datasheet(rep, sp)
+    (rep.out / "summary.txt").write_text(summary(rep, sp) + "\n")
+    return rep
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m alevel.flow", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cell", choices=["ssls"], help="the block to build (only ssls so far)")
+    ap.add_argument("--out", type=Path, default=Path("build/ssls"))
+    ap.add_argument("--short", action="store_true", help="CI's short form: CI corners only, with the planted faults")
+    ap.add_argument("--faults", action=argparse.BooleanOptionalAction, default=None,
+                    help="run the planted faults (default: with --short)")
+    ap.add_argument("--upto", choices=STEPS, default="sim", help="stop after this step")
+    ap.add_argument("--jobs", type=int, default=None, help="simulations at a time (default: all cores)")
+    a = ap.parse_args(argv)
+    try:
+        rep = run_ssls(a.out, short=a.short, upto=a.upto, faults=a.faults, jobs=a.jobs)
+    except AlevelError as e:
+        print(f"alevel: error: {e}", file=sys.stderr)
+        return 2
+    print((rep.out / "summary.txt").read_text(), end="")
+    return 1 if rep.problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+"""The specification table as data, the checker that holds figures against it, and the one
+open-figures list.
+
+A figure is one measured number: a row id, a value in SI units (None when the measurement
+found no value: the edge never came, the run printed nothing), and the conditions it was taken at.
+"""
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from ..errors import SpecError
+
+HERE = Path(__file__).parent
+TABLE = HERE / "ssls.toml"
+OPEN_LIST = HERE / "open_figures.toml"
+SENSES = ("max", "min", "none")
+KINDS = ("binding", "stretch")
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    kind: str
+    text: str
+    figure: str
+    sense: str
+    unit: str
+    limit: float | None
+    brief: float | None
+    brief_text: str
+    revision: str
+    bench: str
+    extra: dict
+
+    @property
+    def binding(self) -> bool:
+        return self.kind == "binding"
+
+    @property
+    def brief_shown(self) -> str:
+        return self.brief_text or ("-" if self.brief is None else f"{self.brief:g}")
+
+
+@dataclass(frozen=True)
+class Spec:
+    conditions: dict
+    ci_corners: list[tuple[str, int]]
+    full_corners: list[tuple[str, int]]
+    rows: dict[str, Row]
+
+    def row(self, row_id: str) -> Row:
+        try:
+            return self.rows[row_id]
+        except KeyError:
+            raise SpecError(f"no row {row_id!r} in the spec table (rows: {', '.join(self.rows)})") from None
+
+
+_ROW_KEYS = {"id", "kind", "text", "figure", "sense", "unit", "limit", "brief", "brief_text", "revision", "bench"}
+
+
+def load_spec(path: Path = TABLE) -> Spec:
+    d = tomllib.loads(Path(path).read_text())
+    cond = d["conditions"]
+    rows: dict[str, Row] = {}
+    for r in d["rows"]:
+        row = Row(
+            id=r["id"], kind=r["kind"], text=r["text"], figure=r["figure"], sense=r["sense"],
+            unit=r["unit"], limit=r.get("limit"), brief=r.get("brief"), brief_text=r.get("brief_text", ""),
+            revision=r.get("revision", ""), bench=r.get("bench", ""),
+            extra={k: v for k, v in r.items() if k not in _ROW_KEYS},
+        )
+        _validate(row, cond["revision_factor"])
+        if row.id in rows:
+            raise SpecError(f"{path}: row {row.id!r} appears twice")
+        rows[row.id] = row
+    corners = lambda key: [(c, int(t)) for c, t in d[key]["corners"]]  # noqa: E731
+    return Spec(cond, corners("ci"), corners("full"), rows)
+
+
+def _validate(row: Row, factor: float) -> None:
+    where = f"spec row {row.id!r}"
+    if row.kind not in KINDS:
+        raise SpecError(f"{where}: kind {row.kind!r} is not one of {KINDS}")
+    if row.sense not in SENSES:
+        raise SpecError(f"{where}: sense {row.sense!r} is not one of {SENSES}")
+    if row.sense != "none" and row.limit is None:
+        raise SpecError(f"{where}: a {row.sense} row needs a limit")
+    if row.brief is None and not row.brief_text and row.sense != "none":
+        raise SpecError(f"{where}: give the brief's figure (brief) or its words (brief_text)")
+    if row.brief is not None and row.limit is not None and row.limit != row.brief:
+        if not row.revision:
+            raise SpecError(f"{where}: limit {row.limit:g} differs from the brief's {row.brief:g} with no revision reason")
+        if row.brief == 0 or not (1 / factor <= row.limit / row.brief <= factor):
+            raise SpecError(
+                f"{where}: limit {row.limit:g} is more than a factor {factor:g} from the brief's {row.brief:g}"
+            )
+
+
+# --------------------------------------------------------------------------- figures
+@dataclass
+class Figure:
+    row: str
+    value: float | None
+    unit: str
+    limit: float | None
+    corner: str
+    temp: float
+    vddl: float
+    netlist: str  # "sch" or "rcx"
+    what: str = ""  # e.g. "rise", "fall"
+    pass_: bool | None = None
+    extra: dict = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        d = asdict(self)
+        d["pass"] = d.pop("pass_")
+        return d
+
+
+def holds(value: float | None, limit: float | None, sense: str) -> bool:
+    """Does a figure meet its limit? A missing or non-finite value never does."""
+    if sense == "none":
+        return True
+    if value is None or limit is None or not math.isfinite(value):
+        return False
+    return value <= limit if sense == "max" else value >= limit
+
+
+def check(figures: list[Figure], spec: Spec) -> list[Figure]:
+    """Set each figure's limit and verdict from the table (the table, not the bench, owns limits)."""
+    for f in figures:
+        row = spec.row(f.row)
+        f.limit = row.limit
+        f.unit = row.unit
+        f.pass_ = holds(f.value, row.limit, row.sense)
+    return figures
+
+
+# --------------------------------------------------------------------------- open figures
+@dataclass(frozen=True)
+class OpenFigure:
+    row: str  # a spec row id, or "fault:<name>:<check>" for a planted fault not yet caught by that check
+    why: str
+
+
+def load_open(path: Path = OPEN_LIST) -> list[OpenFigure]:
+    if not Path(path).is_file():
+        raise SpecError(f"the open-figures list {path} is missing")
+    d = tomllib.loads(Path(path).read_text())
+    items = [OpenFigure(o["row"], o["why"]) for o in d.get("open", [])]
+    seen = set()
+    for o in items:
+        if o.row in seen:
+            raise SpecError(f"{path}: {o.row!r} stands twice")
+        seen.add(o.row)
+    return items
+
+
+def audit_open(spec: Spec, open_items: list[OpenFigure], figures: list[Figure],
+               caught_faults: dict[str, dict[str, bool]]) -> list[str]:
+    """Problems with the open list against what was measured; empty when the list is honest.
+
+    - every binding row without a figure, or with a failing one, must stand in the list;
+    - a row in the list whose figures all pass (and that has figures) is an error too;
+    - a planted-fault check that is listed but already catches its fault is an error, and one
+      that is not caught must be listed.
+    """
+    problems = []
+    listed = {o.row for o in open_items}
+    by_row: dict[str, list[Figure]] = {}
+    for f in figures:
+        by_row.setdefault(f.row, []).append(f)
+    for row in spec.rows.values():
+        if not row.binding:
+            continue
+        figs = by_row.get(row.id, [])
+        met = bool(figs) and all(f.pass_ for f in figs)
+        if not met and row.id not in listed:
+            why = "has no figure" if not figs else "fails " + ", ".join(
+                f"{f.what or f.row} {f.corner}/{f.temp:g}C/{f.netlist}" for f in figs if not f.pass_)
+            problems.append(f"binding row {row.id!r} {why} but is not in the open-figures list")
+        if met and row.id in listed:
+            problems.append(f"row {row.id!r} is met at every figure but still stands in the open-figures list")
+    for fault, checks in caught_faults.items():
+        for chk, caught in checks.items():
+            key = f"fault:{fault}:{chk}"
+            if not caught and key not in listed:
+                problems.append(f"planted fault {fault!r} is not caught by {chk} and is not in the open list")
+            if caught and key in listed:
+                problems.append(f"planted fault {fault!r} is caught by {chk} but {key!r} is still listed")
+    for o in open_items:
+        if o.row.startswith("fault:"):
+            parts = o.row.split(":")
+            if len(parts) != 3:
+                raise SpecError(f"open-figures entry {o.row!r}: write fault:<name>:<check>")
+        elif o.row not in spec.rows:
+            problems.append(f"open-figures entry {o.row!r} names no row of the table")
+        elif not spec.rows[o.row].binding:
+            problems.append(f"open-figures entry {o.row!r} is a stretch row: stretch rows gate nothing")
+    return problems

@@ -1,0 +1,5 @@
+* alevel sign-off test case: signoff_inv.spice with the nfet drain on A instead of Y.
+.subckt inv A Y VPWR VGND
+xn A A VGND VGND sky130_fd_pr__nfet_01v8 w='0.42' l='0.15' nf='1' m='1'
+xp Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w='1' l='0.15' nf='1' m='1'
+.ends

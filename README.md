@@ -1,0 +1,56 @@
+# alevel
+
+SKY130 1.8 V analog blocks that a designer can tape out, each generated in Python and proven by
+sign-off. The first block is **ssls**, the single-supply level shifter (Khan, Wadhwa, Misri: IN from a
+low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
+built from the library's own device primitive.
+
+## Two commands
+
+On a machine of the `chip` kind (`$PDK_ROOT` with sky130A; magic, netgen, ngspice, klayout on PATH;
+Python 3.10-3.12), from a fresh clone with `../shared` beside it:
+
+```sh
+make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, benches at all
+            # corners on schematic and R+C netlists, datasheet -> build/ssls/datasheet.md
+make test   # the whole test suite, including CI's short form of the flow and the planted faults
+```
+
+Both create the project's own venv (`.venv`, pinned `hdl21==7.0.0`, `sky130-hdl21==7.0.0`) on first
+use. `.ci/run` installs any missing Debian package it uses and runs `make test`; it passes with an
+empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
+
+## What `make ssls` writes (build/ssls/, never committed)
+
+`ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` and `ssls.rcx.spice` (Magic), the DRC and LVS
+reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `results.json` (one entry
+per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, pass),
+`summary.txt` and `datasheet.md` with its plots.
+
+## Where things are
+
+| what | where |
+|---|---|
+| kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
+| device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
+| the level shifter: sizes and schematic / layout and planted layout faults | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
+| benches: ngspice decks (`.sp`) and their Python drivers | `src/alevel/benches/` |
+| ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
+| sign-off: Magic Tcl scripts, netgen, KLayout deck drivers | `src/alevel/signoff/` |
+| the spec table as data, the checker, **the one open-figures list** | `src/alevel/spec/ssls.toml`, `spec/__init__.py`, `spec/open_figures.toml` |
+| the flow (`python -m alevel.flow ssls --help`) and the datasheet | `src/alevel/flow.py`, `src/alevel/datasheet.py` |
+| tests; inputs the project writes / files taken from elsewhere | `tests/`; `tests/cases/` / `tests/fixtures/` |
+
+## The specification and the open-figures list
+
+`src/alevel/spec/ssls.toml` holds the brief's table: six binding rows and two stretch rows, each with
+the brief's figure beside the limit in force (a limit may be revised once, by a factor of 2 at most,
+with its reason). A test reads `../shared/BRIEF.md` and compares its numbers with the table.
+Every binding figure not yet met or not yet benched stands in `src/alevel/spec/open_figures.toml`,
+which CI prints; the flow audits it against what was measured (a met row still listed is an error).
+
+## Packages
+
+Every package the brief names is served: hdl21 and sky130-hdl21 7.0.0 from PyPI (they need
+Python < 3.13; the Makefile picks the first suitable interpreter), klayout from PyPI for `klayout.db`
+(0.30.12, the `klayout` program used for the kit's DRC deck is the machine's), numpy, matplotlib, pytest.
