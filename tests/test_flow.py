@@ -41,9 +41,20 @@ def test_lvs_matches_with_pins_and_sizes(rep):
 
 
 def test_delay_figures_at_every_ci_corner_on_both_netlists(rep, sp):
-    got = {(f.corner, f.temp, f.netlist, f.what) for f in rep.figures if f.row == "delay"}
+    got = {(f.corner, f.temp, f.netlist, f.what) for f in rep.figures if f.row == "delay" and "#" not in f.corner}
     want = {(c, t, nl, e) for c, t in sp.ci_corners for nl in ("sch", "rcx") for e in ("rise", "fall")}
     assert got == want
+
+
+def test_short_monte_carlo_with_fixed_seeds(rep, sp):
+    corners, samples = sp.ci_mc
+    assert corners and samples >= 5
+    got = sorted((f.corner, f.what) for f in rep.figures if f.row == "delay" and "#" in f.corner)
+    want = sorted((f"{c}#{s}", e) for c, _ in corners for s in range(1, samples + 1) for e in ("rise", "fall"))
+    assert got == want
+    # the samples do differ: mismatch is on
+    vals = {f.value for f in rep.figures if f.row == "delay" and "#" in f.corner and f.what == "fall"}
+    assert len(vals) == samples
 
 
 def test_delay_row_is_met(rep):
@@ -53,7 +64,7 @@ def test_delay_row_is_met(rep):
 
 def test_rc_extraction_slows_the_cell_a_little(rep):
     """Parasitics add delay; more than 2x (or less than 0.9x) would mean a broken netlist or bench."""
-    figs = {(f.corner, f.temp, f.what, f.netlist): f.value for f in rep.figures if f.row == "delay"}
+    figs = {(f.corner, f.temp, f.what, f.netlist): f.value for f in rep.figures if f.row == "delay" and "#" not in f.corner}
     for (corner, temp, edge, nl), v in figs.items():
         if nl == "rcx":
             sch = figs[(corner, temp, edge, "sch")]
@@ -74,13 +85,30 @@ def test_crosscheck_gate(meas, wave, agree):
     assert crosscheck(meas, wave, "x")["agree"] is agree
 
 
+def test_deck_levels_are_read_back(rep, sp):
+    levels = [c for c in rep.crosscheck if "level" in c["what"]]
+    assert levels and all(c["agree"] for c in levels)
+    # a deck run at the wrong VDDL (1.0 V read back where 1.2 V was meant) would be caught
+    assert not crosscheck(1.0, 1.2, "x", tol=0.01)["agree"]
+
+
 def test_swapped_edges_would_be_caught(rep):
-    """Rising and falling delays differ by far more than 10 % here, so a swap in either path shows."""
+    """At VDDL 1.2 V the rising and falling delays differ by far more than 10 %, so a swap in the
+    reporting of either path shows; a swapped sense in a measurement finds the next, opposite edge
+    of OUT, a whole bit later."""
     for c in rep.crosscheck:
-        if " rise " in c["what"]:
+        if c["what"].startswith("delay rise"):
             other = next(d for d in rep.crosscheck if d["what"] == c["what"].replace(" rise ", " fall "))
-            if c["meas"] and other["wave"]:
-                assert not crosscheck(c["meas"], other["wave"], "swap")["agree"], c["what"]
+            assert not crosscheck(c["meas"], other["wave"], "swap")["agree"], c["what"]
+    from alevel.benches.delay import T_FALL, T_RISE, crossing
+    from alevel.ngspice import read_raw
+
+    raw = next((rep.out / "runs").glob("delay_sch_tt_27C_1p2V/*.raw"))
+    w = read_raw(raw)
+    t_in = crossing(w["time"], w["v(in)"], 0.6, T_RISE, True)
+    wrong = crossing(w["time"], w["v(out)"], 0.9, T_RISE, False) - t_in
+    right = next(f.value for f in rep.figures if (f.row, f.corner, f.netlist, f.what, f.vddl) == ("delay", "tt", "sch", "rise", 1.2))
+    assert wrong > T_FALL - T_RISE - 1e-9 and not crosscheck(right, wrong, "x")["agree"]
 
 
 @pytest.mark.parametrize("fault, check", sorted(PLANTED.items()))

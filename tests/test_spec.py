@@ -79,6 +79,19 @@ def test_every_row_of_the_brief_stays(brief, sp):
         assert r.limit == r.brief or (r.brief is None and r.brief_text), r.id
 
 
+def test_mismatch_seed_reaches_the_deck(sp, tmp_path, kit):
+    from alevel.benches.delay import deck
+    from alevel.cells import ssls
+    from alevel.flow import delay_cases
+
+    sch = tmp_path / "ssls.sch.spice"
+    ssls.write_schematic(sch)
+    (case,) = delay_cases(sp, [("ss_mm", -40)], {"sch": sch}, [1.2], 3)[2:]
+    text = deck(case, kit)
+    assert ".options seed=3" in text and f"{kit.spice_lib}\" ss_mm" in text and ".temp -40" in text
+    assert "Cload out 0 2e-14" in text
+
+
 def test_code_uses_the_tables_values(sp):
     c = sp.conditions
     # CI runs typical and both ends of the temperature range
@@ -93,6 +106,11 @@ def test_code_uses_the_tables_values(sp):
     cases = delay_cases(sp, sp.ci_corners, {"sch": Path("x")}, sp.row("delay").extra["vddl"])
     assert {(k.vddh, k.load, k.vddl) for k in cases} == {(1.8, 20e-15, 1.2)}
     assert delay_bench.EDGE == 50e-12
+    # Monte Carlo: mismatch sections, fixed seeds 1..N written into the deck
+    for corners, samples in (sp.ci_mc, sp.full_mc):
+        assert corners and samples > 0 and all(c.endswith("_mm") for c, _ in corners)
+    mc = delay_cases(sp, sp.ci_mc[0], {"sch": Path("x")}, [1.2], sp.ci_mc[1])
+    assert [k.seed for k in mc] == list(range(1, sp.ci_mc[1] + 1))
     # logic low of the hold rows: 10 % of VDDH
     assert sp.row("powerup").limit == pytest.approx(c["logic_low"] * c["vddh"])
     assert sp.row("hold").limit == pytest.approx(c["logic_low"] * c["vddh"])

@@ -15,21 +15,29 @@ less the step that IN couples onto VC through MN3's own Cgs: with ~4 fF of Cgs a
 (2 x 2 um, depleted at |Vgs| = 0.6 V, about half its 34 fF of Cox) VC starts the fight near 1.0 V.
 Scaled from 476 uA/um at 1.8 V with (Vgs - Vt)^1.3 and Vt ~ 0.45 V, MN3 (W 3, L 0.15) sinks ~0.5 mA;
 MP1 (W 0.42, L 0.35, ~78 uA/um at L 0.35) sources ~33 uA: a ratio above 10, so OUTI falls in about
-10 ps (~5 fF x 0.9 V / 0.5 mA). The edge is then set by the weak latch pull-up MP2 (W 0.42, L 0.35,
-~33 uA) charging OUTB (~13 fF: gates of MP1, MN1, MP3, MP4, MN4 and drains) to mid-rail: ~0.35-0.4 ns,
-plus the output inverter into 20 fF (MN4, ~0.4 mA: ~50 ps). **Estimate 0.45-0.5 ns**, half the 1 ns limit.
+10 ps (~5 fF x 0.9 V / 0.5 mA). The edge is then set by the latch pull-up MP2 alone charging OUTB
+(gates of MP1, MN1, MP3, MP4, MN4 and three drains: ~13 fF before wiring) to mid-rail, then the
+output inverter into 20 fF (MN4, ~0.4 mA: ~50 ps).
 
-**Rising edge** is MN2 (W 1.5, ~0.33 mA at Vgs 1.2 V) against MP2 (~33 uA): OUTB falls in ~40 ps, then
-MP4 (W 1.5, L 0.25, ~0.17 mA) charges 20 fF to mid-rail: ~0.1 ns plus slope. **Estimate ~0.2 ns.**
+*First cut* MP2 = W 0.42, L 0.35 (~33 uA), like MP1: 13 fF x 0.9 V / 33 uA ~ 0.35 ns, **0.45-0.5 ns in
+all**, and the schematic agreed (0.52 ns tt). The R+C netlist did not: the OUTB track that runs across
+the cell to five gates about doubles OUTB's capacitance, and the falling edge became 0.92 ns at tt and
+1.14 ns at ss/-40 C, over the limit. *Second cut*: MP2 = W 0.84, L 0.25 (~90 uA, still >= 0.25 um for
+leakage): ~25 fF x 0.9 V / 90 uA ~ 0.25 ns, **~0.3 ns schematic, ~0.5 ns after extraction**.
+
+**Rising edge** is MN2 against MP2: with MP2 now stronger, MN2 grows to W 2 (~0.44 mA at Vgs 1.2 V
+against ~90 uA, a ratio near 5; the fs corner, fast pfet and slow nfet, is the hard one). OUTB falls
+in ~50 ps, then MP4 (W 1.5, L 0.25, ~0.17 mA) charges 20 fF to mid-rail: ~0.1 ns plus slope.
+**Estimate ~0.2-0.25 ns.**
 
 **MP3 / MPC.** MP3 (W 0.42, L 1, body at VDDH) gives ~10 uA with Vsg = 1.2 V: it tops VC up by 0.3 V
-into ~20 fF in ~0.6 ns, far inside a 10 ns bit at 100 Mb/s, yet over the ~0.5 ns falling edge it bleeds
-only ~0.25 V off VC. MP3 sized as MN3 (W 3, L 0.15: >100 uA) empties VC to about |Vtp| within ~0.1 ns
-and MN3 then loses the fight: the planted fault must fail the delay row.
+into ~20 fF in ~0.6 ns, far inside a 10 ns bit at 100 Mb/s, yet over the falling edge it bleeds only
+~0.1-0.2 V off VC. MP3 sized as MN3 (W 3, L 0.15: >100 uA) empties VC towards |Vtp| within ~0.1 ns and
+MN3 then loses the fight: the planted fault must fail the delay row.
 
 **Leakage at ff/125 C.** Every pfet that is off with VDDH across it (MP1 or MP2, MP4) is >= 0.25 um long:
 34 pA/um instead of 149 nA/um at L 0.15 (KIT_NOTES), under 0.1 nA together; the nfets (0.18 nA/um,
-3.2 um in all) add < 0.6 nA. **Static VDDH current < 1 nA**, against 100 nA. IN drives only gates and the
+3.7 um in all) add < 0.7 nA. **Static VDDH current < 1 nA**, against 100 nA. IN drives only gates and the
 sources of MN3 and MP3, whose channels are off or carry no current once VC has settled.
 
 **Output buffer.** One inverter (MP4/MN4) from OUTB drives the OUT pin in the VDDH domain: the 20 fF load
@@ -64,7 +72,7 @@ def _limit(row: specmod.Row) -> str:
 
 def delay_table(rep, sp: specmod.Spec, row_id: str) -> list[str]:
     row = sp.row(row_id)
-    figs = [f for f in rep.figures if f.row == row_id]
+    figs = [f for f in rep.figures if f.row == row_id and "#" not in f.corner]
     keys = sorted({(f.corner, f.temp, f.vddl) for f in figs}, key=lambda k: (k[2], k[1], k[0]))
     lines = [f"| corner | temp | VDDL | rise sch | rise R+C | fall sch | fall R+C | limit (brief) | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -75,6 +83,29 @@ def delay_table(rep, sp: specmod.Spec, row_id: str) -> list[str]:
         lines.append(f"| {corner} | {temp:g} C | {vddl:g} V | " + " | ".join(vals)
                      + f" | {_limit(row)} ({row.brief_shown if row.brief is None else _val(row.brief, row.unit)}) | {'pass' if ok else 'FAIL'} |")
     return lines
+
+
+def mc_lines(rep, sp: specmod.Spec) -> list[str]:
+    """Mismatch samples, one line per corner and edge: count, mean, sigma, worst against the limit."""
+    import statistics
+
+    lim = sp.row("delay").limit
+    groups: dict[tuple, list] = {}
+    for f in rep.figures:
+        if f.row == "delay" and "#" in f.corner:
+            groups.setdefault((f.corner.split("#")[0], f.temp, f.what), []).append(f)
+    out = []
+    for (corner, temp, edge), figs in sorted(groups.items()):
+        vals = [f.value for f in figs if f.value is not None]
+        missing = len(figs) - len(vals)
+        if vals:
+            mean, sd = statistics.fmean(vals), statistics.pstdev(vals)
+            out.append(f"mismatch {corner}/{temp:g} C {edge}: {len(figs)} samples (fixed seeds), mean {_ps(mean)}, "
+                       f"sigma {sd * 1e12:.1f} ps, worst {_ps(max(vals))}; limit {_ps(lim)}; "
+                       f"{sum(not f.pass_ for f in figs)} fail" + (f", {missing} without an edge" if missing else ""))
+        else:
+            out.append(f"mismatch {corner}/{temp:g} C {edge}: {len(figs)} samples, no edge at all")
+    return out
 
 
 def summary(rep, sp: specmod.Spec) -> str:
@@ -91,11 +122,14 @@ def summary(rep, sp: specmod.Spec) -> str:
             r = sp.row(row_id)
             out.append(f"-- {row_id} ({r.kind}): {r.text}")
             out += delay_table(rep, sp, row_id)
+    out += mc_lines(rep, sp)
     if rep.crosscheck:
-        worst = max((abs(c["meas"] - c["wave"]) / abs(c["wave"]) for c in rep.crosscheck
+        delays = [c for c in rep.crosscheck if "level" not in c["what"]]
+        worst = max((abs(c["meas"] - c["wave"]) / abs(c["wave"]) for c in delays
                      if c["meas"] is not None and c["wave"] is not None), default=0.0)
         bad = sum(not c["agree"] for c in rep.crosscheck)
-        out.append(f"independent check (waveform vs .meas): {len(rep.crosscheck)} figures, worst gap {worst:.2%}, {bad} disagree")
+        out.append(f"independent check: {len(delays)} delays by .meas and from the waveform (worst gap {worst:.2%}), "
+                   f"{len(rep.crosscheck) - len(delays)} deck levels read back; {bad} disagree")
     for name, checks in rep.faults.items():
         for chk, caught in checks.items():
             out.append(f"planted fault {name:18s} -> {chk:6s} {'CAUGHT' if caught else 'NOT CAUGHT'}: {rep.fault_notes.get(name, '')[:150]}")
@@ -185,9 +219,12 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
     for row_id in ("delay", "vddl_1v0"):
         if any(f.row == row_id for f in rep.figures):
             L += ["", f"### {row_id}: {sp.row(row_id).text}", ""] + delay_table(rep, sp, row_id)
+    if mc := mc_lines(rep, sp):
+        L += ["", "### Mismatch (schematic)", ""] + [f"- {m}" for m in mc]
     if rep.crosscheck:
-        L += ["", f"Each delay was measured twice, by ngspice `.meas` and from the waveform in Python; "
-              f"{sum(c['agree'] for c in rep.crosscheck)} of {len(rep.crosscheck)} agree within 10 %."]
+        L += ["", f"Each delay was measured twice, by ngspice `.meas` and from the waveform in Python, and each "
+              f"deck's IN-high and OUT-high levels were read back from its waveform; "
+              f"{sum(c['agree'] for c in rep.crosscheck)} of {len(rep.crosscheck)} checks agree."]
     for p in plots:
         L += ["", f"![{p}]({p})"]
     if rep.faults:

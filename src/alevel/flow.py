@@ -104,11 +104,13 @@ def parallel(fn, items, jobs: int):
         return list(ex.map(fn, items))
 
 
-def delay_cases(sp: specmod.Spec, corners, netlists: dict[str, Path], vddls) -> list[DelayCase]:
+def delay_cases(sp: specmod.Spec, corners, netlists: dict[str, Path], vddls, samples: int = 0) -> list[DelayCase]:
+    """One case per netlist, corner and VDDL; with samples, seeds 1..samples of each (mismatch) corner."""
     c = sp.conditions
     load = sp.row("delay").extra["load"]
-    return [DelayCase(corner, temp, vddl, c["vddh"], load, nl, path)
-            for nl, path in netlists.items() for corner, temp in corners for vddl in vddls]
+    seeds = list(range(1, samples + 1)) if samples else [None]
+    return [DelayCase(corner, temp, vddl, c["vddh"], load, nl, path, seed=seed)
+            for nl, path in netlists.items() for corner, temp in corners for vddl in vddls for seed in seeds]
 
 
 def simulate(cases: list[DelayCase], runs: Path, kit: Kit, jobs: int) -> list[DelayResult]:
@@ -132,19 +134,22 @@ def figures_of(results: list[DelayResult], sp: specmod.Spec) -> tuple[list[specm
         c = r.case
         row = "delay" if c.vddl in nominal else "vddl_1v0"
         for key, edge in (("tplh", "rise"), ("tphl", "fall")):
-            figs.append(specmod.Figure(row, r.meas[key], "s", None, c.corner, c.temp, c.vddl, c.netlist, edge))
-            cross.append(crosscheck(r.meas[key], r.wave[key], f"{row} {edge} {c.corner}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}"))
+            figs.append(specmod.Figure(row, r.meas[key], "s", None, c.label, c.temp, c.vddl, c.netlist, edge))
+            cross.append(crosscheck(r.meas[key], r.wave[key], f"{row} {edge} {c.label}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}"))
+        # the deck's own levels, read back from the waveform: IN high = VDDL, OUT reaches VDDH
+        for key, want in (("in_high", c.vddl), ("out_high", c.vddh)):
+            cross.append(crosscheck(r.wave[key], want, f"{key} level {c.label}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}", tol=0.01))
         if row == "delay":
             dcd = None if None in (r.meas["tplh"], r.meas["tphl"]) else r.meas["tplh"] - r.meas["tphl"]
-            figs.append(specmod.Figure("dcd", dcd, "s", None, c.corner, c.temp, c.vddl, c.netlist, "rise-fall"))
+            figs.append(specmod.Figure("dcd", dcd, "s", None, c.label, c.temp, c.vddl, c.netlist, "rise-fall"))
     return specmod.check(figs, sp), cross
 
 
-def crosscheck(meas: float | None, wave: float | None, what: str) -> dict:
+def crosscheck(meas: float | None, wave: float | None, what: str, tol: float = AGREE) -> dict:
     if meas is None or wave is None:
         agree = meas is None and wave is None
     else:
-        agree = abs(meas - wave) <= AGREE * abs(wave)
+        agree = abs(meas - wave) <= tol * abs(wave)
     return {"what": what, "meas": meas, "wave": wave, "agree": agree}
 
 
@@ -259,7 +264,10 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     corners = sp.ci_corners if short else sp.full_corners
     vddls = sp.row("delay").extra["vddl"] + sp.row("vddl_1v0").extra["vddl"]
     cases = delay_cases(sp, corners, {"sch": sch, "rcx": out / "ssls.rcx.spice"}, vddls)
-    say(f"delay bench: {len(cases)} runs ({len(corners)} corners x schematic, R+C x VDDL {vddls}), {jobs} at a time")
+    mc_corners, samples = sp.ci_mc if short else sp.full_mc
+    cases += delay_cases(sp, mc_corners, {"sch": sch}, sp.row("delay").extra["vddl"], samples)
+    say(f"delay bench: {len(cases)} runs ({len(corners)} corners x schematic, R+C x VDDL {vddls}; "
+        f"{samples} mismatch samples at {mc_corners} on the schematic), {jobs} at a time")
     results = simulate(cases, out / "runs", kit, jobs)
     rep.figures, rep.crosscheck = figures_of(results, sp)
     for c in rep.crosscheck:

@@ -18,6 +18,7 @@ from ..kit import Kit
 from ..signoff import subckt_ports
 
 EDGE = 50e-12  # IN edges of the ideal source (issue 2)
+T_PRESET = 5e-9  # IN starts high (a defined DC state) and falls here to preset the latch
 T_RISE = 21e-9  # measured rising edge of IN
 T_FALL = 31e-9  # measured falling edge of IN
 T_STOP = 40e-9
@@ -36,11 +37,18 @@ class DelayCase:
     netlist: str  # "sch" | "rcx"
     dut: Path
     cell: str = "ssls"
+    seed: int | None = None  # mismatch sample of a *_mm corner: `.options seed` reproduces it exactly
+
+    @property
+    def label(self) -> str:
+        """The corner as results name it: e.g. tt, or ss_mm#3 for mismatch sample 3."""
+        return self.corner if self.seed is None else f"{self.corner}#{self.seed}"
 
     @property
     def name(self) -> str:
         t = f"{self.temp:g}".replace("-", "m")
-        return f"delay_{self.netlist}_{self.corner}_{t}C_{self.vddl:g}V".replace(".", "p")
+        s = "" if self.seed is None else f"_s{self.seed}"
+        return f"delay_{self.netlist}_{self.corner}{s}_{t}C_{self.vddl:g}V".replace(".", "p")
 
 
 def dut_nets(dut: Path, cell: str) -> str:
@@ -53,7 +61,7 @@ def dut_nets(dut: Path, cell: str) -> str:
 
 
 def pwl(vddl: float) -> str:
-    pts = [(0, 0), (1e-9, 0), (1e-9 + EDGE, vddl), (16e-9, vddl), (16e-9 + EDGE, 0),
+    pts = [(0, vddl), (T_PRESET, vddl), (T_PRESET + EDGE, 0),
            (T_RISE, 0), (T_RISE + EDGE, vddl), (T_FALL, vddl), (T_FALL + EDGE, 0)]
     return " ".join(f"{t:.4g} {v:g}" for t, v in pts)
 
@@ -65,6 +73,7 @@ def deck(case: DelayCase, kit: Kit) -> str:
         t_rise=f"{T_RISE:g}", t_fall=f"{T_FALL:g}", dut_nets=dut_nets(case.dut, case.cell),
         cell=case.cell, cload=f"{case.load:g}", tstep=f"{T_STEP:g}", tstop=f"{T_STOP:g}",
         raw=f"{case.name}.raw", done=ngspice.DONE,
+        options="" if case.seed is None else f".options seed={case.seed}",
     )
 
 
@@ -81,9 +90,13 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, rising: b
 
 
 def waveform_delays(raw: Path, vddl: float, vddh: float) -> dict[str, float | None]:
+    """Delays from the waveform, plus the levels the deck really applied (IN high, OUT swing), so a
+    deck that ran at the wrong VDDL or VDDH is caught as well as a wrong measurement."""
     w = ngspice.read_raw(raw)
     t, vin, vout = w["time"], w["v(in)"], w["v(out)"]
-    out = {}
+    settled = T_FALL - 1e-9  # end of the measured high period: no edge nearby
+    out: dict[str, float | None] = {"in_high": float(np.interp(settled, t, vin)),
+                                    "out_high": float(np.interp(settled, t, vout))}
     for key, t_edge, rising in (("tplh", T_RISE, True), ("tphl", T_FALL, False)):
         t_in = crossing(t, vin, vddl / 2, t_edge, rising)
         t_out = crossing(t, vout, vddh / 2, t_edge, rising)

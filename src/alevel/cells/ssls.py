@@ -65,10 +65,12 @@ def _default_sizes() -> dict[str, MosSpec]:
     # leaks 149 nA at ff/125 C (KIT_NOTES), more than the whole static-current budget.
     return {
         "MN1": MosSpec("n", 0.84, 0.15),
-        "MN2": MosSpec("n", 0.75, 0.15, nf=2),
+        "MN2": MosSpec("n", 1.0, 0.15, nf=2),
         "MN3": MosSpec("n", 1.5, 0.15, nf=2),
         "MP1": MosSpec("p", 0.42, 0.35),
-        "MP2": MosSpec("p", 0.42, 0.35),
+        # MP2 alone charges OUTB on the falling edge; the layout's wiring roughly doubles OUTB's
+        # capacitance, so MP2 is the stronger latch pfet and MN2 grows with it for the rising fight.
+        "MP2": MosSpec("p", 0.84, 0.25),
         "MP3": MosSpec("p", 0.42, 1.0),
         "MPC": MosSpec("p", 2.0, 2.0),
         "MP4": MosSpec("p", 0.75, 0.25, nf=2),

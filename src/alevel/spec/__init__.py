@@ -50,6 +50,8 @@ class Spec:
     ci_corners: list[tuple[str, int]]
     full_corners: list[tuple[str, int]]
     rows: dict[str, Row]
+    ci_mc: tuple[list[tuple[str, int]], int] = ([], 0)  # (corners, samples)
+    full_mc: tuple[list[tuple[str, int]], int] = ([], 0)
 
     def row(self, row_id: str) -> Row:
         try:
@@ -76,8 +78,19 @@ def load_spec(path: Path = TABLE) -> Spec:
         if row.id in rows:
             raise SpecError(f"{path}: row {row.id!r} appears twice")
         rows[row.id] = row
-    corners = lambda key: [(c, int(t)) for c, t in d[key]["corners"]]  # noqa: E731
-    return Spec(cond, corners("ci"), corners("full"), rows)
+    def corners(table: dict) -> list[tuple[str, int]]:
+        return [(c, int(t)) for c, t in table["corners"]]
+
+    def mc(table: dict) -> tuple[list[tuple[str, int]], int]:
+        m = table.get("mc")
+        if m is None:
+            return [], 0
+        bad = [c for c, _ in corners(m) if not c.endswith("_mm")]
+        if bad:
+            raise SpecError(f"{path}: Monte Carlo corners must be mismatch sections (*_mm): {bad}")
+        return corners(m), int(m["samples"])
+
+    return Spec(cond, corners(d["ci"]), corners(d["full"]), rows, mc(d["ci"]), mc(d["full"]))
 
 
 def _validate(row: Row, factor: float) -> None:

@@ -1,0 +1,111 @@
+"""The ssls layout against the kit's own decks: the nominal cell passes every gate, each planted
+fault is caught by the gate meant for it.
+
+Real tool runs in pytest's tmp_path (no GDS is committed). No test skips: without $PDK_ROOT
+load_kit() raises and the tests fail.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from alevel import kit as K
+from alevel.cells import ssls, ssls_layout
+from alevel.errors import AlevelError
+from alevel.kit import load_kit
+from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, subckt_ports
+
+CELL = ssls.CELL
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory) -> Path:
+    """The LVS reference: the nominal schematic, for every layout below."""
+    path = tmp_path_factory.mktemp("sch") / "ssls.sch.spice"
+    ssls.write_schematic(path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory) -> Path:
+    return ssls_layout.write_gds(tmp_path_factory.mktemp("nominal") / "ssls.gds")
+
+
+def _lvs(gds: Path, schematic: Path, run: Path, kit):
+    lay = extract_lvs(gds, CELL, run, kit, schematic_spice=schematic)
+    return netgen_lvs(lay, schematic, CELL, run, kit)
+
+
+# --------------------------------------------------------------------------- the drawing itself
+def _texts(layout: kdb.Layout, layer: K.Layer) -> set[str]:
+    top = layout.cell(CELL)
+    shapes = top.shapes(layout.layer(layer.layer, layer.datatype))
+    return {s.text.string for s in shapes.each() if s.is_text()}
+
+
+def test_drawing_has_pins_labels_boundary_and_no_met2():
+    layout = ssls_layout.draw()
+    assert layout.dbu == 0.001 and layout.cell(CELL) is not None
+    assert _texts(layout, K.MET1_PIN) == set(ssls.PORTS)  # ports on the pin purpose
+    assert _texts(layout, K.LI_LABEL) | _texts(layout, K.MET1_LABEL) == set(ssls.NETS)
+    for banned in (K.MET2, K.VIA1):  # li1 and met1 only
+        assert layout.cell(CELL).shapes(layout.layer(banned.layer, banned.datatype)).is_empty()
+    w, h = ssls_layout.size_um(layout)
+    assert 0 < w < 15 and 0 < h < 10, (w, h)
+
+
+def test_unknown_fault_names_the_known_ones():
+    with pytest.raises(AlevelError, match="unknown ssls layout fault 'no_such'") as e:
+        ssls_layout.draw(fault="no_such")
+    assert all(name in str(e.value) for name in ssls_layout.FAULTS)
+
+
+# --------------------------------------------------------------------------- nominal: every gate passes
+def test_nominal_drc_clean(nominal, tmp_path, kit):
+    magic = magic_drc(nominal, CELL, tmp_path, kit)
+    assert (magic.count, magic.errors) == (0, []), str(magic)
+    deck = klayout_drc(nominal, CELL, tmp_path, kit)
+    assert (deck.count, deck.errors) == (0, []), str(deck)
+
+
+def test_nominal_lvs_and_rc(nominal, schematic, tmp_path, kit):
+    res = _lvs(nominal, schematic, tmp_path, kit)
+    assert res.match and res.pins_ok and not res.property_errors, str(res)
+    # internal nets keep the schematic's names through their labels
+    extracted = (tmp_path / f"{CELL}.lvs.spice").read_text()
+    assert all(f" {net} " in extracted for net in ssls.NETS), extracted
+
+    rcx = extract_rc(nominal, CELL, tmp_path, kit)
+    assert sorted(subckt_ports(rcx, CELL)) == sorted(ssls.PORTS)
+    body = rcx.read_text().splitlines()
+    assert any(l.startswith("R") for l in body) and any(l.startswith("C") for l in body)
+
+
+# --------------------------------------------------------------------------- planted faults
+@pytest.mark.parametrize("fault", ["short_out_outb", "open_mpc"])
+def test_connection_faults_fail_lvs(fault, schematic, tmp_path, kit):
+    gds = ssls_layout.write_gds(tmp_path / f"{fault}.gds", fault=fault)
+    res = _lvs(gds, schematic, tmp_path, kit)
+    assert not res.match, str(res)
+    assert not res.property_errors  # a wiring fault, not a sizing one
+
+
+def test_spacing_cut_fails_magic_drc(tmp_path, kit):
+    gds = ssls_layout.write_gds(tmp_path / "spacing_cut.gds", fault="spacing_cut")
+    res = magic_drc(gds, CELL, tmp_path, kit)
+    assert res.count > 0
+    assert [rule for rule, _ in res.errors] == ["Metal1 spacing < 0.14um (met1.2)"], res.errors
+
+
+def test_mp3_as_strong_as_mn3_is_a_property_error(schematic, tmp_path, kit):
+    # layout drawn with the faulty sizes, compared with the nominal schematic
+    gds = ssls_layout.write_gds(tmp_path / "mp3.gds", sizes=ssls.mp3_as_strong_as_mn3())
+    res = _lvs(gds, schematic, tmp_path, kit)
+    assert res.property_errors and not res.match, str(res)
