@@ -42,3 +42,21 @@ def test_grid_and_rule_gates():
         kitmod.at_least(0.145, "poly.1a", "l")
     with pytest.raises(KitError, match="no design rule named"):
         kitmod.rule("poly.99")
+
+
+def test_flow_without_a_kit_says_why_and_writes_nothing(tmp_path, monkeypatch, capsys):
+    from alevel.flow import main
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["ssls", "--out", str(tmp_path / "out")]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "results.json").exists()
+
+
+def test_sizes_name_their_devices():
+    from alevel.cells import ssls
+    from alevel.errors import AlevelError
+    from alevel.primitives.mos import MosSpec
+
+    with pytest.raises(AlevelError, match="no device 'MP9'"):
+        ssls.Sizes().with_(MP9=MosSpec("p", 1.0, 0.25))

@@ -123,6 +123,11 @@ def summary(rep, sp: specmod.Spec) -> str:
             out.append(f"-- {row_id} ({r.kind}): {r.text}")
             out += delay_table(rep, sp, row_id)
     out += mc_lines(rep, sp)
+    dcd = [f for f in rep.figures if f.row == "dcd" and f.value is not None]
+    if dcd:
+        w = max(dcd, key=lambda f: abs(f.value))
+        out.append(f"-- dcd (stretch, reported): rising minus falling delay, largest {_ps(w.value)} at "
+                   f"{w.corner}/{w.temp:g} C/{w.netlist}")
     if rep.crosscheck:
         delays = [c for c in rep.crosscheck if "level" not in c["what"]]
         worst = max((abs(c["meas"] - c["wave"]) / abs(c["wave"]) for c in delays
@@ -151,19 +156,28 @@ def _plots(rep, sp: specmod.Spec) -> list[str]:
 
     from .ngspice import read_raw
 
+    from .benches.delay import T_FALL, T_RISE
+
     made = []
-    fig, ax = plt.subplots(figsize=(8, 3.5))
+    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for nl, style in (("sch", "-"), ("rcx", "--")):
         raw = next(iter(sorted((rep.out / "runs").glob(f"delay_{nl}_tt_27C_1p2V/*.raw"))), None)
         if raw is None:
             continue
         w = read_raw(raw)
-        t = w["time"] * 1e9
-        if nl == "sch":
-            ax.plot(t, w["v(in)"], "k" + style, lw=1, label="IN")
-        ax.plot(t, w["v(out)"], style, lw=1.2, label=f"OUT ({'schematic' if nl == 'sch' else 'R+C'})")
-    ax.set_xlabel("time (ns)"); ax.set_ylabel("V"); ax.set_title("ssls at tt/27 C, VDDL 1.2 V, 20 fF")
-    ax.legend(loc="right"); ax.grid(alpha=0.3)
+        t = w["time"]
+        for ax, t0, title in ((axes[0], T_RISE, "rising edge"), (axes[1], T_FALL, "falling edge")):
+            win = (t > t0 - 0.2e-9) & (t < t0 + 1.3e-9)
+            tp = (t[win] - t0) * 1e12
+            if nl == "sch":
+                ax.plot(tp, w["v(in)"][win], "k-", lw=1, label="IN")
+            ax.plot(tp, w["v(out)"][win], style, lw=1.3, label=f"OUT ({'schematic' if nl == 'sch' else 'R+C'})")
+            ax.set_title(f"{title}, tt/27 C, VDDL 1.2 V, 20 fF", fontsize=9)
+            ax.set_xlabel("ps after the IN edge starts")
+            ax.axhline(0.9, color="grey", lw=0.5)
+            ax.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[1].legend(loc="right", fontsize=8)
     fig.tight_layout(); fig.savefig(rep.out / "delay_wave.png", dpi=110); plt.close(fig)
     made.append("delay_wave.png")
 

@@ -27,6 +27,7 @@ from typing import TextIO
 
 import hdl21 as h
 
+from ..errors import AlevelError
 from ..primitives.mos import MosSpec, hdl21_device
 
 CELL = "ssls"
@@ -87,13 +88,13 @@ class Sizes:
     def __post_init__(self) -> None:
         unknown = set(self.specs) ^ set(CONNECTIONS)
         if unknown:
-            raise ValueError(f"ssls sizes must name exactly {sorted(CONNECTIONS)}; off: {sorted(unknown)}")
+            raise AlevelError(f"ssls sizes must name exactly {sorted(CONNECTIONS)}; off: {sorted(unknown)}")
 
     def with_(self, **changes: MosSpec) -> "Sizes":
         specs = dict(self.specs)
         for name, spec in changes.items():
             if name not in specs:
-                raise ValueError(f"ssls has no device {name!r} (devices: {sorted(specs)})")
+                raise AlevelError(f"ssls has no device {name!r} (devices: {sorted(specs)})")
             specs[name] = spec
         return replace(self, specs=specs)
 
