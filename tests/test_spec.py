@@ -190,3 +190,17 @@ def test_committed_open_list_loads_and_names_real_rows(sp):
     items = specmod.load_open()
     for o in items:
         assert o.row.startswith("fault:") or sp.row(o.row).binding
+
+
+def test_datasheet_reports_the_worst_figure_of_each_sense(sp):
+    """min reported for max (or the reverse) would hide a failing corner."""
+    from dataclasses import replace
+
+    from alevel.datasheet import worst
+
+    figs = [Figure("delay", v, "s", None, "tt", 27, 1.2, "sch", "rise") for v in (0.3e-9, 0.6e-9, 0.5e-9)]
+    row = sp.row("delay")
+    assert worst(row, figs) == 0.6e-9
+    assert worst(replace(row, sense="min"), figs) == 0.3e-9
+    assert worst(sp.row("dcd"), figs + [Figure("dcd", -0.7e-9, "s", None, "tt", 27, 1.2, "sch")]) == -0.7e-9
+    assert worst(row, figs + [Figure("delay", None, "s", None, "ss", -40, 1.2, "sch", "fall")]) is None

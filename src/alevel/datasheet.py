@@ -49,6 +49,19 @@ costs one stage only. The latch node is then OUTI; OUT = not OUTB = OUTI.
 """
 
 
+def worst(row: specmod.Row, figs: list[specmod.Figure]) -> float | None:
+    """The figure nearest to failing: the largest for a max row, the smallest for a min row, the
+    largest in size for a reported one; None when any figure is missing (a missing edge is worst)."""
+    vals = [f.value for f in figs]
+    if not vals or None in vals:
+        return None
+    if row.sense == "max":
+        return max(vals)
+    if row.sense == "min":
+        return min(vals)
+    return max(vals, key=abs)
+
+
 def _ps(v: float | None) -> str:
     return "none" if v is None else f"{v * 1e12:.0f} ps"
 
@@ -143,7 +156,12 @@ def summary(rep, sp: specmod.Spec) -> str:
         out.append(f"  OPEN {o.row}: {o.why}")
     for p in rep.problems:
         out.append(f"PROBLEM: {p}")
-    out.append("verdict: " + ("FAIL" if rep.problems else "pass"))
+    if rep.problems:
+        out.append("verdict: FAIL")
+    elif rep.stopped_after:
+        out.append(f"verdict: stopped after {rep.stopped_after} as asked: clean so far, no figures measured")
+    else:
+        out.append("verdict: pass")
     return "\n".join(out)
 
 
@@ -220,16 +238,12 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
     for row in sp.rows.values():
         figs = [f for f in rep.figures if f.row == row.id]
         if figs:
-            vals = [f.value for f in figs]
-            worst = None if None in vals else (max(vals) if row.sense != "min" else min(vals))
-            verdict = "pass" if all(f.pass_ for f in figs) else "FAIL"
-            if row.sense == "none":
-                worst = max(vals, key=lambda v: abs(v)) if None not in vals else None
-                verdict = "reported"
+            w = worst(row, figs)
+            verdict = "reported" if row.sense == "none" else "pass" if all(f.pass_ for f in figs) else "FAIL"
         else:
             worst, verdict = None, "not benched yet (open list)" if row.binding else "not benched yet"
         brief = row.brief_text or _val(row.brief, row.unit)
-        L.append(f"| {row.id}: {row.text} | {row.kind} | {brief} | {_limit(row)} | {_val(worst, row.unit) if figs else '-'} | {verdict} |")
+        L.append(f"| {row.id}: {row.text} | {row.kind} | {brief} | {_limit(row)} | {_val(w, row.unit) if figs else '-'} | {verdict} |")
     for row_id in ("delay", "vddl_1v0"):
         if any(f.row == row_id for f in rep.figures):
             L += ["", f"### {row_id}: {sp.row(row_id).text}", ""] + delay_table(rep, sp, row_id)

@@ -48,13 +48,14 @@ class Report:
     faults: dict[str, dict[str, bool]] = field(default_factory=dict)
     fault_notes: dict[str, str] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
+    stopped_after: str | None = None  # the --upto step of a partial run
     area_um2: float | None = None
     bbox_um: tuple[float, float] | None = None
     seconds: float = 0.0
 
     def to_json(self) -> dict:
         return {
-            "cell": self.cell, "short": self.short, "files": self.files, "drc": self.drc, "lvs": self.lvs,
+            "cell": self.cell, "short": self.short, "stopped_after": self.stopped_after, "files": self.files, "drc": self.drc, "lvs": self.lvs,
             "area_um2": self.area_um2, "bbox_um": self.bbox_um,
             "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
             "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
@@ -74,17 +75,16 @@ def make_views(out: Path, sizes: ssls.Sizes | None = None, layout_sizes: ssls.Si
     return sch, gds
 
 
-def cell_size(gds: Path, cell: str) -> tuple[tuple[float, float], float]:
-    """Width and height (um) of the cell's extent, and its area (um^2)."""
+def cell_size(gds: Path) -> tuple[tuple[float, float], float]:
+    """Width and height (um) of the written cell's prBoundary, and its area (um^2)."""
     import klayout.db as kdb
 
     layout = kdb.Layout()
     layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise AlevelError(f"{gds} holds no cell {cell!r}")
-    box = top.dbbox()
-    return (round(box.width(), 3), round(box.height(), 3)), round(box.width() * box.height(), 2)
+    if layout.cell(ssls.CELL) is None:
+        raise AlevelError(f"{gds} holds no cell {ssls.CELL!r}")
+    w, h = ssls_layout.size_um(layout)
+    return (w, h), round(w * h, 2)
 
 
 def run_drc(gds: Path, run_dir: Path, kit: Kit) -> dict[str, dict]:
@@ -231,9 +231,9 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     say(f"ssls: schematic and layout -> {out}")
     sch, gds = make_views(out)
     rep.files.update(schematic=str(sch), gds=str(gds))
-    rep.bbox_um, rep.area_um2 = cell_size(gds, ssls.CELL)
+    rep.bbox_um, rep.area_um2 = cell_size(gds)
     if upto == "layout":
-        return _finish(rep, sp, t0, partial=True)
+        return _finish(rep, sp, t0, partial=True, step="layout")
 
     say("DRC: Magic drc(full) and the kit's KLayout deck")
     rep.drc = run_drc(gds, out / "drc", kit)
@@ -242,7 +242,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
         if r["count"]:
             rep.problems.append(f"DRC ({tool}): {r['count']} errors: {r['errors']}; log {r['log']}")
     if rep.problems or upto == "drc":
-        return _finish(rep, sp, t0, partial=True)
+        return _finish(rep, sp, t0, partial=True, step="drc")
 
     say("LVS: Magic extraction, netgen with pins and sizes")
     rep.lvs = run_lvs(gds, sch, out / "lvs", kit)
@@ -251,7 +251,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     if not rep.lvs["match"]:
         rep.problems.append("LVS: " + " | ".join(rep.lvs["summary"]))
     if rep.problems or upto == "lvs":
-        return _finish(rep, sp, t0, partial=True)
+        return _finish(rep, sp, t0, partial=True, step="lvs")
 
     say("R+C extraction (Magic)")
     rcx = extract_rc(gds, ssls.CELL, out / "pex", kit)
@@ -259,7 +259,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     for src, dst in ((Path(rep.lvs["netlist"]), out / "ssls.lvs.spice"), (rcx, out / "ssls.rcx.spice")):
         dst.write_text(src.read_text())
     if upto == "pex":
-        return _finish(rep, sp, t0, partial=True)
+        return _finish(rep, sp, t0, partial=True, step="pex")
 
     corners = sp.ci_corners if short else sp.full_corners
     vddls = sp.row("delay").extra["vddl"] + sp.row("vddl_1v0").extra["vddl"]
@@ -279,8 +279,9 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     return _finish(rep, sp, t0)
 
 
-def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False) -> Report:
+def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False, step: str | None = None) -> Report:
     rep.seconds = time.time() - t0
+    rep.stopped_after = step if partial else None
     if not partial:
         open_items = specmod.load_open()
         rep.problems += specmod.audit_open(sp, open_items, rep.figures, rep.faults)
