@@ -241,7 +241,7 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
             w = worst(row, figs)
             verdict = "reported" if row.sense == "none" else "pass" if all(f.pass_ for f in figs) else "FAIL"
         else:
-            worst, verdict = None, "not benched yet (open list)" if row.binding else "not benched yet"
+            w, verdict = None, "not benched yet (open list)" if row.binding else "not benched yet"
         brief = row.brief_text or _val(row.brief, row.unit)
         L.append(f"| {row.id}: {row.text} | {row.kind} | {brief} | {_limit(row)} | {_val(w, row.unit) if figs else '-'} | {verdict} |")
     for row_id in ("delay", "vddl_1v0"):
