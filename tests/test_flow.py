@@ -88,8 +88,11 @@ def test_crosscheck_gate(meas, wave, agree):
 def test_deck_levels_are_read_back(rep, sp):
     levels = [c for c in rep.crosscheck if "level" in c["what"]]
     assert levels and all(c["agree"] for c in levels)
-    # a deck run at the wrong VDDL (1.0 V read back where 1.2 V was meant) would be caught
+    # a deck run at the wrong VDDL (1.0 V read back where 1.2 V was meant) would be caught;
+    # the 1 % tolerance bites on both sides
     assert not crosscheck(1.0, 1.2, "x", tol=0.01)["agree"]
+    assert crosscheck(1.2108, 1.2, "x", tol=0.01)["agree"] and crosscheck(1.1892, 1.2, "x", tol=0.01)["agree"]
+    assert not crosscheck(1.2132, 1.2, "x", tol=0.01)["agree"] and not crosscheck(1.1868, 1.2, "x", tol=0.01)["agree"]
 
 
 def test_swapped_edges_would_be_caught(rep):

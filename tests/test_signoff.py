@@ -14,19 +14,13 @@ import pytest
 
 from alevel import kit as K
 from alevel.errors import ToolError
-from alevel.kit import load_kit
 from alevel.primitives import mos
 from alevel.signoff import (
     extract_lvs, extract_rc, klayout_command, klayout_drc, magic_drc, netgen_lvs, subckt_ports,
 )
 from alevel.signoff._run import run_magic
 
-CASES = Path(__file__).parent / "cases"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
+from conftest import CASES  # noqa: E402  (the session's `kit` fixture comes from conftest too)
 
 
 def _box(cell: kdb.Cell, layer: K.Layer, x0: float, y0: float, x1: float, y1: float) -> None:

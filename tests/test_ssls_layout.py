@@ -14,15 +14,9 @@ import pytest
 from alevel import kit as K
 from alevel.cells import ssls, ssls_layout
 from alevel.errors import AlevelError
-from alevel.kit import load_kit
 from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, subckt_ports
 
 CELL = ssls.CELL
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 @pytest.fixture(scope="module")
