@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import io
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import hdl21 as h
@@ -34,6 +35,7 @@ def kit_files():
         ({"l": 0.145}, "poly.1a"),
         ({"nf": 0}, "nf"),
         ({"nf": 2.0}, "nf"),
+        ({"nf": 3, "d_rail": False}, "d_rail"),
     ],
 )
 def test_spec_refuses_and_names_the_cause(change, cause):
@@ -156,8 +158,8 @@ def test_klayout_drc_clean(tmp_path, kit_files):
 LVS_CASES = [MosSpec("n", 1.0, 0.15, 1), MosSpec("n", 0.42, 0.15, 4), MosSpec("p", 1.0, 0.25, 3)]
 
 
-@pytest.mark.parametrize("spec", LVS_CASES, ids=lambda s: s.name)
-def test_lvs_matches_hdl21_twin(tmp_path, spec, kit_files):
+def _device_lvs(tmp_path, spec, kit_files):
+    """Draw the device with its pins, write its Hdl21 twin, extract and compare: (gds, sch, lay, result)."""
     layout = _new_layout()
     cell = layout.create_cell(spec.name)
     add_pins(cell, draw_mos(cell, spec))
@@ -167,7 +169,12 @@ def test_lvs_matches_hdl21_twin(tmp_path, spec, kit_files):
     with open(sch, "w") as f:
         h.netlist(hdl21_module(spec, spec.name), f, fmt="spice")
     lay = extract_lvs(gds, spec.name, tmp_path / "x", kit_files, schematic_spice=sch)
-    r = netgen_lvs(lay, sch, spec.name, tmp_path / "x", kit_files)
+    return gds, sch, lay, netgen_lvs(lay, sch, spec.name, tmp_path / "x", kit_files)
+
+
+@pytest.mark.parametrize("spec", LVS_CASES, ids=lambda s: s.name)
+def test_lvs_matches_hdl21_twin(tmp_path, spec, kit_files):
+    _, sch, lay, r = _device_lvs(tmp_path, spec, kit_files)
     assert r.match, r
     # the width convention matters: a twin written with the per-finger width must not pass
     if spec.nf > 1:
@@ -176,3 +183,36 @@ def test_lvs_matches_hdl21_twin(tmp_path, spec, kit_files):
         assert wrong.read_text() != sch.read_text()
         r = netgen_lvs(lay, wrong, spec.name, tmp_path / "w", kit_files)
         assert not r.match and r.property_errors, r
+
+
+# --------------------------------------------------------------------------- without the D rail
+RAILLESS = [
+    MosSpec("n", 0.42, 0.15, 1, d_rail=False),
+    MosSpec("p", 0.84, 0.25, 2, d_rail=False),
+    MosSpec("p", 0.42, 1.0, 1, d_rail=False),
+]
+
+
+def test_without_d_rail_the_gate_row_sits_on_the_strips():
+    def u(name: str) -> int:
+        return round(kit.rule(name) / 0.001)
+
+    for spec in RAILLESS:
+        layout = _new_layout()
+        dev = draw_mos(layout.create_cell(spec.name), spec)
+        railed = draw_mos(layout.create_cell("railed"), replace(spec, d_rail=True))
+        (strip,) = dev.terminals["d"]
+        assert dev.rail("d") == strip
+        # as close to the diffusion (y 0 .. w) as li.3 and the poly contact's own rules allow
+        contact = u("licon.14") if spec.kind == "n" else u("licon.9") + u("nsd.5a")
+        w = round(spec.w / 0.001)
+        assert dev.rail("g").bottom == max(strip.top + u("li.3"), w + contact)
+        assert dev.rail("g").bottom < railed.rail("g").bottom  # shorter gates outside the diffusion
+
+
+@pytest.mark.parametrize("spec", RAILLESS, ids=lambda s: s.name)
+def test_without_d_rail_drc_clean_and_lvs_match(tmp_path, spec, kit_files):
+    gds, _, _, r = _device_lvs(tmp_path, spec, kit_files)
+    assert magic_drc(gds, spec.name, tmp_path / "m", kit_files).count == 0
+    assert klayout_drc(gds, spec.name, tmp_path / "k", kit_files).count == 0
+    assert r.match, r

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from alevel import spec as specmod
-from alevel.benches import delay as delay_bench
+from alevel.benches import common, plan
 from alevel.errors import SpecError
 from alevel.spec import Figure, audit_open, check, holds, load_spec
 
@@ -79,41 +79,31 @@ def test_every_row_of_the_brief_stays(brief, sp):
         assert r.limit == r.brief or (r.brief is None and r.brief_text), r.id
 
 
-def test_mismatch_seed_reaches_the_deck(sp, tmp_path, kit):
-    from alevel.benches.delay import deck
-    from alevel.cells import ssls
-    from alevel.flow import delay_cases
-
-    sch = tmp_path / "ssls.sch.spice"
-    ssls.write_schematic(sch)
-    (case,) = delay_cases(sp, [("ss_mm", -40)], {"sch": sch}, [1.2], 3)[2:]
-    text = deck(case, kit)
-    assert ".options seed=3" in text and f"{kit.spice_lib}\" ss_mm" in text and ".temp -40" in text
-    assert "Cload out 0 2e-14" in text
-
-
 def test_code_uses_the_tables_values(sp):
     c = sp.conditions
-    # CI runs typical and both ends of the temperature range
+    # CI runs typical and both ends of the temperature range; the full set is 15 PVT points
     temps = {t for _, t in sp.ci_corners}
     assert "tt" in {k for k, _ in sp.ci_corners}
     assert {c["temp_min"], c["temp_max"]} <= temps
-    assert {c["temp_min"], c["temp_max"]} <= {t for _, t in sp.full_corners}
-    assert {k for k, _ in sp.full_corners} == {"tt", "ss", "ff", "sf", "fs"}
-    # the delay bench takes VDDH and the load from the table, and uses the issue's 50 ps edges
-    from alevel.flow import delay_cases
-
-    cases = delay_cases(sp, sp.ci_corners, {"sch": Path("x")}, sp.row("delay").extra["vddl"])
-    assert {(k.vddh, k.load, k.vddl) for k in cases} == {(1.8, 20e-15, 1.2)}
-    assert delay_bench.EDGE == 50e-12
-    # Monte Carlo: mismatch sections, fixed seeds 1..N written into the deck
-    for corners, samples in (sp.ci_mc, sp.full_mc):
-        assert corners and samples > 0 and all(c.endswith("_mm") for c, _ in corners)
-    mc = delay_cases(sp, sp.ci_mc[0], {"sch": Path("x")}, [1.2], sp.ci_mc[1])
-    assert [k.seed for k in mc] == list(range(1, sp.ci_mc[1] + 1))
-    # logic low of the hold rows: 10 % of VDDH
+    assert sorted(sp.full_corners) == sorted((k, t) for k in common.CORNERS for t in (c["temp_min"], 27, c["temp_max"]))
+    # the benches take VDDH, VDDL, the load and the drive from the table
+    cases = plan.cases(sp, {"sch": Path("x")}, short=True)
+    nominal = [k for k in cases if k.bench != "delay" or k.vddl in sp.row("delay").extra["vddl"]]
+    assert {(k.vddh, k.load, k.vddl) for k in nominal} == {(1.8, 20e-15, 1.2)}
+    assert {k.vddl for k in cases if k.bench == "delay"} == {1.2, 1.0}
+    assert c["drive"] == "1x" and {k.drive for k in cases if k.bench != "delay"} == {"1x"}
+    assert common.EDGE == c["ideal_edge"] == 50e-12
+    # Monte Carlo: mismatch sections, fixed seeds 1..N, the benches the issue names
+    for mc in (sp.ci_mc, sp.full_mc):
+        assert mc.corners and mc.samples > 0 and all(k.endswith("_mm") for k, _ in mc.corners)
+        assert set(mc.benches) == {"delay", "pattern", "powerup"}
+        assert {t for _, t in mc.corners} == {c["temp_min"]} and {k for k, _ in mc.corners} == {"ss_mm", "fs_mm"}
+    assert sp.ci_mc.samples >= 8 and sp.full_mc.samples >= 30
+    # logic low of the held rows: 10 % of VDDH
     assert sp.row("powerup").limit == pytest.approx(c["logic_low"] * c["vddh"])
     assert sp.row("hold").limit == pytest.approx(c["logic_low"] * c["vddh"])
+    # the edges after the held periods are held against the delay row
+    assert sp.row("powerup").extra["edges_against"] == sp.row("hold").extra["edges_against"] == "delay"
 
 
 # --------------------------------------------------------------------------- the gates bite

@@ -52,7 +52,7 @@ def test_drawing_has_pins_labels_boundary_and_no_met2():
     for banned in (K.MET2, K.VIA1):  # li1 and met1 only
         assert layout.cell(CELL).shapes(layout.layer(banned.layer, banned.datatype)).is_empty()
     w, h = ssls_layout.size_um(layout)
-    assert 0 < w < 15 and 0 < h < 10, (w, h)
+    assert 0 < w < 15 and 0 < h < 10 and w * h < 80, (w, h)
 
 
 def test_unknown_fault_names_the_known_ones():
@@ -80,6 +80,26 @@ def test_nominal_lvs_and_rc(nominal, schematic, tmp_path, kit):
     assert sorted(subckt_ports(rcx, CELL)) == sorted(ssls.PORTS)
     body = rcx.read_text().splitlines()
     assert any(l.startswith("R") for l in body) and any(l.startswith("C") for l in body)
+    # The delays after extraction hinge on the latch nodes' and IN's capacitance (every C line of
+    # the R+C netlist that touches the net, fF): 5.2 / 2.6 / 2.5 when this layout was drawn.
+    touching = _c_touching(body)
+    limits = {"OUTB": 6.0, "OUTI": 3.0, "IN": 3.0}
+    assert all(touching[n] < lim for n, lim in limits.items()), touching
+
+
+def _c_touching(lines: list[str]) -> dict[str, float]:
+    """fF of the C lines touching each net; node names like OUTB.n3 count for OUTB."""
+    scale = {"f": 1.0, "a": 1e-3, "p": 1e3}
+    total: dict[str, float] = {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        value = words[3]
+        fF = float(value[:-1]) * scale[value[-1].lower()] if value[-1].isalpha() else float(value) * 1e15
+        for net in {words[1].split(".")[0], words[2].split(".")[0]}:
+            total[net] = total.get(net, 0.0) + fF
+    return total
 
 
 # --------------------------------------------------------------------------- planted faults

@@ -1,54 +1,22 @@
-"""The ssls datasheet (Markdown with plots) and the console summary that CI prints."""
+"""The ssls datasheet (Markdown with plots) and the console summary that CI prints.
+
+Both are written from the flow's Report alone (figures, checks, faults and `runs`, the record of
+every bench run), so a datasheet can be read against results.json line by line.
+"""
 from __future__ import annotations
 
 import os
+import statistics
 from pathlib import Path
 
 from . import spec as specmod
+from .benches import devices, held, pattern
+from .benches.common import DRIVES
 from .cells import ssls
-
-# First-cut sizing, by hand, before any simulation (numbers: KIT_NOTES on-currents at |Vgs| = 1.8 V,
-# tt/27 C, L = 0.15: nfet 476 uA/um, pfet 183 uA/um; Cox of the 4.1 nm 1.8 V oxide ~ 8.4 fF/um^2).
-HAND_ESTIMATE = """\
-**Falling edge (IN 1.2 V -> 0) is a ratio fight.** MN3 sees only VC on its gate, about the IN-high level
-less the step that IN couples onto VC through MN3's own Cgs: with ~4 fF of Cgs against ~15-20 fF of MPC
-(2 x 2 um, depleted at |Vgs| = 0.6 V, about half its 34 fF of Cox) VC starts the fight near 1.0 V.
-Scaled from 476 uA/um at 1.8 V with (Vgs - Vt)^1.3 and Vt ~ 0.45 V, MN3 (W 3, L 0.15) sinks ~0.5 mA;
-MP1 (W 0.42, L 0.35, ~78 uA/um at L 0.35) sources ~33 uA: a ratio above 10, so OUTI falls in about
-10 ps (~5 fF x 0.9 V / 0.5 mA). The edge is then set by the latch pull-up MP2 alone charging OUTB
-(gates of MP1, MN1, MP3, MP4, MN4 and three drains: ~13 fF before wiring) to mid-rail, then the
-output inverter into 20 fF (MN4, ~0.4 mA: ~50 ps).
-
-*First cut* MP2 = W 0.42, L 0.35 (~33 uA), like MP1: 13 fF x 0.9 V / 33 uA ~ 0.35 ns, **0.45-0.5 ns in
-all**, and the schematic agreed (0.52 ns tt). The R+C netlist did not: the OUTB track that runs across
-the cell to five gates about doubles OUTB's capacitance, and the falling edge became 0.92 ns at tt and
-1.14 ns at ss/-40 C, over the limit. *Second cut*: MP2 = W 0.84, L 0.25 (~90 uA, still >= 0.25 um for
-leakage): ~25 fF x 0.9 V / 90 uA ~ 0.25 ns, **~0.3 ns schematic, ~0.5 ns after extraction**.
-
-**Rising edge** is MN2 against MP2: with MP2 now stronger, MN2 grows to W 2 (~0.44 mA at Vgs 1.2 V
-against ~90 uA, a ratio near 5; the fs corner, fast pfet and slow nfet, is the hard one). OUTB falls
-in ~50 ps, then MP4 (W 1.5, L 0.25, ~0.17 mA) charges 20 fF to mid-rail: ~0.1 ns plus slope.
-**Estimate ~0.2-0.25 ns.**
-
-**MP3 / MPC.** MP3 (W 0.42, L 1, body at VDDH) gives ~10 uA with Vsg = 1.2 V: it tops VC up by 0.3 V
-into ~20 fF in ~0.6 ns, far inside a 10 ns bit at 100 Mb/s, yet over the falling edge it bleeds only
-~0.1-0.2 V off VC. MP3 sized as MN3 (W 3, L 0.15: >100 uA) empties VC towards |Vtp| within ~0.1 ns and
-MN3 then loses the fight: the planted fault must fail the delay row.
-
-**Leakage at ff/125 C.** Every pfet that is off with VDDH across it (MP1 or MP2, MP4) is >= 0.25 um long:
-34 pA/um instead of 149 nA/um at L 0.15 (KIT_NOTES), under 0.1 nA together; the nfets (0.18 nA/um,
-3.7 um in all) add < 0.7 nA. **Static VDDH current < 1 nA**, against 100 nA. IN drives only gates and the
-sources of MN3 and MP3, whose channels are off or carry no current once VC has settled.
-
-**Output buffer.** One inverter (MP4/MN4) from OUTB drives the OUT pin in the VDDH domain: the 20 fF load
-stays off the latch, so the ratio fight sees only internal nodes, and the rising edge (OUTB falls first)
-costs one stage only. The latch node is then OUTI; OUT = not OUTB = OUTI.
-
-**Peer.** The issue gives 1.01 ns for the kit's dual-supply `lsbuf_lh_isowell_tap` at VDDL 1.2 V into
-20 fF at sf/-40 C; ssls should beat it without the VDDL pin.
-"""
+from .hand import HAND_ANALYSIS
 
 
+# --------------------------------------------------------------------------- numbers
 def worst(row: specmod.Row, figs: list[specmod.Figure]) -> float | None:
     """The figure nearest to failing: the largest for a max row, the smallest for a min row, the
     largest in size for a reported one; None when any figure is missing (a missing edge is worst)."""
@@ -62,6 +30,17 @@ def worst(row: specmod.Row, figs: list[specmod.Figure]) -> float | None:
     return max(vals, key=abs)
 
 
+def worst_figure(row: specmod.Row, figs: list[specmod.Figure]) -> specmod.Figure | None:
+    """The figure that `worst` picks (a missing one first)."""
+    if not figs:
+        return None
+    missing = [f for f in figs if f.value is None]
+    if missing:
+        return missing[0]
+    w = worst(row, figs)
+    return next(f for f in figs if f.value == w)
+
+
 def _ps(v: float | None) -> str:
     return "none" if v is None else f"{v * 1e12:.0f} ps"
 
@@ -72,8 +51,10 @@ def _val(v: float | None, unit: str) -> str:
     if unit == "s":
         return _ps(v)
     if unit == "A":
-        return f"{v * 1e9:.3g} nA"
-    return f"{v:.3g} {unit}"
+        return f"{v * 1e9:.3g} nA" if abs(v) >= 1e-10 else f"{v * 1e12:.3g} pA"
+    if unit == "V":
+        return f"{v * 1e3:.1f} mV"
+    return f"{v:g} {unit}"
 
 
 def _limit(row: specmod.Row) -> str:
@@ -83,74 +64,228 @@ def _limit(row: specmod.Row) -> str:
     return lim if row.limit == row.brief or row.brief is None else f"{lim} (revised: {row.revision})"
 
 
-def delay_table(rep, sp: specmod.Spec, row_id: str) -> list[str]:
-    row = sp.row(row_id)
-    figs = [f for f in rep.figures if f.row == row_id and "#" not in f.corner]
-    keys = sorted({(f.corner, f.temp, f.vddl) for f in figs}, key=lambda k: (k[2], k[1], k[0]))
-    lines = [f"| corner | temp | VDDL | rise sch | rise R+C | fall sch | fall R+C | limit (brief) | verdict |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for corner, temp, vddl in keys:
-        cell = {(f.what, f.netlist): f for f in figs if (f.corner, f.temp, f.vddl) == (corner, temp, vddl)}
-        ok = all(f.pass_ for f in cell.values())
-        vals = [_ps(cell[(e, n)].value) if (e, n) in cell else "-" for e in ("rise", "fall") for n in ("sch", "rcx")]
-        lines.append(f"| {corner} | {temp:g} C | {vddl:g} V | " + " | ".join(vals)
-                     + f" | {_limit(row)} ({row.brief_shown if row.brief is None else _val(row.brief, row.unit)}) | {'pass' if ok else 'FAIL'} |")
+def _brief(row: specmod.Row) -> str:
+    return row.brief_text or _val(row.brief, row.unit)
+
+
+def _where(f: specmod.Figure) -> str:
+    return f"{f.corner}/{f.temp:g} C, {f.drive}, {'R+C' if f.netlist == 'rcx' else f.netlist}"
+
+
+def _margin(f: specmod.Figure, sp: specmod.Spec) -> str:
+    row = sp.row(f.against or f.row)
+    if f.value is None or row.limit is None or row.sense == "none":
+        return "-"
+    m = row.limit - f.value if row.sense == "max" else f.value - row.limit
+    if row.sense == "max" and f.value > 0 and f.value < 0.1 * row.limit:
+        return f"the limit is {row.limit / f.value:.0f}x the figure"
+    rel = f" ({m / row.limit:.0%} of the limit)" if row.limit else ""
+    return _val(m, row.unit) + rel
+
+
+def _runs(rep, **match) -> list[dict]:
+    return [r for r in rep.runs if all(r.get(k) == v for k, v in match.items())]
+
+
+def _nominal(f: specmod.Figure) -> bool:
+    return "#" not in f.corner
+
+
+def _key_order(k):
+    corner, temp = k[0], k[1]
+    return (temp, corner)
+
+
+# --------------------------------------------------------------------------- tables
+def device_table(rep) -> list[str]:
+    """The currents the analysis quotes: each device alone at the bias of its edge (devices.py)."""
+    if not rep.devices:
+        return []
+    corners = list(rep.devices)
+    lines = ["**Device currents** (`benches/devices.py`: each device alone at the bias it sees in the edge; "
+             "uA into the drain, negative = a pfet sourcing)", "",
+             "| edge | device and bias | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for b in devices.biases():
+        vals = [rep.devices[c].get(b.key) for c in corners]
+        lines.append(f"| {b.edge} | {b.what} | " + " | ".join("none" if v is None else f"{v * 1e6:.1f}" for v in vals) + " |")
     return lines
 
 
-def mc_lines(rep, sp: specmod.Spec) -> list[str]:
-    """Mismatch samples, one line per corner and edge: count, mean, sigma, worst against the limit."""
-    import statistics
+def table_rows(rep, sp: specmod.Spec) -> list[str]:
+    """One line per row: brief, limit, worst figure with where it was taken, margin, verdict."""
+    lines = ["| row | kind | brief | limit | worst figure | at | margin | verdict |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in sp.rows.values():
+        figs = [f for f in rep.figures if f.row == row.id]
+        if not figs:
+            verdict = "not benched (open list)" if row.binding else "not benched"
+            lines.append(f"| {row.id} | {row.kind} | {_brief(row)} | {_limit(row)} | - | - | - | {verdict} |")
+            continue
+        own = [f for f in figs if f.against is None]
+        w = worst_figure(row, own)
+        verdict = "reported" if row.sense == "none" else ("pass" if all(f.pass_ for f in figs) else "FAIL")
+        lines.append(f"| {row.id} | {row.kind} | {_brief(row)} | {_limit(row)} | {_val(w.value, row.unit)} "
+                     f"({w.what}) | {_where(w)} | {_margin(w, sp)} | {verdict} |")
+        edges = [f for f in figs if f.against is not None]
+        if edges:
+            d = sp.row(edges[0].against)
+            e = worst_figure(d, edges)
+            lines.append(f"| {row.id}: edges after | {row.kind} | - | {_limit(d)} (the {d.id} limit) | "
+                         f"{_val(e.value, d.unit)} ({e.what}) | {_where(e)} | {_margin(e, sp)} | "
+                         f"{'pass' if all(f.pass_ for f in edges) else 'FAIL'} |")
+    return lines
 
-    lim = sp.row("delay").limit
-    groups: dict[tuple, list] = {}
+
+def delay_table(rep, sp: specmod.Spec, row_id: str) -> list[str]:
+    row = sp.row(row_id)
+    figs = [f for f in rep.figures if f.row == row_id and _nominal(f)]
+    drives = [d for d in DRIVES if any(f.drive == d for f in figs)]
+    keys = sorted({(f.corner, f.temp) for f in figs}, key=_key_order)
+    head = "| corner | temp | " + " | ".join(f"{d} rise sch | {d} rise R+C | {d} fall sch | {d} fall R+C" for d in drives) + " | verdict |"
+    lines = [head, "|" + "---|" * (3 + 4 * len(drives))]
+    for corner, temp in keys:
+        cell = {(f.drive, f.what, f.netlist): f for f in figs if (f.corner, f.temp) == (corner, temp)}
+        vals = [_ps(cell[k].value) if k in cell else "-" for d in drives for e in ("rise", "fall") for k in ((d, e, "sch"), (d, e, "rcx"))]
+        ok = all(f.pass_ for f in cell.values())
+        lines.append(f"| {corner} | {temp:g} C | " + " | ".join(vals) + f" | {'pass' if ok else 'FAIL'} |")
+    lines.append(f"\nLimit {_limit(row)} (brief: {_brief(row)}); VDDL {', '.join(f'{v:g} V' for v in row.extra['vddl'])}, "
+                 f"load {row.extra['load'] * 1e15:g} fF.")
+    return lines
+
+
+def pin_table(rep, sp: specmod.Spec) -> list[str]:
+    """What the IN pin asks of its driver on each edge (delay bench, VDDL 1.2 V, 1x drive)."""
+    vddl = sp.conditions["vddl"]
+    runs = [r for r in _runs(rep, bench="delay", method="main", drive=sp.conditions["drive"], vddl=vddl)
+            if r["seed"] is None]
+    lines = ["| corner | temp | netlist | charge into IN, rising edge | C = Q / VDDL | peak current in | "
+             "charge out of IN, falling edge | peak current out |", "|---|---|---|---|---|---|---|---|"]
+    for r in sorted(runs, key=lambda r: (r["temp"], r["corner"], r["netlist"])):
+        q_r, q_f = r.get("q_rise"), r.get("q_fall")
+        fc = lambda q: "none" if q is None else f"{q * 1e15:.1f} fC"  # noqa: E731
+        ua = lambda i: "none" if i is None else f"{abs(i) * 1e6:.0f} uA"  # noqa: E731
+        cap = "none" if q_r is None else f"{q_r / vddl * 1e15:.1f} fF"
+        lines.append(f"| {r['corner']} | {r['temp']:g} C | {r['netlist']} | {fc(q_r)} | {cap} | {ua(r.get('ipk_rise'))} | "
+                     f"{fc(None if q_f is None else -q_f)} | {ua(r.get('ipk_fall'))} |")
+    return lines
+
+
+def static_table(rep, sp: specmod.Spec) -> list[str]:
+    lines = ["| corner | temp | netlist | I(VDDH) IN high | I(VDDH) IN low | I(IN) IN high | I(IN) IN low | "
+             "same by .op (worst gap) |", "|---|---|---|---|---|---|---|---|"]
+    runs = _runs(rep, bench="static", method="main")
+    checks = {(r["corner"], r["temp"], r["netlist"]): r for r in _runs(rep, bench="static", method="check")}
+    a = lambda v: _val(v, "A")  # noqa: E731
+    for r in sorted(runs, key=lambda r: (r["temp"], r["corner"], r["netlist"])):
+        k = checks.get((r["corner"], r["temp"], r["netlist"]))
+        gap = "-"
+        if k:
+            gaps = [abs(r[m] - k[m]) / abs(k[m]) for m in ("ivddh_high", "ivddh_low", "iin_high", "iin_low")
+                    if r.get(m) is not None and k.get(m)]
+            gap = f"{max(gaps):.1%}" if gaps else "-"
+        lines.append(f"| {r['corner']} | {r['temp']:g} C | {r['netlist']} | {a(r['ivddh_high'])} | {a(r['ivddh_low'])} | "
+                     f"{a(r['iin_high'])} | {a(r['iin_low'])} | {gap} |")
+    lines.append("\nCurrents are signed here (I(IN) < 0: out of the pin); the rows hold their magnitudes.")
+    return lines
+
+
+def pattern_table(rep) -> list[str]:
+    levels = sorted(set(pattern.LEVELS))
+    lines = ["| corner | temp | netlist | method | bit errors | worst sample margin | "
+             + " | ".join(f"slowest rise / fall at {v:g} V" for v in levels) + " |",
+             "|" + "---|" * (6 + len(levels))]
+    for r in sorted((r for r in _runs(rep, bench="pattern") if r["seed"] is None),
+                    key=lambda r: (r["temp"], r["corner"], r["netlist"], r["method"])):
+        sl = r["slowest"]
+        cells = [f"{_ps(sl[f'rise@{v:g}'])} / {_ps(sl[f'fall@{v:g}'])}" for v in levels]
+        lines.append(f"| {r['corner']} | {r['temp']:g} C | {r['netlist']} | {'trap' if r['method'] == 'main' else 'Gear'} | "
+                     f"{r['errors']} | {r['worst_margin'] * 1e3:.0f} mV | " + " | ".join(cells) + " |")
+    return lines
+
+
+def held_table(rep, bench: str) -> list[str]:
+    vc = "VC at the end of the ramp + 1 us" if bench == "powerup" else "VC at the start / end of the hold"
+    lines = [f"| corner | temp | netlist | method | highest OUT | {vc} | rise after | fall after |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in sorted((r for r in _runs(rep, bench=bench) if r["seed"] is None),
+                    key=lambda r: (r["temp"], r["corner"], r["netlist"], r["method"])):
+        v = (f"{r['vc_end']:.3f} V" if bench == "powerup" and r.get("vc_end") is not None
+             else f"{r.get('vc_start') or 0:.3f} / {r.get('vc_end') or 0:.3f} V")
+        lines.append(f"| {r['corner']} | {r['temp']:g} C | {r['netlist']} | {'trap' if r['method'] == 'main' else 'Gear'} | "
+                     f"{_val(r['out_max'], 'V')} | {v} | {_ps(r['tplh'])} | {_ps(r['tphl'])} |")
+    return lines
+
+
+def mc_groups(rep) -> dict[tuple, list[specmod.Figure]]:
+    """Mismatch figures grouped by (row, corner, temp, what)."""
+    groups: dict[tuple, list[specmod.Figure]] = {}
     for f in rep.figures:
-        if f.row == "delay" and "#" in f.corner:
-            groups.setdefault((f.corner.split("#")[0], f.temp, f.what), []).append(f)
-    out = []
-    for (corner, temp, edge), figs in sorted(groups.items()):
+        if not _nominal(f):
+            groups.setdefault((f.row, f.corner.split("#")[0], f.temp, f.what), []).append(f)
+    return groups
+
+
+def mc_lines(rep, sp: specmod.Spec) -> list[str]:
+    """Mismatch samples: count, mean, sigma, worst and mean + 4.5 sigma against the limit."""
+    out = ["| row | corner | what | n (fixed seeds) | mean | sigma | worst | mean + 4.5 sigma | limit | fails |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for (row_id, corner, temp, what), figs in sorted(mc_groups(rep).items()):
+        row = sp.row(figs[0].against or row_id)
         vals = [f.value for f in figs if f.value is not None]
         missing = len(figs) - len(vals)
         if vals:
             mean, sd = statistics.fmean(vals), statistics.pstdev(vals)
-            out.append(f"mismatch {corner}/{temp:g} C {edge}: {len(figs)} samples (fixed seeds), mean {_ps(mean)}, "
-                       f"sigma {sd * 1e12:.1f} ps, worst {_ps(max(vals))}; limit {_ps(lim)}; "
-                       f"{sum(not f.pass_ for f in figs)} fail" + (f", {missing} without an edge" if missing else ""))
+            w = max(vals) if row.sense != "min" else min(vals)
+            tail = mean + 4.5 * sd if row.sense != "min" else mean - 4.5 * sd
+            v = lambda x: _val(x, row.unit)  # noqa: E731
+            out.append(f"| {row_id} | {corner}/{temp:g} C | {what} | {len(figs)} | {v(mean)} | {v(sd)} | {v(w)} | "
+                       f"{v(tail)} | {_val(row.limit, row.unit)} | {sum(not f.pass_ for f in figs)}"
+                       + (f" ({missing} without a value)" if missing else "") + " |")
         else:
-            out.append(f"mismatch {corner}/{temp:g} C {edge}: {len(figs)} samples, no edge at all")
+            out.append(f"| {row_id} | {corner}/{temp:g} C | {what} | {len(figs)} | - | - | none | - | - | {len(figs)} |")
     return out
 
 
+def check_lines(rep) -> list[str]:
+    """The independent checks, per pairing: how many, how many agree, the widest relative gap."""
+    out = []
+    names = {"delay~pattern": "delay bench vs the pattern bench's edges at VDDL 1.2 V",
+             "static~op": "settled currents: .tran average vs .op",
+             "pattern~gear": "pattern: trapezoidal vs Gear and another step",
+             "held~gear": "power-up and hold: trapezoidal vs Gear and another step",
+             "level": "deck levels read back from the waveform (IN high = VDDL, OUT high = VDDH)",
+             "state": "the static windows hold the states they are meant to"}
+    for pairing in dict.fromkeys(c["pairing"] for c in rep.crosscheck):
+        cs = [c for c in rep.crosscheck if c["pairing"] == pairing]
+        gaps = [abs(c["value"] - c["check"]) / abs(c["check"]) for c in cs
+                if pairing != "state" and c["value"] is not None and c["check"]]
+        g = f", widest gap {max(gaps):.2%}" if gaps else ""
+        out.append(f"{names.get(pairing, pairing)}: {sum(c['agree'] for c in cs)} of {len(cs)} agree{g}")
+    return out
+
+
+# --------------------------------------------------------------------------- console summary
 def summary(rep, sp: specmod.Spec) -> str:
-    """What CI prints: sign-off, the figures against their limits, faults, open list, problems."""
-    out = [f"==== alevel ssls ({'short form' if rep.short else 'full corners'}) in {rep.seconds:.0f} s ===="]
+    """What CI prints: sign-off, each row's worst figure, faults, checks, open list, problems."""
+    out = [f"==== alevel ssls ({'short form' if rep.short else 'full set'}) in {rep.seconds:.0f} s"
+           f"{f' on {rep.jobs} cores' if rep.jobs else ''} ===="]
     if rep.area_um2 is not None:
         out.append(f"cell {rep.bbox_um[0]} x {rep.bbox_um[1]} um = {rep.area_um2} um^2")
     if rep.drc:
         out.append("DRC: " + ", ".join(f"{k} {v['count']}" for k, v in rep.drc.items()))
     if rep.lvs:
         out.append(f"LVS: {'circuits match uniquely, pins match, no property errors' if rep.lvs['match'] else 'MISMATCH'}")
-    for row_id in ("delay", "vddl_1v0"):
-        if any(f.row == row_id for f in rep.figures):
-            r = sp.row(row_id)
-            out.append(f"-- {row_id} ({r.kind}): {r.text}")
-            out += delay_table(rep, sp, row_id)
-    out += mc_lines(rep, sp)
-    dcd = [f for f in rep.figures if f.row == "dcd" and f.value is not None]
-    if dcd:
-        w = max(dcd, key=lambda f: abs(f.value))
-        out.append(f"-- dcd (stretch, reported): rising minus falling delay, largest {_ps(w.value)} at "
-                   f"{w.corner}/{w.temp:g} C/{w.netlist}")
+    if rep.figures:
+        out.append(f"figures: {len(rep.figures)} (IN driven by the {sp.conditions['drive']} inverter of the VDDL "
+                   f"domain unless a figure says otherwise); each row's worst:")
+        out += table_rows(rep, sp)
+        out += ["mismatch:"] + mc_lines(rep, sp)[2:]
     if rep.crosscheck:
-        delays = [c for c in rep.crosscheck if "level" not in c["what"]]
-        worst = max((abs(c["meas"] - c["wave"]) / abs(c["wave"]) for c in delays
-                     if c["meas"] is not None and c["wave"] is not None), default=0.0)
-        bad = sum(not c["agree"] for c in rep.crosscheck)
-        out.append(f"independent check: {len(delays)} delays by .meas and from the waveform (worst gap {worst:.2%}), "
-                   f"{len(rep.crosscheck) - len(delays)} deck levels read back; {bad} disagree")
+        out += ["independent checks:"] + [f"  {l}" for l in check_lines(rep)]
     for name, checks in rep.faults.items():
         for chk, caught in checks.items():
-            out.append(f"planted fault {name:18s} -> {chk:6s} {'CAUGHT' if caught else 'NOT CAUGHT'}: {rep.fault_notes.get(name, '')[:150]}")
+            out.append(f"planted fault {name:18s} -> {chk:8s} {'CAUGHT' if caught else 'NOT CAUGHT'}: "
+                       f"{rep.fault_notes.get(name, '')[:160]}")
     out.append("open-figures list (src/alevel/spec/open_figures.toml):")
     for o in specmod.load_open():
         out.append(f"  OPEN {o.row}: {o.why}")
@@ -165,101 +300,198 @@ def summary(rep, sp: specmod.Spec) -> str:
     return "\n".join(out)
 
 
-def _plots(rep, sp: specmod.Spec) -> list[str]:
+# --------------------------------------------------------------------------- plots
+def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
     os.environ.setdefault("MPLCONFIGDIR", str(rep.out / ".mpl"))  # CI runs with an empty HOME
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from .benches.delay import T_FALL, T_RISE
     from .ngspice import read_raw
 
-    from .benches.delay import T_FALL, T_RISE
+    made: list[tuple[str, str]] = []
+    nodes = [("v(in)", "IN (driven)", "k"), ("v(out)", "OUT", "C0"), ("v(xdut.outb)", "OUTB", "C1"),
+             ("v(xdut.outi)", "OUTI", "C2"), ("v(xdut.vc)", "VC", "C3")]
 
-    made = []
-    fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for nl, style in (("sch", "-"), ("rcx", "--")):
-        raw = next(iter(sorted((rep.out / "runs").glob(f"delay_{nl}_tt_27C_1p2V/*.raw"))), None)
+    def raw_of(**match) -> Path | None:
+        r = next((r for r in _runs(rep, **match) if r.get("raw")), None)
+        return None if r is None or not Path(r["raw"]).is_file() else Path(r["raw"])
+
+    # both edges, schematic and R+C, at typical and at the slowest cold corner
+    corner = [("tt", 27), ("ss", -40)]
+    fig, axes = plt.subplots(2, 2, figsize=(10, 6.5), sharey=True)
+    for i, (cn, temp) in enumerate(corner):
+        for nl, style in (("sch", "-"), ("rcx", "--")):
+            raw = raw_of(bench="delay", method="main", corner=cn, temp=temp, netlist=nl,
+                         drive=sp.conditions["drive"], vddl=sp.conditions["vddl"])
+            if raw is None:
+                continue
+            w = read_raw(raw)
+            t = w["time"]
+            for ax, t0, title in ((axes[i][0], T_RISE, "rising edge"), (axes[i][1], T_FALL, "falling edge")):
+                win = (t > t0 - 0.2e-9) & (t < t0 + 1.3e-9)
+                for key, label, color in nodes:
+                    if key in w:
+                        ax.plot((t[win] - t0) * 1e12, w[key][win], style, color=color, lw=1.1,
+                                label=f"{label} ({'sch' if nl == 'sch' else 'R+C'})")
+                ax.set_title(f"{title}, {cn}/{temp} C, VDDL 1.2 V, 1x drive, 20 fF", fontsize=9)
+                ax.grid(alpha=0.3)
+    for ax in axes[1]:
+        ax.set_xlabel("ps after the drive's input edge starts")
+    for ax in (axes[0][0], axes[1][0]):
+        ax.set_ylabel("V")
+    axes[0][1].legend(fontsize=6, ncol=2, loc="right")
+    fig.tight_layout()
+    fig.savefig(rep.out / "delay_wave.png", dpi=100)
+    plt.close(fig)
+    made.append(("delay_wave.png", "Both edges with the 1x drive: IN at the pin, OUT, OUTB, OUTI and VC; "
+                 "solid schematic, dashed R+C."))
+
+    figs = [f for f in rep.figures if f.row == "delay" and f.netlist == "rcx" and f.drive == sp.conditions["drive"] and _nominal(f)]
+    if figs:
+        keys = sorted({(f.corner, f.temp) for f in figs}, key=_key_order)
+        fig, ax = plt.subplots(figsize=(9, 3.5))
+        for i, edge in enumerate(("rise", "fall")):
+            vals = [next((f.value * 1e9 for f in figs if (f.corner, f.temp) == k and f.what == edge and f.value), 0) for k in keys]
+            ax.bar([x + (i - 0.5) * 0.4 for x in range(len(keys))], vals, 0.4, label=f"{edge} (R+C)")
+        ax.axhline(sp.row("delay").limit * 1e9, color="r", lw=1, label="limit")
+        ax.set_xticks(range(len(keys)), [f"{c}/{t}C" for c, t in keys], rotation=30)
+        ax.set_ylabel("delay (ns)")
+        ax.set_title("edge delays into 20 fF at VDDL 1.2 V, 1x drive, R+C netlist")
+        ax.legend()
+        fig.tight_layout()
+        fig.savefig(rep.out / "delay_corners.png", dpi=100)
+        plt.close(fig)
+        made.append(("delay_corners.png", "Delays of the R+C netlist at every corner run."))
+
+    def long_plot(bench: str, name: str, title: str, caption: str, cn: str, temp: float, extra=(),
+                  only=None, vc_axis: bool = False) -> None:
+        raw = raw_of(bench=bench, method="main", corner=cn, temp=temp, netlist="rcx") or \
+            raw_of(bench=bench, method="main", corner=cn, temp=temp, netlist="sch")
         if raw is None:
-            continue
+            return
         w = read_raw(raw)
         t = w["time"]
-        for ax, t0, title in ((axes[0], T_RISE, "rising edge"), (axes[1], T_FALL, "falling edge")):
-            win = (t > t0 - 0.2e-9) & (t < t0 + 1.3e-9)
-            tp = (t[win] - t0) * 1e12
-            if nl == "sch":
-                ax.plot(tp, w["v(in)"][win], "k-", lw=1, label="IN")
-            ax.plot(tp, w["v(out)"][win], style, lw=1.3, label=f"OUT ({'schematic' if nl == 'sch' else 'R+C'})")
-            ax.set_title(f"{title}, tt/27 C, VDDL 1.2 V, 20 fF", fontsize=9)
-            ax.set_xlabel("ps after the IN edge starts")
-            ax.axhline(0.9, color="grey", lw=0.5)
-            ax.grid(alpha=0.3)
-    axes[0].set_ylabel("V")
-    axes[1].legend(loc="right", fontsize=8)
-    fig.tight_layout(); fig.savefig(rep.out / "delay_wave.png", dpi=110); plt.close(fig)
-    made.append("delay_wave.png")
+        fig, ax = plt.subplots(figsize=(9, 3.5))
+        for key, label, color in list(extra) + nodes:
+            if key in w and (only is None or key in only) and not (vc_axis and key == "v(xdut.vc)"):
+                ax.plot(t * 1e6, w[key], color=color, lw=1, label=label)
+        if vc_axis and "v(xdut.vc)" in w:  # VC's drift is millivolts: its own axis
+            ax2 = ax.twinx()
+            ax2.plot(t * 1e6, w["v(xdut.vc)"] * 1e3, color="C3", lw=1.2, label="VC (right axis)")
+            ax2.set_ylabel("VC (mV)", color="C3")
+            ax2.legend(fontsize=7, loc="center right")
+        ax.set_xlabel("us")
+        ax.set_ylabel("V")
+        ax.set_title(f"{title}, {cn}/{temp:g} C, {'R+C' if 'rcx' in raw.name else 'schematic'}", fontsize=9)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7, ncol=3, loc="center left")
+        fig.tight_layout()
+        fig.savefig(rep.out / name, dpi=100)
+        plt.close(fig)
+        made.append((name, caption))
 
-    figs = [f for f in rep.figures if f.row == "delay" and f.netlist == "rcx" and f.value is not None]
-    if figs:
-        keys = sorted({(f.corner, f.temp) for f in figs}, key=lambda k: (k[1], k[0]))
-        fig, ax = plt.subplots(figsize=(8, 3.5))
-        x = range(len(keys))
-        for i, edge in enumerate(("rise", "fall")):
-            vals = [next((f.value * 1e9 for f in figs if (f.corner, f.temp) == k and f.what == edge), 0) for k in keys]
-            ax.bar([xi + (i - 0.5) * 0.4 for xi in x], vals, 0.4, label=f"{edge} (R+C)")
-        ax.axhline(sp.row("delay").limit * 1e9, color="r", lw=1, label="limit")
-        ax.set_xticks(list(x), [f"{c}/{t}C" for c, t in keys], rotation=30)
-        ax.set_ylabel("delay (ns)"); ax.set_title("edge delays into 20 fF at VDDL 1.2 V, R+C netlist")
-        ax.legend(); fig.tight_layout(); fig.savefig(rep.out / "delay_corners.png", dpi=110); plt.close(fig)
-        made.append("delay_corners.png")
+    long_plot("powerup", "powerup.png", f"VDDH ramp 0 -> 1.8 V in {held.RAMP * 1e6:g} us with IN held low",
+              "Power-up: VC follows VDDH through MPC, OUT stays low; then one rising and one falling edge.",
+              "ss", -40, extra=[("v(vddh)", "VDDH", "C4")])
+    long_plot("hold", "hold.png", f"IN low for {held.DURATION * 1e6:g} us",
+              "Hold at 125 C: OUT stays low while VC drifts by its leakage (right axis); then the next two edges.",
+              "ff", 125, vc_axis=True)
+    long_plot("pattern", "pattern.png", "PRBS7 at 100 Mb/s, VDDL stepped 1.2/1.5/1.8/1.5/1.2 V",
+              "The pattern with its VDDL steps (the drive's supply steps with it); VC follows IN's high level.",
+              "ss", -40, extra=[("v(vl)", "VDDL", "C5")], only=("v(vl)", "v(in)", "v(out)", "v(xdut.vc)"))
+
+    groups = mc_groups(rep)
+    if groups:
+        n = len(groups)
+        cols = 4
+        rows = -(-n // cols)
+        fig, axes = plt.subplots(rows, cols, figsize=(12, 2.6 * rows), squeeze=False)
+        for ax, ((row_id, corner, temp, what), figs) in zip(axes.flat, sorted(groups.items())):
+            row = sp.row(figs[0].against or row_id)
+            scale, unit = (1e12, "ps") if row.unit == "s" else (1e3, "mV") if row.unit == "V" else (1, row.unit)
+            vals = [f.value * scale for f in figs if f.value is not None]
+            ax.hist(vals, bins=min(12, max(3, len(vals) // 2)), color="C0")
+            if row.limit is not None and row.limit * scale <= 1.5 * max(vals or [0]):
+                ax.axvline(row.limit * scale, color="r", lw=1)
+            ax.set_title(f"{row_id} {what}, {corner}/{temp:g} C", fontsize=8)
+            ax.set_xlabel(unit, fontsize=8)
+        for ax in list(axes.flat)[n:]:
+            ax.axis("off")
+        fig.tight_layout()
+        fig.savefig(rep.out / "mismatch.png", dpi=90)
+        plt.close(fig)
+        made.append(("mismatch.png", "Mismatch samples (fixed seeds, schematic, 1x drive); red: the limit."))
     return made
 
 
+# --------------------------------------------------------------------------- the datasheet
 def write_datasheet(rep, sp: specmod.Spec) -> Path:
     plots = _plots(rep, sp) if rep.figures else []
+    c = sp.conditions
+    d1 = c["drive_1x"]
     sizes = ssls.Sizes()
     L = ["# ssls - single-supply level shifter, SKY130 1.8 V", "",
-         "IN from a low domain (1.2 V nominal, no VDDL pin) to OUT in the VDDH = 1.8 V domain. "
-         "Ports `IN OUT VDDH VSS`; internal nets OUTB, VC, OUTI as in the article (refs/000, Figure 7).", "",
-         f"Generated by `make ssls` ({'short form' if rep.short else 'full corner set'}); every figure below is measured.", "",
-         "## Hand estimate (first cut)", "", HAND_ESTIMATE, "",
-         "## Devices", "", "| device | type | W/finger (um) | fingers | W total (um) | L (um) | d g s b |", "|---|---|---|---|---|---|---|"]
+         "IN from a low domain (1.2 V nominal, 1.2 to 1.8 V in use, no VDDL pin) to OUT in the VDDH = 1.8 V "
+         "domain. Ports `IN OUT VDDH VSS`; internal nets OUTB, VC, OUTI as in the article (refs/000, Figure 7), "
+         "with MN1's source moved from VSS to IN (see the analysis).", "",
+         f"Generated by `make ssls` ({'short form' if rep.short else 'full set'}, {rep.seconds:.0f} s on "
+         f"{rep.jobs} cores); every figure below is measured by ngspice on the schematic (sch) and on Magic's "
+         "R+C extraction of the layout (R+C).", "",
+         "**Conditions of every row**: IN driven by an inverter of the VDDL domain, its supply = VDDL (the "
+         f"**1x drive**: nfet_01v8 W {d1['nfet_w']:g} / pfet_01v8 W {d1['pfet_w']:g}, L {d1['l']:g} um, the size of "
+         "the smallest standard inverter; its input has 50 ps edges). A 2x inverter and an ideal source with "
+         f"{c['ideal_edge'] * 1e12:g} ps edges are extra cases. OUT loaded with "
+         f"{sp.row('delay').extra['load'] * 1e15:g} fF. Delays from 50 % of IN at the pin to 50 % of OUT. A sampled 1 "
+         f"is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
+         "## Figures against the specification", ""]
+    L += table_rows(rep, sp) if rep.figures else ["(no figures: the run stopped before the benches)"]
+    L += ["", "## Analysis (by hand, before simulation; each estimate beside what the benches measured)", "",
+          HAND_ANALYSIS, ""] + device_table(rep) + ["",
+          "## Devices", "", "| device | type | W/finger (um) | fingers | W total (um) | L (um) | d g s b |",
+          "|---|---|---|---|---|---|---|"]
     for d in sizes.devices():
-        L.append(f"| {d.name} | {d.spec.model.split('__')[1]} | {d.spec.w:g} | {d.spec.nf} | {d.spec.total_w:g} | {d.spec.l:g} | {d.d} {d.g} {d.s} {d.b} |")
+        L.append(f"| {d.name} | {d.spec.model.split('__')[1]} | {d.spec.w:g} | {d.spec.nf} | {d.spec.total_w:g} | "
+                 f"{d.spec.l:g} | {d.d} {d.g} {d.s} {d.b} |")
     L += ["", "## Layout and sign-off", ""]
     if rep.area_um2 is not None:
-        L.append(f"- cell: {rep.bbox_um[0]} x {rep.bbox_um[1]} um = **{rep.area_um2} um^2** (no guard ring yet)")
+        L.append(f"- cell: {rep.bbox_um[0]} x {rep.bbox_um[1]} um = **{rep.area_um2} um^2** (no guard ring yet: open list)")
     for k, v in rep.drc.items():
         L.append(f"- DRC {k}: **{v['count']}** errors")
     if rep.lvs:
         L.append(f"- LVS (netgen, pins and sizes): **{'match' if rep.lvs['match'] else 'MISMATCH'}**")
-    L += ["", "## Figures against the specification", "",
-          "| row | kind | brief | limit | measured (worst) | verdict |", "|---|---|---|---|---|---|"]
-    for row in sp.rows.values():
-        figs = [f for f in rep.figures if f.row == row.id]
-        if figs:
-            w = worst(row, figs)
-            verdict = "reported" if row.sense == "none" else "pass" if all(f.pass_ for f in figs) else "FAIL"
-        else:
-            w, verdict = None, "not benched yet (open list)" if row.binding else "not benched yet"
-        brief = row.brief_text or _val(row.brief, row.unit)
-        L.append(f"| {row.id}: {row.text} | {row.kind} | {brief} | {_limit(row)} | {_val(w, row.unit) if figs else '-'} | {verdict} |")
-    for row_id in ("delay", "vddl_1v0"):
-        if any(f.row == row_id for f in rep.figures):
-            L += ["", f"### {row_id}: {sp.row(row_id).text}", ""] + delay_table(rep, sp, row_id)
-    if mc := mc_lines(rep, sp):
-        L += ["", "### Mismatch (schematic)", ""] + [f"- {m}" for m in mc]
+    if any(f.row in ("delay", "vddl_1v0") for f in rep.figures):
+        for row_id in ("delay", "vddl_1v0"):
+            if any(f.row == row_id for f in rep.figures):
+                L += ["", f"## {row_id}: {sp.row(row_id).text}", ""] + delay_table(rep, sp, row_id)
+        L += ["", "## The IN pin: what it asks of its driver (VDDL 1.2 V, 1x drive, 2 ns after each edge)", ""]
+        L += pin_table(rep, sp)
+    if _runs(rep, bench="static"):
+        L += ["", "## static_current and input_current: settled currents (from 1 us after the edge, averaged over 1 us)", ""]
+        L += static_table(rep, sp)
+    if _runs(rep, bench="pattern"):
+        L += ["", f"## pattern: {sp.row('pattern').text}", ""] + pattern_table(rep)
+    for bench in ("powerup", "hold"):
+        if _runs(rep, bench=bench):
+            L += ["", f"## {bench}: {sp.row(bench).text}", ""] + held_table(rep, bench)
+    if mc_groups(rep):
+        L += ["", "## Mismatch (fixed seeds, schematic, 1x drive)", ""] + mc_lines(rep, sp)
+    dcd = [f for f in rep.figures if f.row == "dcd" and f.value is not None and _nominal(f)]
+    if dcd:
+        w = max(dcd, key=lambda f: abs(f.value))
+        L += ["", f"**Duty-cycle distortion** (stretch, reported): rising minus falling delay at 100 Mb/s, largest "
+              f"{_ps(w.value)} at {_where(w)}."]
     if rep.crosscheck:
-        L += ["", f"Each delay was measured twice, by ngspice `.meas` and from the waveform in Python, and each "
-              f"deck's IN-high and OUT-high levels were read back from its waveform; "
-              f"{sum(c['agree'] for c in rep.crosscheck)} of {len(rep.crosscheck)} checks agree."]
-    for p in plots:
-        L += ["", f"![{p}]({p})"]
+        L += ["", "## Independent checks", ""] + [f"- {l}" for l in check_lines(rep)]
+    for name, caption in plots:
+        L += ["", f"![{name}]({name})", "", f"*{caption}*"]
     if rep.faults:
         L += ["", "## Planted faults", "", "| fault | check | caught | note |", "|---|---|---|---|"]
         for name, checks in rep.faults.items():
             for chk, caught in checks.items():
-                L.append(f"| {name} | {chk} | {'yes' if caught else 'NO'} | {rep.fault_notes.get(name, '')[:200]} |")
+                L.append(f"| {name} | {chk} | {'yes' if caught else 'NO'} | {rep.fault_notes.get(name, '')[:300]} |")
     L += ["", "## Open figures", ""] + [f"- **{o.row}**: {o.why}" for o in specmod.load_open()]
     if rep.problems:
         L += ["", "## Problems", ""] + [f"- {p}" for p in rep.problems]

@@ -21,18 +21,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec as specmod
-from .benches.delay import DelayCase, DelayResult, run_delay
+from .benches import devices, plan
+from .benches.common import Case
 from .cells import ssls, ssls_layout
 from .errors import AlevelError
 from .kit import Kit, load_kit
 from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
 
 STEPS = ("layout", "drc", "lvs", "pex", "sim")
-AGREE = 0.10  # a figure and its independent measurement agree within 10 %
-
-
-def say(msg: str) -> None:
-    print(f"[alevel {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+say = plan.say
 
 
 @dataclass
@@ -52,12 +49,16 @@ class Report:
     area_um2: float | None = None
     bbox_um: tuple[float, float] | None = None
     seconds: float = 0.0
+    jobs: int = 0
+    runs: list[dict] = field(default_factory=list)  # every bench run and all it measured (plan.record)
+    devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): hand analysis
 
     def to_json(self) -> dict:
         return {
             "cell": self.cell, "short": self.short, "stopped_after": self.stopped_after, "files": self.files, "drc": self.drc, "lvs": self.lvs,
             "area_um2": self.area_um2, "bbox_um": self.bbox_um,
             "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
+            "jobs": self.jobs, "runs": self.runs, "devices": self.devices,
             "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
             "seconds": round(self.seconds, 1),
         }
@@ -99,82 +100,48 @@ def run_lvs(gds: Path, sch: Path, run_dir: Path, kit: Kit) -> dict:
             "report": str(r.report_path), "netlist": str(lay), "summary": r.summary_lines}
 
 
+def allowed_cores() -> int:
+    """The cores this process may run on (taskset / CPU affinity), not all the machine has."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # not Linux
+        return os.cpu_count() or 1
+
+
 def parallel(fn, items, jobs: int):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         return list(ex.map(fn, items))
-
-
-def delay_cases(sp: specmod.Spec, corners, netlists: dict[str, Path], vddls, samples: int = 0) -> list[DelayCase]:
-    """One case per netlist, corner and VDDL; with samples, seeds 1..samples of each (mismatch) corner."""
-    c = sp.conditions
-    load = sp.row("delay").extra["load"]
-    seeds = list(range(1, samples + 1)) if samples else [None]
-    return [DelayCase(corner, temp, vddl, c["vddh"], load, nl, path, seed=seed)
-            for nl, path in netlists.items() for corner, temp in corners for vddl in vddls for seed in seeds]
-
-
-def simulate(cases: list[DelayCase], runs: Path, kit: Kit, jobs: int) -> list[DelayResult]:
-    done = [0]
-
-    def one(case: DelayCase) -> DelayResult:
-        r = run_delay(case, runs / case.name, kit)
-        done[0] += 1
-        m = r.meas
-        fmt = lambda v: "none" if v is None else f"{v * 1e12:.0f} ps"  # noqa: E731
-        say(f"  [{done[0]}/{len(cases)}] {case.name}: rise {fmt(m['tplh'])}, fall {fmt(m['tphl'])}")
-        return r
-
-    return parallel(one, cases, jobs)
-
-
-def figures_of(results: list[DelayResult], sp: specmod.Spec) -> tuple[list[specmod.Figure], list[dict]]:
-    figs, cross = [], []
-    nominal = sp.row("delay").extra["vddl"]
-    for r in results:
-        c = r.case
-        row = "delay" if c.vddl in nominal else "vddl_1v0"
-        for key, edge in (("tplh", "rise"), ("tphl", "fall")):
-            figs.append(specmod.Figure(row, r.meas[key], "s", None, c.label, c.temp, c.vddl, c.netlist, edge))
-            cross.append(crosscheck(r.meas[key], r.wave[key], f"{row} {edge} {c.label}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}"))
-        # the deck's own levels, read back from the waveform: IN high = VDDL, OUT reaches VDDH
-        for key, want in (("in_high", c.vddl), ("out_high", c.vddh)):
-            cross.append(crosscheck(r.wave[key], want, f"{key} level {c.label}/{c.temp:g}C/{c.vddl:g}V/{c.netlist}", tol=0.01))
-        if row == "delay":
-            dcd = None if None in (r.meas["tplh"], r.meas["tphl"]) else r.meas["tplh"] - r.meas["tphl"]
-            figs.append(specmod.Figure("dcd", dcd, "s", None, c.label, c.temp, c.vddl, c.netlist, "rise-fall"))
-    return specmod.check(figs, sp), cross
-
-
-def crosscheck(meas: float | None, wave: float | None, what: str, tol: float = AGREE) -> dict:
-    if meas is None or wave is None:
-        agree = meas is None and wave is None
-    else:
-        agree = abs(meas - wave) <= tol * abs(wave)
-    return {"what": what, "meas": meas, "wave": wave, "agree": agree}
 
 
 # --------------------------------------------------------------------------- planted faults
 def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
     """The brief's planted faults, each held against the check the brief names."""
     fdir = rep.out / "faults"
-    nominal_sch = rep.out / "ssls.sch.spice"
+    c = sp.conditions
 
-    # MP3 as strong as MN3, schematic: the delay row must fail at one CI corner at least.
-    strong = ssls.mp3_as_strong_as_mn3()
+    def bench_fault(name: str, bench: str, view: Path, row: str) -> tuple[bool, str]:
+        """Run `bench` on the faulty view at the CI corners; caught when `row` fails anywhere."""
+        cases = [Case(bench, corner, temp, f"fault:{name}", view, vddl=c["vddl"], vddh=c["vddh"],
+                      load=sp.row("delay").extra["load"], drive=c["drive"]) for corner, temp in sp.ci_corners]
+        say(f"fault {name}: {bench} bench at the CI corners on {view.name}")
+        figs, _ = plan.figures(plan.run(cases, fdir / name / "runs", kit, jobs, sp), sp)
+        failing = [f"{f.what} {f.corner}/{f.temp:g}C ({'none' if f.value is None else f'{f.value:.3g}'})"
+                   for f in figs if f.row == row and not f.pass_]
+        say(f"fault {name}: {'CAUGHT' if failing else 'NOT CAUGHT'} by the {row} row")
+        return bool(failing), f"{row} row fails at " + (", ".join(failing) or "no corner")
+
+    # MP3 as strong as MN3, schematic: the delay row must fail.
     d = fdir / "mp3_strong"
     d.mkdir(parents=True, exist_ok=True)
     sch = d / "ssls.sch.spice"
-    ssls.write_schematic(sch, strong)
-    say("fault mp3_strong (schematic): delay bench at the CI corners")
-    res = simulate(delay_cases(sp, sp.ci_corners, {"sch": sch}, sp.row("delay").extra["vddl"]), d / "runs", kit, jobs)
-    figs, _ = figures_of(res, sp)
-    failing = [f"{f.what} {f.corner}/{f.temp:g}C" for f in figs if f.row == "delay" and not f.pass_]
-    rep.faults["mp3_strong"] = {"delay": bool(failing)}
-    rep.fault_notes["mp3_strong"] = "delay row fails at " + (", ".join(failing) or "no corner")
+    ssls.write_schematic(sch, ssls.mp3_as_strong_as_mn3())
+    caught, note = bench_fault("mp3_strong", "delay", sch, "delay")
+    rep.faults["mp3_strong"] = {"delay": caught}
+    rep.fault_notes["mp3_strong"] = note
 
     # Layout faults: LVS (or DRC) must fail.
     cases = [
-        ("mp3_strong_layout", dict(layout_sizes=strong), "lvs"),
+        ("mp3_strong_layout", dict(layout_sizes=ssls.mp3_as_strong_as_mn3()), "lvs"),
         ("short_out_outb", dict(fault="short_out_outb"), "lvs"),
         ("open_mpc", dict(fault="open_mpc"), "lvs"),
         ("spacing_cut", dict(fault="spacing_cut"), "drc"),
@@ -203,6 +170,13 @@ def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
         rep.faults[name] = {check: caught}
         rep.fault_notes[name] = note
 
+    # The hold capacitor opened in the layout must also fail the power-up row: the R+C netlist of
+    # the faulty layout (its ports are not shorted, so extraction runs) on the power-up bench.
+    rcx = extract_rc(fdir / "open_mpc" / "ssls.gds", ssls.CELL, fdir / "open_mpc" / "pex", kit)
+    caught, note = bench_fault("open_mpc", "powerup", rcx, "powerup")
+    rep.faults["open_mpc"]["powerup"] = caught
+    rep.fault_notes["open_mpc"] = f"LVS: {rep.fault_notes['open_mpc']}; {note}"
+
 
 # --------------------------------------------------------------------------- driver
 def released() -> bool:
@@ -219,12 +193,12 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
              jobs: int | None = None, kit: Kit | None = None) -> Report:
     t0 = time.time()
     kit = kit or load_kit()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or allowed_cores()
     faults = short if faults is None else faults
     sp = specmod.load_spec()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    rep = Report(ssls.CELL, out, short)
+    rep = Report(ssls.CELL, out, short, jobs=jobs)
     for stale in ("results.json", "summary.txt", "datasheet.md"):
         (out / stale).unlink(missing_ok=True)
 
@@ -261,18 +235,18 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     if upto == "pex":
         return _finish(rep, sp, t0, partial=True, step="pex")
 
-    corners = sp.ci_corners if short else sp.full_corners
-    vddls = sp.row("delay").extra["vddl"] + sp.row("vddl_1v0").extra["vddl"]
-    cases = delay_cases(sp, corners, {"sch": sch, "rcx": out / "ssls.rcx.spice"}, vddls)
-    mc_corners, samples = sp.ci_mc if short else sp.full_mc
-    cases += delay_cases(sp, mc_corners, {"sch": sch}, sp.row("delay").extra["vddl"], samples)
-    say(f"delay bench: {len(cases)} runs ({len(corners)} corners x schematic, R+C x VDDL {vddls}; "
-        f"{samples} mismatch samples at {mc_corners} on the schematic), {jobs} at a time")
-    results = simulate(cases, out / "runs", kit, jobs)
-    rep.figures, rep.crosscheck = figures_of(results, sp)
+    views = {"sch": sch, "rcx": out / "ssls.rcx.spice"}
+    cases = plan.cases(sp, views, short)
+    counts = {b: sum(c.bench == b for c in cases) for b in plan.BENCHES}
+    say(f"benches ({'short form' if short else 'full set'}): {len(cases)} runs, {jobs} at a time: "
+        + ", ".join(f"{b} {n}" for b, n in counts.items()))
+    results = plan.run(cases, out / "runs", kit, jobs, sp)
+    rep.figures, rep.crosscheck = plan.figures(results, sp)
+    rep.runs = [plan.record(r) for r in results]
+    rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
     for c in rep.crosscheck:
         if not c["agree"]:
-            rep.problems.append(f"independent check disagrees: {c['what']}: .meas {c['meas']} vs waveform {c['wave']}")
+            rep.problems.append(f"independent check disagrees ({c['pairing']}): {c['what']}: {c['value']} vs {c['check']}")
 
     if faults:
         planted_faults(rep, sp, kit, jobs)

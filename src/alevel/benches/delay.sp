@@ -1,28 +1,40 @@
-* ssls bench: edge delays into a load at one VDDL (brief row "delay")
-* IN comes from an ideal source with ${edge} edges; delay = 50 % of IN to 50 % of OUT.
+* ssls bench: edge delays into a load at one VDDL (rows "delay" and "vddl_1v0")
+* IN is driven as the row says (${drive_name}); delay = 50 % of IN (the pin) to 50 % of OUT.
 * IN starts high: the DC operating point then has a defined state (OUTB low, OUT high, VC = IN
 * through MP3). A first falling edge presets the latch; the measured rising edge is at ${t_rise} and
 * the measured falling edge at ${t_fall}, after a 10 ns high period as in a 100 Mb/s pattern.
 .lib "${lib}" ${corner}
+.include "${drive_lib}"
 .include "${dut}"
 .temp ${temp}
 .param vddl=${vddl} vddh=${vddh}
+${options}
 
 Vvddh vddh 0 {vddh}
 Vvss  vss  0 0
-* high to 5 ns, low to ${t_rise}, high to ${t_fall}, low to the end
-Vin   in   0 PWL(${pwl})
+Vvl   vl   0 PWL(${vddl_pwl})
+* IN's logic value: high to 5 ns, low to ${t_rise}, high to ${t_fall}, low after
+${drive}
+Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
 Cload out 0 ${cload}
 
-${options}
+* A PWL corner a rounding error away from a time point stopped ngspice with "timestep too
+* small" (seen on the pattern deck): merge breakpoints closer than 0.1 ps.
+.options minbreak=1e-13
 .tran ${tstep} ${tstop}
 .meas tran tplh TRIG v(in) VAL='vddl/2' TD=${t_rise} RISE=1 TARG v(out) VAL='vddh/2' TD=${t_rise} RISE=1
 .meas tran tphl TRIG v(in) VAL='vddl/2' TD=${t_fall} FALL=1 TARG v(out) VAL='vddh/2' TD=${t_fall} FALL=1
+* the charge the driver gives the pin on each edge (its input capacitance x VDDL, and what the
+* latch takes through MN1/MN3), over the 2 ns after the edge
+.meas tran q_rise INTEG i(vpin) FROM=${t_rise} TO='${t_rise}+2n'
+.meas tran q_fall INTEG i(vpin) FROM=${t_fall} TO='${t_fall}+2n'
+.meas tran ipk_rise MAX i(vpin) FROM=${t_rise} TO='${t_rise}+2n'
+.meas tran ipk_fall MIN i(vpin) FROM=${t_fall} TO='${t_fall}+2n'
 
 .control
 run
-write ${raw} v(in) v(out)
+write ${raw} v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin)
 echo ${done}
 .endc
 .end

@@ -1,17 +1,22 @@
 """ssls: the single-supply level shifter (Khan, Wadhwa, Misri; refs/000, Figure 7), small form.
 
 IN comes from a low domain (1.0-1.8 V) whose rail is NOT a pin: the low level is recovered from IN
-itself on the held node VC. Nets keep the article's names:
+itself on the held node VC. Nets keep the article's names (its OUT is our OUTI, see MP4/MN4):
 
     MN2  OUTB <- IN     pulls OUTB low when IN is high (rising edge)
-    MP1  OUTI <- OUTB   latch pull-up of the internal output node
+    MP1  OUTI <- OUTB   latch pull-up of the internal output node; long and narrow, because on the
+                        falling edge it fights MN3 and its current flows on into IN's driver
     MP2  OUTB <- OUTI   latch pull-up of OUTB
-    MN1  OUTI <- OUTB   pulls OUTI low once OUTB is high (completes the falling edge)
+    MN1  OUTI -> IN     gate OUTB: the latch keeper of OUTI's low level. Its source is IN, not VSS
+                        (a change to Figure 7, see the datasheet): with the source at VSS the IN
+                        driver had to beat MN1 through MN3 on every rising edge, a DC fight that a
+                        1x inverter of the 1.2 V domain loses. From IN, OUTI simply follows IN up,
+                        which also weakens MP2 (gate OUTI) just when MN2 must overcome it.
     MP3  VC   <- IN     gate OUTB: charges VC to the IN-high level; kept weak so that VC holds
     MN3  OUTI -> IN     gate VC: on the falling edge IN is low, VC still high: it discharges OUTI
                         into IN against MP1 (the ratio fight that sets the falling delay)
     MPC  VC ~ VDDH      pfet MOS capacitor, gate VC, channel/well at VDDH: holds VC and, at
-                        power-up with IN low, couples VC up with VDDH so that MN3 pins OUTI low
+                        power-up with IN low, couples VC up with VDDH so that MN3 pins OUTI to IN
     MP4/MN4 OUT <- OUTB output inverter in the VDDH domain (design choice, see datasheet):
                         the 20 fF load stays off the latch nodes, so the ratio fight sees only
                         internal capacitance; OUT = not OUTB = OUTI.
@@ -48,7 +53,7 @@ class Device:
 # Connections are fixed by the topology; only the sizes vary.
 CONNECTIONS = {
     #       d       g       s       b
-    "MN1": ("OUTI", "OUTB", "VSS", "VSS"),
+    "MN1": ("OUTI", "OUTB", "IN", "VSS"),
     "MN2": ("OUTB", "IN", "VSS", "VSS"),
     "MN3": ("OUTI", "VC", "IN", "VSS"),
     "MP1": ("OUTI", "OUTB", "VDDH", "VDDH"),
@@ -61,21 +66,22 @@ CONNECTIONS = {
 
 
 def _default_sizes() -> dict[str, MosSpec]:
-    # First cut from the hand estimate in the datasheet (alevel.datasheet.HAND_ESTIMATE).
-    # Every pfet that sits off with VDDH across it is >= 0.25 um long: at L = 0.15 one micron
-    # leaks 149 nA at ff/125 C (KIT_NOTES), more than the whole static-current budget.
+    # Sized for the 1x drive of the 1.2 V domain (issue 5; the reasoning and the numbers are in the
+    # datasheet's hand analysis, alevel.datasheet.HAND_ANALYSIS). Every pfet that sits off with VDDH
+    # across it is >= 0.25 um long: at L = 0.15 one micron leaks 149 nA at ff/125 C (KIT_NOTES),
+    # more than the whole static-current budget.
     return {
-        "MN1": MosSpec("n", 0.84, 0.15),
+        "MN1": MosSpec("n", 0.42, 0.15),  # a keeper only: small, so OUTB and OUTI carry little of it
         "MN2": MosSpec("n", 1.0, 0.15, nf=2),
-        "MN3": MosSpec("n", 1.5, 0.15, nf=2),
-        "MP1": MosSpec("p", 0.42, 0.35),
-        # MP2 alone charges OUTB on the falling edge; the layout's wiring roughly doubles OUTB's
-        # capacitance, so MP2 is the stronger latch pfet and MN2 grows with it for the rising fight.
-        "MP2": MosSpec("p", 0.84, 0.25),
+        "MN3": MosSpec("n", 1.0, 0.15, nf=2),
+        "MP1": MosSpec("p", 0.42, 2.0),  # weak: its current flows through MN3 into IN's driver
+        "MP2": MosSpec("p", 0.84, 0.25, nf=2),  # alone charges OUTB on the falling edge
         "MP3": MosSpec("p", 0.42, 1.0),
-        "MPC": MosSpec("p", 2.0, 2.0),
-        "MP4": MosSpec("p", 0.75, 0.25, nf=2),
-        "MN4": MosSpec("n", 0.84, 0.15),
+        # 16 um^2 of gate: VC drops < 0.1 V as IN falls. One square finger: turned in the layout it
+        # stands beside the latch within the two rows' height (W 2 x 2 fingers, L 4 is 9 um long).
+        "MPC": MosSpec("p", 4.0, 4.0),
+        "MP4": MosSpec("p", 1.0, 0.25, nf=2),
+        "MN4": MosSpec("n", 1.2, 0.15),
     }
 
 

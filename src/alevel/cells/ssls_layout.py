@@ -1,58 +1,89 @@
 """ssls layout: the level shifter of `alevel.cells.ssls` placed and routed on li1 and met1 only.
 
-Floorplan (y up). Every device is `draw_mos` of its MosSpec. The pfets are mirrored so that their
-taps face the VDDH rail and their gates the routing channel; the nfets are not (taps at the VSS
-rail, gates up). Devices that share a drain or a gate stand in one column:
+Floorplan (y up). Every device is `draw_mos` of its MosSpec, most of them without a D rail (see
+DRAWN). The pfets are mirrored (gate rails down), the nfets are not (gate rails up), and the two
+rows are aligned on their gate rails, which face each other across a channel just wide enough for
+poly.2 (0.31 um). MPC stands turned at the right end, its gate rail upright:
 
-    ============================== VDDH (met1) ===============================
-    |  MP4   |  MP1  |  MP2  |   MP3    |      MPC       |  pfets: one nwell, taps up
-    |        |       |       |          |                |
-      ------------ T1 OUTB (li1) ------------            |  li1 tracks of the channel;
-                 ---------- T2 OUTI (li1) --------  gate-+--< VC branch (met1)
-                         ---- T3 IN (li1) ----
-    |  MN4   |  MN1  |  MN2  |   MN3    |    (MPC hangs lower; nothing under it)
-    =============================== VSS (met1) ===============================
+    ============================= VDDH (met1) ==============================
+    |  MP4     :  MP2     :  MP1     |  MP3     |   | MPC (turned; W 4 L 4: |
+    |  OUT d   Z  OUTB s  Z  OUTI d  |  IN  VC--+-s-+-- its gate rail on the |
+    |  OUTB g==Z  OUTI g  Z==OUTB g=====OUTB g  | p | left, drain, source   |
+    |    C1       |          C3                 | i | and well at VDDH)     |
+    |  OUTB g     IN g--+    OUTB g     VC g----+-n-+--                     |
+    |  OUT d      OUTB d|    OUTI d=====OUTI d  | e |                       |
+    |  MN4        MN2  IN    MN1        MN3     |   |                       |
+    ============================== VSS (met1) ==============================
 
-  C1 MP4/MN4  output inverter OUTB -> OUT: gates to T1 by li1 stubs, drains by the OUT strap
-  C2 MP1/MN1  inverter OUTB -> OUTI: gates to T1 by li1 stubs, drains by a strap onto T2
-  C3 MP2/MN2  drains (OUTB) by a strap onto T1; MP2's gate hops over T1 to T2 (the
-              cross-coupling); MN2's gate (IN) rises to T3 by li1
-  C4 MP3/MN3  three met1 straps: IN (MP3 source - T3 - MN3 source), OUTI (MN3 drain up to T2)
-              and VC (MP3 drain - MN3 gate, with a branch along to MPC's gate)
-  MPC         gate VC; drain, source and well at VDDH
+  OUTB  li1 but for one met1 strap: MP4's gate rail, a Z (rail end, an upright li1 in the
+        MP4|MP2 passage, the lower end of MP2's left strip), MP2's right strip, a Z down the MP2|MP1
+        passage to MP1's gate rail, on to MP3's; C1 joins MP4's gate to MN4's, C3 MP1's to MN1's
+        across the channel; the OUTB strap rises from MN2's drain strip to the first Z.
+  OUTI  one met1 shape at the MP2|MP1 passage: from the end of MP2's gate rail up over the Z's
+        upright (the one OUTB-OUTI crossing) to MP1's drain strip, and down to MN1's drain drawn
+        out under it; a met1 bridge from MN1's drain to MN3's drain strip.
+  IN    MN2's gate drawn out right, down the MN2|MN1 passage into MN1's source strip, MN1's source
+        on to MN3's first source strip (li1); the IN strap (met1, the pin) from MN3's last source
+        strip up to MP3's IN strip.
+  VC    MP3's VC strip and MN3's gate on an upright li1 spine, on into MPC's gate rail.
+  OUT   the OUT strap (met1, the pin) on the drain strips of MP4 and MN4.
 
-A strap is vertical met1 with mcons where it lands on li1; the tracks and stubs are li1, so met1
-crosses li1 freely and nothing needs met2. Sources (and MPC's drain) at a supply are joined to
-the device's own tap rail by li1, so each supply is one met1 rail with mcons on the tap rails.
-The latch pair MP1/MP2 sits side by side in the same orientation. Internal nets carry text on
-the label purpose (OUTB on T1, OUTI on T2, VC on its strap) so that extracted names match the
-schematic's; IN, OUT, VDDH and VSS are met1 shapes with text on the pin purpose.
+After R+C extraction the delays are set by the capacitance of OUTB, OUTI and IN, and above all by
+their coupling to each other: so OUTB and OUTI meet only at the one crossing of the latch, IN
+crosses OUTB twice (the OUTB strap over MN2's gate, the IN strap over MP3's), no two of the three
+run side by side, and the devices' own drain rails, which cross their gates, are left out wherever
+the routing can land on a drain strip instead. Straps land on strips at the end next to the gate
+rail, so that little met1 runs beside the gate poly. Supplies are the met1 rails with a met1 drop
+onto each tap rail; sources at a supply join their tap rail by li1. Internal nets carry text on
+the label purpose (OUTB, OUTI, VC on li1) so that extracted names match the schematic's; IN, OUT,
+VDDH and VSS are met1 shapes with text on the pin purpose.
 
 Planted layout faults (`FAULTS`) make each sign-off gate prove that it sees a broken cell.
 """
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import kit
 from ..errors import AlevelError, RuleError
-from ..primitives.mos import DBU, MosLayout, draw_mos
+from ..primitives.mos import DBU, MosLayout, MosSpec, draw_mos
 from .ssls import CELL, CONNECTIONS, Sizes
 
 # name -> what the fault does and which gate must catch it
 FAULTS: dict[str, str] = {
-    "short_out_outb": "li1 track OUTB (T1) runs on under the OUT strap with an mcon: OUT shorted "
+    "short_out_outb": "the OUT strap gets an mcon where it crosses MP4's gate rail: OUT shorted "
                       "to OUTB -> netgen LVS fails",
-    "open_mpc": "the met1 branch from the VC strap to MPC's gate is cut (0.3 um gap): MPC's gate "
-                "floats -> netgen LVS fails",
-    "spacing_cut": "the IN strap grows a met1 tab to 0.10 um from the OUTI strap -> Magic DRC "
+    "open_mpc": "the li1 links from the VC spine to MPC's gate rail are left out: MPC's gate "
+                "floats and VC has no hold capacitor -> netgen LVS fails",
+    "spacing_cut": "the IN strap runs on up over MP3 to 0.10 um under the VDDH rail -> Magic DRC "
                    "met1.2 (KLayout m1.2)",
 }
 
-PFET_ROW = ("MP4", "MP1", "MP2", "MP3", "MPC")  # left to right, abutted, one nwell
-NFET_ROW = ("MN4", "MN1", "MN2", "MN3")  # each under its column partner
+PFET_ROW = ("MP4", "MP2", "MP1", "MP3")  # left to right; MPC stands turned at the right end
+NFET_ROW = ("MN4", "MN2", "MN1", "MN3")
+# How each device is drawn: MosSpec tap / d_rail, and "swap" (the drawn drain carries the
+# schematic's source net and the other way round; netgen permutes them). A D rail crosses every
+# gate of its device, so it couples drain to gate and holds the gate contacts off the diffusion:
+# only MN1 keeps it, as the OUTI li1 that the OUTI met1 lands on. Without its rail a drain strip
+# couples to the gate a third as much as the source strips and rail do (Magic: 0.03 against
+# 0.09 fF), so swapped, the net that must stay apart from the gate takes the drain side: OUTB in
+# MP2 (OUTI on its gate), IN in MP3 (OUTB on its gate). Sources at IN and the swapped OUTB have no
+# tap rail beside them, nor has MN1 (it sits higher than the VSS rail): their bodies are tapped by
+# the neighbours, as is MPC's, which shares the one nwell.
+DRAWN = {
+    "MP4": dict(d_rail=False),
+    "MP2": dict(d_rail=False, tap=False, swap=True),
+    "MP1": dict(d_rail=False),
+    "MP3": dict(d_rail=False, tap=False, swap=True),
+    "MN4": dict(d_rail=False),
+    "MN2": dict(d_rail=False),
+    "MN1": dict(tap=False),
+    "MN3": dict(d_rail=False, tap=False),
+    "MPC": dict(tap=False),
+}
 
 
 def _u(um: float) -> int:
@@ -67,16 +98,19 @@ _STEP = _u(kit.GRID)
 LI_W, LI_S = _r("li.1"), _r("li.3")
 CT = _r("ct.1")  # mcon side
 M1_ENC, M1_END = _r("m1.4"), _r("m1.5")  # met1 over mcon: all round, and on two opposite sides
-M1_S = _r("m1.2")
+M1_W = _r("m1.1")
 CT_S = _r("ct.2")
-STRAP_W = CT + 2 * M1_ENC  # a vertical met1 strap is just wide enough to hold its mcons
-STRAP_PITCH = STRAP_W + M1_S
-TRACK_PITCH = LI_W + LI_S  # li1 tracks of the channel
-IMPLANT_GAP = _r("nsd.2")  # separate devices of a row: implants merge (abut) or keep nsd.2
+# An upright li1 between two devices' rail ends keeps li.3 from both.
+PASS = LI_S + LI_W + LI_S
+# Facing gate rails: their poly bars (licon.8 past the rails) keep poly.2.
+CHANNEL = _r("poly.2") + 2 * _r("licon.8")
 # Power rails as wide as the standard cells' (0.48 um): room for the whole cell's current.
 RAIL_W = _u(0.48)
-CUT = _u(0.3)  # the open in "open_mpc": more than m1.2, so Magic sees two pieces
 SPACING_CUT = _u(0.10)  # the met1 gap of "spacing_cut" (m1.2 is 0.14)
+
+
+def _up(v: int) -> int:
+    return -(-v // _STEP) * _STEP
 
 
 def _down(v: int) -> int:
@@ -87,7 +121,7 @@ def _layer(layout: kdb.Layout, layer: kit.Layer) -> int:
     return layout.layer(layer.layer, layer.datatype)
 
 
-def _probe(spec, trans: kdb.Trans) -> MosLayout:
+def _probe(spec: MosSpec, trans: kdb.Trans) -> MosLayout:
     """Where draw_mos would put the device's rails, without drawing it into the cell."""
     scratch = kdb.Layout()
     scratch.dbu = DBU
@@ -108,6 +142,9 @@ class _Pen:
         self.cell.shapes(_layer(self.layout, layer)).insert(b)
         return b
 
+    def li(self, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
+        return self.box(kit.LI, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
     def text(self, layer: kit.Layer, name: str, at: kdb.Point) -> None:
         self.cell.shapes(_layer(self.layout, layer)).insert(kdb.Text(name, kdb.Trans(at.x, at.y)))
 
@@ -124,34 +161,6 @@ class _Pen:
             raise RuleError(f"ssls layout: mcon {c} does not fit on li1 {li} (mcon must sit on li1)")
         return self.box(kit.MCON, c.left, c.bottom, c.right, c.top)
 
-    def strap(
-        self, m: int, lands: list[tuple[kdb.Box, str]], reach: tuple[int, int] | None = None
-    ) -> kdb.Box:
-        """A vertical met1 strap over the mcon column x = m .. m + CT, with an mcon on each li1 box of
-        `lands`. An end lands either "v" (the strap runs m1.5 past the mcon) or "h" (a pad m1.5 wide
-        to the sides, m1.4 past the end: for an end next to the tap rail, whose met1 is only
-        m1.2 + 2 * m1.4 away). `reach` extends the strap to cover a y range (a branch)."""
-        ends = []
-        for li, pad in lands:
-            c = self.mcon(li, m)
-            if pad == "h":
-                self.box(kit.MET1, m - M1_END, c.bottom - M1_ENC, m + CT + M1_END, c.top + M1_ENC)
-                ends += [c.bottom - M1_ENC, c.top + M1_ENC]
-            else:
-                ends += [c.bottom - M1_END, c.top + M1_END]
-        lo, hi = min(ends), max(ends)
-        if reach:
-            lo, hi = min(lo, reach[0]), max(hi, reach[1])
-        return self.box(kit.MET1, m - M1_ENC, lo, m + CT + M1_ENC, hi)
-
-    def stub(self, x: int, a: kdb.Box, b: kdb.Box) -> kdb.Box:
-        """A vertical li1 stub x .. x + li.1 joining the horizontal li1 boxes a and b across their gap."""
-        for li in (a, b):
-            if x < li.left or x + LI_W > li.right:
-                raise RuleError(f"ssls layout: li1 stub at x = {x} misses li1 {li}")
-        lo, hi = sorted((a, b), key=lambda bx: bx.bottom)
-        return self.box(kit.LI, x, lo.bottom, x + LI_W, hi.top)
-
 
 def _check_fault(fault: str | None) -> None:
     if fault is not None and fault not in FAULTS:
@@ -166,158 +175,256 @@ def _need(ok: bool, what: str) -> None:
         raise RuleError(f"ssls layout does not fit these sizes: {what}")
 
 
+def _check_sizes(specs: dict[str, MosSpec]) -> None:
+    placed = PFET_ROW + NFET_ROW + ("MPC",)
+    if sorted(placed) != sorted(specs):
+        raise AlevelError(f"ssls layout places {placed}; the sizes name {sorted(specs)}")
+    for row, kind in ((PFET_ROW + ("MPC",), "p"), (NFET_ROW, "n")):
+        wrong = [n for n in row if specs[n].kind != kind]
+        if wrong:
+            raise AlevelError(f"ssls layout: {wrong} must be {kind}fets (their row is the {kind}fet row)")
+
+
+def _bridge(pen: "_Pen", layer: kit.Layer, gap: int) -> None:
+    """Fill every horizontal gap narrower than `gap` between two boxes of `layer`, over the height
+    they share: devices set apart for a passage keep one implant and one well."""
+    shapes = pen.cell.shapes(_layer(pen.layout, layer))
+    boxes = [s.box for s in shapes.each() if s.is_box()]
+    for a in boxes:
+        for b in boxes:
+            lo, hi = max(a.bottom, b.bottom), min(a.top, b.top)
+            if 0 < b.left - a.right < gap and hi > lo:
+                pen.box(layer, a.right, lo, b.left, hi)
+
+
+def _drawn(name: str, spec: MosSpec) -> tuple[MosSpec, bool]:
+    """The spec as drawn and whether its drain and source roles are swapped."""
+    opts = dict(DRAWN[name])
+    swap = opts.pop("swap", False)
+    # MP3's IN and VC reach their neighbours sideways only from single end strips (one finger);
+    # wider, its drain rail carries VC and its source strips IN
+    if name == "MP3" and spec.nf > 1:
+        opts.pop("d_rail")
+        swap = False
+    return replace(spec, **opts), swap
+
+
 def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     """The ssls layout (top cell `ssls`, dbu 0.001) for `sizes`, optionally with a planted fault."""
     _check_fault(fault)
     sizes = sizes or Sizes()
-    specs = sizes.specs
-    if sorted(PFET_ROW + NFET_ROW) != sorted(specs):
-        raise AlevelError(f"ssls layout places {PFET_ROW + NFET_ROW}; the sizes name {sorted(specs)}")
-    for row, kind in ((PFET_ROW, "p"), (NFET_ROW, "n")):
-        wrong = [n for n in row if specs[n].kind != kind]
-        if wrong:
-            raise AlevelError(f"ssls layout: {wrong} must be {kind}fets (their row is the {kind}fet row)")
+    _check_sizes(sizes.specs)
+    drawn = {n: _drawn(n, s) for n, s in sizes.specs.items()}
+    specs = {n: d[0] for n, d in drawn.items()}
+    swap3 = drawn["MP3"][1]
+    _need(specs["MP1"].nf == 1, "MP1 with one finger (OUTI lands on its end strip)")
+    _need(specs["MP2"].nf == 2, "MP2 with two fingers (OUTB on its two end strips)")
+    _need(specs["MN3"].nf == 2, "MN3 with two fingers (IN on its two end strips)")
     layout = kdb.Layout()
     layout.dbu = DBU
     top = layout.create_cell(CELL)
     pen = _Pen(top)
     dev: dict[str, MosLayout] = {}
+    # pfets mirrored (gate rail down); MP1 and a swapped MP3 also left-right, so that MP1's drain
+    # faces MP2 and MP3's IN strip faces MP1; nfets upright; MPC turned, its gate rail upright
+    orient = {n: kdb.Trans.M0 for n in PFET_ROW} | {n: kdb.Trans.R0 for n in NFET_ROW}
+    orient |= {"MP1": kdb.Trans.R180, "MPC": kdb.Trans.R90}
+    if swap3:
+        orient["MP3"] = kdb.Trans.R180
+    gn = -CHANNEL  # the p gate rails' bottom is y = 0, the n gate rails' top y = gn
 
-    # ---- pfet row: mirrored (tap on top), abutted, tap rails on one line (bottom at y = 0)
-    x = 0
-    for name in PFET_ROW:
-        m = _probe(specs[name], kdb.Trans(kdb.Trans.M0, 0, 0))
-        dev[name] = draw_mos(top, specs[name], kdb.Trans(kdb.Trans.M0, x - m.bbox.left, -m.rail("b").bottom))
-        x += m.bbox.width()
-    latch_pfets = [dev[n] for n in PFET_ROW if n != "MPC"]  # MPC's column has no channel under it
+    def probe(name: str) -> MosLayout:
+        return _probe(specs[name], kdb.Trans(orient[name], 0, 0))
 
-    # ---- channel: three li1 tracks under the lowest gate rail of the columns C1..C4
-    t1_top = min(d.rail("g").bottom for d in latch_pfets) - LI_S
-    ty = [(t1_top - LI_W - k * TRACK_PITCH, t1_top - k * TRACK_PITCH) for k in range(3)]
+    def place(name: str, x: int, at=lambda p: p.rail("g")) -> MosLayout:
+        """Draw `name` with the box `at` of it starting at x and its gate rail on the channel."""
+        p = probe(name)
+        g = p.rail("g")
+        dy = -g.bottom if specs[name].kind == "p" else gn - g.top
+        dev[name] = draw_mos(top, specs[name], kdb.Trans(orient[name], x - at(p).left, dy))
+        return dev[name]
 
-    # ---- nfet row: tap rails on one line, the tallest gate rail li.3 under the lowest track
-    nprobe = {n: _probe(specs[n], kdb.Trans()) for n in NFET_ROW}
-    reach = max(p.rail("g").top - p.rail("b").bottom for p in nprobe.values())
-    yb = ty[2][0] - LI_S - reach
+    def rails(d: MosLayout) -> tuple[int, int]:  # the x span shared by every rail of a device
+        return d.rail("g").left, d.rail("g").right
 
-    def nfet_at(name: str, dx: int) -> None:
-        dev[name] = draw_mos(top, specs[name], kdb.Trans(dx, yb - nprobe[name].rail("b").bottom))
+    def mcon_low(strip: kdb.Box) -> kdb.Box:  # on a strip's lower end
+        return pen.box(kit.MCON, strip.left, strip.bottom, strip.left + CT, strip.bottom + CT)
 
-    # MN3 starts where MP3 starts, so that the three C4 straps land on both; MN2 and MN1 abut it
-    nfet_at("MN3", dev["MP3"].rail("g").left - nprobe["MN3"].rail("g").left)
-    nfet_at("MN2", dev["MN3"].bbox.left - nprobe["MN2"].bbox.right)
-    nfet_at("MN1", dev["MN2"].bbox.left - nprobe["MN1"].bbox.right)
-    # MN4 centred under MP4, but apart from MN1 by nsd.2 at least (its implants stand alone)
-    p4 = nprobe["MN4"].bbox
-    dx = _down(dev["MP4"].bbox.center().x - p4.center().x)
-    nfet_at("MN4", min(dx, dev["MN1"].bbox.left - IMPLANT_GAP - p4.right))
+    def mcon_high(strip: kdb.Box) -> kdb.Box:  # on a strip's upper end
+        return pen.box(kit.MCON, strip.left, strip.top - CT, strip.left + CT, strip.top)
 
-    # ---- one nwell over the pfet row: fill under the shorter devices of C1..C4 (MPC has its own)
-    nw = kdb.Region(top.shapes(_layer(layout, kit.NWELL)))
-    span = kdb.Box(latch_pfets[0].bbox.left, -10**9, latch_pfets[-1].bbox.right, 10**9)
-    fill = (nw & kdb.Region(span)).bbox()
-    pen.box(kit.NWELL, fill.left, fill.bottom, fill.right, fill.top)
+    g, dr, src = (lambda d: d.rail("g")), (lambda d: d.rail("d")), (lambda d: d.rail("s"))
 
-    # ---- supplies: sources at a supply joined to the tap rail by li1, mcons on every tap rail
+    # ---- the rows, each device placed by the strap or passage that reaches it. MP4|MP2 and
+    # MP2|MP1 leave a passage for an OUTB Z, MN4|MN2 one for OUTB, MN2|MN1 one for IN; MP1|MP3
+    # abut (their gates join)
+    mp4 = place("MP4", 0, at=lambda p: p.bbox)
+    m_out = dr(mp4).left  # OUT strap on MP4's drain strip and MN4's
+    mn4 = place("MN4", m_out, at=lambda p: p.rail("d"))
+    xz1 = rails(mp4)[1] + LI_S  # upright of the MP4|MP2 Z
+    # OUTB strap on the Z's upright, as far from MP2's gate (OUTI) as MN4 lets MN2 go
+    p2 = probe("MN2")
+    m_outb = max(xz1, mn4.bbox.right + dr(p2).left - p2.bbox.left)
+    mn2 = place("MN2", m_outb, at=lambda p: p.rail("d"))
+    mp2 = place("MP2", rails(mp4)[1] + PASS)
+    mp1 = place("MP1", rails(mp2)[1] + PASS)
+    mp3 = place("MP3", mp1.bbox.right, at=lambda p: p.bbox)
+    m_outi = rails(mp2)[1] - CT
+    x_in = rails(mn2)[1] + LI_S  # IN upright, as far from the OUTI drop as it goes
+    # MN1 starts under the MP2|MP1 Z's upright: the C3 join carries it on down to MN1's gate,
+    # clear of the OUTI drop
+    xz2 = rails(mp2)[1] + LI_S
+    mn1 = place("MN1", max(xz2, _up(m_outi + CT + M1_ENC)))
+    # MP2's OUTB strips (left, right), MP3's IN strip and its VC box
+    ob_l, ob_r = mp2.terminals["s"][1], mp2.terminals["s"][-1]
+    in_p, vc_p = (mp3.terminals["d"][0], mp3.terminals["s"][-1]) if swap3 else \
+        (mp3.terminals["s"][1], dr(mp3))
+    m_in = in_p.left  # IN strap on MP3's IN strip and MN3's last source strip
+    mn3 = place("MN3", m_in, at=lambda p: p.terminals["s"][-1])
+    _need(mn4.bbox.right <= mn2.bbox.left and mn1.bbox.right <= mn3.bbox.left,
+          "MN4|MN2 and MN1|MN3 side by side")
+    _need(xz1 <= m_outb and x_in + LI_W + LI_S <= m_outi, "the OUTB strap and the IN passage")
+
+    # ---- MPC: gate rail upright beside the VC spine, its top drain strip under the VDDH rail
+    x_spine = rails(mp3)[1] + LI_S
+    x_gate = x_spine + LI_W + LI_S
+    vddh_bottom = max(d.rail("b").bottom for d in dev.values() if d.terminals["b"]) - M1_ENC
+    mpc_probe = probe("MPC")
+    dy = vddh_bottom + M1_ENC - mpc_probe.terminals["d"][1].bottom
+    dev["MPC"] = mpc = draw_mos(top, specs["MPC"],
+                                kdb.Trans(orient["MPC"], x_gate - g(mpc_probe).left, dy))
+    _need(g(mpc).bottom <= g(mn3).bottom, "MPC's gate rail reaches down to MN3's gate")
+
+    # ---- one nwell over the pfet row and on over MPC; implants joined across the passages
+    row_nw = kdb.Region(top.shapes(_layer(layout, kit.NWELL))) & kdb.Region(
+        kdb.Box(-10**9, -10**9, mpc.bbox.left, 10**9))
+    nw = row_nw.bbox()
+    pen.box(kit.NWELL, nw.left, nw.bottom, mpc.bbox.right, nw.top)
+    for imp in (kit.NSDM, kit.PSDM):
+        _bridge(pen, imp, _r("nsd.2"))
+    # one npc over both rows' gate contacts and the channel (npc spacing between facing rows)
+    npc = kdb.Region(top.shapes(_layer(layout, kit.NPC))) & kdb.Region(
+        kdb.Box(-10**9, -10**9, mpc.bbox.left, 10**9))
+    nb = npc.bbox()
+    pen.box(kit.NPC, nb.left, nb.bottom, nb.right, nb.top)
+
+    # ---- supplies: sources at a supply joined to their tap rail by li1; mcons on every tap rail
+    # under a met1 drop from the supply rail
+    vss_top = min(dev[n].rail("b").top for n in NFET_ROW if dev[n].terminals["b"]) + M1_ENC
+    left, right = min(d.bbox.left for d in dev.values()), max(d.bbox.right for d in dev.values())
+    vddh = pen.box(kit.MET1, left, vddh_bottom, right, vddh_bottom + RAIL_W)
+    vss = pen.box(kit.MET1, left, vss_top - RAIL_W, right, vss_top)
+    _need(all(vss.top < src(dev[n]).bottom for n in NFET_ROW if not dev[n].terminals["b"]),
+          "the VSS rail below the tapless nfets")
     for name, d in dev.items():
-        drain, _, source, _ = CONNECTIONS[name]
+        if not d.terminals["b"]:
+            continue
         supply = "VDDH" if d.spec.kind == "p" else "VSS"
         s, b = d.rail("s"), d.rail("b")
-        if source == supply:
-            pen.box(kit.LI, s.left, min(s.bottom, b.bottom), s.right, max(s.top, b.top))
-        if drain == supply:  # MPC: each drain strip joined to the source rail across li.3
-            for strip in d.terminals["d"][1:]:
-                lo, hi = (strip.top, s.bottom) if s.bottom >= strip.top else (s.top, strip.bottom)
-                pen.box(kit.LI, strip.left, lo, strip.right, hi)
-        n = (b.width() + CT_S) // (CT + CT_S)
+        if CONNECTIONS[name][2] == supply:
+            pen.li(s.left, min(s.bottom, b.bottom), s.right, max(s.top, b.top))
+        n = (b.width() - 2 * M1_END + CT_S) // (CT + CT_S)
         x0 = _down(b.left + (b.width() - n * CT - (n - 1) * CT_S) // 2)
         for k in range(n):
             pen.mcon(b, x0 + k * (CT + CT_S))
-    left = min(d.bbox.left for d in dev.values())
-    right = max(d.bbox.right for d in dev.values())
-    vddh_b = {dev[n].rail("b").bottom for n in PFET_ROW}
-    vss_b = {dev[n].rail("b").top for n in NFET_ROW}
-    _need(len(vddh_b) == 1 and len(vss_b) == 1, "the tap rails of each row on one line")
-    vddh_bottom = vddh_b.pop() - M1_ENC
-    vddh = pen.box(kit.MET1, left, vddh_bottom, right, vddh_bottom + RAIL_W)
-    vss_top = vss_b.pop() + M1_ENC
-    vss = pen.box(kit.MET1, left, vss_top - RAIL_W, right, vss_top)
+        lo, hi = x0 - M1_END, x0 + n * CT + (n - 1) * CT_S + M1_END
+        if supply == "VDDH":
+            pen.box(kit.MET1, lo, b.bottom - M1_ENC, hi, vddh.top)
+        else:
+            pen.box(kit.MET1, lo, vss.bottom, hi, b.top + M1_ENC)
+    # MP2 (swapped, no tap): its drain strip is the VDDH source, a met1 drop from the rail
+    c = mcon_high(dr(mp2))
+    pen.box(kit.MET1, c.left - M1_ENC, c.bottom - M1_END, c.right + M1_ENC, vddh.top)
+    # MPC: drain and source at VDDH; its top drain strip joins the source rail and takes the mcons
+    ms, md = src(mpc), mpc.terminals["d"][1]
+    pen.li(md.right, md.bottom, ms.left, md.top)
+    n = (md.width() - 2 * M1_END + CT_S) // (CT + CT_S)
+    for k in range(n):
+        pen.mcon(md, md.left + M1_END + k * (CT + CT_S))
 
-    mp4, mp1, mp2, mp3, mpc = (dev[n] for n in PFET_ROW)
-    mn4, mn1, mn2, mn3 = (dev[n] for n in NFET_ROW)
-    g, dr, src = (lambda d: d.rail("g")), (lambda d: d.rail("d")), (lambda d: d.rail("s"))
+    # ---- OUTB, all li1 but for the OUTB strap (MN2's drain up to the first Z)
+    # Z at MP4|MP2: MP4's gate rail, up the passage, into the lower end of MP2's left strip
+    link_lo = ob_l.bottom
+    pen.li(rails(mp4)[1], g(mp4).bottom, xz1 + LI_W, g(mp4).top)
+    pen.li(xz1, g(mp4).bottom, xz1 + LI_W, link_lo + LI_W)
+    z1 = pen.li(xz1, link_lo, ob_l.right, link_lo + LI_W)
+    # Z at MP2|MP1: the lower end of MP2's right strip, down the passage, MP1's gate rail
+    pen.li(ob_r.left, link_lo, xz2 + LI_W, link_lo + LI_W)
+    pen.li(xz2, g(mp1).bottom, xz2 + LI_W, link_lo + LI_W)
+    pen.li(xz2, g(mp1).bottom, rails(mp1)[0], g(mp1).top)
+    # MP1's gate rail on to MP3's; MP4's gate down to MN4's (C1), MP1's to MN1's (C3)
+    pen.li(rails(mp1)[1], g(mp1).bottom, rails(mp3)[0], g(mp1).top)
+    j1 = max(rails(mn4)[0], rails(mp4)[0])
+    _need(j1 + LI_W <= m_out - M1_ENC, "the C1 join clear of the OUT strap")
+    pen.li(j1, g(mn4).bottom, j1 + LI_W, g(mp4).top)
+    pen.li(rails(mn1)[0], g(mn1).bottom, rails(mn1)[0] + LI_W, g(mp1).top)
+    # the OUTB strap: MN2's drain strip, from its upper end (the least met1 beside MN2's gates,
+    # IN), up across MN2's gate rail to the first Z
+    c_t, c_b = pen.mcon(z1, m_outb), mcon_high(dr(mn2))
+    _need(c_b.left == m_outb, "MN2's drain strip under the OUTB strap")
+    pen.box(kit.MET1, m_outb - M1_ENC, c_b.bottom - M1_END, m_outb + CT + M1_ENC, c_t.top + M1_END)
 
-    # ---- C4 (MP3/MN3) strap columns: IN left, VC right, OUTI between
-    m_in = max(src(mp3).left, src(mn3).left)
-    m_vc = min(dr(mp3).right, g(mn3).right) - CT
-    m_outi = _down((m_in + m_vc) // 2)
-    _need(m_outi - m_in >= STRAP_PITCH and m_vc - m_outi >= STRAP_PITCH,
-          "MP3/MN3 are too narrow for the IN, OUTI and VC straps side by side")
-    # ---- C1 (MP4/MN4): OUT strap at the left end of both drain rails, gate stubs at the right ends
-    m_out = max(dr(mp4).left, dr(mn4).left)
-    # ---- C2 (MP1/MN1): OUTI strap at the right end of both drain rails, gate stubs at the left
-    m_drn1 = min(dr(mp1).right, dr(mn1).right) - CT
-    _need(max(g(mp1).left, g(mn1).left) + LI_W + LI_S <= m_drn1, "MP1/MN1 gate stubs clear of T2")
-    # ---- C3 (MP2/MN2): OUTB strap at the right end of the drains, MP2's gate hop at the left
-    m_drn2 = min(dr(mp2).right, dr(mn2).right) - CT
-    m_hop = g(mp2).left
-    _need(m_drn2 - m_hop >= STRAP_PITCH and m_hop - m_drn1 >= STRAP_PITCH,
-          "C3 straps (MP2 gate hop, OUTB drains) keep m1.2 from each other and from C2's")
-    x_in2 = g(mn2).right - LI_W  # MN2's gate stub up to T3
+    # ---- OUTI: MN1's drain drawn out left under the drop; one met1 shape joins MP2's gate, MP1's
+    # drain strip (over the MP2|MP1 Z, under the Z's link) and MN1's drain; a met1 bridge over
+    # MN3's first source strip joins MN1's drain to MN3's
+    mn1_d = pen.li(m_outi, dr(mn1).bottom, rails(mn1)[0], dr(mn1).top)
+    c_g = pen.mcon(g(mp2), m_outi)
+    c_n = pen.mcon(mn1_d, m_outi)
+    d1 = dr(mp1)  # its drain strip
+    c_d = mcon_low(d1)
+    gap_lo, gap_hi = g(mp2).top, link_lo
+    _need(gap_hi - gap_lo >= M1_W + 2 * _STEP, "room for met1 between MP2's gate rail and the Zs")
+    mid_lo = gap_lo + _down((gap_hi - gap_lo - M1_W) // 2)
+    mid_hi = mid_lo + M1_W
+    _need(c_d.bottom >= mid_lo and c_g.top <= mid_hi, "the OUTI bar between the contacts")
+    pen.box(kit.MET1, m_outi - M1_ENC, c_n.bottom - M1_END, m_outi + CT + M1_ENC, mid_hi)
+    pen.box(kit.MET1, m_outi - M1_ENC, mid_lo, d1.left + CT + M1_ENC, mid_hi)
+    pen.box(kit.MET1, d1.left - M1_ENC, mid_lo, d1.left + CT + M1_ENC, c_d.top + M1_END)
+    d3 = dr(mn3)  # its drain strip
+    c_1 = pen.mcon(dr(mn1), rails(mn1)[1] - CT)
+    c_3 = pen.box(kit.MCON, d3.left, c_1.bottom, d3.right, c_1.top)
+    _need(d3.contains(c_3.p1) and d3.contains(c_3.p2), "MN3's drain strip level with MN1's drain")
+    pen.box(kit.MET1, c_1.left - M1_END, c_1.bottom - M1_ENC, c_3.right + M1_END, c_1.top + M1_ENC)
 
-    # the three tracks, each from its leftmost to its rightmost connection
-    x_t1 = (min(g(mp4).right, g(mn4).right) - LI_W, g(mp3).left + LI_W)
-    t1 = pen.box(kit.LI, x_t1[0], ty[0][0], x_t1[1], ty[0][1])  # OUTB
-    t2 = pen.box(kit.LI, m_drn1, ty[1][0], m_outi + CT, ty[1][1])  # OUTI
-    t3 = pen.box(kit.LI, x_in2, ty[2][0], m_in + CT, ty[2][1])  # IN
+    # ---- IN: MN2's gate drawn out right, down the MN2|MN1 passage into MN1's source strip; MN1's
+    # source on to MN3's first source strip; the IN strap from MN3's last source strip to MP3's IN
+    # strip, both on their ends next to the gates
+    pen.li(rails(mn2)[1], g(mn2).bottom, x_in + LI_W, g(mn2).top)
+    s1 = mn1.terminals["s"][1]
+    pen.li(x_in, s1.top - LI_W, x_in + LI_W, g(mn2).top)
+    pen.li(x_in, s1.top - LI_W, s1.right, s1.top)
+    pen.li(rails(mn1)[1], src(mn1).bottom, mn3.terminals["s"][1].right, src(mn1).top)
+    c_p = mcon_low(in_p)
+    c_n3 = mcon_high(mn3.terminals["s"][-1])
+    strap_in = pen.box(kit.MET1, m_in - M1_ENC, c_n3.bottom - M1_END, m_in + CT + M1_ENC,
+                       c_p.top + M1_END)
 
-    # OUTB: gates of MP4 MN4 MP1 MN1 MP3 onto T1 by li1, MP2/MN2 drains by the C3 strap
-    pen.stub(g(mp4).right - LI_W, g(mp4), t1)
-    pen.stub(g(mn4).right - LI_W, g(mn4), t1)
-    pen.stub(g(mp1).left, g(mp1), t1)
-    pen.stub(g(mn1).left, g(mn1), t1)
-    pen.stub(g(mp3).left, g(mp3), t1)
-    pen.strap(m_drn2, [(dr(mp2), "v"), (t1, "v"), (dr(mn2), "v")])
-    # OUTI: MP1/MN1 drains, MP2's gate (hop over T1) and MN3's drain, all on T2
-    pen.strap(m_drn1, [(dr(mp1), "v"), (t2, "v"), (dr(mn1), "v")])
-    pen.strap(m_hop, [(g(mp2), "v"), (t2, "v")])
-    outi = pen.strap(m_outi, [(t2, "v"), (dr(mn3), "v")])
-    # IN: MN2's gate by li1 to T3; the IN strap joins T3 and the sources of MP3 and MN3
-    pen.stub(x_in2, g(mn2), t3)
-    strap_in = pen.strap(m_in, [(src(mp3), "h"), (t3, "v"), (src(mn3), "h")])
-    # OUT: the drains of MP4 and MN4
-    out = pen.strap(m_out, [(dr(mp4), "v"), (dr(mn4), "v")])
-    # VC: MP3's drain to MN3's gate, and a met1 branch along to the left end of MPC's gate rail
-    gc = g(mpc)
-    yc = gc.center().y
-    branch = (yc - STRAP_W // 2, yc + STRAP_W // 2)
-    _need(gc.left >= m_vc + CT + M1_ENC + M1_S, "MPC's gate rail clear of the VC strap")
-    strap_vc = pen.strap(m_vc, [(dr(mp3), "v"), (g(mn3), "v")], reach=branch)
-    pen.mcon(gc, gc.left)
-    b0, b1 = m_vc - M1_ENC, gc.left + CT + M1_END
-    if fault == "open_mpc":
-        mid = _down((b0 + b1) // 2)
-        pen.box(kit.MET1, b0, branch[0], mid - CUT // 2, branch[1])
-        pen.box(kit.MET1, mid + CUT // 2, branch[0], b1, branch[1])
-    else:
-        pen.box(kit.MET1, b0, branch[0], b1, branch[1])
+    # ---- VC: MP3's drain and MN3's gate on the spine; on into MPC's gate rail
+    vc_y = (vc_p.bottom, vc_p.bottom + LI_W)
+    spine = pen.li(x_spine, g(mn3).bottom, x_spine + LI_W, vc_y[1])
+    x_end = x_spine + LI_W if fault == "open_mpc" else x_gate + LI_W
+    pen.li(vc_p.right, vc_y[0], x_end, vc_y[1])
+    pen.li(rails(mn3)[1], g(mn3).bottom, x_end, g(mn3).top)
+
+    # ---- OUT: the drain strips of MP4 and MN4
+    c_o = (mcon_low(dr(mp4)), mcon_high(dr(mn4)))
+    _need(c_o[0].left == c_o[1].left, "MN4's drain strip under MP4's")
+    out = pen.box(kit.MET1, m_out - M1_ENC, c_o[1].bottom - M1_END, m_out + CT + M1_ENC,
+                  c_o[0].top + M1_END)
 
     # ---- planted faults on the routing
     if fault == "short_out_outb":
-        _need(t1.left - m_out >= CT, "room for T1 to run on under the OUT strap")
-        pen.mcon(pen.box(kit.LI, m_out, t1.bottom, t1.left, t1.top), m_out)
+        pen.mcon(g(mp4), m_out)
     elif fault == "spacing_cut":
-        lo, hi = max(strap_in.bottom, outi.bottom), min(strap_in.top, outi.top)
-        _need(hi - lo >= _u(0.4), "IN and OUTI straps side by side for 0.4 um")
-        mid = _down((lo + hi) // 2)
-        pen.box(kit.MET1, strap_in.right, mid - _u(0.2), outi.left - SPACING_CUT, mid + _u(0.2))
+        pen.box(kit.MET1, strap_in.left, strap_in.top - M1_W, strap_in.right,
+                vddh.bottom - SPACING_CUT)
 
     # ---- names: internal nets on the label purpose, ports on the pin purpose
-    pen.text(kit.LI_LABEL, "OUTB", t1.center())
-    pen.text(kit.LI_LABEL, "OUTI", t2.center())
-    pen.text(kit.MET1_LABEL, "VC", strap_vc.center())
-    pen.pin("IN", strap_in & kdb.Box(strap_in.left, t3.bottom, strap_in.right, t1.top))
-    pen.pin("OUT", out & kdb.Box(out.left, g(mn4).top, out.right, g(mp4).bottom))
+    pen.text(kit.LI_LABEL, "OUTB", src(mp2).center())
+    pen.text(kit.LI_LABEL, "OUTI", dr(mn1).center())
+    pen.text(kit.LI_LABEL, "VC", spine.center())
+    pen.pin("IN", strap_in)
+    pen.pin("OUT", out)
     pen.pin("VDDH", vddh)
     pen.pin("VSS", vss)
 

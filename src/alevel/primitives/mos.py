@@ -11,6 +11,11 @@ Layout plan (gates vertical, fingers side by side along x; y grows upwards):
 The four rails span the device, so a cell routes to any of them from the side or drops mcon/met1 on
 them (`land_met1`); neighbouring rails are spaced so that their met1 landings keep m1.2 as well.
 Devices abut along x into a row: `MosLayout.bbox` carries half the diff spacing on each side.
+
+A device with one drain strip (nf <= 2) may leave out its D rail (`MosSpec.d_rail`): the D rail
+crosses every gate between the diffusion and the gate contacts, so it couples drain to gate
+(about 0.15 fF for W 0.42 L 1, Magic) and holds the gate contacts ~0.4 um off the diffusion.
+Without it the G rail comes down to li.3 over the strips and the cell lands on the drain strip.
 """
 from __future__ import annotations
 
@@ -56,6 +61,7 @@ class MosSpec:
     l: float
     nf: int = 1
     tap: bool = True  # draw the body tap rail; without it the cell must tap the body itself
+    d_rail: bool = True  # draw the D rail; without it (nf <= 2) the cell lands on the drain strip
 
     def __post_init__(self) -> None:
         if self.kind not in KINDS:
@@ -64,6 +70,9 @@ class MosSpec:
             )
         if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
             raise RuleError(f"nf = {self.nf!r}: the number of fingers is a whole number >= 1")
+        if not self.d_rail and self.nf > 2:
+            raise RuleError(f"nf = {self.nf} has {(self.nf + 1) // 2} drain strips: only a device "
+                            "with one (nf <= 2) can leave out its D rail (d_rail=False)")
         what_w, what_l = "w (width per finger)", "l (gate length)"
         w = kit.at_least(kit.on_grid(self.w, what_w), "difftap.2", what_w)
         l = kit.at_least(kit.on_grid(self.l, what_l), "poly.1a", what_l)
@@ -109,7 +118,8 @@ def hdl21_module(spec: MosSpec, name: str | None = None) -> h.Module:
 class MosLayout:
     """Where a drawn device can be reached. Boxes are li1, in dbu, in the cell's coordinates.
 
-    terminals["s"] / ["d"]: the rail first, then each S (D) strip from left to right;
+    terminals["s"] / ["d"]: the rail first, then each S (D) strip from left to right; without
+    a D rail (d_rail=False) terminals["d"] is the one drain strip alone, so rail("d") is the strip;
     terminals["g"] / ["b"]: the gate rail / the tap rail (no "b" box without a tap).
     bbox: the abutment box: same-kind devices placed box to box keep every spacing rule."""
 
@@ -172,7 +182,7 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
     s_rail = (strip_lo - _r("li.3") - rail_h, strip_lo - _r("li.3"))  # clear of the D strips
     d_rail = (strip_hi + _r("li.3"), strip_hi + _r("li.3") + rail_h)  # clear of the S strips
     g_lo = max(
-        d_rail[1] + track,
+        d_rail[1] + track if spec.d_rail else strip_hi + _r("li.3"),
         w + _r("licon.14"),
         # Magic keeps a poly contact off the psdm of p-diff (licon.9 + psdm.5a, KIT_NOTES)
         w + (_r("licon.9") + _r("nsd.5a") if is_p else 0),
@@ -216,12 +226,13 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
         if j % 2 == 0:
             strips["s"].append(put(kit.LI, x, s_rail[0], x + lc, strip_hi))
         else:
-            strips["d"].append(put(kit.LI, x, strip_lo, x + lc, d_rail[1]))
-    rails = {
-        "s": put(kit.LI, left, s_rail[0], right, s_rail[1]),
-        "d": put(kit.LI, left, d_rail[0], right, d_rail[1]),
-    }
-    terminals = {t: (rails[t], *strips[t]) for t in ("s", "d")}
+            d_top = d_rail[1] if spec.d_rail else strip_hi
+            strips["d"].append(put(kit.LI, x, strip_lo, x + lc, d_top))
+    terminals = {"s": (put(kit.LI, left, s_rail[0], right, s_rail[1]), *strips["s"])}
+    if spec.d_rail:
+        terminals["d"] = (put(kit.LI, left, d_rail[0], right, d_rail[1]), *strips["d"])
+    else:
+        terminals["d"] = tuple(strips["d"])
     terminals["g"] = (g_rail,)
 
     # body tap strip under the S rail; the implants of diff and tap meet at y = -imp

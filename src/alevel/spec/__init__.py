@@ -45,13 +45,22 @@ class Row:
 
 
 @dataclass(frozen=True)
+class MonteCarlo:
+    """Fixed-seed mismatch runs: seeds 1..samples at each corner, for each bench named."""
+
+    corners: list[tuple[str, int]] = field(default_factory=list)
+    samples: int = 0
+    benches: list[str] = field(default_factory=list)
+
+
+@dataclass(frozen=True)
 class Spec:
     conditions: dict
     ci_corners: list[tuple[str, int]]
     full_corners: list[tuple[str, int]]
     rows: dict[str, Row]
-    ci_mc: tuple[list[tuple[str, int]], int] = ([], 0)  # (corners, samples)
-    full_mc: tuple[list[tuple[str, int]], int] = ([], 0)
+    ci_mc: MonteCarlo = field(default_factory=MonteCarlo)
+    full_mc: MonteCarlo = field(default_factory=MonteCarlo)
 
     def row(self, row_id: str) -> Row:
         try:
@@ -81,14 +90,18 @@ def load_spec(path: Path = TABLE) -> Spec:
     def corners(table: dict) -> list[tuple[str, int]]:
         return [(c, int(t)) for c, t in table["corners"]]
 
-    def mc(table: dict) -> tuple[list[tuple[str, int]], int]:
+    def mc(table: dict) -> MonteCarlo:
         m = table.get("mc")
         if m is None:
-            return [], 0
+            return MonteCarlo()
         bad = [c for c, _ in corners(m) if not c.endswith("_mm")]
         if bad:
             raise SpecError(f"{path}: Monte Carlo corners must be mismatch sections (*_mm): {bad}")
-        return corners(m), int(m["samples"])
+        benches = list(m.get("benches", []))
+        known = {r.bench for r in rows.values()}
+        if unknown := [b for b in benches if b not in known]:
+            raise SpecError(f"{path}: Monte Carlo names bench(es) {unknown} that no row uses ({sorted(known)})")
+        return MonteCarlo(corners(m), int(m["samples"]), benches)
 
     return Spec(cond, corners(d["ci"]), corners(d["full"]), rows, mc(d["ci"]), mc(d["full"]))
 
@@ -122,10 +135,14 @@ class Figure:
     corner: str
     temp: float
     vddl: float
-    netlist: str  # "sch" or "rcx"
-    what: str = ""  # e.g. "rise", "fall"
+    netlist: str  # "sch", "rcx", or "fault:<name>" for a planted fault's view
+    what: str = ""  # e.g. "rise", "fall", "IN high"
     pass_: bool | None = None
     extra: dict = field(default_factory=dict)
+    drive: str = "1x"  # how IN was driven: 1x (the rows' condition), 2x or ideal
+    # the row whose limit holds this figure, when it is not its own row's: the edges that the
+    # powerup and hold rows ask for after the held period are held against the delay limit
+    against: str | None = None
 
     def to_json(self) -> dict:
         d = asdict(self)
@@ -145,7 +162,8 @@ def holds(value: float | None, limit: float | None, sense: str) -> bool:
 def check(figures: list[Figure], spec: Spec) -> list[Figure]:
     """Set each figure's limit and verdict from the table (the table, not the bench, owns limits)."""
     for f in figures:
-        row = spec.row(f.row)
+        spec.row(f.row)  # the figure's own row must exist
+        row = spec.row(f.against or f.row)
         f.limit = row.limit
         f.unit = row.unit
         f.pass_ = holds(f.value, row.limit, row.sense)

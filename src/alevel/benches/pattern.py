@@ -1,0 +1,142 @@
+"""Pattern bench (pattern.sp): row "pattern", a PRBS7 at 100 Mb/s with VDDL stepped while it runs.
+
+Every bit is sampled at the end of its bit time: a 1 needs OUT >= 90 % of VDDH, a 0 needs OUT <=
+10 % (issue 5); the figure is the number of bits that fail. The waveform also gives every edge's
+delay (50 % of IN to 50 % of OUT, thresholds at the VDDL of the moment): at VDDL 1.2 V these are the
+independent check of the delay bench, a different deck with a different history before each edge.
+The "check" method runs the same pattern with Gear integration and a different time step: the
+bit errors must agree, and the edge delays within the cross-check tolerance.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+from ..kit import Kit
+from .common import Case, bit_points, common_values, seconds
+from .delay import crossing
+
+RATE = 100e6
+TBIT = 1 / RATE
+T0 = 20e-9  # the pattern starts here, after the preset edge at 5 ns
+LEVELS = (1.2, 1.5, 1.8, 1.5, 1.2)  # VDDL of each segment (issue 5)
+BITS_PER_LEVEL = 64  # >= 60 (issue 5)
+STEP_AT = 0.5  # VDDL moves in the middle of a bit ...
+STEP_TIME = 2e-9  # ... over this long
+HIGH, LOW = 0.9, 0.1  # a 1 needs OUT >= 90 % of VDDH, a 0 <= 10 %
+STEPS = {"main": (10e-12, ""), "check": (4e-12, ".options method=gear")}  # (max step, method line)
+
+
+def prbs7(n: int, seed: int = 0x7F) -> list[int]:
+    """PRBS7 (x^7 + x^6 + 1), the first n bits from a seed of all ones."""
+    state, out = seed, []
+    for _ in range(n):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        out.append((state >> 6) & 1)
+        state = ((state << 1) | bit) & 0x7F
+    return out
+
+
+def bits() -> list[int]:
+    return prbs7(BITS_PER_LEVEL * len(LEVELS))
+
+
+def vddl_at_bit(k: int) -> float:
+    return LEVELS[k // BITS_PER_LEVEL]
+
+
+def vddl_pwl() -> list[tuple[float, float]]:
+    pts = [(0.0, LEVELS[0])]
+    for i in range(1, len(LEVELS)):
+        t = T0 + (i * BITS_PER_LEVEL - 1 + STEP_AT) * TBIT
+        pts += [(t, LEVELS[i - 1]), (t + STEP_TIME, LEVELS[i])]
+    return pts + [(t_stop(), LEVELS[-1])]
+
+
+def t_stop() -> float:
+    return T0 + len(bits()) * TBIT
+
+
+def deck(case: Case, kit: Kit) -> str:
+    b = bits()
+    levels = [(0.0, 1), (5e-9, 0)] + [(T0 + k * TBIT, v) for k, v in enumerate(b)]
+    tstep, method = STEPS[case.method]
+    vl = vddl_pwl()
+    steps_text = " -> ".join(f"{v:g} V" for v in LEVELS) + f", {BITS_PER_LEVEL} bits each, {STEP_TIME * 1e9:g} ns steps"
+    return ngspice.render(
+        "pattern.sp", **common_values(case, kit, bit_points(levels, t_stop()), vl), rate_text=f"{RATE / 1e6:g} Mb/s",
+        steps_text=steps_text, t0=f"{T0:g}", tbit=f"{TBIT:g}", method=method or "* trapezoidal rule (ngspice's default)",
+        tstep=f"{tstep:g}", tstop=seconds(t_stop()), raw=f"{case.name}.raw", done=ngspice.DONE,
+    )
+
+
+@dataclass(frozen=True)
+class Edge:
+    bit: int  # the bit that starts with this edge
+    rising: bool
+    vddl: float
+    delay: float | None  # None: OUT never crossed before the next edge of IN
+
+
+@dataclass(frozen=True)
+class PatternResult:
+    case: Case
+    errors: int
+    failed_bits: list[int]
+    worst_margin: float  # V: the smallest distance of a sample from its threshold (negative = error)
+    edges: list[Edge]
+    raw: Path
+
+    def worst_delay(self, rising: bool, vddl: float) -> float | None:
+        """The slowest edge of one sense at one VDDL (None when any such edge never came)."""
+        ds = [e.delay for e in self.edges if e.rising == rising and abs(e.vddl - vddl) < 1e-9]
+        return None if not ds or None in ds else max(ds)
+
+
+def analyse(case: Case, raw: Path) -> PatternResult:
+    w = ngspice.read_raw(raw)
+    errors, failed, margin, edges = analyse_wave(w["time"], w["v(in)"], w["v(out)"], case.vddh, bits())
+    return PatternResult(case, errors, failed, margin, edges, raw)
+
+
+def analyse_wave(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, vddh: float,
+                 b: list[int]) -> tuple[int, list[int], float, list[Edge]]:
+    """Bit errors, the failing bits, the worst sample margin and every edge's delay of a pattern
+    run: bit k is sampled at the end of its bit time (T0 + (k+1) TBIT)."""
+    failed, margins = [], []
+    for k, v in enumerate(b):
+        ts = T0 + (k + 1) * TBIT - 1e-12  # the end of bit k
+        o = float(np.interp(ts, t, vout))
+        m = o - HIGH * vddh if v else LOW * vddh - o
+        margins.append(m)
+        if m < 0:
+            failed.append(k)
+    edges = []
+    prev = 0  # the preset edge left IN low before the pattern
+    for k, v in enumerate(b):
+        if v != prev:
+            tk = T0 + k * TBIT
+            vl = vddl_at_bit(k)
+            t_in = crossing(t, vin, vl / 2, tk, bool(v))
+            t_out = crossing(t, vout, vddh / 2, tk, bool(v))
+            # an OUT crossing after the level has ended belongs to a later edge
+            ok = t_in is not None and t_out is not None and t_out < tk + TBIT * _run_length(b, k)
+            edges.append(Edge(k, bool(v), vl, (t_out - t_in) if ok else None))
+        prev = v
+    return len(failed), failed, min(margins), edges
+
+
+def _run_length(b: list[int], k: int) -> int:
+    """How many bits the level that starts at bit k lasts."""
+    n = 1
+    while k + n < len(b) and b[k + n] == b[k]:
+        n += 1
+    return n
+
+
+def run(case: Case, run_dir: Path, kit: Kit) -> PatternResult:
+    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, [], raw=True)
+    return analyse(case, res.raw)

@@ -1,0 +1,258 @@
+"""Which benches run for ssls, at which corners and on which views; their figures and checks.
+
+`cases()` turns the spec table's corner sets into bench runs, `run()` runs them (one ngspice
+thread each, `jobs` at a time, one run folder each), and `figures()` turns what the benches
+measured into spec figures, plus the independent checks:
+
+  delay            <-> pattern   the same edges at VDDL 1.2 V in another deck (other history, step)
+  static (.tran)   <-> .op       settled currents by two analyses
+  pattern (trap)   <-> Gear      bit errors and edge delays with another integration method and step
+  powerup, hold    <-> Gear      held level and the edges after it, another method and step
+"""
+from __future__ import annotations
+
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import Callable
+
+from .. import spec as specmod
+from ..errors import AlevelError
+from ..kit import Kit
+from . import delay, held, pattern, static
+from .common import Case
+
+# how close an independent check must come, per pairing (relative; absolute floor in the unit)
+AGREE = {
+    "delay~pattern": (0.03, 0.0),  # same edge, same integrator: observed < 0.5 %
+    "static~op": (0.02, 1e-13),  # observed < 1 %; 0.1 pA floor for the pA currents at cold
+    "pattern~gear": (0.03, 0.0),
+    "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
+}
+LEVEL_TOL = 0.01  # the deck's own levels read back from its waveform
+BENCHES = ("delay", "static", "pattern", "powerup", "hold")
+
+
+def say(msg: str) -> None:
+    print(f"[alevel {time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+# --------------------------------------------------------------------------- cases
+def _row_vddl(sp: specmod.Spec) -> float:
+    return sp.conditions["vddl"]
+
+
+def cases(sp: specmod.Spec, views: dict[str, Path], short: bool, benches=BENCHES) -> list[Case]:
+    """Every run of the short form (CI) or of the full set (make ssls), on each view in `views`
+    (e.g. {"sch": ..., "rcx": ...}); mismatch samples run on the schematic only."""
+    c = sp.conditions
+    corners = sp.ci_corners if short else sp.full_corners
+    mc = sp.ci_mc if short else sp.full_mc
+    load = sp.row("delay").extra["load"]
+    base = dict(vddh=c["vddh"], load=load)
+    out: list[Case] = []
+
+    def add(bench: str, corner: str, temp: float, method: str = "main", **kw) -> None:
+        for nl, path in views.items():
+            out.append(Case(bench, corner, temp, nl, path, **{**base, "vddl": _row_vddl(sp), "method": method, **kw}))
+
+    for bench in benches:
+        if bench == "delay":
+            for corner, temp in corners:
+                for drive in c["drives"]:
+                    for vddl in sp.row("delay").extra["vddl"]:
+                        add("delay", corner, temp, drive=drive, vddl=vddl)
+                for vddl in sp.row("vddl_1v0").extra["vddl"]:
+                    add("delay", corner, temp, drive=c["drive"], vddl=vddl)
+        elif bench == "static":
+            # the static row binds at 125 C: every process corner there, plus the corner set
+            t_row = sp.row("static_current").extra["temp"]
+            points = list(dict.fromkeys(list(corners) + [(k, t_row) for k, _ in corners]))
+            for corner, temp in points:
+                for method in ("main", "check"):
+                    add("static", corner, temp, method, drive=c["drive"])
+        elif bench == "pattern":
+            for corner, temp in corners:
+                add("pattern", corner, temp, drive=c["drive"])
+            sch = {k: v for k, v in views.items() if k == "sch"} or views
+            for corner, temp in corners:  # the Gear re-run on the schematic: 2x the time of a run
+                for nl, path in sch.items():
+                    out.append(Case("pattern", corner, temp, nl, path, **base, vddl=_row_vddl(sp),
+                                    drive=c["drive"], method="check"))
+        elif bench in ("powerup", "hold"):
+            row = sp.row(bench)
+            temps = [row.extra["temp"]] if "temp" in row.extra else None
+            points = corners if temps is None else list(dict.fromkeys((k, temps[0]) for k, _ in corners))
+            for corner, temp in points:
+                for method in ("main", "check"):
+                    add(bench, corner, temp, method, drive=c["drive"])
+        else:
+            raise AlevelError(f"unknown bench {bench!r}; ssls has {', '.join(BENCHES)}")
+
+    if "sch" in views:
+        for bench in (b for b in mc.benches if b in benches):
+            for corner, temp in mc.corners:
+                for seed in range(1, mc.samples + 1):
+                    out.append(Case(bench, corner, temp, "sch", views["sch"], **base, vddl=_row_vddl(sp),
+                                    drive=c["drive"], seed=seed))
+    return out
+
+
+# --------------------------------------------------------------------------- running
+def runner(sp: specmod.Spec) -> Callable:
+    settle = sp.row("delay").limit  # OUT must be low once the delay limit has passed
+
+    def run_one(case: Case, run_dir: Path, kit: Kit):
+        if case.bench == "delay":
+            return delay.run(case, run_dir, kit)
+        if case.bench == "static":
+            return static.run(case, run_dir, kit)
+        if case.bench == "pattern":
+            return pattern.run(case, run_dir, kit)
+        if case.bench in ("powerup", "hold"):
+            return held.run(case, run_dir, kit, settle)
+        raise AlevelError(f"unknown bench {case.bench!r}; ssls has {', '.join(BENCHES)}")
+
+    return run_one
+
+
+def summary_line(r) -> str:
+    ps = lambda v: "none" if v is None else f"{v * 1e12:.0f} ps"  # noqa: E731
+    b = r.case.bench
+    if b == "delay":
+        return f"rise {ps(r.meas['tplh'])}, fall {ps(r.meas['tphl'])}"
+    if b == "static":
+        m = r.meas
+        na = lambda v: "none" if v is None else f"{v * 1e9:.3g} nA"  # noqa: E731
+        return f"I(VDDH) {na(m['ivddh_high'])}/{na(m['ivddh_low'])}, I(IN) {na(m['iin_high'])}/{na(m['iin_low'])} (IN high/low)"
+    if b == "pattern":
+        return f"{r.errors} bit errors, worst margin {r.worst_margin * 1e3:.0f} mV"
+    m = r.meas
+    mv = "none" if m["out_max"] is None else f"{m['out_max'] * 1e3:.1f} mV"
+    return f"OUT max {mv}, then rise {ps(m['tplh'])}, fall {ps(m['tphl'])}"
+
+
+def run(cases_: list[Case], runs: Path, kit: Kit, jobs: int, sp: specmod.Spec) -> list:
+    """Run every case in runs/<case name>/, `jobs` at a time, printing progress."""
+    one = runner(sp)
+    lock, done = threading.Lock(), [0]
+    t0 = time.time()
+
+    def go(case: Case):
+        r = one(case, runs / case.name, kit)
+        with lock:
+            done[0] += 1
+            say(f"  [{done[0]}/{len(cases_)} {time.time() - t0:.0f} s] {case.name}: {summary_line(r)}")
+        return r
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(go, cases_))
+
+
+def record(r) -> dict:
+    """One run as results.json keeps it: the case and everything it measured (SI units)."""
+    c = r.case
+    d = {"name": c.name, "bench": c.bench, "method": c.method, "corner": c.label, "temp": c.temp,
+         "vddl": c.vddl, "netlist": c.netlist, "drive": c.drive, "seed": c.seed}
+    if c.bench == "pattern":
+        d.update(errors=r.errors, failed_bits=r.failed_bits, worst_margin=r.worst_margin,
+                 slowest={f"{'rise' if up else 'fall'}@{v:g}": r.worst_delay(up, v)
+                          for up in (True, False) for v in sorted(set(pattern.LEVELS))})
+    else:
+        d.update(r.meas)
+        if c.bench == "delay":
+            d.update(r.levels)
+    raw = getattr(r, "raw", None)
+    d["raw"] = None if raw is None else str(raw)
+    return d
+
+
+# --------------------------------------------------------------------------- figures
+def agree(value: float | None, check: float | None, rel: float, floor: float = 0.0) -> bool:
+    """A figure and its independent check agree when both are missing, or both are there and
+    differ by at most rel x |check| (or by the floor, for values near zero)."""
+    if value is None or check is None:
+        return value is None and check is None
+    return abs(value - check) <= max(rel * abs(check), floor)
+
+
+def _cross(pairing: str, what: str, value, check, rel=None, floor=None) -> dict:
+    r, f = AGREE.get(pairing, (LEVEL_TOL, 0.0))
+    r = r if rel is None else rel
+    f = f if floor is None else floor
+    return {"pairing": pairing, "what": what, "value": value, "check": check, "agree": agree(value, check, r, f)}
+
+
+def _where(case: Case) -> str:
+    return f"{case.label}/{case.temp:g}C/{case.vddl:g}V/{case.netlist}/{case.drive}"
+
+
+def _key(case: Case) -> tuple:
+    return (case.corner, case.seed, case.temp, case.netlist, case.drive)
+
+
+def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list[dict]]:
+    """Spec figures of the main runs, and the independent checks of each against its other run."""
+    figs: list[specmod.Figure] = []
+    cross: list[dict] = []
+    fig = lambda row, value, case, what, **kw: specmod.Figure(  # noqa: E731
+        row, value, "", None, case.label, case.temp, case.vddl, case.netlist, what, drive=case.drive, **kw)
+    delay_vddl = sp.row("delay").extra["vddl"]
+    mains = {}
+    checks = {}
+    for r in results:
+        (mains if r.case.method == "main" else checks)[(r.case.bench, r.case.vddl) + _key(r.case)] = r
+
+    for (bench, vddl, *_), r in mains.items():
+        c = r.case
+        if bench == "delay":
+            row = "delay" if c.vddl in delay_vddl else "vddl_1v0"
+            for key, edge in (("tplh", "rise"), ("tphl", "fall")):
+                figs.append(fig(row, r.meas[key], c, edge))
+            for key, want in (("in_high", c.vddl), ("out_high", c.vddh)):
+                cross.append(_cross("level", f"{key} read back {_where(c)}", r.levels[key], want))
+            if row == "delay" and c.drive == sp.conditions["drive"]:
+                t_r, t_f = r.meas["tplh"], r.meas["tphl"]
+                figs.append(fig("dcd", None if None in (t_r, t_f) else t_r - t_f, c, "rise-fall"))
+                p = mains.get(("pattern", c.vddl) + _key(c))
+                if p is not None:
+                    for key, rising, edge in (("tplh", True, "rise"), ("tphl", False, "fall")):
+                        cross.append(_cross("delay~pattern", f"delay {edge} {_where(c)} vs the pattern's slowest "
+                                            f"{edge} at {c.vddl:g} V", r.meas[key], p.worst_delay(rising, c.vddl)))
+        elif bench == "static":
+            for state in ("high", "low"):
+                figs.append(fig("static_current", r.figure(f"ivddh_{state}"), c, f"IN {state}"))
+                figs.append(fig("input_current", r.figure(f"iin_{state}"), c, f"IN {state}"))
+            # the windows hold the states they are meant to: OUT = IN
+            hi, lo = r.meas["out_high"], r.meas["out_low"]
+            ok = hi is not None and lo is not None and hi >= sp.conditions["logic_high"] * c.vddh \
+                and lo <= sp.conditions["logic_low"] * c.vddh
+            cross.append({"pairing": "state", "what": f"static windows hold OUT high/low {_where(c)}",
+                          "value": hi, "check": lo, "agree": ok})
+            k = checks.get((bench, vddl) + _key(c))
+            if k is not None:
+                for m in ("ivddh_high", "ivddh_low", "iin_high", "iin_low"):
+                    cross.append(_cross("static~op", f"{m} {_where(c)}: .tran average vs .op", r.meas[m], k.meas[m]))
+        elif bench == "pattern":
+            figs.append(fig("pattern", float(r.errors), c, "PRBS7, VDDL " + "/".join(f"{v:g}" for v in pattern.LEVELS),
+                            extra={"failed_bits": r.failed_bits[:20], "worst_margin": r.worst_margin}))
+            k = checks.get((bench, vddl) + _key(c))
+            if k is not None:
+                cross.append(_cross("pattern~gear", f"pattern bit errors {_where(c)}: trap vs Gear",
+                                    float(r.errors), float(k.errors), rel=0.0))
+                for rising, edge in ((True, "rise"), (False, "fall")):
+                    cross.append(_cross("pattern~gear", f"pattern slowest {edge} at {c.vddl:g} V {_where(c)}: trap vs Gear",
+                                        r.worst_delay(rising, c.vddl), k.worst_delay(rising, c.vddl)))
+        elif bench in ("powerup", "hold"):
+            m = r.meas
+            figs.append(fig(bench, m["out_max"], c, "OUT held"))
+            against = sp.row(bench).extra.get("edges_against", "delay")
+            figs.append(fig(bench, m["tplh"], c, "rise after", against=against))
+            figs.append(fig(bench, m["tphl"], c, "fall after", against=against))
+            k = checks.get((bench, vddl) + _key(c))
+            if k is not None:
+                for key in ("out_max", "tplh", "tphl"):
+                    cross.append(_cross("held~gear", f"{bench} {key} {_where(c)}: trap vs Gear", m[key], k.meas[key],
+                                        floor=AGREE["held~gear"][1] if key == "out_max" else 0.0))
+    return specmod.check(figs, sp), cross

@@ -3,7 +3,9 @@
 SKY130 1.8 V analog blocks that a designer can tape out, each generated in Python and proven by
 sign-off. The first block is **ssls**, the single-supply level shifter (Khan, Wadhwa, Misri: IN from a
 low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
-built from the library's own device primitive.
+built from the library's own device primitive. Every row of its table is benched with IN driven as
+in use: by an inverter of the 1.2 V domain (the **1x drive**, the size of the smallest standard
+inverter), on the schematic and on the R+C extraction of its layout.
 
 ## Two commands
 
@@ -11,8 +13,8 @@ On a machine of the `chip` kind (`$PDK_ROOT` with sky130A; magic, netgen, ngspic
 Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 
 ```sh
-make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, benches at all
-            # corners on schematic and R+C netlists, datasheet -> build/ssls/datasheet.md
+make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
+            # 15 PVT points on the schematic and R+C netlists, mismatch, datasheet -> build/ssls/datasheet.md
 make test   # the whole test suite, including CI's short form of the flow and the planted faults
 ```
 
@@ -24,8 +26,10 @@ empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it 
 
 `ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` and `ssls.rcx.spice` (Magic), the DRC and LVS
 reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `results.json` (one entry
-per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, pass),
-`summary.txt` and `datasheet.md` with its plots.
+per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, drive, pass;
+`runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
+check), `summary.txt` and `datasheet.md` with its plots. `make ssls` prints its wall time and the
+number of simulations it runs at a time (the cores it may use: `taskset` limits it).
 
 ## Where things are
 
@@ -34,7 +38,9 @@ per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch
 | kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
 | the level shifter: sizes and schematic / layout and planted layout faults | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
-| benches: ngspice decks (`.sp`) and their Python drivers | `src/alevel/benches/` |
+| benches: ngspice decks (`.sp`, each with its `.control` block) and their Python drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices` | `src/alevel/benches/` |
+| which bench runs where, figures and independent checks | `src/alevel/benches/plan.py` |
+| the hand analysis printed in the datasheet | `src/alevel/hand.py` |
 | ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers | `src/alevel/signoff/` |
 | the spec table as data, the checker, **the one open-figures list** | `src/alevel/spec/ssls.toml`, `spec/__init__.py`, `spec/open_figures.toml` |
