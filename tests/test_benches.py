@@ -222,7 +222,7 @@ def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
     as soon as they differ by more than the tolerance."""
     sp = specmod.load_spec()
     case = Case("delay", "tt", 27, "sch", DUT)
-    d = delay.DelayResult(case, {"tplh": 300e-12, "tphl": 400e-12}, {"in_high": 1.2, "out_high": 1.8}, None)
+    d = delay.DelayResult(case, {"tplh": 300e-12, "tphl": 400e-12}, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.8}, None)
     edges = [pattern.Edge(1, True, 1.2, 300e-12), pattern.Edge(2, False, 1.2, 400e-12)]
     p = pattern.PatternResult(case.with_(bench="pattern"), 0, [], 0.18, edges, None)
     _, cross = plan.figures([d, p], sp)
@@ -232,6 +232,21 @@ def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
                                                           pattern.Edge(2, False, 1.2, 300e-12)], None)
     _, cross = plan.figures([d, swapped], sp)
     assert not any(c["agree"] for c in cross if c["pairing"] == "delay~pattern")
+
+
+@pytest.mark.parametrize("vddl, levels, bad", [
+    (1.2, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.8}, []),
+    (1.2, {"vddl": 1.0, "in_high": 1.0, "out_high": 1.8}, ["vddl", "in_high"]),  # the deck ran at 1.0 V
+    (1.2, {"vddl": 1.2, "in_high": 1.18, "out_high": 1.8}, ["in_high"]),  # a DC path holds the pin low
+    (1.2, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.7}, ["out_high"]),
+    (1.0, {"vddl": 1.0, "in_high": 0.85, "out_high": 1.8}, []),  # stretch row: a slow drive is a figure
+    (1.0, {"vddl": 1.2, "in_high": 1.0, "out_high": 1.8}, ["vddl"]),
+])
+def test_level_read_back(vddl, levels, bad):
+    sp = specmod.load_spec()
+    d = delay.DelayResult(Case("delay", "tt", 27, "sch", DUT, vddl=vddl), {"tplh": 3e-10, "tphl": 3e-10}, levels, None)
+    _, cross = plan.figures([d], sp)
+    assert sorted(c["what"].split()[0] for c in cross if c["pairing"] == "level" and not c["agree"]) == sorted(bad)
 
 
 def test_ci_plan_covers_every_row_on_both_netlists():

@@ -253,7 +253,7 @@ def check_lines(rep) -> list[str]:
              "static~op": "settled currents: .tran average vs .op",
              "pattern~gear": "pattern: trapezoidal vs Gear and another step",
              "held~gear": "power-up and hold: trapezoidal vs Gear and another step",
-             "level": "deck levels read back from the waveform (IN high = VDDL, OUT high = VDDH)",
+             "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
              "state": "the static windows hold the states they are meant to"}
     for pairing in dict.fromkeys(c["pairing"] for c in rep.crosscheck):
         cs = [c for c in rep.crosscheck if c["pairing"] == pairing]

@@ -1,8 +1,11 @@
 """The ssls flow: generate, sign off, simulate, check, write the datasheet.
 
-    python -m alevel.flow ssls --out build/ssls            # full corner set (make ssls)
+    python -m alevel.flow ssls --out build/ssls            # 15 PVT points, 30 mismatch seeds (make ssls)
     python -m alevel.flow ssls --out build/ci --short      # CI's short form, with the planted faults
     python -m alevel.flow ssls --out build/ssls --upto lvs # stop after a sign-off step
+
+The benches (which run where: benches/plan.py) drive IN with an inverter of the VDDL domain and run
+on the schematic and on the R+C extraction of the layout; each figure has an independent check.
 
 Every step is a gate: the run stops at a DRC error, an LVS mismatch or a tool failure (nothing
 after it would be worth reading), and ends non-zero when a figure and its independent check

@@ -1,8 +1,9 @@
 """Edge-delay bench (deck: delay.sp): rows "delay" (VDDL 1.2 V) and "vddl_1v0" (stretch), and dcd.
 
 ngspice's .meas gives the delays, the charge and peak current the pin draws on each edge; the
-waveform gives the levels the deck really applied (IN high = VDDL, OUT high = VDDH), so a deck run
-at the wrong supply is caught. The delays' independent check is the pattern bench (pattern.py),
+waveform gives the levels the deck really applied (its VDDL; at the binding row's VDDL also IN high
+= VDDL and OUT high = VDDH by the end of the 10 ns high bit), so a deck run at the wrong supply, or
+a pin that a DC path holds below VDDL, is caught. The delays' independent check is the pattern bench (pattern.py),
 another deck whose edges at VDDL 1.2 V must agree with these.
 """
 from __future__ import annotations
@@ -48,11 +49,11 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, rising: b
 
 
 def levels(raw: Path) -> dict[str, float]:
-    """IN and OUT at the end of the measured high period, where no edge is near."""
+    """The deck's VDDL, and IN and OUT at the end of the measured high period (no edge near)."""
     w = ngspice.read_raw(raw)
     settled = T_FALL - 1e-9
-    return {"in_high": float(np.interp(settled, w["time"], w["v(in)"])),
-            "out_high": float(np.interp(settled, w["time"], w["v(out)"]))}
+    return {key: float(np.interp(settled, w["time"], w[f"v({node})"]))
+            for key, node in (("vddl", "vl"), ("in_high", "in"), ("out_high", "out"))}
 
 
 @dataclass(frozen=True)

@@ -34,7 +34,7 @@ Cload out 0 ${cload}
 
 .control
 run
-write ${raw} v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin)
+write ${raw} v(vl) v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin)
 echo ${done}
 .endc
 .end

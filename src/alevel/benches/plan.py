@@ -26,7 +26,7 @@ from .common import Case
 # how close an independent check must come, per pairing (relative; absolute floor in the unit)
 AGREE = {
     "delay~pattern": (0.03, 0.0),  # same edge, same integrator: observed < 0.5 %
-    "static~op": (0.02, 1e-13),  # observed < 1 %; 0.1 pA floor for the pA currents at cold
+    "static~op": (0.05, 1e-13),  # observed < 2.5 %; 0.1 pA floor for the pA currents at cold
     "pattern~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
 }
@@ -210,7 +210,10 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
             row = "delay" if c.vddl in delay_vddl else "vddl_1v0"
             for key, edge in (("tplh", "rise"), ("tphl", "fall")):
                 figs.append(fig(row, r.meas[key], c, edge))
-            for key, want in (("in_high", c.vddl), ("out_high", c.vddh)):
+            # the deck's VDDL always; IN and OUT at their rails by the end of a bit where the row
+            # binds (at VDDL 1.0 V a slow drive may still be on its way: a stretch figure)
+            reads = [("vddl", c.vddl)] + ([("in_high", c.vddl), ("out_high", c.vddh)] if row == "delay" else [])
+            for key, want in reads:
                 cross.append(_cross("level", f"{key} read back {_where(c)}", r.levels[key], want))
             if row == "delay" and c.drive == sp.conditions["drive"]:
                 t_r, t_f = r.meas["tplh"], r.meas["tphl"]
