@@ -157,7 +157,7 @@ def test_stuck_output_fails_every_other_bit():
 
 
 # --------------------------------------------------------------------------- the checks' gates
-@pytest.mark.parametrize("pairing", ["delay~pattern", "static~op", "pattern~gear", "held~gear"])
+@pytest.mark.parametrize("pairing", ["delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear"])
 def test_each_pairing_catches_a_factor_of_2(pairing):
     rel, floor = plan.AGREE[pairing]
     v = 1e-9 if pairing != "held~gear" else 0.05
@@ -268,7 +268,9 @@ def test_ci_plan_covers_every_row_on_both_netlists():
     got = {(c.bench, c.corner, c.temp, c.seed) for c in cs if c.seed is not None}
     assert got == {(b, k, t, s) for b in mc.benches for k, t in mc.corners for s in range(1, mc.samples + 1)}
     assert {c.netlist for c in cs if c.seed is not None} == {"sch"}
-    # every main run of static, pattern (schematic), powerup and hold has its check run
+    # every main run of static, powerup, hold and the stretch delays has its check run
+    stretch = {(c.corner, c.temp, c.netlist, c.method) for c in cs if c.bench == "delay" and c.vddl == 1.0}
+    assert stretch == {(k, t, nl, m) for k, t in sp.ci_corners for nl in views for m in ("main", "check")}
     for bench in ("static", "powerup", "hold"):
         mains = {(c.corner, c.temp, c.netlist) for c in cs if c.bench == bench and c.method == "main" and c.seed is None}
         checks = {(c.corner, c.temp, c.netlist) for c in cs if c.bench == bench and c.method == "check"}

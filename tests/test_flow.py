@@ -83,11 +83,13 @@ def test_rc_extraction_slows_the_cell_a_little(rep):
 
 def test_each_figure_has_its_independent_check_and_they_agree(rep):
     pairings = {c["pairing"] for c in rep.crosscheck}
-    assert {"delay~pattern", "static~op", "pattern~gear", "held~gear", "level", "state"} <= pairings
+    assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state"} <= pairings
     assert all(c["agree"] for c in rep.crosscheck), [c for c in rep.crosscheck if not c["agree"]]
     # every nominal 1x delay at VDDL 1.2 V is checked against the pattern bench
     delays = [f for f in rep.figures if f.row == "delay" and f.drive == "1x"]
     assert len([c for c in rep.crosscheck if c["pairing"] == "delay~pattern"]) == len(delays)
+    stretch = [f for f in rep.figures if f.row == "vddl_1v0"]
+    assert len([c for c in rep.crosscheck if c["pairing"] == "delay~gear"]) == len(stretch) > 0
 
 
 def test_swapped_edges_are_caught_where_they_differ(rep):

@@ -3,9 +3,9 @@
 ngspice's .meas gives the delays, the charge and peak current the pin draws on each edge; the
 waveform gives the levels the deck really applied (its VDDL; at the binding row's VDDL also IN high
 = VDDL and OUT high = VDDH by the end of the 10 ns high bit), so a deck run at the wrong supply, or
-a pin that a DC path holds below VDDL, is caught. The delays' independent check is the pattern bench (pattern.py),
-another deck whose edges at VDDL 1.2 V must agree with these.
-"""
+a pin that a DC path holds below VDDL, is caught. The delays' independent check is the pattern
+bench at VDDL 1.2 V; at the stretch row's VDDL 1.0 V, where no pattern runs, it is this deck again
+with Gear and half the step (method "check"). """
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -22,6 +22,9 @@ T_RISE = 21e-9  # measured rising edge of IN
 T_FALL = 31e-9  # measured falling edge of IN, after a 10 ns (one 100 Mb/s bit) high period
 T_STOP = 40e-9
 T_STEP = 2e-12
+# (max step, integration method line) of each method: the "check" run of a figure that has no
+# other deck (the stretch row at VDDL 1.0 V) re-runs this deck with Gear and half the step
+METHODS = {"main": (T_STEP, "* trapezoidal rule (ngspice's default)"), "check": (T_STEP / 2, ".options method=gear")}
 MEASURES = ["tplh", "tphl", "q_rise", "q_fall", "ipk_rise", "ipk_fall"]
 
 
@@ -29,7 +32,8 @@ def deck(case: Case, kit: Kit) -> str:
     bits = bit_points([(0, 1), (T_PRESET, 0), (T_RISE, 1), (T_FALL, 0)], T_STOP)
     return ngspice.render(
         "delay.sp", **common_values(case, kit, bits), t_rise=f"{T_RISE:g}",
-        t_fall=f"{T_FALL:g}", tstep=f"{T_STEP:g}", tstop=f"{T_STOP:g}", raw=f"{case.name}.raw",
+        t_fall=f"{T_FALL:g}", tstep=f"{METHODS[case.method][0]:g}", method=METHODS[case.method][1],
+        tstop=f"{T_STOP:g}", raw=f"{case.name}.raw",
         done=ngspice.DONE,
     )
 

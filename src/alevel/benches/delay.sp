@@ -19,6 +19,7 @@ Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
 Cload out 0 ${cload}
 
+${method}
 * A PWL corner a rounding error away from a time point stopped ngspice with "timestep too
 * small" (seen on the pattern deck): merge breakpoints closer than 0.1 ps.
 .options minbreak=1e-13

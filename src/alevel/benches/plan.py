@@ -5,6 +5,7 @@ thread each, `jobs` at a time, one run folder each), and `figures()` turns what 
 measured into spec figures, plus the independent checks:
 
   delay            <-> pattern   the same edges at VDDL 1.2 V in another deck (other history, step)
+  delay at 1.0 V   <-> Gear      no pattern runs at the stretch row's VDDL: the same deck, Gear
   static (.tran)   <-> .op       settled currents by two analyses
   pattern (trap)   <-> Gear      bit errors and edge delays with another integration method and step
   powerup, hold    <-> Gear      held level and the edges after it, another method and step
@@ -28,6 +29,7 @@ AGREE = {
     "delay~pattern": (0.03, 0.0),  # same edge, same integrator: observed < 0.5 %
     "static~op": (0.05, 1e-13),  # observed < 2.5 %; 0.1 pA floor for the pA currents at cold
     "pattern~gear": (0.03, 0.0),
+    "delay~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
 }
 LEVEL_TOL = 0.01  # the deck's own levels read back from its waveform
@@ -64,7 +66,8 @@ def cases(sp: specmod.Spec, views: dict[str, Path], short: bool, benches=BENCHES
                     for vddl in sp.row("delay").extra["vddl"]:
                         add("delay", corner, temp, drive=drive, vddl=vddl)
                 for vddl in sp.row("vddl_1v0").extra["vddl"]:
-                    add("delay", corner, temp, drive=c["drive"], vddl=vddl)
+                    for method in ("main", "check"):  # no pattern runs at 1.0 V: Gear is its check
+                        add("delay", corner, temp, method, drive=c["drive"], vddl=vddl)
         elif bench == "static":
             # the static row binds at 125 C: every process corner there, plus the corner set
             t_row = sp.row("static_current").extra["temp"]
@@ -215,6 +218,10 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
             reads = [("vddl", c.vddl)] + ([("in_high", c.vddl), ("out_high", c.vddh)] if row == "delay" else [])
             for key, want in reads:
                 cross.append(_cross("level", f"{key} read back {_where(c)}", r.levels[key], want))
+            k = checks.get((bench, vddl) + _key(c))
+            if k is not None:
+                for key, edge in (("tplh", "rise"), ("tphl", "fall")):
+                    cross.append(_cross("delay~gear", f"delay {edge} {_where(c)}: trap vs Gear", r.meas[key], k.meas[key]))
             if row == "delay" and c.drive == sp.conditions["drive"]:
                 t_r, t_f = r.meas["tplh"], r.meas["tphl"]
                 figs.append(fig("dcd", None if None in (t_r, t_f) else t_r - t_f, c, "rise-fall"))
