@@ -222,7 +222,7 @@ def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
     as soon as they differ by more than the tolerance."""
     sp = specmod.load_spec()
     case = Case("delay", "tt", 27, "sch", DUT)
-    d = delay.DelayResult(case, {"tplh": 300e-12, "tphl": 400e-12}, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.8}, None)
+    d = delay.DelayResult(case, {"tplh": 300e-12, "tphl": 400e-12}, {"vl_read": 1.2, "in_high": 1.2, "out_high": 1.8}, None)
     edges = [pattern.Edge(1, True, 1.2, 300e-12), pattern.Edge(2, False, 1.2, 400e-12)]
     p = pattern.PatternResult(case.with_(bench="pattern"), 0, [], 0.18, edges, None)
     _, cross = plan.figures([d, p], sp)
@@ -235,18 +235,30 @@ def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
 
 
 @pytest.mark.parametrize("vddl, levels, bad", [
-    (1.2, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.8}, []),
-    (1.2, {"vddl": 1.0, "in_high": 1.0, "out_high": 1.8}, ["vddl", "in_high"]),  # the deck ran at 1.0 V
-    (1.2, {"vddl": 1.2, "in_high": 1.18, "out_high": 1.8}, ["in_high"]),  # a DC path holds the pin low
-    (1.2, {"vddl": 1.2, "in_high": 1.2, "out_high": 1.7}, ["out_high"]),
-    (1.0, {"vddl": 1.0, "in_high": 0.85, "out_high": 1.8}, []),  # stretch row: a slow drive is a figure
-    (1.0, {"vddl": 1.2, "in_high": 1.0, "out_high": 1.8}, ["vddl"]),
+    (1.2, {"vl_read": 1.2, "in_high": 1.2, "out_high": 1.8}, []),
+    (1.2, {"vl_read": 1.0, "in_high": 1.0, "out_high": 1.8}, ["vl_read", "in_high"]),  # the deck ran at 1.0 V
+    (1.2, {"vl_read": 1.2, "in_high": 1.18, "out_high": 1.8}, ["in_high"]),  # a DC path holds the pin low
+    (1.2, {"vl_read": 1.2, "in_high": 1.2, "out_high": 1.7}, ["out_high"]),
+    (1.0, {"vl_read": 1.0, "in_high": 0.85, "out_high": 1.8}, []),  # stretch row: a slow drive is a figure
+    (1.0, {"vl_read": 1.2, "in_high": 1.0, "out_high": 1.8}, ["vl_read"]),
 ])
 def test_level_read_back(vddl, levels, bad):
     sp = specmod.load_spec()
     d = delay.DelayResult(Case("delay", "tt", 27, "sch", DUT, vddl=vddl), {"tplh": 3e-10, "tphl": 3e-10}, levels, None)
     _, cross = plan.figures([d], sp)
     assert sorted(c["what"].split()[0] for c in cross if c["pairing"] == "level" and not c["agree"]) == sorted(bad)
+
+
+def test_record_keeps_the_case_and_every_measure():
+    """results.json's run records: the case's own fields are never overwritten by a measure."""
+    case = Case("delay", "tt", 27, "sch", DUT, vddl=1.2)
+    d = delay.DelayResult(case, {"tplh": 3e-10, "tphl": 4e-10}, {"vl_read": 1.2000000000000002, "in_high": 1.19,
+                                                                "out_high": 1.8}, Path("x.raw"))
+    r = plan.record(d)
+    assert (r["vddl"], r["temp"], r["corner"], r["drive"], r["method"]) == (1.2, 27, "tt", "1x", "main")
+    assert r["tplh"] == 3e-10 and r["vl_read"] == 1.2000000000000002 and r["raw"] == "x.raw"
+    case_keys = {"name", "bench", "method", "corner", "temp", "vddl", "netlist", "drive", "seed", "raw"}
+    assert not case_keys & (set(delay.MEASURES) | set(d.levels))
 
 
 def test_ci_plan_covers_every_row_on_both_netlists():

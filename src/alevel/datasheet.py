@@ -320,13 +320,20 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
         r = next((r for r in _runs(rep, **match) if r.get("raw")), None)
         return None if r is None or not Path(r["raw"]).is_file() else Path(r["raw"])
 
+    def need_raw(what: str, **match) -> Path | None:
+        """A plot's waveform; its absence is a problem of the run, never an empty plot."""
+        raw = raw_of(**match)
+        if raw is None:
+            rep.problems.append(f"datasheet: no waveform for the {what} plot ({match})")
+        return raw
+
     # both edges, schematic and R+C, at typical and at the slowest cold corner
     corner = [("tt", 27), ("ss", -40)]
     fig, axes = plt.subplots(2, 2, figsize=(10, 6.5), sharey=True)
     for i, (cn, temp) in enumerate(corner):
         for nl, style in (("sch", "-"), ("rcx", "--")):
-            raw = raw_of(bench="delay", method="main", corner=cn, temp=temp, netlist=nl,
-                         drive=sp.conditions["drive"], vddl=sp.conditions["vddl"])
+            raw = need_raw("edges", bench="delay", method="main", corner=cn, temp=temp, netlist=nl,
+                           drive=sp.conditions["drive"], vddl=sp.conditions["vddl"], seed=None)
             if raw is None:
                 continue
             w = read_raw(raw)
@@ -343,7 +350,8 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
         ax.set_xlabel("ps after the drive's input edge starts")
     for ax in (axes[0][0], axes[1][0]):
         ax.set_ylabel("V")
-    axes[0][1].legend(fontsize=6, ncol=2, loc="right")
+    if axes[0][1].lines:
+        axes[0][1].legend(fontsize=6, ncol=2, loc="right")
     fig.tight_layout()
     fig.savefig(rep.out / "delay_wave.png", dpi=100)
     plt.close(fig)
@@ -369,8 +377,8 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
 
     def long_plot(bench: str, name: str, title: str, caption: str, cn: str, temp: float, extra=(),
                   only=None, vc_axis: bool = False) -> None:
-        raw = raw_of(bench=bench, method="main", corner=cn, temp=temp, netlist="rcx") or \
-            raw_of(bench=bench, method="main", corner=cn, temp=temp, netlist="sch")
+        raw = raw_of(bench=bench, method="main", corner=cn, temp=temp, netlist="rcx", seed=None) or \
+            need_raw(bench, bench=bench, method="main", corner=cn, temp=temp, netlist="sch", seed=None)
         if raw is None:
             return
         w = read_raw(raw)

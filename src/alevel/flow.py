@@ -267,11 +267,11 @@ def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False, ste
                 rep.problems.append("a release exists but the open-figures list holds rows")
             rep.problems += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
                              for f in rep.figures if sp.row(f.row).binding and not f.pass_]
-    (rep.out / "results.json").write_text(json.dumps(rep.to_json(), indent=1))
     from .datasheet import summary, write_datasheet
 
     if not partial:
-        write_datasheet(rep, sp)
+        write_datasheet(rep, sp)  # first: a plot without its waveform is a problem of the run
+    (rep.out / "results.json").write_text(json.dumps(rep.to_json(), indent=1))
     (rep.out / "summary.txt").write_text(summary(rep, sp) + "\n")
     return rep
 

@@ -57,7 +57,7 @@ def levels(raw: Path) -> dict[str, float]:
     w = ngspice.read_raw(raw)
     settled = T_FALL - 1e-9
     return {key: float(np.interp(settled, w["time"], w[f"v({node})"]))
-            for key, node in (("vddl", "vl"), ("in_high", "in"), ("out_high", "out"))}
+            for key, node in (("vl_read", "vl"), ("in_high", "in"), ("out_high", "out"))}
 
 
 @dataclass(frozen=True)

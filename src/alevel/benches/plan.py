@@ -215,7 +215,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
                 figs.append(fig(row, r.meas[key], c, edge))
             # the deck's VDDL always; IN and OUT at their rails by the end of a bit where the row
             # binds (at VDDL 1.0 V a slow drive may still be on its way: a stretch figure)
-            reads = [("vddl", c.vddl)] + ([("in_high", c.vddl), ("out_high", c.vddh)] if row == "delay" else [])
+            reads = [("vl_read", c.vddl)] + ([("in_high", c.vddl), ("out_high", c.vddh)] if row == "delay" else [])
             for key, want in reads:
                 cross.append(_cross("level", f"{key} read back {_where(c)}", r.levels[key], want))
             k = checks.get((bench, vddl) + _key(c))
