@@ -73,7 +73,7 @@ so it stays in the figures.
 ~35 fF by 0.3 V with ~10-20 uA in **~1 ns**, a tenth of a 10 ns bit (pattern row: no error at any
 level). *MP3 weak enough*: during the falling edge its gate is still low and it bleeds VC into IN,
 but with VC - IN ~ 1 V and its body at VDDH it gives < 1 uA at the cold corners (table): < 0.01 V
-off VC in 0.3 ns. **MP3 sized as MN3** (the planted fault, W 1.4, L 0.15) gives 14-52 uA and
+off VC in 0.3 ns. **MP3 sized as MN3** (the planted fault, W 2, L 0.15) gives 14-52 uA and
 empties VC while OUTI is still high: the falling edge never comes (delay row fails).
 *MPC*: 16 um^2 (W 4, L 4, one finger: turned in the layout it stands beside the latch within the
 height of the two rows), chosen for the VC step above and for power-up: when VDDH
@@ -85,7 +85,7 @@ Without MPC, VC stays near 0.2 V.
 ### 6. Power-up: what decides the state, and what MPC adds
 
 With IN held low by its driver, MN2 is off, so OUTB has no pull-down at all while OUTI has two
-(MN1, MN3): the latch comes up right by itself, OUT < 35 mV at every corner (measured). That is
+(MN1, MN3): the latch comes up right by itself, OUT < 45 mV at every corner (measured, R+C). That is
 why the power-up row also asks the cell to **work** after the ramp: one rising and one falling edge
 within the delay limit. The first falling edge after power-up needs MPC: without it VC is ~0.2 V
 (nothing charged it), MN3 is off, and after the first rising edge VC has only MP3's and MN3's ~5 fF,
