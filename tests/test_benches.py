@@ -187,6 +187,19 @@ def test_static_figures_are_magnitudes():
                    ("input_current", "IN high"): True, ("input_current", "IN low"): False}
 
 
+@pytest.mark.parametrize("out_high, out_low, ok", [
+    (0.9 * 1.8, 0.1 * 1.8, True), (0.9 * 1.8 - 1e-3, 0.0, False), (1.8, 0.1 * 1.8 + 1e-3, False),
+    (None, 0.0, False),
+])
+def test_static_windows_must_hold_their_states(out_high, out_low, ok):
+    """A static window that does not hold OUT at the state it is meant to measure is flagged."""
+    r = static.StaticResult(Case("static", "tt", 27, "sch", DUT), {
+        "ivddh_high": 1e-11, "ivddh_low": 1e-11, "iin_high": 1e-12, "iin_low": -1e-12,
+        "out_high": out_high, "out_low": out_low})
+    (state,) = [c for c in plan.figures([r], specmod.load_spec())[1] if c["pairing"] == "state"]
+    assert state["agree"] is ok
+
+
 @pytest.mark.parametrize("bench", ["powerup", "hold"])
 def test_edges_after_the_held_period_are_held_against_the_delay_limit(bench):
     sp = specmod.load_spec()

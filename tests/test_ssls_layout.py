@@ -102,6 +102,13 @@ def _c_touching(lines: list[str]) -> dict[str, float]:
     return total
 
 
+def test_c_touching_reads_magics_units():
+    lines = ["C0 OUTB OUTI 0.5f", "C1 OUTB.n3 VSS 250a", "C2 IN VSS 1e-15", "R0 OUTB OUTB.n3 10", "X0 a b c d m"]
+    got = _c_touching(lines)
+    assert got["OUTB"] == pytest.approx(0.75) and got["OUTI"] == pytest.approx(0.5)
+    assert got["IN"] == pytest.approx(1.0) and got["VSS"] == pytest.approx(1.25)
+
+
 # --------------------------------------------------------------------------- planted faults
 @pytest.mark.parametrize("fault", ["short_out_outb", "open_mpc"])
 def test_connection_faults_fail_lvs(fault, schematic, tmp_path, kit):
