@@ -24,7 +24,9 @@ def ci_report(kit):
     """The short form of the whole flow, run once per session: CI's main check."""
     from alevel.flow import run_ssls
 
-    jobs = int(os.environ.get("ALEVEL_JOBS", "0")) or os.cpu_count() or 1
+    from alevel.flow import allowed_cores
+
+    jobs = int(os.environ.get("ALEVEL_JOBS", "0")) or allowed_cores()
     return run_ssls(CI_OUT, short=True, jobs=jobs, kit=kit)
 
 

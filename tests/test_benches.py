@@ -288,11 +288,12 @@ def test_ci_plan_covers_every_row_on_both_netlists():
         t = sp.row(row).extra["temp"]
         assert {(c.corner, c.temp) for c in cs if c.bench == bench and c.temp == t} >= {(k, t) for k, _ in sp.ci_corners}
     assert {c.temp for c in cs if c.bench == "hold"} == {125}
-    # mismatch: the spec's benches, corners and seeds, schematic only
-    mc = sp.ci_mc
-    got = {(c.bench, c.corner, c.temp, c.seed) for c in cs if c.seed is not None}
-    assert got == {(b, k, t, s) for b in mc.benches for k, t in mc.corners for s in range(1, mc.samples + 1)}
-    assert {c.netlist for c in cs if c.seed is not None} == {"sch"}
+    # mismatch: the spec's benches, corners, netlists and seeds
+    got = {(c.bench, c.corner, c.temp, c.netlist, c.seed) for c in cs if c.seed is not None}
+    assert got == {(m.bench, k, t, nl, s) for m in sp.ci_mc for k, t in m.corners for nl in m.netlists
+                   for s in range(1, m.samples + 1)}
+    assert {c.netlist for c in cs if c.seed is not None and c.bench in ("pattern", "hold")} == {"sch"}
+    assert {c.netlist for c in cs if c.seed is not None and c.bench in ("delay", "powerup")} == {"sch", "rcx"}
     # every main run of static, powerup, hold and the stretch delays has its check run
     stretch = {(c.corner, c.temp, c.netlist, c.method) for c in cs if c.bench == "delay" and c.vddl == 1.0}
     assert stretch == {(k, t, nl, m) for k, t in sp.ci_corners for nl in views for m in ("main", "check")}

@@ -56,14 +56,18 @@ def test_delay_with_every_drive(rep, sp):
 
 
 def test_short_monte_carlo_with_fixed_seeds(rep, sp):
-    mc = sp.ci_mc
-    rows = {"delay": "delay", "pattern": "pattern", "powerup": "powerup"}
-    for bench in mc.benches:
-        got = {f.corner for f in rep.figures if f.row == rows[bench] and "#" in f.corner}
-        assert got == {f"{k}#{s}" for k, _ in mc.corners for s in range(1, mc.samples + 1)}, bench
+    for m in sp.ci_mc:
+        for nl in m.netlists:
+            got = {f.corner for f in rep.figures if f.row == m.bench and f.netlist == nl and "#" in f.corner}
+            assert got == {f"{k}#{s}" for k, _ in m.corners for s in range(1, m.samples + 1)}, (m.bench, nl)
     # the samples differ: mismatch is on
-    falls = {f.value for f in rep.figures if f.row == "delay" and f.corner.startswith("fs_mm#") and f.what == "fall"}
-    assert len(falls) == mc.samples
+    n = next(m.samples for m in sp.ci_mc if m.bench == "delay")
+    for nl in ("sch", "rcx"):
+        falls = {f.value for f in rep.figures if f.row == "delay" and f.netlist == nl and f.corner.startswith("fs_mm#")
+                 and f.what == "fall"}
+        assert len(falls) == n, nl
+    # with 8 seeds no tail gates (too few for a sigma)
+    assert not [f for f in rep.figures if f.extra.get("tail")]
 
 
 def test_every_binding_row_is_met(rep, sp):

@@ -93,12 +93,20 @@ def test_code_uses_the_tables_values(sp):
     assert {k.vddl for k in cases if k.bench == "delay"} == {1.2, 1.0}
     assert c["drive"] == "1x" and {k.drive for k in cases if k.bench != "delay"} == {"1x"}
     assert common.EDGE == c["ideal_edge"] == 50e-12
-    # Monte Carlo: mismatch sections, fixed seeds 1..N, the benches the issue names
-    for mc in (sp.ci_mc, sp.full_mc):
-        assert mc.corners and mc.samples > 0 and all(k.endswith("_mm") for k, _ in mc.corners)
-        assert set(mc.benches) == {"delay", "pattern", "powerup"}
-        assert {t for _, t in mc.corners} == {c["temp_min"]} and {k for k, _ in mc.corners} == {"ss_mm", "fs_mm"}
-    assert sp.ci_mc.samples >= 8 and sp.full_mc.samples >= 30
+    # Monte Carlo: mismatch sections at the corners that bound each bench, fixed seeds 1..N, and the
+    # counts of issue 6 in the full run (200 for delay and power-up, 50 for pattern and hold)
+    bounding = {"delay": ({"ss_mm", "fs_mm"}, c["temp_min"]), "powerup": ({"ss_mm", "sf_mm"}, c["temp_min"]),
+                "pattern": ({"ss_mm", "fs_mm"}, c["temp_min"]), "hold": ({"ss_mm", "ff_mm"}, sp.row("hold").extra["temp"])}
+    full = {"delay": 200, "powerup": 200, "pattern": 50, "hold": 50}
+    for mcs in (sp.ci_mc, sp.full_mc):
+        assert {m.bench for m in mcs} == set(bounding)
+        for m in mcs:
+            assert {k for k, _ in m.corners} == bounding[m.bench][0] and {t for _, t in m.corners} == {bounding[m.bench][1]}
+    assert {m.bench: m.samples for m in sp.full_mc} == full
+    assert {m.samples for m in sp.ci_mc} == {8}
+    assert {m.bench: m.netlists for m in sp.full_mc} == {m.bench: m.netlists for m in sp.ci_mc}
+    # a tail gates only with enough samples: CI's 8 are reported, the full run's gate
+    assert c["mc_sigmas"] == 4.5 and 8 < c["mc_gate_samples"] <= 50
     # logic low of the held rows: 10 % of VDDH
     assert sp.row("powerup").limit == pytest.approx(c["logic_low"] * c["vddh"])
     assert sp.row("hold").limit == pytest.approx(c["logic_low"] * c["vddh"])

@@ -13,7 +13,7 @@ from . import spec as specmod
 from .benches import devices, held, pattern
 from .benches.common import DRIVES
 from .cells import ssls
-from .hand import HAND_ANALYSIS
+from .hand import HAND_ANALYSIS, HAND_TOL
 
 
 # --------------------------------------------------------------------------- numbers
@@ -217,32 +217,38 @@ def held_table(rep, bench: str) -> list[str]:
 
 
 def mc_groups(rep) -> dict[tuple, list[specmod.Figure]]:
-    """Mismatch figures grouped by (row, corner, temp, what)."""
+    """Mismatch samples grouped by (row, corner, temp, netlist, what); the tails (plan.tails) apart."""
     groups: dict[tuple, list[specmod.Figure]] = {}
     for f in rep.figures:
-        if not _nominal(f):
-            groups.setdefault((f.row, f.corner.split("#")[0], f.temp, f.what), []).append(f)
+        if not _nominal(f) and not f.extra.get("tail"):
+            groups.setdefault((f.row, f.corner.split("#")[0], f.temp, f.netlist, f.what), []).append(f)
     return groups
 
 
 def mc_lines(rep, sp: specmod.Spec) -> list[str]:
-    """Mismatch samples: count, mean, sigma, worst and mean + 4.5 sigma against the limit."""
-    out = ["| row | corner | what | n (fixed seeds) | mean | sigma | worst | mean + 4.5 sigma | limit | fails |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
-    for (row_id, corner, temp, what), figs in sorted(mc_groups(rep).items()):
+    """Mismatch samples: n, mean, sigma, worst, and mean + k sigma with its margin to the limit."""
+    k, n_gate = sp.conditions["mc_sigmas"], sp.conditions["mc_gate_samples"]
+    out = [f"| row | corner | netlist | what | n (fixed seeds) | mean | sigma | worst | mean {chr(177)} {k:g} sigma | "
+           f"limit | margin of the tail | gates (n >= {n_gate}) | samples failing |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (row_id, corner, temp, nl, what), figs in sorted(mc_groups(rep).items(), key=lambda kv: tuple(map(str, kv[0]))):
         row = sp.row(figs[0].against or row_id)
         vals = [f.value for f in figs if f.value is not None]
         missing = len(figs) - len(vals)
-        if vals:
-            mean, sd = statistics.fmean(vals), statistics.pstdev(vals)
-            w = max(vals) if row.sense != "min" else min(vals)
-            tail = mean + 4.5 * sd if row.sense != "min" else mean - 4.5 * sd
-            v = lambda x: _val(x, row.unit)  # noqa: E731
-            out.append(f"| {row_id} | {corner}/{temp:g} C | {what} | {len(figs)} | {v(mean)} | {v(sd)} | {v(w)} | "
-                       f"{v(tail)} | {_val(row.limit, row.unit)} | {sum(not f.pass_ for f in figs)}"
-                       + (f" ({missing} without a value)" if missing else "") + " |")
-        else:
-            out.append(f"| {row_id} | {corner}/{temp:g} C | {what} | {len(figs)} | - | - | none | - | - | {len(figs)} |")
+        fails = f"{sum(not f.pass_ for f in figs)}" + (f" ({missing} without a value)" if missing else "")
+        head = f"| {row_id} | {corner}/{temp:g} C | {'R+C' if nl == 'rcx' else nl} | {what} | {len(figs)} |"
+        if len(vals) < 2 or row.sense == "none":
+            out.append(head + " - | - | - | - | - | - | - | " + fails + " |")
+            continue
+        mean, sd = statistics.fmean(vals), statistics.stdev(vals)
+        w = max(vals) if row.sense != "min" else min(vals)
+        tail = mean + k * sd if row.sense != "min" else mean - k * sd
+        margin = (row.limit - tail if row.sense == "max" else tail - row.limit) if row.limit is not None else None
+        v = lambda x: _val(x, row.unit)  # noqa: E731
+        rel = "" if margin is None or not row.limit else f" ({margin / row.limit:.0%})"
+        out.append(head + f" {v(mean)} | {v(sd)} | {v(w)} | {v(tail)} | {_val(row.limit, row.unit)} | "
+                   f"{'-' if margin is None else v(margin) + rel} | {'yes' if len(figs) >= n_gate else 'no (reported)'} | "
+                   f"{fails} |")
     return out
 
 
@@ -255,13 +261,104 @@ def check_lines(rep) -> list[str]:
              "delay~gear": "delay at VDDL 1.0 V (no pattern there): trapezoidal vs Gear and half the step",
              "held~gear": "power-up and hold: trapezoidal vs Gear and another step",
              "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
-             "state": "the static windows hold the states they are meant to"}
+             "state": "the static windows hold the states they are meant to",
+             "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}
     for pairing in dict.fromkeys(c["pairing"] for c in rep.crosscheck):
         cs = [c for c in rep.crosscheck if c["pairing"] == pairing]
         gaps = [abs(c["value"] - c["check"]) / abs(c["check"]) for c in cs
-                if pairing != "state" and c["value"] is not None and c["check"]]
+                if pairing not in ("state", "vc_recharge") and c["value"] is not None and c["check"]]
         g = f", widest gap {max(gaps):.2%}" if gaps else ""
         out.append(f"{names.get(pairing, pairing)}: {sum(c['agree'] for c in cs)} of {len(cs)} agree{g}")
+    return out
+
+
+def fixed_table(sp: specmod.Spec) -> list[str]:
+    """Each row with its conditions written out and its limit: the brief's and the one in force."""
+    c = sp.conditions
+    out = [f"Confirmed at milestone 1 ({c.get('fixed', 'not fixed yet')}); from here every block and release is held "
+           "to it, and `tests/test_table_fixed.py` fails on any change of a limit or a condition.", "",
+           "| row | kind | conditions | brief | limit | milestone 1 |", "|---|---|---|---|---|---|"]
+    for row in sp.rows.values():
+        verdict = row.extra.get("milestone", "-")
+        out.append(f"| {row.id} | {row.kind} | {row.extra.get('conditions', row.text)} | {_brief(row)} | {_limit(row)} | "
+                   f"{verdict} |")
+    return out
+
+
+def _num(v: float | None, unit: str) -> str:
+    if v is None:
+        return "none"
+    if unit == "F":
+        return f"{v * 1e15:.1f} fF"
+    return _val(v, unit)
+
+
+def estimate_lines(rep) -> list[str]:
+    if not rep.hand:
+        return []
+    out = [f"**Estimates against simulation** (each must land within a factor {HAND_TOL:g} of the simulation it "
+           "predicts, or both below 1 % of the row's limit; the flow checks it)", "",
+           "| section | quantity | estimate | simulated | ratio | how it was estimated | simulated by |",
+           "|---|---|---|---|---|---|---|"]
+    for e in rep.hand:
+        d = e if isinstance(e, dict) else e.to_json()
+        ratio = "-" if d["ratio"] is None else f"{d['ratio']:.2f}"
+        flag = "" if d["agrees"] else " **(off)**"
+        out.append(f"| {d['section']} | {d['what']} | {_num(d['estimate'], d['unit'])} | {_num(d['simulated'], d['unit'])} | "
+                   f"{ratio}{flag} | {d['how']} | {d['where']} |")
+    return out
+
+
+def holdnode_lines(rep) -> list[str]:
+    hn = rep.holdnode
+    if not hn:
+        return []
+    out = ["**The held node VC** (`benches/cv.py`, `benches/leak.py`)", "",
+           f"MPC alone (W x L = {ssls.Sizes().specs['MPC'].total_w:g} x {ssls.Sizes().specs['MPC'].l:g} um, source, drain "
+           f"and well at VDDH): Cox x W x L = {hn['cox_wl'] * 1e15:.1f} fF.", "",
+           "| corner | C at VC = 1.2 V (hold) | C at VC = 0 (inversion) | C(1.2 V) / Cox W L | AC vs charge ramp |",
+           "|---|---|---|---|---|"]
+    for key, c in hn["cv"].items():
+        out.append(f"| {key} C | {c['c_hold'] * 1e15:.1f} fF | {c['c_inv'] * 1e15:.1f} fF | {c['c_hold'] / hn['cox_wl']:.2f} | "
+                   f"{'agree' if c['agree'] else 'DISAGREE'} ({c['worst']:.2%}) |")
+    out += ["", "At the hold bias (VC - VDDH = -0.6 V) MPC's channel is at the edge of inversion: it gives only "
+            "a fifth to a third of its oxide capacitance, more when hot (lower threshold).", "",
+            "| corner | VC's leakage paths at the hold bias (into VC) | total | C_VC in the circuit | to VDDH |",
+            "|---|---|---|---|---|"]
+    for key, lk in hn["leak"].items():
+        nd = hn["node"].get(key, {})
+        paths = ", ".join(f"{k} {v * 1e12:+.2f} pA" for k, v in lk["paths"].items())
+        cvc = f"{nd['c_vc'] * 1e15:.1f} fF" if nd else f"{lk['c_parts'] * 1e15:.1f} fF (devices)"
+        cx = f"{nd['c_x'] * 1e15:.1f} fF" if nd else "-"
+        out.append(f"| {key} C | {paths} | {lk['total'] * 1e12:+.2f} pA | {cvc} | {cx} |")
+    for key, nd in hn["node"].items():
+        if key not in hn["leak"]:
+            out.append(f"| {key} C | - | - | {nd['c_vc'] * 1e15:.1f} fF | {nd['c_x'] * 1e15:.1f} fF |")
+    out += ["", "The kit's 1.8 V models carry no gate tunnelling (igcmod = igbmod = 0), so MPC's and MN3's gate "
+            "paths are zero in simulation; MP3's channel is off the wrong way (gate 0.6 V above its source) and "
+            "carries ~1e-21 A. MP3's drain junction in the VDDH well is the one path: VC drifts up, "
+            "towards VDDH, which keeps MN3 on and cannot flip OUT."]
+    return out
+
+
+def window_lines(rep, sp: specmod.Spec) -> list[str]:
+    from . import window as w
+
+    checks = ", ".join(f"{b} {k}/{t:g} C" for b, k, t in w.checks(sp))
+    out = [f"MP3 and the hold capacitor MPC swept around the chosen sizes on the schematic with the 1x drive; each "
+           f"point runs {checks}, and fails where any binding row fails there (figure: `window.png`). The chosen "
+           f"point and every grid neighbour must pass; the brief's planted fault (MP3 as MN3) must fail.", ""]
+    if rep.window_margins:
+        out += ["| panel | axis | way | chosen | still passes at | first fails at | rows failing there |",
+                "|---|---|---|---|---|---|---|"]
+        for m in rep.window_margins:
+            fail = "none on the grid (ends at " + f"{m['grid_end']:g})" if m["first_fail"] is None else f"{m['first_fail']:g}"
+            out.append(f"| {m['panel']} | {m['axis']} | {m['way']} | {m['chosen']:g} | {m['last_pass']:g} | {fail} | "
+                       f"{', '.join(m['rows']) or '-'} |")
+    else:
+        out.append("Short form: the chosen point and its grid neighbours only: "
+                   + "; ".join(f"{o['panel']} L {o['x']:g} / {o['y']:g}: {'pass' if not o['failed'] else 'FAILS ' + ', '.join(o['failed'])}"
+                               for o in rep.window))
     return out
 
 
@@ -412,27 +509,69 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
               "The pattern with its VDDL steps (the drive's supply steps with it); VC follows IN's high level.",
               "ss", -40, extra=[("v(vl)", "VDDL", "C5")], only=("v(vl)", "v(in)", "v(out)", "v(xdut.vc)"))
 
+    hn = rep.holdnode
+    if hn and hn.get("cv"):
+        fig, ax = plt.subplots(figsize=(6.5, 3.5))
+        for key, c in hn["cv"].items():
+            ax.plot(c["vc"], [v * 1e15 for v in c["c_ac"]], label=f"{key} C (AC)")
+            ax.plot(c["vc"], [v * 1e15 for v in c["c_tran"]], "k:", lw=0.8)
+        ax.axhline(hn["cox_wl"] * 1e15, color="grey", lw=0.8, ls="--", label="Cox W L")
+        ax.axvline(1.2, color="r", lw=0.8, label="hold bias")
+        ax.set_xlabel("VC (V), VDDH = 1.8 V")
+        ax.set_ylabel("C of MPC (fF)")
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(rep.out / "mpc_cv.png", dpi=100)
+        plt.close(fig)
+        made.append(("mpc_cv.png", "MPC's C-V alone (dotted: the charge-ramp method); VC holds at 1.2 V."))
+    if rep.window:
+        from . import window as wmod
+
+        fig, axes = plt.subplots(1, 2, figsize=(12, 4.2))
+        for ax, (panel, (xl, yl)) in zip(axes, wmod.PANELS.items()):
+            c = wmod.chosen_point(panel)
+            for o in (o for o in rep.window if o["panel"] == panel):
+                ok = not o["failed"]
+                ax.scatter(o["x"], o["y"], marker="o" if ok else "x", color="g" if ok else "r", s=40)
+                if not ok:
+                    ax.annotate(",".join(r[:5] for r in o["failed"]), (o["x"], o["y"]), fontsize=6,
+                                xytext=(3, 3), textcoords="offset points")
+            ax.scatter(c.x, c.y, marker="*", s=220, facecolor="none", edgecolor="k", label="chosen")
+            if panel == "mp3":
+                f = wmod.fault_point()
+                ax.scatter(f.x, f.y, marker="s", s=120, facecolor="none", edgecolor="m", label="planted fault")
+            ax.set_xscale("log")
+            ax.set_yscale("log")
+            ax.set_xlabel(xl)
+            ax.set_ylabel(yl)
+            ax.legend(fontsize=7)
+            ax.set_title(f"window {panel}: green passes every binding row, red fails (rows named)", fontsize=8)
+        fig.tight_layout()
+        fig.savefig(rep.out / "window.png", dpi=100)
+        plt.close(fig)
+        made.append(("window.png", "The design window of MP3 and MPC (schematic, 1x drive, bounding corners)."))
+
     groups = mc_groups(rep)
     if groups:
         n = len(groups)
         cols = 4
         rows = -(-n // cols)
         fig, axes = plt.subplots(rows, cols, figsize=(12, 2.6 * rows), squeeze=False)
-        for ax, ((row_id, corner, temp, what), figs) in zip(axes.flat, sorted(groups.items())):
+        for ax, ((row_id, corner, temp, nl, what), figs) in zip(axes.flat, sorted(groups.items(), key=lambda kv: tuple(map(str, kv[0])))):
             row = sp.row(figs[0].against or row_id)
             scale, unit = (1e12, "ps") if row.unit == "s" else (1e3, "mV") if row.unit == "V" else (1, row.unit)
             vals = [f.value * scale for f in figs if f.value is not None]
             ax.hist(vals, bins=min(12, max(3, len(vals) // 2)), color="C0")
             if row.limit is not None and row.limit * scale <= 1.5 * max(vals or [0]):
                 ax.axvline(row.limit * scale, color="r", lw=1)
-            ax.set_title(f"{row_id} {what}, {corner}/{temp:g} C", fontsize=8)
+            ax.set_title(f"{row_id} {what}, {corner}/{temp:g} C, {'R+C' if nl == 'rcx' else nl}", fontsize=8)
             ax.set_xlabel(unit, fontsize=8)
         for ax in list(axes.flat)[n:]:
             ax.axis("off")
         fig.tight_layout()
         fig.savefig(rep.out / "mismatch.png", dpi=90)
         plt.close(fig)
-        made.append(("mismatch.png", "Mismatch samples (fixed seeds, schematic, 1x drive); red: the limit."))
+        made.append(("mismatch.png", "Mismatch samples (fixed seeds, 1x drive); red: the limit."))
     return made
 
 
@@ -457,8 +596,9 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
          f"is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
          "## Figures against the specification", ""]
     L += table_rows(rep, sp) if rep.figures else ["(no figures: the run stopped before the benches)"]
+    L += ["", "## The table, fixed at milestone 1", ""] + fixed_table(sp)
     L += ["", "## Analysis (by hand, before simulation; each estimate beside what the benches measured)", "",
-          HAND_ANALYSIS, ""] + device_table(rep) + ["",
+          HAND_ANALYSIS, ""] + estimate_lines(rep) + [""] + holdnode_lines(rep) + [""] + device_table(rep) + ["",
           "## Devices", "", "| device | type | W/finger (um) | fingers | W total (um) | L (um) | d g s b |",
           "|---|---|---|---|---|---|---|"]
     for d in sizes.devices():
@@ -485,8 +625,10 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
     for bench in ("powerup", "hold"):
         if _runs(rep, bench=bench):
             L += ["", f"## {bench}: {sp.row(bench).text}", ""] + held_table(rep, bench)
+    if rep.window:
+        L += ["", "## Design window: MP3 and MPC", ""] + window_lines(rep, sp)
     if mc_groups(rep):
-        L += ["", "## Mismatch (fixed seeds, schematic, 1x drive)", ""] + mc_lines(rep, sp)
+        L += ["", "## Mismatch (fixed seeds, 1x drive)", ""] + mc_lines(rep, sp)
     dcd = [f for f in rep.figures if f.row == "dcd" and f.value is not None and _nominal(f)]
     if dcd:
         w = max(dcd, key=lambda f: abs(f.value))

@@ -23,7 +23,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import hand
 from . import spec as specmod
+from . import window as windowmod
 from .benches import devices, plan
 from .benches.common import Case
 from .cells import ssls, ssls_layout
@@ -55,13 +57,20 @@ class Report:
     jobs: int = 0
     runs: list[dict] = field(default_factory=list)  # every bench run and all it measured (plan.record)
     devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): hand analysis
+    states: dict = field(default_factory=dict)  # "corner/temp" -> state -> device -> terminal currents, caps
+    holdnode: dict = field(default_factory=dict)  # MPC's C-V, VC's leakage and capacitance (hand.holdnode)
+    hand: list = field(default_factory=list)  # the analysis's estimates beside their simulations
+    window: list = field(default_factory=list)  # the design window's points (window.Outcome.to_json)
+    window_margins: list = field(default_factory=list)
 
     def to_json(self) -> dict:
         return {
             "cell": self.cell, "short": self.short, "stopped_after": self.stopped_after, "files": self.files, "drc": self.drc, "lvs": self.lvs,
             "area_um2": self.area_um2, "bbox_um": self.bbox_um,
             "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
-            "jobs": self.jobs, "runs": self.runs, "devices": self.devices,
+            "jobs": self.jobs, "runs": self.runs, "devices": self.devices, "states": self.states,
+            "holdnode": self.holdnode, "hand": [e.to_json() for e in self.hand], "window": self.window,
+            "window_margins": self.window_margins,
             "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
             "seconds": round(self.seconds, 1),
         }
@@ -202,6 +211,8 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     rep = Report(ssls.CELL, out, short, jobs=jobs)
+    say(f"ssls ({'short form' if short else 'full set'}): {jobs} workers, one ngspice thread each "
+        f"({allowed_cores()} cores allowed to this process)")
     for stale in ("results.json", "summary.txt", "datasheet.md"):
         (out / stale).unlink(missing_ok=True)
 
@@ -246,10 +257,28 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     results = plan.run(cases, out / "runs", kit, jobs, sp)
     rep.figures, rep.crosscheck = plan.figures(results, sp)
     rep.runs = [plan.record(r) for r in results]
-    rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
     for c in rep.crosscheck:
         if not c["agree"]:
             rep.problems.append(f"independent check disagrees ({c['pairing']}): {c['what']}: {c['value']} vs {c['check']}")
+
+    say("hand analysis: device currents and capacitances, MPC's C-V, VC's leakage and coupling")
+    rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
+    rep.states = devices.run_states(out / "runs" / "devices", kit)
+    rep.holdnode = hand.holdnode(out / "runs" / "holdnode", kit)
+    if not all(c["agree"] for c in rep.holdnode["cv"].values()):
+        rep.problems.append("MPC's C-V: the AC and the charge-ramp methods disagree (hand.holdnode)")
+    rep.hand = hand.estimates(rep, sp)
+    for e in rep.hand:
+        say(f"  {e.what}: estimate {e.estimate:.3g}, simulated {e.simulated if e.simulated is None else f'{e.simulated:.3g}'} {e.unit}")
+        if not e.agrees:
+            rep.problems.append(f"hand analysis: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
+                                f"{hand.HAND_TOL:g} of the simulation ({e.simulated}, {e.where}): the analysis no "
+                                "longer explains the cell")
+
+    outs = windowmod.run(sp, kit, out / "window", jobs, short)
+    rep.window = [o.to_json() for o in outs]
+    rep.window_margins = windowmod.margins(sp, outs) if not short else []
+    rep.problems += windowmod.problems(sp, outs, short)
 
     if faults:
         planted_faults(rep, sp, kit, jobs)
@@ -258,6 +287,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
 
 def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False, step: str | None = None) -> Report:
     rep.seconds = time.time() - t0
+    say(f"ssls: {rep.seconds:.0f} s wall time, {rep.jobs} workers")
     rep.stopped_after = step if partial else None
     if not partial:
         open_items = specmod.load_open()

@@ -5,121 +5,353 @@ runs that deck and prints its table under this text) and with what the benches t
 Kit numbers used by hand: KIT_NOTES (on-currents, off-currents); Cox of the 4.1 nm 1.8 V oxide
 ~ 8.4 fF/um^2. "Measured" numbers are the schematic at the corner named, from the benches.
 """
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .benches import devices, held, pattern
+from .cells import ssls
 
 HAND_ANALYSIS = """\
-### 1. Why the landed cell could not be driven by a gate of its own domain
+The analysis explains each figure by a one-line formula over device-level numbers: each device
+alone at the bias it sees (`benches/devices.py`: its current, its operating-point capacitances
+and charges), MPC's C-V and VC's leakage (`benches/cv.py`, `benches/leak.py`). The table after
+this text puts every estimate beside the whole-cell simulation it predicts (schematic, 1x drive);
+the flow fails when one misses by more than a factor of 2, so the text cannot drift from the cell.
 
-With IN low, VC holds near VDDL, so MN3 is on and ties IN to OUTI. In the landed cell MN1 (W 0.84,
-L 0.15, gate OUTB = 1.8 V) held OUTI at **VSS**: on the rising edge the driver's pfet had to pull
-IN up against MN1 through MN3, a DC fight. The device table below (rows *rise*) gives the two sides:
-the 1x driver's pfet delivers 16-40 uA at IN = 0.5 V (sf/-40 to tt/27), the landed MN1 sinks
-92-122 uA already at IN = 0.1 V. IN stalls near 0.1 V (0.14 V measured at tt/27 on the landed R+C
-netlist), far below MN2's threshold, and OUT never rises. A 2x driver only doubles the weaker side.
+### 1. Why the cell as first landed could not be driven by a gate of its own domain
+
+With IN low, VC holds near VDDL, so MN3 is on and ties IN to OUTI. In the first landed cell MN1
+(W 0.84, L 0.15, gate OUTB = 1.8 V) held OUTI at **VSS**: on the rising edge the driver's pfet had
+to pull IN up against MN1 through MN3, a DC fight. The device table (rows *rise*) gives both sides:
+the 1x driver's pfet delivers 16-40 uA at IN = 0.5 V, that MN1 sank 92-122 uA already at
+IN = 0.1 V. IN stalled near 0.1 V and OUT never rose; a 2x driver only doubles the weaker side.
 
 ### 2. The change: MN1's source at IN
 
-MN1 is the latch's keeper of OUTI's low level; nothing requires that level to come from VSS: with
-IN low, IN *is* at VSS through its driver. With MN1's source at IN:
+MN1 keeps OUTI low; nothing requires that level to come from VSS: with IN low, IN *is* at VSS
+through its driver. From IN, OUTI follows IN up through MN1 and MN3 on the rising edge (the driver
+charges capacitance and fights no DC path), and OUTI at IN's level weakens MP2 (gate OUTI) just when
+MN2 must overcome it. On the falling edge MN1 finishes pulling OUTI to IN once OUTB is up. The
+article's roles stay: VC holds the IN-high level, MN3 (gate VC, source IN) detects IN falling, MP3
+recharges VC, MPC holds VC and is the start-up device.
 
-- **rising edge**: OUTI simply follows IN up through MN1 and MN3; the driver charges capacitance
-  (the pin takes ~12 fC, ~10 fF, on the rising edge: table *The IN pin*) and fights no DC path;
-- OUTI at IN's level makes MP2 (gate OUTI) weak just when MN2 must overcome it: at the trip both
-  gates sit at IN, so MN2 (Vgs = IN) and MP2 (Vsg = 1.8 V - IN) balance where
-  I_MN2(IN) = I_MP2(1.8 - IN). With MN2 W 2 / L 0.15 against MP2 W 1.68 / L 0.25 this is IN ~ 0.73 V
-  at ss/-40 (table: both ~2-3 uA there, the crossing point), 61 % of VDDL: OUTB starts to fall
-  about 0.1 ns after IN's 50 % point at the 1x drive's slope (~1.2 V/ns at ss/-40);
-- **falling edge**: MN1 turns on once OUTB rises and finishes pulling OUTI to IN (it no longer
-  does so to VSS, which is the same node while IN's driver holds IN low);
-- **static**: with IN low, MP1's leakage now flows into IN's driver instead of VSS: picoamps (row
-  input_current); with IN high MN1 is off with Vgs = -1.2 V.
+### 3. Rising edge (table: *rising delay*)
 
-The article's roles stay: VC holds the IN-high level, MN3 (gate VC, source IN) detects IN falling,
-MP3 recharges VC, MPC holds VC and is the start-up device.
+MN2 (gate IN) beats MP2 (gate OUTI = IN) only once IN is nearly up (the simulated IN when OUTB
+crosses its middle is ~0.8 x VDDL), so the 1x driver's pfet must lift IN and OUTI (C_IN + C_OUTI)
+through VDDL/2; then MN2, less what MP2 still gives, swings OUTB (its gates and drains, with the
+gate-drain capacitance of MN2, MP2, MP4 and MN4 counted twice: their other sides swing the other
+way), and MP4 lifts OUT and its 20 fF to the middle. An internal node must swing nearly all the
+way before the next stage has its full drive, so OUTB is taken over VDDH, OUT over VDDH/2. The
+driver's own share is the largest at the slow cold corners: the pin asks it for the charge of
+IN and OUTI, about 10 fF on the schematic.
 
-### 3. Rising edge, with the 1x drive
+### 4. Falling edge (table: *VC's drop*, *IN while OUTI discharges*, *falling delay*)
 
-IN's slope: ~10 fF at the pin charged by 16-40 uA -> 0.15-0.4 ns from the drive's input edge to IN
-at 50 % (the delay is counted from there). OUTB: once IN passes the trip (~0.73 V at ss/-40) MN2 has
-the overdrive and OUTB (~12 fF of gates and drains) falls in ~0.1-0.15 ns. OUT: MP4 (W 2, L 0.25:
-140-190 uA at the cold corners, table) charges 20 fF + ~3 fF to 0.9 V in ~0.15 ns.
-**Estimate at ss/-40: 0.1 + 0.12 + 0.2 ~ 0.45 ns** (measured 0.50 ns, schematic). fs/-40 (fast
-pfet driver): IN rises twice as fast, **~0.3 ns** (measured 0.35 ns).
+As IN falls under MN3, MN3's channel forms and its gate takes charge from VC; MP3, still on while
+OUTB is low, gives up its channel at VC's end too. Both are read as the change of the device's
+terminal charge between the two settled states, over C_VC: VC drops by a few tens of mV, a few
+percent of MN3's gate drive (the charges account for about half of the simulated drop; the rest
+comes while OUTI falls and OUTB dips below VSS through MN2's gate-drain capacitance).
+OUTI's charge then flows through MN3 **into IN**, and the driver's nfet must sink it: IN sits at
+V = I_MN3(V) x R_on(driver nfet), solved with MN3 square-law from its current at IN = 0.1 V. That
+takes MN3's gate drive down to VC - IN ~ 1 V, a small overdrive at -40 C. MN3 less MP1 (W 0.42,
+L 2: long and narrow on purpose) swings OUTI (with MP2's gate-drain capacitance counted twice),
+MP2 swings OUTB, MN4 takes OUT down.
 
-### 4. Falling edge: MN3 against MP1, and the driver's nfet
-
-VC starts the edge at the IN-high level less the step that IN's 1.2 V fall couples through MN3's
-gate-source capacitance (~2.5 fF for W 2, L 0.15 in inversion) onto VC's ~35 fF (MPC's 16 um^2
-at |Vgs| ~ 0.65 V is only partly inverted, ~25 fF, plus MP3's junction and the wiring):
-**dVC ~ 1.2 V x 2.5 / 35 ~ 0.08 V, VC ~ 1.12 V** (measured 1.13 V at ss/-40).
-OUTI (~11 fF: the pin gives back ~20 fC on the falling edge) discharges through MN3 **into IN**, and
-the driver's nfet (47-81 uA at IN = 0.2 V, table) must sink it: IN bumps up by ~0.1-0.2 V, which
-takes MN3's gate drive down to VC - IN ~ 1.0 V, a small overdrive at -40 C. MN3 then gives
-~90 uA (ss, fs at -40) against MP1's ~5 uA (W 0.42, L 2: long and narrow on purpose): OUTI falls
-to mid-rail in **~11 fF x 0.9 V / 85 uA ~ 0.12 ns**. MP2 (W 1.68, L 0.25: 67-101 uA) then charges
-OUTB (~16 fF with MP1's and MP3's long gates) to 0.9 V in **~0.18 ns**, and MN4 (W 1.2: > 0.5 mA)
-takes OUT down in ~0.05 ns. **Estimate ~0.35-0.4 ns at ss/-40 and fs/-40** (measured 0.44-0.45 ns).
-MP1 is the knob of this edge: at L 0.35 (the landed size, ~35 uA) against the bumped MN3 the edge
-took 1.07 ns at fs/-40; at L 1 0.46 ns; at L 2 its sigma under mismatch fell from 72 to 52 ps.
-
-**Mismatch.** Most of the falling edge's spread is the **driver's** nfet (W 0.65, L 0.15 is a
-small device): a sample whose driver nfet sits 60-120 mV high lets IN bump further and slows the
-edge by ~0.25 ns (fs_mm/-40). It belongs to the condition of use (a 1x gate of the VDDL domain),
-so it stays in the figures.
+**Mismatch.** The falling edge's spread comes mostly from the **driver's** nfet (W 0.65, L 0.15 is a
+small device): a sample whose driver nfet sits high lets IN sit higher while OUTI discharges into
+it, which takes MN3's small overdrive down further. It belongs to the condition of use (a 1x gate
+of the VDDL domain), so it stays in the figures.
 
 ### 5. MP3 and MPC
 
-*MP3 strong enough*: VC must follow IN's high level within one bit, also down after VDDL steps
-1.8 -> 1.5 -> 1.2 V (else MN3 leaks from OUTI into IN): MP3 (W 0.42, L 1, gate OUTB = 0) moves
-~35 fF by 0.3 V with ~10-20 uA in **~1 ns**, a tenth of a 10 ns bit (pattern row: no error at any
-level). *MP3 weak enough*: during the falling edge its gate is still low and it bleeds VC into IN,
-but with VC - IN ~ 1 V and its body at VDDH it gives < 1 uA at the cold corners (table): < 0.01 V
-off VC in 0.3 ns. **MP3 sized as MN3** (the planted fault, W 2, L 0.15) gives 14-52 uA and
-empties VC while OUTI is still high: the falling edge never comes (delay row fails).
-*MPC*: 16 um^2 (W 4, L 4, one finger: turned in the layout it stands beside the latch within the
-height of the two rows), chosen for the VC step above and for power-up: when VDDH
-ramps with IN low, MPC's channel (at VDDH) carries VC up with it against VC's other ~5 fF, so
-**VC ~ 0.9-0.95 x VDDH** at the end of the ramp (measured 1.69-1.73 V on the schematic, 1.58-1.62 V
-on the R+C netlist, whose VC carries more capacitance to VSS), MN3 is hard on and ties OUTI to IN.
-Without MPC, VC stays near 0.2 V.
+*MP3 strong enough* (table: *VC down to IN's level*). VC must follow IN's high level, also down
+when VDDL steps 1.8 -> 1.5 -> 1.2 V while the pattern runs: else MN3 (gate VC, source IN) leaks
+from OUTI into IN. MP3 conducts only while IN is high (OUTB low); near the end its on-resistance
+with 50 mV across it, times C_VC, sets the time constant, and ln(0.3 V / 50 mV) of them bring VC
+within 50 mV. The worst is the last step (1.5 -> 1.2 V): MP3's gate drive is smallest there and its
+body (VDDH) lifts its threshold. Within 50 mV, MN3 leaks at most ~3x its Vgs = 0 current at 125 C;
+even at VC - IN = 0.4 V its leak is ~12 nA at ff/125 C (source at IN, body at VSS: the body effect
+holds it off), under the input-current limit. The design check asks VC within 50 mV in one bit
+(10 ns) of IN-high time at every corner the pattern runs.
 
-### 6. Power-up: what decides the state, and what MPC adds
+*MP3 weak enough.* During the falling edge MP3's gate is still low: its DC current (VC - IN ~ 1 V,
+body at VDDH) is tens of nA at the cold corners, negligible; its channel charge is in VC's drop
+above. **MP3 sized as MN3** (the planted fault, W 2, L 0.15) gives 14-52 uA there (table): it
+empties VC while OUTI is still high, MN3 turns off and the falling edge slows past the limit or
+never comes (the delay row fails; the fault sits outside the design window).
+
+*MPC* (table *MPC in inversion* and the C-V below). MPC (W 4, L 4, source, drain and well at VDDH)
+holds VC at VC - VDDH = -0.6 V: at the edge of inversion it gives only a fifth (cold) to a third
+(hot) of Cox W L. VC's leakage at the hold bias has one path: MP3's drain junction in the VDDH
+well, ~8 pA at 125 C, which lifts VC by I x 100 us / C_VC (table: *VC's drift*); MP3's channel is
+off the wrong way and the kit's models carry no gate tunnelling. VC drifting **up** keeps MN3 on and
+cannot flip OUT.
+
+### 6. Power-up (table: *VC at the end of the VDDH ramp*)
 
 With IN held low by its driver, MN2 is off, so OUTB has no pull-down at all while OUTI has two
-(MN1, MN3): the latch comes up right by itself, OUT < 45 mV at every corner (measured, R+C). That is
-why the power-up row also asks the cell to **work** after the ramp: one rising and one falling edge
-within the delay limit. The first falling edge after power-up needs MPC: without it VC is ~0.2 V
-(nothing charged it), MN3 is off, and after the first rising edge VC has only MP3's and MN3's ~5 fF,
-which IN's fall couples down with it: the falling edge never comes (the MPC-open planted fault,
-caught by this row at every CI corner). The first rising edge after power-up is the slowest rising
-edge of the cell (0.59 ns at ss/-40 on the schematic, 0.75 ns after R+C extraction): VC sits near
-VDDH, MN3 stays on through the whole edge, OUTI loads IN's driver until OUTB falls, and MP2's
-Miller charge from OUTI's side slows MN2's win.
+(MN1, MN3): the latch comes up right by itself. MPC carries VC up with VDDH: VC ends near
+VDDH x C(VC to VDDH) / C_VC, both read at the hold bias (MPC is more inverted early in the ramp,
+so the one-line estimate lands a little low). With VC near VDDH, MN3 is hard on and ties OUTI to
+IN. That is also why the first rising edge after power-up is the slowest edge of the cell: VC
+must come down through MP3 while MN3 still holds OUTI to IN. The power-up row asks for that edge
+and the falling edge after it within the delay limit; without MPC (the planted fault) VC stays
+near 0.2 V, and the falling edge fails.
 
-### 7. Static currents (rows 2 and 3)
+### 7. Static currents (table: *VDDH current*, *current into IN*)
 
-IN high: MP2 (off, W 1.68, L 0.25: ~34 pA/um at ff/125 C) and MN4 (off, W 1.2: ~0.18 nA/um) leak:
-**~0.3 nA**. IN low: MN2 (off, W 2: ~0.36 nA) and MP4 (off, W 2, L 0.25: ~0.07 nA): **~0.43 nA**,
-against 100 nA (measured 0.38 and 0.40 nA at ff/125 C on the schematic, 0.40 and 0.46 nA R+C). Every pfet that is off with VDDH across it
-is >= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (KIT_NOTES).
-IN's current once settled: with IN high, MN3 (Vgs = 0, 0.6 V from OUTI to IN) and MP3's junction;
-with IN low, MP1's leakage through MN1/MN3 and MP3's source junction in the VDDH well: **tens of
-pA** (measured ~20 pA at 125 C).
+In each settled state every internal node is held to a rail by the device that is on there, and
+that device brings from its rail what the off devices draw from the node: the sum gives the
+supply current with each path named. IN high: MN4 (off, OUT held high by MP4) and MP2 (off) leak;
+IN low: MN2 (off, OUTB held by MP2) and MP4 (off). Every pfet that is off with VDDH across it is
+>= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (KIT_NOTES). The
+current into IN is junction and subthreshold leakage of picoamps, and ngspice's gmin (1e-12 S on
+every junction) is of the same size: both are far below 1 % of the limit.
 
 ### 8. After extraction
 
-The R+C netlist is ~40 % slower than the schematic (ss/-40: 0.69 / 0.67 ns against 0.50 / 0.45 ns).
-The layout keeps OUTB, OUTI and IN short (Magic's C-only extraction: OUTB 1.1 fF to ground and
-2.3 fF of coupling, OUTI 0.3 + 1.2 fF, IN 0.8 + 0.9 fF): OUTB gains ~3.4 fF on its ~13 fF of gates
-and junctions, and in the R+C netlist its 2.3 fF of couplings a second time (below); the rest is the
-contact and li1 resistance in series with MP2's and MP4's sources. The R+C figures are upper
-bounds: Magic's `extresist` moves each coupling capacitance onto the substrate *and* `ext2spice`
-still writes the coupling capacitor (the R+C netlist's OUTB-to-VSS total is its C-only ground
-capacitance plus all its couplings; Magic issue #550 describes the code), so every coupling is
-counted about twice.
+The R+C netlist is ~40 % slower than the schematic. The layout keeps OUTB, OUTI and IN short; the
+rest is contact and li1 resistance in series with MP2's and MP4's sources. The R+C figures are
+upper bounds: Magic's `extresist` moves each coupling capacitance onto the substrate *and*
+`ext2spice` still writes the coupling capacitor (Magic issue #550), so every coupling is counted
+about twice.
 
 ### 9. Hold (100 us, IN low, 125 C)
 
-OUT is held by the latch (MP2 keeps OUTB high, MN1 keeps OUTI at IN), not by VC: VC only drifts
-(up, by MP3's drain junction in the VDDH well: +15 mV over 100 us at ff/125 C), and the next edges
-come as fast as ever (they are the delay bench's figures within a few ps).
+OUT is held by the latch (MP2 keeps OUTB high, MN1 keeps OUTI at IN), not by VC; VC only drifts
+up (section 5), and the next edges come as fast as the delay bench's.
 """
+
+
+# --------------------------------------------------------------------------- estimates, computed
+# Each estimate is a one-line formula over device-level numbers (benches/devices.py: every device
+# alone at its bias, its current and its operating-point capacitances; benches/cv.py and leak.py
+# for VC), printed beside the figure of the whole-cell simulation it predicts. An estimate that
+# misses its simulation by more than HAND_TOL means the analysis no longer explains the cell.
+
+HAND_TOL = 2.0
+EDGE_CORNERS = (("ss", -40), ("fs", -40))  # the corners that bound the edges (the window's)
+LEAK_CORNER = ("ff", 125)  # where the static rows bind hardest
+
+
+@dataclass
+class Estimate:
+    key: str
+    section: str
+    what: str
+    unit: str
+    estimate: float | None
+    simulated: float | None
+    where: str  # the simulation it is held against
+    how: str  # the formula, in words
+    floor: float = 0.0  # both below this in size: negligible against the row, they agree
+
+    @property
+    def ratio(self) -> float | None:
+        if self.estimate is None or not self.simulated:
+            return None
+        return self.estimate / self.simulated
+
+    @property
+    def agrees(self) -> bool:
+        return agrees(self.estimate, self.simulated, self.floor)
+
+    def to_json(self) -> dict:
+        return {**self.__dict__, "ratio": self.ratio, "agrees": self.agrees}
+
+
+def agrees(estimate: float | None, simulated: float | None, floor: float = 0.0, tol: float = HAND_TOL) -> bool:
+    """Within a factor tol of each other, and of the same sign; or both below the floor in size."""
+    if estimate is None or simulated is None:
+        return False
+    if abs(estimate) <= floor and abs(simulated) <= floor:
+        return True
+    if estimate == 0 or simulated == 0 or (estimate > 0) != (simulated > 0):
+        return False
+    r = estimate / simulated
+    return 1 / tol <= r <= tol
+
+
+def _run(rep, **match) -> dict | None:
+    for r in rep.runs:
+        if r.get("seed") is None and r.get("netlist") == "sch" and all(r.get(k) == v for k, v in match.items()):
+            return r
+    return None
+
+
+def _caps(states: dict) -> dict[str, float]:
+    """Node capacitances (F) from the devices' operating-point capacitances, the mean of the two
+    settled states (a swinging node sees both)."""
+    nodes = ("IN", "OUTB", "OUTI", "VC", "OUT")
+    return {n: sum(devices.node_cap(states[s], n) for s in states) / len(states) for n in nodes}
+
+
+def _coupling(states: dict, device: str, kind: str) -> float:
+    return sum(states[s][device]["c"][kind] or 0.0 for s in states) / len(states)
+
+
+def _miller(st: dict, pairs: list[str]) -> float:
+    """Gate-drain capacitances that a node sees twice, because the other side swings the other way."""
+    return sum(_coupling(st, d, "gd") for d in pairs)
+
+
+def in_bump(i0: float, vc: float, vth: float, r_drv: float, v0: float = 0.1) -> float:
+    """IN while OUTI's charge flows through MN3 into the driver's nfet (on-resistance r_drv): V =
+    I_MN3(V) r_drv, MN3 square-law from its current i0 at IN = v0 (its gate at vc, threshold vth)."""
+    lo, hi = 0.0, max(0.0, vc - vth)
+    for _ in range(60):  # V - I(V) r rises with V: bisect
+        v = (lo + hi) / 2
+        i = i0 * (max(0.0, vc - v - vth) / max(vc - v0 - vth, 1e-3)) ** 2
+        lo, hi = (v, hi) if v < i * r_drv else (lo, v)
+    return (lo + hi) / 2
+
+
+def edge_estimates(rep, sp) -> list[Estimate]:
+    out: list[Estimate] = []
+    vddl, vddh = sp.conditions["vddl"], sp.conditions["vddh"]
+    load = sp.row("delay").extra["load"]
+    for corner, temp in EDGE_CORNERS:
+        key = f"{corner}/{temp:g}"
+        dv = rep.devices.get(key, {})
+        i = {k: abs(v) for k, v in dv.items() if v is not None and not k.startswith("vth_")}
+        st = rep.states.get(key)
+        d = _run(rep, bench="delay", corner=corner, temp=temp, method="main", drive=sp.conditions["drive"], vddl=vddl)
+        if not i or not st or d is None:
+            continue
+        c = _caps(st)
+        c_out = c["OUT"] + load
+        where = f"delay bench, {corner}/{temp:g} C, schematic, 1x drive"
+        # Rising edge. MN2 (gate IN) wins over MP2 (gate OUTI, which follows IN) only once IN is nearly
+        # up, so the driver must lift IN and OUTI through VDDL/2. An internal node must swing nearly
+        # all the way before the next stage has its full drive; OUT's 50 % ends the delay.
+        c_outb = c["OUTB"] + _miller(st, ["MN2", "MP2", "MP4", "MN4"])
+        t1 = (c["IN"] + c["OUTI"]) * (vddl / 2) / i["drv_p"]
+        t2 = c_outb * vddh / max(i["mn2_full"] - i["mp2_full"], 1e-12)
+        t3 = c_out * vddh / 2 / i["mp4"]
+        out.append(Estimate(f"rise_{corner}", "3", f"rising delay, {corner}/{temp:g} C", "s", t1 + t2 + t3, d["tplh"], where,
+                            f"(C_IN + C_OUTI)(VDDL/2)/I_drv,p + C_OUTB VDDH/(I_MN2 - I_MP2) + C_OUT+load (VDDH/2)/I_MP4 "
+                            f"= {t1 * 1e12:.0f} + {t2 * 1e12:.0f} + {t3 * 1e12:.0f} ps"))
+        # Falling edge. VC loses the charge that MN3's gate takes as its channel forms (IN falls under
+        # it, then OUTI) and what MP3's channel, still on while OUTB is low, gives up at VC's end:
+        # both read as the change of the device's terminal charge between the two settled states.
+        q = lambda dev, kind: (st["IN low"][dev]["c"][kind] or 0.0) - (st["IN high"][dev]["c"][kind] or 0.0)  # noqa: E731
+        dq3, dqp3 = q("MN3", "qg"), q("MP3", "qd")
+        out.append(Estimate(f"vc_drop_{corner}", "4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V",
+                            (abs(dq3) + abs(dqp3)) / c["VC"],
+                            None if None in (d.get("vc_pre"), d.get("vc_out50")) else d["vc_pre"] - d["vc_out50"], where,
+                            f"(MN3's gate charge + MP3's drain charge, IN high -> IN low) / C_VC = ({abs(dq3) * 1e15:.2f} + "
+                            f"{abs(dqp3) * 1e15:.2f} fC) / {c['VC'] * 1e15:.1f} fF"))
+        r_drv = devices.IN_BUMP / i["drv_n"]
+        bump = in_bump(i["mn3"], devices.VC_FALL, dv.get("vth_mn3") or 0.5, r_drv)
+        out.append(Estimate(f"in_bump_{corner}", "4", f"IN while OUTI discharges into it, {corner}/{temp:g} C", "V", bump,
+                            d.get("in_outi50"), where,
+                            f"V = I_MN3(V) x R_on of the driver's nfet ({r_drv / 1e3:.1f} kOhm); MN3 square-law from "
+                            f"{i['mn3'] * 1e6:.0f} uA at IN = 0.1 V, Vt {dv.get('vth_mn3') or 0:.2f} V"))
+        c_outi = c["OUTI"] + _miller(st, ["MP2", "MN1", "MP1"])
+        f1 = c_outi * vddh / max(i["mn3"] - i["mp1"], 1e-12)
+        f2 = c_outb * vddh / i["mp2_fall"]
+        f3 = c_out * vddh / 2 / i["mn4"]
+        out.append(Estimate(f"fall_{corner}", "4", f"falling delay, {corner}/{temp:g} C", "s", f1 + f2 + f3, d["tphl"], where,
+                            f"C_OUTI VDDH/(I_MN3 - I_MP1) + C_OUTB VDDH/I_MP2 + C_OUT+load (VDDH/2)/I_MN4 = "
+                            f"{f1 * 1e12:.0f} + {f2 * 1e12:.0f} + {f3 * 1e12:.0f} ps"))
+        # MP3 strong enough: VC brought down to IN's level after VDDL steps 1.5 -> 1.2 V
+        p = _run(rep, bench="pattern", corner=corner, temp=temp, method="main")
+        if p is not None and p.get("vc_settle"):
+            r_on = devices.MP3_ON_VSD / i["mp3_on"]
+            step = pattern.LEVELS[-2] - pattern.LEVELS[-1]
+            t_est = c["VC"] * r_on * math.log(step / pattern.VC_SETTLE)
+            out.append(Estimate(f"vc_settle_{corner}", "5", f"VC down to IN's level after VDDL {pattern.LEVELS[-2]:g} -> "
+                                f"{pattern.LEVELS[-1]:g} V, {corner}/{temp:g} C", "s", t_est, p["vc_settle"][-1],
+                                f"pattern bench, {corner}/{temp:g} C, schematic (time IN was high)",
+                                f"C_VC x R_on(MP3) x ln({step:g} V / {pattern.VC_SETTLE * 1e3:g} mV), R_on with "
+                                f"{devices.MP3_ON_VSD * 1e3:g} mV across it = {r_on / 1e3:.0f} kOhm"))
+    return out
+
+
+def static_estimates(rep, sp) -> list[Estimate]:
+    key = f"{LEAK_CORNER[0]}/{LEAK_CORNER[1]:g}"
+    st = rep.states.get(key)
+    s = _run(rep, bench="static", corner=LEAK_CORNER[0], temp=LEAK_CORNER[1], method="main")
+    if not st or s is None:
+        return []
+    out = []
+    where = f"static bench, {key} C, schematic"
+    for state, tag in (("IN high", "high"), ("IN low", "low")):
+        for rail, meas, row in (("VDDH", "ivddh", "static_current"), ("IN", "iin", "input_current")):
+            total, paths = devices.rail_current(st[state], state, rail)
+            top = sorted(paths.items(), key=lambda kv: -abs(kv[1]))[:3]
+            floor = 0.01 * sp.row(row).limit  # below 1 % of the limit both are negligible
+            out.append(Estimate(f"{meas}_{tag}", "7", f"{'VDDH current' if rail == 'VDDH' else 'current into IN'}, {state}",
+                                "A", total, s.get(f"{meas}_{tag}"), where,
+                                "sum of what every device draws from the rail and from the nodes held to it; largest: "
+                                + ", ".join(f"{k} {v * 1e12:.0f} pA" for k, v in top), floor=floor))
+    return out
+
+
+def estimates(rep, sp) -> list[Estimate]:
+    return edge_estimates(rep, sp) + static_estimates(rep, sp) + holdnode_estimates(rep, sp)
+
+
+# --------------------------------------------------------------------------- the held node VC
+HOLD_CV = (("ss", -40), ("tt", 27), ("ff", 125))  # MPC's C-V: both ends of the range
+HOLD_LEAK = (("ff", 125), ("ss", 125))  # the hold row binds at 125 C
+HOLD_NODE = (("ss", -40), ("sf", -40), ("ff", 125))  # VC's coupling to VDDH: the power-up corners
+
+
+def holdnode(run_dir: Path, kit, sizes=None) -> dict:
+    """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py),
+    as the datasheet and the estimates read them ({"corner/temp": {...}}, SI units)."""
+    from .benches import cv, leak
+
+    spec = (sizes or ssls.Sizes()).specs["MPC"]
+    out: dict = {"cox_wl": cv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
+    for corner, temp in HOLD_CV:
+        c = cv.run(run_dir / f"cv_{corner}_{temp:g}", kit, corner, temp, spec)
+        ok, worst = cv.agree(c.c_ac, c.c_tran)
+        out["cv"][f"{corner}/{temp:g}"] = {"vc": c.vc.tolist(), "c_ac": c.c_ac.tolist(), "c_tran": c.c_tran.tolist(),
+                                           "agree": ok, "worst": worst, "c_hold": c.c_at(cv.VC_HOLD), "c_inv": c.c_at(0.0)}
+    for corner, temp in HOLD_LEAK:
+        lk = leak.run(run_dir / f"leak_{corner}_{temp:g}", kit, corner, temp, sizes)
+        out["leak"][f"{corner}/{temp:g}"] = {"paths": lk.paths_bench, "total": lk.total(bench=True), "c_parts": lk.c_parts}
+    for corner, temp in HOLD_NODE:
+        nc = leak.node_c(run_dir / f"node_{corner}_{temp:g}", kit, corner, temp, sizes)
+        out["node"][f"{corner}/{temp:g}"] = {**nc.at(cv.VDDH, cv.VC_HOLD), **leak.powerup_estimates(nc)}
+    return out
+
+
+def holdnode_estimates(rep, sp) -> list[Estimate]:
+    hn = getattr(rep, "holdnode", None) or {}
+    out: list[Estimate] = []
+    for key, c in hn.get("cv", {}).items():
+        if key == "tt/27":
+            out.append(Estimate("mpc_inversion", "5", "MPC in inversion (VC = 0)", "F", hn["cox_wl"], c["c_inv"],
+                                f"C-V bench of MPC alone, {key} C (AC; the charge ramp agrees within {c['worst']:.1%})",
+                                "Cox x W x L, Cox from the kit model's oxide thickness"))
+    for key, lk in hn.get("leak", {}).items():
+        corner, temp = key.split("/")
+        h = _run(rep, bench="hold", corner=corner, temp=float(temp), method="main")
+        node = hn.get("node", {}).get(key)
+        c_vc = node["c_vc"] if node else lk["c_parts"]
+        if h is None or None in (h.get("vc_end"), h.get("vc_start")):
+            continue
+        dt = held.DURATION
+        parts = ", ".join(f"{k} {v * 1e12:+.2f} pA" for k, v in lk["paths"].items())
+        out.append(Estimate(f"droop_{corner}", "5", f"VC's drift over the 100 us hold, {key} C", "V",
+                            lk["total"] * dt / c_vc, h["vc_end"] - h["vc_start"],
+                            f"hold bench, {key} C, schematic",
+                            f"sum of the leakage into VC x 100 us / C_VC ({c_vc * 1e15:.1f} fF): {parts}"))
+    for key, nd in hn.get("node", {}).items():
+        corner, temp = key.split("/")
+        pu = _run(rep, bench="powerup", corner=corner, temp=float(temp), method="main")
+        if pu is None or pu.get("vc_end") is None:
+            continue
+        out.append(Estimate(f"vc_powerup_{corner}", "6", f"VC at the end of the VDDH ramp, {key} C", "V",
+                            nd["hold_ratio"], pu["vc_end"], f"power-up bench, {key} C, schematic",
+                            f"VDDH x C(VC to VDDH) / C_VC, both at the hold bias: 1.8 V x {nd['c_x'] * 1e15:.1f} / "
+                            f"{nd['c_vc'] * 1e15:.1f} fF"))
+    return out

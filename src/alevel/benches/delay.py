@@ -25,7 +25,8 @@ T_STEP = 2e-12
 # (max step, integration method line) of each method: the "check" run of a figure that has no
 # other deck (the stretch row at VDDL 1.0 V) re-runs this deck with Gear and half the step
 METHODS = {"main": (T_STEP, "* trapezoidal rule (ngspice's default)"), "check": (T_STEP / 2, ".options method=gear")}
-MEASURES = ["tplh", "tphl", "q_rise", "q_fall", "ipk_rise", "ipk_fall"]
+MEASURES = ["tplh", "tphl", "q_rise", "q_fall", "ipk_rise", "ipk_fall", "in_trip", "vc_pre", "vc_in10", "vc_out50",
+            "in_outi50"]
 
 
 def deck(case: Case, kit: Kit) -> str:

@@ -89,6 +89,9 @@ class PatternResult:
     worst_margin: float  # V: the smallest distance of a sample from its threshold (negative = error)
     edges: list[Edge]
     raw: Path
+    # after each step down of VDDL: how long IN had to be high before VC came within VC_SETTLE of
+    # it (s; None: never within the level)
+    vc_settle: list[float | None] = ()
 
     def worst_delay(self, rising: bool, vddl: float) -> float | None:
         """The slowest edge of one sense at one VDDL (None when any such edge never came)."""
@@ -99,7 +102,34 @@ class PatternResult:
 def analyse(case: Case, raw: Path) -> PatternResult:
     w = ngspice.read_raw(raw)
     errors, failed, margin, edges = analyse_wave(w["time"], w["v(in)"], w["v(out)"], case.vddh, bits())
-    return PatternResult(case, errors, failed, margin, edges, raw)
+    settle = vc_settle(w["time"], w["v(in)"], w["v(xdut.vc)"], bits())
+    return PatternResult(case, errors, failed, margin, edges, raw, settle)
+
+
+VC_SETTLE = 0.05  # V: VC within this of IN's high level counts as recharged (MN3 at Vgs 50 mV: ~3x its Vgs = 0 leak at 125 C)
+
+
+def vc_settle(t: np.ndarray, vin: np.ndarray, vc: np.ndarray, b: list[int]) -> list[float | None]:
+    """After each step down of VDDL, VC must come down to IN's new high level through MP3, which
+    conducts only while IN is high (OUTB low): the time IN spent high, from the end of the step,
+    until VC - IN < VC_SETTLE. The hand analysis predicts it from MP3's on-resistance and VC's
+    capacitance; a bit is 10 ns."""
+    out: list[float | None] = []
+    for i in range(1, len(LEVELS)):
+        if LEVELS[i] >= LEVELS[i - 1]:
+            continue
+        t_step = T0 + (i * BITS_PER_LEVEL - 1 + STEP_AT) * TBIT + STEP_TIME
+        t_end = T0 + (i + 1) * BITS_PER_LEVEL * TBIT
+        sel = (t >= t_step) & (t <= t_end)
+        ts, hi = t[sel], np.array([b[min(int((x - T0) // TBIT), len(b) - 1)] for x in t[sel]]) == 1
+        settled = hi & (vc[sel] - vin[sel] < VC_SETTLE)
+        if not settled.any():
+            out.append(None)
+            continue
+        k = int(np.argmax(settled))
+        dt = np.diff(ts[: k + 1])
+        out.append(float(np.sum(dt[hi[:k]])))  # only the time IN was high counts
+    return out
 
 
 def analyse_wave(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, vddh: float,

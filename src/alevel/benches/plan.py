@@ -47,7 +47,7 @@ def _row_vddl(sp: specmod.Spec) -> float:
 
 def cases(sp: specmod.Spec, views: dict[str, Path], short: bool, benches=BENCHES) -> list[Case]:
     """Every run of the short form (CI) or of the full set (make ssls), on each view in `views`
-    (e.g. {"sch": ..., "rcx": ...}); mismatch samples run on the schematic only."""
+    (e.g. {"sch": ..., "rcx": ...}); mismatch samples on the netlists the table names for each bench."""
     c = sp.conditions
     corners = sp.ci_corners if short else sp.full_corners
     mc = sp.ci_mc if short else sp.full_mc
@@ -93,11 +93,11 @@ def cases(sp: specmod.Spec, views: dict[str, Path], short: bool, benches=BENCHES
         else:
             raise AlevelError(f"unknown bench {bench!r}; ssls has {', '.join(BENCHES)}")
 
-    if "sch" in views:
-        for bench in (b for b in mc.benches if b in benches):
-            for corner, temp in mc.corners:
-                for seed in range(1, mc.samples + 1):
-                    out.append(Case(bench, corner, temp, "sch", views["sch"], **base, vddl=_row_vddl(sp),
+    for m in (m for m in mc if m.bench in benches):
+        for nl in (n for n in m.netlists if n in views):
+            for corner, temp in m.corners:
+                for seed in range(1, m.samples + 1):
+                    out.append(Case(m.bench, corner, temp, nl, views[nl], **base, vddl=_row_vddl(sp),
                                     drive=c["drive"], seed=seed))
     return out
 
@@ -159,7 +159,7 @@ def record(r) -> dict:
     d = {"name": c.name, "bench": c.bench, "method": c.method, "corner": c.label, "temp": c.temp,
          "vddl": c.vddl, "netlist": c.netlist, "drive": c.drive, "seed": c.seed}
     if c.bench == "pattern":
-        d.update(errors=r.errors, failed_bits=r.failed_bits, worst_margin=r.worst_margin,
+        d.update(errors=r.errors, failed_bits=r.failed_bits, worst_margin=r.worst_margin, vc_settle=list(r.vc_settle),
                  slowest={f"{'rise' if up else 'fall'}@{v:g}": r.worst_delay(up, v)
                           for up in (True, False) for v in sorted(set(pattern.LEVELS))})
     else:
@@ -247,6 +247,11 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
         elif bench == "pattern":
             figs.append(fig("pattern", float(r.errors), c, "PRBS7, VDDL " + "/".join(f"{v:g}" for v in pattern.LEVELS),
                             extra={"failed_bits": r.failed_bits[:20], "worst_margin": r.worst_margin}))
+            # the analysis's design check: MP3 brings VC down to IN's level within one bit of IN high
+            # after each step down of VDDL (hand.py, section 5)
+            cross.append({"pairing": "vc_recharge", "what": f"VC within {pattern.VC_SETTLE * 1e3:g} mV of IN in "
+                          f"one bit after each VDDL step down {_where(c)}", "value": _worst_settle(r.vc_settle),
+                          "check": pattern.TBIT, "agree": recharged(r.vc_settle)})
             k = checks.get((bench, vddl) + _key(c))
             if k is not None:
                 cross.append(_cross("pattern~gear", f"pattern bit errors {_where(c)}: trap vs Gear",
@@ -265,4 +270,44 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
                 for key in ("out_max", "tplh", "tphl"):
                     cross.append(_cross("held~gear", f"{bench} {key} {_where(c)}: trap vs Gear", m[key], k.meas[key],
                                         floor=AGREE["held~gear"][1] if key == "out_max" else 0.0))
+    figs += tails(figs, sp)
     return specmod.check(figs, sp), cross
+
+
+def _worst_settle(settle) -> float | None:
+    return None if not settle or None in settle else max(settle)
+
+
+def recharged(settle) -> bool:
+    """Every step down of VDDL saw VC within VC_SETTLE of IN after at most one bit of IN high."""
+    w = _worst_settle(settle)
+    return w is not None and w <= pattern.TBIT
+
+
+def tails(figs: list[specmod.Figure], sp: specmod.Spec) -> list[specmod.Figure]:
+    """Mean + k sigma (mean - k sigma for a min row) of each group of mismatch samples, as a figure
+    of its row: a binding row holds under mismatch when its tail does. A tail gates only where a
+    group has at least `mc_gate_samples` (below that, sigma is too uncertain: CI's 8 seeds)."""
+    import statistics
+
+    k, n_gate = sp.conditions["mc_sigmas"], sp.conditions["mc_gate_samples"]
+    groups: dict[tuple, list[specmod.Figure]] = {}
+    for f in figs:
+        if "#" in f.corner and not f.extra.get("tail"):
+            groups.setdefault((f.row, f.corner.split("#")[0], f.temp, f.vddl, f.netlist, f.drive, f.what, f.against),
+                              []).append(f)
+    out = []
+    for (row_id, corner, temp, vddl, netlist, drive, what, against), group in groups.items():
+        if len(group) < n_gate:
+            continue
+        vals = [f.value for f in group]
+        row = sp.row(against or row_id)
+        if None in vals or row.sense == "none":
+            value = None if None in vals else statistics.fmean(vals)
+        else:
+            m, sd = statistics.fmean(vals), statistics.stdev(vals)
+            value = m + k * sd if row.sense == "max" else m - k * sd
+        out.append(specmod.Figure(row_id, value, "", None, f"{corner}#tail", temp, vddl, netlist,
+                                  f"{what}, mean {'+' if row.sense != 'min' else '-'} {k:g} sigma of {len(group)}",
+                                  drive=drive, against=against, extra={"tail": True, "n": len(group)}))
+    return out

@@ -76,7 +76,10 @@ def _default_sizes() -> dict[str, MosSpec]:
         "MN3": MosSpec("n", 1.0, 0.15, nf=2),
         "MP1": MosSpec("p", 0.42, 2.0),  # weak: its current flows through MN3 into IN's driver
         "MP2": MosSpec("p", 0.84, 0.25, nf=2),  # alone charges OUTB on the falling edge
-        "MP3": MosSpec("p", 0.42, 1.0),
+        # strong enough to bring VC down to IN's level within one bit after VDDL steps down (at L 1
+        # it took two bits of IN high at sf/-40), weak enough that VC holds through the falling
+        # edge: the middle of the design window (datasheet)
+        "MP3": MosSpec("p", 0.42, 0.5),
         # 16 um^2 of gate: VC drops < 0.1 V as IN falls. One square finger: turned in the layout it
         # stands beside the latch within the two rows' height (W 2 x 2 fingers, L 4 is 9 um long).
         "MPC": MosSpec("p", 4.0, 4.0),

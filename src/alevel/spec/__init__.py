@@ -46,11 +46,12 @@ class Row:
 
 @dataclass(frozen=True)
 class MonteCarlo:
-    """Fixed-seed mismatch runs: seeds 1..samples at each corner, for each bench named."""
+    """Fixed-seed mismatch runs of one bench: seeds 1..samples at each corner, on each netlist."""
 
-    corners: list[tuple[str, int]] = field(default_factory=list)
-    samples: int = 0
-    benches: list[str] = field(default_factory=list)
+    bench: str
+    corners: list[tuple[str, int]]
+    samples: int
+    netlists: list[str]
 
 
 @dataclass(frozen=True)
@@ -59,8 +60,9 @@ class Spec:
     ci_corners: list[tuple[str, int]]
     full_corners: list[tuple[str, int]]
     rows: dict[str, Row]
-    ci_mc: MonteCarlo = field(default_factory=MonteCarlo)
-    full_mc: MonteCarlo = field(default_factory=MonteCarlo)
+    ci_mc: list[MonteCarlo] = field(default_factory=list)
+    full_mc: list[MonteCarlo] = field(default_factory=list)
+    window: dict = field(default_factory=dict)  # the design window's grids and corners (issue 6)
 
     def row(self, row_id: str) -> Row:
         try:
@@ -84,26 +86,34 @@ def load_spec(path: Path = TABLE) -> Spec:
             extra={k: v for k, v in r.items() if k not in _ROW_KEYS},
         )
         _validate(row, cond["revision_factor"])
+        if cond.get("fixed") and not (row.extra.get("conditions") and row.extra.get("milestone")):
+            raise SpecError(f"{path}: the table is fixed ({cond['fixed']}) but row {row.id!r} lacks its written-out "
+                            "`conditions` or its `milestone` verdict")
         if row.id in rows:
             raise SpecError(f"{path}: row {row.id!r} appears twice")
         rows[row.id] = row
     def corners(table: dict) -> list[tuple[str, int]]:
         return [(c, int(t)) for c, t in table["corners"]]
 
-    def mc(table: dict) -> MonteCarlo:
-        m = table.get("mc")
-        if m is None:
-            return MonteCarlo()
-        bad = [c for c, _ in corners(m) if not c.endswith("_mm")]
-        if bad:
-            raise SpecError(f"{path}: Monte Carlo corners must be mismatch sections (*_mm): {bad}")
-        benches = list(m.get("benches", []))
+    def mc(table: dict) -> list[MonteCarlo]:
+        out = []
         known = {r.bench for r in rows.values()}
-        if unknown := [b for b in benches if b not in known]:
-            raise SpecError(f"{path}: Monte Carlo names bench(es) {unknown} that no row uses ({sorted(known)})")
-        return MonteCarlo(corners(m), int(m["samples"]), benches)
+        for m in table.get("mc", []):
+            bench = m.get("bench")
+            if bench not in known:
+                raise SpecError(f"{path}: Monte Carlo names bench {bench!r} that no row uses ({sorted(known)})")
+            if bad := [c for c, _ in corners(m) if not c.endswith("_mm")]:
+                raise SpecError(f"{path}: Monte Carlo corners of {bench} must be mismatch sections (*_mm): {bad}")
+            if bad := [n for n in m.get("netlists", []) if n not in ("sch", "rcx")]:
+                raise SpecError(f"{path}: Monte Carlo of {bench} on unknown netlist(s) {bad}: sch or rcx")
+            if int(m["samples"]) < 2:
+                raise SpecError(f"{path}: Monte Carlo of {bench} needs at least 2 samples for a sigma")
+            if bench in [o.bench for o in out]:
+                raise SpecError(f"{path}: Monte Carlo of {bench} appears twice")
+            out.append(MonteCarlo(bench, corners(m), int(m["samples"]), list(m.get("netlists", ["sch"]))))
+        return out
 
-    return Spec(cond, corners(d["ci"]), corners(d["full"]), rows, mc(d["ci"]), mc(d["full"]))
+    return Spec(cond, corners(d["ci"]), corners(d["full"]), rows, mc(d["ci"]), mc(d["full"]), d.get("window", {}))
 
 
 def _validate(row: Row, factor: float) -> None:
