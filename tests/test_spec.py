@@ -184,6 +184,36 @@ def test_open_list_audit(sp):
     assert any("still listed" in p for p in audit_open(sp, [specmod.OpenFigure("fault:f:lvs", "x")], met, {"f": {"lvs": True}}))
 
 
+def test_open_list_entry_scoped_to_mismatch_tails(sp):
+    binding = [r.id for r in sp.rows.values() if r.binding]
+    met = [_fig(r, True) for r in binding]
+
+    def tail(ok):
+        f = Figure("delay", 1.1e-9, "", None, "fs_mm#tail", -40, 1.2, "rcx", "fall, mean + 4.5 sigma of 200",
+                   extra={"tail": True})
+        f.pass_ = ok
+        return f
+
+    entry = [specmod.OpenFigure("delay", "x", scope="tail")]
+    # a failing tail: listed with scope tail is honest; unlisted is not
+    assert audit_open(sp, entry, met + [tail(False)], {}) == []
+    assert any("'delay' fails" in p for p in audit_open(sp, [], met + [tail(False)], {}))
+    # a run without tails (CI's 8 seeds) can neither meet nor miss the entry
+    assert audit_open(sp, entry, met, {}) == []
+    # the tail met: the entry must go
+    assert any("every mismatch tail" in p for p in audit_open(sp, entry, met + [tail(True)], {}))
+    # a nominal figure failing is not covered by a tail-scoped entry
+    bad = [f for f in met if f.row != "delay"] + [_fig("delay", False)]
+    assert any("for that scope" in p for p in audit_open(sp, entry, bad, {}))
+
+
+def test_open_list_refuses_an_unknown_scope(tmp_path):
+    t = tmp_path / "open.toml"
+    t.write_text('[[open]]\nrow = "delay"\nwhy = "x"\nscope = "nominal"\n')
+    with pytest.raises(SpecError, match="scope"):
+        specmod.load_open(t)
+
+
 def test_committed_open_list_loads_and_names_real_rows(sp):
     items = specmod.load_open()
     for o in items:

@@ -181,21 +181,32 @@ def check(figures: list[Figure], spec: Spec) -> list[Figure]:
 
 
 # --------------------------------------------------------------------------- open figures
+SCOPES = ("all", "tail")
+
+
 @dataclass(frozen=True)
 class OpenFigure:
     row: str  # a spec row id, or "fault:<name>:<check>" for a planted fault not yet caught by that check
     why: str
+    # "tail": only the row's mismatch tails (mean + 4.5 sigma) stand open; a run that gates no tail
+    # (CI's 8 seeds) can neither meet nor miss such an entry
+    scope: str = "all"
+
+    def covers(self, f: "Figure") -> bool:
+        return self.scope == "all" or bool(f.extra.get("tail"))
 
 
 def load_open(path: Path = OPEN_LIST) -> list[OpenFigure]:
     if not Path(path).is_file():
         raise SpecError(f"the open-figures list {path} is missing")
     d = tomllib.loads(Path(path).read_text())
-    items = [OpenFigure(o["row"], o["why"]) for o in d.get("open", [])]
+    items = [OpenFigure(o["row"], o["why"], o.get("scope", "all")) for o in d.get("open", [])]
     seen = set()
     for o in items:
         if o.row in seen:
             raise SpecError(f"{path}: {o.row!r} stands twice")
+        if o.scope not in SCOPES:
+            raise SpecError(f"{path}: {o.row!r} has scope {o.scope!r}; scopes: {', '.join(SCOPES)}")
         seen.add(o.row)
     return items
 
@@ -210,7 +221,7 @@ def audit_open(spec: Spec, open_items: list[OpenFigure], figures: list[Figure],
       that is not caught must be listed.
     """
     problems = []
-    listed = {o.row for o in open_items}
+    listed = {o.row: o for o in open_items}
     by_row: dict[str, list[Figure]] = {}
     for f in figures:
         by_row.setdefault(f.row, []).append(f)
@@ -218,13 +229,21 @@ def audit_open(spec: Spec, open_items: list[OpenFigure], figures: list[Figure],
         if not row.binding:
             continue
         figs = by_row.get(row.id, [])
-        met = bool(figs) and all(f.pass_ for f in figs)
-        if not met and row.id not in listed:
-            why = "has no figure" if not figs else "fails " + ", ".join(
-                f"{f.what or f.row} {f.corner}/{f.temp:g}C/{f.netlist}" for f in figs if not f.pass_)
-            problems.append(f"binding row {row.id!r} {why} but is not in the open-figures list")
-        if met and row.id in listed:
-            problems.append(f"row {row.id!r} is met at every figure but still stands in the open-figures list")
+        entry = listed.get(row.id)
+        if not figs:
+            if entry is None or entry.scope != "all":
+                problems.append(f"binding row {row.id!r} has no figure but is not in the open-figures list")
+            continue
+        uncovered = [f for f in figs if not f.pass_ and (entry is None or not entry.covers(f))]
+        if uncovered:
+            problems.append(f"binding row {row.id!r} fails " + ", ".join(
+                f"{f.what or f.row} {f.corner}/{f.temp:g}C/{f.netlist}" for f in uncovered)
+                + " but is not in the open-figures list" + (" for that scope" if entry else ""))
+        if entry is not None:
+            scoped = [f for f in figs if entry.covers(f)]
+            if scoped and all(f.pass_ for f in scoped):
+                what = "every figure" if entry.scope == "all" else "every mismatch tail"
+                problems.append(f"row {row.id!r} is met at {what} but still stands in the open-figures list")
     for fault, checks in caught_faults.items():
         for chk, caught in checks.items():
             key = f"fault:{fault}:{chk}"
