@@ -87,7 +87,8 @@ def test_rc_extraction_slows_the_cell_a_little(rep):
 
 def test_each_figure_has_its_independent_check_and_they_agree(rep):
     pairings = {c["pairing"] for c in rep.crosscheck}
-    assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state"} <= pairings
+    assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state",
+            "vc_recharge"} <= pairings
     assert all(c["agree"] for c in rep.crosscheck), [c for c in rep.crosscheck if not c["agree"]]
     # every nominal 1x delay at VDDL 1.2 V is checked against the pattern bench
     delays = [f for f in rep.figures if f.row == "delay" and f.drive == "1x"]
@@ -137,10 +138,31 @@ def test_results_json_has_every_field(rep):
 
 def test_datasheet_has_every_section_and_plot(rep):
     text = (rep.out / "datasheet.md").read_text()
-    for heading in ("## Figures against the specification", "## Analysis", "## The IN pin",
+    for heading in ("## Figures against the specification", "## The table, fixed at milestone 1", "## Analysis",
+                    "**Estimates against simulation**", "**The held node VC**", "## Design window", "## The IN pin",
                     "## static_current and input_current", "## pattern:", "## powerup:", "## hold:",
                     "## Mismatch", "## Independent checks", "## Planted faults", "## Open figures"):
         assert heading in text, heading
-    for png in ("delay_wave.png", "powerup.png", "hold.png", "pattern.png", "mismatch.png"):
+    for png in ("delay_wave.png", "powerup.png", "hold.png", "pattern.png", "mismatch.png", "mpc_cv.png", "window.png"):
         assert f"]({png})" in text and (rep.out / png).stat().st_size > 5000, png
     assert "1x drive" in text and "nfet_01v8 W 0.65" in text
+
+
+def test_hand_analysis_estimates_each_figure_within_a_factor_of_two(rep):
+    keys = {e.key for e in rep.hand}
+    for corner in ("ss", "fs"):
+        assert {f"rise_{corner}", f"fall_{corner}", f"vc_drop_{corner}", f"in_bump_{corner}", f"vc_settle_{corner}"} <= keys
+    assert {"ivddh_high", "ivddh_low", "iin_high", "iin_low", "mpc_inversion", "droop_ff", "droop_ss",
+            "vc_powerup_ss", "vc_powerup_ff"} <= keys
+    assert all(e.agrees for e in rep.hand), [(e.key, e.estimate, e.simulated) for e in rep.hand if not e.agrees]
+    assert all(c["agree"] for c in rep.holdnode["cv"].values())
+
+
+def test_short_design_window_holds_the_chosen_point_and_its_neighbours(rep, sp):
+    from alevel import window
+
+    pts = {(o["panel"], o["x"], o["y"]): o["failed"] for o in rep.window}
+    for panel in window.PANELS:
+        c = window.chosen_point(panel)
+        for q in [c] + window.neighbours(sp, c):
+            assert pts[(q.panel, q.x, q.y)] == [], q

@@ -10,6 +10,7 @@ import statistics
 from pathlib import Path
 
 from . import spec as specmod
+from . import window as wmod
 from .benches import devices, held, pattern
 from .benches.common import DRIVES
 from .cells import ssls
@@ -342,9 +343,7 @@ def holdnode_lines(rep) -> list[str]:
 
 
 def window_lines(rep, sp: specmod.Spec) -> list[str]:
-    from . import window as w
-
-    checks = ", ".join(f"{b} {k}/{t:g} C" for b, k, t in w.checks(sp))
+    checks = ", ".join(f"{b} {k}/{t:g} C" for b, k, t in wmod.checks(sp))
     out = [f"MP3 and the hold capacitor MPC swept around the chosen sizes on the schematic with the 1x drive; each "
            f"point runs {checks}, and fails where any binding row fails there (figure: `window.png`). The chosen "
            f"point and every grid neighbour must pass; the brief's planted fault (MP3 as MN3) must fail.", ""]
@@ -525,8 +524,6 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
         plt.close(fig)
         made.append(("mpc_cv.png", "MPC's C-V alone (dotted: the charge-ramp method); VC holds at 1.2 V."))
     if rep.window:
-        from . import window as wmod
-
         fig, axes = plt.subplots(1, 2, figsize=(12, 4.2))
         for ax, (panel, (xl, yl)) in zip(axes, wmod.PANELS.items()):
             c = wmod.chosen_point(panel)

@@ -1,9 +1,11 @@
 """The hand analysis of ssls as the datasheet prints it: why the topology and the sizes are what
-they are, each estimate with the device currents of `benches/devices.py` beside it (the datasheet
-runs that deck and prints its table under this text) and with what the benches then measured.
+they are (HAND_ANALYSIS), and each estimate computed from device-level numbers (`estimates`) beside
+the whole-cell simulation it predicts.
 
-Kit numbers used by hand: KIT_NOTES (on-currents, off-currents); Cox of the 4.1 nm 1.8 V oxide
-~ 8.4 fF/um^2. "Measured" numbers are the schematic at the corner named, from the benches.
+Device-level numbers: each device alone at its bias (benches/devices.py: currents, thresholds,
+operating-point capacitances and charges), MPC's C-V (benches/cv.py; Cox from the kit model's own
+oxide thickness, 4.23 nm for the pfet) and VC's leakage and in-circuit capacitance (benches/leak.py).
+Off-currents quoted in the text: KIT_NOTES.
 """
 from __future__ import annotations
 
@@ -11,7 +13,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .benches import devices, held, pattern
+from .benches import cv, devices, held, leak, pattern
 from .cells import ssls
 
 HAND_ANALYSIS = """\
@@ -306,8 +308,6 @@ HOLD_NODE = (("ss", -40), ("sf", -40), ("ff", 125))  # VC's coupling to VDDH: th
 def holdnode(run_dir: Path, kit, sizes=None) -> dict:
     """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py),
     as the datasheet and the estimates read them ({"corner/temp": {...}}, SI units)."""
-    from .benches import cv, leak
-
     spec = (sizes or ssls.Sizes()).specs["MPC"]
     out: dict = {"cox_wl": cv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
     for corner, temp in HOLD_CV:

@@ -14,7 +14,9 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 
 ```sh
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
-            # 15 PVT points on the schematic and R+C netlists, mismatch, datasheet -> build/ssls/datasheet.md
+            # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
+            # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
+            # datasheet -> build/ssls/datasheet.md (about an hour on 8 cores)
 make test   # the whole test suite, including CI's short form of the flow and the planted faults
 ```
 
@@ -29,7 +31,9 @@ reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `r
 per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, drive, pass;
 `runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
 check), `summary.txt` and `datasheet.md` with its plots. `make ssls` prints its wall time and the
-number of simulations it runs at a time (the cores it may use: `taskset` limits it).
+number of simulations it runs at a time (the cores it may use: `taskset` limits it), one ngspice
+thread each. The datasheet of the last full run is committed in `datasheets/ssls/` (Markdown and
+its plots).
 
 ## Where things are
 
@@ -40,7 +44,8 @@ number of simulations it runs at a time (the cores it may use: `taskset` limits 
 | the level shifter: sizes and schematic / layout and planted layout faults | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
 | benches: ngspice decks (`.sp`, each with its `.control` block) and their Python drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices` | `src/alevel/benches/` |
 | which bench runs where, figures and independent checks | `src/alevel/benches/plan.py` |
-| the hand analysis printed in the datasheet | `src/alevel/hand.py` |
+| the hand analysis: its text, and each estimate computed from device-level numbers beside the simulation it predicts; MPC's C-V (`benches/cv.py`) and VC's leakage and capacitance (`benches/leak.py`) | `src/alevel/hand.py` |
+| the design window of MP3 and MPC (grids and bounding corners in `spec/ssls.toml` `[window]`) | `src/alevel/window.py` |
 | ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers | `src/alevel/signoff/` |
 | the spec table as data, the checker, **the one open-figures list** | `src/alevel/spec/ssls.toml`, `spec/__init__.py`, `spec/open_figures.toml` |
@@ -51,9 +56,15 @@ number of simulations it runs at a time (the cores it may use: `taskset` limits 
 
 `src/alevel/spec/ssls.toml` holds the brief's table: six binding rows and two stretch rows, each with
 the brief's figure beside the limit in force (a limit may be revised once, by a factor of 2 at most,
-with its reason). A test reads `../shared/BRIEF.md` and compares its numbers with the table.
+with its reason). A test reads `../shared/BRIEF.md` and compares its numbers with the table. The
+table was confirmed at milestone 1 (issue 6): each row has its conditions written out and its
+verdict, and `tests/test_table_fixed.py` fails on any later change of a limit or a condition.
+Under mismatch a binding row holds when the mean + 4.5 sigma of its samples meets the limit, judged
+where a corner has at least 30 samples (the full run; CI's 8 seeds are reported).
 Every binding figure not yet met or not yet benched stands in `src/alevel/spec/open_figures.toml`,
 which CI prints; the flow audits it against what was measured (a met row still listed is an error).
+An entry with `scope = "tail"` holds only the row's mismatch tails open: CI, whose 8 seeds gate no
+tail, can neither meet nor miss it; the full run must.
 
 ## Packages
 
