@@ -122,9 +122,12 @@ def test_planted_fault_is_caught(rep, fault, check):
 
 
 def test_open_list_is_honest_and_nothing_else_fails(rep):
-    assert rep.problems == []
-    # only what is really unmet: the guard ring, until its issue
-    assert [o.row for o in specmod.load_open()] == ["fault:no_guard_ring:ring_check"]
+    assert rep.problems == [] and rep.audit == []
+    # only what is really unmet: the guard ring, until its issue, and mismatch tails that only the
+    # full run (make ssls) can judge
+    items = specmod.load_open()
+    assert "fault:no_guard_ring:ring_check" in [o.row for o in items]
+    assert all(o.row.startswith("fault:") or o.scope == "tail" for o in items), items
 
 
 def test_results_json_has_every_field(rep):

@@ -62,6 +62,7 @@ class Report:
     hand: list = field(default_factory=list)  # the analysis's estimates beside their simulations
     window: list = field(default_factory=list)  # the design window's points (window.Outcome.to_json)
     window_margins: list = field(default_factory=list)
+    audit: list[str] = field(default_factory=list)  # the open-list audit's part of `problems`
 
     def to_json(self) -> dict:
         return {
@@ -70,7 +71,7 @@ class Report:
             "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
             "jobs": self.jobs, "runs": self.runs, "devices": self.devices, "states": self.states,
             "holdnode": self.holdnode, "hand": [e.to_json() for e in self.hand], "window": self.window,
-            "window_margins": self.window_margins,
+            "window_margins": self.window_margins, "audit": self.audit,
             "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
             "seconds": round(self.seconds, 1),
         }
@@ -285,24 +286,63 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     return _finish(rep, sp, t0)
 
 
-def _finish(rep: Report, sp: specmod.Spec, t0: float, partial: bool = False, step: str | None = None) -> Report:
-    rep.seconds = time.time() - t0
-    say(f"ssls: {rep.seconds:.0f} s wall time, {rep.jobs} workers")
+def _finish(rep: Report, sp: specmod.Spec, t0: float | None, partial: bool = False, step: str | None = None) -> Report:
+    if t0 is not None:
+        rep.seconds = time.time() - t0
+        say(f"ssls: {rep.seconds:.0f} s wall time, {rep.jobs} workers")
     rep.stopped_after = step if partial else None
     if not partial:
-        open_items = specmod.load_open()
-        rep.problems += specmod.audit_open(sp, open_items, rep.figures, rep.faults)
-        if released():
-            if open_items:
-                rep.problems.append("a release exists but the open-figures list holds rows")
-            rep.problems += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
-                             for f in rep.figures if sp.row(f.row).binding and not f.pass_]
+        rep.problems = [p for p in rep.problems if p not in rep.audit]
+        rep.audit = audit(rep, sp)
+        rep.problems += rep.audit
     from .datasheet import summary, write_datasheet
 
     if not partial:
         write_datasheet(rep, sp)  # first: a plot without its waveform is a problem of the run
     (rep.out / "results.json").write_text(json.dumps(rep.to_json(), indent=1))
     (rep.out / "summary.txt").write_text(summary(rep, sp) + "\n")
+    return rep
+
+
+def audit(rep: Report, sp: specmod.Spec) -> list[str]:
+    """The open-figures list against the run's figures and faults; after a release, every miss."""
+    open_items = specmod.load_open()
+    out = specmod.audit_open(sp, open_items, rep.figures, rep.faults)
+    if released():
+        if open_items:
+            out.append("a release exists but the open-figures list holds rows")
+        out += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
+                for f in rep.figures if sp.row(f.row).binding and not f.pass_]
+    return out
+
+
+def load_report(out: Path) -> Report:
+    """The Report of a finished run, read back from its results.json: the datasheet can be written
+    again (after the analysis text, the open list or the datasheet's form changed) without
+    simulating again. The run folders must still be there for the plots."""
+    from .hand import Estimate
+
+    out = Path(out).resolve()
+    path = out / "results.json"
+    if not path.is_file():
+        raise AlevelError(f"{path} is missing: run the flow first (make ssls)")
+    d = json.loads(path.read_text())
+    if d.get("stopped_after"):
+        raise AlevelError(f"{path} is of a run stopped after {d['stopped_after']}: it has no figures to write up")
+    figs = []
+    for f in d["figures"]:
+        f = dict(f)
+        f["pass_"] = f.pop("pass")
+        figs.append(specmod.Figure(**f))
+    hand_est = [Estimate(**{k: v for k, v in e.items() if k not in ("ratio", "agrees")}) for e in d.get("hand", [])]
+    rep = Report(d["cell"], out, d["short"], files=d["files"], drc=d["drc"], lvs=d["lvs"], figures=figs,
+                 crosscheck=d["crosscheck"], faults=d["faults"], fault_notes=d["fault_notes"], problems=d["problems"],
+                 area_um2=d["area_um2"], bbox_um=tuple(d["bbox_um"]) if d["bbox_um"] else None, seconds=d["seconds"],
+                 jobs=d["jobs"], runs=d["runs"], devices=d.get("devices", {}), states=d.get("states", {}),
+                 holdnode=d.get("holdnode", {}), hand=hand_est, window=d.get("window", []),
+                 window_margins=d.get("window_margins", []), audit=d.get("audit", []))
+    # problems the datasheet found last time are found again (or not) as it is written anew
+    rep.problems = [p for p in rep.problems if not p.startswith("datasheet:")]
     return rep
 
 
@@ -316,9 +356,15 @@ def main(argv: list[str] | None = None) -> int:
                     help="run the planted faults (default: with --short)")
     ap.add_argument("--upto", choices=STEPS, default="sim", help="stop after this step")
     ap.add_argument("--jobs", type=int, default=None, help="simulations at a time (default: all cores)")
+    ap.add_argument("--rewrite", action="store_true",
+                    help="write the datasheet and summary of the run in --out again from its results.json "
+                         "(audit the open list anew), without simulating")
     a = ap.parse_args(argv)
     try:
-        rep = run_ssls(a.out, short=a.short, upto=a.upto, faults=a.faults, jobs=a.jobs)
+        if a.rewrite:
+            rep = _finish(load_report(a.out), specmod.load_spec(), None)
+        else:
+            rep = run_ssls(a.out, short=a.short, upto=a.upto, faults=a.faults, jobs=a.jobs)
     except AlevelError as e:
         print(f"alevel: error: {e}", file=sys.stderr)
         return 2

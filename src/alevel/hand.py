@@ -127,6 +127,28 @@ about twice.
 
 OUT is held by the latch (MP2 keeps OUTB high, MN1 keeps OUTI at IN), not by VC; VC only drifts
 up (section 5), and the next edges come as fast as the delay bench's.
+
+### 10. Stretch: VDDL 1.0 V (what it would take)
+
+*Rising edge.* At VDDL 1.0 V the 1x driver's pfet has 1.0 V of gate drive, near its threshold at
+-40 C: 3.4 uA/um in saturation at sf/-40 against 18.8 at 1.2 V. Alone into 10 fF it takes
+2.3 ns to bring IN to its 50 % point and 1.7 ns more to 70 % (sf/-40). The cell trips (OUTB at its
+middle) only at IN ~ 0.74 V (sf), 0.86 V (ss), 0.95 V (fs): MN2 must beat MP2, whose gate follows
+IN. An idealised lower bound (the driver charges MN2's gate alone, nothing fights) is 0.85 ns at
+sf/-40 with a minimum MN2, and every further fF on IN adds ~0.22 ns; the cell hangs ~8.5 fF of
+OUTI on IN (that is what weakens MP2 on the 1.2 V rising edge). Sizes alone cannot bring it in
+(schematic study, MP3 at L 0.5: a wider MN2 adds input capacitance faster than it lowers the trip;
+a weaker MP2 costs the falling edge; the best rise found is 2.6 ns at sf/-40, beyond even a 2x
+revision of the limit). Meeting it needs an input stage that puts under ~1 fF on IN besides a
+minimum nfet gate and does not hang OUTI on IN (a topology change), or a drive far stronger than
+8x (8x still gives 1.4 ns).
+
+*Falling edge.* At VDDL 1.0 V MN3's gate drive VC - IN is ~0.85 V with IN held at 0.1-0.15 V by
+the driver's nfet sinking MP1's current: at fs/-40 (slow nfet, fast pfet) MN3 and MP1 settle at
+equal currents (~9 uA) with OUTI near 1.1 V, and the edge does not come. A longer MP1 (L 8 instead
+of 2) brings every 1.0 V fall under 1 ns but slows the 1.2 V rising edge by ~40 % (OUTI is lifted
+more slowly, MP2 stays on longer), which the mismatch margin after extraction cannot afford: MP1
+stays at L 2, and the stretch row stays open (measured and printed; it gates nothing).
 """
 
 
