@@ -175,6 +175,14 @@ def test_agree_gate_both_sides(value, check, ok):
     assert plan.agree(value, check, 0.03) is ok
 
 
+def test_static_op_floor_just_past_both_sides():
+    """IN's picoamps: .tran and .op may differ by the floor (5 pA) and no more, either way."""
+    rel, floor = plan.AGREE["static~op"]
+    assert floor == 5e-12
+    assert plan.agree(-20e-12, -24.9e-12, rel, floor) and plan.agree(-24.9e-12, -20e-12, rel, floor)
+    assert not plan.agree(-20e-12, -25.1e-12, rel, floor) and not plan.agree(-25.1e-12, -20e-12, rel, floor)
+
+
 def test_static_figures_are_magnitudes():
     """A current out of the pin counts as much as one into it: -101 nA fails the 100 nA row."""
     sp = specmod.load_spec()

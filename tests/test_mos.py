@@ -33,6 +33,7 @@ def kit_files():
         ({"l": 0.152}, "grid"),
         ({"w": 0.415}, "difftap.2"),
         ({"l": 0.145}, "poly.1a"),
+        ({"l": 20.005}, "model bins"),  # just past the longest device the kit's models cover
         ({"nf": 0}, "nf"),
         ({"nf": 2.0}, "nf"),
         ({"nf": 3, "d_rail": False}, "d_rail"),
@@ -44,6 +45,7 @@ def test_spec_refuses_and_names_the_cause(change, cause):
 
 
 def test_spec_accepts_the_limits():
+    assert MosSpec("p", 0.42, 20.0).l == 20.0
     s = MosSpec("p", 0.42, 0.15, 1)
     assert (s.w, s.l, s.nf) == (0.42, 0.15, 1)
     assert MosSpec("n", 0.1 + 0.32, 0.15) == MosSpec("n", 0.42, 0.15)  # grid value is stored

@@ -90,3 +90,17 @@ def test_margins_walk_the_grid_from_the_chosen_point(sp):
     # no failure along MPC's axis: the margin runs to the grid's end
     mpc_up = next(r for r in w.margins(sp, outs) if r["panel"] == "mpc" and r["axis"].startswith("MPC") and r["way"] == "up")
     assert mpc_up["first_fail"] is None and mpc_up["last_pass"] == mpc_up["grid_end"]
+
+
+def test_a_grid_point_beyond_the_models_is_refused_before_any_simulation(sp):
+    w.validate(sp)  # the committed grid is good
+    bad = copy.deepcopy(sp.window)
+    bad["mp3_l"] = bad["mp3_l"] + [20.005]
+    sp2 = specmod.Spec(sp.conditions, sp.ci_corners, sp.full_corners, sp.rows, sp.ci_mc, sp.full_mc, bad)
+    with pytest.raises(AlevelError, match=r"mp3_x20p005.*model bins"):
+        w.validate(sp2)
+    bad = copy.deepcopy(sp.window)
+    bad["checks"] = bad["checks"] + [["delay", "nokit", 27]]
+    sp3 = specmod.Spec(sp.conditions, sp.ci_corners, sp.full_corners, sp.rows, sp.ci_mc, sp.full_mc, bad)
+    with pytest.raises(AlevelError, match="unknown corner 'nokit'"):
+        w.validate(sp3)

@@ -212,6 +212,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     rep = Report(ssls.CELL, out, short, jobs=jobs)
+    windowmod.validate(sp)  # a bad window grid fails now, not after an hour of benches
     say(f"ssls ({'short form' if short else 'full set'}): {jobs} workers, one ngspice thread each "
         f"({allowed_cores()} cores allowed to this process)")
     for stale in ("results.json", "summary.txt", "datasheet.md"):

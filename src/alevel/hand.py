@@ -53,11 +53,14 @@ IN and OUTI, about 10 fF on the schematic.
 
 ### 4. Falling edge (table: *VC's drop*, *IN while OUTI discharges*, *falling delay*)
 
-As IN falls under MN3, MN3's channel forms and its gate takes charge from VC; MP3, still on while
-OUTB is low, gives up its channel at VC's end too. Both are read as the change of the device's
-terminal charge between the two settled states, over C_VC: VC drops by a few tens of mV, a few
-percent of MN3's gate drive (the charges account for about half of the simulated drop; the rest
-comes while OUTI falls and OUTB dips below VSS through MN2's gate-drain capacitance).
+VC is held by MPC alone, and the falling edge takes charge from it four ways: MN3's gate
+overlaps (W 2 um x 0.245 fF/um each, the kit model's cgdo = cgso) couple VC down with IN (1.2 V)
+and with OUTI (1.8 V), the largest part; MN3's channel forms under its gate as IN falls; MP3's
+channel gives up its charge at VC's end; and MP3, still on while OUTB is low (OUTB even dips below
+VSS through MN2's gate-drain capacitance), conducts VC into IN until OUTB rises. The channel
+charges are read as the change of the device's terminal charge between the two settled states
+(BSIM reports them without the overlaps, which are added by hand). Over C_VC, VC drops by a few
+tens of mV: a few percent of MN3's gate drive.
 OUTI's charge then flows through MN3 **into IN**, and the driver's nfet must sink it: IN sits at
 V = I_MN3(V) x R_on(driver nfet), solved with MN3 square-law from its current at IN = 0.1 V. That
 takes MN3's gate drive down to VC - IN ~ 1 V, a small overdrive at -40 C. MN3 less MP1 (W 0.42,
@@ -220,8 +223,9 @@ def _coupling(states: dict, device: str, kind: str) -> float:
 
 
 def _miller(st: dict, pairs: list[str]) -> float:
-    """Gate-drain capacitances that a node sees twice, because the other side swings the other way."""
-    return sum(_coupling(st, d, "gd") for d in pairs)
+    """Gate-drain capacitances (intrinsic and overlap) that a node sees twice, because the other
+    side swings the other way."""
+    return sum(_coupling(st, d, "gd") + _coupling(st, d, "ov") for d in pairs)
 
 
 def in_bump(i0: float, vc: float, vth: float, r_drv: float, v0: float = 0.1) -> float:
@@ -264,12 +268,17 @@ def edge_estimates(rep, sp) -> list[Estimate]:
         # it, then OUTI) and what MP3's channel, still on while OUTB is low, gives up at VC's end:
         # both read as the change of the device's terminal charge between the two settled states.
         q = lambda dev, kind: (st["IN low"][dev]["c"][kind] or 0.0) - (st["IN high"][dev]["c"][kind] or 0.0)  # noqa: E731
-        dq3, dqp3 = q("MN3", "qg"), q("MP3", "qd")
-        out.append(Estimate(f"vc_drop_{corner}", "4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V",
-                            (abs(dq3) + abs(dqp3)) / c["VC"],
+        dq3, dqp3 = abs(q("MN3", "qg")), abs(q("MP3", "qd"))
+        q_ov = _coupling(st, "MN3", "ov") * (vddl + vddh)  # MN3's gate overlaps as IN and OUTI fall
+        i_mp3 = i["mp3"]
+        f_edge = c["OUTI"] * vddh / max(i["mn3"] - i["mp1"], 1e-12) + c["OUTB"] * vddh / i["mp2_fall"]
+        q_mp3 = i_mp3 * f_edge  # MP3 still on (OUTB low) conducts VC into IN until OUTB rises
+        drop = (dq3 + dqp3 + q_ov + q_mp3) / c["VC"]
+        out.append(Estimate(f"vc_drop_{corner}", "4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V", drop,
                             None if None in (d.get("vc_pre"), d.get("vc_out50")) else d["vc_pre"] - d["vc_out50"], where,
-                            f"(MN3's gate charge + MP3's drain charge, IN high -> IN low) / C_VC = ({abs(dq3) * 1e15:.2f} + "
-                            f"{abs(dqp3) * 1e15:.2f} fC) / {c['VC'] * 1e15:.1f} fF"))
+                            f"(MN3's channel charge + MP3's drain charge + MN3's overlaps x (VDDL + VDDH) + I_MP3 x the "
+                            f"edge) / C_VC = ({dq3 * 1e15:.2f} + {dqp3 * 1e15:.2f} + {q_ov * 1e15:.2f} + {q_mp3 * 1e15:.2f} fC) "
+                            f"/ {c['VC'] * 1e15:.1f} fF"))
         r_drv = devices.IN_BUMP / i["drv_n"]
         bump = in_bump(i["mn3"], devices.VC_FALL, dv.get("vth_mn3") or 0.5, r_drv)
         out.append(Estimate(f"in_bump_{corner}", "4", f"IN while OUTI discharges into it, {corner}/{temp:g} C", "V", bump,

@@ -196,6 +196,18 @@ def on_grid(value: float, what: str) -> float:
     return steps * GRID
 
 
+# The kit's binned models of nfet_01v8 / pfet_01v8 (combined set) end at L = 20 um: a longer device
+# finds no model ("could not find a valid modelname"), so it is refused before any netlist is written.
+MODEL_L_MAX = 20.0
+
+
+def at_most_model_l(value: float, what: str) -> float:
+    if value > MODEL_L_MAX + 1e-9:
+        raise RuleError(f"{what} = {value} um is beyond the kit's model bins of the 1.8 V devices "
+                        f"(L <= {MODEL_L_MAX:g} um)")
+    return value
+
+
 def at_least(value: float, rule_name: str, what: str) -> float:
     """Refuse a length below the named rule; the message names the rule."""
     r = RULES[rule_name]

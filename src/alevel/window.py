@@ -143,6 +143,18 @@ def _sizes_key(s: ssls.Sizes) -> tuple:
     return tuple(sorted((k, v.w, v.l, v.nf) for k, v in s.specs.items()))
 
 
+def validate(sp: specmod.Spec) -> None:
+    """Every point's sizes are devices the kit can draw and simulate (grid, rules, model bins):
+    checked before any simulation, so that a bad grid fails at once, not after the benches."""
+    for p in points(sp, short=False):
+        try:
+            sizes_at(p)
+        except AlevelError as e:
+            raise AlevelError(f"design window point {p.name} ([window] in spec/ssls.toml): {e}") from None
+    for b, k, t in checks(sp):
+        Case(b, k, t, "window", Path("x"))  # refuses an unknown corner
+
+
 def checks(sp: specmod.Spec) -> list[tuple[str, str, int]]:
     """(bench, corner, temp) run at every point: the corners that bound MP3 and MPC."""
     return [(b, k, int(t)) for b, k, t in config(sp)["checks"]]

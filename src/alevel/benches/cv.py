@@ -54,6 +54,7 @@ class ModelFacts:
     instance: str  # the M line's name inside the kit's device subckt (for @m...[param] in ngspice)
     model: str  # base name of the binned BSIM4 models
     toxe: float  # m, electrical oxide thickness (one value over every bin, or an error)
+    cgdo: float  # F/m of width: the gate-drain (and, equal, gate-source) overlap capacitance
 
     @property
     def cox(self) -> float:
@@ -69,13 +70,21 @@ def _model_facts(models_fet: Path, kind: str) -> ModelFacts:
     if not m:
         raise ToolError(f"{models_fet}: no device line in subckt {sub}")
     instance, model = m.group(1), m.group(2)
-    values = set()
-    for block in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+(.*?)(?=^\s*\.model|^\s*\.ends|\Z)",
-                             text, re.M | re.S | re.I):
-        values |= {float(v) for v in re.findall(r"\btoxe\s*=\s*([-+0-9.eE]+)", block.group(1), re.I)}
-    if len(values) != 1:
-        raise ToolError(f"{models_fet}: expected one toxe over the {model} bins, found {sorted(values)}")
-    return ModelFacts(kind, instance.lower(), model, values.pop())
+    blocks = [b.group(1) for b in re.finditer(
+        rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+(.*?)(?=^\s*\.model|^\s*\.ends|\Z)", text, re.M | re.S | re.I)]
+
+    def one(param: str) -> float:
+        # a value may be an expression, e.g. {2.449068E-10/sw_func_tox_lv_ratio}: its number is the
+        # nominal one (the ratio is 1 at the nominal oxide)
+        values = {float(v) for b in blocks for v in re.findall(rf"\b{param}\s*=\s*[{{'\s]*([-+0-9.eE]+)", b, re.I)}
+        if len(values) != 1:
+            raise ToolError(f"{models_fet}: expected one {param} over the {model} bins, found {sorted(values)}")
+        return values.pop()
+
+    cgdo, cgso = one("cgdo"), one("cgso")
+    if cgdo != cgso:
+        raise ToolError(f"{models_fet}: {model} has cgdo {cgdo} and cgso {cgso}; the analysis takes them equal")
+    return ModelFacts(kind, instance.lower(), model, one("toxe"), cgdo)
 
 
 def model_facts(kit: Kit, kind: str = "p") -> ModelFacts:

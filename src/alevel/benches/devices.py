@@ -136,8 +136,14 @@ def state_deck(corner: str, temp: float, kit: Kit, sizes: ssls.Sizes | None = No
 
 def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict[str, dict]:
     """{"corner/temp": {state: {device: {"i": {terminal: A}, "c": {terminal: F}}}}}."""
+    from .cv import model_facts  # the kit model's overlap capacitance per width
+
     out: dict[str, dict] = {}
-    names = [d.name for d in (sizes or ssls.Sizes()).devices()]
+    devs = (sizes or ssls.Sizes()).devices()
+    names = [d.name for d in devs]
+    # BSIM4 reports the intrinsic capacitances and charges only: the gate's overlap with source and
+    # drain (cgso = cgdo per width) is added by hand, per device
+    overlap = {d.name: model_facts(kit, d.spec.kind).cgdo * d.spec.total_w * 1e-6 for d in devs}
     for corner, temp in STATE_CORNERS:
         deck, keys = state_deck(corner, temp, kit, sizes)
         res = ngspice.run(deck, Path(run_dir) / f"states_{corner}_{temp:g}", "states", kit, keys)
@@ -147,7 +153,7 @@ def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict
             for name in names:
                 n = f"s{si}{name.lower()}"
                 per[state][name] = {"i": {t: res.measures[f"i_{n}_{t}"] for t in TERMINALS},
-                                    "c": {t: res.measures[f"c_{n}_{t}"] for t in TERMINAL_CAPS}}
+                                    "c": {t: res.measures[f"c_{n}_{t}"] for t in TERMINAL_CAPS} | {"ov": overlap[name]}}
         out[f"{corner}/{temp:g}"] = per
     return out
 
@@ -180,11 +186,16 @@ def rail_current(state_data: dict, state: str, rail: str) -> tuple[float, dict[s
     return sum(paths.values()), paths
 
 
+OVERLAPS = {"g": 2, "d": 1, "s": 1}  # how many gate overlaps a terminal has
+
+
 def node_cap(state_data: dict, node: str) -> float:
-    """The capacitance the devices put on a node (F): every gate, drain and source on it."""
+    """The capacitance the devices put on a node (F): every gate, drain and source on it, with the
+    gate overlaps."""
     total = 0.0
     for name, dev in ssls.CONNECTIONS.items():
+        c = state_data[name]["c"]
         for t, net in zip(TERMINALS, dev):
-            if net == node and t in TERMINAL_CAPS and state_data[name]["c"][t] is not None:
-                total += state_data[name]["c"][t]
+            if net == node and t in OVERLAPS and c[t] is not None:
+                total += c[t] + OVERLAPS[t] * c.get("ov", 0.0)
     return total

@@ -27,7 +27,10 @@ from .common import Case
 # how close an independent check must come, per pairing (relative; absolute floor in the unit)
 AGREE = {
     "delay~pattern": (0.03, 0.0),  # same edge, same integrator: observed < 0.5 %
-    "static~op": (0.05, 1e-13),  # observed < 2.5 %; 0.1 pA floor for the pA currents at cold
+    # observed < 2.5 % on the supply; IN's tens of pA differ by up to ~10 % (2 pA) with IN low: VC
+    # floats there, and .op puts it where its leakage balances while .tran holds it near VDDL 1 us
+    # after the edge, so MP3's subthreshold current into IN differs. 5 pA is 5e-5 of the limit.
+    "static~op": (0.05, 5e-12),
     "pattern~gear": (0.03, 0.0),
     "delay~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor

@@ -75,7 +75,7 @@ class MosSpec:
                             "with one (nf <= 2) can leave out its D rail (d_rail=False)")
         what_w, what_l = "w (width per finger)", "l (gate length)"
         w = kit.at_least(kit.on_grid(self.w, what_w), "difftap.2", what_w)
-        l = kit.at_least(kit.on_grid(self.l, what_l), "poly.1a", what_l)
+        l = kit.at_most_model_l(kit.at_least(kit.on_grid(self.l, what_l), "poly.1a", what_l), what_l)
         # store the grid value so that 0.1 + 0.32 and 0.42 make the same device
         object.__setattr__(self, "w", round(w, 4))
         object.__setattr__(self, "l", round(l, 4))
