@@ -85,16 +85,27 @@ def test_rc_extraction_slows_the_cell_a_little(rep):
             assert 0.9 * sch <= v <= 2.0 * sch, (corner, temp, edge, drive, sch, v)
 
 
-def test_each_figure_has_its_independent_check_and_they_agree(rep):
+def test_each_figure_has_its_independent_check_and_they_agree(rep, sp):
     pairings = {c["pairing"] for c in rep.crosscheck}
     assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state",
             "vc_recharge"} <= pairings
     assert all(c["agree"] for c in rep.crosscheck), [c for c in rep.crosscheck if not c["agree"]]
-    # every nominal 1x delay at VDDL 1.2 V is checked against the pattern bench
-    delays = [f for f in rep.figures if f.row == "delay" and f.drive == "1x"]
+    # every 1x delay at VDDL 1.2 V that has a pattern run beside it (nominal on both netlists,
+    # mismatch samples on the schematic) is checked against the pattern bench
+    delays = [f for f in rep.figures if f.row == "delay" and f.drive == "1x" and not f.extra.get("tail")
+              and not ("#" in f.corner and f.netlist == "rcx")]
     assert len([c for c in rep.crosscheck if c["pairing"] == "delay~pattern"]) == len(delays)
     stretch = [f for f in rep.figures if f.row == "vddl_1v0"]
-    assert len([c for c in rep.crosscheck if c["pairing"] == "delay~gear"]) == len(stretch) > 0
+    gear = [c for c in rep.crosscheck if c["pairing"] == "delay~gear"]
+    assert len([c for c in gear if "#" not in c["what"]]) == len(stretch) > 0
+    # the slowest sample of each mismatch group runs again with the check method, both its edges
+    groups = {(m.bench, k, nl) for m in sp.ci_mc if m.bench in plan.CHECKED_SAMPLES for k, _ in m.corners
+              for nl in m.netlists}
+    checked = {(c["pairing"], c["what"].split()[0]) for c in rep.crosscheck if "#" in c["what"] and c["pairing"] != "level"}
+    n_delay = sum(b == "delay" for b, _, _ in groups)
+    assert len([c for c in gear if "#" in c["what"]]) == 2 * n_delay
+    held = [c for c in rep.crosscheck if c["pairing"] == "held~gear" and "#" in c["what"]]
+    assert len(held) == 3 * (len(groups) - n_delay), checked  # OUT held, rise and fall after
 
 
 def test_swapped_edges_are_caught_where_they_differ(rep):

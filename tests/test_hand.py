@@ -110,3 +110,19 @@ def test_vc_settle_reads_the_waveform():
     got = pattern.vc_settle(t, vin, vc, b)
     want = 2e-9 * np.log(0.3 / pattern.VC_SETTLE)
     assert len(got) == 2 and all(g == pytest.approx(want, rel=0.05) for g in got), (got, want)
+
+
+def test_the_slowest_mismatch_sample_of_each_group_is_checked():
+    from pathlib import Path
+
+    from alevel.benches.common import Case
+    from alevel.benches.delay import DelayResult
+
+    def res(seed, rise, fall, corner="fs_mm", nl="rcx", bench="delay"):
+        return DelayResult(Case(bench, corner, -40, nl, Path("x"), seed=seed), {"tplh": rise, "tphl": fall}, {}, Path("r"))
+
+    rs = [res(1, 4e-10, 6e-10), res(2, 4e-10, 7e-10), res(3, 5e-10, 5e-10),  # seed 2 has the slowest edge
+          res(1, 4e-10, 6e-10, nl="sch"), res(2, None, 5e-10, nl="sch"),  # a missing edge is the worst
+          res(1, 4e-10, 6e-10, bench="pattern")]  # no check deck for pattern samples here
+    got = {(c.netlist, c.seed, c.method) for c in plan.worst_sample_checks(rs)}
+    assert got == {("rcx", 2, "check"), ("sch", 2, "check")}

@@ -259,8 +259,10 @@ def check_lines(rep) -> list[str]:
     names = {"delay~pattern": "delay bench vs the pattern bench's edges at VDDL 1.2 V",
              "static~op": "settled currents: .tran average vs .op",
              "pattern~gear": "pattern: trapezoidal vs Gear and another step",
-             "delay~gear": "delay at VDDL 1.0 V (no pattern there): trapezoidal vs Gear and half the step",
-             "held~gear": "power-up and hold: trapezoidal vs Gear and another step",
+             "delay~gear": "delay at VDDL 1.0 V (no pattern there) and the slowest mismatch sample of each group: "
+                           "trapezoidal vs Gear and half the step",
+             "held~gear": "power-up and hold (and the slowest mismatch sample of each group): trapezoidal vs Gear and "
+                          "another step",
              "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
              "state": "the static windows hold the states they are meant to",
              "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}

@@ -257,6 +257,9 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     say(f"benches ({'short form' if short else 'full set'}): {len(cases)} runs, {jobs} at a time: "
         + ", ".join(f"{b} {n}" for b, n in counts.items()))
     results = plan.run(cases, out / "runs", kit, jobs, sp)
+    again = plan.worst_sample_checks(results)
+    say(f"the slowest mismatch sample of each group again with the check method: {len(again)} runs")
+    results += plan.run(again, out / "runs", kit, jobs, sp)
     rep.figures, rep.crosscheck = plan.figures(results, sp)
     rep.runs = [plan.record(r) for r in results]
     for c in rep.crosscheck:

@@ -105,6 +105,28 @@ def cases(sp: specmod.Spec, views: dict[str, Path], short: bool, benches=BENCHES
     return out
 
 
+# mismatch samples that have a "check" method deck, and the figures that rank them
+CHECKED_SAMPLES = {"delay": ("tplh", "tphl"), "powerup": ("tplh", "tphl"), "hold": ("tplh", "tphl")}
+
+
+def worst_sample_checks(results: list) -> list[Case]:
+    """The independent check of the mismatch figures: in every group of samples (bench, corner,
+    temperature, netlist), the sample nearest to failing (its slowest edge; one whose edge never
+    came first) runs again with the check method (Gear, another step). A tail is built from the
+    samples, so the one that sets its worst is the one checked."""
+    groups: dict[tuple, list] = {}
+    for r in results:
+        c = r.case
+        if c.seed is not None and c.method == "main" and c.bench in CHECKED_SAMPLES:
+            groups.setdefault((c.bench, c.corner, c.temp, c.netlist, c.drive, c.vddl), []).append(r)
+
+    def slowest(r) -> float:
+        vals = [r.meas.get(k) for k in CHECKED_SAMPLES[r.case.bench]]
+        return float("inf") if None in vals else max(vals)
+
+    return [max(rs, key=slowest).case.with_(method="check") for rs in groups.values()]
+
+
 # --------------------------------------------------------------------------- running
 def runner(sp: specmod.Spec) -> Callable:
     settle = sp.row("delay").limit  # OUT must be low once the delay limit has passed
