@@ -266,11 +266,16 @@ def check_lines(rep) -> list[str]:
              "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
              "state": "the static windows hold the states they are meant to",
              "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}
+    from .benches.plan import AGREE
+
     for pairing in dict.fromkeys(c["pairing"] for c in rep.crosscheck):
         cs = [c for c in rep.crosscheck if c["pairing"] == pairing]
+        rel, floor = AGREE.get(pairing, (0.0, 0.0))
         gaps = [abs(c["value"] - c["check"]) / abs(c["check"]) for c in cs
                 if pairing not in ("state", "vc_recharge") and c["value"] is not None and c["check"]]
-        g = f", widest gap {max(gaps):.2%}" if gaps else ""
+        g = f", widest relative gap {max(gaps):.2%}" if gaps else ""
+        if floor and gaps and max(gaps) > rel:  # IN's picoamps, OUT's millivolts: they agree by the floor
+            g += f" (a value near zero, within the absolute floor of {floor:g})"
         out.append(f"{names.get(pairing, pairing)}: {sum(c['agree'] for c in cs)} of {len(cs)} agree{g}")
     return out
 
