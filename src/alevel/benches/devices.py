@@ -136,7 +136,7 @@ def state_deck(corner: str, temp: float, kit: Kit, sizes: ssls.Sizes | None = No
 
 def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict[str, dict]:
     """{"corner/temp": {state: {device: {"i": {terminal: A}, "c": {terminal: F}}}}}."""
-    from .cv import model_facts  # the kit model's overlap capacitance per width
+    from .cv import model_facts  # the overlap per width (imported here: cv imports this module)
 
     out: dict[str, dict] = {}
     devs = (sizes or ssls.Sizes()).devices()
