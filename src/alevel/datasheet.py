@@ -283,8 +283,10 @@ def check_lines(rep) -> list[str]:
 def fixed_table(sp: specmod.Spec) -> list[str]:
     """Each row with its conditions written out and its limit: the brief's and the one in force."""
     c = sp.conditions
-    out = [f"Confirmed at milestone 1 ({c.get('fixed', 'not fixed yet')}); from here every block and release is held "
-           "to it, and `tests/test_table_fixed.py` fails on any change of a limit or a condition.", "",
+    fixed = c.get("fixed")
+    out = [(f"Confirmed and fixed: {fixed}. From here every block and release is held to it, and "
+            "`tests/test_table_fixed.py` fails on any change of a limit or a condition." if fixed else
+            "Not fixed yet: the first milestone confirms or revises it."), "",
            "| row | kind | conditions | brief | limit | milestone 1 |", "|---|---|---|---|---|---|"]
     for row in sp.rows.values():
         verdict = row.extra.get("milestone", "-")
