@@ -1,8 +1,11 @@
 # alevel: SKY130 analog blocks, generated in Python and signed off.
 #   make ssls   - venv, generate the single-supply level shifter, DRC, LVS, R+C extraction,
 #                 benches on schematic and extracted netlists, datasheet  (build/ssls/)
+#   make prims  - every primitive: default instance, planted faults, 100 random instances, gallery
+#                 (build/prims/gallery.md)
 #   make test   - the whole test suite (CI runs exactly this)
 #   make drc | lvs | pex - one sign-off step of ssls (runs what it needs before it)
+#   make cell CELL=latch PARAMS="nfa=2 nfb=4" - any cell through the same flow (build/CELL)
 SHELL := /bin/bash
 # hdl21 / sky130-hdl21 need Python < 3.13 (KIT_NOTES); take the first suitable interpreter.
 PYTHON ?= $(shell for p in python3.12 python3.11 python3; do \
@@ -12,7 +15,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: venv ssls drc lvs pex test clean
+.PHONY: venv ssls prims cell drc lvs pex test clean
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml
@@ -24,6 +27,14 @@ $(VENV)/.stamp: pyproject.toml
 
 ssls: venv
 	$(PY) -m alevel.flow ssls --out $(BUILD)/ssls
+
+prims: venv
+	$(PY) -m alevel.prims --out $(BUILD)/prims --count 100
+
+CELL ?= ring
+PARAMS ?=
+cell: venv
+	$(PY) -m alevel.flow $(CELL) --out $(BUILD)/$(CELL) $(addprefix --param ,$(PARAMS))
 
 drc lvs pex: venv
 	$(PY) -m alevel.flow ssls --out $(BUILD)/ssls --upto $@

@@ -2,8 +2,8 @@
 from __future__ import annotations
 
 from alevel import spec as specmod
-from alevel.datasheet import write_datasheet
-from alevel.flow import Report
+from alevel.cells.ssls_datasheet import write_datasheet
+from alevel.cells.ssls_flow import Report
 
 
 def test_missing_waveform_is_a_problem(tmp_path):
@@ -25,7 +25,7 @@ def test_report_reads_back_from_results_json(tmp_path):
     import pytest
 
     from alevel.errors import AlevelError
-    from alevel.flow import load_report
+    from alevel.cells.ssls_flow import load_report
     from alevel.hand import Estimate
 
     sp = specmod.load_spec()

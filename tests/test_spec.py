@@ -224,7 +224,7 @@ def test_datasheet_reports_the_worst_figure_of_each_sense(sp):
     """min reported for max (or the reverse) would hide a failing corner."""
     from dataclasses import replace
 
-    from alevel.datasheet import worst
+    from alevel.cells.ssls_datasheet import worst
 
     figs = [Figure("delay", v, "s", None, "tt", 27, 1.2, "sch", "rise") for v in (0.3e-9, 0.6e-9, 0.5e-9)]
     row = sp.row("delay")

@@ -1,116 +1,41 @@
-"""The ssls flow: generate, sign off, simulate, check, write the datasheet.
+"""One flow for every cell: layout, DRC, ring check, LVS, R+C extraction, then what the cell measures.
 
-    python -m alevel.flow ssls --out build/ssls            # 15 PVT points, 30 mismatch seeds (make ssls)
-    python -m alevel.flow ssls --out build/ci --short      # CI's short form, with the planted faults
-    python -m alevel.flow ssls --out build/ssls --upto lvs # stop after a sign-off step
+    python -m alevel.flow latch --param nfa=2 --param nfb=2     # any primitive instance -> build/latch/
+    python -m alevel.flow ring --param kind=n --upto lvs        # stop after a sign-off step
+    python -m alevel.flow ssls                                  # the shifter: sign-off, then its benches
+    python -m alevel.flow ssls --short                          #   and datasheet (its own options below)
+    python -m alevel.flow --list                                # the cells and their parameters
 
-The benches (which run where: benches/plan.py) drive IN with an inverter of the VDDL domain and run
-on the schematic and on the R+C extraction of the layout; each figure has an independent check.
-
-Every step is a gate: the run stops at a DRC error, an LVS mismatch or a tool failure (nothing
-after it would be worth reading), and ends non-zero when a figure and its independent check
-disagree, when the open-figures list is not honest, or when a planted fault is not caught.
+Every cell goes through the same steps with the same code (`signoff`): its generator writes the
+schematic (Hdl21) and the GDS; Magic drc(full) and the kit's KLayout deck must find no error; the
+ring check (our own) runs on every cell that carries guard rings; netgen must match the extraction
+with pins and sizes; Magic's R+C extraction follows. Each step is a gate: the run stops at the first
+that fails, and nothing after it is written as if it had passed. A primitive's default figures
+(`characterize`) come last; the shifter's benches and datasheet live with it (cells/ssls_flow.py).
 """
 from __future__ import annotations
 
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from typing import Any
 
-from . import hand
-from . import spec as specmod
-from . import window as windowmod
-from .benches import devices, plan
-from .benches.common import Case
-from .cells import ssls, ssls_layout
-from .errors import AlevelError
+import hdl21 as h
+
+from . import library
+from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
+from .primitives.base import Generator
+from .progress import say
 from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
 
-STEPS = ("layout", "drc", "lvs", "pex", "sim")
-say = plan.say
-
-
-@dataclass
-class Report:
-    cell: str
-    out: Path
-    short: bool
-    files: dict[str, str] = field(default_factory=dict)
-    drc: dict[str, dict] = field(default_factory=dict)
-    lvs: dict = field(default_factory=dict)
-    figures: list[specmod.Figure] = field(default_factory=list)
-    crosscheck: list[dict] = field(default_factory=list)
-    faults: dict[str, dict[str, bool]] = field(default_factory=dict)
-    fault_notes: dict[str, str] = field(default_factory=dict)
-    problems: list[str] = field(default_factory=list)
-    stopped_after: str | None = None  # the --upto step of a partial run
-    area_um2: float | None = None
-    bbox_um: tuple[float, float] | None = None
-    seconds: float = 0.0
-    jobs: int = 0
-    runs: list[dict] = field(default_factory=list)  # every bench run and all it measured (plan.record)
-    devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): hand analysis
-    states: dict = field(default_factory=dict)  # "corner/temp" -> state -> device -> terminal currents, caps
-    holdnode: dict = field(default_factory=dict)  # MPC's C-V, VC's leakage and capacitance (hand.holdnode)
-    hand: list = field(default_factory=list)  # the analysis's estimates beside their simulations
-    window: list = field(default_factory=list)  # the design window's points (window.Outcome.to_json)
-    window_margins: list = field(default_factory=list)
-    audit: list[str] = field(default_factory=list)  # the open-list audit's part of `problems`
-
-    def to_json(self) -> dict:
-        return {
-            "cell": self.cell, "short": self.short, "stopped_after": self.stopped_after, "files": self.files, "drc": self.drc, "lvs": self.lvs,
-            "area_um2": self.area_um2, "bbox_um": self.bbox_um,
-            "figures": [f.to_json() for f in self.figures], "crosscheck": self.crosscheck,
-            "jobs": self.jobs, "runs": self.runs, "devices": self.devices, "states": self.states,
-            "holdnode": self.holdnode, "hand": [e.to_json() for e in self.hand], "window": self.window,
-            "window_margins": self.window_margins, "audit": self.audit,
-            "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
-            "seconds": round(self.seconds, 1),
-        }
-
-
-# --------------------------------------------------------------------------- steps
-def make_views(out: Path, sizes: ssls.Sizes | None = None, layout_sizes: ssls.Sizes | None = None,
-               fault: str | None = None, name: str = "ssls") -> tuple[Path, Path]:
-    """Schematic netlist (Hdl21) and GDS; the layout may take other sizes or a planted fault."""
-    out.mkdir(parents=True, exist_ok=True)
-    sch = out / f"{name}.sch.spice"
-    gds = out / f"{name}.gds"
-    ssls.write_schematic(sch, sizes)
-    ssls_layout.write_gds(gds, layout_sizes or sizes, fault=fault)
-    return sch, gds
-
-
-def cell_size(gds: Path) -> tuple[tuple[float, float], float]:
-    """Width and height (um) of the written cell's prBoundary, and its area (um^2)."""
-    import klayout.db as kdb
-
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    if layout.cell(ssls.CELL) is None:
-        raise AlevelError(f"{gds} holds no cell {ssls.CELL!r}")
-    w, h = ssls_layout.size_um(layout)
-    return (w, h), round(w * h, 2)
-
-
-def run_drc(gds: Path, run_dir: Path, kit: Kit) -> dict[str, dict]:
-    res = {"magic": magic_drc(gds, ssls.CELL, run_dir, kit), "klayout": klayout_drc(gds, ssls.CELL, run_dir, kit)}
-    return {k: {"count": r.count, "errors": r.errors, "log": str(r.log)} for k, r in res.items()}
-
-
-def run_lvs(gds: Path, sch: Path, run_dir: Path, kit: Kit) -> dict:
-    lay = extract_lvs(gds, ssls.CELL, run_dir, kit, schematic_spice=sch)
-    r = netgen_lvs(lay, sch, ssls.CELL, run_dir, kit)
-    return {"match": r.match, "pins_ok": r.pins_ok, "property_errors": r.property_errors,
-            "report": str(r.report_path), "netlist": str(lay), "summary": r.summary_lines}
+SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
+STEPS = SIGNOFF_STEPS + ("sim",)
 
 
 def allowed_cores() -> int:
@@ -126,254 +51,245 @@ def parallel(fn, items, jobs: int):
         return list(ex.map(fn, items))
 
 
-# --------------------------------------------------------------------------- planted faults
-def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
-    """The brief's planted faults, each held against the check the brief names."""
-    fdir = rep.out / "faults"
-    c = sp.conditions
-
-    def bench_fault(name: str, bench: str, view: Path, row: str) -> tuple[bool, str]:
-        """Run `bench` on the faulty view at the CI corners; caught when `row` fails anywhere."""
-        cases = [Case(bench, corner, temp, f"fault:{name}", view, vddl=c["vddl"], vddh=c["vddh"],
-                      load=sp.row("delay").extra["load"], drive=c["drive"]) for corner, temp in sp.ci_corners]
-        say(f"fault {name}: {bench} bench at the CI corners on {view.name}")
-        figs, _ = plan.figures(plan.run(cases, fdir / name / "runs", kit, jobs, sp), sp)
-        failing = [f"{f.what} {f.corner}/{f.temp:g}C ({'none' if f.value is None else f'{f.value:.3g}'})"
-                   for f in figs if f.row == row and not f.pass_]
-        say(f"fault {name}: {'CAUGHT' if failing else 'NOT CAUGHT'} by the {row} row")
-        return bool(failing), f"{row} row fails at " + (", ".join(failing) or "no corner")
-
-    # MP3 as strong as MN3, schematic: the delay row must fail.
-    d = fdir / "mp3_strong"
-    d.mkdir(parents=True, exist_ok=True)
-    sch = d / "ssls.sch.spice"
-    ssls.write_schematic(sch, ssls.mp3_as_strong_as_mn3())
-    caught, note = bench_fault("mp3_strong", "delay", sch, "delay")
-    rep.faults["mp3_strong"] = {"delay": caught}
-    rep.fault_notes["mp3_strong"] = note
-
-    # Layout faults: LVS (or DRC) must fail.
-    cases = [
-        ("mp3_strong_layout", dict(layout_sizes=ssls.mp3_as_strong_as_mn3()), "lvs"),
-        ("short_out_outb", dict(fault="short_out_outb"), "lvs"),
-        ("open_mpc", dict(fault="open_mpc"), "lvs"),
-        ("spacing_cut", dict(fault="spacing_cut"), "drc"),
-    ]
-
-    def one(item):
-        name, kw, check = item
-        d = fdir / name
-        sch, gds = make_views(d, **kw)
-        if check == "lvs":
-            try:
-                r = run_lvs(gds, sch, d, kit)
-                caught, note = not r["match"], "; ".join(r["summary"][-3:])
-                if kw.get("layout_sizes") is not None:
-                    caught = caught and r["property_errors"]
-                    note = f"property errors: {r['property_errors']}; " + note
-            except AlevelError as e:  # extraction refusing the layout also catches it
-                caught, note = True, f"extraction refused: {e}"
-        else:
-            r = magic_drc(gds, ssls.CELL, d, kit)
-            caught, note = r.count > 0, str(r)
-        say(f"fault {name}: {'CAUGHT' if caught else 'NOT CAUGHT'} by {check}")
-        return name, check, caught, note
-
-    for name, check, caught, note in parallel(one, cases, jobs):
-        rep.faults[name] = {check: caught}
-        rep.fault_notes[name] = note
-
-    # The hold capacitor opened in the layout must also fail the power-up row: the R+C netlist of
-    # the faulty layout (its ports are not shorted, so extraction runs) on the power-up bench.
-    rcx = extract_rc(fdir / "open_mpc" / "ssls.gds", ssls.CELL, fdir / "open_mpc" / "pex", kit)
-    caught, note = bench_fault("open_mpc", "powerup", rcx, "powerup")
-    rep.faults["open_mpc"]["powerup"] = caught
-    rep.fault_notes["open_mpc"] = f"LVS: {rep.fault_notes['open_mpc']}; {note}"
+# --------------------------------------------------------------------------- parameters
+def parse_params(gen: Generator, pairs: list[str]) -> dict[str, Any]:
+    """NAME=VALUE strings into typed values of the generator's paramclass (errors name the parameter)."""
+    types = {n: p.dtype for n, p in gen.params.__params__.items()}
+    values: dict[str, Any] = {}
+    for pair in pairs:
+        name, eq, text = pair.partition("=")
+        if not eq or not name:
+            raise AlevelError(f"--param {pair!r}: write NAME=VALUE")
+        if name not in types:
+            raise AlevelError(f"{gen.name} has no parameter {name!r}; its parameters: "
+                              + (", ".join(types) or "none"))
+        t = types[name]
+        try:
+            if t is bool:
+                if text.lower() not in ("true", "false", "1", "0", "yes", "no", "on", "off"):
+                    raise ValueError(text)
+                values[name] = text.lower() in ("true", "1", "yes", "on")
+            else:
+                values[name] = t(text)
+        except ValueError:
+            raise RuleError(f"{gen.name}: parameter {name} = {text!r} is not a {t.__name__}") from None
+    return values
 
 
-# --------------------------------------------------------------------------- driver
-def released() -> bool:
-    """alevel is released once a v* tag exists: from then on a miss fails CI."""
-    try:
-        tags = subprocess.run(["git", "tag", "-l", "v*"], capture_output=True, text=True,
-                              cwd=Path(__file__).parent, timeout=30).stdout.split()
-    except (OSError, subprocess.SubprocessError):
-        return False
-    return bool(tags)
+def params_json(p: Any) -> dict[str, Any]:
+    return {n: getattr(p, n) for n in type(p).__params__}
 
 
-def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | None = None,
-             jobs: int | None = None, kit: Kit | None = None) -> Report:
-    t0 = time.time()
-    kit = kit or load_kit()
-    jobs = jobs or allowed_cores()
-    faults = short if faults is None else faults
-    sp = specmod.load_spec()
-    out = Path(out).resolve()
+# --------------------------------------------------------------------------- steps
+def make_views(gen: Generator, params: Any, out: Path, fault: str | None = None) -> tuple[Path, Path]:
+    """The schematic netlist (Hdl21) and the GDS of one instance, named by its cell."""
     out.mkdir(parents=True, exist_ok=True)
-    rep = Report(ssls.CELL, out, short, jobs=jobs)
-    windowmod.validate(sp)  # a bad window grid fails now, not after an hour of benches
-    say(f"ssls ({'short form' if short else 'full set'}): {jobs} workers, one ngspice thread each "
-        f"({allowed_cores()} cores allowed to this process)")
-    for stale in ("results.json", "summary.txt", "datasheet.md"):
-        (out / stale).unlink(missing_ok=True)
-
-    say(f"ssls: schematic and layout -> {out}")
-    sch, gds = make_views(out)
-    rep.files.update(schematic=str(sch), gds=str(gds))
-    rep.bbox_um, rep.area_um2 = cell_size(gds)
-    if upto == "layout":
-        return _finish(rep, sp, t0, partial=True, step="layout")
-
-    say("DRC: Magic drc(full) and the kit's KLayout deck")
-    rep.drc = run_drc(gds, out / "drc", kit)
-    for tool, r in rep.drc.items():
-        say(f"  {tool}: {r['count']} errors")
-        if r["count"]:
-            rep.problems.append(f"DRC ({tool}): {r['count']} errors: {r['errors']}; log {r['log']}")
-    if rep.problems or upto == "drc":
-        return _finish(rep, sp, t0, partial=True, step="drc")
-
-    say("LVS: Magic extraction, netgen with pins and sizes")
-    rep.lvs = run_lvs(gds, sch, out / "lvs", kit)
-    rep.files["lvs_netlist"] = rep.lvs["netlist"]
-    say(f"  {'match, no property errors' if rep.lvs['match'] else 'MISMATCH'} ({rep.lvs['report']})")
-    if not rep.lvs["match"]:
-        rep.problems.append("LVS: " + " | ".join(rep.lvs["summary"]))
-    if rep.problems or upto == "lvs":
-        return _finish(rep, sp, t0, partial=True, step="lvs")
-
-    say("R+C extraction (Magic)")
-    rcx = extract_rc(gds, ssls.CELL, out / "pex", kit)
-    rep.files["rcx_netlist"] = str(rcx)
-    for src, dst in ((Path(rep.lvs["netlist"]), out / "ssls.lvs.spice"), (rcx, out / "ssls.rcx.spice")):
-        dst.write_text(src.read_text())
-    if upto == "pex":
-        return _finish(rep, sp, t0, partial=True, step="pex")
-
-    views = {"sch": sch, "rcx": out / "ssls.rcx.spice"}
-    cases = plan.cases(sp, views, short)
-    counts = {b: sum(c.bench == b for c in cases) for b in plan.BENCHES}
-    say(f"benches ({'short form' if short else 'full set'}): {len(cases)} runs, {jobs} at a time: "
-        + ", ".join(f"{b} {n}" for b, n in counts.items()))
-    results = plan.run(cases, out / "runs", kit, jobs, sp)
-    again = plan.worst_sample_checks(results)
-    say(f"the slowest mismatch sample of each group again with the check method: {len(again)} runs")
-    results += plan.run(again, out / "runs", kit, jobs, sp)
-    rep.figures, rep.crosscheck = plan.figures(results, sp)
-    rep.runs = [plan.record(r) for r in results]
-    for c in rep.crosscheck:
-        if not c["agree"]:
-            rep.problems.append(f"independent check disagrees ({c['pairing']}): {c['what']}: {c['value']} vs {c['check']}")
-
-    say("hand analysis: device currents and capacitances, MPC's C-V, VC's leakage and coupling")
-    rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
-    rep.states = devices.run_states(out / "runs" / "devices", kit)
-    rep.holdnode = hand.holdnode(out / "runs" / "holdnode", kit)
-    if not all(c["agree"] for c in rep.holdnode["cv"].values()):
-        rep.problems.append("MPC's C-V: the AC and the charge-ramp methods disagree (hand.holdnode)")
-    rep.hand = hand.estimates(rep, sp)
-    for e in rep.hand:
-        say(f"  {e.what}: estimate {e.estimate:.3g}, simulated {e.simulated if e.simulated is None else f'{e.simulated:.3g}'} {e.unit}")
-        if not e.agrees:
-            rep.problems.append(f"hand analysis: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
-                                f"{hand.HAND_TOL:g} of the simulation ({e.simulated}, {e.where}): the analysis no "
-                                "longer explains the cell")
-
-    outs = windowmod.run(sp, kit, out / "window", jobs, short)
-    rep.window = [o.to_json() for o in outs]
-    rep.window_margins = windowmod.margins(sp, outs) if not short else []
-    rep.problems += windowmod.problems(sp, outs, short)
-
-    if faults:
-        planted_faults(rep, sp, kit, jobs)
-    return _finish(rep, sp, t0)
+    cell = gen.cell_name(params)
+    sch, gds = out / f"{cell}.sch.spice", out / f"{cell}.gds"
+    for stale in (sch, gds):
+        stale.unlink(missing_ok=True)
+    layout = gen.draw(params, fault=fault)
+    if layout.cell(cell) is None:
+        raise AlevelError(f"{gen.name}: the layout has no top cell {cell!r}")
+    with sch.open("w") as f:
+        h.netlist(gen.schematic(params), f, fmt="spice")
+    layout.write(str(gds))
+    return sch, gds
 
 
-def _finish(rep: Report, sp: specmod.Spec, t0: float | None, partial: bool = False, step: str | None = None) -> Report:
-    if t0 is not None:
-        rep.seconds = time.time() - t0
-        say(f"ssls: {rep.seconds:.0f} s wall time, {rep.jobs} workers")
-    rep.stopped_after = step if partial else None
-    if not partial:
-        rep.problems = [p for p in rep.problems if p not in rep.audit]
-        rep.audit = audit(rep, sp)
-        rep.problems += rep.audit
-    from .datasheet import summary, write_datasheet
-
-    if not partial:
-        write_datasheet(rep, sp)  # first: a plot without its waveform is a problem of the run
-    (rep.out / "results.json").write_text(json.dumps(rep.to_json(), indent=1))
-    (rep.out / "summary.txt").write_text(summary(rep, sp) + "\n")
-    return rep
+def run_drc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> dict[str, dict]:
+    """Magic drc(full) and the kit's KLayout deck; each tool's count, errors and log."""
+    res = {"magic": magic_drc(gds, cell, run_dir, kit), "klayout": klayout_drc(gds, cell, run_dir, kit)}
+    return {k: {"count": r.count, "errors": r.errors, "log": str(r.log)} for k, r in res.items()}
 
 
-def audit(rep: Report, sp: specmod.Spec) -> list[str]:
-    """The open-figures list against the run's figures and faults; after a release, every miss."""
-    open_items = specmod.load_open()
-    out = specmod.audit_open(sp, open_items, rep.figures, rep.faults)
-    if released():
-        if open_items:
-            out.append("a release exists but the open-figures list holds rows")
-        out += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
-                for f in rep.figures if sp.row(f.row).binding and not f.pass_]
-    return out
+def run_ringcheck(gds: Path, cell: str) -> dict:
+    from .signoff.ringcheck import check
+
+    rep = check(gds, cell)
+    return {"ok": rep.ok, "problems": list(rep.problems), "report": str(rep)}
 
 
-def load_report(out: Path) -> Report:
-    """The Report of a finished run, read back from its results.json: the datasheet can be written
-    again (after the analysis text, the open list or the datasheet's form changed) without
-    simulating again. The run folders must still be there for the plots."""
-    from .hand import Estimate
+def run_lvs(gds: Path, sch: Path, cell: str, run_dir: Path, kit: Kit) -> dict:
+    lay = extract_lvs(gds, cell, run_dir, kit, schematic_spice=sch)
+    r = netgen_lvs(lay, sch, cell, run_dir, kit)
+    return {"match": r.match, "pins_ok": r.pins_ok, "property_errors": r.property_errors,
+            "report": str(r.report_path), "netlist": str(lay), "summary": r.summary_lines}
 
+
+@dataclass
+class Signoff:
+    """What the sign-off of one instance found; `problems` is empty only when every step passed."""
+
+    cell: str
+    generator: str
+    params: dict[str, Any]
+    out: Path
+    files: dict[str, str] = field(default_factory=dict)
+    drc: dict[str, dict] = field(default_factory=dict)
+    ringcheck: dict | None = None
+    lvs: dict = field(default_factory=dict)
+    stopped_after: str | None = None  # the step it stopped after (a gate failed, or --upto)
+    problems: list[str] = field(default_factory=list)
+    characterization: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return not self.problems
+
+    def line(self) -> str:
+        """One line: DRC per deck, ring check, LVS, extraction."""
+        parts = []
+        if self.drc:
+            parts.append("DRC " + ", ".join(f"{k} {v['count']}" for k, v in self.drc.items()))
+        if self.ringcheck is not None:
+            parts.append("rings " + ("ok" if self.ringcheck["ok"] else "FAIL"))
+        if self.lvs:
+            parts.append("LVS " + ("match (pins, sizes)" if self.lvs["match"] else "MISMATCH"))
+        if "rcx_netlist" in self.files:
+            parts.append("R+C extracted")
+        return "; ".join(parts) or "not signed off"
+
+    def to_json(self) -> dict:
+        d = asdict(self)
+        d["out"] = str(self.out)
+        return d
+
+
+def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex",
+            fault: str | None = None) -> Signoff:
+    """Layout, DRC, ring check (cells with rings), LVS and R+C extraction of one instance into `out`."""
+    if upto not in SIGNOFF_STEPS:
+        raise AlevelError(f"unknown sign-off step {upto!r}: {', '.join(SIGNOFF_STEPS)}")
+    t0 = time.time()
     out = Path(out).resolve()
-    path = out / "results.json"
-    if not path.is_file():
-        raise AlevelError(f"{path} is missing: run the flow first (make ssls)")
-    d = json.loads(path.read_text())
-    if d.get("stopped_after"):
-        raise AlevelError(f"{path} is of a run stopped after {d['stopped_after']}: it has no figures to write up")
-    figs = []
-    for f in d["figures"]:
-        f = dict(f)
-        f["pass_"] = f.pop("pass")
-        figs.append(specmod.Figure(**f))
-    hand_est = [Estimate(**{k: v for k, v in e.items() if k not in ("ratio", "agrees")}) for e in d.get("hand", [])]
-    rep = Report(d["cell"], out, d["short"], files=d["files"], drc=d["drc"], lvs=d["lvs"], figures=figs,
-                 crosscheck=d["crosscheck"], faults=d["faults"], fault_notes=d["fault_notes"], problems=d["problems"],
-                 area_um2=d["area_um2"], bbox_um=tuple(d["bbox_um"]) if d["bbox_um"] else None, seconds=d["seconds"],
-                 jobs=d["jobs"], runs=d["runs"], devices=d.get("devices", {}), states=d.get("states", {}),
-                 holdnode=d.get("holdnode", {}), hand=hand_est, window=d.get("window", []),
-                 window_margins=d.get("window_margins", []), audit=d.get("audit", []))
-    # problems the datasheet found last time are found again (or not) as it is written anew
-    rep.problems = [p for p in rep.problems if not p.startswith("datasheet:")]
-    return rep
+    cell = gen.cell_name(params)
+    so = Signoff(cell, gen.name, params_json(params), out)
+
+    def stop(step: str) -> Signoff:
+        so.stopped_after = step if (so.problems or step != "pex") else None
+        so.seconds = round(time.time() - t0, 1)
+        return so
+
+    sch, gds = make_views(gen, params, out, fault)
+    so.files.update(schematic=str(sch), gds=str(gds))
+    if upto == "layout":
+        return stop("layout")
+
+    so.drc = run_drc(gds, cell, out / "drc", kit)
+    for tool, r in so.drc.items():
+        if r["count"]:
+            so.problems.append(f"DRC ({tool}): {r['count']} errors: {r['errors']}; log {r['log']}")
+    if gen.rings(params):
+        so.ringcheck = run_ringcheck(gds, cell)
+        so.problems += [f"ring check: {p}" for p in so.ringcheck["problems"]]
+        if not so.ringcheck["ok"] and not so.ringcheck["problems"]:
+            so.problems.append("ring check: failed without naming a problem")
+    if so.problems or upto == "drc":
+        return stop("drc")
+
+    so.lvs = run_lvs(gds, sch, cell, out / "lvs", kit)
+    so.files["lvs_netlist"] = so.lvs["netlist"]
+    if not so.lvs["match"]:
+        so.problems.append("LVS: " + " | ".join(so.lvs["summary"]))
+    if so.problems or upto == "lvs":
+        return stop("lvs")
+
+    rcx = extract_rc(gds, cell, out / "pex", kit)
+    for src, name in ((Path(so.lvs["netlist"]), "lvs"), (rcx, "rcx")):
+        dst = out / f"{cell}.{name}.spice"
+        dst.write_text(src.read_text())
+        so.files[f"{name}_netlist"] = str(dst)
+    return stop("pex")
+
+
+def views(so: Signoff) -> dict[str, Path]:
+    """The files a characterization reads: gds, sch, lvs, rcx."""
+    f = so.files
+    return {"gds": Path(f["gds"]), "sch": Path(f["schematic"]), "lvs": Path(f["lvs_netlist"]),
+            "rcx": Path(f["rcx_netlist"])}
+
+
+def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", kit: Kit | None = None,
+             fault: str | None = None) -> Signoff:
+    """A primitive instance through sign-off and its characterization; summary.txt and results.json in out.
+    With a planted `fault` the layout carries it: the check it names must stop the run."""
+    gen = library.generator(name)
+    params = gen.make(**values)  # refused here, before anything is drawn
+    if fault is not None and fault not in gen.faults:
+        raise AlevelError(f"{gen.name} has no planted fault {fault!r}; its faults: {', '.join(gen.faults) or 'none'}")
+    kit = kit or load_kit()
+    out = Path(out).resolve()
+    for stale in ("results.json", "summary.txt"):
+        (out / stale).unlink(missing_ok=True)
+    say(f"{gen.name}: {gen.cell_name(params)} -> {out}")
+    so = signoff(gen, params, out, kit, upto=min(upto, "pex", key=STEPS.index), fault=fault)
+    say(f"  {so.line()}")
+    if not so.stopped_after and upto == "sim" and gen.characterize is not None:
+        say(f"{gen.name}: characterization")
+        ch = gen.characterize(params, views(so), out / "char", kit)
+        so.characterization = {"lines": ch.lines, "figures": ch.figures, "problems": ch.problems}
+        so.problems += [f"{gen.name}: {p}" for p in ch.problems]
+    (out / "results.json").write_text(json.dumps(so.to_json(), indent=1, default=str))
+    lines = [f"{so.cell} ({gen.name}, {', '.join(f'{k}={v}' for k, v in so.params.items())})"
+             + (f", planted fault {fault}" if fault else ""), f"  {so.line()}"]
+    lines += [f"  {line}" for line in so.characterization.get("lines", [])]
+    if so.stopped_after:
+        lines.append(f"  stopped after {so.stopped_after}")
+    lines += [f"  PROBLEM: {p}" for p in so.problems]
+    (out / "summary.txt").write_text("\n".join(lines) + "\n")
+    return so
+
+
+def listing() -> str:
+    lines = []
+    for name in library.CELLS:
+        gen = library.generator(name)
+        lines.append(f"{name}: {gen.what}")
+        for pname, desc, default in gen.describe():
+            lines.append(f"    {pname} (default {default!r}): {desc}")
+        for fname, (check, what) in gen.faults.items():
+            lines.append(f"    planted fault {fname} -> {check}: {what}")
+    return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m alevel.flow", description=__doc__,
+    ap = argparse.ArgumentParser(prog="python -m alevel.flow", description=__doc__, add_help=False,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cell", choices=["ssls"], help="the block to build (only ssls so far)")
-    ap.add_argument("--out", type=Path, default=Path("build/ssls"))
-    ap.add_argument("--short", action="store_true", help="CI's short form: CI corners only, with the planted faults")
-    ap.add_argument("--faults", action=argparse.BooleanOptionalAction, default=None,
-                    help="run the planted faults (default: with --short)")
+    ap.add_argument("cell", nargs="?", help="the cell to build: " + ", ".join(library.CELLS))
+    ap.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                    help="a parameter of the cell (repeat; --list shows them)")
+    ap.add_argument("--out", type=Path, default=None, help="output folder (default build/CELL)")
     ap.add_argument("--upto", choices=STEPS, default="sim", help="stop after this step")
-    ap.add_argument("--jobs", type=int, default=None, help="simulations at a time (default: all cores)")
-    ap.add_argument("--rewrite", action="store_true",
-                    help="write the datasheet and summary of the run in --out again from its results.json "
-                         "(audit the open list anew), without simulating")
-    a = ap.parse_args(argv)
+    ap.add_argument("--fault", default=None, help="draw a planted layout fault (a primitive's; --list shows them)")
+    ap.add_argument("--list", action="store_true", help="list the cells, their parameters and faults")
+    ap.add_argument("-h", "--help", action="store_true")
+    a, rest = ap.parse_known_args(argv)
     try:
-        if a.rewrite:
-            rep = _finish(load_report(a.out), specmod.load_spec(), None)
-        else:
-            rep = run_ssls(a.out, short=a.short, upto=a.upto, faults=a.faults, jobs=a.jobs)
+        if a.list:
+            print(listing())
+            return 0
+        if a.cell is None or (a.help and a.cell != "ssls"):
+            ap.print_help()
+            return 0 if a.help else 2
+        gen = library.generator(a.cell)  # an unknown cell lists the known ones
+        out = a.out or Path("build") / a.cell
+        if a.cell == "ssls":
+            from .cells import ssls_flow
+
+            if a.param or a.fault:
+                raise AlevelError("ssls takes no --param or --fault: its sizes are its design (cells/ssls.py) "
+                                  "and its planted faults run with --short")
+            return ssls_flow.main(["--out", str(out), "--upto", a.upto] + (["--help"] if a.help else []) + rest)
+        if rest:
+            raise AlevelError(f"{a.cell}: unknown option(s) {' '.join(rest)}")
+        so = run_cell(gen.name, parse_params(gen, a.param), out, a.upto, fault=a.fault)
     except AlevelError as e:
         print(f"alevel: error: {e}", file=sys.stderr)
         return 2
-    print((rep.out / "summary.txt").read_text(), end="")
-    return 1 if rep.problems else 0
+    print((so.out / "summary.txt").read_text(), end="")
+    return 1 if so.problems else 0
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ from typing import Callable
 from .. import spec as specmod
 from ..errors import AlevelError
 from ..kit import Kit
+from ..progress import say
 from . import delay, held, pattern, static
 from .common import Case
 
@@ -37,10 +38,6 @@ AGREE = {
 }
 LEVEL_TOL = 0.01  # the deck's own levels read back from its waveform
 BENCHES = ("delay", "static", "pattern", "powerup", "hold")
-
-
-def say(msg: str) -> None:
-    print(f"[alevel {time.strftime('%H:%M:%S')}] {msg}", flush=True)
 
 
 # --------------------------------------------------------------------------- cases

@@ -33,6 +33,7 @@ from typing import TextIO
 import hdl21 as h
 
 from ..errors import AlevelError
+from ..primitives.base import Generator
 from ..primitives.mos import MosSpec, hdl21_device
 
 CELL = "ssls"
@@ -67,7 +68,7 @@ CONNECTIONS = {
 
 def _default_sizes() -> dict[str, MosSpec]:
     # Sized for the 1x drive of the 1.2 V domain (issue 5; the reasoning and the numbers are in the
-    # datasheet's hand analysis, alevel.datasheet.HAND_ANALYSIS). Every pfet that sits off with VDDH
+    # datasheet's hand analysis, alevel.hand.HAND_ANALYSIS). Every pfet that sits off with VDDH
     # across it is >= 0.25 um long: at L = 0.15 one micron leaks 149 nA at ff/125 C (KIT_NOTES),
     # more than the whole static-current budget.
     return {
@@ -140,3 +141,30 @@ def write_schematic(dest: Path | TextIO, sizes: Sizes | None = None) -> None:
             h.netlist(mod, f, fmt="spice")
     else:
         h.netlist(mod, dest, fmt="spice")
+
+
+# --------------------------------------------------------------------------- the flow's view of ssls
+@h.paramclass
+class SslsParams:
+    """ssls has no parameters: its sizes are its design (Sizes); variants are planted faults."""
+
+
+def _draw(params: SslsParams, fault: str | None = None):
+    from .ssls_layout import draw  # the layout imports this module
+
+    return draw(fault=fault)
+
+
+def _faults() -> dict[str, tuple[str, str]]:
+    from .ssls_layout import FAULTS
+
+    checks = {"short_out_outb": "lvs", "open_mpc": "lvs", "spacing_cut": "drc"}
+    return {name: (checks[name], what) for name, what in FAULTS.items()}
+
+
+GENERATOR = Generator(
+    name=CELL, params=SslsParams, check=lambda p: p, cell_name=lambda p: CELL,
+    schematic=lambda p: schematic(), draw=_draw, ports=lambda p: PORTS,
+    what="single-supply level shifter, IN from a 1.2 V domain to VDDH 1.8 V with no VDDL pin (block)",
+    faults=_faults(),
+)

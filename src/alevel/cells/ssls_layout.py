@@ -47,9 +47,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import kit
+from .. import geom, kit
 from ..errors import AlevelError, RuleError
-from ..primitives.mos import DBU, MosLayout, MosSpec, draw_mos
+from ..geom import DBU, STEP, Pen, bridge, down, r, u, up
+from ..primitives.mos import MosLayout, MosSpec, draw_mos
 from .ssls import CELL, CONNECTIONS, Sizes
 
 # name -> what the fault does and which gate must catch it
@@ -86,80 +87,24 @@ DRAWN = {
 }
 
 
-def _u(um: float) -> int:
-    return round(um / DBU)
-
-
-def _r(name: str) -> int:
-    return _u(kit.rule(name))
-
-
-_STEP = _u(kit.GRID)
-LI_W, LI_S = _r("li.1"), _r("li.3")
-CT = _r("ct.1")  # mcon side
-M1_ENC, M1_END = _r("m1.4"), _r("m1.5")  # met1 over mcon: all round, and on two opposite sides
-M1_W = _r("m1.1")
-CT_S = _r("ct.2")
+LI_W, LI_S = r("li.1"), r("li.3")
+CT = r("ct.1")  # mcon side
+M1_ENC, M1_END = r("m1.4"), r("m1.5")  # met1 over mcon: all round, and on two opposite sides
+M1_W = r("m1.1")
+CT_S = r("ct.2")
 # An upright li1 between two devices' rail ends keeps li.3 from both.
 PASS = LI_S + LI_W + LI_S
 # Facing gate rails: their poly bars (licon.8 past the rails) keep poly.2.
-CHANNEL = _r("poly.2") + 2 * _r("licon.8")
+CHANNEL = r("poly.2") + 2 * r("licon.8")
 # Power rails as wide as the standard cells' (0.48 um): room for the whole cell's current.
-RAIL_W = _u(0.48)
-SPACING_CUT = _u(0.10)  # the met1 gap of "spacing_cut" (m1.2 is 0.14)
-
-
-def _up(v: int) -> int:
-    return -(-v // _STEP) * _STEP
-
-
-def _down(v: int) -> int:
-    return v // _STEP * _STEP
-
-
-def _layer(layout: kdb.Layout, layer: kit.Layer) -> int:
-    return layout.layer(layer.layer, layer.datatype)
+RAIL_W = u(0.48)
+SPACING_CUT = u(0.10)  # the met1 gap of "spacing_cut" (m1.2 is 0.14)
 
 
 def _probe(spec: MosSpec, trans: kdb.Trans) -> MosLayout:
     """Where draw_mos would put the device's rails, without drawing it into the cell."""
-    scratch = kdb.Layout()
-    scratch.dbu = DBU
+    scratch = geom.new_layout()
     return draw_mos(scratch.create_cell("probe"), spec, trans)
-
-
-class _Pen:
-    """Draws boxes (dbu) into one cell; the routing helpers of this layout."""
-
-    def __init__(self, cell: kdb.Cell):
-        self.cell = cell
-        self.layout = cell.layout()
-
-    def box(self, layer: kit.Layer, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
-        b = kdb.Box(x0, y0, x1, y1)
-        if b.empty() or b.width() == 0 or b.height() == 0:
-            raise AlevelError(f"ssls layout: empty {layer.name} box {b}")
-        self.cell.shapes(_layer(self.layout, layer)).insert(b)
-        return b
-
-    def li(self, x0: int, y0: int, x1: int, y1: int) -> kdb.Box:
-        return self.box(kit.LI, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-    def text(self, layer: kit.Layer, name: str, at: kdb.Point) -> None:
-        self.cell.shapes(_layer(self.layout, layer)).insert(kdb.Text(name, kdb.Trans(at.x, at.y)))
-
-    def pin(self, name: str, met1: kdb.Box) -> None:
-        """A port: pin shape and text on the pin purpose (KIT_NOTES: labels are not ports)."""
-        self.box(kit.MET1_PIN, met1.left, met1.bottom, met1.right, met1.top)
-        self.text(kit.MET1_PIN, name, met1.center())
-
-    def mcon(self, li: kdb.Box, m: int) -> kdb.Box:
-        """An mcon with its left edge at x = m, centred across the horizontal li1 box `li`."""
-        y = _down(li.center().y - CT // 2)
-        c = kdb.Box(m, y, m + CT, y + CT)
-        if not li.contains(c.p1) or not li.contains(c.p2):
-            raise RuleError(f"ssls layout: mcon {c} does not fit on li1 {li} (mcon must sit on li1)")
-        return self.box(kit.MCON, c.left, c.bottom, c.right, c.top)
 
 
 def _check_fault(fault: str | None) -> None:
@@ -185,18 +130,6 @@ def _check_sizes(specs: dict[str, MosSpec]) -> None:
             raise AlevelError(f"ssls layout: {wrong} must be {kind}fets (their row is the {kind}fet row)")
 
 
-def _bridge(pen: "_Pen", layer: kit.Layer, gap: int) -> None:
-    """Fill every horizontal gap narrower than `gap` between two boxes of `layer`, over the height
-    they share: devices set apart for a passage keep one implant and one well."""
-    shapes = pen.cell.shapes(_layer(pen.layout, layer))
-    boxes = [s.box for s in shapes.each() if s.is_box()]
-    for a in boxes:
-        for b in boxes:
-            lo, hi = max(a.bottom, b.bottom), min(a.top, b.top)
-            if 0 < b.left - a.right < gap and hi > lo:
-                pen.box(layer, a.right, lo, b.left, hi)
-
-
 def _drawn(name: str, spec: MosSpec) -> tuple[MosSpec, bool]:
     """The spec as drawn and whether its drain and source roles are swapped."""
     opts = dict(DRAWN[name])
@@ -220,10 +153,9 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     _need(specs["MP1"].nf == 1, "MP1 with one finger (OUTI lands on its end strip)")
     _need(specs["MP2"].nf == 2, "MP2 with two fingers (OUTB on its two end strips)")
     _need(specs["MN3"].nf == 2, "MN3 with two fingers (IN on its two end strips)")
-    layout = kdb.Layout()
-    layout.dbu = DBU
+    layout = geom.new_layout()
     top = layout.create_cell(CELL)
-    pen = _Pen(top)
+    pen = Pen(top, CELL)
     dev: dict[str, MosLayout] = {}
     # pfets mirrored (gate rail down); MP1 and a swapped MP3 also left-right, so that MP1's drain
     # faces MP2 and MP3's IN strip faces MP1; nfets upright; MPC turned, its gate rail upright
@@ -274,7 +206,7 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     # MN1 starts under the MP2|MP1 Z's upright: the C3 join carries it on down to MN1's gate,
     # clear of the OUTI drop
     xz2 = rails(mp2)[1] + LI_S
-    mn1 = place("MN1", max(xz2, _up(m_outi + CT + M1_ENC)))
+    mn1 = place("MN1", max(xz2, up(m_outi + CT + M1_ENC)))
     # MP2's OUTB strips (left, right), MP3's IN strip and its VC box
     ob_l, ob_r = mp2.terminals["s"][1], mp2.terminals["s"][-1]
     in_p, vc_p = (mp3.terminals["d"][0], mp3.terminals["s"][-1]) if swap3 else \
@@ -296,14 +228,14 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     _need(g(mpc).bottom <= g(mn3).bottom, "MPC's gate rail reaches down to MN3's gate")
 
     # ---- one nwell over the pfet row and on over MPC; implants joined across the passages
-    row_nw = kdb.Region(top.shapes(_layer(layout, kit.NWELL))) & kdb.Region(
+    row_nw = kdb.Region(top.shapes(geom.layer(layout, kit.NWELL))) & kdb.Region(
         kdb.Box(-10**9, -10**9, mpc.bbox.left, 10**9))
     nw = row_nw.bbox()
     pen.box(kit.NWELL, nw.left, nw.bottom, mpc.bbox.right, nw.top)
     for imp in (kit.NSDM, kit.PSDM):
-        _bridge(pen, imp, _r("nsd.2"))
+        bridge(pen, imp, r("nsd.2"))
     # one npc over both rows' gate contacts and the channel (npc spacing between facing rows)
-    npc = kdb.Region(top.shapes(_layer(layout, kit.NPC))) & kdb.Region(
+    npc = kdb.Region(top.shapes(geom.layer(layout, kit.NPC))) & kdb.Region(
         kdb.Box(-10**9, -10**9, mpc.bbox.left, 10**9))
     nb = npc.bbox()
     pen.box(kit.NPC, nb.left, nb.bottom, nb.right, nb.top)
@@ -324,7 +256,7 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
         if CONNECTIONS[name][2] == supply:
             pen.li(s.left, min(s.bottom, b.bottom), s.right, max(s.top, b.top))
         n = (b.width() - 2 * M1_END + CT_S) // (CT + CT_S)
-        x0 = _down(b.left + (b.width() - n * CT - (n - 1) * CT_S) // 2)
+        x0 = down(b.left + (b.width() - n * CT - (n - 1) * CT_S) // 2)
         for k in range(n):
             pen.mcon(b, x0 + k * (CT + CT_S))
         lo, hi = x0 - M1_END, x0 + n * CT + (n - 1) * CT_S + M1_END
@@ -373,8 +305,8 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     d1 = dr(mp1)  # its drain strip
     c_d = mcon_low(d1)
     gap_lo, gap_hi = g(mp2).top, link_lo
-    _need(gap_hi - gap_lo >= M1_W + 2 * _STEP, "room for met1 between MP2's gate rail and the Zs")
-    mid_lo = gap_lo + _down((gap_hi - gap_lo - M1_W) // 2)
+    _need(gap_hi - gap_lo >= M1_W + 2 * STEP, "room for met1 between MP2's gate rail and the Zs")
+    mid_lo = gap_lo + down((gap_hi - gap_lo - M1_W) // 2)
     mid_hi = mid_lo + M1_W
     _need(c_d.bottom >= mid_lo and c_g.top <= mid_hi, "the OUTI bar between the contacts")
     pen.box(kit.MET1, m_outi - M1_ENC, c_n.bottom - M1_END, m_outi + CT + M1_ENC, mid_hi)
@@ -444,5 +376,5 @@ def write_gds(path: Path | str, sizes: Sizes | None = None, fault: str | None = 
 def size_um(layout: kdb.Layout) -> tuple[float, float]:
     """Width and height (um) of the ssls cell's prBoundary."""
     top = layout.cell(CELL)
-    box = kdb.Region(top.shapes(_layer(layout, kit.BOUNDARY))).bbox()
+    box = kdb.Region(top.shapes(geom.layer(layout, kit.BOUNDARY))).bbox()
     return round(box.width() * DBU, 3), round(box.height() * DBU, 3)

@@ -27,25 +27,8 @@ import sky130_hdl21 as s130
 
 from .. import kit
 from ..errors import AlevelError, RuleError
-
-DBU = 0.001  # um per database unit: every layout in alevel uses it
-_STEP = round(kit.GRID / DBU)  # grid step in dbu
-
-
-def _u(um: float) -> int:
-    return round(um / DBU)
-
-
-def _r(name: str) -> int:
-    return _u(kit.rule(name))
-
-
-def _down(v: int) -> int:
-    return v // _STEP * _STEP
-
-
-def _up(v: int) -> int:
-    return -(-v // _STEP) * _STEP
+from .. import geom
+from ..geom import DBU, down, r, u, up
 
 
 # --------------------------------------------------------------------------- spec
@@ -131,19 +114,10 @@ class MosLayout:
         return self.terminals[terminal][0]
 
 
-def _layer(layout: kdb.Layout, layer: kit.Layer) -> int:
-    return layout.layer(layer.layer, layer.datatype)
-
-
-def _check_dbu(layout: kdb.Layout) -> None:
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise AlevelError(f"layout.dbu is {layout.dbu}: alevel draws with dbu = {DBU} um")
-
-
 def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> MosLayout:
     """Draw the device into `cell` (placed by `trans`, in dbu) and return its terminals."""
     layout = cell.layout()
-    _check_dbu(layout)
+    geom.check_dbu(layout)
     trans = trans or kdb.Trans()
     extent = kdb.Box()
 
@@ -152,68 +126,68 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
         box = kdb.Box(x0, y0, x1, y1)
         extent += box
         box = box.transformed(trans)
-        cell.shapes(_layer(layout, layer)).insert(box)
+        cell.shapes(geom.layer(layout, layer)).insert(box)
         return box
 
     is_p = spec.kind == "p"
-    w, l, nf = _u(spec.w), _u(spec.l), spec.nf
-    lc, lcs = _r("licon.1"), _r("licon.2")
-    li5 = _r("li.5")
-    rail_h = max(_r("li.1"), _r("ct.1"))  # an mcon fits on every rail
+    w, l, nf = u(spec.w), u(spec.l), spec.nf
+    lc, lcs = r("licon.1"), r("licon.2")
+    li5 = r("li.5")
+    rail_h = max(r("li.1"), r("ct.1"))  # an mcon fits on every rail
     # rails next to each other: li spacing, and room for both met1 landings (m1.4 each side)
-    track = max(_r("li.3"), _r("m1.2") + 2 * _r("m1.4"))
+    track = max(r("li.3"), r("m1.2") + 2 * r("m1.4"))
 
     # x: diffusion past the outer gates and between gates holds a licon column clear of the gates
-    ext = max(_r("poly.7"), _r("licon.11") + lc + _r("licon.5a"))
-    sd = max(_r("poly.2"), 2 * _r("licon.11") + lc)
+    ext = max(r("poly.7"), r("licon.11") + lc + r("licon.5a"))
+    sd = max(r("poly.2"), 2 * r("licon.11") + lc)
     pitch = l + sd
     width = 2 * ext + nf * l + (nf - 1) * sd
     gate_x = [ext + i * pitch for i in range(nf)]
-    strip_x = [ext - _r("licon.11") - lc + j * pitch for j in range(nf + 1)]  # licon left edges
+    strip_x = [ext - r("licon.11") - lc + j * pitch for j in range(nf + 1)]  # licon left edges
     left, right = strip_x[0], strip_x[-1] + lc  # every rail spans this
 
     # y: the S/D licon column, centred, with licon.5c all round so licon.5a/5c hold either way
-    enc = _r("licon.5c")
+    enc = r("licon.5c")
     ncon = (w - 2 * enc + lcs) // (lc + lcs)
     column = ncon * lc + (ncon - 1) * lcs
-    c_lo = _down((w - column) // 2)
+    c_lo = down((w - column) // 2)
     c_hi = c_lo + column
     strip_lo, strip_hi = c_lo - li5, c_hi + li5
-    s_rail = (strip_lo - _r("li.3") - rail_h, strip_lo - _r("li.3"))  # clear of the D strips
-    d_rail = (strip_hi + _r("li.3"), strip_hi + _r("li.3") + rail_h)  # clear of the S strips
+    s_rail = (strip_lo - r("li.3") - rail_h, strip_lo - r("li.3"))  # clear of the D strips
+    d_rail = (strip_hi + r("li.3"), strip_hi + r("li.3") + rail_h)  # clear of the S strips
     g_lo = max(
-        d_rail[1] + track if spec.d_rail else strip_hi + _r("li.3"),
-        w + _r("licon.14"),
+        d_rail[1] + track if spec.d_rail else strip_hi + r("li.3"),
+        w + r("licon.14"),
         # Magic keeps a poly contact off the psdm of p-diff (licon.9 + psdm.5a, KIT_NOTES)
-        w + (_r("licon.9") + _r("nsd.5a") if is_p else 0),
+        w + (r("licon.9") + r("nsd.5a") if is_p else 0),
     )
     g_hi = g_lo + lc
 
     diff_imp, tap_imp = (kit.NSDM, kit.PSDM) if not is_p else (kit.PSDM, kit.NSDM)
-    imp = _r("nsd.5a")  # nsd.5a = psd.5a
+    imp = r("nsd.5a")  # nsd.5a = psd.5a
     # half the diff spacing on each side, so abutted devices keep difftap.3; implants and nwell
     # reach the edge so that they merge with the neighbour's instead of leaving a nsd.2 gap
-    margin = max(_up((_r("difftap.3") + 1) // 2), imp)
+    margin = max(up((r("difftap.3") + 1) // 2), imp)
     if is_p:
-        margin = max(margin, _r("difftap.8"), _r("difftap.10"))
+        margin = max(margin, r("difftap.8"), r("difftap.10"))
 
     # diffusion, implant, gates, gate contacts
     put(kit.DIFF, 0, 0, width, w)
     put(diff_imp, -margin, -imp, width + margin, w + imp)
     g_licons = []
     for gx in gate_x:
-        put(kit.POLY, gx, -_r("poly.8"), gx + l, g_lo)
-        lx = gx + _down((l - lc) // 2)
+        put(kit.POLY, gx, -r("poly.8"), gx + l, g_lo)
+        lx = gx + down((l - lc) // 2)
         put(kit.LICON, lx, g_lo, lx + lc, g_hi)
         g_licons.append(lx)
     put(
         kit.POLY,
-        min(gate_x[0], g_licons[0] - _r("licon.8a")),
-        g_lo - _r("licon.8"),
-        max(gate_x[-1] + l, g_licons[-1] + lc + _r("licon.8a")),
-        g_hi + _r("licon.8"),
+        min(gate_x[0], g_licons[0] - r("licon.8a")),
+        g_lo - r("licon.8"),
+        max(gate_x[-1] + l, g_licons[-1] + lc + r("licon.8a")),
+        g_hi + r("licon.8"),
     )
-    npc = _r("npc.5")
+    npc = r("npc.5")
     put(kit.NPC, g_licons[0] - npc, g_lo - npc, g_licons[-1] + lc + npc, g_hi + npc)
     g_rail = put(kit.LI, left, g_lo, right, g_hi)
 
@@ -237,14 +211,14 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
 
     # body tap strip under the S rail; the implants of diff and tap meet at y = -imp
     if spec.tap:
-        tenc = _r("licon.7")
-        b_hi = min(s_rail[0] - track, -_r("difftap.3") - enc)
+        tenc = r("licon.7")
+        b_hi = min(s_rail[0] - track, -r("difftap.3") - enc)
         b_lo = b_hi - lc
         tap_lo = b_lo - enc  # licon.7 along the strip, licon.5c across it
         put(kit.TAP, 0, tap_lo, width, b_hi + enc)
         put(tap_imp, -margin, tap_lo - imp, width + margin, -imp)
         nb = (width - 2 * tenc + lcs) // (lc + lcs)
-        x0 = _down((width - nb * lc - (nb - 1) * lcs) // 2)
+        x0 = down((width - nb * lc - (nb - 1) * lcs) // 2)
         for k in range(nb):
             x = x0 + k * (lc + lcs)
             put(kit.LICON, x, b_lo, x + lc, b_hi)
@@ -253,8 +227,8 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
         terminals["b"] = ()
 
     if is_p:
-        nw_lo = (tap_lo - _r("difftap.10")) if spec.tap else -_r("difftap.8")
-        put(kit.NWELL, -margin, nw_lo, width + margin, w + _r("difftap.8"))
+        nw_lo = (tap_lo - r("difftap.10")) if spec.tap else -r("difftap.8")
+        put(kit.NWELL, -margin, nw_lo, width + margin, w + r("difftap.8"))
     bbox = kdb.Box(-margin, extent.bottom, width + margin, extent.top).transformed(trans)
     return MosLayout(spec, terminals, bbox)
 
@@ -264,8 +238,8 @@ def land_met1(cell: kdb.Cell, li_box: kdb.Box, count: int | None = None) -> kdb.
     """Drop mcons along the long side of an li1 box (as many as fit, or at most `count`) and cover
     them with met1; returns the met1 box (dbu)."""
     layout = cell.layout()
-    _check_dbu(layout)
-    ct, cts = _r("ct.1"), _r("ct.2")
+    geom.check_dbu(layout)
+    ct, cts = r("ct.1"), r("ct.2")
     horizontal = li_box.width() >= li_box.height()
     along = li_box.width() if horizontal else li_box.height()
     across = li_box.height() if horizontal else li_box.width()
@@ -276,15 +250,15 @@ def land_met1(cell: kdb.Cell, li_box: kdb.Box, count: int | None = None) -> kdb.
         )
     # mcons keep m1.5 from the ends of the li box, so met1 stays over its li1 (unless m1.6 needs
     # more) and the landings on all rails and strips of a device keep m1.2 together
-    n = max(1, (along - 2 * _r("m1.5") + cts) // (ct + cts))
+    n = max(1, (along - 2 * r("m1.5") + cts) // (ct + cts))
     n = n if count is None else max(1, min(n, count))
     span = n * ct + (n - 1) * cts
-    a0 = _down((along - span) // 2)
-    c0 = _down((across - ct) // 2)
+    a0 = down((along - span) // 2)
+    c0 = down((across - ct) // 2)
     # met1: m1.4 all round, m1.5 at the ends, long enough for m1.6 (area)
-    m_across = ct + 2 * _r("m1.4")
-    m_along = max(span + 2 * _r("m1.5"), _up(-(-round(kit.rule("m1.6") / DBU**2) // m_across)))
-    m0 = _down(a0 + (span - m_along) // 2)
+    m_across = ct + 2 * r("m1.4")
+    m_along = max(span + 2 * r("m1.5"), up(-(-round(kit.rule("m1.6") / DBU**2) // m_across)))
+    m0 = down(a0 + (span - m_along) // 2)
 
     def box(a_lo: int, c_lo: int, a_len: int, c_len: int) -> kdb.Box:
         if horizontal:
@@ -294,9 +268,9 @@ def land_met1(cell: kdb.Cell, li_box: kdb.Box, count: int | None = None) -> kdb.
                        li_box.bottom + a_lo + a_len)
 
     for k in range(n):
-        cell.shapes(_layer(layout, kit.MCON)).insert(box(a0 + k * (ct + cts), c0, ct, ct))
-    met1 = box(m0, c0 - _r("m1.4"), m_along, m_across)
-    cell.shapes(_layer(layout, kit.MET1)).insert(met1)
+        cell.shapes(geom.layer(layout, kit.MCON)).insert(box(a0 + k * (ct + cts), c0, ct, ct))
+    met1 = box(m0, c0 - r("m1.4"), m_along, m_across)
+    cell.shapes(geom.layer(layout, kit.MET1)).insert(met1)
     return met1
 
 
@@ -309,7 +283,7 @@ def add_pins(
     """Mark terminal rails as ports: pin shape and text on the pin purpose (KIT_NOTES: labels on the
     label purpose are not ports). Default names D G S B on the li1 rails."""
     layout = cell.layout()
-    pin = _layer(layout, kit.PIN_OF[layer])
+    pin = geom.layer(layout, kit.PIN_OF[layer])
     for t, name in (names or {"d": "D", "g": "G", "s": "S", "b": "B"}).items():
         box = device.rail(t)
         cell.shapes(pin).insert(box)

@@ -9,12 +9,12 @@ import os
 import statistics
 from pathlib import Path
 
-from . import spec as specmod
-from . import window as wmod
-from .benches import devices, held, pattern
-from .benches.common import DRIVES
-from .cells import ssls
-from .hand import HAND_ANALYSIS, HAND_TOL
+from .. import spec as specmod
+from .. import window as wmod
+from ..benches import devices, held, pattern
+from ..benches.common import DRIVES
+from ..hand import HAND_ANALYSIS, HAND_TOL
+from . import ssls
 
 
 # --------------------------------------------------------------------------- numbers
@@ -266,7 +266,7 @@ def check_lines(rep) -> list[str]:
              "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
              "state": "the static windows hold the states they are meant to",
              "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}
-    from .benches.plan import AGREE
+    from ..benches.plan import AGREE
 
     for pairing in dict.fromkeys(c["pairing"] for c in rep.crosscheck):
         cs = [c for c in rep.crosscheck if c["pairing"] == pairing]
@@ -414,8 +414,8 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    from .benches.delay import T_FALL, T_RISE
-    from .ngspice import read_raw
+    from ..benches.delay import T_FALL, T_RISE
+    from ..ngspice import read_raw
 
     made: list[tuple[str, str]] = []
     nodes = [("v(in)", "IN (driven)", "k"), ("v(out)", "OUT", "C0"), ("v(xdut.outb)", "OUTB", "C1"),

@@ -1,0 +1,263 @@
+"""Sign-off of every primitive: its default instance, its planted faults and a sweep of random sizes.
+
+    python -m alevel.prims --out build/prims --count 100     # make prims
+    python -m alevel.prims --out build/ci_prims --count 20   # CI's form (tests/test_prims.py)
+
+For each primitive (library.PRIMITIVES):
+  default  the default instance through the whole flow (alevel.flow.run_cell: layout, DRC on both
+           decks, the ring check where it has rings, LVS with pins and sizes, R+C extraction) and its
+           characterization (the moscap's C-V, the latch's drain capacitances);
+  faults   each planted layout fault, held against the check it names (lvs, drc, ringcheck): it must fail;
+  sweep    `count` random parameter sets from the generator's own sampler, seeded (SEED + the
+           primitive's place): each is refused before drawing (the error names the parameter and the
+           rule or limit) or signed off (DRC both decks, ring check, LVS). An instance that is drawn and
+           then fails sign-off is a failure of the generator.
+It writes results.json, summary.txt and gallery.md (a PNG of each default layout with its sign-off
+line) into --out, and exits non-zero when anything failed.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import random
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import flow, library, render
+from .errors import AlevelError, RuleError
+from .kit import Kit, load_kit
+from .progress import say
+
+SEED = 20261217  # the sweep's seed: the same instances on every run
+COUNT_CI = 20  # random instances per primitive in CI (issue 7)
+COUNT_FULL = 100  # in make prims
+
+
+@dataclass
+class Outcome:
+    """One sweep instance: refused (with the reason), clean or failed (with the problems)."""
+
+    index: int
+    values: dict
+    verdict: str  # "refused" | "clean" | "failed"
+    cell: str | None = None
+    reason: str = ""  # the refusal's message or the failure's problems
+    line: str = ""  # the sign-off line
+
+
+@dataclass
+class PrimResult:
+    name: str
+    default: dict = field(default_factory=dict)  # flow.Signoff.to_json() of the default instance
+    faults: dict[str, dict] = field(default_factory=dict)  # name -> check, caught, note
+    sweep: list[Outcome] = field(default_factory=list)
+    picture: str | None = None
+
+    def counts(self) -> dict[str, int]:
+        return {v: sum(o.verdict == v for o in self.sweep) for v in ("clean", "refused", "failed")}
+
+    def problems(self) -> list[str]:
+        out = [f"{self.name} default: {p}" for p in self.default.get("problems", [])]
+        out += [f"{self.name} fault {n}: NOT caught by {f['check']} ({f['note']})"
+                for n, f in self.faults.items() if not f["caught"]]
+        out += [f"{self.name} sweep #{o.index} {o.cell} {o.values}: drawn, then failed sign-off: {o.reason}"
+                for o in self.sweep if o.verdict == "failed"]
+        return out
+
+
+# --------------------------------------------------------------------------- the three parts
+def fault_caught(gen, params, fault: str, out: Path, kit: Kit) -> dict:
+    """Draw the fault into its own folder and run the check it names, alone: caught when it fails."""
+    check, what = gen.faults[fault]
+    sch, gds = flow.make_views(gen, params, out, fault)
+    cell = gen.cell_name(params)
+    try:
+        if check == "drc":
+            r = flow.run_drc(gds, cell, out / "drc", kit)
+            caught, note = any(v["count"] > 0 for v in r.values()), "; ".join(
+                f"{k} {v['count']}: {v['errors'][:2]}" for k, v in r.items())
+        elif check == "ringcheck":
+            r = flow.run_ringcheck(gds, cell)
+            caught, note = not r["ok"], "; ".join(r["problems"]) or "no problem found"
+        elif check == "lvs":
+            r = flow.run_lvs(gds, sch, cell, out / "lvs", kit)
+            caught, note = not r["match"], " | ".join(r["summary"][-3:])
+        else:
+            raise AlevelError(f"{gen.name} fault {fault}: unknown check {check!r} (drc, ringcheck, lvs)")
+    except AlevelError as e:  # extraction refusing the faulty layout also catches it
+        if check != "lvs":
+            raise
+        caught, note = True, f"extraction refused: {e}"
+    return {"check": check, "caught": caught, "note": note, "what": what}
+
+
+def sweep_one(gen, index: int, values: dict, out: Path, kit: Kit) -> Outcome:
+    try:
+        params = gen.make(**values)
+    except RuleError as e:
+        return Outcome(index, values, "refused", reason=str(e))
+    cell = gen.cell_name(params)
+    try:
+        so = flow.signoff(gen, params, out / f"{index:03d}_{cell}", kit, upto="lvs")
+    except AlevelError as e:
+        return Outcome(index, values, "failed", cell, reason=f"tool error: {e}")
+    verdict = "clean" if so.clean else "failed"
+    return Outcome(index, values, verdict, cell, "; ".join(so.problems), so.line())
+
+
+def samples(gen, count: int, seed: int) -> list[dict]:
+    if gen.sample is None:
+        raise AlevelError(f"{gen.name} has no sampler: every primitive must offer random parameter sets")
+    rng = random.Random(seed)
+    return [gen.sample(rng) for _ in range(count)]
+
+
+def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | None = None,
+        names: tuple[str, ...] = library.PRIMITIVES) -> dict[str, PrimResult]:
+    t0 = time.time()
+    kit = kit or load_kit()
+    jobs = jobs or flow.allowed_cores()
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in ("results.json", "summary.txt", "gallery.md"):
+        (out / stale).unlink(missing_ok=True)
+    gens = {n: library.generator(n) for n in names}
+    results = {n: PrimResult(n) for n in names}
+
+    # one task list over every primitive, so that the workers stay busy
+    tasks = []
+    for k, (n, gen) in enumerate(gens.items()):
+        tasks.append(("default", n, None, None))
+        tasks += [("fault", n, f, None) for f in gen.faults]
+        tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
+    say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, planted faults, {count} random "
+        f"instances each), {jobs} at a time")
+    done = [0]
+
+    def one(task):
+        kind, n, a, b = task
+        gen = gens[n]
+        if kind == "default":
+            so = flow.run_cell(n, {}, out / n / "default", kit=kit)
+            res = ("default", n, so.to_json())
+            note = so.line()
+        elif kind == "fault":
+            res = ("fault", n, (a, fault_caught(gen, gen.make(), a, out / n / "faults" / a, kit)))
+            note = f"fault {a}: {'caught' if res[2][1]['caught'] else 'NOT CAUGHT'}"
+        else:
+            o = sweep_one(gen, a, b, out / n / "sweep", kit)
+            res = ("sweep", n, o)
+            note = f"#{a} {o.verdict}" + (f" ({o.reason[:100]})" if o.verdict != "clean" else "")
+        done[0] += 1
+        say(f"  [{done[0]}/{len(tasks)} {time.time() - t0:.0f} s] {n} {note}")
+        return res
+
+    for kind, n, payload in flow.parallel(one, tasks, jobs):
+        r = results[n]
+        if kind == "default":
+            r.default = payload
+        elif kind == "fault":
+            r.faults[payload[0]] = payload[1]
+        else:
+            r.sweep.append(payload)
+    for r in results.values():
+        r.sweep.sort(key=lambda o: o.index)
+        gds = r.default.get("files", {}).get("gds")
+        if gds:
+            r.picture = str(render.png(Path(gds), r.default["cell"], out / f"{r.name}.png"))
+    write(out, results, count, time.time() - t0, jobs)
+    return results
+
+
+# --------------------------------------------------------------------------- reports
+def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
+    lines = []
+    for r in results.values():
+        c = r.counts()
+        caught = sum(f["caught"] for f in r.faults.values())
+        d = r.default
+        lines.append(f"{r.name}: default {d.get('cell')}: {'clean' if not d.get('problems') else 'FAILED'}; "
+                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed; "
+                     f"planted faults caught {caught}/{len(r.faults)}")
+    return lines
+
+
+def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> None:
+    problems = [p for r in results.values() for p in r.problems()]
+    data = {"count": count, "seed": SEED, "seconds": round(seconds, 1), "jobs": jobs, "problems": problems,
+            "primitives": {n: {"default": r.default, "faults": r.faults, "counts": r.counts(),
+                               "sweep": [o.__dict__ for o in r.sweep], "picture": r.picture}
+                           for n, r in results.items()}}
+    (out / "results.json").write_text(json.dumps(data, indent=1, default=str))
+    lines = [f"==== alevel primitives: {count} random instances each, seed {SEED}, "
+             f"{seconds:.0f} s on {jobs} workers ===="]
+    lines += summary_lines(results, count)
+    lines += [f"PROBLEM: {p}" for p in problems] or ["verdict: every default instance clean, every sweep "
+                                                     "instance clean or refused, every planted fault caught"]
+    (out / "summary.txt").write_text("\n".join(lines) + "\n")
+    (out / "gallery.md").write_text(gallery(results, count, seconds, jobs))
+
+
+def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> str:
+    md = ["# alevel primitives: gallery", "",
+          f"Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its "
+          f"sign-off line, its planted faults, and a sweep of {count} random parameter sets (seed {SEED}). "
+          f"{seconds:.0f} s on {jobs} workers.", ""]
+    for r in results.values():
+        gen = library.generator(r.name)
+        d = r.default
+        md += [f"## {r.name}: {gen.what}", ""]
+        if r.picture:
+            md += [f"![{d.get('cell')}]({Path(r.picture).name})", ""]
+        params = ", ".join(f"{k} = {v}" for k, v in d.get("params", {}).items())
+        md += [f"Default instance `{d.get('cell')}` ({params}).", ""]
+        so = flow.Signoff(d.get("cell", "?"), r.name, d.get("params", {}), Path("."), d.get("files", {}),
+                          d.get("drc", {}), d.get("ringcheck"), d.get("lvs", {}))
+        md += [f"- sign-off: {so.line()}"]
+        md += [f"- {line}" for line in d.get("characterization", {}).get("lines", [])]
+        md += [f"- PROBLEM: {p}" for p in d.get("problems", [])]
+        md += ["", "| planted fault | what it does | check | caught |", "|---|---|---|---|"]
+        md += [f"| {n} | {f['what']} | {f['check']} | {'yes' if f['caught'] else '**NO**'} |"
+               for n, f in r.faults.items()]
+        c = r.counts()
+        md += ["", f"Sweep: {c['clean']} clean, {c['refused']} refused before drawing, {c['failed']} failed.", ""]
+        refusals = sorted({o.reason for o in r.sweep if o.verdict == "refused"})
+        if refusals:
+            md += ["Refusals (each names the parameter and the rule or limit):", ""]
+            md += [f"- {m}" for m in refusals]
+            md += [""]
+        failed = [o for o in r.sweep if o.verdict == "failed"]
+        md += [f"- FAILED #{o.index} `{o.cell}` {o.values}: {o.reason}" for o in failed]
+        if failed:
+            md += [""]
+    return "\n".join(md) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m alevel.prims", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", type=Path, default=Path("build/prims"))
+    ap.add_argument("--count", type=int, default=COUNT_FULL, help="random instances per primitive")
+    ap.add_argument("--jobs", type=int, default=None, help="instances signed off at a time (default: all cores)")
+    ap.add_argument("--only", default=",".join(library.PRIMITIVES), help="comma-separated primitives")
+    a = ap.parse_args(argv)
+    try:
+        if a.count < 0:
+            raise AlevelError(f"--count {a.count}: a count of instances is >= 0")
+        names = tuple(n for n in a.only.split(",") if n)
+        for n in names:
+            if n not in library.PRIMITIVES:
+                raise AlevelError(f"{n!r} is not a primitive; primitives: {', '.join(library.PRIMITIVES)}")
+        run(a.out, a.count, a.jobs, names=names)
+    except AlevelError as e:
+        print(f"alevel: error: {e}", file=sys.stderr)
+        return 2
+    text = (a.out / "summary.txt").read_text()
+    print(text, end="")
+    return 1 if "PROBLEM:" in text else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+"""One flow for every cell (alevel.flow): the command line, its refusals, and a primitive end to end.
+
+The ssls flow's own tests are test_flow.py (its short form, shared with CI); the primitives' sweep is
+test_prims.py. Real tools in tmp_path; no test skips: without $PDK_ROOT the kit fixture fails.
+"""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from alevel import flow, library
+from alevel.errors import AlevelError, RuleError
+
+
+def test_unknown_cell_lists_the_known_ones(capsys):
+    assert flow.main(["nocell"]) == 2
+    err = capsys.readouterr().err
+    assert "unknown cell 'nocell'" in err
+    for name in library.CELLS:
+        assert name in err
+
+
+def test_every_cell_has_a_generator_with_named_ports_and_faults():
+    for name in library.CELLS:
+        gen = library.generator(name)
+        assert gen.name == name
+        p = gen.make()  # the defaults are valid
+        assert gen.cell_name(p) and gen.ports(p)
+        for fault, (check, what) in gen.faults.items():
+            assert check in ("lvs", "drc", "ringcheck") and what, (name, fault)
+    assert set(library.PRIMITIVES) <= set(library.CELLS)
+
+
+@pytest.mark.parametrize("pairs, match", [
+    (["zz=1"], "ring has no parameter 'zz'; its parameters: kind, content_w"),
+    (["content_w"], "write NAME=VALUE"),
+    (["content_w=abc"], "content_w = 'abc' is not a float"),
+    (["met1=maybe"], "met1 = 'maybe' is not a bool"),
+])
+def test_params_from_the_command_line_are_refused_with_the_cause(pairs, match):
+    with pytest.raises(AlevelError, match=match):
+        flow.parse_params(library.generator("ring"), pairs)
+
+
+def test_params_from_the_command_line_are_typed():
+    v = flow.parse_params(library.generator("ring"), ["kind=n", "content_w=3.5", "met1=off"])
+    assert v == {"kind": "n", "content_w": 3.5, "met1": False}
+
+
+@pytest.mark.parametrize("values, match", [
+    ({"content_w": 0.5}, r"content_w = 0.5 um: the content box is smaller than one device"),
+    ({"tap_w": 0.287}, r"tap_w = 0.287 um is off the 5 nm manufacturing grid"),
+    ({"tap_w": 0.285}, r"tap_w = 0.285 um is below licon.1 \+ 2 x licon.5c = 0.29 um"),
+    ({"kind": "x"}, r"kind = 'x': must be one of 'p', 'n'"),
+])
+def test_bad_parameters_are_refused_before_drawing(values, match, tmp_path, capsys):
+    with pytest.raises(RuleError, match=match):
+        library.generator("ring").make(**values)
+    # the command line says so and writes nothing
+    args = [f"--param={k}={v}" for k, v in values.items()]
+    assert flow.main(["ring", "--out", str(tmp_path / "o")] + args) == 2
+    assert "alevel: error:" in capsys.readouterr().err
+    assert not (tmp_path / "o").exists()
+
+
+def test_ssls_takes_no_params(capsys):
+    assert flow.main(["ssls", "--param", "x=1"]) == 2
+    assert "ssls takes no --param" in capsys.readouterr().err
+
+
+def test_missing_kit_fails_loudly_for_a_primitive(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert flow.main(["ring", "--out", str(tmp_path / "o")]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not (tmp_path / "o" / "results.json").exists()
+
+
+def test_unknown_fault_names_the_known_ones(tmp_path, capsys, kit):
+    assert flow.main(["ring", "--out", str(tmp_path / "o"), "--fault", "nofault"]) == 2
+    assert "ring has no planted fault 'nofault'; its faults: removed, gap" in capsys.readouterr().err
+
+
+def test_listing_names_every_parameter():
+    text = flow.listing()
+    for name in library.CELLS:
+        gen = library.generator(name)
+        assert f"{name}: {gen.what}" in text
+        for pname, _, _ in gen.describe():
+            assert f"    {pname} (default" in text
+
+
+def test_a_primitive_through_the_whole_flow(tmp_path, kit, capsys):
+    out = tmp_path / "ring"
+    assert flow.main(["ring", "--out", str(out), "--param", "kind=n", "--param", "met1=false"]) == 0
+    summary = capsys.readouterr().out
+    assert "DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted" in summary
+    res = json.loads((out / "results.json").read_text())
+    assert res["problems"] == [] and res["stopped_after"] is None
+    cell = res["cell"]
+    for suffix in ("gds", "sch.spice", "lvs.spice", "rcx.spice"):
+        assert (out / f"{cell}.{suffix}").is_file()
+
+
+def test_the_flow_stops_at_the_gate_that_fails(tmp_path, kit, capsys):
+    """A planted fault stops the run at the check it names, with the cause, and exits 1."""
+    out = tmp_path / "gap"
+    assert flow.main(["ring", "--out", str(out), "--fault", "gap"]) == 1
+    res = json.loads((out / "results.json").read_text())
+    assert res["stopped_after"] == "drc" and not res["lvs"]
+    assert any(p.startswith("ring check:") and "not closed" in p for p in res["problems"]), res["problems"]
+    assert "PROBLEM: ring check:" in capsys.readouterr().out
+
+
+def test_upto_stops_after_the_step(tmp_path, kit):
+    so = flow.run_cell("ring", {}, tmp_path / "r", upto="drc", kit=kit)
+    assert so.stopped_after == "drc" and so.drc and not so.lvs and so.clean

@@ -3,7 +3,10 @@
 SKY130 1.8 V analog blocks that a designer can tape out, each generated in Python and proven by
 sign-off. The first block is **ssls**, the single-supply level shifter (Khan, Wadhwa, Misri: IN from a
 low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
-built from the library's own device primitive. Every row of its table is benched with IN driven as
+built from the library's own device primitive. The library's layout primitives (issue 7) are the
+**guard ring** (with a ring check of our own), the **MOS-cap array** and the **cross-coupled pfet
+latch**: each one typed generator that makes its Hdl21 module and its layout from the same
+parameters, signed off by the same flow as the shifter. Every row of its table is benched with IN driven as
 in use: by an inverter of the 1.2 V domain (the **1x drive**, the size of the smallest standard
 inverter), on the schematic and on the R+C extraction of its layout.
 
@@ -24,6 +27,12 @@ Both create the project's own venv (`.venv`, pinned `hdl21==7.0.0`, `sky130-hdl2
 use. `.ci/run` installs any missing Debian package it uses and runs `make test`; it passes with an
 empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
 
+Besides: `make prims` signs off each primitive's default instance, its planted faults and 100 random
+parameter sets (seeded) into `build/prims/<primitive>/` and writes `build/prims/gallery.md` with a
+picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
+takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
+lists every cell, its parameters with their units and limits, and its planted faults).
+
 ## What `make ssls` writes (build/ssls/, never committed)
 
 `ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` and `ssls.rcx.spice` (Magic), the DRC and LVS
@@ -40,7 +49,12 @@ its plots).
 | what | where |
 |---|---|
 | kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
+| geometry helpers every generator uses: um/dbu, rules in dbu, grid snapping, layers, a pen that draws boxes and pins | `src/alevel/geom.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
+| what every generator offers (typed `@paramclass` parameters, check, schematic, layout, faults, sampler) | `src/alevel/primitives/base.py` |
+| layout primitives, each one generator: guard ring, MOS-cap array (+ its C-V bench `benches/moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `benches/latch_caps.*`) | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py` |
+| the cells the flow knows (primitives and blocks) | `src/alevel/library.py` |
+| our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`) | `src/alevel/signoff/ringcheck.py` |
 | the level shifter: sizes and schematic / layout and planted layout faults | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
 | benches: ngspice decks (`.sp`, each with its `.control` block) and their Python drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices` | `src/alevel/benches/` |
 | which bench runs where, figures and independent checks | `src/alevel/benches/plan.py` |
@@ -49,7 +63,9 @@ its plots).
 | ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers | `src/alevel/signoff/` |
 | the spec table as data, the checker, **the one open-figures list** | `src/alevel/spec/ssls.toml`, `spec/__init__.py`, `spec/open_figures.toml` |
-| the flow (`python -m alevel.flow ssls --help`) and the datasheet | `src/alevel/flow.py`, `src/alevel/datasheet.py` |
+| one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (`python -m alevel.flow --list`) | `src/alevel/flow.py` |
+| the shifter's own flow (benches, faults, open-list audit) and its datasheet | `src/alevel/cells/ssls_flow.py`, `ssls_datasheet.py` |
+| the primitives' sign-off: default instances, planted faults, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
 | tests; inputs the project writes / files taken from elsewhere | `tests/`; `tests/cases/` / `tests/fixtures/` |
 
 ## The specification and the open-figures list
