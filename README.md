@@ -68,6 +68,26 @@ its plots).
 | the primitives' sign-off: default instances, planted faults, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
 | tests; inputs the project writes / files taken from elsewhere | `tests/`; `tests/cases/` / `tests/fixtures/` |
 
+## The primitives (issue 7)
+
+Each is one generator (`primitives/<name>.py`): an Hdl21 `@paramclass` whose field descriptions give
+units and limits, `check` (refuses a parameter set before anything is drawn, naming the parameter and
+the rule or limit), the Hdl21 module and the klayout.db layout from the same parameter object (ports
+alike, pins on the pin purpose), planted layout faults and a seeded sampler for sweeps.
+
+| primitive | what | its check of its own |
+|---|---|---|
+| `ring` | closed p+ tap ring in the substrate (around nfets) or n+ tap ring in its nwell (around pfets) around a content box; licons along every side at the rules' pitch, li1, optional met1, one pin. Its own cell rings one minimum device, so that LVS proves the ring is that device's body | planted: ring removed, cut, one side uncontacted -> the ring check |
+| `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
+| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | drain capacitances of DA and DB from the R+C netlist, by summing its capacitors and by an ngspice AC run: equal sides agree within 5 %; planted: cross-coupling cut -> LVS |
+
+The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds, for every device
+group (a diffusion that carries gates), a closed tap ring of the right kind around it, contacted along
+every side (no stretch over 1 um without a licon, nor an mcon where the ring carries met1) and joined
+to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow runs it on every cell
+that has rings. The last `make prims` (100 random instances each, 465 s on 6 workers): its gallery,
+pictures and counts are committed in `datasheets/prims/`.
+
 ## The specification and the open-figures list
 
 `src/alevel/spec/ssls.toml` holds the brief's table: six binding rows and two stretch rows, each with
