@@ -112,3 +112,24 @@ def test_gallery_has_a_picture_and_a_line_of_each(res):
         assert f"## {name}:" in gallery
     summary = (out / "summary.txt").read_text()
     assert "verdict: every default instance clean" in summary and "PROBLEM" not in summary
+
+
+def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch):
+    """A tool that fails on the default instance is that instance's problem, named with its cause: the
+    run finishes the rest, writes its reports and exits non-zero."""
+    from alevel import flow
+    from alevel.errors import ToolError
+
+    def broken(*a, **k):
+        raise ToolError("Magic stopped before its end line (planted)")
+
+    monkeypatch.setattr(flow, "run_cell", broken)
+    out = tmp_path / "p"
+    res = prims.run(out, count=0, jobs=1, kit=kit, names=("ring",))
+    assert res["ring"].problems() == ["ring default: tool error: Magic stopped before its end line (planted)"]
+    assert all(f["caught"] for f in res["ring"].faults.values())  # the faults still ran
+    summary = (out / "summary.txt").read_text()
+    assert "PROBLEM: ring default: tool error: Magic stopped before its end line (planted)" in summary
+    assert "ring: default ring_p_2x2_t0p29_m1: FAILED" in summary
+    assert prims.main(["--out", str(tmp_path / "bad"), "--only", "nosuch"]) == 2
+    assert prims.main(["--out", str(tmp_path / "bad"), "--count", "-1"]) == 2

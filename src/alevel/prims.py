@@ -12,6 +12,8 @@ For each primitive (library.PRIMITIVES):
            primitive's place): each is refused before drawing (the error names the parameter and the
            rule or limit) or signed off (DRC both decks, ring check, LVS). An instance that is drawn and
            then fails sign-off is a failure of the generator.
+Each instance signs off into its own folder, --out/<primitive>/<instance>/ (the default under its cell
+name, sweep instances as NNN_<cell name>, faults under faults/<fault>/: GDS, schematic SPICE, reports).
 It writes results.json, summary.txt and gallery.md (a PNG of each default layout with its sign-off
 line) into --out, and exits non-zero when anything failed.
 """
@@ -139,15 +141,22 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
     def one(task):
         kind, n, a, b = task
         gen = gens[n]
+        # a tool that fails on one task is that task's problem, named in the report; the others go on
         if kind == "default":
-            so = flow.run_cell(n, {}, out / n / "default", kit=kit)
-            res = ("default", n, so.to_json())
-            note = so.line()
+            try:
+                so = flow.run_cell(n, {}, out / n / gen.cell_name(gen.make()), kit=kit)
+                res, note = ("default", n, so.to_json()), so.line()
+            except AlevelError as e:
+                res, note = ("default", n, {"cell": gen.cell_name(gen.make()), "problems": [f"tool error: {e}"]}), str(e)
         elif kind == "fault":
-            res = ("fault", n, (a, fault_caught(gen, gen.make(), a, out / n / "faults" / a, kit)))
-            note = f"fault {a}: {'caught' if res[2][1]['caught'] else 'NOT CAUGHT'}"
+            try:
+                f = fault_caught(gen, gen.make(), a, out / n / "faults" / a, kit)
+            except AlevelError as e:
+                check, what = gen.faults[a]
+                f = {"check": check, "caught": False, "note": f"tool error: {e}", "what": what}
+            res, note = ("fault", n, (a, f)), f"fault {a}: {'caught' if f['caught'] else 'NOT CAUGHT'}"
         else:
-            o = sweep_one(gen, a, b, out / n / "sweep", kit)
+            o = sweep_one(gen, a, b, out / n, kit)
             res = ("sweep", n, o)
             note = f"#{a} {o.verdict}" + (f" ({o.reason[:100]})" if o.verdict != "clean" else "")
         done[0] += 1

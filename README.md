@@ -28,7 +28,7 @@ use. `.ci/run` installs any missing Debian package it uses and runs `make test`;
 empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
 
 Besides: `make prims` signs off each primitive's default instance, its planted faults and 100 random
-parameter sets (seeded) into `build/prims/<primitive>/` and writes `build/prims/gallery.md` with a
+parameter sets (seeded), each into `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
 picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
 takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
 lists every cell, its parameters with their units and limits, and its planted faults).
