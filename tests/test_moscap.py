@@ -260,3 +260,25 @@ def test_cv_bench_refuses_a_netlist_without_the_plates(tmp_path, kit):
         moscap_cv.run(net, "moscap_x", tmp_path, kit, "tt", 27, "p")
     with pytest.raises(AlevelError, match="corner"):
         moscap_cv.run(net, "moscap_x", tmp_path, kit, "xx", 27, "p")
+
+
+def test_cv_gates_just_past_each_limit(line, default_views, kit):
+    """Each gate of the C-V line just inside and just past its limit, on both sides: the rcx / sch window
+    at the bias (1.0..1.5), the hand estimate's factor (2) in strong inversion, the methods' agreement."""
+    p, _ = default_views
+    est = moscap_cv.cox_wl(p, kit)
+    f = moscap_cv.HAND_FACTOR
+    for k, ok in ((f * 0.999, True), (f * 1.001, False), (1 / f * 1.001, True), (1 / f * 0.999, False)):
+        assert moscap_cv.within(k * est, est, f) is ok, k
+    assert cv.agree([1.0], [1.0 + 0.999 * cv.AGREE])[0] and not cv.agree([1.0], [1.0 / (1 - 1.001 * cv.AGREE)])[0]
+    vgb = np.array(line.figures["vgb"])
+    lo, hi = moscap_cv.RCX_WINDOW
+    for ratio, ok in ((lo * 1.001, True), (lo * 0.999, False), (hi * 0.999, True), (hi * 1.001, False)):
+        cvs = {}
+        for label, r in line.figures["runs"].items():
+            corner, temp = label.split("/")
+            c = np.array(r["sch"]["c_ac"])
+            for view, k in (("sch", 1.0), ("rcx", ratio)):
+                cvs[(view, corner, float(temp))] = moscap_cv.CV(view, corner, float(temp), vgb, k * c, k * c)
+        window = [x for x in moscap_cv.summarize(p, cvs, kit).problems if "rcx / sch" in x]
+        assert (not window) is ok, (ratio, window)
