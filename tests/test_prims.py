@@ -133,3 +133,22 @@ def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch
     assert "ring: default ring_p_2x2_t0p29_m1: FAILED" in summary
     assert prims.main(["--out", str(tmp_path / "bad"), "--only", "nosuch"]) == 2
     assert prims.main(["--out", str(tmp_path / "bad"), "--count", "-1"]) == 2
+
+
+def test_an_instance_drawn_then_failing_signoff_fails_the_run(tmp_path, kit, monkeypatch):
+    """The sweep's gate: an accepted instance whose sign-off finds a problem is 'failed', named with its
+    problems, and the run exits non-zero (here the sign-off is made to report an LVS mismatch)."""
+    from alevel import flow
+
+    def mismatch(gen, params, out, kit, upto="pex", fault=None):
+        return flow.Signoff(gen.cell_name(params), gen.name, {}, out, problems=["LVS: netlists do not match (planted)"])
+
+    monkeypatch.setattr(flow, "signoff", mismatch)
+    gen = library.generator("ring")
+    o = prims.sweep_one(gen, 7, {}, tmp_path, kit)
+    assert (o.verdict, o.reason) == ("failed", "LVS: netlists do not match (planted)")
+    r = prims.PrimResult("ring", default={"problems": []}, sweep=[o])
+    assert r.problems() == ["ring sweep #7 ring_p_2x2_t0p29_m1 {}: drawn, then failed sign-off: "
+                            "LVS: netlists do not match (planted)"]
+    refused = prims.sweep_one(gen, 8, {"tap_w": 0.1}, tmp_path, kit)
+    assert refused.verdict == "refused" and "tap_w" in refused.reason

@@ -128,13 +128,10 @@ def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
     rep.faults["mp3_strong"] = {"delay": caught}
     rep.fault_notes["mp3_strong"] = note
 
-    # Layout faults: LVS (or DRC) must fail.
-    cases = [
-        ("mp3_strong_layout", dict(layout_sizes=ssls.mp3_as_strong_as_mn3()), "lvs"),
-        ("short_out_outb", dict(fault="short_out_outb"), "lvs"),
-        ("open_mpc", dict(fault="open_mpc"), "lvs"),
-        ("spacing_cut", dict(fault="spacing_cut"), "drc"),
-    ]
+    # Layout faults: the check each names (GENERATOR.faults: LVS or DRC) must fail; and MP3 as strong
+    # as MN3 drawn against the nominal schematic: LVS property errors.
+    cases = [("mp3_strong_layout", dict(layout_sizes=ssls.mp3_as_strong_as_mn3()), "lvs")]
+    cases += [(name, dict(fault=name), check) for name, (check, _) in GENERATOR.faults.items()]
 
     def one(item):
         name, kw, check = item
