@@ -88,7 +88,7 @@ def test_drive_lines(drive):
 
 
 def test_drive_subckt_is_the_specs_1x_inverter():
-    """The drive's sizes in drive.sp are the spec's (issue 5: nfet 0.65, pfet 1.0, L 0.15)."""
+    """The drive's sizes in drive.sp are the spec's (conditions drive_1x: nfet 0.65, pfet 1.0, L 0.15)."""
     d = specmod.load_spec().conditions["drive_1x"]
     text = common.DRIVE_LIB.read_text()
     assert f"sky130_fd_pr__pfet_01v8 w={{{d['pfet_w']:.1f}*k}} l={d['l']:g}" in text
@@ -169,7 +169,7 @@ def test_each_pairing_catches_a_factor_of_2(pairing):
 
 @pytest.mark.parametrize("value, check, ok", [
     (1.0, 1.0, True), (1.029, 1.0, True), (1.031, 1.0, False), (0.971, 1.0, True), (0.969, 1.0, False),
-    (None, 1.0, False), (1.0, None, False), (None, None, True),
+    (None, 1.0, False), (1.0, None, False), (None, None, False),  # a missing value on both sides confirms nothing
 ])
 def test_agree_gate_both_sides(value, check, ok):
     assert plan.agree(value, check, 0.03) is ok

@@ -1,9 +1,9 @@
 """CI's main check: the short form of the whole ssls flow, run once (conftest.ci_report).
 
 It signs off the cell, runs every bench at the CI corners on the schematic and the R+C netlist
-with the 1x drive (and the extra drives on the delay bench), the fixed-seed mismatch samples,
-each figure's independent check, plants the brief's faults and audits the open-figures list.
-Its summary is printed at the end of the run.
+with the 1x drive (and the extra drives on the delay bench), the fixed-seed mismatch samples and
+each figure's independent check, and audits the open-figures list. Its summary is printed at the end
+of the run. (The planted faults run on copies of the source: test_faults.py.)
 """
 from __future__ import annotations
 
@@ -13,12 +13,6 @@ import pytest
 
 from alevel import spec as specmod
 from alevel.benches import plan
-
-# the planted faults and the check each must fail (the brief's, and issue 2's layout twin)
-PLANTED = {
-    ("short_out_outb", "lvs"), ("open_mpc", "lvs"), ("open_mpc", "powerup"), ("spacing_cut", "drc"),
-    ("mp3_strong", "delay"), ("mp3_strong_layout", "lvs"),
-}
 
 
 @pytest.fixture(scope="module")
@@ -89,7 +83,13 @@ def test_each_figure_has_its_independent_check_and_they_agree(rep, sp):
     pairings = {c["pairing"] for c in rep.crosscheck}
     assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state",
             "vc_recharge"} <= pairings
-    assert all(c["agree"] for c in rep.crosscheck), [c for c in rep.crosscheck if not c["agree"]]
+    # every check agrees but where neither bench measured a value (the edge never came on either:
+    # nothing was compared); there the figure has no value and fails its row, and only a stretch row
+    # may be in that state without failing the run
+    unmet = [c for c in rep.crosscheck if not c["agree"]]
+    assert all(c.get("missing") == "both" and plan.check_problem(c) is None for c in unmet), unmet
+    if unmet:
+        assert [f for f in rep.figures if f.value is None and not f.pass_ and not sp.row(f.row).binding], unmet
     # every 1x delay at VDDL 1.2 V that has a pattern run beside it (nominal on both netlists,
     # mismatch samples on the schematic) is checked against the pattern bench
     delays = [f for f in rep.figures if f.row == "delay" and f.drive == "1x" and not f.extra.get("tail")
@@ -127,18 +127,14 @@ def test_swapped_edges_are_caught_where_they_differ(rep):
     assert tested >= 5
 
 
-@pytest.mark.parametrize("fault, check", sorted(PLANTED))
-def test_planted_fault_is_caught(rep, fault, check):
-    assert rep.faults[fault][check], rep.fault_notes[fault]
-
-
 def test_open_list_is_honest_and_nothing_else_fails(rep):
     assert rep.problems == [] and rep.audit == []
-    # only what is really unmet: the guard ring, until its issue, and mismatch tails that only the
-    # full run (make ssls) can judge
+    # only what is really unmet: the guard ring, until the shifter carries one, and mismatch tails that
+    # only the full run (make ssls) can judge
+    # (and the brief's primitives and blocks not built yet, each audited against the library)
     items = specmod.load_open()
-    assert "fault:no_guard_ring:ring_check" in [o.row for o in items]
-    assert all(o.row.startswith("fault:") or o.scope == "tail" for o in items), items
+    assert "fault:ssls:no_guard_ring" in [o.key for o in items]
+    assert all(o.kind != "row" or o.scope == "tail" for o in items), items
 
 
 def test_results_json_has_every_field(rep):

@@ -6,9 +6,13 @@ test_prims.py. Real tools in tmp_path; no test skips: without $PDK_ROOT the kit 
 from __future__ import annotations
 
 import json
+import os
+import subprocess
+import sys
 
 import pytest
 
+import faultlib
 from alevel import flow, library
 from alevel.errors import AlevelError, RuleError
 
@@ -22,14 +26,21 @@ def test_unknown_cell_lists_the_known_ones(capsys):
 
 
 def test_every_cell_has_a_generator_with_named_ports_and_faults():
+    """Each cell: a generator, valid defaults, named ports, and at least one planted fault, a patch
+    file under tests/faults/<cell>/ (the product carries none), each naming the check that catches it."""
+    faults = faultlib.discover()  # a fault file without its header is refused here
     for name in library.CELLS:
         gen = library.generator(name)
         assert gen.name == name
         p = gen.make()  # the defaults are valid
         assert gen.cell_name(p) and gen.ports(p)
-        for fault, (check, what) in gen.faults.items():
-            assert check in ("lvs", "drc", "ringcheck") and what, (name, fault)
+        assert len(set(gen.ports(p))) == len(gen.ports(p)), gen.ports(p)
+        mine = [f for f in faults if f.cell == name]
+        assert mine, f"{name} has no planted fault in tests/faults/{name}/"
+        for f in mine:
+            assert f.what and f.catches and all(c[0] in faultlib.CHECKS for c in f.catches), f
     assert set(library.PRIMITIVES) <= set(library.CELLS)
+    assert {f.cell for f in faults} <= set(library.CELLS)  # no fault of a cell the library does not make
 
 
 @pytest.mark.parametrize("pairs, match", [
@@ -76,9 +87,11 @@ def test_missing_kit_fails_loudly_for_a_primitive(tmp_path, monkeypatch, capsys)
     assert not (tmp_path / "o" / "results.json").exists()
 
 
-def test_unknown_fault_names_the_known_ones(tmp_path, capsys, kit):
-    assert flow.main(["ring", "--out", str(tmp_path / "o"), "--fault", "nofault"]) == 2
-    assert "ring has no planted fault 'nofault'; its faults: removed, gap" in capsys.readouterr().err
+def test_fault_is_an_unknown_option(tmp_path, capsys):
+    """The flow takes no fault: `--fault` is refused like any unknown option, before anything runs."""
+    assert flow.main(["ring", "--out", str(tmp_path / "o"), "--fault", "gap"]) == 2
+    assert "ring: unknown option(s) --fault gap" in capsys.readouterr().err
+    assert not (tmp_path / "o").exists()
 
 
 def test_listing_names_every_parameter():
@@ -102,14 +115,41 @@ def test_a_primitive_through_the_whole_flow(tmp_path, kit, capsys):
         assert (out / f"{cell}.{suffix}").is_file()
 
 
-def test_the_flow_stops_at_the_gate_that_fails(tmp_path, kit, capsys):
-    """A planted fault stops the run at the check it names, with the cause, and exits 1."""
-    out = tmp_path / "gap"
-    assert flow.main(["ring", "--out", str(out), "--fault", "gap"]) == 1
+# The ring's faults the flow runs into, with the ring check's words and whether both DRC decks stay
+# clean on them: the gap cuts contacts in two at its ends (Magic li.5, licon.7, ...; KLayout li.5,
+# m1.4, ...), so its run stops at the DRC step for DRC and the ring check together; the side left
+# without contacts is DRC clean, so there the ring check alone stops the run.
+FLOW_FAULTS = {"gap": ("not closed", False), "no_contacts_side": ("is not contacted", True)}
+
+
+@pytest.mark.parametrize("name", list(FLOW_FAULTS))
+def test_the_flow_stops_at_the_gate_that_fails(tmp_path, kit, name):
+    """The flow's own command line (alevel.flow.main), run from a copy of the source with a ring
+    fault's patch applied (tests/faults/ring/): the ring check fails, so the run stops after its DRC
+    step (the ring check runs there), runs no LVS, names the ring check's cause and exits 1. What
+    this proves is the flow's stopping at a failing gate; that the ring check catches each ring
+    fault, on each kind of ring, is test_ringcheck's."""
+    words, drc_clean = FLOW_FAULTS[name]
+    fault = faultlib.named(f"ring:{name}")
+    copy = faultlib.copy_tree(tmp_path / "tree")
+    faultlib.apply(fault, copy)
+    out = tmp_path / name
+    env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
+    r = subprocess.run([sys.executable, "-c", "import alevel, sys; print('COPY', alevel.__file__); "
+                        "from alevel.flow import main; sys.exit(main())", "ring", "--out", str(out), "--upto", "lvs"],
+                       cwd=tmp_path, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=600)
+    text = r.stdout + r.stderr
+    # the run is the copy's, not the product's (which would pass)
+    assert f"COPY {copy / 'src' / 'alevel'}" in r.stdout, text
+    assert r.returncode == 1, text
     res = json.loads((out / "results.json").read_text())
-    assert res["stopped_after"] == "drc" and not res["lvs"]
-    assert any(p.startswith("ring check:") and "not closed" in p for p in res["problems"]), res["problems"]
-    assert "PROBLEM: ring check:" in capsys.readouterr().out
+    assert res["stopped_after"] == "drc" and not res["lvs"], res
+    assert set(res["drc"]) == {"magic", "klayout"}, res["drc"]  # both decks ran
+    assert all(v["count"] == 0 for v in res["drc"].values()) == drc_clean, res["drc"]
+    assert any(p.startswith("ring check:") and words in p for p in res["problems"]), res["problems"]
+    assert "PROBLEM: ring check:" in r.stdout and words in r.stdout, text
+    if drc_clean:  # the ring check alone stopped it
+        assert all(p.startswith("ring check:") for p in res["problems"]), res["problems"]
 
 
 def test_upto_stops_after_the_step(tmp_path, kit):

@@ -126,3 +126,70 @@ def test_the_slowest_mismatch_sample_of_each_group_is_checked():
           res(1, 4e-10, 6e-10, bench="pattern")]  # no check deck for pattern samples here
     got = {(c.netlist, c.seed, c.method) for c in plan.worst_sample_checks(rs)}
     assert got == {("rcx", 2, "check"), ("sch", 2, "check")}
+
+
+# --------------------------------------------------------------------------- a missing run is never skipped
+# every estimate of the analysis where the short form (CI) plans its simulation; the full set adds VC
+# after the ramp at sf/-40 (CI runs no nominal power-up there)
+SHORT_ESTIMATES = {f"{k}_{c}" for k in ("rise", "vc_drop", "in_bump", "fall", "vc_settle") for c in ("ss", "fs")} | {
+    "ivddh_high", "ivddh_low", "iin_high", "iin_low", "mpc_inversion", "droop_ff", "droop_ss",
+    "vc_powerup_ss", "vc_powerup_ff"}
+
+
+def _rep(short: bool, **kw):
+    from types import SimpleNamespace
+
+    return SimpleNamespace(**{"runs": [], "devices": {}, "states": {}, "holdnode": {}, "short": short, **kw})
+
+
+@pytest.mark.parametrize("short", [True, False])
+def test_every_planned_estimate_stands_when_its_numbers_and_runs_are_missing(short):
+    """Nothing measured at all: every estimate is still in the list, None where a number is missing,
+    and none agrees (the flow turns each into a problem)."""
+    sp = specmod.load_spec()
+    es = hand.estimates(_rep(short), sp)
+    assert {e.key for e in es} == SHORT_ESTIMATES | (set() if short else {"vc_powerup_sf"})
+    assert len(es) == len({e.key for e in es})
+    assert all(e.simulated is None and e.estimate is None and not e.agrees for e in es)
+
+
+def _holdnode() -> dict:
+    return {"cox_wl": 1.0e-14, "cv": {"tt/27": {"c_inv": 1.1e-14, "worst": 0.01}},
+            "leak": {k: {"total": 1e-13, "paths": {"MPC": 1e-13}, "c_parts": 1e-14} for k in ("ff/125", "ss/125")},
+            "node": {k: {"c_vc": 2e-14, "hold_ratio": 0.9, "c_x": 1.8e-14} for k in ("ss/-40", "sf/-40", "ff/125")}}
+
+
+def _run_record(bench, corner, temp, **meas) -> dict:
+    return {"bench": bench, "corner": corner, "temp": temp, "method": "main", "netlist": "sch", "seed": None,
+            "drive": "1x", "vddl": 1.2, **meas}
+
+
+def test_an_estimate_whose_run_is_missing_disagrees_and_says_so():
+    from alevel.benches import held
+
+    sp = specmod.load_spec()
+    drift = 1e-13 * held.DURATION / 2e-14  # the leakage x 100 us / C_VC of _holdnode()
+    keys = ("droop_ff", "droop_ss", "vc_powerup_ss", "vc_powerup_ff")
+    # the hand numbers are there, the bench runs are not
+    es = {e.key: e for e in hand.holdnode_estimates(_rep(True, holdnode=_holdnode()), sp)}
+    assert es["mpc_inversion"].agrees  # its C-V bench ran (with the hand numbers)
+    for k in keys:
+        e = es[k]
+        assert e.estimate is not None and e.simulated is None and not e.agrees and e.where.endswith("run missing"), k
+    # with the runs, the same estimates agree
+    runs = [_run_record("hold", c, 125, vc_start=0.1, vc_end=0.1 + drift) for c in ("ff", "ss")]
+    runs += [_run_record("powerup", c, t, vc_end=0.9) for c, t in (("ss", -40), ("ff", 125))]
+    es = {e.key: e for e in hand.holdnode_estimates(_rep(True, holdnode=_holdnode(), runs=runs), sp)}
+    assert all(es[k].agrees for k in keys), [es[k] for k in keys]
+    # a run there but its measure missing: no simulated value, no agreement
+    runs[0] = _run_record("hold", "ff", 125, vc_start=0.1, vc_end=None)
+    es = {e.key: e for e in hand.holdnode_estimates(_rep(True, holdnode=_holdnode(), runs=runs), sp)}
+    assert es["droop_ff"].simulated is None and not es["droop_ff"].agrees and es["droop_ss"].agrees
+
+
+def test_an_estimate_that_cannot_be_computed_stays_beside_its_run():
+    sp = specmod.load_spec()
+    runs = [_run_record("static", "ff", 125, ivddh_high=1e-10, ivddh_low=1e-10, iin_high=1e-11, iin_low=1e-11)]
+    es = hand.static_estimates(_rep(True, runs=runs), sp)
+    assert len(es) == 4 and all(e.estimate is None and e.simulated is not None and not e.agrees for e in es)
+    assert all(e.how.startswith("cannot be estimated") for e in es)

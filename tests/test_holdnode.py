@@ -1,4 +1,4 @@
-"""The held node VC (issue 6): MPC's C-V by two methods, VC's leakage paths, its capacitance in
+"""The held node VC: MPC's C-V by two methods, VC's leakage paths, its capacitance in
 the schematic and the power-up coupling estimate. Each bench runs once (ff/125 C, coarse steps:
 ~5 s a run); the checks on their logic run on synthetic curves.
 """

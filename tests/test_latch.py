@@ -1,19 +1,22 @@
 """The cross-coupled pfet latch: refusals, plan and symmetry, sign-off with the kit's own decks, the
-planted cross-coupling cut, and the drain-node capacitance match of issue 7 (two methods).
+planted cross-coupling cut, and the drain-node capacitance match against the specification's limit (two methods).
 
 Tests that need the kit or a tool fail (never skip) when it is missing.
 """
 from __future__ import annotations
 
+import inspect
 import io
 import random
 import re
+import shutil
 from pathlib import Path
 
 import hdl21 as h
 import klayout.db as kdb
 import pytest
 
+import faultlib
 from alevel import geom, kit as kitmod
 from alevel.benches import latch_caps
 from alevel.benches.latch_caps import CAP_MATCH_MAX, METHODS_AGREE
@@ -72,9 +75,13 @@ def test_draws_only_into_an_empty_cell():
         latch.draw_latch(cell, make())
 
 
-def test_unknown_fault_is_refused():
-    with pytest.raises(RuleError, match="unknown latch fault"):
-        GEN.draw(make(), fault="no_such_fault")
+def test_draw_takes_no_fault():
+    """The product draws the latch from its parameters alone: its planted fault is a patch that the
+    tests apply to a copy of the source (tests/faults/latch/), never a switch here."""
+    assert list(inspect.signature(GEN.draw).parameters) == ["p"]
+    assert list(inspect.signature(latch.draw_latch).parameters) == ["cell", "p"]
+    with pytest.raises(TypeError):
+        GEN.draw(make(), fault="cross_cut")
 
 
 # --------------------------------------------------------------------------- plan and schematic
@@ -135,22 +142,27 @@ def test_equal_sides_are_point_symmetric(w, l, nf):
 
 # --------------------------------------------------------------------------- sign-off
 class Signed:
-    """One instance written and signed off once per module; R+C extracted on demand."""
+    """One instance written and signed off once per module; R+C extracted on demand. With `gds` (a
+    layout drawn elsewhere: a patched copy's) that layout is held against the product's schematic."""
 
-    def __init__(self, p, root: Path, kit, fault=None):
+    def __init__(self, p, root: Path, kit, gds: Path | None = None, tag: str = ""):
         self.p, self.kit = p, kit
         self.cell = latch.cell_name(p)
-        self.dir = root / (self.cell + (f"_{fault}" if fault else ""))
+        self.dir = root / (self.cell + (f"_{tag}" if tag else ""))
         self.dir.mkdir(parents=True)
         self.gds, self.sch = self.dir / f"{self.cell}.gds", self.dir / f"{self.cell}.sch.spice"
-        GEN.draw(p, fault).write(str(self.gds))
+        if gds is None:
+            GEN.draw(p).write(str(self.gds))
+        else:
+            shutil.copyfile(gds, self.gds)
         with self.sch.open("w") as f:
             h.netlist(latch.schematic(p), f, fmt="spice")
         self._rcx = None
 
     def lvs(self):
-        lay = extract_lvs(self.gds, self.cell, self.dir, self.kit, schematic_spice=self.sch)
-        return netgen_lvs(lay, self.sch, self.cell, self.dir, self.kit)
+        ports = GEN.ports(self.p)  # the declared order, never the schematic's
+        lay = extract_lvs(self.gds, self.cell, self.dir, self.kit, ports)
+        return netgen_lvs(lay, self.sch, self.cell, self.dir, self.kit, ports=ports)
 
     @property
     def rcx(self) -> Path:
@@ -207,15 +219,24 @@ def test_lvs_compares_sizes(wrong, signed, kit):
     with sch.open("w") as f:
         h.netlist(m, f, fmt="spice")
     run = s.dir / sch.stem
-    lay = extract_lvs(s.gds, s.cell, run, kit, schematic_spice=sch)
-    lvs = netgen_lvs(lay, sch, s.cell, run, kit)
+    ports = GEN.ports(s.p)
+    lay = extract_lvs(s.gds, s.cell, run, kit, ports)
+    lvs = netgen_lvs(lay, sch, s.cell, run, kit, ports=ports)
     assert not lvs.match and lvs.property_errors, lvs.summary_lines
 
 
 def test_cross_cut_fails_lvs(kit, tmp_path):
-    s = Signed(make(nfa=2, nfb=2), tmp_path, kit, fault="cross_cut")
+    """The cross-coupling cut (tests/faults/latch/cross_cut.patch, applied to a copy of the source):
+    the copy's 2+2 layout against the product's schematic fails LVS on its nets."""
+    p = make(nfa=2, nfb=2)
+    fault = faultlib.named("latch:cross_cut")
+    assert fault.catches == (("lvs",),)
+    _, gds = faultlib.damaged_views(fault, tmp_path / "copy", values=dict(w=p.w, l=p.l, nfa=2, nfb=2))
+    assert gds.stem == latch.cell_name(p), gds  # the copy drew this instance
+    s = Signed(p, tmp_path, kit, gds=gds, tag="cross_cut")
     lvs = s.lvs()
     assert not lvs.match
+    assert "netlists do not match" in lvs.failed_terms, lvs
     assert any("do not match" in line for line in lvs.summary_lines), lvs.summary_lines
 
 

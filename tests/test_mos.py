@@ -157,6 +157,7 @@ def test_klayout_drc_clean(tmp_path, kit_files):
     assert r.count == 0, r
 
 
+PORTS = ("d", "g", "s", "b")  # the device twin's declared order (Hdl21's terminals)
 LVS_CASES = [MosSpec("n", 1.0, 0.15, 1), MosSpec("n", 0.42, 0.15, 4), MosSpec("p", 1.0, 0.25, 3)]
 
 
@@ -170,8 +171,8 @@ def _device_lvs(tmp_path, spec, kit_files):
     sch = tmp_path / "sch.spice"
     with open(sch, "w") as f:
         h.netlist(hdl21_module(spec, spec.name), f, fmt="spice")
-    lay = extract_lvs(gds, spec.name, tmp_path / "x", kit_files, schematic_spice=sch)
-    return gds, sch, lay, netgen_lvs(lay, sch, spec.name, tmp_path / "x", kit_files)
+    lay = extract_lvs(gds, spec.name, tmp_path / "x", kit_files, PORTS)
+    return gds, sch, lay, netgen_lvs(lay, sch, spec.name, tmp_path / "x", kit_files, ports=PORTS)
 
 
 @pytest.mark.parametrize("spec", LVS_CASES, ids=lambda s: s.name)
@@ -183,7 +184,7 @@ def test_lvs_matches_hdl21_twin(tmp_path, spec, kit_files):
         wrong = tmp_path / "wrong.spice"
         wrong.write_text(sch.read_text().replace(f"w='{spec.total_w:g}'", f"w='{spec.w:g}'"))
         assert wrong.read_text() != sch.read_text()
-        r = netgen_lvs(lay, wrong, spec.name, tmp_path / "w", kit_files)
+        r = netgen_lvs(lay, wrong, spec.name, tmp_path / "w", kit_files, ports=PORTS)
         assert not r.match and r.property_errors, r
 
 

@@ -5,14 +5,17 @@ $PDK_ROOT the `kit` fixture raises.
 """
 from __future__ import annotations
 
+import inspect
 import random
 import re
+import shutil
 from pathlib import Path
 
 import hdl21 as h
 import numpy as np
 import pytest
 
+import faultlib
 from alevel import geom, kit as K
 from alevel.benches import cv, moscap_cv
 from alevel.errors import AlevelError, RuleError, ToolError
@@ -79,9 +82,12 @@ def test_ring_refused_around_an_array_beyond_its_limit():
     G.make(l=hi, cols=16, dummies=True, ring=False)
 
 
-def test_unknown_fault_refused():
-    with pytest.raises(RuleError, match="gate_open"):
-        G.draw(G.make(), fault="no_such_fault")
+def test_draw_takes_no_fault():
+    """The product draws the array from its parameters alone: its planted fault is a patch that the
+    tests apply to a copy of the source (tests/faults/moscap/), never a switch here."""
+    assert list(inspect.signature(G.draw).parameters) == ["p"]
+    with pytest.raises(TypeError):
+        G.draw(G.make(), fault="gate_open")
 
 
 def test_sample_is_fixed_by_its_rng_and_reaches_both_paths():
@@ -134,18 +140,23 @@ def _netlist(module: h.Module) -> str:
     return out.getvalue()
 
 
-def _sign_off(p, run_dir: Path, kit, fault: str | None = None, drc: bool = True):
-    """(gds, sch, lay, magic, klayout, lvs) of one instance."""
+def _sign_off(p, run_dir: Path, kit, layout: Path | None = None, drc: bool = True):
+    """(gds, sch, lay, magic, klayout, lvs) of one instance: the product's layout, or `layout` (drawn
+    elsewhere: a patched copy's) held against the product's schematic."""
     run_dir.mkdir(parents=True, exist_ok=True)
     name = moscap.cell_name(p)
     gds = run_dir / f"{name}.gds"
-    G.draw(p, fault).write(str(gds))
+    if layout is None:
+        G.draw(p).write(str(gds))
+    else:
+        shutil.copyfile(layout, gds)
     sch = run_dir / f"{name}.sch.spice"
     sch.write_text(_netlist(moscap.schematic(p)))
     m = magic_drc(gds, name, run_dir, kit) if drc else None
     k = klayout_drc(gds, name, run_dir, kit) if drc else None
-    lay = extract_lvs(gds, name, run_dir, kit, schematic_spice=sch)
-    return gds, sch, lay, m, k, netgen_lvs(lay, sch, name, run_dir, kit)
+    ports = G.ports(p)  # the declared order, never the schematic's
+    lay = extract_lvs(gds, name, run_dir, kit, ports)
+    return gds, sch, lay, m, k, netgen_lvs(lay, sch, name, run_dir, kit, ports=ports)
 
 
 @pytest.fixture(scope="module")
@@ -187,20 +198,27 @@ def test_default_signed_off_and_dummies_compared(default_views, kit, tmp_path):
     assert first, "no dummy in the schematic"
     less = tmp_path / "less.spice"
     less.write_text(sch.replace(first.group(0), ""))
-    r = netgen_lvs(views["lvs"], less, moscap.cell_name(p), tmp_path / "less", kit)
+    r = netgen_lvs(views["lvs"], less, moscap.cell_name(p), tmp_path / "less", kit, ports=G.ports(p))
     assert not r.match and r.property_errors, r
     none = tmp_path / "none.spice"
     none.write_text(re.sub(r"^xxd\S*\n(\+.*\n)+", "", sch, flags=re.M))
-    r = netgen_lvs(views["lvs"], none, moscap.cell_name(p), tmp_path / "none", kit)
-    assert not r.match, r
+    r = netgen_lvs(views["lvs"], none, moscap.cell_name(p), tmp_path / "none", kit, ports=G.ports(p))
+    assert not r.match and r.port_order_ok, r  # the dummies' count, not the port order
 
 
 @pytest.mark.parametrize("kw", [{}, {"kind": "n", "rows": 1, "cols": 1, "dummies": False, "ring": False}],
                          ids=["default", "n_1x1"])
 def test_planted_gate_open_fails_lvs(kw, kit, tmp_path):
-    assert G.faults["gate_open"][0] == "lvs"
-    *_, lvs = _sign_off(G.make(**kw), tmp_path, kit, fault="gate_open", drc=False)
+    """One gate opened (tests/faults/moscap/gate_open.patch, applied to a copy of the source): the
+    copy's layout of the instance against the product's schematic fails LVS on a term of its own."""
+    fault = faultlib.named("moscap:gate_open")
+    assert fault.catches == (("lvs",),)
+    p = G.make(**kw)
+    _, gds = faultlib.damaged_views(fault, tmp_path / "copy", values=kw)
+    assert gds.stem == moscap.cell_name(p), gds  # the copy drew this instance
+    *_, lvs = _sign_off(p, tmp_path / "lvs", kit, layout=gds, drc=False)
     assert not lvs.match, lvs
+    assert set(lvs.failed_terms) - {"port order"}, lvs  # a net term, not only the order
 
 
 # --------------------------------------------------------------------------- C-V
@@ -270,7 +288,8 @@ def test_cv_gates_just_past_each_limit(line, default_views, kit):
     f = moscap_cv.HAND_FACTOR
     for k, ok in ((f * 0.999, True), (f * 1.001, False), (1 / f * 1.001, True), (1 / f * 0.999, False)):
         assert moscap_cv.within(k * est, est, f) is ok, k
-    assert cv.agree([1.0], [1.0 + 0.999 * cv.AGREE])[0] and not cv.agree([1.0], [1.0 / (1 - 1.001 * cv.AGREE)])[0]
+    a = moscap_cv.AGREE  # the MOS-cap check's own limit (spec/primitives.toml)
+    assert cv.agree([1.0], [1.0 + 0.999 * a], a)[0] and not cv.agree([1.0], [1.0 / (1 - 1.001 * a)], a)[0]
     vgb = np.array(line.figures["vgb"])
     lo, hi = moscap_cv.RCX_WINDOW
     for ratio, ok in ((lo * 1.001, True), (lo * 0.999, False), (hi * 0.999, True), (hi * 1.001, False)):

@@ -1,7 +1,7 @@
 """CI's sign-off of every primitive (conftest.ci_prims, alevel.prims): the default instance through the
-whole flow and its characterization, every planted fault caught by the check it names, and a seeded
-sweep of random instances, each refused before drawing or clean in both DRC decks, the ring check and
-LVS. Its summary (the count of each verdict) is printed at the end of the run.
+whole flow and its characterization, and a seeded sweep of random instances, each refused before
+drawing or clean in both DRC decks, the ring check and LVS. Its summary (the count of each verdict)
+is printed at the end of the run. (The planted faults run on copies of the source: test_faults.py.)
 """
 from __future__ import annotations
 
@@ -24,22 +24,40 @@ def res(ci_prims):
     return ci_prims
 
 
-def test_counts_are_the_issues():
-    """Issue 7: 20 random parameter sets per primitive in CI, 100 in make prims; a fixed seed."""
-    assert (prims.COUNT_CI, prims.COUNT_FULL) == (20, 100)
-    assert "-m alevel.prims --out $(BUILD)/prims --count 100" in (ROOT / "Makefile").read_text()
+def test_counts_are_the_specifications():
+    """The sweep counts in use are the specification's (spec/primitives.toml [sweep]: 20 random parameter
+    sets per primitive in CI, 100 in make prims, which the Makefile passes); a fixed seed."""
+    from alevel.spec.primitives import load_primitive_limits
+
+    sweep = load_primitive_limits()["sweep"]
+    assert (sweep["count_ci"], sweep["count_full"]) == (20, 100)  # the table itself is not eased either
+    assert (prims.COUNT_CI, prims.COUNT_FULL) == (sweep["count_ci"], sweep["count_full"])
+    assert f"-m alevel.prims --out $(BUILD)/prims --count {sweep['count_full']}" in (ROOT / "Makefile").read_text()
     assert isinstance(prims.SEED, int)
 
 
-def test_primitive_figures_are_the_issues_and_the_briefs():
-    """The numbers the primitives' checks use, against their sources: issue 7 (the latch's 5 %, the
-    C-V at tt/27 and the two extreme corners) and the shifter's table (the hold bias and the
-    temperature range, spec/ssls.toml, which test_spec.py holds against the brief)."""
+def test_primitive_figures_are_the_specifications():
+    """The limits the primitives' checks use are the specification's (spec/primitives.toml: the latch's
+    drain match and methods, the MOS-cap's rcx / sch window, hand factor and methods), and the C-V's
+    conditions are the shifter's table's (the hold bias and the temperature range, spec/ssls.toml,
+    which test_spec.py holds against the brief): tt/27 and the two extreme corners."""
     from alevel import spec as specmod
     from alevel.benches import latch_caps, moscap_cv
+    from alevel.spec.primitives import load_primitive_limits, load_primitive_table
 
+    lim = load_primitive_limits()
+    assert (latch_caps.CAP_MATCH_MAX, latch_caps.METHODS_AGREE) == (lim["latch"]["cap_match_max"],
+                                                                    lim["latch"]["methods_agree"])
+    assert (moscap_cv.RCX_WINDOW, moscap_cv.HAND_FACTOR, moscap_cv.AGREE) == (
+        lim["moscap"]["rcx_window"], lim["moscap"]["hand_factor"], lim["moscap"]["methods_agree"])
+    # the table's own values, so that an eased limit in the table fails here too
+    assert lim["latch"] == {"cap_match_max": 0.05, "methods_agree": 0.02}
+    assert lim["moscap"] == {"rcx_window": (1.0, 1.5), "hand_factor": 2.0, "methods_agree": 0.02}
+    assert {(s, n): e.sense for s, t in load_primitive_table().items() for n, e in t.items()} == {
+        ("latch", "cap_match_max"): "max", ("latch", "methods_agree"): "max", ("moscap", "rcx_window"): "window",
+        ("moscap", "hand_factor"): "max", ("moscap", "methods_agree"): "max",
+        ("sweep", "count_ci"): "min", ("sweep", "count_full"): "min"}
     c = specmod.load_spec().conditions
-    assert latch_caps.CAP_MATCH_MAX == 0.05
     assert moscap_cv.POINTS == (("tt", 27.0), ("ss", float(c["temp_min"])), ("ff", float(c["temp_max"])))
     assert moscap_cv.VDDH == c["vddh"]
     assert moscap_cv.VGB_BIAS == pytest.approx(c["vddl"] - c["vddh"])  # VC held at VDDL, the well at VDDH
@@ -88,15 +106,6 @@ def test_sweep_is_seeded(name):
     assert prims.samples(gen, 5, prims.SEED) != prims.samples(gen, 5, prims.SEED + 1)
 
 
-def test_every_planted_fault_is_caught_by_its_check(res):
-    want = {("ring", "removed"): "ringcheck", ("ring", "gap"): "ringcheck", ("ring", "no_contacts_side"): "ringcheck",
-            ("latch", "cross_cut"): "lvs", ("moscap", "gate_open"): "lvs"}
-    got = {(n, f): v["check"] for n, r in res.items() for f, v in r.faults.items()}
-    assert want.items() <= got.items(), got
-    missed = {(n, f): v["note"] for n, r in res.items() for f, v in r.faults.items() if not v["caught"]}
-    assert not missed, missed
-
-
 def test_characterizations_have_no_problem(res):
     for name in ("moscap", "latch"):
         ch = res[name].default["characterization"]
@@ -127,7 +136,6 @@ def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch
     out = tmp_path / "p"
     res = prims.run(out, count=0, jobs=1, kit=kit, names=("ring",))
     assert res["ring"].problems() == ["ring default: tool error: Magic stopped before its end line (planted)"]
-    assert all(f["caught"] for f in res["ring"].faults.values())  # the faults still ran
     summary = (out / "summary.txt").read_text()
     assert "PROBLEM: ring default: tool error: Magic stopped before its end line (planted)" in summary
     assert "ring: default ring_p_2x2_t0p29_m1: FAILED" in summary
@@ -140,7 +148,7 @@ def test_an_instance_drawn_then_failing_signoff_fails_the_run(tmp_path, kit, mon
     problems, and the run exits non-zero (here the sign-off is made to report an LVS mismatch)."""
     from alevel import flow
 
-    def mismatch(gen, params, out, kit, upto="pex", fault=None):
+    def mismatch(gen, params, out, kit, upto="pex"):
         return flow.Signoff(gen.cell_name(params), gen.name, {}, out, problems=["LVS: netlists do not match (planted)"])
 
     monkeypatch.setattr(flow, "signoff", mismatch)

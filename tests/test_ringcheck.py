@@ -1,7 +1,8 @@
 """The guard-ring check (alevel.signoff.ringcheck): clean rings pass, each planted fault fails with
 a message that names it, the contact-gap limit holds at its value and fails just past it, bad input
 is refused. Every layout is drawn here into tmp_path with alevel.primitives.ring (pure klayout.db:
-no Magic, no kit files needed).
+no Magic, no kit files needed); the planted faults' layouts are drawn by a copy of the source with
+the fault's patch applied (tests/faults/ring/, tests/faultlib.py), never by the product.
 """
 from __future__ import annotations
 
@@ -13,6 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import faultlib
 from alevel import geom
 from alevel import kit as K
 from alevel.errors import RuleError, ToolError
@@ -30,9 +32,31 @@ def _write(layout: kdb.Layout, tmp_path: Path, name: str = "x") -> Path:
     return path
 
 
-def _ring_gds(tmp_path: Path, fault: str | None = None, **kw) -> tuple[Path, str]:
+def _ring_gds(tmp_path: Path, **kw) -> tuple[Path, str]:
+    """The product's ring cell of parameters `kw`."""
     p = ring.GENERATOR.make(**kw)
-    return _write(ring.draw(p, fault=fault), tmp_path, ring.cell_name(p)), ring.cell_name(p)
+    return _write(ring.draw(p), tmp_path, ring.cell_name(p)), ring.cell_name(p)
+
+
+RING_FAULTS = [f.name for f in faultlib.discover() if f.cell == "ring"]
+
+
+@pytest.fixture(scope="module")
+def damaged(tmp_path_factory):
+    """damaged(name, **values) -> (GDS, cell): the ring cell of `values` drawn by a copy of the source
+    with tests/faults/ring/<name>.patch applied (a few seconds a copy: each one is built once a module)."""
+    made: dict[tuple[str, str], tuple[Path, str]] = {}
+
+    def get(name: str, **values) -> tuple[Path, str]:
+        cell = ring.cell_name(ring.GENERATOR.make(**values))
+        if (name, cell) not in made:
+            work = tmp_path_factory.mktemp(f"{name}_{cell}")
+            _, gds = faultlib.damaged_views(faultlib.named(f"ring:{name}"), work, values=values)
+            assert gds.stem == cell, (gds, cell)  # the copy names the instance as the product does
+            made[name, cell] = gds, cell
+        return made[name, cell]
+
+    return get
 
 
 def _shapes(cell: kdb.Cell, lay: K.Layer) -> kdb.Shapes:
@@ -150,12 +174,16 @@ def test_two_separately_ringed_groups_pass(tmp_path):
         ("nfet", "p", ("VSS",)), ("pfet", "n", ("VDD",))]
 
 
-def test_hierarchy_is_flattened(tmp_path):
+def test_hierarchy_is_flattened(tmp_path, damaged):
     """The ring cell placed turned by 90 degrees in a parent: still found whole; its planted open
-    left side then faces down."""
+    left side (the no_contacts_side patch, on a copy) then faces down."""
+    p = ring.GENERATOR.make(kind="n")
     for fault, ok in ((None, True), ("no_contacts_side", False)):
-        p = ring.GENERATOR.make(kind="n")
-        layout = ring.draw(p, fault=fault)
+        if fault is None:
+            layout = ring.draw(p)
+        else:
+            layout = kdb.Layout()
+            layout.read(str(damaged(fault, kind="n")[0]))
         child = layout.cell(ring.cell_name(p))
         top = layout.create_cell("top")
         top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(kdb.Trans.R90, kdb.Vector(u(10), u(5)))))
@@ -185,22 +213,31 @@ def test_sampled_ring_cells_pass(tmp_path):
 
 
 # --------------------------------------------------------------------------- planted faults
+# Each ring fault's words in the ring check's message: a fault file added without its words here fails.
+FAULT_WORDS = {
+    "removed": ["no ring", "no tap polygon surrounds it"],
+    "gap": ["is not closed", "left side at x = ", "(0.44 um)"],
+    "no_contacts_side": ["left side", "is not contacted", "licons (under li1) (it has none)"],
+}
+
+
+def test_every_ring_fault_has_its_words():
+    assert sorted(RING_FAULTS) == sorted(FAULT_WORDS)
+
+
 @pytest.mark.parametrize("kind", ["p", "n"])
 @pytest.mark.parametrize("met1", [True, False])
-def test_ring_faults_fail(tmp_path, kind, met1):
-    words = {
-        "removed": ["no ring", "no tap polygon surrounds it"],
-        "gap": ["is not closed", "left side at x = ", "(0.44 um)"],
-        "no_contacts_side": ["left side", "is not contacted", "licons (under li1) (it has none)"],
-    }
-    for fault in ring.FAULTS:
-        path, cell = _ring_gds(tmp_path, fault=fault, kind=kind, met1=met1)
-        text = _problems(path, cell)
-        for w in words[fault]:
-            assert w in text, f"{fault}: {w!r} not in\n{text}"
-        if fault == "no_contacts_side":
-            assert ("mcons (under met1) (it has none)" in text) == met1, text
-            assert text.count("\n") + 1 == (2 if met1 else 1), text  # the left side alone
+@pytest.mark.parametrize("fault", RING_FAULTS)
+def test_ring_faults_fail(damaged, fault, kind, met1):
+    """Each ring fault's patch, applied to a copy, draws a cell that the ring check fails with the
+    words that name the fault, for each kind of ring, with and without met1."""
+    path, cell = damaged(fault, kind=kind, met1=met1)
+    text = _problems(path, cell)
+    for w in FAULT_WORDS[fault]:
+        assert w in text, f"{fault}: {w!r} not in\n{text}"
+    if fault == "no_contacts_side":
+        assert ("mcons (under met1) (it has none)" in text) == met1, text
+        assert text.count("\n") + 1 == (2 if met1 else 1), text  # the left side alone
 
 
 def test_pfet_in_p_ring_is_the_wrong_kind(tmp_path):
@@ -489,10 +526,10 @@ def _cli(*args: str) -> subprocess.CompletedProcess:
                           capture_output=True, text=True, timeout=120)
 
 
-def test_cli_exit_codes(tmp_path, cells_gds):
+def test_cli_exit_codes(tmp_path, cells_gds, damaged):
     ok = _cli(cells_gds, "ringed")
     assert ok.returncode == 0 and "PASS" in ok.stdout, ok.stdout + ok.stderr
-    path, cell = _ring_gds(tmp_path, fault="gap")
+    path, cell = damaged("gap")  # the default instance, cut by the gap patch on a copy
     bad = _cli(path, cell)
     assert bad.returncode == 1 and "is not closed" in bad.stdout, bad.stdout + bad.stderr
     bare = _cli(cells_gds, "bare")

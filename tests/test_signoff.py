@@ -145,15 +145,43 @@ def test_klayout_drc_wrong_top_cell_is_an_error(met1_gds, tmp_path, kit):
         klayout_drc(met1_gds, "no_such_cell", tmp_path, kit)
 
 
+def test_klayout_report_of_another_cell_is_an_error(met1_gds, tmp_path, kit):
+    # the deck's real report on `gap` (errors) read as the report of `clean`: refused, not counted
+    from alevel.signoff.klayout_deck import parse_lyrdb
+
+    assert klayout_drc(met1_gds, "gap", tmp_path, kit).count > 0
+    with pytest.raises(ToolError, match="is for cell 'gap', not 'clean'"):
+        parse_lyrdb(tmp_path / "gap.lyrdb", "clean")
+
+
 # --------------------------------------------------------------------------- netgen
-def _lvs(tmp_path, kit, schematic: str, layout: str = "signoff_inv_layout.spice", cell: str = "inv"):
-    return netgen_lvs(CASES / layout, CASES / schematic, cell, tmp_path, kit)
+INV_PORTS = ("A", "Y", "VPWR", "VGND")  # the inverter cases' declared port order
+
+
+def _lvs(tmp_path, kit, schematic: str, layout: str = "lvs_inv_layout.spice", cell: str = "inv",
+         ports=INV_PORTS):
+    return netgen_lvs(CASES / layout, CASES / schematic, cell, tmp_path, kit, ports=ports)
 
 
 def test_netgen_matching_pair_passes(tmp_path, kit):
     res = _lvs(tmp_path, kit, "signoff_inv.spice")
     assert res.match and res.pins_ok and not res.property_errors, str(res)
+    assert res.port_order_ok is True and res.failed_terms == []
     assert res.report_path.is_file()
+
+
+def test_netgen_without_declared_order_does_not_match(tmp_path, kit):
+    # netgen alone matches pins by name: without the declared order nothing judges it.
+    res = _lvs(tmp_path, kit, "signoff_inv.spice", ports=None)
+    assert not res.match and res.port_order_ok is None
+    assert res.failed_terms == ["port order not checked (no declared order given)"]
+
+
+def test_netgen_layout_order_differs_fails_alone(tmp_path, kit):
+    # Magic's own order (VGND VPWR Y A): netgen finds the circuits equal, the port order does not.
+    res = _lvs(tmp_path, kit, "signoff_inv.spice", layout="signoff_inv_layout.spice")
+    assert not res.match and res.failed_terms == ["port order"], str(res)
+    assert any("layout .subckt line gives (VGND VPWR Y A)" in line for line in res.summary_lines), res.summary_lines
 
 
 def test_netgen_property_error_fails(tmp_path, kit):
@@ -175,13 +203,17 @@ def test_netgen_extra_pin_fails(tmp_path, kit):
 def test_netgen_black_box_of_own_cell_fails(tmp_path, kit):
     # netgen refuses two cells from one file, so the layout side is a copy.
     layout = shutil.copy(CASES / "signoff_blackbox.spice", tmp_path / "layout.spice")
-    res = netgen_lvs(layout, CASES / "signoff_blackbox.spice", "wrap", tmp_path, kit)
+    res = netgen_lvs(layout, CASES / "signoff_blackbox.spice", "wrap", tmp_path, kit, ports=("A", "Y"))
     assert not res.match and res.black_boxes == ["undefined_buffer"]
+    assert "black box" in res.failed_terms
 
 
 def test_netgen_wrong_cell_is_an_error(tmp_path, kit):
     # netgen exits 0 and writes no report
     with pytest.raises(ToolError, match="Cannot find cell"):
+        _lvs(tmp_path, kit, "signoff_inv.spice", cell="inverter", ports=None)
+    # with a declared order the missing `.subckt inverter` is found before netgen runs
+    with pytest.raises(ToolError, match="no .subckt inverter"):
         _lvs(tmp_path, kit, "signoff_inv.spice", cell="inverter")
 
 
@@ -203,10 +235,10 @@ def test_device_drc_lvs_and_rc(device, tmp_path, kit):
     spec, gds, sch = device
     assert magic_drc(gds, spec.name, tmp_path, kit).count == 0
 
-    lay = extract_lvs(gds, spec.name, tmp_path, kit, schematic_spice=sch)
-    # Magic keeps the drawn names (D) in the schematic's order (d); netgen ignores case.
+    lay = extract_lvs(gds, spec.name, tmp_path, kit, ("d", "g", "s", "b"))
+    # Magic keeps the drawn names (D) in the declared order (d); netgen ignores case.
     assert [p.lower() for p in subckt_ports(lay, spec.name)] == ["d", "g", "s", "b"]
-    res = netgen_lvs(lay, sch, spec.name, tmp_path, kit)
+    res = netgen_lvs(lay, sch, spec.name, tmp_path, kit, ports=("d", "g", "s", "b"))
     assert res.match, str(res)
 
     rcx = extract_rc(gds, spec.name, tmp_path, kit)
@@ -218,14 +250,14 @@ def test_device_drc_lvs_and_rc(device, tmp_path, kit):
 def test_device_labels_are_not_ports(tmp_path, kit):
     gds = _draw_device(tmp_path / "labels.gds", "labels_only", mos.MosSpec("n", 1.0, 0.15), pins=False)
     with pytest.raises(ToolError, match="has no ports"):
-        extract_lvs(gds, "labels_only", tmp_path, kit)
+        extract_lvs(gds, "labels_only", tmp_path, kit, ("D", "G", "S", "B"))
 
 
 def test_device_shorted_ports_fail_lvs_and_rc(tmp_path, kit):
     spec = mos.MosSpec("n", 1.0, 0.15)
     gds = _draw_device(tmp_path / "short.gds", "short", spec, short_sd=True)
     sch = _twin(tmp_path / "short.sch.spice", spec, "short")
-    lay = extract_lvs(gds, "short", tmp_path, kit, schematic_spice=sch)
-    assert not netgen_lvs(lay, sch, "short", tmp_path, kit).match
+    lay = extract_lvs(gds, "short", tmp_path, kit, ("d", "g", "s", "b"))
+    assert not netgen_lvs(lay, sch, "short", tmp_path, kit, ports=("d", "g", "s", "b")).match
     with pytest.raises(ToolError, match="shorted"):
         extract_rc(gds, "short", tmp_path, kit)

@@ -1,5 +1,5 @@
-"""The ssls layout against the kit's own decks: the nominal cell passes every gate, each planted
-fault is caught by the gate meant for it.
+"""The ssls layout against the kit's own decks: the nominal cell passes every gate. (Its planted faults,
+each a patch applied to a copy of the source, are tests/faults/ssls/, run by test_faults.py.)
 
 Real tool runs in pytest's tmp_path (no GDS is committed). No test skips: without $PDK_ROOT
 load_kit() raises and the tests fail.
@@ -33,8 +33,8 @@ def nominal(tmp_path_factory) -> Path:
 
 
 def _lvs(gds: Path, schematic: Path, run: Path, kit):
-    lay = extract_lvs(gds, CELL, run, kit, schematic_spice=schematic)
-    return netgen_lvs(lay, schematic, CELL, run, kit)
+    lay = extract_lvs(gds, CELL, run, kit, ssls.PORTS)
+    return netgen_lvs(lay, schematic, CELL, run, kit, ports=ssls.PORTS)
 
 
 # --------------------------------------------------------------------------- the drawing itself
@@ -53,12 +53,6 @@ def test_drawing_has_pins_labels_boundary_and_no_met2():
         assert layout.cell(CELL).shapes(layout.layer(banned.layer, banned.datatype)).is_empty()
     w, h = ssls_layout.size_um(layout)
     assert 0 < w < 15 and 0 < h < 10 and w * h < 80, (w, h)
-
-
-def test_unknown_fault_names_the_known_ones():
-    with pytest.raises(AlevelError, match="unknown ssls layout fault 'no_such'") as e:
-        ssls_layout.draw(fault="no_such")
-    assert all(name in str(e.value) for name in ssls_layout.FAULTS)
 
 
 # --------------------------------------------------------------------------- nominal: every gate passes
@@ -107,26 +101,3 @@ def test_c_touching_reads_magics_units():
     got = _c_touching(lines)
     assert got["OUTB"] == pytest.approx(0.75) and got["OUTI"] == pytest.approx(0.5)
     assert got["IN"] == pytest.approx(1.0) and got["VSS"] == pytest.approx(1.25)
-
-
-# --------------------------------------------------------------------------- planted faults
-@pytest.mark.parametrize("fault", ["short_out_outb", "open_mpc"])
-def test_connection_faults_fail_lvs(fault, schematic, tmp_path, kit):
-    gds = ssls_layout.write_gds(tmp_path / f"{fault}.gds", fault=fault)
-    res = _lvs(gds, schematic, tmp_path, kit)
-    assert not res.match, str(res)
-    assert not res.property_errors  # a wiring fault, not a sizing one
-
-
-def test_spacing_cut_fails_magic_drc(tmp_path, kit):
-    gds = ssls_layout.write_gds(tmp_path / "spacing_cut.gds", fault="spacing_cut")
-    res = magic_drc(gds, CELL, tmp_path, kit)
-    assert res.count > 0
-    assert [rule for rule, _ in res.errors] == ["Metal1 spacing < 0.14um (met1.2)"], res.errors
-
-
-def test_mp3_as_strong_as_mn3_is_a_property_error(schematic, tmp_path, kit):
-    # layout drawn with the faulty sizes, compared with the nominal schematic
-    gds = ssls_layout.write_gds(tmp_path / "mp3.gds", sizes=ssls.mp3_as_strong_as_mn3())
-    res = _lvs(gds, schematic, tmp_path, kit)
-    assert res.property_errors and not res.match, str(res)

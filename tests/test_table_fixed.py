@@ -1,4 +1,4 @@
-"""The table is fixed at milestone 1 (issue 6): every limit and every condition of ssls's table, as it
+"""The table is fixed at milestone 1: every limit and every condition of ssls's table, as it
 was confirmed against the hand analysis, is written out here once more. Any later change of the
 table (spec/ssls.toml) fails this test: a changed figure must come with a new milestone, not a
 quiet edit. The brief's own figures are held by tests/test_spec.py."""
@@ -10,7 +10,7 @@ import pytest
 
 from alevel import spec as specmod
 
-PINNED_CONDITIONS = {'fixed': '2026-12-16, milestone 1 (issue 6)',
+PINNED_CONDITIONS = {'fixed': '2026-12-16, milestone 1',
  'vddh': 1.8,
  'vddl': 1.2,
  'temp_min': -40,
@@ -220,6 +220,22 @@ def differences(got: dict, want: dict, where: str = "table") -> list[str]:
 
 def test_the_table_is_the_one_fixed_at_milestone_1():
     assert differences(table(specmod.load_spec()), PINNED) == []
+
+
+def test_the_checkers_pin_holds_the_values_written_here():
+    """The checker refuses a fixed table that differs from its pin (spec/ssls.pin.toml, read by the
+    product); this file holds the same values once more, so that the pin cannot move alone either."""
+    pin = specmod.load_pin()
+    defaults = {"limit": None, "brief": None, "brief_text": "", "revision": "", "bench": ""}  # as Row fills them
+    got = {"conditions": pin["conditions"], "corners": [tuple(c) for c in pin["full"]["corners"]],
+           "rows": {rid: {**defaults, **r} for rid, r in pin["rows"].items()}}
+    want = {"conditions": {k: v for k, v in PINNED_CONDITIONS.items() if k not in specmod.UNPINNED_CONDITIONS},
+            "corners": PINNED_CORNERS,
+            "rows": {rid: {k: v for k, v in r.items() if k not in specmod.UNPINNED_ROW_KEYS}
+                     for rid, r in PINNED_ROWS.items()}}
+    assert differences(got, want) == []
+    # what the pin leaves out is prose only: the stamp of when the table was fixed, each row's verdict
+    assert specmod.UNPINNED_CONDITIONS == ("fixed",) and specmod.UNPINNED_ROW_KEYS == ("milestone",)
 
 
 def test_the_table_says_it_is_fixed_and_each_row_has_its_verdict():

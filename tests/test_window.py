@@ -1,5 +1,5 @@
-"""The design window (alevel/window.py): its grid holds the chosen sizes and the planted fault, its
-gates bite (a failing neighbour, a fault that passes), and its margins read the grid right."""
+"""The design window (alevel/window.py): its grid holds the chosen sizes, its gates bite (a failing
+neighbour), and its margins read the grid right."""
 from __future__ import annotations
 
 import copy
@@ -25,16 +25,16 @@ def outcomes(sp, failing: dict[tuple[str, float, float], list[str]]) -> list[w.O
     return out
 
 
-def test_the_chosen_sizes_and_the_fault_sit_on_the_grid(sp):
+def test_the_chosen_sizes_sit_on_the_grid(sp):
     s = ssls.Sizes().specs
     for panel in w.PANELS:
         c = w.chosen_point(panel)
         xs, ys = w.grid(sp, panel)
         assert c.x in xs and c.y in ys
         assert w.sizes_at(c).specs == s  # the chosen point is the cell as it is
-    f = w.fault_point()
-    assert f.x in w.grid(sp, "mp3")[0] and f.y in w.grid(sp, "mp3")[1]
-    assert w.sizes_at(f).specs["MP3"] == ssls.mp3_as_strong_as_mn3().specs["MP3"]
+    # MP3 as strong as MN3 (the brief's mis-sized device: W 2 in two fingers, L 0.15) lies on the grid
+    assert 0.15 in w.grid(sp, "mp3")[0] and 2.0 in w.grid(sp, "mp3")[1]
+    assert w.sizes_at(w.Point("mp3", 0.15, 2.0)).specs["MP3"] == ssls.MosSpec("p", 1.0, 0.15, nf=2)
     assert w.mpc_spec(16.0) == s["MPC"]
 
 
@@ -54,13 +54,10 @@ def test_an_off_grid_chosen_point_is_refused(sp):
         w.points(sp2, short=False)
 
 
-def test_a_clean_window_has_no_problem_and_the_fault_must_fail(sp):
-    f = w.fault_point()
-    outs = outcomes(sp, {(f.panel, f.x, f.y): ["delay"]})
-    assert w.problems(sp, outs, short=False) == []
-    # the planted fault passing every row is a problem
-    outs = outcomes(sp, {})
-    assert any("planted fault" in p for p in w.problems(sp, outs, short=False))
+def test_a_clean_window_has_no_problem(sp):
+    assert w.problems(sp, outcomes(sp, {}), short=False) == []
+    # points away from the chosen one and its neighbours may fail: the window is where they pass
+    assert w.problems(sp, outcomes(sp, {("mp3", 0.15, 2.0): ["delay"]}), short=False) == []
 
 
 @pytest.mark.parametrize("panel, step", [("mp3", "x-"), ("mp3", "x+"), ("mp3", "y+"), ("mpc", "y-"), ("mpc", "y+")])
@@ -72,17 +69,15 @@ def test_a_failing_neighbour_means_the_sizes_sit_on_an_edge(sp, panel, step):
         q = w.Point(panel, xs[xs.index(c.x) + way], c.y)
     else:
         q = w.Point(panel, c.x, ys[ys.index(c.y) + way])
-    f = w.fault_point()
-    outs = outcomes(sp, {(q.panel, q.x, q.y): ["powerup"], (f.panel, f.x, f.y): ["delay"]})
+    outs = outcomes(sp, {(q.panel, q.x, q.y): ["powerup"]})
     probs = w.problems(sp, outs, short=False)
     assert any("sits on an edge" in p or "sit on an edge" in p for p in probs), probs
 
 
 def test_margins_walk_the_grid_from_the_chosen_point(sp):
     xs, _ = w.grid(sp, "mp3")
-    f = w.fault_point()
     # MP3 L: fails at 0.15 (strong) and at the grid's last value (weak)
-    outs = outcomes(sp, {("mp3", 0.15, 0.42): ["delay"], ("mp3", xs[-1], 0.42): ["powerup"], (f.panel, f.x, f.y): ["delay"]})
+    outs = outcomes(sp, {("mp3", 0.15, 0.42): ["delay"], ("mp3", xs[-1], 0.42): ["powerup"], ("mp3", 0.15, 2.0): ["delay"]})
     m = {(r["panel"], r["axis"].split()[1], r["way"]): r for r in w.margins(sp, outs)}
     down, up = m[("mp3", "L", "down")], m[("mp3", "L", "up")]
     assert (down["last_pass"], down["first_fail"], down["rows"]) == (0.25, 0.15, ["delay"])

@@ -32,7 +32,7 @@ from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
 from .primitives.base import Generator
 from .progress import say
-from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
+from .signoff import extract_rc, klayout_drc, magic_drc
 
 SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
 STEPS = SIGNOFF_STEPS + ("sim",)
@@ -81,14 +81,14 @@ def params_json(p: Any) -> dict[str, Any]:
 
 
 # --------------------------------------------------------------------------- steps
-def make_views(gen: Generator, params: Any, out: Path, fault: str | None = None) -> tuple[Path, Path]:
+def make_views(gen: Generator, params: Any, out: Path) -> tuple[Path, Path]:
     """The schematic netlist (Hdl21) and the GDS of one instance, named by its cell."""
     out.mkdir(parents=True, exist_ok=True)
     cell = gen.cell_name(params)
     sch, gds = out / f"{cell}.sch.spice", out / f"{cell}.gds"
     for stale in (sch, gds):
         stale.unlink(missing_ok=True)
-    layout = gen.draw(params, fault=fault)
+    layout = gen.draw(params)
     if layout.cell(cell) is None:
         raise AlevelError(f"{gen.name}: the layout has no top cell {cell!r}")
     with sch.open("w") as f:
@@ -110,11 +110,17 @@ def run_ringcheck(gds: Path, cell: str) -> dict:
     return {"ok": rep.ok, "problems": list(rep.problems), "report": str(rep)}
 
 
-def run_lvs(gds: Path, sch: Path, cell: str, run_dir: Path, kit: Kit) -> dict:
-    lay = extract_lvs(gds, cell, run_dir, kit, schematic_spice=sch)
-    r = netgen_lvs(lay, sch, cell, run_dir, kit)
+def run_lvs(gds: Path, sch: Path, cell: str, run_dir: Path, kit: Kit, ports: tuple[str, ...]) -> dict:
+    """The project's LVS (alevel.signoff.lvs) with the cell's declared port order `ports`
+    (its generator's `ports(params)`), never the order of the schematic under test."""
+    from .signoff.lvs import lvs
+
+    r = lvs(gds, sch, cell, ports, run_dir, kit)
     return {"match": r.match, "pins_ok": r.pins_ok, "property_errors": r.property_errors,
-            "report": str(r.report_path), "netlist": str(lay), "summary": r.summary_lines}
+            "port_order_ok": r.port_order_ok, "netlists_match": r.netlists_match,
+            "black_boxes": r.black_boxes, "failed_terms": r.failed_terms,
+            "report": str(r.report_path), "netlist": str(r.layout_netlist),
+            "summary": r.summary_lines}
 
 
 @dataclass
@@ -157,8 +163,7 @@ class Signoff:
         return d
 
 
-def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex",
-            fault: str | None = None) -> Signoff:
+def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex") -> Signoff:
     """Layout, DRC, ring check (cells with rings), LVS and R+C extraction of one instance into `out`."""
     if upto not in SIGNOFF_STEPS:
         raise AlevelError(f"unknown sign-off step {upto!r}: {', '.join(SIGNOFF_STEPS)}")
@@ -172,7 +177,7 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex",
         so.seconds = round(time.time() - t0, 1)
         return so
 
-    sch, gds = make_views(gen, params, out, fault)
+    sch, gds = make_views(gen, params, out)
     so.files.update(schematic=str(sch), gds=str(gds))
     if upto == "layout":
         return stop("layout")
@@ -187,7 +192,7 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex",
     if so.problems or upto == "drc":
         return stop("drc")
 
-    so.lvs = run_lvs(gds, sch, cell, out / "lvs", kit)
+    so.lvs = run_lvs(gds, sch, cell, out / "lvs", kit, gen.ports(params))
     so.files["lvs_netlist"] = so.lvs["netlist"]
     if not so.lvs["match"]:
         so.problems.append("LVS: " + " | ".join(so.lvs["summary"]))
@@ -209,20 +214,16 @@ def views(so: Signoff) -> dict[str, Path]:
             "rcx": Path(f["rcx_netlist"])}
 
 
-def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", kit: Kit | None = None,
-             fault: str | None = None) -> Signoff:
-    """A primitive instance through sign-off and its characterization; summary.txt and results.json in out.
-    With a planted `fault` the layout carries it: the check it names must stop the run."""
+def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", kit: Kit | None = None) -> Signoff:
+    """A primitive instance through sign-off and its characterization; summary.txt and results.json in out."""
     gen = library.generator(name)
     params = gen.make(**values)  # refused here, before anything is drawn
-    if fault is not None and fault not in gen.faults:
-        raise AlevelError(f"{gen.name} has no planted fault {fault!r}; its faults: {', '.join(gen.faults) or 'none'}")
     kit = kit or load_kit()
     out = Path(out).resolve()
     for stale in ("results.json", "summary.txt"):
         (out / stale).unlink(missing_ok=True)
     say(f"{gen.name}: {gen.cell_name(params)} -> {out}")
-    so = signoff(gen, params, out, kit, upto=min(upto, "pex", key=STEPS.index), fault=fault)
+    so = signoff(gen, params, out, kit, upto=min(upto, "pex", key=STEPS.index))
     say(f"  {so.line()}")
     if not so.stopped_after and upto == "sim" and gen.characterize is not None:
         say(f"{gen.name}: characterization")
@@ -230,8 +231,7 @@ def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", ki
         so.characterization = {"lines": ch.lines, "figures": ch.figures, "problems": ch.problems}
         so.problems += [f"{gen.name}: {p}" for p in ch.problems]
     (out / "results.json").write_text(json.dumps(so.to_json(), indent=1, default=str))
-    lines = [f"{so.cell} ({gen.name}, {', '.join(f'{k}={v}' for k, v in so.params.items())})"
-             + (f", planted fault {fault}" if fault else ""), f"  {so.line()}"]
+    lines = [f"{so.cell} ({gen.name}, {', '.join(f'{k}={v}' for k, v in so.params.items())})", f"  {so.line()}"]
     lines += [f"  {line}" for line in so.characterization.get("lines", [])]
     if so.stopped_after:
         lines.append(f"  stopped after {so.stopped_after}")
@@ -247,8 +247,6 @@ def listing() -> str:
         lines.append(f"{name}: {gen.what}")
         for pname, desc, default in gen.describe():
             lines.append(f"    {pname} (default {default!r}): {desc}")
-        for fname, (check, what) in gen.faults.items():
-            lines.append(f"    planted fault {fname} -> {check}: {what}")
     return "\n".join(lines)
 
 
@@ -260,8 +258,7 @@ def main(argv: list[str] | None = None) -> int:
                     help="a parameter of the cell (repeat; --list shows them)")
     ap.add_argument("--out", type=Path, default=None, help="output folder (default build/CELL)")
     ap.add_argument("--upto", choices=STEPS, default="sim", help="stop after this step")
-    ap.add_argument("--fault", default=None, help="draw a planted layout fault (a primitive's; --list shows them)")
-    ap.add_argument("--list", action="store_true", help="list the cells, their parameters and faults")
+    ap.add_argument("--list", action="store_true", help="list the cells and their parameters")
     ap.add_argument("-h", "--help", action="store_true")
     a, rest = ap.parse_known_args(argv)
     try:
@@ -276,13 +273,12 @@ def main(argv: list[str] | None = None) -> int:
         if a.cell == "ssls":
             from .cells import ssls_flow
 
-            if a.param or a.fault:
-                raise AlevelError("ssls takes no --param or --fault: its sizes are its design (cells/ssls.py) "
-                                  "and its planted faults run with --short")
+            if a.param:
+                raise AlevelError("ssls takes no --param: its sizes are its design (cells/ssls.py)")
             return ssls_flow.main(["--out", str(out), "--upto", a.upto] + (["--help"] if a.help else []) + rest)
         if rest:
             raise AlevelError(f"{a.cell}: unknown option(s) {' '.join(rest)}")
-        so = run_cell(gen.name, parse_params(gen, a.param), out, a.upto, fault=a.fault)
+        so = run_cell(gen.name, parse_params(gen, a.param), out, a.upto)
     except AlevelError as e:
         print(f"alevel: error: {e}", file=sys.stderr)
         return 2

@@ -86,9 +86,10 @@ holds it off), under the input-current limit. The design check asks VC within 50
 
 *MP3 weak enough.* During the falling edge MP3's gate is still low: its DC current (VC - IN ~ 1 V,
 body at VDDH) is tens of nA at the cold corners, negligible; its channel charge is in VC's drop
-above. **MP3 sized as MN3** (the planted fault, W 2, L 0.15) gives 14-52 uA there (table): it
-empties VC while OUTI is still high, MN3 turns off and the falling edge slows past the limit or
-never comes (the delay row fails; the fault sits outside the design window).
+above. **An MP3 as strong as MN3** (W 2 in two fingers, L 0.15: W/L 16 times MP3's, and at the
+minimum length) would empty VC while OUTI is still high, MN3 would turn off and the falling edge
+would slow past the limit or never come: the design window's MP3 panel fails at L 0.15, and the
+brief's planted fault, which the tests apply to a copy of the source, must fail the delay row.
 
 *MPC* (table *MPC in inversion* and the C-V below). MPC (W 4, L 4, source, drain and well at VDDH)
 holds VC at VC - VDDH = -0.6 V: at the edge of inversion it gives only a fifth (cold) to a third
@@ -105,8 +106,8 @@ VDDH x C(VC to VDDH) / C_VC, both read at the hold bias (MPC is more inverted ea
 so the one-line estimate lands a little low). With VC near VDDH, MN3 is hard on and ties OUTI to
 IN. That is also why the first rising edge after power-up is the slowest edge of the cell: VC
 must come down through MP3 while MN3 still holds OUTI to IN. The power-up row asks for that edge
-and the falling edge after it within the delay limit; without MPC (the planted fault) VC stays
-near 0.2 V, and the falling edge fails.
+and the falling edge after it within the delay limit; without MPC (the brief's planted fault of
+an opened hold capacitor) VC stays near 0.2 V, and the falling edge fails.
 
 ### 7. Static currents (table: *VDDH current*, *current into IN*)
 
@@ -123,8 +124,8 @@ every junction) is of the same size: both are far below 1 % of the limit.
 The R+C netlist is ~40 % slower than the schematic. The layout keeps OUTB, OUTI and IN short; the
 rest is contact and li1 resistance in series with MP2's and MP4's sources. The R+C figures are
 upper bounds: Magic's `extresist` moves each coupling capacitance onto the substrate *and*
-`ext2spice` still writes the coupling capacitor (Magic issue #550), so every coupling is counted
-about twice.
+`ext2spice` still writes the coupling capacitor (Magic's bug report RTimothyEdwards/magic#550), so
+every coupling is counted about twice.
 
 ### 9. Hold (100 us, IN low, 125 C)
 
@@ -239,21 +240,62 @@ def in_bump(i0: float, vc: float, vth: float, r_drv: float, v0: float = 0.1) -> 
     return (lo + hi) / 2
 
 
+def _planned(rep, sp, bench: str, corner: str, temp: float) -> bool:
+    """Does the run's plan (CI's short form or the full set) hold a nominal run of this bench at this
+    corner on the schematic, with the rows' drive and VDDL? An estimate stands wherever the
+    simulation it predicts is planned; a planned run that is missing then shows as an estimate
+    without its simulation (it disagrees), never as a skip."""
+    from .benches import plan
+
+    c = sp.conditions
+    return any(k.corner == corner and k.temp == temp and k.method == "main" and k.seed is None
+               and k.drive == c["drive"] and k.vddl == c["vddl"]
+               for k in plan.cases(sp, {"sch": Path("sch")}, rep.short, benches=(bench,)))
+
+
+# the device currents the edge estimates use (benches/devices.py)
+EDGE_CURRENTS = ("drv_p", "drv_n", "mn2_full", "mp2_full", "mp2_fall", "mp4", "mn4", "mn3", "mp1", "mp3", "mp3_on")
+
+
 def edge_estimates(rep, sp) -> list[Estimate]:
+    """The edges' estimates at each corner that bounds them. Where the device-level numbers are
+    missing an estimate is None; where the bench run is missing its simulation is None: either way
+    the estimate stays in the list and disagrees, so the flow reports it."""
     out: list[Estimate] = []
     vddl, vddh = sp.conditions["vddl"], sp.conditions["vddh"]
     load = sp.row("delay").extra["load"]
     for corner, temp in EDGE_CORNERS:
+        if not _planned(rep, sp, "delay", corner, temp):
+            continue
         key = f"{corner}/{temp:g}"
         dv = rep.devices.get(key, {})
         i = {k: abs(v) for k, v in dv.items() if v is not None and not k.startswith("vth_")}
         st = rep.states.get(key)
         d = _run(rep, bench="delay", corner=corner, temp=temp, method="main", drive=sp.conditions["drive"], vddl=vddl)
-        if not i or not st or d is None:
+        where = f"delay bench, {corner}/{temp:g} C, schematic, 1x drive" + ("" if d is not None else ": run missing")
+        d = d or {}
+        p = _run(rep, bench="pattern", corner=corner, temp=temp, method="main")
+        p_where = f"pattern bench, {corner}/{temp:g} C, schematic (time IN was high)" + ("" if p else ": run missing")
+        names = {  # key: (section, what, unit, simulated, simulated by)
+            "rise": ("3", f"rising delay, {corner}/{temp:g} C", "s", d.get("tplh"), where),
+            "vc_drop": ("4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V",
+                        None if None in (d.get("vc_pre"), d.get("vc_out50")) else d["vc_pre"] - d["vc_out50"], where),
+            "in_bump": ("4", f"IN while OUTI discharges into it, {corner}/{temp:g} C", "V", d.get("in_outi50"), where),
+            "fall": ("4", f"falling delay, {corner}/{temp:g} C", "s", d.get("tphl"), where),
+        }
+        if _planned(rep, sp, "pattern", corner, temp):
+            names["vc_settle"] = ("5", f"VC down to IN's level after VDDL {pattern.LEVELS[-2]:g} -> "
+                                  f"{pattern.LEVELS[-1]:g} V, {corner}/{temp:g} C", "s",
+                                  (p.get("vc_settle") or [None])[-1] if p else None, p_where)
+        gone = [k for k in EDGE_CURRENTS if k not in i] + ([] if st else ["the devices' operating points"])
+        if gone:
+            for name, (sec, what, unit, sim, by) in names.items():
+                out.append(Estimate(f"{name}_{corner}", sec, what, unit, None, sim, by,
+                                    f"cannot be estimated: the device-level numbers at {key} lack {', '.join(gone)}"))
             continue
+        est = lambda name, value, how: Estimate(f"{name}_{corner}", *names[name][:3], value, *names[name][3:], how)  # noqa: E731
         c = _caps(st)
         c_out = c["OUT"] + load
-        where = f"delay bench, {corner}/{temp:g} C, schematic, 1x drive"
         # Rising edge. MN2 (gate IN) wins over MP2 (gate OUTI, which follows IN) only once IN is nearly
         # up, so the driver must lift IN and OUTI through VDDL/2. An internal node must swing nearly
         # all the way before the next stage has its full drive; OUT's 50 % ends the delay.
@@ -261,9 +303,9 @@ def edge_estimates(rep, sp) -> list[Estimate]:
         t1 = (c["IN"] + c["OUTI"]) * (vddl / 2) / i["drv_p"]
         t2 = c_outb * vddh / max(i["mn2_full"] - i["mp2_full"], 1e-12)
         t3 = c_out * vddh / 2 / i["mp4"]
-        out.append(Estimate(f"rise_{corner}", "3", f"rising delay, {corner}/{temp:g} C", "s", t1 + t2 + t3, d["tplh"], where,
-                            f"(C_IN + C_OUTI)(VDDL/2)/I_drv,p + C_OUTB VDDH/(I_MN2 - I_MP2) + C_OUT+load (VDDH/2)/I_MP4 "
-                            f"= {t1 * 1e12:.0f} + {t2 * 1e12:.0f} + {t3 * 1e12:.0f} ps"))
+        out.append(est("rise", t1 + t2 + t3,
+                       f"(C_IN + C_OUTI)(VDDL/2)/I_drv,p + C_OUTB VDDH/(I_MN2 - I_MP2) + C_OUT+load (VDDH/2)/I_MP4 "
+                       f"= {t1 * 1e12:.0f} + {t2 * 1e12:.0f} + {t3 * 1e12:.0f} ps"))
         # Falling edge. VC loses the charge that MN3's gate takes as its channel forms (IN falls under
         # it, then OUTI) and what MP3's channel, still on while OUTB is low, gives up at VC's end:
         # both read as the change of the device's terminal charge between the two settled states.
@@ -274,53 +316,57 @@ def edge_estimates(rep, sp) -> list[Estimate]:
         f_edge = c["OUTI"] * vddh / max(i["mn3"] - i["mp1"], 1e-12) + c["OUTB"] * vddh / i["mp2_fall"]
         q_mp3 = i_mp3 * f_edge  # MP3 still on (OUTB low) conducts VC into IN until OUTB rises
         drop = (dq3 + dqp3 + q_ov + q_mp3) / c["VC"]
-        out.append(Estimate(f"vc_drop_{corner}", "4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V", drop,
-                            None if None in (d.get("vc_pre"), d.get("vc_out50")) else d["vc_pre"] - d["vc_out50"], where,
-                            f"(MN3's channel charge + MP3's drain charge + MN3's overlaps x (VDDL + VDDH) + I_MP3 x the "
-                            f"edge) / C_VC = ({dq3 * 1e15:.2f} + {dqp3 * 1e15:.2f} + {q_ov * 1e15:.2f} + {q_mp3 * 1e15:.2f} fC) "
-                            f"/ {c['VC'] * 1e15:.1f} fF"))
+        out.append(est("vc_drop", drop,
+                       f"(MN3's channel charge + MP3's drain charge + MN3's overlaps x (VDDL + VDDH) + I_MP3 x the "
+                       f"edge) / C_VC = ({dq3 * 1e15:.2f} + {dqp3 * 1e15:.2f} + {q_ov * 1e15:.2f} + {q_mp3 * 1e15:.2f} fC) "
+                       f"/ {c['VC'] * 1e15:.1f} fF"))
         r_drv = devices.IN_BUMP / i["drv_n"]
         bump = in_bump(i["mn3"], devices.VC_FALL, dv.get("vth_mn3") or 0.5, r_drv)
-        out.append(Estimate(f"in_bump_{corner}", "4", f"IN while OUTI discharges into it, {corner}/{temp:g} C", "V", bump,
-                            d.get("in_outi50"), where,
-                            f"V = I_MN3(V) x R_on of the driver's nfet ({r_drv / 1e3:.1f} kOhm); MN3 square-law from "
-                            f"{i['mn3'] * 1e6:.0f} uA at IN = 0.1 V, Vt {dv.get('vth_mn3') or 0:.2f} V"))
+        out.append(est("in_bump", bump,
+                       f"V = I_MN3(V) x R_on of the driver's nfet ({r_drv / 1e3:.1f} kOhm); MN3 square-law from "
+                       f"{i['mn3'] * 1e6:.0f} uA at IN = 0.1 V, Vt {dv.get('vth_mn3') or 0:.2f} V"))
         c_outi = c["OUTI"] + _miller(st, ["MP2", "MN1", "MP1"])
         f1 = c_outi * vddh / max(i["mn3"] - i["mp1"], 1e-12)
         f2 = c_outb * vddh / i["mp2_fall"]
         f3 = c_out * vddh / 2 / i["mn4"]
-        out.append(Estimate(f"fall_{corner}", "4", f"falling delay, {corner}/{temp:g} C", "s", f1 + f2 + f3, d["tphl"], where,
-                            f"C_OUTI VDDH/(I_MN3 - I_MP1) + C_OUTB VDDH/I_MP2 + C_OUT+load (VDDH/2)/I_MN4 = "
-                            f"{f1 * 1e12:.0f} + {f2 * 1e12:.0f} + {f3 * 1e12:.0f} ps"))
+        out.append(est("fall", f1 + f2 + f3,
+                       f"C_OUTI VDDH/(I_MN3 - I_MP1) + C_OUTB VDDH/I_MP2 + C_OUT+load (VDDH/2)/I_MN4 = "
+                       f"{f1 * 1e12:.0f} + {f2 * 1e12:.0f} + {f3 * 1e12:.0f} ps"))
         # MP3 strong enough: VC brought down to IN's level after VDDL steps 1.5 -> 1.2 V
-        p = _run(rep, bench="pattern", corner=corner, temp=temp, method="main")
-        if p is not None and p.get("vc_settle"):
+        if "vc_settle" in names:
             r_on = devices.MP3_ON_VSD / i["mp3_on"]
             step = pattern.LEVELS[-2] - pattern.LEVELS[-1]
             t_est = c["VC"] * r_on * math.log(step / pattern.VC_SETTLE)
-            out.append(Estimate(f"vc_settle_{corner}", "5", f"VC down to IN's level after VDDL {pattern.LEVELS[-2]:g} -> "
-                                f"{pattern.LEVELS[-1]:g} V, {corner}/{temp:g} C", "s", t_est, p["vc_settle"][-1],
-                                f"pattern bench, {corner}/{temp:g} C, schematic (time IN was high)",
-                                f"C_VC x R_on(MP3) x ln({step:g} V / {pattern.VC_SETTLE * 1e3:g} mV), R_on with "
-                                f"{devices.MP3_ON_VSD * 1e3:g} mV across it = {r_on / 1e3:.0f} kOhm"))
+            out.append(est("vc_settle", t_est,
+                           f"C_VC x R_on(MP3) x ln({step:g} V / {pattern.VC_SETTLE * 1e3:g} mV), R_on with "
+                           f"{devices.MP3_ON_VSD * 1e3:g} mV across it = {r_on / 1e3:.0f} kOhm"))
     return out
 
 
 def static_estimates(rep, sp) -> list[Estimate]:
-    key = f"{LEAK_CORNER[0]}/{LEAK_CORNER[1]:g}"
-    st = rep.states.get(key)
-    s = _run(rep, bench="static", corner=LEAK_CORNER[0], temp=LEAK_CORNER[1], method="main")
-    if not st or s is None:
+    """The static currents at the corner where they bind hardest; a missing operating point gives
+    None estimates, a missing bench run None simulations: they stay in the list and disagree."""
+    corner, temp = LEAK_CORNER
+    if not _planned(rep, sp, "static", corner, temp):
         return []
+    key = f"{corner}/{temp:g}"
+    st = rep.states.get(key)
+    s = _run(rep, bench="static", corner=corner, temp=temp, method="main")
+    where = f"static bench, {key} C, schematic" + ("" if s is not None else ": run missing")
+    s = s or {}
     out = []
-    where = f"static bench, {key} C, schematic"
     for state, tag in (("IN high", "high"), ("IN low", "low")):
         for rail, meas, row in (("VDDH", "ivddh", "static_current"), ("IN", "iin", "input_current")):
+            floor = 0.01 * sp.row(row).limit  # below 1 % of the limit both are negligible
+            what = f"{'VDDH current' if rail == 'VDDH' else 'current into IN'}, {state}"
+            if not st or state not in st:
+                out.append(Estimate(f"{meas}_{tag}", "7", what, "A", None, s.get(f"{meas}_{tag}"), where,
+                                    f"cannot be estimated: no operating point of the devices with {state} at {key}",
+                                    floor=floor))
+                continue
             total, paths = devices.rail_current(st[state], state, rail)
             top = sorted(paths.items(), key=lambda kv: -abs(kv[1]))[:3]
-            floor = 0.01 * sp.row(row).limit  # below 1 % of the limit both are negligible
-            out.append(Estimate(f"{meas}_{tag}", "7", f"{'VDDH current' if rail == 'VDDH' else 'current into IN'}, {state}",
-                                "A", total, s.get(f"{meas}_{tag}"), where,
+            out.append(Estimate(f"{meas}_{tag}", "7", what, "A", total, s.get(f"{meas}_{tag}"), where,
                                 "sum of what every device draws from the rail and from the nodes held to it; largest: "
                                 + ", ".join(f"{k} {v * 1e12:.0f} pA" for k, v in top), floor=floor))
     return out
@@ -356,33 +402,51 @@ def holdnode(run_dir: Path, kit, sizes=None) -> dict:
 
 
 def holdnode_estimates(rep, sp) -> list[Estimate]:
+    """VC's estimates: MPC's inversion capacitance (its C-V bench runs in every flow), the drift over
+    the hold at each hot corner and VC after the ramp at each power-up corner, wherever the plan runs
+    that bench. A missing hand number gives a None estimate, a missing bench run a None simulation:
+    the estimate stays in the list and disagrees."""
     hn = getattr(rep, "holdnode", None) or {}
     out: list[Estimate] = []
-    for key, c in hn.get("cv", {}).items():
-        if key == "tt/27":
-            out.append(Estimate("mpc_inversion", "5", "MPC in inversion (VC = 0)", "F", hn["cox_wl"], c["c_inv"],
-                                f"C-V bench of MPC alone, {key} C (AC; the charge ramp agrees within {c['worst']:.1%})",
-                                "Cox x W x L, Cox from the kit model's oxide thickness"))
-    for key, lk in hn.get("leak", {}).items():
-        corner, temp = key.split("/")
-        h = _run(rep, bench="hold", corner=corner, temp=float(temp), method="main")
+    key = "tt/27"  # MPC in inversion, at typical
+    c = hn.get("cv", {}).get(key)
+    out.append(Estimate("mpc_inversion", "5", "MPC in inversion (VC = 0)", "F", hn.get("cox_wl"),
+                        c.get("c_inv") if c else None,
+                        f"C-V bench of MPC alone, {key} C "
+                        + (f"(AC; the charge ramp agrees within {c['worst']:.1%})" if c else ": run missing"),
+                        "Cox x W x L, Cox from the kit model's oxide thickness"))
+    for corner, temp in HOLD_LEAK:
+        if not _planned(rep, sp, "hold", corner, temp):
+            continue
+        key = f"{corner}/{temp:g}"
+        lk = hn.get("leak", {}).get(key)
         node = hn.get("node", {}).get(key)
+        h = _run(rep, bench="hold", corner=corner, temp=temp, method="main")
+        sim = None if h is None or None in (h.get("vc_end"), h.get("vc_start")) else h["vc_end"] - h["vc_start"]
+        where = f"hold bench, {key} C, schematic" + ("" if h is not None else ": run missing")
+        what = f"VC's drift over the 100 us hold, {key} C"
+        if lk is None:
+            out.append(Estimate(f"droop_{corner}", "5", what, "V", None, sim, where,
+                                f"cannot be estimated: no leakage run of VC at {key}"))
+            continue
         c_vc = node["c_vc"] if node else lk["c_parts"]
-        if h is None or None in (h.get("vc_end"), h.get("vc_start")):
-            continue
-        dt = held.DURATION
         parts = ", ".join(f"{k} {v * 1e12:+.2f} pA" for k, v in lk["paths"].items())
-        out.append(Estimate(f"droop_{corner}", "5", f"VC's drift over the 100 us hold, {key} C", "V",
-                            lk["total"] * dt / c_vc, h["vc_end"] - h["vc_start"],
-                            f"hold bench, {key} C, schematic",
+        out.append(Estimate(f"droop_{corner}", "5", what, "V", lk["total"] * held.DURATION / c_vc, sim, where,
                             f"sum of the leakage into VC x 100 us / C_VC ({c_vc * 1e15:.1f} fF): {parts}"))
-    for key, nd in hn.get("node", {}).items():
-        corner, temp = key.split("/")
-        pu = _run(rep, bench="powerup", corner=corner, temp=float(temp), method="main")
-        if pu is None or pu.get("vc_end") is None:
+    for corner, temp in HOLD_NODE:
+        if not _planned(rep, sp, "powerup", corner, temp):
             continue
-        out.append(Estimate(f"vc_powerup_{corner}", "6", f"VC at the end of the VDDH ramp, {key} C", "V",
-                            nd["hold_ratio"], pu["vc_end"], f"power-up bench, {key} C, schematic",
+        key = f"{corner}/{temp:g}"
+        nd = hn.get("node", {}).get(key)
+        pu = _run(rep, bench="powerup", corner=corner, temp=temp, method="main")
+        where = f"power-up bench, {key} C, schematic" + ("" if pu is not None else ": run missing")
+        what = f"VC at the end of the VDDH ramp, {key} C"
+        sim = pu.get("vc_end") if pu else None
+        if nd is None:
+            out.append(Estimate(f"vc_powerup_{corner}", "6", what, "V", None, sim, where,
+                                f"cannot be estimated: no capacitance run of VC at {key}"))
+            continue
+        out.append(Estimate(f"vc_powerup_{corner}", "6", what, "V", nd["hold_ratio"], sim, where,
                             f"VDDH x C(VC to VDDH) / C_VC, both at the hold bias: 1.8 V x {nd['c_x'] * 1e15:.1f} / "
                             f"{nd['c_vc'] * 1e15:.1f} fF"))
     return out

@@ -1,4 +1,4 @@
-"""Sign-off of every primitive: its default instance, its planted faults and a sweep of random sizes.
+"""Sign-off of every primitive: its default instance and a sweep of random sizes.
 
     python -m alevel.prims --out build/prims --count 100     # make prims
     python -m alevel.prims --out build/ci_prims --count 20   # CI's form (tests/test_prims.py)
@@ -7,15 +7,15 @@ For each primitive (library.PRIMITIVES):
   default  the default instance through the whole flow (alevel.flow.run_cell: layout, DRC on both
            decks, the ring check where it has rings, LVS with pins and sizes, R+C extraction) and its
            characterization (the moscap's C-V, the latch's drain capacitances);
-  faults   each planted layout fault, held against the check it names (lvs, drc, ringcheck): it must fail;
   sweep    `count` random parameter sets from the generator's own sampler, seeded (SEED + the
            primitive's place): each is refused before drawing (the error names the parameter and the
            rule or limit) or signed off (DRC both decks, ring check, LVS). An instance that is drawn and
            then fails sign-off is a failure of the generator.
 Each instance signs off into its own folder, --out/<primitive>/<instance>/ (the default under its cell
-name, sweep instances as NNN_<cell name>, faults under faults/<fault>/: GDS, schematic SPICE, reports).
-It writes results.json, summary.txt and gallery.md (a PNG of each default layout with its sign-off
-line) into --out, and exits non-zero when anything failed.
+name, sweep instances as NNN_<cell name>: GDS, schematic SPICE, reports). It writes results.json,
+summary.txt and gallery.md (a PNG of each default layout with its sign-off line) into --out, and
+exits non-zero when anything failed. The planted faults that prove each check are not here: the
+tests apply each to a copy of the source (tests/faults/) and run the check that must catch it.
 """
 from __future__ import annotations
 
@@ -31,10 +31,12 @@ from . import flow, library, render
 from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
 from .progress import say
+from .spec.primitives import primitive_limit
 
 SEED = 20261217  # the sweep's seed: the same instances on every run
-COUNT_CI = 20  # random instances per primitive in CI (issue 7)
-COUNT_FULL = 100  # in make prims
+# random instances per primitive: in CI, and in make prims (the specification's, spec/primitives.toml [sweep])
+COUNT_CI = int(primitive_limit("sweep", "count_ci"))
+COUNT_FULL = int(primitive_limit("sweep", "count_full"))
 
 
 @dataclass
@@ -53,7 +55,6 @@ class Outcome:
 class PrimResult:
     name: str
     default: dict = field(default_factory=dict)  # flow.Signoff.to_json() of the default instance
-    faults: dict[str, dict] = field(default_factory=dict)  # name -> check, caught, note
     sweep: list[Outcome] = field(default_factory=list)
     picture: str | None = None
 
@@ -62,39 +63,12 @@ class PrimResult:
 
     def problems(self) -> list[str]:
         out = [f"{self.name} default: {p}" for p in self.default.get("problems", [])]
-        out += [f"{self.name} fault {n}: NOT caught by {f['check']} ({f['note']})"
-                for n, f in self.faults.items() if not f["caught"]]
         out += [f"{self.name} sweep #{o.index} {o.cell} {o.values}: drawn, then failed sign-off: {o.reason}"
                 for o in self.sweep if o.verdict == "failed"]
         return out
 
 
 # --------------------------------------------------------------------------- the three parts
-def fault_caught(gen, params, fault: str, out: Path, kit: Kit) -> dict:
-    """Draw the fault into its own folder and run the check it names, alone: caught when it fails."""
-    check, what = gen.faults[fault]
-    sch, gds = flow.make_views(gen, params, out, fault)
-    cell = gen.cell_name(params)
-    try:
-        if check == "drc":
-            r = flow.run_drc(gds, cell, out / "drc", kit)
-            caught, note = any(v["count"] > 0 for v in r.values()), "; ".join(
-                f"{k} {v['count']}: {v['errors'][:2]}" for k, v in r.items())
-        elif check == "ringcheck":
-            r = flow.run_ringcheck(gds, cell)
-            caught, note = not r["ok"], "; ".join(r["problems"]) or "no problem found"
-        elif check == "lvs":
-            r = flow.run_lvs(gds, sch, cell, out / "lvs", kit)
-            caught, note = not r["match"], " | ".join(r["summary"][-3:])
-        else:
-            raise AlevelError(f"{gen.name} fault {fault}: unknown check {check!r} (drc, ringcheck, lvs)")
-    except AlevelError as e:  # extraction refusing the faulty layout also catches it
-        if check != "lvs":
-            raise
-        caught, note = True, f"extraction refused: {e}"
-    return {"check": check, "caught": caught, "note": note, "what": what}
-
-
 def sweep_one(gen, index: int, values: dict, out: Path, kit: Kit) -> Outcome:
     try:
         params = gen.make(**values)
@@ -132,9 +106,8 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
     tasks = []
     for k, (n, gen) in enumerate(gens.items()):
         tasks.append(("default", n, None, None))
-        tasks += [("fault", n, f, None) for f in gen.faults]
         tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
-    say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, planted faults, {count} random "
+    say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, {count} random "
         f"instances each), {jobs} at a time")
     done = [0]
 
@@ -148,13 +121,6 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
                 res, note = ("default", n, so.to_json()), so.line()
             except AlevelError as e:
                 res, note = ("default", n, {"cell": gen.cell_name(gen.make()), "problems": [f"tool error: {e}"]}), str(e)
-        elif kind == "fault":
-            try:
-                f = fault_caught(gen, gen.make(), a, out / n / "faults" / a, kit)
-            except AlevelError as e:
-                check, what = gen.faults[a]
-                f = {"check": check, "caught": False, "note": f"tool error: {e}", "what": what}
-            res, note = ("fault", n, (a, f)), f"fault {a}: {'caught' if f['caught'] else 'NOT CAUGHT'}"
         else:
             o = sweep_one(gen, a, b, out / n, kit)
             res = ("sweep", n, o)
@@ -167,8 +133,6 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
         r = results[n]
         if kind == "default":
             r.default = payload
-        elif kind == "fault":
-            r.faults[payload[0]] = payload[1]
         else:
             r.sweep.append(payload)
     for r in results.values():
@@ -185,18 +149,16 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
     lines = []
     for r in results.values():
         c = r.counts()
-        caught = sum(f["caught"] for f in r.faults.values())
         d = r.default
         lines.append(f"{r.name}: default {d.get('cell')}: {'clean' if not d.get('problems') else 'FAILED'}; "
-                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed; "
-                     f"planted faults caught {caught}/{len(r.faults)}")
+                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed")
     return lines
 
 
 def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> None:
     problems = [p for r in results.values() for p in r.problems()]
     data = {"count": count, "seed": SEED, "seconds": round(seconds, 1), "jobs": jobs, "problems": problems,
-            "primitives": {n: {"default": r.default, "faults": r.faults, "counts": r.counts(),
+            "primitives": {n: {"default": r.default, "counts": r.counts(),
                                "sweep": [o.__dict__ for o in r.sweep], "picture": r.picture}
                            for n, r in results.items()}}
     (out / "results.json").write_text(json.dumps(data, indent=1, default=str))
@@ -204,7 +166,7 @@ def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float,
              f"{seconds:.0f} s on {jobs} workers ===="]
     lines += summary_lines(results, count)
     lines += [f"PROBLEM: {p}" for p in problems] or ["verdict: every default instance clean, every sweep "
-                                                     "instance clean or refused, every planted fault caught"]
+                                                     "instance clean or refused"]
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
     (out / "gallery.md").write_text(gallery(results, count, seconds, jobs))
 
@@ -212,8 +174,9 @@ def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float,
 def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> str:
     md = ["# alevel primitives: gallery", "",
           f"Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its "
-          f"sign-off line, its planted faults, and a sweep of {count} random parameter sets (seed {SEED}). "
-          f"{seconds:.0f} s on {jobs} workers.", ""]
+          f"sign-off line and a sweep of {count} random parameter sets (seed {SEED}), "
+          f"{seconds:.0f} s on {jobs} workers. The planted faults that prove each check run in the tests "
+          f"(tests/faults/), on copies of the source.", ""]
     for r in results.values():
         gen = library.generator(r.name)
         d = r.default
@@ -227,9 +190,6 @@ def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: in
         md += [f"- sign-off: {so.line()}"]
         md += [f"- {line}" for line in d.get("characterization", {}).get("lines", [])]
         md += [f"- PROBLEM: {p}" for p in d.get("problems", [])]
-        md += ["", "| planted fault | what it does | check | caught |", "|---|---|---|---|"]
-        md += [f"| {n} | {f['what']} | {f['check']} | {'yes' if f['caught'] else '**NO**'} |"
-               for n, f in r.faults.items()]
         c = r.counts()
         md += ["", f"Sweep: {c['clean']} clean, {c['refused']} refused before drawing, {c['failed']} failed.", ""]
         refusals = sorted({o.reason for o in r.sweep if o.verdict == "refused"})

@@ -1,4 +1,4 @@
-"""The design window of ssls (issue 6): MP3 (W and L) and the hold capacitor MPC swept around the
+"""The design window of ssls: MP3 (W and L) and the hold capacitor MPC swept around the
 chosen point at the corners that bound them, with the 1x drive, on the schematic; each grid point
 marked with the rows it fails.
 
@@ -187,6 +187,24 @@ def outcomes(results: list, sp: specmod.Spec, where: dict[str, list[Point]]) -> 
     """Each point with the binding rows it fails (any figure of the row at any bounding corner) and,
     per row, the figure nearest to failing (a missing one first)."""
     figs, _ = plan.figures(results, sp)
+    return outcomes_of(figs, sp, where)
+
+
+def nearness(value: float | None, row: specmod.Row) -> float | None:
+    """How near a figure is to failing its row, comparable across rows: 1 at the limit, above 1
+    past it (value / limit for a max row, limit / value for a min row); None when it is missing.
+    A limit of 0 (bit errors) compares the value itself (its negative for a min row)."""
+    if value is None:
+        return None
+    if not row.limit:
+        return value if row.sense != "min" else -value
+    if row.sense == "min":
+        return math.inf if value <= 0 < row.limit else row.limit / value
+    return value / row.limit
+
+
+def outcomes_of(figs: list[specmod.Figure], sp: specmod.Spec, where: dict[str, list[Point]]) -> list[Outcome]:
+    """`outcomes` from checked figures (their netlist is the point's run label)."""
     by_point: dict[str, Outcome] = {label: Outcome(ps[0]) for label, ps in where.items()}
     for f in figs:
         if not sp.row(f.row).binding:
@@ -194,10 +212,9 @@ def outcomes(results: list, sp: specmod.Spec, where: dict[str, list[Point]]) -> 
         o = by_point[f.netlist]
         if not f.pass_ and f.row not in o.failed:
             o.failed.append(f.row)
-        row = sp.row(f.against or f.row)
         prev = o.worst.get(f.row)
         # edges held against another row's limit are compared by their share of that limit
-        share = None if f.value is None else f.value / row.limit if row.limit else f.value
+        share = nearness(f.value, sp.row(f.against or f.row))
         if prev is None or (prev[3] is not None and (share is None or share > prev[3])):
             o.worst[f.row] = (f.value, f.what, f"{f.corner}/{f.temp:g}", share)
     return [Outcome(p, o.failed, o.worst) for label, o in by_point.items() for p in where[label]]
@@ -242,8 +259,7 @@ def margins(sp: specmod.Spec, outs: list[Outcome]) -> list[dict]:
 
 
 def problems(sp: specmod.Spec, outs: list[Outcome], short: bool) -> list[str]:
-    """The window's gates: the chosen point and every grid neighbour pass; in the full run the
-    brief's planted fault (MP3 as strong as MN3) lies on the grid and fails."""
+    """The window's gates: the chosen point and every grid neighbour pass."""
     out = []
     for panel in PANELS:
         c = chosen_point(panel)
@@ -254,16 +270,4 @@ def problems(sp: specmod.Spec, outs: list[Outcome], short: bool) -> list[str]:
             elif not o.ok:
                 what = "the chosen point" if q == c else f"the chosen point's neighbour {q.name}"
                 out.append(f"design window: {what} fails {', '.join(o.failed)}: the sizes sit on an edge")
-    if not short:
-        fault = fault_point()
-        o = find(outs, fault)
-        if o is None:
-            out.append(f"design window: the planted fault's sizes ({fault.name}) are not on the grid")
-        elif o.ok:
-            out.append(f"design window: the planted fault ({fault.name}, MP3 as strong as MN3) passes every row")
     return out
-
-
-def fault_point() -> Point:
-    f = ssls.mp3_as_strong_as_mn3().specs["MP3"]
-    return Point("mp3", f.l, f.total_w)

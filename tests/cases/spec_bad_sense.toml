@@ -1,5 +1,5 @@
 # test case: an unknown sense word: must be refused
-# The brief's table for ssls (../shared/BRIEF.md, 2026-12-16), as data.
+# The brief's table for ssls (the brief of 2026-12-16), as data.
 #
 # `brief` is the brief's own figure, `limit` the one in force. A limit may change once, at the first
 # milestone, from hand analysis, by a factor of 2 at most (6 dB, 10 degrees of phase), with the reason

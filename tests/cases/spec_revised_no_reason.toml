@@ -1,5 +1,5 @@
-# test case: delay limit revised without a reason: must be refused
-# The brief's table for ssls (../shared/BRIEF.md, 2026-12-16), as data.
+# test case: delay limit tightened to 0.8 ns without a reason: must be refused
+# The brief's table for ssls (the brief of 2026-12-16), as data.
 #
 # `brief` is the brief's own figure, `limit` the one in force. A limit may change once, at the first
 # milestone, from hand analysis, by a factor of 2 at most (6 dB, 10 degrees of phase), with the reason
@@ -35,7 +35,7 @@ figure = "50 % of IN to 50 % of OUT, rising and falling edge"
 sense = "max"
 unit = "s"
 brief = 1e-9
-limit = 1.5e-9
+limit = 0.8e-9
 revision = ""
 load = 20e-15
 vddl = [1.2]

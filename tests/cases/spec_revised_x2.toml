@@ -1,5 +1,5 @@
-# test case: delay limit revised by exactly 2x with a reason: accepted
-# The brief's table for ssls (../shared/BRIEF.md, 2026-12-16), as data.
+# test case: delay limit eased to 2x the brief's figure, with a reason: must be refused (a limit may only be tightened)
+# The brief's table for ssls (the brief of 2026-12-16), as data.
 #
 # `brief` is the brief's own figure, `limit` the one in force. A limit may change once, at the first
 # milestone, from hand analysis, by a factor of 2 at most (6 dB, 10 degrees of phase), with the reason

@@ -2,7 +2,7 @@
 
 A bench is a committed ngspice deck (`<bench>.sp`, a `.control` block that runs and writes) and a
 small Python driver beside it that fills the deck, runs it in its own folder and reads back its
-measures. Every bench drives IN the same way (issue 5): a logic waveform `bit` (0/1) and the VDDL
+measures. Every bench drives IN the same way, as in use: a logic waveform `bit` (0/1) and the VDDL
 supply `vl`, turned into the pin voltage either by an inverter of the VDDL domain (drive.sp; the
 1x drive is the condition of every row) or, as an extra case, by an ideal source with 50 ps edges.
 A 0 V source `Vpin` between the drive and the DUT's IN measures the current into the pin.

@@ -40,7 +40,6 @@ def biases(sizes: ssls.Sizes | None = None) -> list[Bias]:
     s = (sizes or ssls.Sizes()).specs
     k = DRIVES["1x"]
     drv_p, drv_n = MosSpec("p", round(1.0 * k, 4), 0.15), MosSpec("n", round(0.65 * k, 4), 0.15)
-    mp3_fault = ssls.mp3_as_strong_as_mn3().specs["MP3"]
     return [
         Bias("drv_p", "rise", "1x driver's pfet lifts IN (IN = 0.5 V, VDDL 1.2 V)", drv_p, 0, 0.5, 1.2, 1.2),
         Bias("landed_mn1", "rise", "landed MN1 (0.84/0.15, source VSS) holds IN through MN3 (IN = 0.1 V)", LANDED_MN1, 1.8, 0.1, 0, 0),
@@ -53,7 +52,6 @@ def biases(sizes: ssls.Sizes | None = None) -> list[Bias]:
         Bias("mp2_fall", "fall", "MP2 charges OUTB (OUTI = 0.2, OUTB = 0.9 V)", s["MP2"], 0.2, 0.9, 1.8, 1.8),
         Bias("mn4", "fall", "MN4 discharges OUT (OUTB = 1.8, OUT = 0.9 V)", s["MN4"], 1.8, 0.9, 0, 0),
         Bias("mp3", "fall", f"MP3 bleeds VC into IN (OUTB = 0, VC = {VC_FALL}, IN = 0.1 V)", s["MP3"], 0, 0.1, VC_FALL, 1.8),
-        Bias("mp3_fault", "fall", "MP3 sized as MN3 (the planted fault) bleeds VC", mp3_fault, 0, 0.1, VC_FALL, 1.8),
         Bias("mn2_full", "rise", "MN2 pulls OUTB once IN is up (IN = 1.2 V, OUTB = 0.9 V)", s["MN2"], 1.2, 0.9, 0, 0),
         Bias("mp2_full", "rise", "MP2 against it (OUTI = IN = 1.2 V, OUTB = 0.9 V)", s["MP2"], 1.2, 0.9, 1.8, 1.8),
         Bias("mp3_on", "VC", f"MP3 brings VC down to IN's level (OUTB = 0, VC = IN + {MP3_ON_VSD:g}, IN = 1.2 V)", s["MP3"], 0,

@@ -16,7 +16,7 @@ from ..kit import Kit
 from .common import Case, bit_points, common_values, pwl_text, seconds
 
 RAMP = 10e-6  # powerup: VDDH 0 -> 1.8 V (brief)
-AFTER = 1e-6  # powerup: the held period goes on this long after the ramp (issue 5)
+AFTER = 1e-6  # powerup: the held period goes on this long after the ramp (the powerup row's figure)
 DURATION = 100e-6  # hold: IN low this long (brief)
 T_HOLD = 30e-9  # hold: the falling edge that starts it
 GAP = 10e-9  # the rising edge after the held period, then the falling edge one bit later

@@ -1,17 +1,18 @@
 """The latch's drain-node capacitances from its R+C extraction, by two methods that check each other.
 
-Issue 7: with equal sides the extracted capacitance of the two drain nodes agrees within 5 %
-(CAP_MATCH_MAX), the match figure being |C_DA - C_DB| / their mean. Each node's C is its total
-parasitic capacitance with every other node at AC ground: to the substrate, to S and to the other
-drain. It is found twice:
+With equal sides the extracted capacitance of the two drain nodes must agree within the
+specification's CAP_MATCH_MAX (spec/primitives.toml, [latch.cap_match_max]: 5 %), the match figure
+being |C_DA - C_DB| / their mean. Each node's C is its total parasitic capacitance with every other
+node at AC ground: to the substrate, to S and to the other drain. It is found twice:
 
     netlist sum   the C lines of the extracted netlist whose one end is on the node (DA, DA.n1,
                   DA.t0, ...: extresist splits a net into such nodes) and the other end off it;
     ngspice AC    latch_caps.sp drives the node with 1 V AC on the extracted wiring alone (the
                   transistor lines taken out) and reads C = -Im(I)/(2 pi f).
 
-The two must agree within METHODS_AGREE before either is quoted. The transistors' own
-capacitances (gate, junctions: in the device models) are not parasitics and are not counted.
+The two must agree within METHODS_AGREE (spec/primitives.toml, [latch.methods_agree]) before either
+is quoted. The transistors' own capacitances (gate, junctions: in the device models) are not
+parasitics and are not counted.
 """
 from __future__ import annotations
 
@@ -25,9 +26,10 @@ from ..kit import Kit
 from ..primitives.base import Characterization
 from ..primitives.latch import PORTS, cell_name
 from ..signoff import subckt_ports
+from ..spec.primitives import primitive_limit
 
-CAP_MATCH_MAX = 0.05  # issue 7: |C_DA - C_DB| / mean, equal sides
-METHODS_AGREE = 0.02  # netlist sum against ngspice AC, relative, per node
+CAP_MATCH_MAX = primitive_limit("latch", "cap_match_max")  # |C_DA - C_DB| / mean, equal sides
+METHODS_AGREE = primitive_limit("latch", "methods_agree")  # netlist sum against ngspice AC, relative, per node
 FREQ = 1e6  # Hz: the extracted R (hundreds of ohms) against fF shifts the phase by < 1e-6
 DRAINS = ("DA", "DB")
 SUBSTRATE = "VSUBS"  # Magic's substrate node: inside the subckt, not a port
@@ -193,7 +195,7 @@ def characterize(p, views: dict[str, Path], run_dir: Path, kit: Kit) -> Characte
                         f"(allowed {METHODS_AGREE * 100:g} %)")
     if equal and m > CAP_MATCH_MAX:
         problems.append(f"drain capacitances of equal sides differ by {m * 100:.2f} % "
-                        f"(limit {CAP_MATCH_MAX * 100:g} %, issue 7)")
+                        f"(limit {CAP_MATCH_MAX * 100:g} %, the specification's)")
     figures = {"c_da_fF": fF["netlist"]["DA"], "c_db_fF": fF["netlist"]["DB"],
                "c_da_ac_fF": fF["ac"]["DA"], "c_db_ac_fF": fF["ac"]["DB"],
                "match": m, "match_limit": CAP_MATCH_MAX if equal else None,

@@ -1,4 +1,4 @@
-"""VC in the hold state, for the hand analysis (issue 6): its leakage paths (leak.sp), its
+"""VC in the hold state, for the datasheet's hand analysis: its leakage paths (leak.sp), its
 capacitance in the whole schematic (vcnode.sp), the droop they make over the hold, and the
 coupling that carries VC up with VDDH at power-up.
 

@@ -21,7 +21,8 @@ from ..errors import AlevelError, ToolError
 from ..kit import Kit
 from ..primitives.base import Characterization
 from ..signoff import subckt_ports
-from .cv import AGREE, FREQ, MARGIN, RATE, agree, check_corner, model_facts, read_table
+from ..spec.primitives import primitive_limit
+from .cv import FREQ, MARGIN, RATE, agree, check_corner, model_facts, read_table
 
 VDDH = 1.8
 VGB_BIAS = -0.6  # V: MPC's gate at VC = VDDL = 1.2 V, its well at VDDH = 1.8 V
@@ -31,10 +32,12 @@ RAMP_STEPS = 400  # max time step = ramp time / this: 10 mV of the ramp (cv.py's
 # tt/27 and the two extreme corners the datasheet quotes (the kit's sections, combined lib)
 POINTS: tuple[tuple[str, float], ...] = (("tt", 27.0), ("ss", -40.0), ("ff", 125.0))
 VIEWS = ("sch", "rcx")
+# The C-V's limits are the specification's (spec/primitives.toml, [moscap.*], each with its reason).
 # rcx / sch at the bias: extraction adds wiring to the same devices (LVS proved their sizes), so the
 # ratio is never below 1; above 1.5 the routing, not the gates, would be half the capacitor again
-RCX_WINDOW = (1.0, 1.5)
-HAND_FACTOR = 2.0  # strong-inversion C against Cox W L x units: further off means a wrong model or count
+RCX_WINDOW = primitive_limit("moscap", "rcx_window")
+HAND_FACTOR = primitive_limit("moscap", "hand_factor")  # strong-inversion C against Cox W L x units, either way
+AGREE = primitive_limit("moscap", "methods_agree")  # AC against the charge ramp, relative, at every bias point
 PLATE_NETS = {"G": None, "B": "b"}  # bench net of each port (G: the copy's own source)
 
 
@@ -167,7 +170,7 @@ def summarize(params, cvs: dict[tuple[str, str, float], CV], kit: Kit) -> Charac
     strong = strong_bias(params.kind)
     worst = 0.0
     for cv in cvs.values():
-        ok, diff = agree(cv.c_ac, cv.c_tran)
+        ok, diff = agree(cv.c_ac, cv.c_tran, AGREE)
         worst = max(worst, diff)
         if not ok:
             out.problems.append(f"C-V {cv.view} {cv.label}: AC and charge methods disagree by {diff * 100:.2f} % "

@@ -1,9 +1,10 @@
 """Pattern bench (pattern.sp): row "pattern", a PRBS7 at 100 Mb/s with VDDL stepped while it runs.
 
 Every bit is sampled at the end of its bit time: a 1 needs OUT >= 90 % of VDDH, a 0 needs OUT <=
-10 % (issue 5); the figure is the number of bits that fail. The waveform also gives every edge's
-delay (50 % of IN to 50 % of OUT, thresholds at the VDDL of the moment): at VDDL 1.2 V these are the
-independent check of the delay bench, a different deck with a different history before each edge.
+10 % (the table's logic_high and logic_low); the figure is the number of bits that fail. The
+waveform also gives every edge's delay (50 % of IN to 50 % of OUT, thresholds at the VDDL of the
+moment): at VDDL 1.2 V these are the independent check of the delay bench, a different deck with a
+different history before each edge.
 The "check" method runs the same pattern with Gear integration and a different time step: the
 bit errors must agree, and the edge delays within the cross-check tolerance.
 """
@@ -22,8 +23,8 @@ from .delay import crossing
 RATE = 100e6
 TBIT = 1 / RATE
 T0 = 20e-9  # the pattern starts here, after the preset edge at 5 ns
-LEVELS = (1.2, 1.5, 1.8, 1.5, 1.2)  # VDDL of each segment (issue 5)
-BITS_PER_LEVEL = 64  # >= 60 (issue 5)
+LEVELS = (1.2, 1.5, 1.8, 1.5, 1.2)  # VDDL of each segment: the pattern row's sweep (spec/ssls.toml)
+BITS_PER_LEVEL = 64  # the pattern row's condition: at least 60 bits at each level
 STEP_AT = 0.5  # VDDL moves in the middle of a bit ...
 STEP_TIME = 2e-9  # ... over this long
 HIGH, LOW = 0.9, 0.1  # a 1 needs OUT >= 90 % of VDDH, a 0 <= 10 %

@@ -37,6 +37,19 @@ AGREE = {
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
 }
 LEVEL_TOL = 0.01  # the deck's own levels read back from its waveform
+
+
+def check_problem(c: dict) -> str | None:
+    """What an independent check says against the run, or None. Two benches that both measured no
+    value of a FIGURE (the edge never came on either) do not agree (nothing was compared), but they
+    are no disagreement either: the figure itself has no value, so it fails its row, which the
+    specification judges (a binding row's miss stands in the open-figures list or fails the run).
+    Every other check that does not agree is a problem, a value missing on one side included."""
+    if c["agree"]:
+        return None
+    if c.get("missing") == "both" and c["pairing"] in AGREE:
+        return None
+    return f"independent check disagrees ({c['pairing']}): {c['what']}: {c['value']} vs {c['check']}"
 BENCHES = ("delay", "static", "pattern", "powerup", "hold")
 
 
@@ -195,18 +208,26 @@ def record(r) -> dict:
 
 # --------------------------------------------------------------------------- figures
 def agree(value: float | None, check: float | None, rel: float, floor: float = 0.0) -> bool:
-    """A figure and its independent check agree when both are missing, or both are there and
-    differ by at most rel x |check| (or by the floor, for values near zero)."""
+    """A figure and its independent check agree when both are there, finite, and differ by at most
+    rel x |check| (or by the floor, for values near zero). A missing value on either side, or on
+    both, is a disagreement: a check that measured nothing confirms nothing. (A figure that is
+    missing also fails its own row: `spec.holds` never passes None.)"""
     if value is None or check is None:
-        return value is None and check is None
+        return False
+    if not (abs(value) < float("inf") and abs(check) < float("inf")):  # inf or NaN
+        return False
     return abs(value - check) <= max(rel * abs(check), floor)
 
 
 def _cross(pairing: str, what: str, value, check, rel=None, floor=None) -> dict:
+    """One independent check; `missing` names the side(s) that measured nothing ("value", "check",
+    "both" or None), so that a report can say why it disagrees."""
     r, f = AGREE.get(pairing, (LEVEL_TOL, 0.0))
     r = r if rel is None else rel
     f = f if floor is None else floor
-    return {"pairing": pairing, "what": what, "value": value, "check": check, "agree": agree(value, check, r, f)}
+    gone = [side for side, v in (("value", value), ("check", check)) if v is None]
+    return {"pairing": pairing, "what": what, "value": value, "check": check, "agree": agree(value, check, r, f),
+            "missing": "both" if len(gone) == 2 else (gone[0] if gone else None)}
 
 
 def _where(case: Case) -> str:

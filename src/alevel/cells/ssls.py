@@ -1,4 +1,5 @@
-"""ssls: the single-supply level shifter (Khan, Wadhwa, Misri; refs/000, Figure 7), small form.
+"""ssls: the single-supply level shifter of "Reducing system complexity by using a single-supply
+logic-level shifter" (Khan, Wadhwa, Misri), Figure 7, small form.
 
 IN comes from a low domain (1.0-1.8 V) whose rail is NOT a pin: the low level is recovered from IN
 itself on the held node VC. Nets keep the article's names (its OUT is our OUTI, see MP4/MN4):
@@ -33,7 +34,6 @@ from typing import TextIO
 import hdl21 as h
 
 from ..errors import AlevelError
-from ..primitives.base import Generator
 from ..primitives.mos import MosSpec, hdl21_device
 
 CELL = "ssls"
@@ -67,7 +67,7 @@ CONNECTIONS = {
 
 
 def _default_sizes() -> dict[str, MosSpec]:
-    # Sized for the 1x drive of the 1.2 V domain (issue 5; the reasoning and the numbers are in the
+    # Sized for the 1x drive of the 1.2 V domain (the condition of every row; the reasoning and the numbers are in the
     # datasheet's hand analysis, alevel.hand.HAND_ANALYSIS). Every pfet that sits off with VDDH
     # across it is >= 0.25 um long: at L = 0.15 one micron leaks 149 nA at ff/125 C (KIT_NOTES),
     # more than the whole static-current budget.
@@ -91,7 +91,7 @@ def _default_sizes() -> dict[str, MosSpec]:
 
 @dataclass(frozen=True)
 class Sizes:
-    """Device sizes of one ssls; `with_(MP3=...)` makes a variant (e.g. a planted fault)."""
+    """Device sizes of one ssls; `with_(MP3=...)` makes a variant (the design window's points)."""
 
     specs: dict[str, MosSpec] = field(default_factory=_default_sizes)
 
@@ -110,13 +110,6 @@ class Sizes:
 
     def devices(self) -> list[Device]:
         return [Device(n, self.specs[n], *CONNECTIONS[n]) for n in CONNECTIONS]
-
-
-def mp3_as_strong_as_mn3(sizes: Sizes | None = None) -> Sizes:
-    """Planted fault of the brief: MP3 with the W, L and fingers of MN3."""
-    sizes = sizes or Sizes()
-    mn3 = sizes.specs["MN3"]
-    return sizes.with_(MP3=MosSpec("p", mn3.w, mn3.l, mn3.nf))
 
 
 def schematic(sizes: Sizes | None = None) -> h.Module:
@@ -141,30 +134,3 @@ def write_schematic(dest: Path | TextIO, sizes: Sizes | None = None) -> None:
             h.netlist(mod, f, fmt="spice")
     else:
         h.netlist(mod, dest, fmt="spice")
-
-
-# --------------------------------------------------------------------------- the flow's view of ssls
-@h.paramclass
-class SslsParams:
-    """ssls has no parameters: its sizes are its design (Sizes); variants are planted faults."""
-
-
-def _draw(params: SslsParams, fault: str | None = None):
-    from .ssls_layout import draw  # the layout imports this module
-
-    return draw(fault=fault)
-
-
-def _faults() -> dict[str, tuple[str, str]]:
-    from .ssls_layout import FAULTS
-
-    checks = {"short_out_outb": "lvs", "open_mpc": "lvs", "spacing_cut": "drc"}
-    return {name: (checks[name], what) for name, what in FAULTS.items()}
-
-
-GENERATOR = Generator(
-    name=CELL, params=SslsParams, check=lambda p: p, cell_name=lambda p: CELL,
-    schematic=lambda p: schematic(), draw=_draw, ports=lambda p: PORTS,
-    what="single-supply level shifter, IN from a 1.2 V domain to VDDH 1.8 V with no VDDL pin (block)",
-    faults=_faults(),
-)

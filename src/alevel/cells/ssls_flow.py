@@ -1,9 +1,10 @@
 """The shifter's own flow: after the sign-off that every cell gets (alevel.flow.signoff), its benches
-on the schematic and the R+C netlist, the hand analysis, the design window, the planted faults, the
-open-figures audit and the datasheet.
+on the schematic and the R+C netlist, the hand analysis, the design window, the open-figures audit
+and the datasheet. The planted faults are not here: the tests apply each to a copy of the source
+(tests/faults/ssls/) and run the check that must catch it.
 
-    python -m alevel.flow ssls --out build/ssls            # 15 PVT points, 30 mismatch seeds (make ssls)
-    python -m alevel.flow ssls --out build/ci --short      # CI's short form, with the planted faults
+    python -m alevel.flow ssls --out build/ssls            # 15 PVT points, the full mismatch set (make ssls)
+    python -m alevel.flow ssls --out build/ci --short      # CI's short form
     python -m alevel.flow ssls --out build/ssls --upto lvs # stop after a sign-off step
 
 The benches (which run where: benches/plan.py) drive IN with an inverter of the VDDL domain and run
@@ -11,13 +12,12 @@ on the schematic and on the R+C extraction of the layout; each figure has an ind
 
 Every step is a gate: the run stops at a DRC error, an LVS mismatch or a tool failure (nothing
 after it would be worth reading), and ends non-zero when a figure and its independent check
-disagree, when the open-figures list is not honest, or when a planted fault is not caught.
+disagree, or when the open-figures list is not honest.
 """
 from __future__ import annotations
 
 import argparse
 import json
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -27,14 +27,13 @@ from .. import hand
 from .. import spec as specmod
 from .. import window as windowmod
 from ..benches import devices, plan
-from ..benches.common import Case
 from ..errors import AlevelError
-from ..flow import STEPS, allowed_cores, parallel, run_lvs, signoff
+from ..flow import STEPS, allowed_cores, signoff
 from ..kit import Kit, load_kit
 from ..progress import say
-from ..signoff import extract_rc, magic_drc
+from ..spec import released  # the release gate lives with the open list it guards
 from . import ssls, ssls_layout
-from .ssls import GENERATOR
+from .ssls_layout import GENERATOR
 
 
 
@@ -48,8 +47,6 @@ class Report:
     lvs: dict = field(default_factory=dict)
     figures: list[specmod.Figure] = field(default_factory=list)
     crosscheck: list[dict] = field(default_factory=list)
-    faults: dict[str, dict[str, bool]] = field(default_factory=dict)
-    fault_notes: dict[str, str] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
     stopped_after: str | None = None  # the --upto step of a partial run
     area_um2: float | None = None
@@ -73,23 +70,12 @@ class Report:
             "jobs": self.jobs, "runs": self.runs, "devices": self.devices, "states": self.states,
             "holdnode": self.holdnode, "hand": [e.to_json() for e in self.hand], "window": self.window,
             "window_margins": self.window_margins, "audit": self.audit,
-            "faults": self.faults, "fault_notes": self.fault_notes, "problems": self.problems,
+            "problems": self.problems,
             "seconds": round(self.seconds, 1),
         }
 
 
 # --------------------------------------------------------------------------- steps
-def make_views(out: Path, sizes: ssls.Sizes | None = None, layout_sizes: ssls.Sizes | None = None,
-               fault: str | None = None, name: str = "ssls") -> tuple[Path, Path]:
-    """Schematic netlist (Hdl21) and GDS; the layout may take other sizes or a planted fault."""
-    out.mkdir(parents=True, exist_ok=True)
-    sch = out / f"{name}.sch.spice"
-    gds = out / f"{name}.gds"
-    ssls.write_schematic(sch, sizes)
-    ssls_layout.write_gds(gds, layout_sizes or sizes, fault=fault)
-    return sch, gds
-
-
 def cell_size(gds: Path) -> tuple[tuple[float, float], float]:
     """Width and height (um) of the written cell's prBoundary, and its area (um^2)."""
     import klayout.db as kdb
@@ -102,85 +88,14 @@ def cell_size(gds: Path) -> tuple[tuple[float, float], float]:
     return (w, h), round(w * h, 2)
 
 
-# --------------------------------------------------------------------------- planted faults
-def planted_faults(rep: Report, sp: specmod.Spec, kit: Kit, jobs: int) -> None:
-    """The brief's planted faults, each held against the check the brief names."""
-    fdir = rep.out / "faults"
-    c = sp.conditions
-
-    def bench_fault(name: str, bench: str, view: Path, row: str) -> tuple[bool, str]:
-        """Run `bench` on the faulty view at the CI corners; caught when `row` fails anywhere."""
-        cases = [Case(bench, corner, temp, f"fault:{name}", view, vddl=c["vddl"], vddh=c["vddh"],
-                      load=sp.row("delay").extra["load"], drive=c["drive"]) for corner, temp in sp.ci_corners]
-        say(f"fault {name}: {bench} bench at the CI corners on {view.name}")
-        figs, _ = plan.figures(plan.run(cases, fdir / name / "runs", kit, jobs, sp), sp)
-        failing = [f"{f.what} {f.corner}/{f.temp:g}C ({'none' if f.value is None else f'{f.value:.3g}'})"
-                   for f in figs if f.row == row and not f.pass_]
-        say(f"fault {name}: {'CAUGHT' if failing else 'NOT CAUGHT'} by the {row} row")
-        return bool(failing), f"{row} row fails at " + (", ".join(failing) or "no corner")
-
-    # MP3 as strong as MN3, schematic: the delay row must fail.
-    d = fdir / "mp3_strong"
-    d.mkdir(parents=True, exist_ok=True)
-    sch = d / "ssls.sch.spice"
-    ssls.write_schematic(sch, ssls.mp3_as_strong_as_mn3())
-    caught, note = bench_fault("mp3_strong", "delay", sch, "delay")
-    rep.faults["mp3_strong"] = {"delay": caught}
-    rep.fault_notes["mp3_strong"] = note
-
-    # Layout faults: the check each names (GENERATOR.faults: LVS or DRC) must fail; and MP3 as strong
-    # as MN3 drawn against the nominal schematic: LVS property errors.
-    cases = [("mp3_strong_layout", dict(layout_sizes=ssls.mp3_as_strong_as_mn3()), "lvs")]
-    cases += [(name, dict(fault=name), check) for name, (check, _) in GENERATOR.faults.items()]
-
-    def one(item):
-        name, kw, check = item
-        d = fdir / name
-        sch, gds = make_views(d, **kw)
-        if check == "lvs":
-            try:
-                r = run_lvs(gds, sch, ssls.CELL, d, kit)
-                caught, note = not r["match"], "; ".join(r["summary"][-3:])
-                if kw.get("layout_sizes") is not None:
-                    caught = caught and r["property_errors"]
-                    note = f"property errors: {r['property_errors']}; " + note
-            except AlevelError as e:  # extraction refusing the layout also catches it
-                caught, note = True, f"extraction refused: {e}"
-        else:
-            r = magic_drc(gds, ssls.CELL, d, kit)
-            caught, note = r.count > 0, str(r)
-        say(f"fault {name}: {'CAUGHT' if caught else 'NOT CAUGHT'} by {check}")
-        return name, check, caught, note
-
-    for name, check, caught, note in parallel(one, cases, jobs):
-        rep.faults[name] = {check: caught}
-        rep.fault_notes[name] = note
-
-    # The hold capacitor opened in the layout must also fail the power-up row: the R+C netlist of
-    # the faulty layout (its ports are not shorted, so extraction runs) on the power-up bench.
-    rcx = extract_rc(fdir / "open_mpc" / "ssls.gds", ssls.CELL, fdir / "open_mpc" / "pex", kit)
-    caught, note = bench_fault("open_mpc", "powerup", rcx, "powerup")
-    rep.faults["open_mpc"]["powerup"] = caught
-    rep.fault_notes["open_mpc"] = f"LVS: {rep.fault_notes['open_mpc']}; {note}"
-
-
 # --------------------------------------------------------------------------- driver
-def released() -> bool:
-    """alevel is released once a v* tag exists: from then on a miss fails CI."""
-    try:
-        tags = subprocess.run(["git", "tag", "-l", "v*"], capture_output=True, text=True,
-                              cwd=Path(__file__).parent, timeout=30).stdout.split()
-    except (OSError, subprocess.SubprocessError):
-        return False
-    return bool(tags)
 
 
-def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | None = None,
-             jobs: int | None = None, kit: Kit | None = None) -> Report:
+def run_ssls(out: Path, short: bool = False, upto: str = "sim", jobs: int | None = None,
+             kit: Kit | None = None) -> Report:
     t0 = time.time()
     kit = kit or load_kit()
     jobs = jobs or allowed_cores()
-    faults = short if faults is None else faults
     sp = specmod.load_spec()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -214,9 +129,7 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     results += plan.run(again, out / "runs", kit, jobs, sp)
     rep.figures, rep.crosscheck = plan.figures(results, sp)
     rep.runs = [plan.record(r) for r in results]
-    for c in rep.crosscheck:
-        if not c["agree"]:
-            rep.problems.append(f"independent check disagrees ({c['pairing']}): {c['what']}: {c['value']} vs {c['check']}")
+    rep.problems += [p for p in map(plan.check_problem, rep.crosscheck) if p]
 
     say("hand analysis: device currents and capacitances, MPC's C-V, VC's leakage and coupling")
     rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
@@ -226,7 +139,8 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
         rep.problems.append("MPC's C-V: the AC and the charge-ramp methods disagree (hand.holdnode)")
     rep.hand = hand.estimates(rep, sp)
     for e in rep.hand:
-        say(f"  {e.what}: estimate {e.estimate:.3g}, simulated {e.simulated if e.simulated is None else f'{e.simulated:.3g}'} {e.unit}")
+        est, sim = (None if v is None else f"{v:.3g}" for v in (e.estimate, e.simulated))
+        say(f"  {e.what}: estimate {est}, simulated {sim} {e.unit}")
         if not e.agrees:
             rep.problems.append(f"hand analysis: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
                                 f"{hand.HAND_TOL:g} of the simulation ({e.simulated}, {e.where}): the analysis no "
@@ -236,9 +150,6 @@ def run_ssls(out: Path, short: bool = False, upto: str = "sim", faults: bool | N
     rep.window = [o.to_json() for o in outs]
     rep.window_margins = windowmod.margins(sp, outs) if not short else []
     rep.problems += windowmod.problems(sp, outs, short)
-
-    if faults:
-        planted_faults(rep, sp, kit, jobs)
     return _finish(rep, sp, t0)
 
 
@@ -261,12 +172,20 @@ def _finish(rep: Report, sp: specmod.Spec, t0: float | None, partial: bool = Fal
 
 
 def audit(rep: Report, sp: specmod.Spec) -> list[str]:
-    """The open-figures list against the run's figures and faults; after a release, every miss."""
+    """The open-figures list against the run's figures (and the brief's primitives and blocks against
+    the library; the planted faults are audited by the tests' fault runner); after a release, every
+    miss. The release gate fails closed: when it cannot tell, that is a problem of the run, and every
+    miss is judged as after a release."""
     open_items = specmod.load_open()
-    out = specmod.audit_open(sp, open_items, rep.figures, rep.faults)
-    if released():
+    out = specmod.audit_open(sp, open_items, rep.figures)
+    try:
+        strict, why = released(), "a release exists"
+    except AlevelError as e:
+        out.append(str(e))
+        strict, why = True, "the release gate cannot tell whether a release exists"
+    if strict:
         if open_items:
-            out.append("a release exists but the open-figures list holds rows")
+            out.append(f"{why} but the open-figures list holds {len(open_items)} entries")
         out += [f"binding figure misses its limit: {f.row} {f.what} {f.corner}/{f.temp:g}C/{f.netlist}"
                 for f in rep.figures if sp.row(f.row).binding and not f.pass_]
     return out
@@ -292,7 +211,7 @@ def load_report(out: Path) -> Report:
         figs.append(specmod.Figure(**f))
     hand_est = [Estimate(**{k: v for k, v in e.items() if k not in ("ratio", "agrees")}) for e in d.get("hand", [])]
     rep = Report(d["cell"], out, d["short"], files=d["files"], drc=d["drc"], lvs=d["lvs"], figures=figs,
-                 crosscheck=d["crosscheck"], faults=d["faults"], fault_notes=d["fault_notes"], problems=d["problems"],
+                 crosscheck=d["crosscheck"], problems=d["problems"],
                  area_um2=d["area_um2"], bbox_um=tuple(d["bbox_um"]) if d["bbox_um"] else None, seconds=d["seconds"],
                  jobs=d["jobs"], runs=d["runs"], devices=d.get("devices", {}), states=d.get("states", {}),
                  holdnode=d.get("holdnode", {}), hand=hand_est, window=d.get("window", []),
@@ -307,9 +226,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m alevel.flow ssls", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=Path("build/ssls"))
-    ap.add_argument("--short", action="store_true", help="CI's short form: CI corners only, with the planted faults")
-    ap.add_argument("--faults", action=argparse.BooleanOptionalAction, default=None,
-                    help="run the planted faults (default: with --short)")
+    ap.add_argument("--short", action="store_true", help="CI's short form: the CI corners and mismatch seeds")
     ap.add_argument("--upto", choices=STEPS, default="sim", help="stop after this step")
     ap.add_argument("--jobs", type=int, default=None, help="simulations at a time (default: all cores)")
     ap.add_argument("--rewrite", action="store_true",
@@ -320,7 +237,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.rewrite:
             rep = _finish(load_report(a.out), specmod.load_spec(), None)
         else:
-            rep = run_ssls(a.out, short=a.short, upto=a.upto, faults=a.faults, jobs=a.jobs)
+            rep = run_ssls(a.out, short=a.short, upto=a.upto, jobs=a.jobs)
     except AlevelError as e:
         print(f"alevel: error: {e}", file=sys.stderr)
         return 2

@@ -38,7 +38,9 @@ onto each tap rail; sources at a supply join their tap rail by li1. Internal net
 the label purpose (OUTB, OUTI, VC on li1) so that extracted names match the schematic's; IN, OUT,
 VDDH and VSS are met1 shapes with text on the pin purpose.
 
-Planted layout faults (`FAULTS`) make each sign-off gate prove that it sees a broken cell.
+This module also holds the flow's view of the cell (`GENERATOR`): the schematic from
+`alevel.cells.ssls`, the layout from here. Each sign-off gate proves that it sees a broken cell on
+planted faults that the tests apply to a copy of this source (tests/faults/ssls/), never here.
 """
 from __future__ import annotations
 
@@ -47,21 +49,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+import hdl21 as h
+
 from .. import geom, kit
 from ..errors import AlevelError, RuleError
 from ..geom import DBU, STEP, Pen, bridge, down, r, u, up
+from ..primitives.base import Generator
 from ..primitives.mos import MosLayout, MosSpec, draw_mos
-from .ssls import CELL, CONNECTIONS, Sizes
-
-# name -> what the fault does and which gate must catch it
-FAULTS: dict[str, str] = {
-    "short_out_outb": "the OUT strap gets an mcon where it crosses MP4's gate rail: OUT shorted "
-                      "to OUTB -> netgen LVS fails",
-    "open_mpc": "the li1 links from the VC spine to MPC's gate rail are left out: MPC's gate "
-                "floats and VC has no hold capacitor -> netgen LVS fails",
-    "spacing_cut": "the IN strap runs on up over MP3 to 0.10 um under the VDDH rail -> Magic DRC "
-                   "met1.2 (KLayout m1.2)",
-}
+from .ssls import CELL, CONNECTIONS, PORTS, Sizes, schematic
 
 PFET_ROW = ("MP4", "MP2", "MP1", "MP3")  # left to right; MPC stands turned at the right end
 NFET_ROW = ("MN4", "MN2", "MN1", "MN3")
@@ -98,21 +93,12 @@ PASS = LI_S + LI_W + LI_S
 CHANNEL = r("poly.2") + 2 * r("licon.8")
 # Power rails as wide as the standard cells' (0.48 um): room for the whole cell's current.
 RAIL_W = u(0.48)
-SPACING_CUT = u(0.10)  # the met1 gap of "spacing_cut" (m1.2 is 0.14)
 
 
 def _probe(spec: MosSpec, trans: kdb.Trans) -> MosLayout:
     """Where draw_mos would put the device's rails, without drawing it into the cell."""
     scratch = geom.new_layout()
     return draw_mos(scratch.create_cell("probe"), spec, trans)
-
-
-def _check_fault(fault: str | None) -> None:
-    if fault is not None and fault not in FAULTS:
-        raise AlevelError(
-            f"unknown ssls layout fault {fault!r}; known faults: "
-            + "; ".join(f"{k} ({v})" for k, v in FAULTS.items())
-        )
 
 
 def _need(ok: bool, what: str) -> None:
@@ -142,9 +128,8 @@ def _drawn(name: str, spec: MosSpec) -> tuple[MosSpec, bool]:
     return replace(spec, **opts), swap
 
 
-def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
-    """The ssls layout (top cell `ssls`, dbu 0.001) for `sizes`, optionally with a planted fault."""
-    _check_fault(fault)
+def draw(sizes: Sizes | None = None) -> kdb.Layout:
+    """The ssls layout (top cell `ssls`, dbu 0.001) for `sizes`."""
     sizes = sizes or Sizes()
     _check_sizes(sizes.specs)
     drawn = {n: _drawn(n, s) for n, s in sizes.specs.items()}
@@ -334,7 +319,7 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     # ---- VC: MP3's drain and MN3's gate on the spine; on into MPC's gate rail
     vc_y = (vc_p.bottom, vc_p.bottom + LI_W)
     spine = pen.li(x_spine, g(mn3).bottom, x_spine + LI_W, vc_y[1])
-    x_end = x_spine + LI_W if fault == "open_mpc" else x_gate + LI_W
+    x_end = x_gate + LI_W
     pen.li(vc_p.right, vc_y[0], x_end, vc_y[1])
     pen.li(rails(mn3)[1], g(mn3).bottom, x_end, g(mn3).top)
 
@@ -343,13 +328,6 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     _need(c_o[0].left == c_o[1].left, "MN4's drain strip under MP4's")
     out = pen.box(kit.MET1, m_out - M1_ENC, c_o[1].bottom - M1_END, m_out + CT + M1_ENC,
                   c_o[0].top + M1_END)
-
-    # ---- planted faults on the routing
-    if fault == "short_out_outb":
-        pen.mcon(g(mp4), m_out)
-    elif fault == "spacing_cut":
-        pen.box(kit.MET1, strap_in.left, strap_in.top - M1_W, strap_in.right,
-                vddh.bottom - SPACING_CUT)
 
     # ---- names: internal nets on the label purpose, ports on the pin purpose
     pen.text(kit.LI_LABEL, "OUTB", src(mp2).center())
@@ -365,11 +343,11 @@ def draw(sizes: Sizes | None = None, fault: str | None = None) -> kdb.Layout:
     return layout
 
 
-def write_gds(path: Path | str, sizes: Sizes | None = None, fault: str | None = None) -> Path:
-    """Write draw(sizes, fault) to `path` (GDS); returns the path."""
+def write_gds(path: Path | str, sizes: Sizes | None = None) -> Path:
+    """Write draw(sizes) to `path` (GDS); returns the path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    draw(sizes, fault).write(str(path))
+    draw(sizes).write(str(path))
     return path
 
 
@@ -378,3 +356,16 @@ def size_um(layout: kdb.Layout) -> tuple[float, float]:
     top = layout.cell(CELL)
     box = kdb.Region(top.shapes(geom.layer(layout, kit.BOUNDARY))).bbox()
     return round(box.width() * DBU, 3), round(box.height() * DBU, 3)
+
+
+# --------------------------------------------------------------------------- the flow's view of ssls
+@h.paramclass
+class SslsParams:
+    """ssls has no parameters: its sizes are its design (`alevel.cells.ssls.Sizes`)."""
+
+
+GENERATOR = Generator(
+    name=CELL, params=SslsParams, check=lambda p: p, cell_name=lambda p: CELL,
+    schematic=lambda p: schematic(), draw=lambda p: draw(), ports=lambda p: PORTS,
+    what="single-supply level shifter, IN from a 1.2 V domain to VDDH 1.8 V with no VDDL pin (block)",
+)

@@ -4,7 +4,9 @@ A generator takes one typed parameter object (an Hdl21 `@paramclass`: units and 
 each field's description) and makes from it both views, named alike: the Hdl21 module (the
 schematic, the LVS reference) and the klayout.db layout (top cell of the same name, pins on the pin
 purpose). `check` refuses a parameter set before anything is drawn, naming the parameter and the
-rule or limit; `faults` are planted layout faults, each with the check that must catch it.
+rule or limit. A generator draws only the cell as designed: the planted faults that prove each
+sign-off check are patches that the tests apply to a copy of the source (tests/faults/), never a
+switch here.
 """
 from __future__ import annotations
 
@@ -42,10 +44,9 @@ class Generator:
     check: Callable[[Any], Any]  # a valid parameter object, or RuleError naming the parameter
     cell_name: Callable[[Any], str]  # the instance's cell name (layout top cell = subckt name)
     schematic: Callable[[Any], h.Module]
-    draw: Callable[..., kdb.Layout]  # draw(params, fault=None)
+    draw: Callable[[Any], kdb.Layout]  # draw(params)
     ports: Callable[[Any], tuple[str, ...]]
     what: str  # one line for listings
-    faults: dict[str, tuple[str, str]] = field(default_factory=dict)  # name -> (check, what it does)
     rings: Callable[[Any], bool] = _never  # rings(params): the layout carries guard rings (ring check runs)
     sample: Callable[[random.Random], dict] | None = None  # a random raw parameter set (sweeps)
     # characterize(params, views, run_dir, kit) -> Characterization; views: gds, sch, lvs, rcx (Paths)
@@ -70,11 +71,9 @@ class Generator:
         return [(n, p.desc, p.default) for n, p in self.params.__params__.items()]
 
 
-def new_top(who: str, faults: dict, fault: str | None, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
-    """A fresh layout and its top cell, after refusing a planted fault that `faults` does not know.
-    Keep the layout referenced while its cell is used (klayout.db frees the cell with it)."""
-    if fault is not None and fault not in faults:
-        raise RuleError(f"unknown {who} fault {fault!r}; known: {', '.join(faults)}")
+def new_top(cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """A fresh layout and its top cell. Keep the layout referenced while its cell is used
+    (klayout.db frees the cell with it)."""
     layout = geom.new_layout()
     return layout, layout.create_cell(cell)
 

@@ -28,8 +28,8 @@ contacts centred between its two gates, so it never widens towards the neighbour
 a single finger's bar widens outwards only. The other side's gates stop at their poly.8 end cap.
 S strips end li.3 short of both rails.
 
-A planted fault, "cross_cut", leaves B's gate contacts out of the DA rail: B's gates float and
-LVS must fail.
+LVS proves the cross-coupling: a layout that leaves B's gate contacts out of the DA rail (a planted
+fault of the tests) leaves B's gates floating and fails it.
 """
 from __future__ import annotations
 
@@ -173,7 +173,7 @@ def _row(lo: int, hi: int, mirrored: bool) -> list[int]:
     return [lo + enc + x for x in xs]
 
 
-def draw_latch(cell: kdb.Cell, p: LatchParams, fault: str | None = None) -> LatchLayout:
+def draw_latch(cell: kdb.Cell, p: LatchParams) -> LatchLayout:
     """The latch with its ring, drawn into the empty `cell`; the diffusion's lower left corner at (0, 0)."""
     p = check(p)
     if not cell.bbox().empty():
@@ -227,9 +227,8 @@ def draw_latch(cell: kdb.Cell, p: LatchParams, fault: str | None = None) -> Latc
                 pen.box(kit.POLY, gx, -r("poly.8"), gx + l, row_y[1] + ya)
         xs = _row(lo, hi, mirrored=side == "B")
         licons[side] += xs
-        if not (fault == "cross_cut" and side == "B"):
-            for x in xs:
-                pen.box(kit.LICON, x, row_y[0], x + LC, row_y[1])
+        for x in xs:
+            pen.box(kit.LICON, x, row_y[0], x + LC, row_y[1])
     npc = r("npc.5")
     for side, row_y in (("A", bot), ("B", top)):
         xs = licons[side]
@@ -271,16 +270,10 @@ def draw_latch(cell: kdb.Cell, p: LatchParams, fault: str | None = None) -> Latc
     return LatchLayout(p, rails, s_rail, content, rl, tuple(gates), tuple(strips))
 
 
-FAULTS = {
-    "cross_cut": ("lvs", "side B's gate contacts are left out of the DA rail: the cross-coupling is cut, "
-                         "B's gates float"),
-}
-
-
-def draw(p: LatchParams, fault: str | None = None) -> kdb.Layout:
+def draw(p: LatchParams) -> kdb.Layout:
     p = check(p)
-    layout, top = new_top("latch", FAULTS, fault, cell_name(p))
-    draw_latch(top, p, fault)
+    layout, top = new_top(cell_name(p))
+    draw_latch(top, p)
     Pen(top, "latch").boundary()
     return layout
 
@@ -316,5 +309,5 @@ def characterize(p: LatchParams, views: dict[str, Path], run_dir: Path, kit_: ki
 GENERATOR = Generator(
     name="latch", params=LatchParams, check=check, cell_name=cell_name, schematic=schematic, draw=draw,
     ports=ports, what="cross-coupled pfet latch: two interdigitated sides on one source rail, in an n+ guard ring",
-    faults=FAULTS, rings=lambda p: True, sample=sample, characterize=characterize,
+    rings=lambda p: True, sample=sample, characterize=characterize,
 )

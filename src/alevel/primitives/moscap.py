@@ -253,14 +253,9 @@ def schematic(p: MoscapParams) -> h.Module:
 
 
 # --------------------------------------------------------------------------- layout
-FAULTS = {
-    "gate_open": ("lvs", "one active unit's gate rail is left off its row's gate line and met1: its gate floats"),
-}
-
-
-def draw(p: MoscapParams, fault: str | None = None) -> kdb.Layout:
+def draw(p: MoscapParams) -> kdb.Layout:
     p = check(p)
-    layout, top = new_top("moscap", FAULTS, fault, cell_name(p))
+    layout, top = new_top(cell_name(p))
     pen = Pen(top, "moscap")
     pl = place(p)
     unit = pl.unit
@@ -268,7 +263,6 @@ def draw(p: MoscapParams, fault: str | None = None) -> kdb.Layout:
     n_rows, n_cols = len(pl.ys), len(pl.xs)
     g, s, b = unit.g, unit.s, unit.b
     strips = (unit.dev.terminals["s"][1], unit.dev.terminals["d"][0])  # left, right
-    open_unit = (pl.active_rows[0], pl.active_cols[-1]) if fault == "gate_open" else None
 
     for i in range(n_rows):
         for j in range(n_cols):
@@ -309,9 +303,7 @@ def draw(p: MoscapParams, fault: str | None = None) -> kdb.Layout:
 
     # G: each active row's gate rails joined on li1, landed on met1, and the met1 run to the G spine
     for i in pl.active_rows:
-        cols = [j for j in pl.active_cols if (i, j) != open_unit]
-        if not cols:
-            continue
+        cols = list(pl.active_cols)
         rail = pl.box(i, pl.xs[cols[0]] + g.left, g.bottom, pl.xs[cols[-1]] + g.right, g.top)
         pen.box(kit.LI, *_xy(rail))
         m1 = land_met1(top, rail)
@@ -392,5 +384,5 @@ def characterize(params: MoscapParams, views: dict[str, Path], run_dir: Path, ki
 GENERATOR = Generator(
     name="moscap", params=MoscapParams, check=check, cell_name=cell_name, schematic=schematic, draw=draw,
     ports=ports, what="array of unit MOS capacitors: gates on G; sources, drains and body on B; optional dummies and ring",
-    faults=FAULTS, rings=lambda p: bool(p.ring), sample=sample, characterize=characterize,
+    rings=lambda p: bool(p.ring), sample=sample, characterize=characterize,
 )

@@ -102,6 +102,9 @@ def check(p: RingParams) -> RingParams:
     in_range(p.tap_w, geom.um(min_width()), WIDTH_MAX, "tap_w (um)")
     if not p.pin or not p.pin.isidentifier():
         raise RuleError(f"pin = {p.pin!r}: a port name is a letter followed by letters, digits or _")
+    if p.pin.lower() == "m1":
+        # the cell name of a li1-only ring pinned m1 would be that of a met1 ring pinned B (cell_name)
+        raise RuleError(f"pin = {p.pin!r}: a port name other than m1 (the cell's name marks a met1 ring with it)")
     return p
 
 
@@ -149,27 +152,23 @@ def _loop(pen: Pen, lay: kit.Layer, outer: kdb.Box, inner: kdb.Box) -> list[kdb.
 
 
 def _contacts(pen: Pen, lay: kit.Layer, size: int, space: int, inset: int, outer: kdb.Box,
-              inner: kdb.Box, skip: frozenset[int] = frozenset()) -> None:
+              inner: kdb.Box) -> None:
     """Rows of square contacts along each side of the loop outer-inner, at the rules' pitch, kept
-    `inset` off the inner corners; the sides in `skip` (0 bottom, 1 right, 2 top, 3 left) get none."""
+    `inset` off the inner corners."""
     band = (inner.left - outer.left)  # loop width (the same on every side)
     across = geom.row(size, space, band)
     along_x = geom.row(size, space, inner.width() - 2 * inset)
     along_y = geom.row(size, space, inner.height() - 2 * inset)
     for a in across:
-        for x in along_x:
-            if 0 not in skip:
-                pen.box(lay, inner.left + inset + x, outer.bottom + a, inner.left + inset + x + size, outer.bottom + a + size)
-            if 2 not in skip:
-                pen.box(lay, inner.left + inset + x, inner.top + a, inner.left + inset + x + size, inner.top + a + size)
-        for y in along_y:
-            if 3 not in skip:
-                pen.box(lay, outer.left + a, inner.bottom + inset + y, outer.left + a + size, inner.bottom + inset + y + size)
-            if 1 not in skip:
-                pen.box(lay, inner.right + a, inner.bottom + inset + y, inner.right + a + size, inner.bottom + inset + y + size)
+        for x in along_x:  # bottom, top
+            pen.box(lay, inner.left + inset + x, outer.bottom + a, inner.left + inset + x + size, outer.bottom + a + size)
+            pen.box(lay, inner.left + inset + x, inner.top + a, inner.left + inset + x + size, inner.top + a + size)
+        for y in along_y:  # left, right
+            pen.box(lay, outer.left + a, inner.bottom + inset + y, outer.left + a + size, inner.bottom + inset + y + size)
+            pen.box(lay, inner.right + a, inner.bottom + inset + y, inner.right + a + size, inner.bottom + inset + y + size)
 
 
-def draw_ring(cell: kdb.Cell, p: RingParams, content: kdb.Box | None = None, fault: str | None = None) -> RingLayout:
+def draw_ring(cell: kdb.Cell, p: RingParams, content: kdb.Box | None = None) -> RingLayout:
     """Draw the ring of `p` around `content` (dbu; default: the box (0, 0, content_w, content_h)) into `cell`."""
     check(p)
     pen = Pen(cell, "ring")
@@ -180,17 +179,16 @@ def draw_ring(cell: kdb.Cell, p: RingParams, content: kdb.Box | None = None, fau
     enc = r("licon.5c")  # tap beside the licon rows, across the ring
     li_in, li_out = inner.enlarged(enc, enc), outer.enlarged(-enc, -enc)
     m1_in, m1_out = li_in.enlarged(-r("m1.4"), -r("m1.4")), li_out.enlarged(r("m1.4"), r("m1.4"))
-    skip_side = frozenset({3}) if fault == "no_contacts_side" else frozenset()
 
     _loop(pen, kit.TAP, outer, inner)
     implant = kit.PSDM if p.kind == "p" else kit.NSDM
     imp = r("nsd.5a")
     _loop(pen, implant, outer.enlarged(imp, imp), content)
-    _contacts(pen, kit.LICON, r("licon.1"), r("licon.2"), r("licon.2"), li_out, li_in, skip_side)
+    _contacts(pen, kit.LICON, r("licon.1"), r("licon.2"), r("licon.2"), li_out, li_in)
     sides = _loop(pen, kit.LI, li_out, li_in)
     metal = kit.LI
     if p.met1:
-        _contacts(pen, kit.MCON, r("ct.1"), r("ct.2"), r("ct.2"), li_out, li_in, skip_side)
+        _contacts(pen, kit.MCON, r("ct.1"), r("ct.2"), r("ct.2"), li_out, li_in)
         sides = _loop(pen, kit.MET1, m1_out, m1_in)
         metal = kit.MET1
     extent = outer.enlarged(imp, imp)
@@ -198,34 +196,17 @@ def draw_ring(cell: kdb.Cell, p: RingParams, content: kdb.Box | None = None, fau
         nw = r("difftap.10")
         extent = outer.enlarged(nw, nw)
         pen.box(kit.NWELL, extent.left, extent.bottom, extent.right, extent.top)
-    if fault == "gap":
-        # cut every layer of the ring across its left side (the tap with its implant, li1, met1)
-        cut = kdb.Box(extent.left - 1, inner.center().y - GAP // 2, inner.left, inner.center().y + GAP // 2)
-        for lay in (kit.TAP, implant, kit.LICON, kit.LI, kit.MET1, kit.MCON):
-            region = kdb.Region(pen.shapes(lay)) - kdb.Region(cut)
-            pen.shapes(lay).clear()
-            pen.shapes(lay).insert(region)
     pin = sides[0]
     pen.pin(p.pin, pin, metal)
     return RingLayout(p, outer, inner, tuple(sides), pin, extent)
 
 
-GAP = r("difftap.3") + r("li.3")  # dbu: the planted gap, wide enough that nothing bridges it
-
-FAULTS = {
-    "removed": ("ringcheck", "the ring is left out: its content has no guard ring"),
-    "gap": ("ringcheck", "the ring is cut across its left side (tap, implant, contacts, li1, met1; an n "
-                         "ring's nwell stays): it is not closed"),
-    "no_contacts_side": ("ringcheck", "the left side has no licons (nor mcons): it is not contacted along every side"),
-}
-
-
-def draw(p: RingParams, fault: str | None = None) -> kdb.Layout:
+def draw(p: RingParams) -> kdb.Layout:
     """The ring around its probe device (centred in the content box), in a cell named cell_name(p)."""
     from .mos import add_pins, draw_mos
 
     p = check(p)
-    layout, top = new_top("ring", FAULTS, fault, cell_name(p))
+    layout, top = new_top(cell_name(p))
     spec = probe_device(p.kind)
     scratch = geom.new_layout()
     box = draw_mos(scratch.create_cell("probe"), spec).bbox
@@ -233,8 +214,7 @@ def draw(p: RingParams, fault: str | None = None) -> kdb.Layout:
     dx = geom.down(content.center().x - box.center().x)
     dy = geom.down(content.center().y - box.center().y)
     add_pins(top, draw_mos(top, spec, kdb.Trans(dx, dy)), {"d": "D", "g": "G", "s": "S"})
-    if fault != "removed":
-        draw_ring(top, p, content, fault=fault)
+    draw_ring(top, p, content)
     Pen(top, "ring").boundary()
     return layout
 
@@ -251,5 +231,5 @@ def sample(rng: random.Random) -> dict:
 GENERATOR = Generator(
     name="ring", params=RingParams, check=check, cell_name=cell_name, schematic=schematic, draw=draw,
     ports=ports, what="guard ring: p+ tap in the substrate or n+ tap in its nwell, around a content box",
-    faults=FAULTS, rings=lambda p: True, sample=sample,
+    rings=lambda p: True, sample=sample,
 )

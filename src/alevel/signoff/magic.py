@@ -4,6 +4,7 @@ from __future__ import annotations
 import re
 from collections import Counter
 from pathlib import Path
+from typing import Sequence
 
 from ..errors import ToolError
 from ..kit import Kit
@@ -16,14 +17,38 @@ def magic_drc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> DrcResult:
     gds = need_file(gds, "GDS")
     name = f"{cell}.magic_drc"
     out = run_magic("drc.tcl", {"gds": gds, "cell": cell}, run_dir, kit, name)
+    return parse_drc_log(out, cell, Path(run_dir).resolve() / f"{name}.log")
+
+
+_DRC_RULE = re.compile(r"ALEVEL_DRC_RULE ([0-9]+) (\S.*)$")
+_DRC_TOTAL = re.compile(r"ALEVEL_DRC_TOTAL ([0-9]+)\s*$")
+_RESULT_LINES = ("ALEVEL_END",)  # the other result lines drc.tcl prints, with nothing to read
+
+
+def parse_drc_log(lines: list[str], cell: str, log: Path) -> DrcResult:
+    """The count of drc.tcl's output lines (`magic_drc`'s log): one ALEVEL_DRC_RULE <boxes> <rule>
+    per rule broken and one ALEVEL_DRC_TOTAL <n>. Any result line that does not read exactly so is
+    an error, never a count of 0: a garbled number, a rule without its text, a second total, a
+    result line of another name, no total at all."""
     per_rule: Counter[str] = Counter()
     total = None
-    for line in out:
-        if m := re.match(r"ALEVEL_DRC_RULE (\d+) (.*)$", line):
-            per_rule[m.group(2).strip()] += int(m.group(1))
-        elif m := re.match(r"ALEVEL_DRC_TOTAL (\d+)", line):
+    for no, line in enumerate(lines, 1):
+        line = line.rstrip("\r\n")
+        if not line.startswith("ALEVEL_"):
+            continue
+        if m := _DRC_RULE.match(line):
+            boxes = int(m.group(1))
+            if boxes == 0:  # `drc listall why` names only rules with error boxes
+                raise ToolError(f"Magic DRC log {log} line {no}: rule {m.group(2).strip()!r} broken with 0 error boxes: "
+                                f"{line!r}")
+            per_rule[m.group(2).strip()] += boxes
+        elif m := _DRC_TOTAL.match(line):
+            if total is not None:
+                raise ToolError(f"Magic DRC log {log} line {no}: a second ALEVEL_DRC_TOTAL line ({line!r}) for {cell}")
             total = int(m.group(1))
-    log = Path(run_dir).resolve() / f"{name}.log"
+        elif line.strip() not in _RESULT_LINES:
+            raise ToolError(f"Magic DRC log {log} line {no}: cannot read the result line {line!r} for {cell} "
+                            "(drc.tcl prints ALEVEL_DRC_RULE <boxes> <rule> and ALEVEL_DRC_TOTAL <count>)")
     if total is None:
         raise ToolError(f"Magic DRC printed no ALEVEL_DRC_TOTAL line for {cell}; log {log}")
     # Magic's own count is in tiles, not boxes; any error it counts but does not list still fails.
@@ -32,18 +57,43 @@ def magic_drc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> DrcResult:
     return DrcResult(sum(per_rule.values()), sorted(per_rule.items()), log)
 
 
-def extract_lvs(gds: Path, cell: str, run_dir: Path, kit: Kit, schematic_spice: Path | None = None) -> Path:
-    """Extract `cell` for LVS into run_dir/<cell>.lvs.spice; with a schematic, in its port order."""
+def extract_lvs(gds: Path, cell: str, run_dir: Path, kit: Kit, ports: Sequence[str]) -> Path:
+    """Extract `cell` for LVS into run_dir/<cell>.lvs.spice, its ports in the declared order `ports`.
+
+    The order comes from the cell's declaration (its generator), never from the schematic under
+    test: Magic takes it from a port stub (`.subckt cell P1 P2 ...`) written into run_dir. The
+    LVS verdict then compares both `.subckt` lines with the same declaration."""
     gds = need_file(gds, "GDS")
-    schematic = need_file(schematic_spice, "schematic netlist") if schematic_spice else ""
+    ports = declared_order(ports, cell)
     run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{cell}.lvs.spice"
     out.unlink(missing_ok=True)  # a netlist left by an earlier run must not pass for this one
+    stub = run_dir / f"{cell}.ports.spice"
+    stub.write_text(f"* the declared port order of {cell}: Magic orders the extracted ports by it\n"
+                    f".subckt {cell} {' '.join(ports)}\n.ends\n")
     name = f"{cell}.extract_lvs"
-    run_magic("extract_lvs.tcl", {"gds": gds, "cell": cell, "out": out, "schematic": schematic},
-              run_dir, kit, name)
+    run_magic("extract_lvs.tcl", {"gds": gds, "cell": cell, "out": out, "ports": stub,
+                                  "port_names": " ".join(ports)}, run_dir, kit, name)
     _require_ports(out, cell, run_dir / f"{name}.log")
     return out
+
+
+def declared_order(ports: Sequence[str], cell: str) -> tuple[str, ...]:
+    """A declared port order, checked: at least one port, each one SPICE word, none twice (any case)."""
+    if isinstance(ports, str):  # "A B" or "A,B" would be taken letter by letter
+        raise ToolError(f"the port order of {cell} must be a sequence of names, not the string {ports!r}")
+    ports = tuple(ports)
+    if not ports:
+        raise ToolError(f"no declared port order for {cell}: LVS needs the cell's ports in their order")
+    bad = [p for p in ports if not isinstance(p, str) or not re.fullmatch(r"[A-Za-z_][\w\[\]<>.:]*", p)]
+    if bad:
+        raise ToolError(f"declared ports of {cell} include names that are not SPICE node names: {bad!r}")
+    lower = [p.lower() for p in ports]
+    twice = sorted({p for p in ports if lower.count(p.lower()) > 1})
+    if twice:
+        raise ToolError(f"declared ports of {cell} name a port twice (netgen ignores case): {', '.join(twice)}")
+    return ports
 
 
 def extract_rc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> Path:

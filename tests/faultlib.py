@@ -1,0 +1,289 @@
+"""The planted faults (tests/faults/<cell>/<name>.patch): each one a deliberate bug that a test applies
+to a COPY of the source tree, never a switch in the product. This module applies one, builds the
+damaged views from the copy, and runs on them the product's own check that must catch it.
+
+A fault file is a patch (`git apply`) whose first lines are a header, read here:
+
+    DELIBERATE TEST BUG: ...             (the first line says so, always)
+    fault: what the bug does
+    catch: <check>                        (one line per check that must catch it)
+
+and <check> is one of
+
+    lvs                   netgen LVS of the damaged layout against the product's (undamaged) schematic:
+                          caught when LVS reports a mismatch (a term: pins, port order, property
+                          errors, netlists do not match)
+    drc magic|klayout     the named deck on the damaged layout: caught when its count is above 0
+    ringcheck             `python -m alevel.signoff.ringcheck GDS CELL` on the damaged layout: exit 1
+    row ROW sch|rcx       ROW's bench at the specification's CI corners on the damaged schematic (sch)
+                          or on the R+C extraction of the damaged layout (rcx): caught when ROW fails
+                          at one corner at least, with its figure
+
+A catch is the check's own verdict. A patch that no longer applies, a copy that imports the product
+instead of itself, a tool that crashes, times out or writes no report: each is an ERROR of the fault's
+test, never a catch.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = Path(__file__).parent / "faults"
+MARK = "DELIBERATE TEST BUG"
+CHECKS = ("lvs", "drc", "ringcheck", "row")
+TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
+
+
+@dataclass(frozen=True)
+class Fault:
+    cell: str  # the cell of library.CELLS it damages
+    name: str  # the file's stem
+    path: Path
+    what: str
+    catches: tuple[tuple[str, ...], ...]  # ("lvs",), ("drc", "magic"), ("row", "delay", "sch"), ...
+
+    @property
+    def key(self) -> str:
+        return f"{self.cell}:{self.name}"
+
+    @property
+    def rel(self) -> str:
+        try:
+            return str(self.path.relative_to(ROOT))
+        except ValueError:  # a test's own case outside the tree
+            return str(self.path)
+
+
+@dataclass
+class Verdict:
+    """One check on one damaged copy: caught (the check's own failing verdict), or not, or an error."""
+
+    check: str
+    caught: bool = False
+    error: str | None = None
+    line: str = ""  # the check's verdict line
+
+    @property
+    def status(self) -> str:
+        return "ERROR" if self.error else ("CAUGHT" if self.caught else "NOT CAUGHT")
+
+
+@dataclass
+class Outcome:
+    fault: Fault
+    verdicts: list[Verdict] = field(default_factory=list)
+    error: str | None = None  # the damaged copy could not be built
+
+    @property
+    def caught(self) -> bool:
+        return self.error is None and bool(self.verdicts) and all(v.caught and not v.error for v in self.verdicts)
+
+    def lines(self) -> list[str]:
+        head = f"{self.fault.key:28s} {self.fault.rel}"
+        if self.error:
+            return [f"{head}\n    ERROR building the damaged copy: {self.error}"]
+        return [head] + [f"    {v.check:18s} {v.status}: {v.line or v.error}" for v in self.verdicts]
+
+
+# --------------------------------------------------------------------------- fault files
+def parse(path: Path) -> Fault:
+    """The header of one fault file; a file that does not say what it is, or names no check, is refused."""
+    lines = path.read_text().splitlines()
+    if not lines or MARK not in lines[0]:
+        raise ValueError(f"{path}: its first line must say it is a {MARK}")
+    what, catches = "", []
+    for line in lines:
+        if line.startswith(("diff --git", "--- ")):
+            break
+        if m := re.match(r"fault:\s*(.+)", line):
+            what = m.group(1).strip()
+        elif m := re.match(r"catch:\s*(.+)", line):
+            words = tuple(m.group(1).split())
+            ok = (words == ("lvs",) or words == ("ringcheck",) or (words[:1] == ("drc",) and len(words) == 2
+                  and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
+                  and words[2] in ("sch", "rcx")))
+            if not ok:
+                raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
+                                 "row ROW sch|rcx)")
+            catches.append(words)
+    if not what or not catches:
+        raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
+    return Fault(path.parent.name, path.stem, path, what, tuple(catches))
+
+
+def discover() -> list[Fault]:
+    return [parse(p) for p in sorted(FAULTS.glob("*/*.patch"))]
+
+
+def named(key: str) -> Fault:
+    """The fault file of "cell:name"."""
+    return parse(FAULTS / key.split(":")[0] / f"{key.split(':')[1]}.patch")
+
+
+# --------------------------------------------------------------------------- the damaged copy
+def copy_tree(dest: Path) -> Path:
+    """The source tree (src/) copied to dest/src: the patch's paths are relative to the repository."""
+    if dest.exists():
+        shutil.rmtree(dest)
+    shutil.copytree(ROOT / "src", dest / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    return dest
+
+
+def apply(fault: Fault, dest: Path) -> None:
+    """git apply the fault's patch to the copy in dest (not a repository: git applies it to the files)."""
+    r = subprocess.run(["git", "apply", "--verbose", str(fault.path)], cwd=dest, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, timeout=120)
+    if r.returncode != 0:
+        raise RuntimeError(f"the patch no longer applies to the source: {(r.stderr or r.stdout).strip()[-400:]}")
+
+
+VIEWS = textwrap.dedent("""
+    import json, sys
+    from pathlib import Path
+    import alevel
+    from alevel import flow, library
+    copy = Path(sys.argv[1]).resolve()
+    if copy not in Path(alevel.__file__).resolve().parents:
+        sys.exit(f"the damaged copy imported the product instead: {alevel.__file__}")
+    gen = library.generator(sys.argv[2])
+    sch, gds = flow.make_views(gen, gen.make(**json.loads(sys.argv[4])), Path(sys.argv[3]))
+    print("VIEWS", sch, gds)
+""")
+
+
+def damaged_views(fault: Fault, work: Path, values: dict | None = None) -> tuple[Path, Path]:
+    """Schematic netlist and GDS of one instance of the fault's cell (the default, or `values` for its
+    parameters), written by the patched copy."""
+    copy = copy_tree(work / "tree")
+    apply(fault, copy)
+    out = work / "views"
+    env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
+    args = [str(copy / "src"), fault.cell, str(out), json.dumps(values or {})]
+    r = subprocess.run([sys.executable, "-c", VIEWS, *args], cwd=work, env=env,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+    (work / "views.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^VIEWS (\S+) (\S+)$", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        raise RuntimeError(f"the damaged copy wrote no views (exit {r.returncode}): {(r.stderr or r.stdout)[-400:]}")
+    return Path(m.group(1)), Path(m.group(2))
+
+
+def nominal_views(cell: str, out: Path) -> tuple[Path, Path]:
+    """The product's own views of the cell's default instance (what the damaged layout is held against)."""
+    from alevel import flow, library
+
+    gen = library.generator(cell)
+    return flow.make_views(gen, gen.make(), out)
+
+
+# --------------------------------------------------------------------------- the checks
+def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], nominal: tuple[Path, Path],
+              work: Path, kit, jobs: int) -> Verdict:
+    """The product's check on the damaged views. Exceptions propagate: the caller makes them errors."""
+    from alevel import flow, library
+
+    gen = library.generator(fault.cell)
+    params = gen.make()
+    cell = gen.cell_name(params)
+    sch, gds = damaged
+    v = Verdict(" ".join(check))
+    kind = check[0]
+    if kind == "lvs":
+        r = flow.run_lvs(gds, nominal[0], cell, work / "lvs", kit, ports=gen.ports(params))
+        v.caught = not r["match"]
+        final = [l.strip() for l in r["summary"] if "Final result" in l or "Property errors" in l]
+        v.line = ("LVS FAILED: " + ", ".join(r["failed_terms"]) if v.caught else "LVS clean") + (
+            " | " + " | ".join(dict.fromkeys(final)) if final else "")
+        if v.caught and not r["failed_terms"]:
+            v.error = "LVS failed but named no term: an unreadable report is not a catch"
+    elif kind == "drc":
+        deck = check[1]
+        if deck == "magic":
+            from alevel.signoff import magic_drc as drc
+        else:
+            from alevel.signoff import klayout_drc as drc
+        r = drc(gds, cell, work / f"drc_{deck}", kit)
+        v.caught = r.count > 0
+        v.line = f"{deck} count {r.count}: " + "; ".join(f"{n} x {rule}" for rule, n in r.errors[:3])
+    elif kind == "ringcheck":
+        p = subprocess.run([sys.executable, "-m", "alevel.signoff.ringcheck", str(gds), cell], capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+        lines = [l for l in p.stdout.splitlines() if l.strip()]
+        if p.returncode not in (0, 1):
+            v.error = f"ring check exit {p.returncode}: {p.stderr.strip()[-300:]}"
+        v.caught = p.returncode == 1
+        fails = [l.strip() for l in lines if "FAIL:" in l]
+        v.line = f"exit {p.returncode}: " + (" | ".join(fails[:2] or lines[:1]) or "no output")
+    elif kind == "row":
+        v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)
+    else:
+        raise ValueError(f"unknown check {check}")
+    return v
+
+
+def row_fails(row: str, netlist: str, fault: Fault, sch: Path, gds: Path, work: Path, kit, jobs: int):
+    """ROW's bench at the CI corners on the damaged view; (caught, verdict line)."""
+    from alevel import spec as specmod
+    from alevel.benches import plan
+    from alevel.benches.common import Case
+    from alevel.signoff import extract_rc
+
+    sp = specmod.load_spec()
+    r = sp.row(row)
+    if netlist == "rcx":
+        from alevel import library
+
+        gen = library.generator(fault.cell)
+        view = extract_rc(gds, gen.cell_name(gen.make()), work / "pex", kit)
+    else:
+        view = sch
+    c = sp.conditions
+    cases = [Case(r.bench, corner, temp, f"fault:{fault.name}", view, vddl=c["vddl"], vddh=c["vddh"],
+                  load=sp.row("delay").extra["load"], drive=c["drive"]) for corner, temp in sp.ci_corners]
+    figs, _ = plan.figures(plan.run(cases, work / "runs", kit, jobs, sp), sp)
+    mine = [f for f in figs if f.row == row]
+    if not mine:
+        raise RuntimeError(f"the {r.bench} bench gave no figure of row {row!r} on the damaged view")
+    failing = [f for f in mine if f.pass_ is False]
+
+    def show(f):
+        val = "no value (the edge never came)" if f.value is None else f"{f.value:.4g} {f.unit}"
+        return f"{f.what or row} {f.corner}/{f.temp:g}C {val} against {f.limit:g}"
+
+    line = (f"row {row} FAILS at {len(failing)} of {len(mine)} figures: " + "; ".join(map(show, failing[:4]))
+            if failing else f"row {row} passes at every CI corner: " + "; ".join(map(show, mine[:4])))
+    return bool(failing), line
+
+
+def run_fault(fault: Fault, work: Path, kit, jobs: int = 1, nominal: dict | None = None) -> Outcome:
+    """Apply the fault to a copy, build its views and run every check it names."""
+    out = Outcome(fault)
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        damaged = damaged_views(fault, work)
+        nom = (nominal or {}).get(fault.cell) or nominal_views(fault.cell, work / "nominal")
+    except Exception as e:  # noqa: BLE001 - any failure to build the copy is this fault's error
+        out.error = f"{type(e).__name__}: {e}"
+        return out
+    for check in fault.catches:
+        try:
+            out.verdicts.append(run_check(check, fault, damaged, nom, work / "_".join(check), kit, jobs))
+        except Exception as e:  # noqa: BLE001 - a crash is an error of the test, never a catch
+            out.verdicts.append(Verdict(" ".join(check), error=f"{type(e).__name__}: {e}"))
+    return out
+
+
+def summary(outcomes: list[Outcome], seconds: float) -> str:
+    n = sum(o.caught for o in outcomes)
+    lines = [f"==== planted faults: {n} of {len(outcomes)} caught by every check each names, {seconds:.0f} s ===="]
+    for o in outcomes:
+        lines += o.lines()
+    return "\n".join(lines)

@@ -1,9 +1,10 @@
 # alevel
 
 SKY130 1.8 V analog blocks that a designer can tape out, each generated in Python and proven by
-sign-off. The first block is **ssls**, the single-supply level shifter (Khan, Wadhwa, Misri: IN from a
+sign-off. The first block is **ssls**, the single-supply level shifter of Khan, Wadhwa and Misri,
+"Reducing system complexity by using a single-supply logic-level shifter", Figure 7 (IN from a
 low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
-built from the library's own device primitive. The library's layout primitives (issue 7) are the
+built from the library's own device primitive. The library's layout primitives are the
 **guard ring** (with a ring check of our own), the **MOS-cap array** and the **cross-coupled pfet
 latch**: each one typed generator that makes its Hdl21 module and its layout from the same
 parameters, signed off by the same flow as the shifter. Every row of its table is benched with IN driven as
@@ -20,18 +21,26 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
             # datasheet -> build/ssls/datasheet.md (about an hour on 8 cores)
-make test   # the whole test suite, including CI's short form of the flow and the planted faults
+make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
+            # copy, LVS on damaged copies of every cell's schematic, the open-figures list
 ```
 
 Both create the project's own venv (`.venv`, pinned `hdl21==7.0.0`, `sky130-hdl21==7.0.0`) on first
 use. `.ci/run` installs any missing Debian package it uses and runs `make test`; it passes with an
 empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
 
-Besides: `make prims` signs off each primitive's default instance, its planted faults and 100 random
-parameter sets (seeded), each into `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
+Besides: `make prims` signs off each primitive's default instance and 100 random parameter sets
+(seeded), each into `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
 picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
 takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
-lists every cell, its parameters with their units and limits, and its planted faults).
+lists every cell and its parameters with their units and limits). Sign-off tools on any files:
+
+```sh
+python -m alevel.signoff.lvs GDS SCHEMATIC CELL     # exit 0 full match, 1 mismatch (the term named), 2 cannot run
+python -m alevel.signoff.ringcheck GDS CELL         # exit 0 every device group ringed, 1 what is missing, 2 bad input
+python -m alevel.spec check TABLE                   # exit 0 valid, 1 a limit eased or a fixed table changed, 2 unreadable
+python -m alevel.spec open                          # the open-figures list with its count
+```
 
 ## What `make ssls` writes (build/ssls/, never committed)
 
@@ -51,29 +60,32 @@ its plots).
 | kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
 | geometry helpers every generator uses: um/dbu, rules in dbu, grid snapping, layers, a pen that draws boxes and pins | `src/alevel/geom.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
-| what every generator offers (typed `@paramclass` parameters, check, schematic, layout, faults, sampler) | `src/alevel/primitives/base.py` |
+| what every generator offers (typed `@paramclass` parameters, check, schematic, layout, declared port order, sampler) | `src/alevel/primitives/base.py` |
 | layout primitives, each one generator: guard ring, MOS-cap array (+ its C-V bench `benches/moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `benches/latch_caps.*`) | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py` |
-| the cells the flow knows (primitives and blocks) | `src/alevel/library.py` |
+| the cells the flow knows (primitives and blocks), and each cell's declared port order | `src/alevel/library.py` |
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`) | `src/alevel/signoff/ringcheck.py` |
-| the level shifter: sizes and schematic / layout and planted layout faults | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
+| the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
 | benches: ngspice decks (`.sp`, each with its `.control` block) and their Python drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices` | `src/alevel/benches/` |
 | which bench runs where, figures and independent checks | `src/alevel/benches/plan.py` |
 | the hand analysis: its text, and each estimate computed from device-level numbers beside the simulation it predicts; MPC's C-V (`benches/cv.py`) and VC's leakage and capacitance (`benches/leak.py`) | `src/alevel/hand.py` |
 | the design window of MP3 and MPC (grids and bounding corners in `spec/ssls.toml` `[window]`) | `src/alevel/window.py` |
 | ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
-| sign-off: Magic Tcl scripts, netgen, KLayout deck drivers | `src/alevel/signoff/` |
-| the spec table as data, the checker, **the one open-figures list** | `src/alevel/spec/ssls.toml`, `spec/__init__.py`, `spec/open_figures.toml` |
+| sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
+| the spec table as data, its pinned copy, the checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/ssls.toml`, `ssls.pin.toml`, `spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` (`spec/primitives.py`) |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (`python -m alevel.flow --list`) | `src/alevel/flow.py` |
-| the shifter's own flow (benches, faults, open-list audit) and its datasheet | `src/alevel/cells/ssls_flow.py`, `ssls_datasheet.py` |
-| the primitives' sign-off: default instances, planted faults, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
+| the shifter's own flow (benches, open-list audit) and its datasheet | `src/alevel/cells/ssls_flow.py`, `ssls_datasheet.py` |
+| the primitives' sign-off: default instances, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
+| the planted faults: one patch file each, applied to a copy of the source by the tests (`tests/faultlib.py`, `tests/test_faults.py`) | `tests/faults/<cell>/` |
 | tests; inputs the project writes / files taken from elsewhere | `tests/`; `tests/cases/` / `tests/fixtures/` |
 
-## The primitives (issue 7)
+## The primitives
 
 Each is one generator (`primitives/<name>.py`): an Hdl21 `@paramclass` whose field descriptions give
 units and limits, `check` (refuses a parameter set before anything is drawn, naming the parameter and
 the rule or limit), the Hdl21 module and the klayout.db layout from the same parameter object (ports
-alike, pins on the pin purpose), planted layout faults and a seeded sampler for sweeps.
+alike, pins on the pin purpose, port order declared once) and a seeded sampler for sweeps. The limits
+their checks hold (below) and the sweep counts are the specification's, in their own table
+`src/alevel/spec/primitives.toml`, each with its unit, sense and reason.
 
 | primitive | what | its check of its own |
 |---|---|---|
@@ -88,19 +100,59 @@ to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow 
 that has rings. The last `make prims` (100 random instances each, 465 s on 6 workers): its gallery,
 pictures and counts are committed in `datasheets/prims/`.
 
+## Planted faults and damaged copies
+
+A planted fault is never a switch in the product: no generator, flow, bench or command line takes
+one. Each is a patch file in `tests/faults/<cell>/` whose first line says it is a deliberate test bug
+and whose header names the check that must catch it; `tests/test_faults.py` applies it with `git
+apply` to a copy of `src/`, has the copy draw the damaged views, and runs the product's check on them.
+A catch is that check's own failing verdict (the DRC deck's count, an LVS term, the ring check's exit
+1, a specification row's FAIL with its figure); a patch that no longer applies, a crash, a time-out or
+a missing report fails the test. The fixed list, run on every landing:
+
+| cell | fault | caught by |
+|---|---|---|
+| ssls | `mp3_strong`: MP3 as strong as MN3, schematic and layout | the delay row (schematic, CI corners); LVS (property errors) |
+| ssls | `open_mpc`: the hold capacitor's gate left off VC | LVS; the power-up row on the R+C extraction |
+| ssls | `short_out_outb`: OUT shorted to OUTB | LVS |
+| ssls | `spacing_cut`: met1 0.10 um from the VDDH rail | Magic drc(full) and the KLayout deck, each |
+| ring | `removed`, `gap`, `no_contacts_side` | the ring check |
+| latch | `cross_cut`: the cross-coupling cut | LVS |
+| moscap | `gate_open`: one unit's gate floating | LVS |
+
+The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
+ring. It stands in the open-figures list.
+
+LVS (`alevel.signoff.lvs`) holds every cell to the port order its generator declares (the order its
+benches and a parent use): the extraction takes that order, and a schematic or layout whose
+`.subckt` line differs fails, as do pins, devices and sizes (the kit's netgen setup holds W and L to
+its declared tolerance, read from the setup file). `tests/test_lvs.py` damages copies of every cell's
+schematic (ssls and each primitive's default instance): one device's W, and in another copy its L,
+just past the tolerance on both sides must fail, the same change just inside passes, and two ports
+swapped in the `.subckt` line fail. CI prints each damage with its verdict.
+
 ## The specification and the open-figures list
 
 `src/alevel/spec/ssls.toml` holds the brief's table: six binding rows and two stretch rows, each with
-the brief's figure beside the limit in force (a limit may be revised once, by a factor of 2 at most,
-with its reason). A test reads `../shared/BRIEF.md` and compares its numbers with the table. The
-table was confirmed at milestone 1 (issue 6): each row has its conditions written out and its
-verdict, and `tests/test_table_fixed.py` fails on any later change of a limit or a condition.
+the brief's figure beside the limit in force. No limit is ever eased against the brief's figure (a max
+row above it, a min row below it); a limit could only have been tightened, once, at the first
+milestone, by a factor of 2 at most, with its reason; none was. A test reads `../shared/BRIEF.md` and
+compares its numbers with the table. The table was confirmed and fixed at milestone 1: each row has
+its conditions written out and its verdict, and its pinned copy `spec/ssls.pin.toml` holds every
+limit and condition: `python -m alevel.spec check TABLE` (and every load of the table) refuses an
+eased limit, a changed fixed table, and a row whose source gives words ("held low") without the limit
+the pin holds (0.18 V, 10 % of VDDH).
 Under mismatch a binding row holds when the mean + 4.5 sigma of its samples meets the limit, judged
 where a corner has at least 30 samples (the full run; CI's 8 seeds are reported).
-Every binding figure not yet met or not yet benched stands in `src/alevel/spec/open_figures.toml`,
-which CI prints; the flow audits it against what was measured (a met row still listed is an error).
-An entry with `scope = "tail"` holds only the row's mismatch tails open: CI, whose 8 seeds gate no
-tail, can neither meet nor miss it; the full run must.
+The one open-figures list, `src/alevel/spec/open_figures.toml`, holds the whole brief: every binding
+figure not yet met or not yet benched, and every primitive, block and planted fault of the brief
+(`spec/brief_inventory.toml`) not yet built. CI prints it with its count at the end of every run. It
+is audited: the flow against what it measured (a met row still listed is an error), the library
+against the inventory (a built primitive or block still listed, or one neither built nor listed, is
+an error), the tests' fault runner against the faults it caught. An entry with `scope = "tail"` holds
+only the row's mismatch tails open: CI, whose 8 seeds gate no tail, can neither meet nor miss it; the
+full run must. An entry may carry a recorded draw of other mismatch seeds (the delay row's tail): a
+random draw is a score, not a gate, and the entry stands until the draw's figures meet the limit.
 
 ## Packages
 
