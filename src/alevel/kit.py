@@ -13,6 +13,12 @@ from pathlib import Path
 from .errors import KitError, RuleError
 
 KNOWN_KITS = ("sky130A",)
+# The only devices the brief allows in the 1.8 V blocks; the benches load their models alone.
+CORE_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+# The kit's corner sections the benches use (combined/sky130.lib.spice), without and with per-device
+# mismatch (*_mm: MC_MM_SWITCH=1, each instance draws its own offset).
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+MC_CORNERS = tuple(f"{c}_mm" for c in CORNERS)
 
 
 @dataclass(frozen=True)
@@ -25,9 +31,17 @@ class Kit:
         return self.root / "libs.tech"
 
     @property
-    def spice_lib(self) -> Path:
+    def spice_lib_full(self) -> Path:
         # The combined (continuous) model set: newer and about 4x faster to load (KIT_NOTES).
         return self.tech / "combined" / "sky130.lib.spice"
+
+    @property
+    def spice_lib(self) -> Path:
+        """What every bench loads: the combined set cut down to CORE_DEVICES (alevel.models), the
+        same models and the same numbers in about a hundredth of the loading time."""
+        from .models import core_library
+
+        return core_library(self.spice_lib_full, CORE_DEVICES, CORNERS + MC_CORNERS)
 
     @property
     def magicrc(self) -> Path:
@@ -51,7 +65,7 @@ class Kit:
 
     def files(self) -> dict[str, Path]:
         return {
-            "spice_lib": self.spice_lib,
+            "spice_lib": self.spice_lib_full,
             "magicrc": self.magicrc,
             "magic_tech": self.magic_tech,
             "netgen_setup": self.netgen_setup,

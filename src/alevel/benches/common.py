@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import AlevelError, ToolError
-from ..kit import Kit
+from ..kit import CORNERS, MC_CORNERS, Kit  # the kit's corner sections, named once in kit.py
 from ..signoff import subckt_ports
 
 HERE = Path(__file__).parent
@@ -26,9 +26,6 @@ DRIVES: dict[str, float | None] = {"1x": 1.0, "2x": 2.0, "ideal": None}
 NETLISTS = ("sch", "rcx")
 # bench net of each ssls port; the extracted netlist orders its ports differently (KIT_NOTES)
 BENCH_NETS = {"in": "in", "out": "out", "vddh": "vddh", "vss": "vss"}
-# the kit's corner sections (combined/sky130.lib.spice), with and without per-device mismatch
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-MC_CORNERS = tuple(f"{c}_mm" for c in CORNERS)
 
 
 @dataclass(frozen=True)

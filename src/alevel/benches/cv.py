@@ -88,7 +88,7 @@ def _model_facts(models_fet: Path, kind: str) -> ModelFacts:
 
 
 def model_facts(kit: Kit, kind: str = "p") -> ModelFacts:
-    return _model_facts(kit.spice_lib.parent / "continuous" / "models_fet.spice", kind)
+    return _model_facts(kit.spice_lib_full.parent / "continuous" / "models_fet.spice", kind)
 
 
 def cox_area(spec: MosSpec, kit: Kit) -> float:

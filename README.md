@@ -58,6 +58,7 @@ its plots).
 | what | where |
 |---|---|
 | kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
+| the kit's model library cut down to nfet_01v8 / pfet_01v8 (the same models verbatim, ~0.1 s to load instead of ~9 s; `tests/test_models.py` holds every corner section to the full library's numbers) | `src/alevel/models.py` |
 | geometry helpers every generator uses: um/dbu, rules in dbu, grid snapping, layers, a pen that draws boxes and pins | `src/alevel/geom.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
 | what every generator offers (typed `@paramclass` parameters, check, schematic, layout, declared port order, sampler) | `src/alevel/primitives/base.py` |
