@@ -20,7 +20,8 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (about an hour on 8 cores)
+            # datasheet -> build/ssls/datasheet.md (4631 s on 6 cores at its last run, before the
+            # benches loaded the cut-down model library, which halved CI's short form)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
 ```
