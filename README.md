@@ -20,8 +20,7 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (4631 s on 6 cores at its last run, before the
-            # benches loaded the cut-down model library, which halved CI's short form)
+            # datasheet -> build/ssls/datasheet.md (3576 s on 8 cores at its last run, commit 1b4690d)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
 ```
@@ -51,8 +50,9 @@ per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch
 `runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
 check), `summary.txt` and `datasheet.md` with its plots. `make ssls` prints its wall time and the
 number of simulations it runs at a time (the cores it may use: `taskset` limits it), one ngspice
-thread each. The datasheet of the last full run is committed in `datasheets/ssls/` (Markdown and
-its plots).
+thread each. The datasheet of the last full run (`make ssls` at commit 1b4690d: 15 PVT points, 200 /
+50 mismatch seeds per bounding corner, 3576 s on 8 cores) is committed in `datasheets/ssls/` (Markdown
+and its plots).
 
 ## Where things are
 
