@@ -232,11 +232,12 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
 def row_fails(row: str, netlist: str, fault: Fault, sch: Path, gds: Path, work: Path, kit, jobs: int):
     """ROW's bench at the CI corners on the damaged view; (caught, verdict line)."""
     from alevel import spec as specmod
-    from alevel.benches import plan
-    from alevel.benches.common import Case
+    from alevel.blocks.ssls.benches import plan
+    from alevel.blocks.ssls.benches.common import Case
+    from alevel.blocks.ssls import TABLE as SSLS_TABLE
     from alevel.signoff import extract_rc
 
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     r = sp.row(row)
     if netlist == "rcx":
         from alevel import library

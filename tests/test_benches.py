@@ -11,11 +11,14 @@ import numpy as np
 import pytest
 
 from alevel import spec as specmod
-from alevel.benches import common, delay, held, pattern, plan, static
-from alevel.benches.common import Case
+from alevel.blocks.ssls.benches import common, delay, held, pattern, plan, static
+from alevel.blocks.ssls.benches.common import Case
 from alevel.errors import AlevelError
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
 
 from conftest import ROOT
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 DUT = Path("ssls.sch.spice")
 
@@ -40,7 +43,7 @@ def test_seed_needs_a_mismatch_corner():
 
 
 def test_unknown_bench_names_the_benches():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     with pytest.raises(AlevelError, match="unknown bench 'eye'.*delay, static, pattern, powerup, hold"):
         plan.cases(sp, {"sch": DUT}, short=True, benches=("eye",))
     with pytest.raises(AlevelError, match="unknown bench 'eye'"):
@@ -89,12 +92,12 @@ def test_drive_lines(drive):
 
 def test_drive_subckt_is_the_specs_1x_inverter():
     """The drive's sizes in drive.sp are the spec's (conditions drive_1x: nfet 0.65, pfet 1.0, L 0.15)."""
-    d = specmod.load_spec().conditions["drive_1x"]
+    d = specmod.load_spec(SSLS_TABLE).conditions["drive_1x"]
     text = common.DRIVE_LIB.read_text()
     assert f"sky130_fd_pr__pfet_01v8 w={{{d['pfet_w']:.1f}*k}} l={d['l']:g}" in text
     assert f"sky130_fd_pr__nfet_01v8 w={{{d['nfet_w']:g}*k}} l={d['l']:g}" in text
     assert common.DRIVES == {"1x": 1.0, "2x": 2.0, "ideal": None}
-    assert specmod.load_spec().conditions["drives"] == list(common.DRIVES)
+    assert specmod.load_spec(SSLS_TABLE).conditions["drives"] == list(common.DRIVES)
 
 
 # --------------------------------------------------------------------------- the pattern
@@ -105,11 +108,11 @@ def test_prbs7_has_period_127_and_64_ones():
 
 
 def test_pattern_matches_the_spec_row():
-    row = specmod.load_spec().row("pattern")
+    row = specmod.load_spec(SSLS_TABLE).row("pattern")
     assert list(pattern.LEVELS) == row.extra["levels"] and pattern.BITS_PER_LEVEL == row.extra["bits_per_level"]
     assert pattern.RATE == row.extra["rate"]
     assert (min(pattern.LEVELS), max(pattern.LEVELS)) == tuple(row.extra["vddl"])
-    c = specmod.load_spec().conditions
+    c = specmod.load_spec(SSLS_TABLE).conditions
     assert (pattern.HIGH, pattern.LOW) == (c["logic_high"], c["logic_low"])
 
 
@@ -185,7 +188,7 @@ def test_static_op_floor_just_past_both_sides():
 
 def test_static_figures_are_magnitudes():
     """A current out of the pin counts as much as one into it: -101 nA fails the 100 nA row."""
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     r = static.StaticResult(Case("static", "ff", 125, "sch", DUT), {
         "ivddh_high": 99e-9, "ivddh_low": -101e-9, "iin_high": -99e-9, "iin_low": 101e-9,
         "out_high": 1.8, "out_low": 0.0})
@@ -204,13 +207,13 @@ def test_static_windows_must_hold_their_states(out_high, out_low, ok):
     r = static.StaticResult(Case("static", "tt", 27, "sch", DUT), {
         "ivddh_high": 1e-11, "ivddh_low": 1e-11, "iin_high": 1e-12, "iin_low": -1e-12,
         "out_high": out_high, "out_low": out_low})
-    (state,) = [c for c in plan.figures([r], specmod.load_spec())[1] if c["pairing"] == "state"]
+    (state,) = [c for c in plan.figures([r], specmod.load_spec(SSLS_TABLE))[1] if c["pairing"] == "state"]
     assert state["agree"] is ok
 
 
 @pytest.mark.parametrize("bench", ["powerup", "hold"])
 def test_edges_after_the_held_period_are_held_against_the_delay_limit(bench):
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     lim = sp.row("delay").limit
     for rise, fall, ok in ((lim * 0.999, lim, True), (lim * 1.001, lim * 0.5, False), (lim * 0.5, None, False)):
         r = held.HeldResult(Case(bench, "tt", 125, "sch", DUT), {"out_max": 0.01, "tplh": rise, "tphl": fall}, None)
@@ -222,7 +225,7 @@ def test_edges_after_the_held_period_are_held_against_the_delay_limit(bench):
 
 @pytest.mark.parametrize("bench", ["powerup", "hold"])
 def test_held_level_gate_both_sides(bench):
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     lim = sp.row(bench).limit
     for v, ok in ((lim * 0.999, True), (lim, True), (lim * 1.001, False), (None, False)):
         r = held.HeldResult(Case(bench, "tt", 27, "sch", DUT), {"out_max": v, "tplh": 1e-10, "tphl": 1e-10}, None)
@@ -231,7 +234,7 @@ def test_held_level_gate_both_sides(bench):
 
 
 def test_held_benches_match_the_spec_rows():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     assert held.RAMP == sp.row("powerup").extra["ramp"] and held.AFTER == sp.row("powerup").extra["after"]
     assert held.DURATION == sp.row("hold").extra["duration"]
     assert (static.SETTLE, static.WINDOW) == (sp.row("static_current").extra["settle"], sp.row("static_current").extra["window"])
@@ -241,7 +244,7 @@ def test_held_benches_match_the_spec_rows():
 def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
     """The delay~pattern check pairs rise with rise; rise and fall swapped in either is caught
     as soon as they differ by more than the tolerance."""
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     case = Case("delay", "tt", 27, "sch", DUT)
     d = delay.DelayResult(case, {"tplh": 300e-12, "tphl": 400e-12}, {"vl_read": 1.2, "in_high": 1.2, "out_high": 1.8}, None)
     edges = [pattern.Edge(1, True, 1.2, 300e-12), pattern.Edge(2, False, 1.2, 400e-12)]
@@ -264,7 +267,7 @@ def test_delay_and_pattern_edges_pair_up_and_a_swap_is_caught():
     (1.0, {"vl_read": 1.2, "in_high": 1.0, "out_high": 1.8}, ["vl_read"]),
 ])
 def test_level_read_back(vddl, levels, bad):
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     d = delay.DelayResult(Case("delay", "tt", 27, "sch", DUT, vddl=vddl), {"tplh": 3e-10, "tphl": 3e-10}, levels, None)
     _, cross = plan.figures([d], sp)
     assert sorted(c["what"].split()[0] for c in cross if c["pairing"] == "level" and not c["agree"]) == sorted(bad)
@@ -283,7 +286,7 @@ def test_record_keeps_the_case_and_every_measure():
 
 
 def test_ci_plan_covers_every_row_on_both_netlists():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     views = {"sch": Path("a"), "rcx": Path("b")}
     cs = plan.cases(sp, views, short=True)
     for bench in plan.BENCHES:
@@ -313,11 +316,11 @@ def test_ci_plan_covers_every_row_on_both_netlists():
 
 def test_deck_names_every_value(tmp_path, kit):
     """Each deck renders with a real DUT (no $placeholder left) and says what drives IN."""
-    from alevel.cells import ssls
+    from alevel.blocks.ssls import schematic as ssls
 
     sch = tmp_path / "ssls.sch.spice"
     ssls.write_schematic(sch)
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     decks = {
         "delay": delay.deck(Case("delay", "ss_mm", -40, "sch", sch, seed=3), kit),
         "static": static.deck(Case("static", "ff", 125, "sch", sch), kit),

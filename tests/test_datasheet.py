@@ -2,12 +2,15 @@
 from __future__ import annotations
 
 from alevel import spec as specmod
-from alevel.cells.ssls_datasheet import write_datasheet
-from alevel.cells.ssls_flow import Report
+from alevel.blocks.ssls.datasheet import write_datasheet
+from alevel.blocks.ssls.flow import SslsReport as Report
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 
 def test_missing_waveform_is_a_problem(tmp_path):
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     rep = Report("ssls", tmp_path, True, jobs=2)
     f = specmod.Figure("delay", 3e-10, "s", None, "tt", 27, 1.2, "sch", "rise")
     rep.figures = specmod.check([f], sp)
@@ -25,10 +28,10 @@ def test_report_reads_back_from_results_json(tmp_path):
     import pytest
 
     from alevel.errors import AlevelError
-    from alevel.cells.ssls_flow import load_report
-    from alevel.hand import Estimate
+    from alevel.blocks.ssls.flow import load_report
+    from alevel.blocks.ssls.hand import Estimate
 
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     rep = Report("ssls", tmp_path, False, jobs=3, bbox_um=(1.0, 2.0), area_um2=2.0)
     rep.figures = specmod.check([specmod.Figure("delay", 3e-10, "s", None, "tt", 27, 1.2, "rcx", "fall",
                                                 extra={"tail": True})], sp)

@@ -13,6 +13,10 @@ import pytest
 import faultlib
 from conftest import CI_FAULTS, ci_jobs
 
+from alevel.blocks.ssls import TABLE as SSLS_TABLE
+
+PART = "planted faults"  # where CI counts this file's time (conftest)
+
 # The fixed list: every fault of every design. A file removed, renamed or added without its entry
 # here fails, so nothing that gates is chosen by count or chance.
 EXPECTED = {
@@ -169,12 +173,12 @@ def test_the_open_list_holds_every_brief_fault_not_caught_and_no_caught_one(plan
     from alevel import spec as specmod
 
     caught = {k: o.caught for k, o in planted.items()}
-    assert specmod.audit_open(specmod.load_spec(), specmod.load_open(), None, caught) == []
+    assert specmod.audit_open(specmod.load_spec(SSLS_TABLE), specmod.load_open(), None, caught) == []
     # the same audit bites when a caught fault is listed, and when one is neither caught nor listed
     items = specmod.load_open()
     listed = [o for o in items if o.key.startswith("fault:")]
     assert listed, "the brief's guard-ring fault on ssls is not built: it must be listed"
-    probs = specmod.audit_open(specmod.load_spec(), items, None, {**caught, listed[0].key[6:]: True})
+    probs = specmod.audit_open(specmod.load_spec(SSLS_TABLE), items, None, {**caught, listed[0].key[6:]: True})
     assert any(listed[0].key[6:] in p for p in probs), probs
-    probs = specmod.audit_open(specmod.load_spec(), items, None, {**caught, "ssls:open_mpc": False})
+    probs = specmod.audit_open(specmod.load_spec(SSLS_TABLE), items, None, {**caught, "ssls:open_mpc": False})
     assert any("open_mpc" in p for p in probs), probs

@@ -12,7 +12,10 @@ import json
 import pytest
 
 from alevel import spec as specmod
-from alevel.benches import plan
+from alevel.blocks.ssls.benches import plan
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 
 @pytest.fixture(scope="module")
@@ -22,7 +25,7 @@ def rep(ci_report):
 
 @pytest.fixture(scope="module")
 def sp():
-    return specmod.load_spec()
+    return specmod.load_spec(SSLS_TABLE)
 
 
 def test_drc_zero_on_both_decks(rep):
@@ -169,7 +172,7 @@ def test_hand_analysis_estimates_each_figure_within_a_factor_of_two(rep):
 
 
 def test_short_design_window_holds_the_chosen_point_and_its_neighbours(rep, sp):
-    from alevel import window
+    from alevel.blocks.ssls import window
 
     pts = {(o["panel"], o["x"], o["y"]): o["failed"] for o in rep.window}
     for panel in window.PANELS:

@@ -16,6 +16,8 @@ import faultlib
 from alevel import flow, library
 from alevel.errors import AlevelError, RuleError
 
+PART = "primitives (all)"  # where CI counts this file's time (conftest)
+
 
 def test_unknown_cell_lists_the_known_ones(capsys):
     assert flow.main(["nocell"]) == 2

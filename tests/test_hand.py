@@ -6,9 +6,12 @@ import statistics
 
 import pytest
 
-from alevel import hand
+from alevel.blocks.ssls import hand
 from alevel import spec as specmod
-from alevel.benches import devices, plan
+from alevel.blocks.ssls.benches import devices, plan
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 
 @pytest.mark.parametrize("est, sim, ok", [
@@ -50,7 +53,7 @@ def test_rail_current_counts_the_nodes_held_to_the_rail():
 
 
 def test_mismatch_tail_gates_only_with_enough_samples():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     n_gate, k = sp.conditions["mc_gate_samples"], sp.conditions["mc_sigmas"]
 
     def group(n, values=None):
@@ -77,7 +80,7 @@ def test_mismatch_tail_gates_only_with_enough_samples():
 
 
 def test_vc_recharge_check_bites_just_past_one_bit():
-    from alevel.benches import pattern
+    from alevel.blocks.ssls.benches import pattern
 
     tb = pattern.TBIT
     assert plan.recharged([0.5 * tb, tb])
@@ -91,7 +94,7 @@ def test_vc_settle_reads_the_waveform():
     only while IN is high; the time counted is IN-high time."""
     import numpy as np
 
-    from alevel.benches import pattern
+    from alevel.blocks.ssls.benches import pattern
 
     b = pattern.bits()
     t = np.arange(0, pattern.t_stop(), 20e-12)
@@ -115,8 +118,8 @@ def test_vc_settle_reads_the_waveform():
 def test_the_slowest_mismatch_sample_of_each_group_is_checked():
     from pathlib import Path
 
-    from alevel.benches.common import Case
-    from alevel.benches.delay import DelayResult
+    from alevel.blocks.ssls.benches.common import Case
+    from alevel.blocks.ssls.benches.delay import DelayResult
 
     def res(seed, rise, fall, corner="fs_mm", nl="rcx", bench="delay"):
         return DelayResult(Case(bench, corner, -40, nl, Path("x"), seed=seed), {"tplh": rise, "tphl": fall}, {}, Path("r"))
@@ -146,7 +149,7 @@ def _rep(short: bool, **kw):
 def test_every_planned_estimate_stands_when_its_numbers_and_runs_are_missing(short):
     """Nothing measured at all: every estimate is still in the list, None where a number is missing,
     and none agrees (the flow turns each into a problem)."""
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     es = hand.estimates(_rep(short), sp)
     assert {e.key for e in es} == SHORT_ESTIMATES | (set() if short else {"vc_powerup_sf"})
     assert len(es) == len({e.key for e in es})
@@ -165,9 +168,9 @@ def _run_record(bench, corner, temp, **meas) -> dict:
 
 
 def test_an_estimate_whose_run_is_missing_disagrees_and_says_so():
-    from alevel.benches import held
+    from alevel.blocks.ssls.benches import held
 
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     drift = 1e-13 * held.DURATION / 2e-14  # the leakage x 100 us / C_VC of _holdnode()
     keys = ("droop_ff", "droop_ss", "vc_powerup_ss", "vc_powerup_ff")
     # the hand numbers are there, the bench runs are not
@@ -188,7 +191,7 @@ def test_an_estimate_whose_run_is_missing_disagrees_and_says_so():
 
 
 def test_an_estimate_that_cannot_be_computed_stays_beside_its_run():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     runs = [_run_record("static", "ff", 125, ivddh_high=1e-10, ivddh_low=1e-10, iin_high=1e-11, iin_low=1e-11)]
     es = hand.static_estimates(_rep(True, runs=runs), sp)
     assert len(es) == 4 and all(e.estimate is None and e.simulated is not None and not e.agrees for e in es)

@@ -7,10 +7,12 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from alevel.benches import cv, leak
-from alevel.cells import ssls
+from alevel.blocks.ssls.benches import cv, leak
+from alevel.blocks.ssls import schematic as ssls
 from alevel.errors import AlevelError
 from alevel.primitives.mos import MosSpec
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 CORNER, TEMP = "ff", 125  # the hold row's leakiest corner
 

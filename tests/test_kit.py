@@ -54,7 +54,7 @@ def test_flow_without_a_kit_says_why_and_writes_nothing(tmp_path, monkeypatch, c
 
 
 def test_sizes_name_their_devices():
-    from alevel.cells import ssls
+    from alevel.blocks.ssls import schematic as ssls
     from alevel.errors import AlevelError
     from alevel.primitives.mos import MosSpec
 

@@ -18,11 +18,13 @@ import pytest
 
 import faultlib
 from alevel import geom, kit as kitmod
-from alevel.benches import latch_caps
-from alevel.benches.latch_caps import CAP_MATCH_MAX, METHODS_AGREE
+from alevel.primitives import latch_caps
+from alevel.primitives.latch_caps import CAP_MATCH_MAX, METHODS_AGREE
 from alevel.errors import AlevelError, RuleError
 from alevel.primitives import latch
 from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
+
+PART = "primitive latch"  # where CI counts this file's time (conftest)
 
 GEN = latch.GENERATOR
 

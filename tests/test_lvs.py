@@ -49,6 +49,8 @@ from alevel.signoff.results import LvsResult
 
 from conftest import CASES, CI_LVS, ROOT  # noqa: E402  (the session's `kit` fixture comes from conftest too)
 
+PART = "LVS damages"  # where CI counts this file's time (conftest)
+
 PROPERTY = "property errors (sizes)"
 ORDER = "port order"
 PASS = "LVS clean"

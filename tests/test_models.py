@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from alevel import kit as K
-from alevel import models, ngspice
+from alevel import models
+from alevel.sim import ngspice
 from alevel.errors import KitError, ToolError
 
 from conftest import ci_jobs

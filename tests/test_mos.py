@@ -18,6 +18,8 @@ from alevel.errors import AlevelError, RuleError
 from alevel.primitives.mos import MosSpec, add_pins, draw_mos, hdl21_module, land_met1
 from alevel.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs
 
+PART = "primitive mos (device)"  # where CI counts this file's time (conftest)
+
 
 @pytest.fixture(scope="module")
 def kit_files():

@@ -17,13 +17,16 @@ import pytest
 
 import faultlib
 from alevel import geom, kit as K
-from alevel.benches import cv, moscap_cv
+from alevel.blocks.ssls.benches import cv
+from alevel.primitives import moscap_cv
 from alevel.errors import AlevelError, RuleError, ToolError
 from alevel.primitives import moscap
 from alevel.primitives import ring as ring_mod
 from alevel.primitives.base import Characterization
 from alevel.primitives.mos import MosSpec
 from alevel.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs
+
+PART = "primitive moscap"  # where CI counts this file's time (conftest)
 
 G = moscap.GENERATOR
 

@@ -2,12 +2,14 @@
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from alevel import ngspice
-from alevel.benches.delay import crossing
+from alevel.sim import ngspice
+from alevel.blocks.ssls.benches import delay
+from alevel.blocks.ssls.benches.delay import crossing
 from alevel.errors import ToolError
 
 from conftest import CASES
@@ -67,4 +69,4 @@ def test_truncated_raw_is_refused(tmp_path, kit):
 
 def test_deck_template_needs_every_value():
     with pytest.raises(ToolError, match=r"needs a value for \$"):
-        ngspice.render("delay.sp", lib="x")
+        ngspice.render(Path(delay.__file__).with_name("delay.sp"), lib="x")

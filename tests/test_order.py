@@ -21,14 +21,16 @@ import pytest
 from alevel import flow
 from alevel import kit as K
 from alevel import spec as specmod
-from alevel import window as wmod
-from alevel.benches import cv, held, latch_caps, moscap_cv, pattern, plan, static
-from alevel.benches.common import Case
-from alevel.benches.delay import DelayResult
-from alevel.cells import ssls_datasheet as ds
+from alevel.blocks.ssls import window as wmod
+from alevel.blocks.ssls.benches import cv, held, pattern, plan, static
+from alevel.primitives import latch_caps, moscap_cv
+from alevel.blocks.ssls.benches.common import Case
+from alevel.blocks.ssls.benches.delay import DelayResult
+from alevel.blocks.ssls import datasheet as ds
 from alevel.primitives import mos
 from alevel.primitives.base import Generator
 from alevel.spec import Figure
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
 
 DUT = Path("ssls.sch.spice")
 PAST, INSIDE = 1.001, 0.999  # just past / just inside a max limit (a min limit: the reverse)
@@ -36,7 +38,7 @@ PAST, INSIDE = 1.001, 0.999  # just past / just inside a max limit (a min limit:
 
 @pytest.fixture(scope="module")
 def sp():
-    return specmod.load_spec()
+    return specmod.load_spec(SSLS_TABLE)
 
 
 def with_sense(sp: specmod.Spec, row_id: str, sense: str) -> specmod.Spec:
@@ -316,7 +318,7 @@ def test_window_worst_in_both_orders(sp):
 
 
 def test_window_nearness_sides():
-    row = specmod.load_spec().row("delay")
+    row = specmod.load_spec(SSLS_TABLE).row("delay")
     assert wmod.nearness(1.001e-9, row) > 1 > wmod.nearness(0.999e-9, row)
     low = replace(row, sense="min")
     assert wmod.nearness(0.999e-9, low) > 1 > wmod.nearness(1.001e-9, low)
@@ -386,7 +388,7 @@ def test_datasheet_widest_gaps_in_both_orders():
         main[big] *= 1.03
         main[small] *= 1.01
         rep = SimpleNamespace(runs=[run("main", **main), run("check", **base)])
-        (line,) = [l for l in ds.static_table(rep, specmod.load_spec()) if l.startswith("| tt |")]
+        (line,) = [l for l in ds.static_table(rep, specmod.load_spec(SSLS_TABLE)) if l.startswith("| tt |")]
         assert line.rstrip().endswith("| 3.0% |"), line
     for order in ((1.01, 1.03, 1.02), (1.03, 1.02, 1.01)):
         rep = SimpleNamespace(crosscheck=[{"pairing": "delay~gear", "what": "x", "value": v * 1e-9, "check": 1e-9,
@@ -396,9 +398,9 @@ def test_datasheet_widest_gaps_in_both_orders():
 
 
 def test_datasheet_largest_duty_cycle_distortion_in_both_orders(tmp_path):
-    from alevel.cells.ssls_flow import Report
+    from alevel.blocks.ssls.flow import SslsReport as Report
 
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     for vals in ((20e-12, -70e-12, 50e-12), (50e-12, -70e-12, 20e-12)):
         rep = Report("ssls", tmp_path, True, jobs=1)
         rep.figures = specmod.check([fig("dcd", v, c, 27, "sch", "rise-fall") for v, c in zip(vals, ("tt", "ss", "ff"))], sp)
@@ -408,10 +410,10 @@ def test_datasheet_largest_duty_cycle_distortion_in_both_orders(tmp_path):
 
 def test_hand_largest_leakage_paths_in_both_orders():
     """The static estimates name the three largest paths by magnitude, largest first."""
-    from alevel import hand
-    from alevel.benches import devices
+    from alevel.blocks.ssls import hand
+    from alevel.blocks.ssls.benches import devices
 
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
 
     def state(currents):
         return {n: {"i": {t: currents.get(n, {}).get(t, 0.0) for t in devices.TERMINALS}, "c": {}}

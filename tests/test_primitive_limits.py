@@ -8,6 +8,8 @@ import pytest
 from alevel.errors import SpecError
 from alevel.spec import primitives as pl
 
+PART = "primitives (all)"  # where CI counts this file's time (conftest)
+
 GOOD = '''[latch.cap_match_max]
 limit = 0.05
 unit = "1"

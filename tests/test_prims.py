@@ -12,6 +12,9 @@ from pathlib import Path
 import pytest
 
 from alevel import library, prims
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "primitives (all)"  # where CI counts this file's time (conftest)
 
 ROOT = Path(__file__).resolve().parents[1]
 # what each refusal must name besides the parameter: a rule, the grid, a range or a model limit
@@ -39,10 +42,10 @@ def test_counts_are_the_specifications():
 def test_primitive_figures_are_the_specifications():
     """The limits the primitives' checks use are the specification's (spec/primitives.toml: the latch's
     drain match and methods, the MOS-cap's rcx / sch window, hand factor and methods), and the C-V's
-    conditions are the shifter's table's (the hold bias and the temperature range, spec/ssls.toml,
+    conditions are the shifter's table's (the hold bias and the temperature range, blocks/ssls/spec.toml,
     which test_spec.py holds against the brief): tt/27 and the two extreme corners."""
     from alevel import spec as specmod
-    from alevel.benches import latch_caps, moscap_cv
+    from alevel.primitives import latch_caps, moscap_cv
     from alevel.spec.primitives import load_primitive_limits, load_primitive_table
 
     lim = load_primitive_limits()
@@ -57,7 +60,7 @@ def test_primitive_figures_are_the_specifications():
         ("latch", "cap_match_max"): "max", ("latch", "methods_agree"): "max", ("moscap", "rcx_window"): "window",
         ("moscap", "hand_factor"): "max", ("moscap", "methods_agree"): "max",
         ("sweep", "count_ci"): "min", ("sweep", "count_full"): "min"}
-    c = specmod.load_spec().conditions
+    c = specmod.load_spec(SSLS_TABLE).conditions
     assert moscap_cv.POINTS == (("tt", 27.0), ("ss", float(c["temp_min"])), ("ff", float(c["temp_max"])))
     assert moscap_cv.VDDH == c["vddh"]
     assert moscap_cv.VGB_BIAS == pytest.approx(c["vddl"] - c["vddh"])  # VC held at VDDL, the well at VDDH
@@ -126,7 +129,7 @@ def test_gallery_has_a_picture_and_a_line_of_each(res):
 def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch):
     """A tool that fails on the default instance is that instance's problem, named with its cause: the
     run finishes the rest, writes its reports and exits non-zero."""
-    from alevel import flow
+    from alevel import cellflow as flow  # the steps prims calls
     from alevel.errors import ToolError
 
     def broken(*a, **k):
@@ -146,7 +149,7 @@ def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch
 def test_an_instance_drawn_then_failing_signoff_fails_the_run(tmp_path, kit, monkeypatch):
     """The sweep's gate: an accepted instance whose sign-off finds a problem is 'failed', named with its
     problems, and the run exits non-zero (here the sign-off is made to report an LVS mismatch)."""
-    from alevel import flow
+    from alevel import cellflow as flow  # the steps prims calls
 
     def mismatch(gen, params, out, kit, upto="pex"):
         return flow.Signoff(gen.cell_name(params), gen.name, {}, out, problems=["LVS: netlists do not match (planted)"])

@@ -23,6 +23,8 @@ from alevel.primitives import ring
 from alevel.primitives.mos import add_pins, draw_mos
 from alevel.signoff.ringcheck import CONTACT_GAP_MAX, check
 
+PART = "primitive ring"  # where CI counts this file's time (conftest)
+
 STEP = round(K.GRID / geom.DBU)
 
 

@@ -11,11 +11,18 @@ from pathlib import Path
 import pytest
 
 from alevel import spec as specmod
-from alevel.benches import common, plan
+from alevel.blocks.ssls.benches import common, plan
 from alevel.errors import AlevelError, SpecError
-from alevel.spec import Figure, check, holds, load_spec
+from alevel.spec import Figure, check, holds
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
 
 from conftest import BRIEF, CASES
+
+
+def load_spec(path, pin=SSLS_PIN):
+    """The tests' tables are variants of ssls's: its pin bounds their words rows (a table of a block's
+    own, with its pin beside it, is held to that pin whatever pin is passed)."""
+    return specmod.load_spec(path, pin)
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +40,7 @@ def grab(text: str, pattern: str) -> tuple[float, ...]:
 
 @pytest.fixture(scope="module")
 def sp():
-    return load_spec()
+    return load_spec(SSLS_TABLE)
 
 
 def test_table_holds_the_briefs_numbers(brief, sp):
@@ -159,8 +166,11 @@ def with_row(text: str, rid: str, **changes) -> str:
 
 
 def table_file(tmp_path, text: str, name: str = "t.toml") -> Path:
+    """The text as a table file; named spec.toml it is a block's own table, with ssls's pin beside it."""
     p = tmp_path / name
     p.write_text(text)
+    if name == "spec.toml":
+        (tmp_path / "spec.pin.toml").write_text(SSLS_PIN.read_text())
     return p
 
 
@@ -224,7 +234,7 @@ def test_a_table_allowing_a_wider_revision_than_the_brief_is_refused(tmp_path, f
 def test_a_row_whose_source_gives_words_keeps_the_pinned_limit(tmp_path, rid, limit):
     """'held low' gives no number: the limit is the fixed table's 0.18 V (10 % of VDDH), eased or
     tightened, with a reason or without."""
-    pinned = specmod.load_pin()["rows"][rid]["limit"]
+    pinned = specmod.load_pin(SSLS_PIN)["rows"][rid]["limit"]
     assert pinned == pytest.approx(0.18) and load_spec(DRAFT).row(rid).limit == pinned
     for reason in ("", "hand analysis (test case)"):
         t = table_file(tmp_path, with_row(DRAFT.read_text(), rid, limit=limit, revision=reason))
@@ -255,17 +265,17 @@ def test_a_words_row_the_fixed_table_does_not_know_is_refused(tmp_path):
                'conditions = "c"\nmilestone = "stretch"\n', "row 'area': added"),
 ])
 def test_any_change_of_the_fixed_table_is_refused_by_the_checker(tmp_path, change, named):
-    text = specmod.TABLE.read_text()
+    text = SSLS_TABLE.read_text()
     changed = change(text)
     assert changed != text
     t = table_file(tmp_path, changed)
-    with pytest.raises(SpecError, match=r"differs from its pin \(ssls.pin.toml\): .*" + re.escape(named)):
+    with pytest.raises(SpecError, match=r"differs from its pin \(spec.pin.toml\): .*" + re.escape(named)):
         load_spec(t)
 
 
 def test_the_fixed_table_unchanged_loads_and_its_prose_is_not_pinned(tmp_path):
-    text = specmod.TABLE.read_text()
-    assert load_spec(table_file(tmp_path, text, "ssls.toml")).rows == load_spec().rows
+    text = SSLS_TABLE.read_text()
+    assert load_spec(table_file(tmp_path, text, "spec.toml")).rows == load_spec(SSLS_TABLE).rows
     reworded = re.sub(r'^milestone = """confirmed: a pattern is correct', 'milestone = """confirmed: a pattern is right',
                       text, count=1, flags=re.M)
     assert reworded != text
@@ -273,11 +283,11 @@ def test_the_fixed_table_unchanged_loads_and_its_prose_is_not_pinned(tmp_path):
 
 
 def test_removing_the_fixed_stamp_does_not_free_ssls_table(tmp_path):
-    text = re.sub(r"^fixed = .*\n", "", specmod.TABLE.read_text(), count=1, flags=re.M)
+    text = re.sub(r"^fixed = .*\n", "", SSLS_TABLE.read_text(), count=1, flags=re.M)
     eased = with_row(text, "delay", limit=0.9e-9, revision="hand analysis (test case)")
     for t in (text, eased):
-        with pytest.raises(SpecError, match=r"ssls.toml: ssls's table is fixed .* no `fixed` stamp"):
-            load_spec(table_file(tmp_path, t, "ssls.toml"))
+        with pytest.raises(SpecError, match=r"spec.toml: the table is fixed \(its pin: spec.pin.toml\) but .* no `fixed` stamp"):
+            load_spec(table_file(tmp_path, t, "spec.toml"))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -295,22 +305,30 @@ def test_a_garbled_table_is_unreadable_naming_the_file(tmp_path, text, message):
 
 @pytest.mark.parametrize("text", ["[rows.delay\n", None])
 def test_a_garbled_or_missing_pin_is_unreadable_naming_it(tmp_path, monkeypatch, text):
-    pin = tmp_path / "ssls.pin.toml"
+    pin = tmp_path / "spec.pin.toml"
     if text is not None:
         pin.write_text(text)
-    monkeypatch.setattr(specmod, "PIN", pin)
     with pytest.raises(specmod.SpecUnreadable, match=f"pin {re.escape(str(pin))} is "
                                                      + ("not valid TOML" if text else "missing")):
-        load_spec(DRAFT)
+        load_spec(DRAFT, pin)
+    # a block's own table (its pin beside it) with that pin garbled or gone cannot be judged either
+    t = tmp_path / "spec.toml"
+    t.write_text(SSLS_TABLE.read_text())
+    with pytest.raises(specmod.SpecUnreadable, match=f"pin {re.escape(str(pin))} is "
+                                                     + ("not valid TOML" if text else "missing")):
+        specmod.load_spec(t)
 
 
 def _cli(*args: str) -> subprocess.CompletedProcess:
+    """The checker's command line; a table to check is given ssls's pin (as load_spec above)."""
+    if args[:1] == ("check",) and len(args) == 2:
+        args = (*args, "--pin", SSLS_PIN)
     return subprocess.run([sys.executable, "-m", "alevel.spec", *map(str, args)], capture_output=True, text=True,
                           timeout=120)
 
 
 def test_check_cli_exit_codes(tmp_path):
-    ok = _cli("check", specmod.TABLE)
+    ok = _cli("check", SSLS_TABLE)
     assert ok.returncode == 0 and "valid" in ok.stdout and "equal to its pin" in ok.stdout, ok
     assert _cli("check", DRAFT).returncode == 0
     refused = _cli("check", CASES / "spec_revised_x2.toml")
@@ -324,14 +342,14 @@ def test_check_cli_exit_codes(tmp_path):
 
 
 def test_check_cli_refuses_a_changed_fixed_table_naming_the_row(tmp_path):
-    t = table_file(tmp_path, with_row(specmod.TABLE.read_text(), "hold", duration=50e-6), "ssls.toml")
+    t = table_file(tmp_path, with_row(SSLS_TABLE.read_text(), "hold", duration=50e-6), "spec.toml")
     r = _cli("check", t)
     assert r.returncode == 1 and "row 'hold': duration: 5e-05 (pinned 0.0001)" in r.stderr, r
 
 
 def test_the_product_runs_only_on_a_valid_table(sp):
-    """load_spec with no argument is the product's table, held by the same checker."""
-    assert specmod.TABLE.name == "ssls.toml" and sp.conditions["fixed"]
+    """The product's table, in its block's folder with its pin beside it, held by the same checker."""
+    assert SSLS_TABLE.name == "spec.toml" and specmod.pin_beside(SSLS_TABLE) == SSLS_PIN and sp.conditions["fixed"]
     assert all(r.limit == r.brief for r in sp.rows.values() if r.brief is not None)
 
 
@@ -348,8 +366,8 @@ def test_agree_with_a_missing_value_on_either_side_is_false(value, check):
 
 
 def test_an_edge_missing_on_both_benches_fails_its_figure_and_its_check(sp):
-    from alevel.benches.common import Case
-    from alevel.benches.delay import DelayResult
+    from alevel.blocks.ssls.benches.common import Case
+    from alevel.blocks.ssls.benches.delay import DelayResult
 
     case = Case("delay", "fs_mm", -40, "rcx", Path("x"), vddl=1.2, seed=3)
     main = DelayResult(case, {"tplh": 3e-10, "tphl": None}, {"vl_read": 1.2, "in_high": 1.2, "out_high": 1.8}, None)
@@ -669,7 +687,7 @@ def test_released_in_this_checkout_answers():
 
 
 def test_the_flows_audit_fails_closed(sp, met, fake_git, tmp_path):
-    from alevel.cells import ssls_flow
+    from alevel import blockflow as ssls_flow  # the one block flow audits every block's run
 
     assert ssls_flow.released is specmod.released
     rep = ssls_flow.Report("ssls", tmp_path, True, figures=list(met))
@@ -687,7 +705,7 @@ def test_datasheet_reports_the_worst_figure_of_each_sense(sp):
     """min reported for max (or the reverse) would hide a failing corner."""
     from dataclasses import replace
 
-    from alevel.cells.ssls_datasheet import worst
+    from alevel.blocks.ssls.datasheet import worst
 
     figs = [Figure("delay", v, "s", None, "tt", 27, 1.2, "sch", "rise") for v in (0.3e-9, 0.6e-9, 0.5e-9)]
     row = sp.row("delay")

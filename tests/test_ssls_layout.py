@@ -12,9 +12,11 @@ import klayout.db as kdb
 import pytest
 
 from alevel import kit as K
-from alevel.cells import ssls, ssls_layout
+from alevel.blocks.ssls import schematic as ssls, layout as ssls_layout
 from alevel.errors import AlevelError
 from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, subckt_ports
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 CELL = ssls.CELL
 

@@ -1,6 +1,6 @@
 """The table is fixed at milestone 1: every limit and every condition of ssls's table, as it
 was confirmed against the hand analysis, is written out here once more. Any later change of the
-table (spec/ssls.toml) fails this test: a changed figure must come with a new milestone, not a
+table (blocks/ssls/spec.toml) fails this test: a changed figure must come with a new milestone, not a
 quiet edit. The brief's own figures are held by tests/test_spec.py."""
 from __future__ import annotations
 
@@ -9,6 +9,9 @@ import copy
 import pytest
 
 from alevel import spec as specmod
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 PINNED_CONDITIONS = {'fixed': '2026-12-16, milestone 1',
  'vddh': 1.8,
@@ -219,13 +222,13 @@ def differences(got: dict, want: dict, where: str = "table") -> list[str]:
 
 
 def test_the_table_is_the_one_fixed_at_milestone_1():
-    assert differences(table(specmod.load_spec()), PINNED) == []
+    assert differences(table(specmod.load_spec(SSLS_TABLE)), PINNED) == []
 
 
 def test_the_checkers_pin_holds_the_values_written_here():
-    """The checker refuses a fixed table that differs from its pin (spec/ssls.pin.toml, read by the
+    """The checker refuses a fixed table that differs from its pin (blocks/ssls/spec.pin.toml, read by the
     product); this file holds the same values once more, so that the pin cannot move alone either."""
-    pin = specmod.load_pin()
+    pin = specmod.load_pin(SSLS_PIN)
     defaults = {"limit": None, "brief": None, "brief_text": "", "revision": "", "bench": ""}  # as Row fills them
     got = {"conditions": pin["conditions"], "corners": [tuple(c) for c in pin["full"]["corners"]],
            "rows": {rid: {**defaults, **r} for rid, r in pin["rows"].items()}}
@@ -239,7 +242,7 @@ def test_the_checkers_pin_holds_the_values_written_here():
 
 
 def test_the_table_says_it_is_fixed_and_each_row_has_its_verdict():
-    sp = specmod.load_spec()
+    sp = specmod.load_spec(SSLS_TABLE)
     assert sp.conditions["fixed"].startswith("2026-12-16, milestone 1")
     for row in sp.rows.values():
         assert row.extra["conditions"] and row.extra["milestone"], row.id
@@ -257,7 +260,7 @@ def test_the_table_says_it_is_fixed_and_each_row_has_its_verdict():
     (("corners",), [("tt", 27)]),
 ])
 def test_any_change_of_a_limit_or_a_condition_is_caught(path, value):
-    t = copy.deepcopy(table(specmod.load_spec()))
+    t = copy.deepcopy(table(specmod.load_spec(SSLS_TABLE)))
     node = t
     for k in path[:-1]:
         node = node[k]
@@ -266,7 +269,7 @@ def test_any_change_of_a_limit_or_a_condition_is_caught(path, value):
 
 
 def test_a_row_or_a_condition_added_or_removed_is_caught():
-    t = copy.deepcopy(table(specmod.load_spec()))
+    t = copy.deepcopy(table(specmod.load_spec(SSLS_TABLE)))
     del t["rows"]["hold"]
     t["conditions"]["vddl_min"] = 1.0
     d = differences(t, PINNED)
@@ -274,10 +277,10 @@ def test_a_row_or_a_condition_added_or_removed_is_caught():
 
 
 def test_a_fixed_table_refuses_a_row_without_its_verdict(tmp_path):
-    text = specmod.TABLE.read_text()
+    text = SSLS_TABLE.read_text()
     cut = text.replace('milestone = """confirmed: a pattern is correct or it is not; 0 bit errors"""\n', "", 1)
     assert cut != text
     bad = tmp_path / "t.toml"
     bad.write_text(cut)
     with pytest.raises(specmod.SpecError, match="pattern.*milestone"):
-        specmod.load_spec(bad)
+        specmod.load_spec(bad, SSLS_PIN)

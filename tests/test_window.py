@@ -7,14 +7,17 @@ import copy
 import pytest
 
 from alevel import spec as specmod
-from alevel import window as w
-from alevel.cells import ssls
+from alevel.blocks.ssls import window as w
+from alevel.blocks.ssls import schematic as ssls
 from alevel.errors import AlevelError
+from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+
+PART = "block ssls"  # where CI counts this file's time (conftest)
 
 
 @pytest.fixture(scope="module")
 def sp():
-    return specmod.load_spec()
+    return specmod.load_spec(SSLS_TABLE)
 
 
 def outcomes(sp, failing: dict[tuple[str, float, float], list[str]]) -> list[w.Outcome]:

@@ -7,16 +7,18 @@ import importlib
 import re
 from typing import Any
 
+from .blocks import BLOCKS
 from .errors import AlevelError
 from .primitives.base import Generator
 
-CELLS = {
+PRIMITIVE_CELLS = {
     "ring": ("alevel.primitives.ring", "guard ring around a content box (primitive)"),
     "moscap": ("alevel.primitives.moscap", "array of unit MOS capacitors (primitive)"),
     "latch": ("alevel.primitives.latch", "cross-coupled pfet latch (primitive)"),
-    "ssls": ("alevel.cells.ssls_layout", "the single-supply level shifter (block)"),
 }
-PRIMITIVES = ("ring", "moscap", "latch")
+PRIMITIVES = tuple(PRIMITIVE_CELLS)
+# a block's generator is its folder's layout module's GENERATOR (alevel.blocks)
+CELLS = PRIMITIVE_CELLS | {name: (f"{pkg}.layout", f"{what} (block)") for name, (pkg, what) in BLOCKS.items()}
 
 
 def generator(name: str) -> Generator:
@@ -60,7 +62,7 @@ def _readings(family: str, m: re.Match) -> list[dict[str, Any]]:
 def declared_ports(cell: str) -> tuple[str, ...]:
     """The declared port order of a cell the library makes, from its generator (`ports(params)`).
 
-    A block is known by its name (ssls); a primitive instance by its cell-name scheme
+    A block is known by its name; a primitive instance by its cell-name scheme
     (ring_..., moscap_..., latch_...), read back into the parameters that make exactly that name."""
     for family in CELLS:
         if family not in _SCHEMES:  # a block: one cell, named as its family

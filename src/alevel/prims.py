@@ -4,7 +4,7 @@
     python -m alevel.prims --out build/ci_prims --count 20   # CI's form (tests/test_prims.py)
 
 For each primitive (library.PRIMITIVES):
-  default  the default instance through the whole flow (alevel.flow.run_cell: layout, DRC on both
+  default  the default instance through the whole flow (alevel.cellflow.run_cell: layout, DRC on both
            decks, the ring check where it has rings, LVS with pins and sizes, R+C extraction) and its
            characterization (the moscap's C-V, the latch's drain capacitances);
   sweep    `count` random parameter sets from the generator's own sampler, seeded (SEED + the
@@ -27,10 +27,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flow, library, render
+from . import cellflow as flow, library, render  # the cell flow's steps (alevel.cellflow)
 from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
-from .progress import say
+from .progress import Progress, clock, say
 from .spec.primitives import primitive_limit
 
 SEED = 20261217  # the sweep's seed: the same instances on every run
@@ -57,6 +57,7 @@ class PrimResult:
     default: dict = field(default_factory=dict)  # flow.Signoff.to_json() of the default instance
     sweep: list[Outcome] = field(default_factory=list)
     picture: str | None = None
+    seconds: float = 0.0  # the work its tasks took (summed over the workers)
 
     def counts(self) -> dict[str, int]:
         return {v: sum(o.verdict == v for o in self.sweep) for v in ("clean", "refused", "failed")}
@@ -109,10 +110,11 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
         tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
     say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, {count} random "
         f"instances each), {jobs} at a time")
-    done = [0]
+    prog = Progress("primitives", len(tasks))
 
     def one(task):
         kind, n, a, b = task
+        t_task = time.time()
         gen = gens[n]
         # a tool that fails on one task is that task's problem, named in the report; the others go on
         if kind == "default":
@@ -125,12 +127,12 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
             o = sweep_one(gen, a, b, out / n, kit)
             res = ("sweep", n, o)
             note = f"#{a} {o.verdict}" + (f" ({o.reason[:100]})" if o.verdict != "clean" else "")
-        done[0] += 1
-        say(f"  [{done[0]}/{len(tasks)} {time.time() - t0:.0f} s] {n} {note}")
-        return res
+        prog.step(f"{n} {note}")
+        return res + (time.time() - t_task,)
 
-    for kind, n, payload in flow.parallel(one, tasks, jobs):
+    for kind, n, payload, took in flow.parallel(one, tasks, jobs):
         r = results[n]
+        r.seconds += took
         if kind == "default":
             r.default = payload
         else:
@@ -144,6 +146,20 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
     return results
 
 
+def load(out: Path) -> dict[str, PrimResult]:
+    """The results of a finished run, read back from its results.json."""
+    path = Path(out) / "results.json"
+    if not path.is_file():
+        raise AlevelError(f"{path} is missing: the primitives' sign-off did not finish (see its log)")
+    d = json.loads(path.read_text())
+    out_ = {}
+    for n, r in d["primitives"].items():
+        res = PrimResult(n, default=r["default"], picture=r.get("picture"), seconds=r.get("seconds", 0.0))
+        res.sweep = [Outcome(**o) for o in r["sweep"]]
+        out_[n] = res
+    return out_
+
+
 # --------------------------------------------------------------------------- reports
 def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
     lines = []
@@ -151,14 +167,15 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
         c = r.counts()
         d = r.default
         lines.append(f"{r.name}: default {d.get('cell')}: {'clean' if not d.get('problems') else 'FAILED'}; "
-                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed")
+                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed; "
+                     f"{clock(r.seconds)} of work")
     return lines
 
 
 def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> None:
     problems = [p for r in results.values() for p in r.problems()]
     data = {"count": count, "seed": SEED, "seconds": round(seconds, 1), "jobs": jobs, "problems": problems,
-            "primitives": {n: {"default": r.default, "counts": r.counts(),
+            "primitives": {n: {"default": r.default, "counts": r.counts(), "seconds": round(r.seconds, 1),
                                "sweep": [o.__dict__ for o in r.sweep], "picture": r.picture}
                            for n, r in results.items()}}
     (out / "results.json").write_text(json.dumps(data, indent=1, default=str))

@@ -301,7 +301,9 @@ def sample(rng: random.Random) -> dict:
 
 
 def characterize(p: LatchParams, views: dict[str, Path], run_dir: Path, kit_: kit.Kit) -> Characterization:
-    from ..benches import latch_caps
+    # imported here: the bench (latch_caps) imports this generator, so the generator reaches its
+    # bench only when a characterization is asked for (no import circle at load time)
+    from alevel.primitives import latch_caps
 
     return latch_caps.characterize(p, views, run_dir, kit_)
 

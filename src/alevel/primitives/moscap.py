@@ -375,8 +375,10 @@ def sample(rng: random.Random) -> dict:
 
 
 def characterize(params: MoscapParams, views: dict[str, Path], run_dir: Path, kit: Kit) -> Characterization:
-    """The datasheet line: C-V of the schematic and the R+C extraction (benches/moscap_cv.py)."""
-    from ..benches.moscap_cv import characterize as cv_line  # the benches import the primitives, not back
+    """The datasheet line: C-V of the schematic and the R+C extraction (moscap_cv.py, beside this file)."""
+    # imported here: the bench imports this generator, so the generator reaches its bench only when a
+    # characterization is asked for (no import circle at load time)
+    from alevel.primitives.moscap_cv import characterize as cv_line
 
     return cv_line(params, views, run_dir, kit)
 

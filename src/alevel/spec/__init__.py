@@ -19,9 +19,6 @@ from pathlib import Path
 from ..errors import AlevelError, SpecError
 
 HERE = Path(__file__).parent
-TABLE = HERE / "ssls.toml"
-# The fixed table's limits and conditions, pinned in a file of their own (its header says why).
-PIN = HERE / "ssls.pin.toml"
 OPEN_LIST = HERE / "open_figures.toml"
 INVENTORY = HERE / "brief_inventory.toml"
 SENSES = ("max", "min", "none")
@@ -145,7 +142,14 @@ def _row(r, i: int, path: Path) -> Row:
                extra={k: v for k, v in r.items() if k not in _ROW_KEYS})
 
 
-def load_pin(path: Path = PIN) -> dict:
+def pin_beside(table: Path) -> Path:
+    """A block's fixed table keeps its limits and conditions pinned in a file of its own beside it
+    (spec.toml -> spec.pin.toml; the pin's header says why)."""
+    table = Path(table)
+    return table.with_name(f"{table.stem}.pin.toml")
+
+
+def load_pin(path: Path) -> dict:
     """The fixed table's pinned conditions, corners and rows ({"conditions", "full", "rows"})."""
     d = read_toml(path, "the fixed table's pin")
     for key in ("conditions", "full", "rows"):
@@ -183,17 +187,20 @@ def pin_differences(got, want, where: str = "") -> list[str]:
     return [] if same_kind and got == want else [f"{where}: {got!r} (pinned {want!r})"]
 
 
-def _holds_pin(path: Path, cond: dict) -> bool:
-    """A table is held to the pin when it says it is fixed, or when it is ssls's table by name:
-    removing the `fixed` stamp does not free the product's table."""
-    return bool(cond.get("fixed")) or Path(path).name == TABLE.name
+def _holds_pin(cond: dict, pin: Path) -> bool:
+    """A table is held to its pin when it says it is fixed, or when it has a pin: removing the
+    `fixed` stamp does not free a block's table."""
+    return bool(cond.get("fixed")) or Path(pin).is_file()
 
 
-def load_spec(path: Path = TABLE) -> Spec:
+def load_spec(path: Path, pin: Path | None = None) -> Spec:
     """Read and validate a table: any limit eased against its source figure, a words row off its
     pinned limit, or a fixed table changed is refused (SpecError naming the file, the row and why);
-    a missing or garbled file is a SpecUnreadable. The product never runs on a refused table."""
+    a missing or garbled file is a SpecUnreadable. The product never runs on a refused table.
+    `pin`: the fixed table's pin (default: the one beside the table, `pin_beside`)."""
     path = Path(path)
+    beside = pin_beside(path)
+    pin_path = Path(pin) if pin is not None else beside
     d = read_toml(path, "the specification table")
     cond = _need(d, "conditions", dict, str(path))
     raw_rows = _need(d, "rows", list, str(path))
@@ -204,10 +211,14 @@ def load_spec(path: Path = TABLE) -> Spec:
     if not 1 <= factor <= BRIEF_REVISION_FACTOR:
         raise SpecError(f"{path}: revision_factor {factor:g}: the brief limits any revision to a factor of "
                         f"{BRIEF_REVISION_FACTOR} at most")
-    pin = load_pin(PIN)
+    # a fixed table, or a block's table with its pin beside it, is held to the pin (a held table
+    # whose pin is missing cannot be judged: unreadable); words rows are bounded by the pin's limits
+    held = _holds_pin(cond, beside)
+    pin = (load_pin(pin_path) if held or pin is not None or pin_path.is_file()
+           else {"conditions": {}, "full": {}, "rows": {}})
     rows: dict[str, Row] = {}
     for row in rows_in:
-        _validate(row, factor, pin["rows"].get(row.id), f"{path}: row {row.id!r}")
+        _validate(row, factor, pin["rows"].get(row.id), f"{path}: row {row.id!r}", pin_path.name)
         if cond.get("fixed") and not (row.extra.get("conditions") and row.extra.get("milestone")):
             raise SpecError(f"{path}: the table is fixed ({cond['fixed']}) but row {row.id!r} lacks its written-out "
                             "`conditions` or its `milestone` verdict")
@@ -216,12 +227,12 @@ def load_spec(path: Path = TABLE) -> Spec:
         rows[row.id] = row
     for section in ("ci", "full"):
         _need(_need(d, section, dict, str(path)), "corners", list, f"{path}: [{section}]")
-    if _holds_pin(path, cond):
+    if held:
         if not cond.get("fixed"):
-            raise SpecError(f"{path}: ssls's table is fixed (its pin: {PIN.name}) but [conditions] has no `fixed` stamp")
+            raise SpecError(f"{path}: the table is fixed (its pin: {pin_path.name}) but [conditions] has no `fixed` stamp")
         diffs = pin_differences(fixed_view(d), fixed_view_of_pin(pin))
         if diffs:
-            raise SpecError(f"{path}: the table is fixed ({cond['fixed']}) and differs from its pin ({PIN.name}): "
+            raise SpecError(f"{path}: the table is fixed ({cond['fixed']}) and differs from its pin ({pin_path.name}): "
                             + "; ".join(_name_rows(diffs)))
 
     def corners(table: dict, where: str) -> list[tuple[str, int]]:
@@ -274,7 +285,7 @@ def _name_rows(diffs: list[str]) -> list[str]:
     return out
 
 
-def _validate(row: Row, factor: float, pinned: dict | None, where: str) -> None:
+def _validate(row: Row, factor: float, pinned: dict | None, where: str, pin_name: str = "its pin") -> None:
     """Refuse a row whose limit is eased against its source figure (a max row above the brief's
     figure, a min row below it), revised without a reason or by more than the factor, or whose
     source gives words and whose limit is not the one the fixed table pins."""
@@ -298,7 +309,7 @@ def _validate(row: Row, factor: float, pinned: dict | None, where: str) -> None:
         want = None if pinned is None else pinned.get("limit")
         if want is None:
             raise SpecError(f"{where}: its source gives words ({row.brief_text!r}) and the fixed table pins no limit "
-                            f"for it ({PIN.name}): nothing bounds it")
+                            f"for it ({pin_name}): nothing bounds it")
         if row.limit != want:
             raise SpecError(f"{where}: its source gives words ({row.brief_text!r}), so its limit is the one the fixed "
                             f"table pins, {want:g}, not {row.limit:g}")
@@ -363,7 +374,8 @@ def check(figures: list[Figure], spec: Spec) -> list[Figure]:
 
 # --------------------------------------------------------------------------- open figures
 SCOPES = ("all", "tail")
-# an entry's key: a bare row id of ssls's table, or <kind>:<name> (fault:<cell>:<name>)
+# an entry's key: a bare row id of the table the audit is given (a block's; with more than one block
+# with rows, a row key will need its block), or <kind>:<name> (fault:<cell>:<name>)
 KEY_PARTS = {"primitive": 2, "block": 2, "fault": 3}
 _NAME = re.compile(r"[A-Za-z0-9_]+$")
 _DRAW_NUMBERS = ("temp", "n", "mean", "sigma", "tail")

@@ -1,7 +1,8 @@
 """The specification's checker on the command line.
 
-    python -m alevel.spec check TABLE   # exit 0: valid; 1: refused, naming the row and why;
-                                        # 2: the file is missing or not a readable table
+    python -m alevel.spec check TABLE [--pin PIN]  # exit 0: valid; 1: refused, naming the row and why;
+                                                   # 2: the file is missing or not a readable table
+                                                   # (PIN: the fixed table's pin, default the one beside it)
     python -m alevel.spec open [LIST]   # the open-figures list with its count; 1 refused, 2 unreadable
 """
 from __future__ import annotations
@@ -10,7 +11,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import PIN, SpecError, SpecUnreadable, _holds_pin, load_spec, open_report
+from . import SpecError, SpecUnreadable, _holds_pin, load_spec, open_report, pin_beside
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -18,6 +19,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = ap.add_subparsers(dest="command", required=True)
     c = sub.add_parser("check", help="validate a specification table: no limit eased, a fixed table unchanged")
     c.add_argument("table", type=Path)
+    c.add_argument("--pin", type=Path, default=None, help="the fixed table's pin (default: TABLE's stem + .pin.toml beside it)")
     o = sub.add_parser("open", help="print the open-figures list with its count")
     o.add_argument("list", type=Path, nargs="?", default=None)
     try:
@@ -26,9 +28,10 @@ def main(argv: list[str] | None = None) -> int:
         return 2 if e.code else 0
     try:
         if args.command == "check":
-            sp = load_spec(args.table)
+            pin = args.pin or pin_beside(args.table)
+            sp = load_spec(args.table, pin)
             fixed = sp.conditions.get("fixed")
-            held = (f"fixed ({fixed}), equal to its pin {PIN.name}" if _holds_pin(args.table, sp.conditions)
+            held = (f"fixed ({fixed}), equal to its pin {pin.name}" if _holds_pin(sp.conditions, pin)
                     else "not a fixed table")
             print(f"{args.table}: valid: {len(sp.rows)} rows, no limit eased against its source figure; {held}")
         else:

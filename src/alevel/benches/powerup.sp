@@ -1,41 +1,0 @@
-* ssls bench: VDDH ramped from 0 with IN held low (row "powerup")
-* VDDH rises linearly from 0 to ${vddh} V in ${ramp}; IN is held low by its drive (${drive_name}),
-* whose supply is ${vddl} V from the start. Figure: the highest OUT from the start of the ramp to
-* ${after} after its end. Then the cell must work: IN rises at ${t_rise} and falls at ${t_fall},
-* and both edges must come within the delay row's limit.
-.lib "${lib}" ${corner}
-.include "${drive_lib}"
-.include "${dut}"
-.temp ${temp}
-.param vddl=${vddl} vddh=${vddh}
-${options}
-
-Vvddh vddh 0 PWL(0 0 ${ramp} {vddh})
-Vvss  vss  0 0
-Vvl   vl   0 PWL(${vddl_pwl})
-${drive}
-Vpin  pin  in 0
-Xdut ${dut_nets} ${cell}
-Cload out 0 ${cload}
-* Not a circuit element: its PWL corners every ${grid_step} from the first measured edge to
-* the end of the second make ngspice take time points at least that fine there, without a fine
-* step over the whole ramp.
-Vgrid grid 0 PWL(${grid_pwl})
-Rgrid grid 0 1k
-
-${method}
-* A PWL corner a rounding error away from a time point stopped ngspice with "timestep too
-* small" (seen on the pattern deck): merge breakpoints closer than 0.1 ps.
-.options minbreak=1e-13
-.tran ${tstep} ${tstop}
-.meas tran out_max MAX v(out) FROM=0 TO=${held_to}
-.meas tran vc_end FIND v(xdut.vc) AT=${held_to}
-.meas tran tplh TRIG v(in) VAL='vddl/2' TD=${t_rise} RISE=1 TARG v(out) VAL='vddh/2' TD=${t_rise} RISE=1
-.meas tran tphl TRIG v(in) VAL='vddl/2' TD=${t_fall} FALL=1 TARG v(out) VAL='vddh/2' TD=${t_fall} FALL=1
-
-.control
-run
-write ${raw} v(vddh) v(in) v(out) v(xdut.vc) v(xdut.outb) v(xdut.outi)
-echo ${done}
-.endc
-.end

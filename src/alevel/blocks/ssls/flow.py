@@ -1,0 +1,151 @@
+"""ssls's hooks into the one block flow (alevel.blockflow): which benches run where (benches/plan.py),
+its figures and independent checks, and its own analyses after the benches: the hand analysis
+(hand.py) and the design window of MP3 and MPC (window.py); its datasheet (datasheet.py). The
+planted faults are not here: the tests apply each to a copy of the source (tests/faults/ssls/) and
+run the check that must catch it.
+
+    python -m alevel.flow ssls --out build/ssls            # 15 PVT points, the full mismatch set (make ssls)
+    python -m alevel.flow ssls --out build/ci --short      # CI's short form
+    python -m alevel.flow ssls --out build/ssls --upto lvs # stop after a sign-off step
+
+The benches drive IN with an inverter of the VDDL domain and run on the schematic and on the R+C
+extraction of the layout; each figure has an independent check.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from alevel import blockflow
+from alevel import spec as specmod
+from alevel.blocks.ssls import TABLE
+from alevel.blocks.ssls import hand
+from alevel.blocks.ssls import schematic as ssls
+from alevel.blocks.ssls import window as windowmod
+from alevel.blocks.ssls.benches import devices, plan
+from alevel.errors import AlevelError
+from alevel.kit import Kit
+from alevel.progress import Timer, say
+
+
+@dataclass
+class SslsReport(blockflow.Report):
+    devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): hand analysis
+    states: dict = field(default_factory=dict)  # "corner/temp" -> state -> device -> terminal currents, caps
+    holdnode: dict = field(default_factory=dict)  # MPC's C-V, VC's leakage and capacitance (hand.holdnode)
+    hand: list = field(default_factory=list)  # the analysis's estimates beside their simulations
+    window: list = field(default_factory=list)  # the design window's points (window.Outcome.to_json)
+    window_margins: list = field(default_factory=list)
+
+    def to_json(self) -> dict:
+        d = super().to_json()
+        d["hand"] = [e.to_json() for e in self.hand]
+        return d
+
+    @classmethod
+    def from_json(cls, d: dict, out: Path) -> "SslsReport":
+        rep = super().from_json({k: v for k, v in d.items() if k != "hand"}, out)
+        rep.hand = [hand.Estimate(**{k: v for k, v in e.items() if k not in ("ratio", "agrees")})
+                    for e in d.get("hand", [])]
+        return rep
+
+
+class SslsBlock(blockflow.Block):
+    name = ssls.CELL
+    table = TABLE
+    report = SslsReport
+
+    def validate(self, sp: specmod.Spec) -> None:
+        windowmod.validate(sp)  # a bad window grid fails now, not after an hour of benches
+
+    def cases(self, sp, views, short):
+        return plan.cases(sp, views, short)
+
+    def run_one(self, sp):
+        return plan.runner(sp)
+
+    def line(self, result) -> str:
+        return plan.summary_line(result)
+
+    def again(self, results):
+        return plan.worst_sample_checks(results)
+
+    def figures(self, results, sp):
+        return plan.figures(results, sp)
+
+    def record(self, result) -> dict:
+        return plan.record(result)
+
+    def check_problem(self, check):
+        return plan.check_problem(check)
+
+    def cell_size(self, gds: Path):
+        return cell_size(gds)
+
+    def analyses(self, rep: SslsReport, sp, kit: Kit, jobs: int, short: bool, timer: Timer) -> None:
+        t = time.time()
+        say("hand analysis: device currents and capacitances, MPC's C-V, VC's leakage and coupling")
+        out = rep.out
+        rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
+        rep.states = devices.run_states(out / "runs" / "devices", kit)
+        rep.holdnode = hand.holdnode(out / "runs" / "holdnode", kit)
+        if not all(c["agree"] for c in rep.holdnode["cv"].values()):
+            rep.problems.append("MPC's C-V: the AC and the charge-ramp methods disagree (hand.holdnode)")
+        rep.hand = hand.estimates(rep, sp)
+        for e in rep.hand:
+            est, sim = (None if v is None else f"{v:.3g}" for v in (e.estimate, e.simulated))
+            say(f"  {e.what}: estimate {est}, simulated {sim} {e.unit}")
+            if not e.agrees:
+                rep.problems.append(f"hand analysis: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
+                                    f"{hand.HAND_TOL:g} of the simulation ({e.simulated}, {e.where}): the analysis "
+                                    "no longer explains the cell")
+        timer.part("hand analysis", time.time() - t)
+
+        t = time.time()
+        outs = windowmod.run(sp, kit, out / "window", jobs, short)
+        rep.window = [o.to_json() for o in outs]
+        rep.window_margins = windowmod.margins(sp, outs) if not short else []
+        rep.problems += windowmod.problems(sp, outs, short)
+        n_runs = len(windowmod.cases(sp, windowmod.points(sp, short), out / "window")[0])
+        timer.part(f"design window ({len(outs)} points, {n_runs} runs)", time.time() - t)
+
+    def write_datasheet(self, rep, sp):
+        from alevel.blocks.ssls.datasheet import write_datasheet
+
+        return write_datasheet(rep, sp)
+
+    def summary(self, rep, sp):
+        from alevel.blocks.ssls.datasheet import summary
+
+        return summary(rep, sp)
+
+
+BLOCK = SslsBlock()
+
+
+def cell_size(gds: Path) -> tuple[tuple[float, float], float]:
+    """Width and height (um) of the written cell's prBoundary, and its area (um^2)."""
+    import klayout.db as kdb
+
+    from alevel.blocks.ssls import layout as ssls_layout
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    if layout.cell(ssls.CELL) is None:
+        raise AlevelError(f"{gds} holds no cell {ssls.CELL!r}")
+    w, h = ssls_layout.size_um(layout)
+    return (w, h), round(w * h, 2)
+
+
+def run_ssls(out: Path, short: bool = False, upto: str = "sim", jobs: int | None = None,
+             kit: Kit | None = None) -> SslsReport:
+    return blockflow.run_block(BLOCK, out, short, upto, jobs, kit)
+
+
+def load_report(out: Path, rewrite: bool = True) -> SslsReport:
+    return blockflow.load_report(BLOCK, out, rewrite)
+
+
+def main(argv: list[str] | None = None) -> int:
+    return blockflow.main(BLOCK, argv)

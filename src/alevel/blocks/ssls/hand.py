@@ -1,0 +1,452 @@
+"""The hand analysis of ssls as the datasheet prints it: why the topology and the sizes are what
+they are (HAND_ANALYSIS), and each estimate computed from device-level numbers (`estimates`) beside
+the whole-cell simulation it predicts.
+
+Device-level numbers: each device alone at its bias (benches/devices.py: currents, thresholds,
+operating-point capacitances and charges), MPC's C-V (benches/cv.py; Cox from the kit model's own
+oxide thickness, 4.23 nm for the pfet) and VC's leakage and in-circuit capacitance (benches/leak.py).
+Off-currents quoted in the text: KIT_NOTES.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from alevel.blocks.ssls.benches import cv, devices, held, leak, pattern
+from alevel.blocks.ssls import schematic as ssls
+
+HAND_ANALYSIS = """\
+The analysis explains each figure by a one-line formula over device-level numbers: each device
+alone at the bias it sees (`benches/devices.py`: its current, its operating-point capacitances
+and charges), MPC's C-V and VC's leakage (`benches/cv.py`, `benches/leak.py`). The table after
+this text puts every estimate beside the whole-cell simulation it predicts (schematic, 1x drive);
+the flow fails when one misses by more than a factor of 2, so the text cannot drift from the cell.
+
+### 1. Why the cell as first landed could not be driven by a gate of its own domain
+
+With IN low, VC holds near VDDL, so MN3 is on and ties IN to OUTI. In the first landed cell MN1
+(W 0.84, L 0.15, gate OUTB = 1.8 V) held OUTI at **VSS**: on the rising edge the driver's pfet had
+to pull IN up against MN1 through MN3, a DC fight. The device table (rows *rise*) gives both sides:
+the 1x driver's pfet delivers 16-40 uA at IN = 0.5 V, that MN1 sank 92-122 uA already at
+IN = 0.1 V. IN stalled near 0.1 V and OUT never rose; a 2x driver only doubles the weaker side.
+
+### 2. The change: MN1's source at IN
+
+MN1 keeps OUTI low; nothing requires that level to come from VSS: with IN low, IN *is* at VSS
+through its driver. From IN, OUTI follows IN up through MN1 and MN3 on the rising edge (the driver
+charges capacitance and fights no DC path), and OUTI at IN's level weakens MP2 (gate OUTI) just when
+MN2 must overcome it. On the falling edge MN1 finishes pulling OUTI to IN once OUTB is up. The
+article's roles stay: VC holds the IN-high level, MN3 (gate VC, source IN) detects IN falling, MP3
+recharges VC, MPC holds VC and is the start-up device.
+
+### 3. Rising edge (table: *rising delay*)
+
+MN2 (gate IN) beats MP2 (gate OUTI = IN) only once IN is nearly up (the simulated IN when OUTB
+crosses its middle is ~0.8 x VDDL), so the 1x driver's pfet must lift IN and OUTI (C_IN + C_OUTI)
+through VDDL/2; then MN2, less what MP2 still gives, swings OUTB (its gates and drains, with the
+gate-drain capacitance of MN2, MP2, MP4 and MN4 counted twice: their other sides swing the other
+way), and MP4 lifts OUT and its 20 fF to the middle. An internal node must swing nearly all the
+way before the next stage has its full drive, so OUTB is taken over VDDH, OUT over VDDH/2. The
+driver's own share is the largest at the slow cold corners: the pin asks it for the charge of
+IN and OUTI, about 10 fF on the schematic.
+
+### 4. Falling edge (table: *VC's drop*, *IN while OUTI discharges*, *falling delay*)
+
+VC is held by MPC alone, and the falling edge takes charge from it four ways: MN3's gate
+overlaps (W 2 um x 0.245 fF/um each, the kit model's cgdo = cgso) couple VC down with IN (1.2 V)
+and with OUTI (1.8 V), the largest part; MN3's channel forms under its gate as IN falls; MP3's
+channel gives up its charge at VC's end; and MP3, still on while OUTB is low (OUTB even dips below
+VSS through MN2's gate-drain capacitance), conducts VC into IN until OUTB rises. The channel
+charges are read as the change of the device's terminal charge between the two settled states
+(BSIM reports them without the overlaps, which are added by hand). Over C_VC, VC drops by a few
+tens of mV: a few percent of MN3's gate drive.
+OUTI's charge then flows through MN3 **into IN**, and the driver's nfet must sink it: IN sits at
+V = I_MN3(V) x R_on(driver nfet), solved with MN3 square-law from its current at IN = 0.1 V. That
+takes MN3's gate drive down to VC - IN ~ 1 V, a small overdrive at -40 C. MN3 less MP1 (W 0.42,
+L 2: long and narrow on purpose) swings OUTI (with MP2's gate-drain capacitance counted twice),
+MP2 swings OUTB, MN4 takes OUT down.
+
+**Mismatch.** The falling edge's spread comes mostly from the **driver's** nfet (W 0.65, L 0.15 is a
+small device): a sample whose driver nfet sits high lets IN sit higher while OUTI discharges into
+it, which takes MN3's small overdrive down further. It belongs to the condition of use (a 1x gate
+of the VDDL domain), so it stays in the figures.
+
+### 5. MP3 and MPC
+
+*MP3 strong enough* (table: *VC down to IN's level*). VC must follow IN's high level, also down
+when VDDL steps 1.8 -> 1.5 -> 1.2 V while the pattern runs: else MN3 (gate VC, source IN) leaks
+from OUTI into IN. MP3 conducts only while IN is high (OUTB low); near the end its on-resistance
+with 50 mV across it, times C_VC, sets the time constant, and ln(0.3 V / 50 mV) of them bring VC
+within 50 mV. The worst is the last step (1.5 -> 1.2 V): MP3's gate drive is smallest there and its
+body (VDDH) lifts its threshold. Within 50 mV, MN3 leaks at most ~3x its Vgs = 0 current at 125 C;
+even at VC - IN = 0.4 V its leak is ~12 nA at ff/125 C (source at IN, body at VSS: the body effect
+holds it off), under the input-current limit. The design check asks VC within 50 mV in one bit
+(10 ns) of IN-high time at every corner the pattern runs.
+
+*MP3 weak enough.* During the falling edge MP3's gate is still low: its DC current (VC - IN ~ 1 V,
+body at VDDH) is tens of nA at the cold corners, negligible; its channel charge is in VC's drop
+above. **An MP3 as strong as MN3** (W 2 in two fingers, L 0.15: W/L 16 times MP3's, and at the
+minimum length) would empty VC while OUTI is still high, MN3 would turn off and the falling edge
+would slow past the limit or never come: the design window's MP3 panel fails at L 0.15, and the
+brief's planted fault, which the tests apply to a copy of the source, must fail the delay row.
+
+*MPC* (table *MPC in inversion* and the C-V below). MPC (W 4, L 4, source, drain and well at VDDH)
+holds VC at VC - VDDH = -0.6 V: at the edge of inversion it gives only a fifth (cold) to a third
+(hot) of Cox W L. VC's leakage at the hold bias has one path: MP3's drain junction in the VDDH
+well, ~8 pA at 125 C, which lifts VC by I x 100 us / C_VC (table: *VC's drift*); MP3's channel is
+off the wrong way and the kit's models carry no gate tunnelling. VC drifting **up** keeps MN3 on and
+cannot flip OUT.
+
+### 6. Power-up (table: *VC at the end of the VDDH ramp*)
+
+With IN held low by its driver, MN2 is off, so OUTB has no pull-down at all while OUTI has two
+(MN1, MN3): the latch comes up right by itself. MPC carries VC up with VDDH: VC ends near
+VDDH x C(VC to VDDH) / C_VC, both read at the hold bias (MPC is more inverted early in the ramp,
+so the one-line estimate lands a little low). With VC near VDDH, MN3 is hard on and ties OUTI to
+IN. That is also why the first rising edge after power-up is the slowest edge of the cell: VC
+must come down through MP3 while MN3 still holds OUTI to IN. The power-up row asks for that edge
+and the falling edge after it within the delay limit; without MPC (the brief's planted fault of
+an opened hold capacitor) VC stays near 0.2 V, and the falling edge fails.
+
+### 7. Static currents (table: *VDDH current*, *current into IN*)
+
+In each settled state every internal node is held to a rail by the device that is on there, and
+that device brings from its rail what the off devices draw from the node: the sum gives the
+supply current with each path named. IN high: MN4 (off, OUT held high by MP4) and MP2 (off) leak;
+IN low: MN2 (off, OUTB held by MP2) and MP4 (off). Every pfet that is off with VDDH across it is
+>= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (KIT_NOTES). The
+current into IN is junction and subthreshold leakage of picoamps, and ngspice's gmin (1e-12 S on
+every junction) is of the same size: both are far below 1 % of the limit.
+
+### 8. After extraction
+
+The R+C netlist is ~40 % slower than the schematic. The layout keeps OUTB, OUTI and IN short; the
+rest is contact and li1 resistance in series with MP2's and MP4's sources. The R+C figures are
+upper bounds: Magic's `extresist` moves each coupling capacitance onto the substrate *and*
+`ext2spice` still writes the coupling capacitor (Magic's bug report RTimothyEdwards/magic#550), so
+every coupling is counted about twice.
+
+### 9. Hold (100 us, IN low, 125 C)
+
+OUT is held by the latch (MP2 keeps OUTB high, MN1 keeps OUTI at IN), not by VC; VC only drifts
+up (section 5), and the next edges come as fast as the delay bench's.
+
+### 10. Stretch: VDDL 1.0 V (what it would take)
+
+*Rising edge.* At VDDL 1.0 V the 1x driver's pfet has 1.0 V of gate drive, near its threshold at
+-40 C: 3.4 uA/um in saturation at sf/-40 against 18.8 at 1.2 V. Alone into 10 fF it takes
+2.3 ns to bring IN to its 50 % point and 1.7 ns more to 70 % (sf/-40). The cell trips (OUTB at its
+middle) only at IN ~ 0.74 V (sf), 0.86 V (ss), 0.95 V (fs): MN2 must beat MP2, whose gate follows
+IN. An idealised lower bound (the driver charges MN2's gate alone, nothing fights) is 0.85 ns at
+sf/-40 with a minimum MN2, and every further fF on IN adds ~0.22 ns; the cell hangs ~8.5 fF of
+OUTI on IN (that is what weakens MP2 on the 1.2 V rising edge). Sizes alone cannot bring it in
+(schematic study, MP3 at L 0.5: a wider MN2 adds input capacitance faster than it lowers the trip;
+a weaker MP2 costs the falling edge; the best rise found is 2.6 ns at sf/-40, beyond even a 2x
+revision of the limit). Meeting it needs an input stage that puts under ~1 fF on IN besides a
+minimum nfet gate and does not hang OUTI on IN (a topology change), or a drive far stronger than
+8x (8x still gives 1.4 ns).
+
+*Falling edge.* At VDDL 1.0 V MN3's gate drive VC - IN is ~0.85 V with IN held at 0.1-0.15 V by
+the driver's nfet sinking MP1's current: at fs/-40 (slow nfet, fast pfet) MN3 and MP1 settle at
+equal currents (~9 uA) with OUTI near 1.1 V, and the edge does not come. A longer MP1 (L 8 instead
+of 2) brings every 1.0 V fall under 1 ns but slows the 1.2 V rising edge by ~40 % (OUTI is lifted
+more slowly, MP2 stays on longer), which the mismatch margin after extraction cannot afford: MP1
+stays at L 2, and the stretch row stays open (measured and printed; it gates nothing).
+"""
+
+
+# --------------------------------------------------------------------------- estimates, computed
+# Each estimate is a one-line formula over device-level numbers (benches/devices.py: every device
+# alone at its bias, its current and its operating-point capacitances; benches/cv.py and leak.py
+# for VC), printed beside the figure of the whole-cell simulation it predicts. An estimate that
+# misses its simulation by more than HAND_TOL means the analysis no longer explains the cell.
+
+HAND_TOL = 2.0
+EDGE_CORNERS = (("ss", -40), ("fs", -40))  # the corners that bound the edges (the window's)
+LEAK_CORNER = ("ff", 125)  # where the static rows bind hardest
+
+
+@dataclass
+class Estimate:
+    key: str
+    section: str
+    what: str
+    unit: str
+    estimate: float | None
+    simulated: float | None
+    where: str  # the simulation it is held against
+    how: str  # the formula, in words
+    floor: float = 0.0  # both below this in size: negligible against the row, they agree
+
+    @property
+    def ratio(self) -> float | None:
+        if self.estimate is None or not self.simulated:
+            return None
+        return self.estimate / self.simulated
+
+    @property
+    def agrees(self) -> bool:
+        return agrees(self.estimate, self.simulated, self.floor)
+
+    def to_json(self) -> dict:
+        return {**self.__dict__, "ratio": self.ratio, "agrees": self.agrees}
+
+
+def agrees(estimate: float | None, simulated: float | None, floor: float = 0.0, tol: float = HAND_TOL) -> bool:
+    """Within a factor tol of each other, and of the same sign; or both below the floor in size."""
+    if estimate is None or simulated is None:
+        return False
+    if abs(estimate) <= floor and abs(simulated) <= floor:
+        return True
+    if estimate == 0 or simulated == 0 or (estimate > 0) != (simulated > 0):
+        return False
+    r = estimate / simulated
+    return 1 / tol <= r <= tol
+
+
+def _run(rep, **match) -> dict | None:
+    for r in rep.runs:
+        if r.get("seed") is None and r.get("netlist") == "sch" and all(r.get(k) == v for k, v in match.items()):
+            return r
+    return None
+
+
+def _caps(states: dict) -> dict[str, float]:
+    """Node capacitances (F) from the devices' operating-point capacitances, the mean of the two
+    settled states (a swinging node sees both)."""
+    nodes = ("IN", "OUTB", "OUTI", "VC", "OUT")
+    return {n: sum(devices.node_cap(states[s], n) for s in states) / len(states) for n in nodes}
+
+
+def _coupling(states: dict, device: str, kind: str) -> float:
+    return sum(states[s][device]["c"][kind] or 0.0 for s in states) / len(states)
+
+
+def _miller(st: dict, pairs: list[str]) -> float:
+    """Gate-drain capacitances (intrinsic and overlap) that a node sees twice, because the other
+    side swings the other way."""
+    return sum(_coupling(st, d, "gd") + _coupling(st, d, "ov") for d in pairs)
+
+
+def in_bump(i0: float, vc: float, vth: float, r_drv: float, v0: float = 0.1) -> float:
+    """IN while OUTI's charge flows through MN3 into the driver's nfet (on-resistance r_drv): V =
+    I_MN3(V) r_drv, MN3 square-law from its current i0 at IN = v0 (its gate at vc, threshold vth)."""
+    lo, hi = 0.0, max(0.0, vc - vth)
+    for _ in range(60):  # V - I(V) r rises with V: bisect
+        v = (lo + hi) / 2
+        i = i0 * (max(0.0, vc - v - vth) / max(vc - v0 - vth, 1e-3)) ** 2
+        lo, hi = (v, hi) if v < i * r_drv else (lo, v)
+    return (lo + hi) / 2
+
+
+def _planned(rep, sp, bench: str, corner: str, temp: float) -> bool:
+    """Does the run's plan (CI's short form or the full set) hold a nominal run of this bench at this
+    corner on the schematic, with the rows' drive and VDDL? An estimate stands wherever the
+    simulation it predicts is planned; a planned run that is missing then shows as an estimate
+    without its simulation (it disagrees), never as a skip."""
+    from alevel.blocks.ssls.benches import plan
+
+    c = sp.conditions
+    return any(k.corner == corner and k.temp == temp and k.method == "main" and k.seed is None
+               and k.drive == c["drive"] and k.vddl == c["vddl"]
+               for k in plan.cases(sp, {"sch": Path("sch")}, rep.short, benches=(bench,)))
+
+
+# the device currents the edge estimates use (benches/devices.py)
+EDGE_CURRENTS = ("drv_p", "drv_n", "mn2_full", "mp2_full", "mp2_fall", "mp4", "mn4", "mn3", "mp1", "mp3", "mp3_on")
+
+
+def edge_estimates(rep, sp) -> list[Estimate]:
+    """The edges' estimates at each corner that bounds them. Where the device-level numbers are
+    missing an estimate is None; where the bench run is missing its simulation is None: either way
+    the estimate stays in the list and disagrees, so the flow reports it."""
+    out: list[Estimate] = []
+    vddl, vddh = sp.conditions["vddl"], sp.conditions["vddh"]
+    load = sp.row("delay").extra["load"]
+    for corner, temp in EDGE_CORNERS:
+        if not _planned(rep, sp, "delay", corner, temp):
+            continue
+        key = f"{corner}/{temp:g}"
+        dv = rep.devices.get(key, {})
+        i = {k: abs(v) for k, v in dv.items() if v is not None and not k.startswith("vth_")}
+        st = rep.states.get(key)
+        d = _run(rep, bench="delay", corner=corner, temp=temp, method="main", drive=sp.conditions["drive"], vddl=vddl)
+        where = f"delay bench, {corner}/{temp:g} C, schematic, 1x drive" + ("" if d is not None else ": run missing")
+        d = d or {}
+        p = _run(rep, bench="pattern", corner=corner, temp=temp, method="main")
+        p_where = f"pattern bench, {corner}/{temp:g} C, schematic (time IN was high)" + ("" if p else ": run missing")
+        names = {  # key: (section, what, unit, simulated, simulated by)
+            "rise": ("3", f"rising delay, {corner}/{temp:g} C", "s", d.get("tplh"), where),
+            "vc_drop": ("4", f"VC's drop over the falling edge, {corner}/{temp:g} C", "V",
+                        None if None in (d.get("vc_pre"), d.get("vc_out50")) else d["vc_pre"] - d["vc_out50"], where),
+            "in_bump": ("4", f"IN while OUTI discharges into it, {corner}/{temp:g} C", "V", d.get("in_outi50"), where),
+            "fall": ("4", f"falling delay, {corner}/{temp:g} C", "s", d.get("tphl"), where),
+        }
+        if _planned(rep, sp, "pattern", corner, temp):
+            names["vc_settle"] = ("5", f"VC down to IN's level after VDDL {pattern.LEVELS[-2]:g} -> "
+                                  f"{pattern.LEVELS[-1]:g} V, {corner}/{temp:g} C", "s",
+                                  (p.get("vc_settle") or [None])[-1] if p else None, p_where)
+        gone = [k for k in EDGE_CURRENTS if k not in i] + ([] if st else ["the devices' operating points"])
+        if gone:
+            for name, (sec, what, unit, sim, by) in names.items():
+                out.append(Estimate(f"{name}_{corner}", sec, what, unit, None, sim, by,
+                                    f"cannot be estimated: the device-level numbers at {key} lack {', '.join(gone)}"))
+            continue
+        est = lambda name, value, how: Estimate(f"{name}_{corner}", *names[name][:3], value, *names[name][3:], how)  # noqa: E731
+        c = _caps(st)
+        c_out = c["OUT"] + load
+        # Rising edge. MN2 (gate IN) wins over MP2 (gate OUTI, which follows IN) only once IN is nearly
+        # up, so the driver must lift IN and OUTI through VDDL/2. An internal node must swing nearly
+        # all the way before the next stage has its full drive; OUT's 50 % ends the delay.
+        c_outb = c["OUTB"] + _miller(st, ["MN2", "MP2", "MP4", "MN4"])
+        t1 = (c["IN"] + c["OUTI"]) * (vddl / 2) / i["drv_p"]
+        t2 = c_outb * vddh / max(i["mn2_full"] - i["mp2_full"], 1e-12)
+        t3 = c_out * vddh / 2 / i["mp4"]
+        out.append(est("rise", t1 + t2 + t3,
+                       f"(C_IN + C_OUTI)(VDDL/2)/I_drv,p + C_OUTB VDDH/(I_MN2 - I_MP2) + C_OUT+load (VDDH/2)/I_MP4 "
+                       f"= {t1 * 1e12:.0f} + {t2 * 1e12:.0f} + {t3 * 1e12:.0f} ps"))
+        # Falling edge. VC loses the charge that MN3's gate takes as its channel forms (IN falls under
+        # it, then OUTI) and what MP3's channel, still on while OUTB is low, gives up at VC's end:
+        # both read as the change of the device's terminal charge between the two settled states.
+        q = lambda dev, kind: (st["IN low"][dev]["c"][kind] or 0.0) - (st["IN high"][dev]["c"][kind] or 0.0)  # noqa: E731
+        dq3, dqp3 = abs(q("MN3", "qg")), abs(q("MP3", "qd"))
+        q_ov = _coupling(st, "MN3", "ov") * (vddl + vddh)  # MN3's gate overlaps as IN and OUTI fall
+        i_mp3 = i["mp3"]
+        f_edge = c["OUTI"] * vddh / max(i["mn3"] - i["mp1"], 1e-12) + c["OUTB"] * vddh / i["mp2_fall"]
+        q_mp3 = i_mp3 * f_edge  # MP3 still on (OUTB low) conducts VC into IN until OUTB rises
+        drop = (dq3 + dqp3 + q_ov + q_mp3) / c["VC"]
+        out.append(est("vc_drop", drop,
+                       f"(MN3's channel charge + MP3's drain charge + MN3's overlaps x (VDDL + VDDH) + I_MP3 x the "
+                       f"edge) / C_VC = ({dq3 * 1e15:.2f} + {dqp3 * 1e15:.2f} + {q_ov * 1e15:.2f} + {q_mp3 * 1e15:.2f} fC) "
+                       f"/ {c['VC'] * 1e15:.1f} fF"))
+        r_drv = devices.IN_BUMP / i["drv_n"]
+        bump = in_bump(i["mn3"], devices.VC_FALL, dv.get("vth_mn3") or 0.5, r_drv)
+        out.append(est("in_bump", bump,
+                       f"V = I_MN3(V) x R_on of the driver's nfet ({r_drv / 1e3:.1f} kOhm); MN3 square-law from "
+                       f"{i['mn3'] * 1e6:.0f} uA at IN = 0.1 V, Vt {dv.get('vth_mn3') or 0:.2f} V"))
+        c_outi = c["OUTI"] + _miller(st, ["MP2", "MN1", "MP1"])
+        f1 = c_outi * vddh / max(i["mn3"] - i["mp1"], 1e-12)
+        f2 = c_outb * vddh / i["mp2_fall"]
+        f3 = c_out * vddh / 2 / i["mn4"]
+        out.append(est("fall", f1 + f2 + f3,
+                       f"C_OUTI VDDH/(I_MN3 - I_MP1) + C_OUTB VDDH/I_MP2 + C_OUT+load (VDDH/2)/I_MN4 = "
+                       f"{f1 * 1e12:.0f} + {f2 * 1e12:.0f} + {f3 * 1e12:.0f} ps"))
+        # MP3 strong enough: VC brought down to IN's level after VDDL steps 1.5 -> 1.2 V
+        if "vc_settle" in names:
+            r_on = devices.MP3_ON_VSD / i["mp3_on"]
+            step = pattern.LEVELS[-2] - pattern.LEVELS[-1]
+            t_est = c["VC"] * r_on * math.log(step / pattern.VC_SETTLE)
+            out.append(est("vc_settle", t_est,
+                           f"C_VC x R_on(MP3) x ln({step:g} V / {pattern.VC_SETTLE * 1e3:g} mV), R_on with "
+                           f"{devices.MP3_ON_VSD * 1e3:g} mV across it = {r_on / 1e3:.0f} kOhm"))
+    return out
+
+
+def static_estimates(rep, sp) -> list[Estimate]:
+    """The static currents at the corner where they bind hardest; a missing operating point gives
+    None estimates, a missing bench run None simulations: they stay in the list and disagree."""
+    corner, temp = LEAK_CORNER
+    if not _planned(rep, sp, "static", corner, temp):
+        return []
+    key = f"{corner}/{temp:g}"
+    st = rep.states.get(key)
+    s = _run(rep, bench="static", corner=corner, temp=temp, method="main")
+    where = f"static bench, {key} C, schematic" + ("" if s is not None else ": run missing")
+    s = s or {}
+    out = []
+    for state, tag in (("IN high", "high"), ("IN low", "low")):
+        for rail, meas, row in (("VDDH", "ivddh", "static_current"), ("IN", "iin", "input_current")):
+            floor = 0.01 * sp.row(row).limit  # below 1 % of the limit both are negligible
+            what = f"{'VDDH current' if rail == 'VDDH' else 'current into IN'}, {state}"
+            if not st or state not in st:
+                out.append(Estimate(f"{meas}_{tag}", "7", what, "A", None, s.get(f"{meas}_{tag}"), where,
+                                    f"cannot be estimated: no operating point of the devices with {state} at {key}",
+                                    floor=floor))
+                continue
+            total, paths = devices.rail_current(st[state], state, rail)
+            top = sorted(paths.items(), key=lambda kv: -abs(kv[1]))[:3]
+            out.append(Estimate(f"{meas}_{tag}", "7", what, "A", total, s.get(f"{meas}_{tag}"), where,
+                                "sum of what every device draws from the rail and from the nodes held to it; largest: "
+                                + ", ".join(f"{k} {v * 1e12:.0f} pA" for k, v in top), floor=floor))
+    return out
+
+
+def estimates(rep, sp) -> list[Estimate]:
+    return edge_estimates(rep, sp) + static_estimates(rep, sp) + holdnode_estimates(rep, sp)
+
+
+# --------------------------------------------------------------------------- the held node VC
+HOLD_CV = (("ss", -40), ("tt", 27), ("ff", 125))  # MPC's C-V: both ends of the range
+HOLD_LEAK = (("ff", 125), ("ss", 125))  # the hold row binds at 125 C
+HOLD_NODE = (("ss", -40), ("sf", -40), ("ff", 125))  # VC's coupling to VDDH: the power-up corners
+
+
+def holdnode(run_dir: Path, kit, sizes=None) -> dict:
+    """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py),
+    as the datasheet and the estimates read them ({"corner/temp": {...}}, SI units)."""
+    spec = (sizes or ssls.Sizes()).specs["MPC"]
+    out: dict = {"cox_wl": cv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
+    for corner, temp in HOLD_CV:
+        c = cv.run(run_dir / f"cv_{corner}_{temp:g}", kit, corner, temp, spec)
+        ok, worst = cv.agree(c.c_ac, c.c_tran)
+        out["cv"][f"{corner}/{temp:g}"] = {"vc": c.vc.tolist(), "c_ac": c.c_ac.tolist(), "c_tran": c.c_tran.tolist(),
+                                           "agree": ok, "worst": worst, "c_hold": c.c_at(cv.VC_HOLD), "c_inv": c.c_at(0.0)}
+    for corner, temp in HOLD_LEAK:
+        lk = leak.run(run_dir / f"leak_{corner}_{temp:g}", kit, corner, temp, sizes)
+        out["leak"][f"{corner}/{temp:g}"] = {"paths": lk.paths_bench, "total": lk.total(bench=True), "c_parts": lk.c_parts}
+    for corner, temp in HOLD_NODE:
+        nc = leak.node_c(run_dir / f"node_{corner}_{temp:g}", kit, corner, temp, sizes)
+        out["node"][f"{corner}/{temp:g}"] = {**nc.at(cv.VDDH, cv.VC_HOLD), **leak.powerup_estimates(nc)}
+    return out
+
+
+def holdnode_estimates(rep, sp) -> list[Estimate]:
+    """VC's estimates: MPC's inversion capacitance (its C-V bench runs in every flow), the drift over
+    the hold at each hot corner and VC after the ramp at each power-up corner, wherever the plan runs
+    that bench. A missing hand number gives a None estimate, a missing bench run a None simulation:
+    the estimate stays in the list and disagrees."""
+    hn = getattr(rep, "holdnode", None) or {}
+    out: list[Estimate] = []
+    key = "tt/27"  # MPC in inversion, at typical
+    c = hn.get("cv", {}).get(key)
+    out.append(Estimate("mpc_inversion", "5", "MPC in inversion (VC = 0)", "F", hn.get("cox_wl"),
+                        c.get("c_inv") if c else None,
+                        f"C-V bench of MPC alone, {key} C "
+                        + (f"(AC; the charge ramp agrees within {c['worst']:.1%})" if c else ": run missing"),
+                        "Cox x W x L, Cox from the kit model's oxide thickness"))
+    for corner, temp in HOLD_LEAK:
+        if not _planned(rep, sp, "hold", corner, temp):
+            continue
+        key = f"{corner}/{temp:g}"
+        lk = hn.get("leak", {}).get(key)
+        node = hn.get("node", {}).get(key)
+        h = _run(rep, bench="hold", corner=corner, temp=temp, method="main")
+        sim = None if h is None or None in (h.get("vc_end"), h.get("vc_start")) else h["vc_end"] - h["vc_start"]
+        where = f"hold bench, {key} C, schematic" + ("" if h is not None else ": run missing")
+        what = f"VC's drift over the 100 us hold, {key} C"
+        if lk is None:
+            out.append(Estimate(f"droop_{corner}", "5", what, "V", None, sim, where,
+                                f"cannot be estimated: no leakage run of VC at {key}"))
+            continue
+        c_vc = node["c_vc"] if node else lk["c_parts"]
+        parts = ", ".join(f"{k} {v * 1e12:+.2f} pA" for k, v in lk["paths"].items())
+        out.append(Estimate(f"droop_{corner}", "5", what, "V", lk["total"] * held.DURATION / c_vc, sim, where,
+                            f"sum of the leakage into VC x 100 us / C_VC ({c_vc * 1e15:.1f} fF): {parts}"))
+    for corner, temp in HOLD_NODE:
+        if not _planned(rep, sp, "powerup", corner, temp):
+            continue
+        key = f"{corner}/{temp:g}"
+        nd = hn.get("node", {}).get(key)
+        pu = _run(rep, bench="powerup", corner=corner, temp=temp, method="main")
+        where = f"power-up bench, {key} C, schematic" + ("" if pu is not None else ": run missing")
+        what = f"VC at the end of the VDDH ramp, {key} C"
+        sim = pu.get("vc_end") if pu else None
+        if nd is None:
+            out.append(Estimate(f"vc_powerup_{corner}", "6", what, "V", None, sim, where,
+                                f"cannot be estimated: no capacitance run of VC at {key}"))
+            continue
+        out.append(Estimate(f"vc_powerup_{corner}", "6", what, "V", nd["hold_ratio"], sim, where,
+                            f"VDDH x C(VC to VDDH) / C_VC, both at the hold bias: 1.8 V x {nd['c_x'] * 1e15:.1f} / "
+                            f"{nd['c_vc'] * 1e15:.1f} fF"))
+    return out

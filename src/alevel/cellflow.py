@@ -1,0 +1,228 @@
+"""The cell flow's steps, the same for every cell: layout, DRC (Magic drc(full) and the kit's KLayout
+deck), ring check (our own), LVS with pins and sizes, R+C extraction, then a primitive's own
+characterization. The command line (`python -m alevel.flow`) is alevel.flow; a block's benches
+follow in the one block flow (alevel.blockflow), which builds on these steps.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+from typing import Any
+
+import hdl21 as h
+
+from . import library
+from .errors import AlevelError, RuleError
+from .kit import Kit, load_kit
+from .primitives.base import Generator
+from .progress import say
+from .signoff import extract_rc, klayout_drc, magic_drc
+
+SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
+STEPS = SIGNOFF_STEPS + ("sim",)
+
+
+def allowed_cores() -> int:
+    """The cores this process may run on (taskset / CPU affinity), not all the machine has."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # not Linux
+        return os.cpu_count() or 1
+
+
+def parallel(fn, items, jobs: int):
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(fn, items))
+
+
+# --------------------------------------------------------------------------- parameters
+def parse_params(gen: Generator, pairs: list[str]) -> dict[str, Any]:
+    """NAME=VALUE strings into typed values of the generator's paramclass (errors name the parameter)."""
+    types = {n: p.dtype for n, p in gen.params.__params__.items()}
+    values: dict[str, Any] = {}
+    for pair in pairs:
+        name, eq, text = pair.partition("=")
+        if not eq or not name:
+            raise AlevelError(f"--param {pair!r}: write NAME=VALUE")
+        if name not in types:
+            raise AlevelError(f"{gen.name} has no parameter {name!r}; its parameters: "
+                              + (", ".join(types) or "none"))
+        t = types[name]
+        try:
+            if t is bool:
+                if text.lower() not in ("true", "false", "1", "0", "yes", "no", "on", "off"):
+                    raise ValueError(text)
+                values[name] = text.lower() in ("true", "1", "yes", "on")
+            else:
+                values[name] = t(text)
+        except ValueError:
+            raise RuleError(f"{gen.name}: parameter {name} = {text!r} is not a {t.__name__}") from None
+    return values
+
+
+def params_json(p: Any) -> dict[str, Any]:
+    return {n: getattr(p, n) for n in type(p).__params__}
+
+
+# --------------------------------------------------------------------------- steps
+def make_views(gen: Generator, params: Any, out: Path) -> tuple[Path, Path]:
+    """The schematic netlist (Hdl21) and the GDS of one instance, named by its cell."""
+    out.mkdir(parents=True, exist_ok=True)
+    cell = gen.cell_name(params)
+    sch, gds = out / f"{cell}.sch.spice", out / f"{cell}.gds"
+    for stale in (sch, gds):
+        stale.unlink(missing_ok=True)
+    layout = gen.draw(params)
+    if layout.cell(cell) is None:
+        raise AlevelError(f"{gen.name}: the layout has no top cell {cell!r}")
+    with sch.open("w") as f:
+        h.netlist(gen.schematic(params), f, fmt="spice")
+    layout.write(str(gds))
+    return sch, gds
+
+
+def run_drc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> dict[str, dict]:
+    """Magic drc(full) and the kit's KLayout deck; each tool's count, errors and log."""
+    res = {"magic": magic_drc(gds, cell, run_dir, kit), "klayout": klayout_drc(gds, cell, run_dir, kit)}
+    return {k: {"count": r.count, "errors": r.errors, "log": str(r.log)} for k, r in res.items()}
+
+
+def run_ringcheck(gds: Path, cell: str) -> dict:
+    from .signoff.ringcheck import check
+
+    rep = check(gds, cell)
+    return {"ok": rep.ok, "problems": list(rep.problems), "report": str(rep)}
+
+
+def run_lvs(gds: Path, sch: Path, cell: str, run_dir: Path, kit: Kit, ports: tuple[str, ...]) -> dict:
+    """The project's LVS (alevel.signoff.lvs) with the cell's declared port order `ports`
+    (its generator's `ports(params)`), never the order of the schematic under test."""
+    from .signoff.lvs import lvs
+
+    r = lvs(gds, sch, cell, ports, run_dir, kit)
+    return {"match": r.match, "pins_ok": r.pins_ok, "property_errors": r.property_errors,
+            "port_order_ok": r.port_order_ok, "netlists_match": r.netlists_match,
+            "black_boxes": r.black_boxes, "failed_terms": r.failed_terms,
+            "report": str(r.report_path), "netlist": str(r.layout_netlist),
+            "summary": r.summary_lines}
+
+
+@dataclass
+class Signoff:
+    """What the sign-off of one instance found; `problems` is empty only when every step passed."""
+
+    cell: str
+    generator: str
+    params: dict[str, Any]
+    out: Path
+    files: dict[str, str] = field(default_factory=dict)
+    drc: dict[str, dict] = field(default_factory=dict)
+    ringcheck: dict | None = None
+    lvs: dict = field(default_factory=dict)
+    stopped_after: str | None = None  # the step it stopped after (a gate failed, or --upto)
+    problems: list[str] = field(default_factory=list)
+    characterization: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return not self.problems
+
+    def line(self) -> str:
+        """One line: DRC per deck, ring check, LVS, extraction."""
+        parts = []
+        if self.drc:
+            parts.append("DRC " + ", ".join(f"{k} {v['count']}" for k, v in self.drc.items()))
+        if self.ringcheck is not None:
+            parts.append("rings " + ("ok" if self.ringcheck["ok"] else "FAIL"))
+        if self.lvs:
+            parts.append("LVS " + ("match (pins, sizes)" if self.lvs["match"] else "MISMATCH"))
+        if "rcx_netlist" in self.files:
+            parts.append("R+C extracted")
+        return "; ".join(parts) or "not signed off"
+
+    def to_json(self) -> dict:
+        d = asdict(self)
+        d["out"] = str(self.out)
+        return d
+
+
+def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex") -> Signoff:
+    """Layout, DRC, ring check (cells with rings), LVS and R+C extraction of one instance into `out`."""
+    if upto not in SIGNOFF_STEPS:
+        raise AlevelError(f"unknown sign-off step {upto!r}: {', '.join(SIGNOFF_STEPS)}")
+    t0 = time.time()
+    out = Path(out).resolve()
+    cell = gen.cell_name(params)
+    so = Signoff(cell, gen.name, params_json(params), out)
+
+    def stop(step: str) -> Signoff:
+        so.stopped_after = step if (so.problems or step != "pex") else None
+        so.seconds = round(time.time() - t0, 1)
+        return so
+
+    sch, gds = make_views(gen, params, out)
+    so.files.update(schematic=str(sch), gds=str(gds))
+    if upto == "layout":
+        return stop("layout")
+
+    so.drc = run_drc(gds, cell, out / "drc", kit)
+    for tool, r in so.drc.items():
+        if r["count"]:
+            so.problems.append(f"DRC ({tool}): {r['count']} errors: {r['errors']}; log {r['log']}")
+    if gen.rings(params):
+        so.ringcheck = run_ringcheck(gds, cell)
+        so.problems += [f"ring check: {p}" for p in so.ringcheck["problems"]]
+    if so.problems or upto == "drc":
+        return stop("drc")
+
+    so.lvs = run_lvs(gds, sch, cell, out / "lvs", kit, gen.ports(params))
+    so.files["lvs_netlist"] = so.lvs["netlist"]
+    if not so.lvs["match"]:
+        so.problems.append("LVS: " + " | ".join(so.lvs["summary"]))
+    if so.problems or upto == "lvs":
+        return stop("lvs")
+
+    rcx = extract_rc(gds, cell, out / "pex", kit)
+    for src, name in ((Path(so.lvs["netlist"]), "lvs"), (rcx, "rcx")):
+        dst = out / f"{cell}.{name}.spice"
+        dst.write_text(src.read_text())
+        so.files[f"{name}_netlist"] = str(dst)
+    return stop("pex")
+
+
+def views(so: Signoff) -> dict[str, Path]:
+    """The files a characterization reads: gds, sch, lvs, rcx."""
+    f = so.files
+    return {"gds": Path(f["gds"]), "sch": Path(f["schematic"]), "lvs": Path(f["lvs_netlist"]),
+            "rcx": Path(f["rcx_netlist"])}
+
+
+def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", kit: Kit | None = None) -> Signoff:
+    """A primitive instance through sign-off and its characterization; summary.txt and results.json in out."""
+    gen = library.generator(name)
+    params = gen.make(**values)  # refused here, before anything is drawn
+    kit = kit or load_kit()
+    out = Path(out).resolve()
+    for stale in ("results.json", "summary.txt"):
+        (out / stale).unlink(missing_ok=True)
+    say(f"{gen.name}: {gen.cell_name(params)} -> {out}")
+    so = signoff(gen, params, out, kit, upto=min(upto, "pex", key=STEPS.index))
+    say(f"  {so.line()}")
+    if not so.stopped_after and upto == "sim" and gen.characterize is not None:
+        say(f"{gen.name}: characterization")
+        ch = gen.characterize(params, views(so), out / "char", kit)
+        so.characterization = {"lines": ch.lines, "figures": ch.figures, "problems": ch.problems}
+        so.problems += [f"{gen.name}: {p}" for p in ch.problems]
+    (out / "results.json").write_text(json.dumps(so.to_json(), indent=1, default=str))
+    lines = [f"{so.cell} ({gen.name}, {', '.join(f'{k}={v}' for k, v in so.params.items())})", f"  {so.line()}"]
+    lines += [f"  {line}" for line in so.characterization.get("lines", [])]
+    if so.stopped_after:
+        lines.append(f"  stopped after {so.stopped_after}")
+    lines += [f"  PROBLEM: {p}" for p in so.problems]
+    (out / "summary.txt").write_text("\n".join(lines) + "\n")
+    return so

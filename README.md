@@ -56,6 +56,9 @@ and its plots).
 
 ## Where things are
 
+One folder per block (`src/alevel/blocks/<name>/`, registered by one line in `alevel/blocks/__init__.py`);
+what every block shares is written once and names no block.
+
 | what | where |
 |---|---|
 | kit facts: kit files, GDS layers, design rules (named once, with the manual's rule names) | `src/alevel/kit.py` |
@@ -63,22 +66,20 @@ and its plots).
 | geometry helpers every generator uses: um/dbu, rules in dbu, grid snapping, layers, a pen that draws boxes and pins | `src/alevel/geom.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
 | what every generator offers (typed `@paramclass` parameters, check, schematic, layout, declared port order, sampler) | `src/alevel/primitives/base.py` |
-| layout primitives, each one generator: guard ring, MOS-cap array (+ its C-V bench `benches/moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `benches/latch_caps.*`) | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py` |
-| the cells the flow knows (primitives and blocks), and each cell's declared port order | `src/alevel/library.py` |
+| layout primitives, each one generator with its own bench beside it: guard ring, MOS-cap array (+ its C-V bench `moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `latch_caps.*`) | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py` |
+| the cells the flow knows (primitives and blocks), each cell's declared port order; the block registry | `src/alevel/library.py`; `src/alevel/blocks/__init__.py` |
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`) | `src/alevel/signoff/ringcheck.py` |
-| the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/cells/ssls.py` / `ssls_layout.py` |
-| benches: ngspice decks (`.sp`, each with its `.control` block) and their Python drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices` | `src/alevel/benches/` |
-| which bench runs where, figures and independent checks | `src/alevel/benches/plan.py` |
-| the hand analysis: its text, and each estimate computed from device-level numbers beside the simulation it predicts; MPC's C-V (`benches/cv.py`) and VC's leakage and capacitance (`benches/leak.py`) | `src/alevel/hand.py` |
-| the design window of MP3 and MPC (grids and bounding corners in `spec/ssls.toml` `[window]`) | `src/alevel/window.py` |
-| ngspice driver (run folder, `.spiceinit`, measures, raw reader) | `src/alevel/ngspice.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
-| the spec table as data, its pinned copy, the checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/ssls.toml`, `ssls.pin.toml`, `spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` (`spec/primitives.py`) |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (`python -m alevel.flow --list`) | `src/alevel/flow.py` |
-| the shifter's own flow (benches, open-list audit) and its datasheet | `src/alevel/cells/ssls_flow.py`, `ssls_datasheet.py` |
+| one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
+| shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `datasheet.py`) |
+| the specification checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` |
 | the primitives' sign-off: default instances, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
+| **ssls**, the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/blocks/ssls/schematic.py` / `layout.py` |
+| ssls's specification table and its pin | `src/alevel/blocks/ssls/spec.toml`, `spec.pin.toml` |
+| ssls's benches: ngspice decks (`.sp`, each with its `.control` block) and their drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices`, MPC's C-V `cv`, VC's leakage `leak`; which bench runs where, figures and independent checks `plan.py` | `src/alevel/blocks/ssls/benches/` |
+| ssls's hand analysis, design window of MP3 and MPC, hooks into the block flow, datasheet | `src/alevel/blocks/ssls/hand.py`, `window.py`, `flow.py`, `datasheet.py` |
 | the planted faults: one patch file each, applied to a copy of the source by the tests (`tests/faultlib.py`, `tests/test_faults.py`) | `tests/faults/<cell>/` |
-| tests; inputs the project writes / files taken from elsewhere | `tests/`; `tests/cases/` / `tests/fixtures/` |
 
 ## The primitives
 
@@ -135,12 +136,12 @@ swapped in the `.subckt` line fail. CI prints each damage with its verdict.
 
 ## The specification and the open-figures list
 
-`src/alevel/spec/ssls.toml` holds the brief's table: six binding rows and two stretch rows, each with
+`src/alevel/blocks/ssls/spec.toml` holds the brief's table: six binding rows and two stretch rows, each with
 the brief's figure beside the limit in force. No limit is ever eased against the brief's figure (a max
 row above it, a min row below it); a limit could only have been tightened, once, at the first
 milestone, by a factor of 2 at most, with its reason; none was. A test reads `../shared/BRIEF.md` and
 compares its numbers with the table. The table was confirmed and fixed at milestone 1: each row has
-its conditions written out and its verdict, and its pinned copy `spec/ssls.pin.toml` holds every
+its conditions written out and its verdict, and its pinned copy `blocks/ssls/spec.pin.toml` holds every
 limit and condition: `python -m alevel.spec check TABLE` (and every load of the table) refuses an
 eased limit, a changed fixed table, and a row whose source gives words ("held low") without the limit
 the pin holds (0.18 V, 10 % of VDDH).
