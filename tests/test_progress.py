@@ -79,3 +79,68 @@ def test_a_failing_run_is_not_swallowed(tmp_path):
 
     with pytest.raises(RuntimeError, match="a broke"):
         run_cases([_Case("a")], tmp_path, None, 1, one, str)
+
+
+def test_a_run_names_the_commit_it_was_made_from():
+    import subprocess
+
+    from alevel.blockflow import source_commit
+
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    got = source_commit()
+    assert got.split(" ")[0] == head and got in (head, f"{head} + changes"), got
+
+
+def test_time_by_kind_adds_up_each_kind_most_first():
+    from alevel.sim.runner import time_by_kind
+
+    @dataclass(frozen=True)
+    class C:
+        name: str
+        bench: str
+        method: str = "main"
+        netlist: str = "sch"
+        seed: int | None = None
+
+    cases = [C("a", "delay"), C("b", "delay", netlist="rcx"), C("c", "delay", netlist="rcx"),
+             C("d", "pattern", seed=1), C("e", "pattern", netlist="window:x")]
+    got = time_by_kind(cases, {"a": 1.0, "b": 2.0, "c": 3.0, "d": 10.0, "e": 0.5})
+    assert got == [["pattern", "main", "sch", "mismatch", 1, 10.0], ["delay", "main", "rcx", "nominal", 2, 5.0],
+                   ["delay", "main", "sch", "nominal", 1, 1.0], ["pattern", "main", "window", "nominal", 1, 0.5]]
+
+
+def test_the_summary_names_the_costliest_kinds_and_sums_the_rest():
+    from alevel.sim.datasheet import bench_time_lines
+
+    class Rep:
+        bench_times = [["pattern", "main", "sch", "mismatch", 16, 96.0], ["delay", "main", "rcx", "nominal", 16, 19.0],
+                       ["static", "check", "sch", "nominal", 7, 2.0], ["delay", "check", "sch", "nominal", 4, 3.0]]
+
+    lines = bench_time_lines(Rep(), top=2)
+    assert lines[0] == "  pattern main sch mismatch: 16 runs, 1 min 36 s"
+    assert lines[1] == "  delay main rcx nominal: 16 runs, 19 s"
+    assert lines[2] == "  2 other kinds: 11 runs, 5 s"
+    assert len(bench_time_lines(Rep(), top=4)) == 4  # nothing left over: no summing line
+
+
+def test_progress_weighs_the_time_left_by_cost(monkeypatch):
+    now = [0.0]
+    monkeypatch.setattr(progress.time, "time", lambda: now[0])
+    p = Progress("benches", 3, weight=12.0)  # one run of cost 10, two of cost 1
+    now[0] = 20.0
+    p.step("the long one", 10.0)
+    assert p.left() == pytest.approx(4.0)  # 20 s for 10 of 12: 2 left take 4 s (by count: 40 s)
+
+
+def test_runner_starts_the_costliest_first_and_returns_in_the_cases_order(tmp_path):
+    started = []
+
+    def one(case, run_dir, kit):
+        started.append(case.name)
+        return case.name
+
+    cases = [_Case("a"), _Case("b"), _Case("c"), _Case("d")]
+    cost = {"a": 1.0, "b": 5.0, "c": 1.0, "d": 3.0}
+    out = run_cases(cases, tmp_path, None, 1, one, str, cost=lambda c: cost[c.name])
+    assert out == ["a", "b", "c", "d"]
+    assert started == ["b", "d", "a", "c"]  # one worker: strictly by cost, equal costs in order

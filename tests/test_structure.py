@@ -36,9 +36,6 @@ FAULTS = ROOT / "tests" / "faults"
 # itself must carry a comment (on its line or the line above) saying so; an entry that no longer
 # closes a circle, or whose import is gone, fails too, so that the list stays the list of today.
 FUNCTION_LEVEL_CIRCLES = {
-    ("alevel.blocks.ssls.benches.devices", "alevel.blocks.ssls.benches.cv"):
-        "cv builds on devices' VC_FALL at module level; devices needs cv's model_facts only while it "
-        "runs the states (its comment: 'imported here: cv imports this module')",
     ("alevel.primitives.moscap", "alevel.primitives.moscap_cv"):
         "a generator defers its characterization to its bench, which builds on the generator; the "
         "bench imports the primitive, not back (its comment says so)",

@@ -58,9 +58,9 @@ def test_an_off_grid_chosen_point_is_refused(sp):
 
 
 def test_a_clean_window_has_no_problem(sp):
-    assert w.problems(sp, outcomes(sp, {}), short=False) == []
+    assert w.problems(sp, outcomes(sp, {})) == []
     # points away from the chosen one and its neighbours may fail: the window is where they pass
-    assert w.problems(sp, outcomes(sp, {("mp3", 0.15, 2.0): ["delay"]}), short=False) == []
+    assert w.problems(sp, outcomes(sp, {("mp3", 0.15, 2.0): ["delay"]})) == []
 
 
 @pytest.mark.parametrize("panel, step", [("mp3", "x-"), ("mp3", "x+"), ("mp3", "y+"), ("mpc", "y-"), ("mpc", "y+")])
@@ -73,7 +73,7 @@ def test_a_failing_neighbour_means_the_sizes_sit_on_an_edge(sp, panel, step):
     else:
         q = w.Point(panel, c.x, ys[ys.index(c.y) + way])
     outs = outcomes(sp, {(q.panel, q.x, q.y): ["powerup"]})
-    probs = w.problems(sp, outs, short=False)
+    probs = w.problems(sp, outs)
     assert any("sits on an edge" in p or "sit on an edge" in p for p in probs), probs
 
 

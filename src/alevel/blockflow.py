@@ -27,7 +27,7 @@ from .errors import AlevelError
 from .cellflow import STEPS, allowed_cores, signoff
 from .kit import Kit, load_kit
 from .progress import Timer, clock, say
-from .sim.runner import run_cases
+from .sim.runner import run_cases, time_by_kind
 from .spec import released  # the release gate lives with the open list it guards
 
 
@@ -51,7 +51,10 @@ class Report:
     jobs: int = 0
     runs: list[dict] = field(default_factory=list)  # every bench run and all it measured (Block.record)
     audit: list[str] = field(default_factory=list)  # the open-list audit's part of `problems`
-    times: list[list] = field(default_factory=list)  # [part, seconds, runs]: where the wall time went
+    times: list[list] = field(default_factory=list)  # [part, seconds]: where the wall time went
+    commit: str = ""  # the source the run was made from (`source_commit`)
+    # [bench, method, netlist, nominal|mismatch, runs, seconds of those runs] (sim.runner.time_by_kind)
+    bench_times: list[list] = field(default_factory=list)
 
     def to_json(self) -> dict:
         d = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "out"}
@@ -93,6 +96,11 @@ class Block:
         """A finished run in a few words, for the progress line."""
         return ""
 
+    def cost(self, case) -> float:
+        """A case's expected run time, relative to the others (the costliest run first; the time left
+        is estimated by cost). Every case the same by default."""
+        return 1.0
+
     def again(self, results: list) -> list:
         """Cases that run again as independent checks of the first results (e.g. the slowest
         mismatch sample of each group with the check method)."""
@@ -121,6 +129,24 @@ class Block:
         raise NotImplementedError
 
 
+def source_commit() -> str:
+    """The commit of the source tree the run is made from, "+ changes" when tracked files differ from
+    it; "unknown (...)" when git cannot tell (a figure names the run that made it, as far as it can)."""
+    import subprocess
+
+    here = Path(__file__).resolve().parent
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=here, capture_output=True, text=True,
+                              timeout=30)
+        if head.returncode != 0:
+            return "unknown (not a git checkout)"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=here,
+                               capture_output=True, text=True, timeout=30)
+        return head.stdout.strip() + (" + changes" if dirty.stdout.strip() else "")
+    except (OSError, subprocess.TimeoutExpired) as e:
+        return f"unknown ({type(e).__name__})"
+
+
 def load_block_spec(block: Block) -> specmod.Spec:
     return specmod.load_spec(block.table)
 
@@ -136,7 +162,7 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
     sp = load_block_spec(block)
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    rep = block.report(block.name, out, short, jobs=jobs)
+    rep = block.report(block.name, out, short, jobs=jobs, commit=source_commit())
     block.validate(sp)
     form = "short form" if short else "full set"
     say(f"{block.name} ({form}): {jobs} workers, one ngspice thread each ({allowed_cores()} cores allowed to "
@@ -164,11 +190,13 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
         counts[c.bench] = counts.get(c.bench, 0) + 1
     say(f"benches ({form}): {len(cases)} runs, {jobs} at a time: " + ", ".join(f"{b} {n}" for b, n in counts.items()))
     t = time.time()
-    results = run_cases(cases, out / "runs", kit, jobs, block.run_one(sp), block.line, "benches")
+    secs: dict[str, float] = {}
+    results = run_cases(cases, out / "runs", kit, jobs, block.run_one(sp), block.line, "benches", secs, block.cost)
     again = block.again(results)
     say(f"independent checks of the first results: {len(again)} runs")
-    results += run_cases(again, out / "runs", kit, jobs, block.run_one(sp), block.line, "checks")
+    results += run_cases(again, out / "runs", kit, jobs, block.run_one(sp), block.line, "checks", secs, block.cost)
     timer.part(f"benches ({len(cases) + len(again)} runs)", time.time() - t)
+    rep.bench_times = time_by_kind(cases + again, secs)
     rep.figures, rep.crosscheck = block.figures(results, sp)
     rep.runs = [block.record(r) for r in results]
     rep.problems += [p for p in map(block.check_problem, rep.crosscheck) if p]
@@ -199,6 +227,10 @@ def finish(block: Block, rep: Report, sp: specmod.Spec, t0: float | None, timer:
         if timer is not None:
             for line in timer.lines():
                 say(line)
+        if rep.bench_times:
+            say("where the benches' time went (seconds of the runs, added up over the workers):")
+            for bench, method, netlist, kind, n, s in rep.bench_times:
+                say(f"  {bench:<10s} {method:<6s} {netlist:<7s} {kind:<9s} {n:5d} runs {clock(s):>14s}")
     return rep
 
 

@@ -23,23 +23,26 @@ def clock(seconds: float) -> str:
 class Progress:
     """done / total of a batch of tasks and the estimated time left, one line per finished task.
 
-    The estimate is the mean wall time per finished task times the tasks left: tasks of one batch run
-    `jobs` at a time from one queue, so the rate so far is the best guess of the rate to come. Safe to
-    call from the worker threads."""
+    Each task may carry a weight (its expected cost, e.g. a pattern run ~10 delay runs): the time left
+    is the time so far times the weight still to run over the weight done. Without weights every task
+    counts the same. Safe to call from the worker threads."""
 
-    def __init__(self, what: str, total: int):
+    def __init__(self, what: str, total: int, weight: float | None = None):
         self.what, self.total, self.done = what, total, 0
+        self.weight_total = float(total if weight is None else weight)
+        self.weight_done = 0.0
         self.t0 = time.time()
         self._lock = threading.Lock()
 
     def left(self) -> float | None:
-        if not self.done:
+        if not self.done or self.weight_done <= 0:
             return None
-        return (time.time() - self.t0) / self.done * (self.total - self.done)
+        return (time.time() - self.t0) * max(0.0, self.weight_total - self.weight_done) / self.weight_done
 
-    def step(self, line: str) -> None:
+    def step(self, line: str, weight: float = 1.0) -> None:
         with self._lock:
             self.done += 1
+            self.weight_done += weight
             left = self.left()
             eta = "" if left is None or self.done == self.total else f", ~{clock(left)} left"
             say(f"  [{self.what} {self.done}/{self.total}, {clock(time.time() - self.t0)}{eta}] {line}")

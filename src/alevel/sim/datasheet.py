@@ -177,3 +177,16 @@ def fixed_table(sp: specmod.Spec) -> list[str]:
         out.append(f"| {row.id} | {row.kind} | {row.extra.get('conditions', row.text)} | {brief_text(row)} | {limit_text(row)} | "
                    f"{verdict} |")
     return out
+
+
+def bench_time_lines(rep, top: int = 12) -> list[str]:
+    """Where the benches' time went: each kind of run, its count and the seconds of its runs (added up
+    over the workers), most first; the kinds after the first `top` in one line (results.json has all)."""
+    from ..progress import clock
+
+    rows = rep.bench_times
+    out = [f"  {b} {m} {nl} {kind}: {n} runs, {clock(t)}" for b, m, nl, kind, n, t in rows[:top]]
+    if len(rows) > top:
+        rest = rows[top:]
+        out.append(f"  {len(rest)} other kinds: {sum(r[4] for r in rest)} runs, {clock(sum(r[5] for r in rest))}")
+    return out

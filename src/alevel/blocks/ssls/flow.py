@@ -68,6 +68,9 @@ class SslsBlock(blockflow.Block):
     def line(self, result) -> str:
         return plan.summary_line(result)
 
+    def cost(self, case) -> float:
+        return plan.cost(case)
+
     def again(self, results):
         return plan.worst_sample_checks(results)
 
@@ -106,7 +109,7 @@ class SslsBlock(blockflow.Block):
         outs = windowmod.run(sp, kit, out / "window", jobs, short)
         rep.window = [o.to_json() for o in outs]
         rep.window_margins = windowmod.margins(sp, outs) if not short else []
-        rep.problems += windowmod.problems(sp, outs, short)
+        rep.problems += windowmod.problems(sp, outs)
         n_runs = len(windowmod.cases(sp, windowmod.points(sp, short), out / "window")[0])
         timer.part(f"design window ({len(outs)} points, {n_runs} runs)", time.time() - t)
 

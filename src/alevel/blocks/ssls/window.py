@@ -259,7 +259,7 @@ def margins(sp: specmod.Spec, outs: list[Outcome]) -> list[dict]:
     return res
 
 
-def problems(sp: specmod.Spec, outs: list[Outcome], short: bool) -> list[str]:
+def problems(sp: specmod.Spec, outs: list[Outcome]) -> list[str]:
     """The window's gates: the chosen point and every grid neighbour pass."""
     out = []
     for panel in PANELS:

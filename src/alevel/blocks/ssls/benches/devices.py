@@ -14,6 +14,7 @@ from alevel.blocks.ssls import schematic as ssls
 from alevel.kit import Kit
 from alevel.primitives.mos import MosSpec
 from alevel.blocks.ssls.benches.common import DRIVES
+from alevel.sim.cv import model_facts  # the overlap per width (the kit model's cgdo)
 
 # the landed cell's MN1 (source at VSS): why a 1x drive could not lift IN
 LANDED_MN1 = MosSpec("n", 0.84, 0.15)
@@ -134,8 +135,6 @@ def state_deck(corner: str, temp: float, kit: Kit, sizes: ssls.Sizes | None = No
 
 def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict[str, dict]:
     """{"corner/temp": {state: {device: {"i": {terminal: A}, "c": {terminal: F}}}}}."""
-    from alevel.blocks.ssls.benches.cv import model_facts  # the overlap per width (imported here: cv imports this module)
-
     out: dict[str, dict] = {}
     devs = (sizes or ssls.Sizes()).devices()
     names = [d.name for d in devs]

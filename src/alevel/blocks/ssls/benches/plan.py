@@ -150,9 +150,22 @@ def summary_line(r) -> str:
     return f"OUT max {mv}, then rise {ps(m['tplh'])}, fall {ps(m['tphl'])}"
 
 
+# Each bench's run time relative to a delay run on the schematic (measured on the short form, one
+# ngspice thread a run): it orders the runs, the costliest first, and weighs the time left.
+COST = {("delay", "main"): 1.0, ("delay", "check"): 1.4, ("static", "main"): 1.2, ("static", "check"): 0.5,
+        ("pattern", "main"): 10.0, ("pattern", "check"): 18.0, ("powerup", "main"): 1.0, ("powerup", "check"): 2.0,
+        ("hold", "main"): 1.6, ("hold", "check"): 5.0}
+RCX_COST = 2.2  # the same time points cost ~2x on the R+C netlist's ~200 nodes
+
+
+def cost(case: Case) -> float:
+    return COST.get((case.bench, case.method), 1.0) * (RCX_COST if case.netlist == "rcx" else 1.0)
+
+
 def run(cases_: list[Case], runs: Path, kit: Kit, jobs: int, sp: specmod.Spec, what: str = "benches") -> list:
-    """Run every case in runs/<case name>/, `jobs` at a time, printing done / total and the time left."""
-    return run_cases(cases_, runs, kit, jobs, runner(sp), summary_line, what)
+    """Run every case in runs/<case name>/, `jobs` at a time, the costliest first, printing done /
+    total and the time left."""
+    return run_cases(cases_, runs, kit, jobs, runner(sp), summary_line, what, cost=cost)
 
 
 def record(r) -> dict:

@@ -20,10 +20,18 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (3576 s on 8 cores at its last run, commit 1b4690d)
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 606 s on
+            # 8 cores, SSLS2CORES on 2 cores, at commit 1fc2541)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
+            # (733 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 1fc2541)
 ```
+
+While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
+its wall time, its workers, the number of runs, the time of each part (sign-off, benches, hand
+analysis, design window, datasheet) and where the benches' time went (each kind of run: bench,
+method, netlist, nominal or mismatch, its runs and their seconds). CI prints the time of each part of
+the project (each block, each primitive, the planted faults, the LVS damages, the rest) and its total.
 
 Both create the project's own venv (`.venv`, pinned `hdl21==7.0.0`, `sky130-hdl21==7.0.0`) on first
 use. `.ci/run` installs any missing Debian package it uses and runs `make test`; it passes with an
@@ -33,7 +41,8 @@ Besides: `make prims` signs off each primitive's default instance and 100 random
 (seeded), each into `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
 picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
 takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
-lists every cell and its parameters with their units and limits). Sign-off tools on any files:
+lists every cell and its parameters with their units and limits; a block, `make cell CELL=ssls`, goes
+on through its benches, analyses and datasheet as `make ssls` does). Sign-off tools on any files:
 
 ```sh
 python -m alevel.signoff.lvs GDS SCHEMATIC CELL     # exit 0 full match, 1 mismatch (the term named), 2 cannot run
@@ -48,11 +57,17 @@ python -m alevel.spec open                          # the open-figures list with
 reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `results.json` (one entry
 per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, drive, pass;
 `runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
-check), `summary.txt` and `datasheet.md` with its plots. `make ssls` prints its wall time and the
-number of simulations it runs at a time (the cores it may use: `taskset` limits it), one ngspice
-thread each. The datasheet of the last full run (`make ssls` at commit 1b4690d: 15 PVT points, 200 /
-50 mismatch seeds per bounding corner, 3576 s on 8 cores) is committed in `datasheets/ssls/` (Markdown
-and its plots).
+check; `times` and `bench_times`: where the wall time went; `commit`: the source it was made from),
+`summary.txt` and `datasheet.md` with its plots. `make ssls` runs as many simulations at a time as
+the cores it may use (`taskset` limits it), one ngspice thread each. The datasheet of the last full
+run (`make ssls` at commit 1fc2541: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 606 s
+on 8 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
+
+How the benches spend their time: each deck takes fine time points only where the cell switches (a
+grid of breakpoints through each edge, or a 20 ps largest step on the 40 ns delay deck) and coarse
+ones elsewhere, solves with KLU and keeps only the vectors it measures; `tests/test_steps.py` holds
+every figure these decks touch to the earlier, uniformly fine steps on the same cases (delays within
+0.5 %, measured at most 0.12 %).
 
 ## Where things are
 
