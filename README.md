@@ -20,8 +20,8 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 606 s on
-            # 8 cores, SSLS2CORES on 2 cores, at commit 1fc2541)
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 432 s on
+            # 8 cores, 1952 s on 2 cores, at commit a7c7189)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
             # (733 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 1fc2541)
@@ -60,7 +60,7 @@ per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch
 check; `times` and `bench_times`: where the wall time went; `commit`: the source it was made from),
 `summary.txt` and `datasheet.md` with its plots. `make ssls` runs as many simulations at a time as
 the cores it may use (`taskset` limits it), one ngspice thread each. The datasheet of the last full
-run (`make ssls` at commit 1fc2541: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 606 s
+run (`make ssls` at commit a7c7189: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 432 s
 on 8 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
 
 How the benches spend their time: each deck takes fine time points only where the cell switches (a
