@@ -41,12 +41,14 @@ def kit():
 def _flow_commands() -> dict[str, tuple[list[str], Path]]:
     import sys
 
+    from alevel import prims
+
     jobs = str(ci_jobs())
     return {
         "ci_report": ([sys.executable, "-m", "alevel.flow", "ssls", "--short", "--out", str(CI_OUT), "--jobs", jobs],
                       CI_OUT),
-        "ci_prims": ([sys.executable, "-m", "alevel.prims", "--out", str(CI_PRIMS), "--count", "COUNT_CI",
-                      "--jobs", jobs], CI_PRIMS),
+        "ci_prims": ([sys.executable, "-m", "alevel.prims", "--out", str(CI_PRIMS), "--count",
+                      str(prims.COUNT_CI), "--jobs", jobs], CI_PRIMS),
     }
 
 
@@ -56,10 +58,7 @@ _RUNS: dict = {}
 def _start(name: str) -> None:
     import subprocess
 
-    from alevel import prims
-
     cmd, out = _flow_commands()[name]
-    cmd = [str(prims.COUNT_CI) if a == "COUNT_CI" else a for a in cmd]
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").unlink(missing_ok=True)  # an earlier session's results are never read as this one's
     log = out.parent / f"{out.name}.log"
@@ -74,10 +73,11 @@ def _finished(name: str) -> Path:
     proc, log, t0 = _RUNS[name]
     code = proc.wait()
     out = _flow_commands()[name][1]
-    if code not in (0, 1) or not (out / "results.json").is_file():
+    missing = not (out / "results.json").is_file()
+    if code not in (0, 1) or missing:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:]) if log.is_file() else "(no log)"
-        raise RuntimeError(f"{name}: the run {' '.join(proc.args)} ended with exit {code} without its results; "
-                           f"log {log}:\n{tail}")
+        why = "without its results" if missing else "an error (0: pass, 1: problems found)"
+        raise RuntimeError(f"{name}: the run {' '.join(proc.args)} ended with exit {code}, {why}; log {log}:\n{tail}")
     return out
 
 

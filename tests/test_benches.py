@@ -15,6 +15,7 @@ from alevel.blocks.ssls.benches import common, delay, held, pattern, plan, stati
 from alevel.blocks.ssls.benches.common import Case
 from alevel.errors import AlevelError
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from alevel.sim import checks  # agreement and mismatch tails, shared by every block
 
 from conftest import ROOT
 
@@ -164,9 +165,9 @@ def test_stuck_output_fails_every_other_bit():
 def test_each_pairing_catches_a_factor_of_2(pairing):
     rel, floor = plan.AGREE[pairing]
     v = 1e-9 if pairing != "held~gear" else 0.05
-    assert plan.agree(v, v, rel, floor)
-    assert plan.agree(v * (1 + rel * 0.99), v, rel, floor) or floor > v * rel
-    assert not plan.agree(2 * v, v, rel, floor) and not plan.agree(v / 2, v, rel, floor)
+    assert checks.agree(v, v, rel, floor)
+    assert checks.agree(v * (1 + rel * 0.99), v, rel, floor) or floor > v * rel
+    assert not checks.agree(2 * v, v, rel, floor) and not checks.agree(v / 2, v, rel, floor)
     assert rel < 0.5  # tighter than a factor of 2 from either side
 
 
@@ -175,15 +176,15 @@ def test_each_pairing_catches_a_factor_of_2(pairing):
     (None, 1.0, False), (1.0, None, False), (None, None, False),  # a missing value on both sides confirms nothing
 ])
 def test_agree_gate_both_sides(value, check, ok):
-    assert plan.agree(value, check, 0.03) is ok
+    assert checks.agree(value, check, 0.03) is ok
 
 
 def test_static_op_floor_just_past_both_sides():
     """IN's picoamps: .tran and .op may differ by the floor (5 pA) and no more, either way."""
     rel, floor = plan.AGREE["static~op"]
     assert floor == 5e-12
-    assert plan.agree(-20e-12, -24.9e-12, rel, floor) and plan.agree(-24.9e-12, -20e-12, rel, floor)
-    assert not plan.agree(-20e-12, -25.1e-12, rel, floor) and not plan.agree(-25.1e-12, -20e-12, rel, floor)
+    assert checks.agree(-20e-12, -24.9e-12, rel, floor) and checks.agree(-24.9e-12, -20e-12, rel, floor)
+    assert not checks.agree(-20e-12, -25.1e-12, rel, floor) and not checks.agree(-25.1e-12, -20e-12, rel, floor)
 
 
 def test_static_figures_are_magnitudes():
@@ -310,8 +311,8 @@ def test_ci_plan_covers_every_row_on_both_netlists():
     assert stretch == {(k, t, nl, m) for k, t in sp.ci_corners for nl in views for m in ("main", "check")}
     for bench in ("static", "powerup", "hold"):
         mains = {(c.corner, c.temp, c.netlist) for c in cs if c.bench == bench and c.method == "main" and c.seed is None}
-        checks = {(c.corner, c.temp, c.netlist) for c in cs if c.bench == bench and c.method == "check"}
-        assert mains == checks, bench
+        check_runs = {(c.corner, c.temp, c.netlist) for c in cs if c.bench == bench and c.method == "check"}
+        assert mains == check_runs, bench
 
 
 def test_deck_names_every_value(tmp_path, kit):

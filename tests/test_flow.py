@@ -14,6 +14,7 @@ import pytest
 from alevel import spec as specmod
 from alevel.blocks.ssls.benches import plan
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from alevel.sim import checks  # agreement and mismatch tails, shared by every block
 
 PART = "block ssls"  # where CI counts this file's time (conftest)
 
@@ -123,9 +124,9 @@ def test_swapped_edges_are_caught_where_they_differ(rep):
     tested = 0
     for where, e in by_where.items():
         r, f = e["rise"], e["fall"]
-        assert not plan.agree(2 * r["value"], r["check"], rel) and not plan.agree(r["value"] / 2, r["check"], rel)
+        assert not checks.agree(2 * r["value"], r["check"], rel) and not checks.agree(r["value"] / 2, r["check"], rel)
         if abs(r["check"] - f["check"]) > 2.5 * rel * max(r["check"], f["check"]):
-            assert not plan.agree(r["value"], f["check"], rel), where
+            assert not checks.agree(r["value"], f["check"], rel), where
             tested += 1
     assert tested >= 5
 

@@ -10,6 +10,7 @@ from alevel.blocks.ssls import hand
 from alevel import spec as specmod
 from alevel.blocks.ssls.benches import devices, plan
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from alevel.sim import checks  # agreement and mismatch tails, shared by every block
 
 PART = "block ssls"  # where CI counts this file's time (conftest)
 
@@ -60,9 +61,9 @@ def test_mismatch_tail_gates_only_with_enough_samples():
         vals = values or [4e-10 + 1e-12 * i for i in range(n)]
         return [specmod.Figure("delay", v, "s", None, f"fs_mm#{i + 1}", -40, 1.2, "rcx", "fall") for i, v in enumerate(vals)]
 
-    assert plan.tails(group(n_gate - 1), sp) == []
+    assert checks.tails(group(n_gate - 1), sp) == []
     g = group(n_gate)
-    (t,) = plan.tails(g, sp)
+    (t,) = checks.tails(g, sp)
     vals = [f.value for f in g]
     assert t.value == pytest.approx(statistics.fmean(vals) + k * statistics.stdev(vals))
     assert t.extra["tail"] and t.corner == "fs_mm#tail" and t.netlist == "rcx"
@@ -71,11 +72,11 @@ def test_mismatch_tail_gates_only_with_enough_samples():
     for sd_target, ok in ((44.40e-12, True), (44.50e-12, False)):
         a = sd_target * ((n_gate - 1) / n_gate) ** 0.5  # +-a alternating has sample sigma sd_target
         vals = [m + a * (1 if i % 2 else -1) for i in range(n_gate)]
-        (t,) = specmod.check(plan.tails(group(n_gate, vals), sp), sp)
+        (t,) = specmod.check(checks.tails(group(n_gate, vals), sp), sp)
         assert t.pass_ is ok, (t.value, sd_target)
     # a sample without a value (an edge that never came) makes the tail missing: it fails
     vals = [5e-10] * (n_gate - 1) + [None]
-    (t,) = specmod.check(plan.tails(group(n_gate, vals), sp), sp)
+    (t,) = specmod.check(checks.tails(group(n_gate, vals), sp), sp)
     assert t.value is None and not t.pass_
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from alevel.blocks.ssls.benches import cv, leak
+from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.blocks.ssls import schematic as ssls
 from alevel.errors import AlevelError
 from alevel.primitives.mos import MosSpec
@@ -35,26 +36,26 @@ def node_ff(kit, tmp_path_factory):
 
 # --------------------------------------------------------------------------- C-V
 def test_two_methods_agree_and_a_wrong_one_does_not(cv_ff):
-    ok, worst = cv.agree(cv_ff.c_ac, cv_ff.c_tran)
-    assert ok and worst <= cv.AGREE, f"AC and charge methods differ by {worst:.2%}"
-    assert not cv.agree(cv_ff.c_ac, 2 * cv_ff.c_tran)[0]
-    assert not cv.agree(0.5 * cv_ff.c_ac, cv_ff.c_tran)[0]
+    ok, worst = simcv.agree(cv_ff.c_ac, cv_ff.c_tran)
+    assert ok and worst <= simcv.AGREE, f"AC and charge methods differ by {worst:.2%}"
+    assert not simcv.agree(cv_ff.c_ac, 2 * cv_ff.c_tran)[0]
+    assert not simcv.agree(0.5 * cv_ff.c_ac, cv_ff.c_tran)[0]
     one_off = cv_ff.c_tran.copy()
-    one_off[len(one_off) // 2] *= 1 + 2 * cv.AGREE  # one bias point wrong is enough to fail
-    assert not cv.agree(cv_ff.c_ac, one_off)[0]
+    one_off[len(one_off) // 2] *= 1 + 2 * simcv.AGREE  # one bias point wrong is enough to fail
+    assert not simcv.agree(cv_ff.c_ac, one_off)[0]
 
 
 def test_agree_refuses_curves_of_other_points():
     with pytest.raises(AlevelError, match="different lengths"):
-        cv.agree(np.ones(3), np.ones(4))
-    assert cv.agree(np.ones(3), np.array([1, np.nan, 1]))[0] is False
+        simcv.agree(np.ones(3), np.ones(4))
+    assert simcv.agree(np.ones(3), np.array([1, np.nan, 1]))[0] is False
 
 
 def test_hold_bias_c_against_the_gate_area(cv_ff, kit):
     spec = ssls.Sizes().specs["MPC"]
-    cox = cv.model_facts(kit, "p").cox
+    cox = simcv.model_facts(kit, "p").cox
     assert 7.5e-15 < cox < 9e-15, f"Cox {cox * 1e15:.2f} fF/um^2 from the kit's toxe"  # hand: ~8.4
-    est = cv.cox_area(spec, kit)
+    est = simcv.cox_area(spec, kit)
     assert est == pytest.approx(cox * 16.0)
     # strong inversion (VC = 0, Vgb = -1.8 V): close to the whole oxide, less the inversion layer's
     # own depth (BSIM4 capmod 2); above 1.0 the C would be counted twice or the area wrong
@@ -88,7 +89,7 @@ def test_bias_points_hold_the_quoted_biases():
 
 def test_a_resized_mpc_goes_into_the_deck(tmp_path, kit):
     spec = MosSpec("p", 2.0, 3.0)
-    cell = cv.write_devices(tmp_path / "mpc.spice", {"MPC": spec}, kit)["MPC"]
+    cell = simcv.write_devices(tmp_path / "mpc.spice", {"MPC": spec}, kit)["MPC"]
     text = cv.deck("tt", 27, kit, tmp_path / "mpc.spice", cell, spec, cv.bias_points(0.3), 1.8, "x.raw")
     assert "W 2 L 3" in text and "$" not in text.replace("$&", "").replace("$v", "")
     assert "w='2' l='3'" in (tmp_path / "mpc.spice").read_text()

@@ -18,6 +18,7 @@ import pytest
 import faultlib
 from alevel import geom, kit as K
 from alevel.blocks.ssls.benches import cv
+from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.primitives import moscap_cv
 from alevel.errors import AlevelError, RuleError, ToolError
 from alevel.primitives import moscap
@@ -238,7 +239,7 @@ def test_cv_datasheet_line(line):
         assert label in line.lines[0]
         run = line.figures["runs"][label]
         for view in ("sch", "rcx"):
-            ok, worst = cv.agree(run[view]["c_ac"], run[view]["c_tran"])
+            ok, worst = simcv.agree(run[view]["c_ac"], run[view]["c_tran"])
             assert ok, (label, view, worst)
         # the extraction adds wiring to the same devices: more C at every bias
         assert np.all(np.array(run["rcx"]["c_ac"]) > np.array(run["sch"]["c_ac"]))
@@ -259,7 +260,7 @@ def test_cv_at_the_bias_against_one_device(line, default_views, kit, tmp_path):
 def test_cv_checks_fail_on_wrong_curves(line, default_views, kit):
     p, _ = default_views
     run = line.figures["runs"]["tt/27"]["sch"]
-    assert not cv.agree(run["c_ac"], 2 * np.array(run["c_tran"]))[0]
+    assert not simcv.agree(run["c_ac"], 2 * np.array(run["c_tran"]))[0]
     assert not moscap_cv.within(run["c_strong"], 3 * moscap_cv.cox_wl(p, kit), moscap_cv.HAND_FACTOR)
     # the same runs, with the extraction's C doubled: the rcx / sch window is broken
     vgb = np.array(line.figures["vgb"])
@@ -292,7 +293,7 @@ def test_cv_gates_just_past_each_limit(line, default_views, kit):
     for k, ok in ((f * 0.999, True), (f * 1.001, False), (1 / f * 1.001, True), (1 / f * 0.999, False)):
         assert moscap_cv.within(k * est, est, f) is ok, k
     a = moscap_cv.AGREE  # the MOS-cap check's own limit (spec/primitives.toml)
-    assert cv.agree([1.0], [1.0 + 0.999 * a], a)[0] and not cv.agree([1.0], [1.0 / (1 - 1.001 * a)], a)[0]
+    assert simcv.agree([1.0], [1.0 + 0.999 * a], a)[0] and not simcv.agree([1.0], [1.0 / (1 - 1.001 * a)], a)[0]
     vgb = np.array(line.figures["vgb"])
     lo, hi = moscap_cv.RCX_WINDOW
     for ratio, ok in ((lo * 1.001, True), (lo * 0.999, False), (hi * 0.999, True), (hi * 1.001, False)):

@@ -22,7 +22,8 @@ from alevel import flow
 from alevel import kit as K
 from alevel import spec as specmod
 from alevel.blocks.ssls import window as wmod
-from alevel.blocks.ssls.benches import cv, held, pattern, plan, static
+from alevel.blocks.ssls.benches import held, pattern, plan, static
+from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.primitives import latch_caps, moscap_cv
 from alevel.blocks.ssls.benches.common import Case
 from alevel.blocks.ssls.benches.delay import DelayResult
@@ -31,6 +32,7 @@ from alevel.primitives import mos
 from alevel.primitives.base import Generator
 from alevel.spec import Figure
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from alevel.sim import checks  # agreement and mismatch tails, shared by every block
 
 DUT = Path("ssls.sch.spice")
 PAST, INSIDE = 1.001, 0.999  # just past / just inside a max limit (a min limit: the reverse)
@@ -265,12 +267,12 @@ def test_tails_in_both_senses_and_orders(sp, sense):
         group = [fig("delay", v, f"fs_mm#{i + 1}", -40, "rcx") for i, v in enumerate(order)]
         other = [fig("delay", 2 * v, f"ss_mm#{i + 1}", -40, "rcx") for i, v in enumerate(order)]
         for figs in (group + other, other + group):
-            tails = {t.corner: t for t in plan.tails(figs, s)}
+            tails = {t.corner: t for t in checks.tails(figs, s)}
             assert tails["fs_mm#tail"].value == pytest.approx(want, rel=1e-12)
             assert tails["ss_mm#tail"].value == pytest.approx(2 * want if sense == "max" else 2 * mean - k * 2 * sd)
     # the edges after a held period are judged by the row they are held against (delay), not their own
     edges = [fig("powerup", v, f"sf_mm#{i + 1}", -40, "sch", "fall after", against="delay") for i, v in enumerate(vals)]
-    (t,) = plan.tails(edges, s)
+    (t,) = checks.tails(edges, s)
     assert t.value == pytest.approx(want, rel=1e-12) and t.against == "delay"
 
 
@@ -348,9 +350,9 @@ def test_cv_agree_worst_point_in_both_orders():
     for i in (0, 4):
         b = np.ones(5)
         b[i], b[4 - i] = 1.01, 1.002
-        ok, worst = cv.agree(a, b)
-        assert worst == pytest.approx(0.01 / 1.01) and ok is (worst <= cv.AGREE)
-        assert cv.agree(b, a)[1] == pytest.approx(worst)
+        ok, worst = simcv.agree(a, b)
+        assert worst == pytest.approx(0.01 / 1.01) and ok is (worst <= simcv.AGREE)
+        assert simcv.agree(b, a)[1] == pytest.approx(worst)
 
 
 def test_latch_caps_agree_worst_node_in_both_orders():

@@ -129,13 +129,13 @@ def test_gallery_has_a_picture_and_a_line_of_each(res):
 def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch):
     """A tool that fails on the default instance is that instance's problem, named with its cause: the
     run finishes the rest, writes its reports and exits non-zero."""
-    from alevel import cellflow as flow  # the steps prims calls
+    from alevel import cellflow  # the steps prims calls
     from alevel.errors import ToolError
 
     def broken(*a, **k):
         raise ToolError("Magic stopped before its end line (planted)")
 
-    monkeypatch.setattr(flow, "run_cell", broken)
+    monkeypatch.setattr(cellflow, "run_cell", broken)
     out = tmp_path / "p"
     res = prims.run(out, count=0, jobs=1, kit=kit, names=("ring",))
     assert res["ring"].problems() == ["ring default: tool error: Magic stopped before its end line (planted)"]
@@ -149,12 +149,12 @@ def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch
 def test_an_instance_drawn_then_failing_signoff_fails_the_run(tmp_path, kit, monkeypatch):
     """The sweep's gate: an accepted instance whose sign-off finds a problem is 'failed', named with its
     problems, and the run exits non-zero (here the sign-off is made to report an LVS mismatch)."""
-    from alevel import cellflow as flow  # the steps prims calls
+    from alevel import cellflow  # the steps prims calls
 
     def mismatch(gen, params, out, kit, upto="pex"):
-        return flow.Signoff(gen.cell_name(params), gen.name, {}, out, problems=["LVS: netlists do not match (planted)"])
+        return cellflow.Signoff(gen.cell_name(params), gen.name, {}, out, problems=["LVS: netlists do not match (planted)"])
 
-    monkeypatch.setattr(flow, "signoff", mismatch)
+    monkeypatch.setattr(cellflow, "signoff", mismatch)
     gen = library.generator("ring")
     o = prims.sweep_one(gen, 7, {}, tmp_path, kit)
     assert (o.verdict, o.reason) == ("failed", "LVS: netlists do not match (planted)")

@@ -104,9 +104,12 @@ def test_time_by_kind_adds_up_each_kind_most_first():
 
     cases = [C("a", "delay"), C("b", "delay", netlist="rcx"), C("c", "delay", netlist="rcx"),
              C("d", "pattern", seed=1), C("e", "pattern", netlist="window:x")]
-    got = time_by_kind(cases, {"a": 1.0, "b": 2.0, "c": 3.0, "d": 10.0, "e": 0.5})
-    assert got == [["pattern", "main", "sch", "mismatch", 1, 10.0], ["delay", "main", "rcx", "nominal", 2, 5.0],
-                   ["delay", "main", "sch", "nominal", 1, 1.0], ["pattern", "main", "window", "nominal", 1, 0.5]]
+    secs = {"a": 1.0, "b": 2.0, "c": 3.0, "d": 10.0, "e": 0.5}
+    want = [["pattern", "main", "sch", "mismatch", 1, 10.0], ["delay", "main", "rcx", "nominal", 2, 5.0],
+            ["delay", "main", "sch", "nominal", 1, 1.0], ["pattern", "main", "window", "nominal", 1, 0.5]]
+    assert time_by_kind(cases, secs) == want
+    assert time_by_kind(cases[::-1], secs) == want  # the same whatever order the runs came in
+    assert time_by_kind(cases, {"a": 1.0}) == [["delay", "main", "sch", "nominal", 1, 1.0]]  # an unrun case counts nothing
 
 
 def test_the_summary_names_the_costliest_kinds_and_sums_the_rest():
@@ -144,3 +147,29 @@ def test_runner_starts_the_costliest_first_and_returns_in_the_cases_order(tmp_pa
     out = run_cases(cases, tmp_path, None, 1, one, str, cost=lambda c: cost[c.name])
     assert out == ["a", "b", "c", "d"]
     assert started == ["b", "d", "a", "c"]  # one worker: strictly by cost, equal costs in order
+    started.clear()
+    out = run_cases(cases[::-1], tmp_path, None, 1, one, str, cost=lambda c: cost[c.name])
+    assert out == ["d", "c", "b", "a"]
+    assert started == ["b", "d", "c", "a"]  # the same by cost; equal costs keep the given order
+
+
+def test_a_whole_flow_run_without_its_results_is_an_error(tmp_path, monkeypatch):
+    """CI's whole-flow runs (conftest): a run that exits without results.json, or with an exit code
+    that is neither pass (0) nor problems found (1), fails every test that reads it, naming its log."""
+    import sys
+
+    import conftest
+
+    out = tmp_path / "ci_fake"
+    cmds = {"fine": [sys.executable, "-c", f"import pathlib; pathlib.Path({str(out / 'results.json')!r}).write_text('{{}}')"],
+            "none": [sys.executable, "-c", "print('the flow stopped early')"],
+            "crash": [sys.executable, "-c", f"import pathlib,sys; pathlib.Path({str(out / 'results.json')!r}).write_text('{{}}'); sys.exit(2)"]}
+    for name, cmd in cmds.items():
+        monkeypatch.setattr(conftest, "_flow_commands", lambda cmd=cmd, name=name: {name: (cmd, out)})
+        monkeypatch.setattr(conftest, "_RUNS", {})
+        if name == "fine":
+            assert conftest._finished(name) == out
+        else:
+            why = "without its results" if name == "none" else "an error"
+            with pytest.raises(RuntimeError, match=f"{name}: the run .*, {why}.*; log .*ci_fake.log"):
+                conftest._finished(name)

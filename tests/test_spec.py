@@ -15,6 +15,7 @@ from alevel.blocks.ssls.benches import common, plan
 from alevel.errors import AlevelError, SpecError
 from alevel.spec import Figure, check, holds
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from alevel.sim import checks  # agreement and mismatch tails, shared by every block
 
 from conftest import BRIEF, CASES
 
@@ -362,7 +363,7 @@ def test_unknown_row_is_an_error(sp):
 @pytest.mark.parametrize("value, check", [(None, 1e-9), (1e-9, None), (None, None), (math.nan, 1e-9),
                                           (1e-9, math.nan), (math.inf, math.inf), (1e-9, math.inf)])
 def test_agree_with_a_missing_value_on_either_side_is_false(value, check):
-    assert plan.agree(value, check, 0.03, 1e-12) is False
+    assert checks.agree(value, check, 0.03, 1e-12) is False
 
 
 def test_an_edge_missing_on_both_benches_fails_its_figure_and_its_check(sp):

@@ -27,7 +27,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cellflow as flow, library, render  # the cell flow's steps (alevel.cellflow)
+from . import cellflow, library, render
 from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
 from .progress import Progress, clock, say
@@ -54,7 +54,7 @@ class Outcome:
 @dataclass
 class PrimResult:
     name: str
-    default: dict = field(default_factory=dict)  # flow.Signoff.to_json() of the default instance
+    default: dict = field(default_factory=dict)  # cellflow.Signoff.to_json() of the default instance
     sweep: list[Outcome] = field(default_factory=list)
     picture: str | None = None
     seconds: float = 0.0  # the work its tasks took (summed over the workers)
@@ -77,7 +77,7 @@ def sweep_one(gen, index: int, values: dict, out: Path, kit: Kit) -> Outcome:
         return Outcome(index, values, "refused", reason=str(e))
     cell = gen.cell_name(params)
     try:
-        so = flow.signoff(gen, params, out / f"{index:03d}_{cell}", kit, upto="lvs")
+        so = cellflow.signoff(gen, params, out / f"{index:03d}_{cell}", kit, upto="lvs")
     except AlevelError as e:
         return Outcome(index, values, "failed", cell, reason=f"tool error: {e}")
     verdict = "clean" if so.clean else "failed"
@@ -95,7 +95,7 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
         names: tuple[str, ...] = library.PRIMITIVES) -> dict[str, PrimResult]:
     t0 = time.time()
     kit = kit or load_kit()
-    jobs = jobs or flow.allowed_cores()
+    jobs = jobs or cellflow.allowed_cores()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     for stale in ("results.json", "summary.txt", "gallery.md"):
@@ -119,7 +119,7 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
         # a tool that fails on one task is that task's problem, named in the report; the others go on
         if kind == "default":
             try:
-                so = flow.run_cell(n, {}, out / n / gen.cell_name(gen.make()), kit=kit)
+                so = cellflow.run_cell(n, {}, out / n / gen.cell_name(gen.make()), kit=kit)
                 res, note = ("default", n, so.to_json()), so.line()
             except AlevelError as e:
                 res, note = ("default", n, {"cell": gen.cell_name(gen.make()), "problems": [f"tool error: {e}"]}), str(e)
@@ -130,7 +130,7 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
         prog.step(f"{n} {note}")
         return res + (time.time() - t_task,)
 
-    for kind, n, payload, took in flow.parallel(one, tasks, jobs):
+    for kind, n, payload, took in cellflow.parallel(one, tasks, jobs):
         r = results[n]
         r.seconds += took
         if kind == "default":
@@ -202,7 +202,7 @@ def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: in
             md += [f"![{d.get('cell')}]({Path(r.picture).name})", ""]
         params = ", ".join(f"{k} = {v}" for k, v in d.get("params", {}).items())
         md += [f"Default instance `{d.get('cell')}` ({params}).", ""]
-        so = flow.Signoff(d.get("cell", "?"), r.name, d.get("params", {}), Path("."), d.get("files", {}),
+        so = cellflow.Signoff(d.get("cell", "?"), r.name, d.get("params", {}), Path("."), d.get("files", {}),
                           d.get("drc", {}), d.get("ringcheck"), d.get("lvs", {}))
         md += [f"- sign-off: {so.line()}"]
         md += [f"- {line}" for line in d.get("characterization", {}).get("lines", [])]

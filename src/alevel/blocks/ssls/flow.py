@@ -106,11 +106,10 @@ class SslsBlock(blockflow.Block):
         timer.part("hand analysis", time.time() - t)
 
         t = time.time()
-        outs = windowmod.run(sp, kit, out / "window", jobs, short)
+        outs, n_runs = windowmod.run(sp, kit, out / "window", jobs, short)
         rep.window = [o.to_json() for o in outs]
         rep.window_margins = windowmod.margins(sp, outs) if not short else []
         rep.problems += windowmod.problems(sp, outs)
-        n_runs = len(windowmod.cases(sp, windowmod.points(sp, short), out / "window")[0])
         timer.part(f"design window ({len(outs)} points, {n_runs} runs)", time.time() - t)
 
     def write_datasheet(self, rep, sp):

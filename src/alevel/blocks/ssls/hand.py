@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alevel.blocks.ssls.benches import cv, devices, held, leak, pattern
+from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.blocks.ssls import schematic as ssls
 
 HAND_ANALYSIS = """\
@@ -386,10 +387,10 @@ def holdnode(run_dir: Path, kit, sizes=None) -> dict:
     """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py),
     as the datasheet and the estimates read them ({"corner/temp": {...}}, SI units)."""
     spec = (sizes or ssls.Sizes()).specs["MPC"]
-    out: dict = {"cox_wl": cv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
+    out: dict = {"cox_wl": simcv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
     for corner, temp in HOLD_CV:
         c = cv.run(run_dir / f"cv_{corner}_{temp:g}", kit, corner, temp, spec)
-        ok, worst = cv.agree(c.c_ac, c.c_tran)
+        ok, worst = simcv.agree(c.c_ac, c.c_tran)
         out["cv"][f"{corner}/{temp:g}"] = {"vc": c.vc.tolist(), "c_ac": c.c_ac.tolist(), "c_tran": c.c_tran.tolist(),
                                            "agree": ok, "worst": worst, "c_hold": c.c_at(cv.VC_HOLD), "c_inv": c.c_at(0.0)}
     for corner, temp in HOLD_LEAK:

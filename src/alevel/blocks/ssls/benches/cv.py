@@ -25,8 +25,8 @@ from alevel.kit import Kit, load_kit
 from alevel.primitives.mos import MosSpec
 from alevel.blocks.ssls.benches.devices import VC_FALL
 # the C-V method every MOS capacitor shares (the MOS-cap primitive's bench uses it too)
-from alevel.sim.cv import (AGREE, FREQ, MARGIN, RAMP_STEPS, RATE, DeviceCell, ModelFacts, agree,  # noqa: F401
-                           check_corner, cox_area, model_facts, read_table, write_devices)
+from alevel.sim.cv import (FREQ, MARGIN, RAMP_STEPS, RATE, DeviceCell, agree, check_corner, cox_area, model_facts,
+                           read_table, write_devices)
 
 VDDH = 1.8
 VC_HOLD = 1.2  # VDDL: the level VC holds while IN is low

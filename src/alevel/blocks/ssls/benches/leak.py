@@ -33,8 +33,8 @@ from alevel.blocks.ssls import schematic as ssls
 from alevel.errors import AlevelError, ToolError
 from alevel.kit import Kit, load_kit
 from alevel.primitives.mos import hdl21_device
-from alevel.blocks.ssls.benches import cv
-from alevel.blocks.ssls.benches.cv import FREQ, VC_HOLD, VDDH, check_corner, write_devices
+from alevel.blocks.ssls.benches.cv import VC_HOLD, VDDH
+from alevel.sim.cv import FREQ, DeviceCell, check_corner, read_table, write_devices
 
 HOLD_POINTS = (("ff", 125), ("tt", 125), ("ss", 125), ("tt", 27))
 POWERUP_POINTS = (("tt", 27), ("ss", -40), ("ff", 125), ("fs", -40), ("sf", -40))  # the power-up row's
@@ -84,7 +84,7 @@ def _node(net: str, dev: str) -> str:
     return f"vc_{dev}" if net == "VC" else net.lower()
 
 
-def deck(corner: str, temp: float, kit: Kit, devices_file: Path, cells: dict[str, cv.DeviceCell],
+def deck(corner: str, temp: float, kit: Kit, devices_file: Path, cells: dict[str, DeviceCell],
          sizes: ssls.Sizes, vc: float = VC_HOLD, vddh: float = VDDH, table: str = "leak.txt") -> str:
     state = hold_state(vddh)
     devs = on_vc(sizes)
@@ -141,7 +141,7 @@ def run(run_dir: Path, kit: Kit, corner: str = "ff", temp: float = 125, sizes: s
     text = deck(corner, temp, kit, run_dir / "devices.spice", cells, sizes, vc, vddh, table.name)
     names = [l.split()[1] for l in text.splitlines() if l.startswith("let ")]
     res = ngspice.run(text, run_dir, name, kit, [])
-    m = ngspice.parse_measures(cv.read_table(table, res.log), names)
+    m = ngspice.parse_measures(read_table(table, res.log), names)
     missing = [k for k, v in m.items() if v is None]
     if missing:
         raise ToolError(f"leakage bench printed no value for {missing}; log {res.log}")
@@ -273,7 +273,7 @@ def node_c(run_dir: Path, kit: Kit, corner: str = "tt", temp: float = 27, sizes:
     table = run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)  # ngspice appends to it
     res = ngspice.run(node_deck(corner, temp, kit, dut, points, vddh, table.name), run_dir, name, kit, [])
-    text = cv.read_table(table, res.log)
+    text = read_table(table, res.log)
     key = lambda a, b: (round(float(a), 6), round(float(b), 6))  # noqa: E731
     ac = {key(a, b): tuple(map(float, r)) for a, b, *r in _NODE.findall(text)}
     x = {key(a, b): float(c) for a, b, c in _X.findall(text)}

@@ -19,7 +19,7 @@ from alevel import spec as specmod
 from alevel.errors import AlevelError
 from alevel.kit import Kit
 from alevel.sim import checks
-from alevel.sim.checks import agree, tails  # noqa: F401  (ssls's figures use both; tests reach them here)
+from alevel.sim.checks import tails
 from alevel.sim.runner import run_cases
 from alevel.blocks.ssls.benches import delay, held, pattern, static
 from alevel.blocks.ssls.benches.common import Case
@@ -207,9 +207,9 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
         row, value, "", None, case.label, case.temp, case.vddl, case.netlist, what, drive=case.drive, **kw)
     delay_vddl = sp.row("delay").extra["vddl"]
     mains = {}
-    checks = {}
+    check_runs = {}
     for r in results:
-        (mains if r.case.method == "main" else checks)[(r.case.bench, r.case.vddl) + _key(r.case)] = r
+        (mains if r.case.method == "main" else check_runs)[(r.case.bench, r.case.vddl) + _key(r.case)] = r
 
     for (bench, vddl, *_), r in mains.items():
         c = r.case
@@ -222,7 +222,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
             reads = [("vl_read", c.vddl)] + ([("in_high", c.vddl), ("out_high", c.vddh)] if row == "delay" else [])
             for key, want in reads:
                 cross.append(_cross("level", f"{key} read back {_where(c)}", r.levels[key], want))
-            k = checks.get((bench, vddl) + _key(c))
+            k = check_runs.get((bench, vddl) + _key(c))
             if k is not None:
                 for key, edge in (("tplh", "rise"), ("tphl", "fall")):
                     cross.append(_cross("delay~gear", f"delay {edge} {_where(c)}: trap vs Gear", r.meas[key], k.meas[key]))
@@ -244,7 +244,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
                 and lo <= sp.conditions["logic_low"] * c.vddh
             cross.append({"pairing": "state", "what": f"static windows hold OUT high/low {_where(c)}",
                           "value": hi, "check": lo, "agree": ok})
-            k = checks.get((bench, vddl) + _key(c))
+            k = check_runs.get((bench, vddl) + _key(c))
             if k is not None:
                 for m in ("ivddh_high", "ivddh_low", "iin_high", "iin_low"):
                     cross.append(_cross("static~op", f"{m} {_where(c)}: .tran average vs .op", r.meas[m], k.meas[m]))
@@ -256,7 +256,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
             cross.append({"pairing": "vc_recharge", "what": f"VC within {pattern.VC_SETTLE * 1e3:g} mV of IN in "
                           f"one bit after each VDDL step down {_where(c)}", "value": _worst_settle(r.vc_settle),
                           "check": pattern.TBIT, "agree": recharged(r.vc_settle)})
-            k = checks.get((bench, vddl) + _key(c))
+            k = check_runs.get((bench, vddl) + _key(c))
             if k is not None:
                 cross.append(_cross("pattern~gear", f"pattern bit errors {_where(c)}: trap vs Gear",
                                     float(r.errors), float(k.errors), rel=0.0))
@@ -269,7 +269,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
             against = sp.row(bench).extra.get("edges_against", "delay")
             figs.append(fig(bench, m["tplh"], c, "rise after", against=against))
             figs.append(fig(bench, m["tphl"], c, "fall after", against=against))
-            k = checks.get((bench, vddl) + _key(c))
+            k = check_runs.get((bench, vddl) + _key(c))
             if k is not None:
                 for key in ("out_max", "tplh", "tphl"):
                     cross.append(_cross("held~gear", f"{bench} {key} {_where(c)}: trap vs Gear", m[key], k.meas[key],

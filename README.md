@@ -85,7 +85,7 @@ what every block shares is written once and names no block.
 | the cells the flow knows (primitives and blocks), each cell's declared port order; the block registry | `src/alevel/library.py`; `src/alevel/blocks/__init__.py` |
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`) | `src/alevel/signoff/ringcheck.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
-| one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (`python -m alevel.flow --list`) | `src/alevel/flow.py` |
+| one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
 | shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `datasheet.py`) |
 | the specification checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` |
