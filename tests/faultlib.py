@@ -15,6 +15,10 @@ and <check> is one of
                           errors, netlists do not match)
     drc magic|klayout     the named deck on the damaged layout: caught when its count is above 0
     ringcheck             `python -m alevel.signoff.ringcheck GDS CELL` on the damaged layout: exit 1
+    centroid              `python -m alevel.signoff.centroid GDS CELL` on the damaged layout (a matched
+                          pair's centroids and finger orientation): exit 1
+    capmatch              the matched pair's capacitance match (alevel.primitives.pair_checks) on the R+C
+                          extraction of the damaged layout: caught when a judged term is past its limit
     row ROW sch|rcx       ROW's bench at the specification's CI corners on the damaged schematic (sch)
                           or on the R+C extraction of the damaged layout (rcx): caught when ROW fails
                           at one corner at least, with its figure
@@ -38,7 +42,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 MARK = "DELIBERATE TEST BUG"
-CHECKS = ("lvs", "drc", "ringcheck", "row")
+CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row")
 TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
 
 
@@ -107,12 +111,12 @@ def parse(path: Path) -> Fault:
             what = m.group(1).strip()
         elif m := re.match(r"catch:\s*(.+)", line):
             words = tuple(m.group(1).split())
-            ok = (words == ("lvs",) or words == ("ringcheck",) or (words[:1] == ("drc",) and len(words) == 2
+            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",)) or (words[:1] == ("drc",) and len(words) == 2
                   and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
                   and words[2] in ("sch", "rcx")))
             if not ok:
                 raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
-                                 "row ROW sch|rcx)")
+                                 "centroid; capmatch; row ROW sch|rcx)")
             catches.append(words)
     if not what or not catches:
         raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
@@ -222,6 +226,27 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
         v.caught = p.returncode == 1
         fails = [l.strip() for l in lines if "FAIL:" in l]
         v.line = f"exit {p.returncode}: " + (" | ".join(fails[:2] or lines[:1]) or "no output")
+    elif kind == "centroid":
+        p = subprocess.run([sys.executable, "-m", "alevel.signoff.centroid", str(gds), cell], capture_output=True,
+                           text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+        if p.returncode not in (0, 1):
+            v.error = f"centroid check exit {p.returncode}: {p.stderr.strip()[-300:]}"
+        v.caught = p.returncode == 1
+        lines = [l.strip() for l in p.stdout.splitlines() if l.strip()]
+        fails = [l for l in lines if l.startswith("FAIL:")]
+        v.line = f"exit {p.returncode}: " + " | ".join((lines[:1] + fails[:2]) or ["no output"])
+    elif kind == "capmatch":
+        from alevel.primitives import pair_checks
+        from alevel.signoff import extract_rc
+
+        rcx = extract_rc(gds, cell, work / "pex", kit)
+        ts, mworst, _ = pair_checks.capacitance(params, rcx, work / "caps", kit)
+        bad = [t for t in ts if t.judged and t.mismatch > pair_checks.CAP_MATCH_MAX]
+        w = pair_checks.worst(ts)
+        v.caught = bool(bad)
+        v.line = (f"capacitance match FAILS: " + "; ".join(f"{t.what} {t.mismatch * 100:.2f} %" for t in bad[:3])
+                  if bad else f"capacitance match holds: worst {w.what} {w.mismatch * 100:.2f} %") + (
+            f" (limit {pair_checks.CAP_MATCH_MAX * 100:g} %; methods agree within {mworst * 100:.3f} %)")
     elif kind == "row":
         v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)
     else:

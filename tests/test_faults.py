@@ -29,6 +29,10 @@ EXPECTED = {
     "ring:no_contacts_side": {"ringcheck"},
     "latch:cross_cut": {"lvs"},  # a net opened in the layout
     "moscap:gate_open": {"lvs"},  # a net opened in the layout
+    "pair:finger_moved": {"centroid"},  # one of A's units in B's place -> the centroid check
+    "pair:dummy_removed": {"capmatch"},  # a dummy removed on one side -> the capacitance match
+    "stack:inner_short": {"lvs"},  # an inner node contacted and shorted to the rail -> LVS
+    "tryout:load_crossed": {"lvs"},  # a placed instance wired to the wrong nets -> the block's LVS
 }
 # What each verdict line must say besides failing: the term or rule that caught it (a wiring fault is
 # not a sizing one, the spacing cut is met1 spacing on both decks, the ring's cause is named).
@@ -45,6 +49,10 @@ WORDS = {
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),
     ("latch:cross_cut", "lvs"): ("netlists do not match",),
     ("moscap:gate_open", "lvs"): ("LVS FAILED",),
+    ("pair:finger_moved", "centroid"): ("exit 1", "beyond"),
+    ("pair:dummy_removed", "capmatch"): ("capacitance match FAILS", "C(GA,S)"),
+    ("stack:inner_short", "lvs"): ("LVS FAILED",),
+    ("tryout:load_crossed", "lvs"): ("netlists do not match",),
 }
 NOT_WORDS = {("ssls:open_mpc", "lvs"): "property errors", ("ssls:short_out_outb", "lvs"): "property errors"}
 FAULTS = faultlib.discover()

@@ -23,6 +23,7 @@ from alevel.primitives.latch_caps import CAP_MATCH_MAX, METHODS_AGREE
 from alevel.errors import AlevelError, RuleError
 from alevel.primitives import latch
 from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
+from alevel.sim import node_caps
 
 PART = "primitive latch"  # where CI counts this file's time (conftest)
 
@@ -263,8 +264,8 @@ def test_unequal_sides_show_in_the_match(signed, kit):
     the limit, which holds for equal sides only, is not applied."""
     s = signed("1+2")
     caps = latch_caps.measure(s.rcx, s.cell, s.dir / "caps", kit)
-    assert caps.match > CAP_MATCH_MAX
-    assert caps.agree[0], caps
+    assert caps.match("DA", "DB") > CAP_MATCH_MAX
+    assert caps.agree(METHODS_AGREE)[0], caps
     ch = latch_caps.characterize(s.p, {"rcx": s.rcx}, s.dir / "caps2", kit)
     assert not ch.problems and ch.figures["match_limit"] is None
 
@@ -277,7 +278,7 @@ def cap_pair(m: float) -> tuple[float, float]:
 @pytest.mark.parametrize("m, ok", [(0.0, True), (0.0499, True), (0.05, True), (0.0501, False), (0.06, False)])
 def test_match_gate_at_its_limit(m, ok):
     a, b = cap_pair(m)
-    assert latch_caps.match(a, b) == pytest.approx(m, rel=1e-9)
+    assert node_caps.match(a, b) == pytest.approx(m, rel=1e-9)
     assert latch_caps.matched(a, b) is ok
     assert latch_caps.matched(b, a) is ok  # either node may be the larger
 
@@ -295,10 +296,10 @@ def test_netlist_sum_groups_a_nets_nodes(tmp_path):
     rcx.write_text(".subckt x S DA DB\nX0 S DA.t0 DB S sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
                    "C0 S DA 0.5f\nC1 DB DA 1e-16\nC2 DA.n1 VSUBS 0.2f $ **FLOATING\nC3 DA.n1 DA.t0 9f\n"
                    "C4 DB.n2 VSUBS 300a\nR0 DA DA.n1 10\nR1 DA.n1 DA.t0 20\n.ends\n")
-    c = latch_caps.netlist_caps(rcx, "x")
+    c = node_caps.netlist_caps(rcx, "x", latch_caps.DRAINS)
     assert c["DA"] == pytest.approx(0.8e-15) and c["DB"] == pytest.approx(0.4e-15)
     wiring = tmp_path / "w.spice"
-    assert latch_caps.wiring_netlist(rcx, "x", wiring) == ["S", "DA", "DB", "VSUBS"]
+    assert node_caps.wiring_netlist(rcx, "x", wiring, latch.PORTS) == ["S", "DA", "DB", "VSUBS"]
     text = wiring.read_text()
     assert "sky130_fd_pr" not in text and ".subckt x S DA DB VSUBS" in text and "FLOATING" not in text
 

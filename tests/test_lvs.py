@@ -59,6 +59,11 @@ DAMAGES = [("original", "schematic", None, None, [])]
 for _prop in ("w", "l"):
     for _k in (1.5, -1.5, 0.5, -0.5):
         DAMAGES.append((f"{_prop}{_k:+g}tol", "schematic", _prop, _k, [PROPERTY] if abs(_k) > 1 else []))
+# A cell whose two halves are twins (the matched pair: A and B swap with DA/DB and GA/GB) gives netgen a
+# symmetry it resolves by property value: a device sized past the tolerance is matched to its twin, so
+# its pins fail as well as its sizes. The size damage must fail all the same, with both terms.
+TWIN_HALVES = {"pair": "A and B are twins: DA, GA of one are DB, GB of the other"}
+PINS = "pins"
 DAMAGES += [("sch_ports_swapped", "schematic", "ports", None, [ORDER]),
             ("layout_ports_swapped", "layout netlist", "ports", None, [ORDER])]
 
@@ -211,6 +216,8 @@ def damages(views, kit, tmp_path_factory) -> dict[tuple[str, str], Case]:
         d = root / v.cell
         d.mkdir()
         for damage, file, prop, k, expected in DAMAGES:
+            if family in TWIN_HALVES and expected == [PROPERTY]:
+                expected = [PINS, PROPERTY]
             layout, text, changes, factor = v.layout, original, [], None
             if prop in ("w", "l"):
                 tol = tolerances[model][prop]

@@ -32,7 +32,7 @@ def write(tmp_path, text, name="prim.toml"):
 
 def test_the_shipped_table_loads_with_unit_sense_and_reason():
     t = pl.load_primitive_table()
-    assert set(t) == {"latch", "moscap", "sweep"}
+    assert set(t) == {"latch", "moscap", "pair", "sweep"}
     for entries in t.values():
         for e in entries.values():
             assert e.unit and e.why and e.sense in pl.SENSES

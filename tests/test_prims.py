@@ -45,7 +45,8 @@ def test_primitive_figures_are_the_specifications():
     conditions are the shifter's table's (the hold bias and the temperature range, blocks/ssls/spec.toml,
     which test_spec.py holds against the brief): tt/27 and the two extreme corners."""
     from alevel import spec as specmod
-    from alevel.primitives import latch_caps, moscap_cv
+    from alevel.primitives import latch_caps, moscap_cv, pair_checks
+    from alevel.signoff import centroid
     from alevel.spec.primitives import load_primitive_limits, load_primitive_table
 
     lim = load_primitive_limits()
@@ -56,9 +57,18 @@ def test_primitive_figures_are_the_specifications():
     # the table's own values, so that an eased limit in the table fails here too
     assert lim["latch"] == {"cap_match_max": 0.05, "methods_agree": 0.02}
     assert lim["moscap"] == {"rcx_window": (1.0, 1.5), "hand_factor": 2.0, "methods_agree": 0.02}
+    assert (pair_checks.CENTROID_MAX, pair_checks.CAP_MATCH_MAX, pair_checks.COUPLING_FLOOR,
+            pair_checks.METHODS_AGREE) == tuple(lim["pair"][k] for k in ("centroid_offset_max", "cap_match_max",
+                                                                         "coupling_floor", "methods_agree"))
+    assert centroid.spec_limit_um() == pytest.approx(lim["pair"]["centroid_offset_max"] * 1e6, abs=1e-12)
+    # the pair's: centroids within one 5 nm grid step, twins within 2 %, couplings judged from 2 % of the total
+    assert lim["pair"] == {"centroid_offset_max": 0.005e-6, "cap_match_max": 0.02, "coupling_floor": 0.02,
+                           "methods_agree": 0.02}
     assert {(s, n): e.sense for s, t in load_primitive_table().items() for n, e in t.items()} == {
         ("latch", "cap_match_max"): "max", ("latch", "methods_agree"): "max", ("moscap", "rcx_window"): "window",
         ("moscap", "hand_factor"): "max", ("moscap", "methods_agree"): "max",
+        ("pair", "centroid_offset_max"): "max", ("pair", "cap_match_max"): "max", ("pair", "coupling_floor"): "min",
+        ("pair", "methods_agree"): "max",
         ("sweep", "count_ci"): "min", ("sweep", "count_full"): "min"}
     c = specmod.load_spec(SSLS_TABLE).conditions
     assert moscap_cv.POINTS == (("tt", 27.0), ("ss", float(c["temp_min"])), ("ff", float(c["temp_max"])))
@@ -67,10 +77,11 @@ def test_primitive_figures_are_the_specifications():
 
 
 def test_every_primitive_ran(res):
-    assert set(res) == set(library.PRIMITIVES) == {"ring", "moscap", "latch"}
+    assert set(library.PRIMITIVES) == {"ring", "moscap", "latch", "pair", "stack"}
+    assert set(res) == set(library.PRIMITIVES) | {"tryout"}  # the primitives placed in a block, signed off too
 
 
-@pytest.mark.parametrize("name", library.PRIMITIVES)
+@pytest.mark.parametrize("name", library.PRIMITIVES + tuple(library.TEST_CELLS))
 def test_default_instance_signs_off(res, name):
     d = res[name].default
     assert d["problems"] == [] and d["stopped_after"] is None, d["problems"]
@@ -110,7 +121,7 @@ def test_sweep_is_seeded(name):
 
 
 def test_characterizations_have_no_problem(res):
-    for name in ("moscap", "latch"):
+    for name in ("moscap", "latch", "pair", "stack"):
         ch = res[name].default["characterization"]
         assert ch["lines"] and ch["figures"] and ch["problems"] == [], (name, ch)
 

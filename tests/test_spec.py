@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from alevel import library
 from alevel import spec as specmod
 from alevel.blocks.ssls.benches import common, plan
 from alevel.errors import AlevelError, SpecError
@@ -422,14 +423,18 @@ def test_the_committed_list_is_honest(sp, committed, met):
     assert specmod.audit_open(sp, committed, met) == []  # and the rows, met at every nominal figure
     assert specmod.audit_open(sp, committed, None, ALL_CAUGHT) == []  # and every planted fault caught
     keys = [o.key for o in committed]
-    for k in ("primitive:pair", "primitive:stack", "block:dsls", "block:schmitt", "block:rail_frontend",
+    for k in ("block:dsls", "block:schmitt", "block:rail_frontend",
               "block:ssls_3v3", "fault:ssls:no_guard_ring", "powerup", "delay"):
         assert k in keys, k
+    # the five primitives are built: none is listed
+    assert not [k for k in keys if k.startswith("primitive:")]
 
 
 def test_an_inventory_item_neither_built_nor_listed_is_a_problem(sp, committed):
     for key in ("primitive:pair", "block:schmitt"):
-        problems = specmod.audit_open(sp, [o for o in committed if o.key != key])
+        # a library without the pair (as before it was built): its primitive must then be listed
+        prims = tuple(p for p in library.PRIMITIVES if f"primitive:{p}" != key)
+        problems = specmod.audit_open(sp, [o for o in committed if o.key != key], primitives=prims)
         assert problems == [p for p in problems if p.startswith(f"{key} (")] and len(problems) == 1
         assert "is not built" in problems[0] and "not in the open-figures list" in problems[0]
 
@@ -439,7 +444,8 @@ def test_an_item_built_and_listed_is_a_problem(sp, committed):
         problems = specmod.audit_open(sp, committed + [specmod.OpenFigure(key, "x")])
         assert len(problems) == 1 and problems[0].startswith(f"{key} (") and "is built" in problems[0]
     # built as soon as the library has it
-    problems = specmod.audit_open(sp, committed, primitives=("ring", "moscap", "latch", "pair"))
+    listed = committed + [specmod.OpenFigure("primitive:pair", "x")]
+    problems = specmod.audit_open(sp, listed, primitives=("ring", "moscap", "latch", "pair", "stack"))
     assert len(problems) == 1 and "primitive:pair" in problems[0] and "still stands" in problems[0]
 
 

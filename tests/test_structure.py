@@ -42,6 +42,9 @@ FUNCTION_LEVEL_CIRCLES = {
     ("alevel.primitives.latch", "alevel.primitives.latch_caps"):
         "as moscap: latch.characterize defers to its bench latch_caps, which imports latch's PORTS and "
         "cell_name at module level",
+    ("alevel.primitives.pair", "alevel.primitives.pair_checks"):
+        "as moscap: pair.characterize defers to its checks pair_checks, which import pair's params, "
+        "ports and cell_name at module level",
 }
 
 # A shared .py/.tcl/.sp line that may name a block, (file relative to src/alevel, the line's text
@@ -55,7 +58,7 @@ ALLOWED_MENTIONS: dict[tuple[str, str], str] = {}
 LOADED_BY_NAME = ("__init__.py", "flow.py", "layout.py", "spec.toml", "spec.pin.toml")
 
 # Each primitive's own bench (its characterization), module beside the generator's.
-PRIMITIVE_BENCHES = {"moscap": "moscap_cv", "latch": "latch_caps"}
+PRIMITIVE_BENCHES = {"moscap": "moscap_cv", "latch": "latch_caps", "pair": "pair_checks"}
 
 SHARED_SUFFIXES = (".py", ".tcl", ".sp")  # the shared sources that must name no block
 _FILE_NAME = re.compile(r"[\w./-]+\.(?:sp|toml)")  # a whole string that names such a file

@@ -189,6 +189,7 @@ RULES: dict[str, Rule] = {
         _r("nsd.2", 0.38, "nsdm/psdm spacing"),
         _r("nsd.5a", 0.125, "implant enclosure of diff"),
         _r("npc.1", 0.27, "npc width"),
+        _r("npc.2", 0.27, "npc spacing"),
         _r("npc.4", 0.09, "npc spacing to gate"),
         _r("npc.5", 0.1, "npc enclosure of poly licon"),
     )

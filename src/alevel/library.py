@@ -15,10 +15,14 @@ PRIMITIVE_CELLS = {
     "ring": ("alevel.primitives.ring", "guard ring around a content box (primitive)"),
     "moscap": ("alevel.primitives.moscap", "array of unit MOS capacitors (primitive)"),
     "latch": ("alevel.primitives.latch", "cross-coupled pfet latch (primitive)"),
+    "pair": ("alevel.primitives.pair", "matched pair: interdigitated, common centroid or cross-quad, with dummies (primitive)"),
+    "stack": ("alevel.primitives.stack", "stacked series devices in one diffusion (primitive)"),
 }
 PRIMITIVES = tuple(PRIMITIVE_CELLS)
+# cells that prove something about the library: the five primitives placed as instances in one block
+TEST_CELLS = {"tryout": ("alevel.tryout", "the five primitives placed as cell instances in one block (test block)")}
 # a block's generator is its folder's layout module's GENERATOR (alevel.blocks)
-CELLS = PRIMITIVE_CELLS | {name: (f"{pkg}.layout", f"{what} (block)") for name, (pkg, what) in BLOCKS.items()}
+CELLS = PRIMITIVE_CELLS | TEST_CELLS | {name: (f"{pkg}.layout", f"{what} (block)") for name, (pkg, what) in BLOCKS.items()}
 
 
 def generator(name: str) -> Generator:
@@ -39,12 +43,15 @@ _SCHEMES = {
     "moscap": re.compile(rf"moscap_(?P<kind>[a-z]+)_w(?P<w>{_NUM})_l(?P<l>{_NUM})_(?P<rows>[0-9]+)x(?P<cols>[0-9]+)"
                          r"(?P<dummies>_d)?(?P<ring>_r)?"),
     "latch": re.compile(rf"latch_w(?P<w>{_NUM})_l(?P<l>{_NUM})_a(?P<nfa>[0-9]+)_b(?P<nfb>[0-9]+)"),
+    "pair": re.compile(rf"pair_(?P<kind>[np])_w(?P<w>{_NUM})_l(?P<l>{_NUM})_nf(?P<nf>[0-9]+)_(?P<pattern>[a-z]+)"
+                       r"(?P<mirror>_m)?"),
+    "stack": re.compile(rf"stack_(?P<kind>[np])_w(?P<w>{_NUM})_l(?P<l>{_NUM})_n(?P<n>[0-9]+)(?P<split>_g)?"),
 }
 
 
 def _readings(family: str, m: re.Match) -> list[dict[str, Any]]:
     raw = {k: v for k, v in m.groupdict().items() if k != "rest"}
-    for k in ("dummies", "ring"):
+    for k in ("dummies", "ring", "mirror", "split"):
         if k in raw:
             raw[k] = raw[k] is not None
     if family != "ring":

@@ -11,6 +11,8 @@ For each primitive (library.PRIMITIVES):
            primitive's place): each is refused before drawing (the error names the parameter and the
            rule or limit) or signed off (DRC both decks, ring check, LVS). An instance that is drawn and
            then fails sign-off is a failure of the generator.
+With every primitive (no --only), the library's test cells (library.TEST_CELLS: `tryout`, the five
+primitives placed as cell instances in one block) sign off whole too, into the gallery beside them.
 Each instance signs off into its own folder, --out/<primitive>/<instance>/ (the default under its cell
 name, sweep instances as NNN_<cell name>: GDS, schematic SPICE, reports). It writes results.json,
 summary.txt and gallery.md (a PNG of each default layout with its sign-off line) into --out, and
@@ -28,6 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cellflow, library, render
+from .blockflow import source_commit
 from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
 from .progress import Progress, clock, say
@@ -100,16 +103,19 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
     out.mkdir(parents=True, exist_ok=True)
     for stale in ("results.json", "summary.txt", "gallery.md"):
         (out / stale).unlink(missing_ok=True)
-    gens = {n: library.generator(n) for n in names}
-    results = {n: PrimResult(n) for n in names}
+    # the test cells (primitives placed in a block) when every primitive is signed off
+    cells = tuple(library.TEST_CELLS) if set(names) == set(library.PRIMITIVES) else ()
+    gens = {n: library.generator(n) for n in names + cells}
+    results = {n: PrimResult(n) for n in names + cells}
 
     # one task list over every primitive, so that the workers stay busy
     tasks = []
     for k, (n, gen) in enumerate(gens.items()):
         tasks.append(("default", n, None, None))
-        tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
+        if n in names:
+            tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
     say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, {count} random "
-        f"instances each), {jobs} at a time")
+        f"instances each{'; test cells ' + ', '.join(cells) if cells else ''}), {jobs} at a time")
     prog = Progress("primitives", len(tasks))
 
     def one(task):
@@ -166,7 +172,11 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
     for r in results.values():
         c = r.counts()
         d = r.default
-        lines.append(f"{r.name}: default {d.get('cell')}: {'clean' if not d.get('problems') else 'FAILED'}; "
+        verdict = 'clean' if not d.get('problems') else 'FAILED'
+        if r.name in library.TEST_CELLS:
+            lines.append(f"{r.name} (test cell, no sweep): {d.get('cell')}: {verdict}; {clock(r.seconds)} of work")
+            continue
+        lines.append(f"{r.name}: default {d.get('cell')}: {verdict}; "
                      f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed; "
                      f"{clock(r.seconds)} of work")
     return lines
@@ -174,25 +184,27 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
 
 def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> None:
     problems = [p for r in results.values() for p in r.problems()]
-    data = {"count": count, "seed": SEED, "seconds": round(seconds, 1), "jobs": jobs, "problems": problems,
+    commit = source_commit()
+    data = {"count": count, "seed": SEED, "seconds": round(seconds, 1), "jobs": jobs, "commit": commit,
+            "problems": problems,
             "primitives": {n: {"default": r.default, "counts": r.counts(), "seconds": round(r.seconds, 1),
                                "sweep": [o.__dict__ for o in r.sweep], "picture": r.picture}
                            for n, r in results.items()}}
     (out / "results.json").write_text(json.dumps(data, indent=1, default=str))
     lines = [f"==== alevel primitives: {count} random instances each, seed {SEED}, "
-             f"{seconds:.0f} s on {jobs} workers ===="]
+             f"{seconds:.0f} s on {jobs} workers, commit {commit} ===="]
     lines += summary_lines(results, count)
     lines += [f"PROBLEM: {p}" for p in problems] or ["verdict: every default instance clean, every sweep "
                                                      "instance clean or refused"]
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
-    (out / "gallery.md").write_text(gallery(results, count, seconds, jobs))
+    (out / "gallery.md").write_text(gallery(results, count, seconds, jobs, commit))
 
 
-def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: int) -> str:
+def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: int, commit: str = "") -> str:
     md = ["# alevel primitives: gallery", "",
           f"Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its "
           f"sign-off line and a sweep of {count} random parameter sets (seed {SEED}), "
-          f"{seconds:.0f} s on {jobs} workers. The planted faults that prove each check run in the tests "
+          f"{seconds:.0f} s on {jobs} workers, at commit {commit or source_commit()}. The planted faults that prove each check run in the tests "
           f"(tests/faults/), on copies of the source.", ""]
     for r in results.values():
         gen = library.generator(r.name)
@@ -201,13 +213,17 @@ def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: in
         if r.picture:
             md += [f"![{d.get('cell')}]({Path(r.picture).name})", ""]
         params = ", ".join(f"{k} = {v}" for k, v in d.get("params", {}).items())
-        md += [f"Default instance `{d.get('cell')}` ({params}).", ""]
+        md += [f"Default instance `{d.get('cell')}` ({params or 'no parameters'}).", ""]
         so = cellflow.Signoff(d.get("cell", "?"), r.name, d.get("params", {}), Path("."), d.get("files", {}),
                           d.get("drc", {}), d.get("ringcheck"), d.get("lvs", {}))
         md += [f"- sign-off: {so.line()}"]
         md += [f"- {line}" for line in d.get("characterization", {}).get("lines", [])]
         md += [f"- PROBLEM: {p}" for p in d.get("problems", [])]
         c = r.counts()
+        if r.name in library.TEST_CELLS:
+            md += ["", "A test cell: signed off whole (each primitive's cell compared level by level in LVS); "
+                       "no sweep.", ""]
+            continue
         md += ["", f"Sweep: {c['clean']} clean, {c['refused']} refused before drawing, {c['failed']} failed.", ""]
         refusals = sorted({o.reason for o in r.sweep if o.verdict == "refused"})
         if refusals:

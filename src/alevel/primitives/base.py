@@ -17,7 +17,7 @@ from typing import Any, Callable
 import hdl21 as h
 import klayout.db as kdb
 
-from .. import geom
+from .. import geom, kit
 from ..errors import AlevelError, RuleError
 
 
@@ -78,6 +78,20 @@ def new_top(cell: str) -> tuple[kdb.Layout, kdb.Cell]:
     return layout, layout.create_cell(cell)
 
 
+def own_layout(cell: str, who: str, draw_into: Callable[[kdb.Cell], Any]) -> kdb.Layout:
+    """A primitive in a layout of its own: a top cell named `cell`, drawn by `draw_into(top)`, with the
+    prBoundary over all of it (the flow's and the gallery's view of one instance)."""
+    layout, top = new_top(cell)
+    draw_into(top)
+    geom.Pen(top, who).boundary()
+    return layout
+
+
+def grid_uniform(rng: random.Random, lo: float, hi: float) -> float:
+    """A sampler's length: uniform in lo..hi um, on the 5 nm grid (odd steps too)."""
+    return round(round(rng.uniform(lo, hi) / kit.GRID) * kit.GRID, 3)
+
+
 def um_name(v: float) -> str:
     """A length for a cell name: 0.42 -> 0p42."""
     return f"{v:g}".replace(".", "p").replace("-", "m")
@@ -93,6 +107,17 @@ def whole(value: int, lo: int, hi: int, what: str) -> int:
     if isinstance(value, bool) or int(value) != value:
         raise RuleError(f"{what} = {value!r}: a whole number is required")
     return int(in_range(int(value), lo, hi, what))
+
+
+def device_size(w: float, l: float, w_max: float, what_w: str, what_l: str = "l (gate length)") -> None:
+    """A device's W and L (um): each on the 5 nm grid, W from difftap.2 up to w_max, L from poly.1a up
+    to the end of the kit's model bins; refused naming the parameter and the rule or limit."""
+    kit.on_grid(w, what_w)
+    kit.at_least(w, "difftap.2", what_w)
+    in_range(w, kit.rule("difftap.2"), w_max, f"{what_w[:-1]}, um)" if what_w.endswith(")") else f"{what_w} (um)")
+    kit.on_grid(l, what_l)
+    kit.at_least(l, "poly.1a", what_l)
+    kit.at_most_model_l(l, what_l)
 
 
 def one_of(value: str, allowed: tuple[str, ...], what: str) -> str:

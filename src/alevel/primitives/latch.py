@@ -44,7 +44,7 @@ from .. import geom, kit
 from ..errors import AlevelError, RuleError
 from ..geom import Pen, r, u
 from . import ring
-from .base import Characterization, Generator, in_range, new_top, um_name, whole
+from .base import Characterization, Generator, device_size, grid_uniform, own_layout, um_name, whole
 
 NF_MAX = 16  # fingers per side
 W_MAX = 20.0  # um per finger: wider is a layout of several rows, not this primitive
@@ -77,12 +77,7 @@ def diff_length(nf: int, l_dbu: int) -> int:
 
 
 def check(p: LatchParams) -> LatchParams:
-    kit.on_grid(p.w, "w (unit finger width)")
-    kit.at_least(p.w, "difftap.2", "w (unit finger width)")
-    in_range(p.w, kit.rule("difftap.2"), W_MAX, "w (unit finger width, um)")
-    kit.on_grid(p.l, "l (gate length)")
-    kit.at_least(p.l, "poly.1a", "l (gate length)")
-    kit.at_most_model_l(p.l, "l (gate length)")
+    device_size(p.w, p.l, W_MAX, "w (unit finger width)")
     whole(p.nfa, 1, NF_MAX, "nfa (fingers of side A)")
     whole(p.nfb, 1, NF_MAX, "nfb (fingers of side B)")
     # the ring around it takes content up to ring.W_MAX: beyond that it is a floorplan, not a primitive
@@ -272,19 +267,13 @@ def draw_latch(cell: kdb.Cell, p: LatchParams) -> LatchLayout:
 
 def draw(p: LatchParams) -> kdb.Layout:
     p = check(p)
-    layout, top = new_top(cell_name(p))
-    draw_latch(top, p)
-    Pen(top, "latch").boundary()
-    return layout
+    return own_layout(cell_name(p), "latch", lambda top: draw_latch(top, p))
 
 
 def sample(rng: random.Random) -> dict:
     """Random raw parameters for the sweep: mostly valid, some just off the grid or below a rule."""
-    def grid(lo: float, hi: float) -> float:  # any 5 nm step, odd ones too
-        return round(round(rng.uniform(lo, hi) / kit.GRID) * kit.GRID, 3)
-
-    v = dict(w=rng.choice([0.42, 0.425, 0.5, 0.84, 1.0, 2.0, grid(0.42, 5.0)]),
-             l=rng.choice([0.15, 0.15, 0.155, 0.18, 0.25, 0.5, 1.0, grid(0.15, 4.0)]),
+    v = dict(w=rng.choice([0.42, 0.425, 0.5, 0.84, 1.0, 2.0, grid_uniform(rng, 0.42, 5.0)]),
+             l=rng.choice([0.15, 0.15, 0.155, 0.18, 0.25, 0.5, 1.0, grid_uniform(rng, 0.15, 4.0)]),
              nfa=rng.randint(1, 6), nfb=rng.randint(1, 6))
     if rng.random() < 0.5:
         v["nfb"] = v["nfa"]  # equal sides: the case the latch is matched for

@@ -49,7 +49,7 @@ from ..errors import AlevelError, RuleError
 from ..geom import Pen, r
 from ..kit import Kit
 from . import ring as ring_mod
-from .base import Characterization, Generator, in_range, new_top, one_of, um_name, whole
+from .base import Characterization, Generator, device_size, new_top, one_of, um_name, whole
 from .mos import MosLayout, MosSpec, draw_mos, hdl21_device, land_met1
 
 KINDS = ("p", "n")
@@ -206,11 +206,7 @@ def check(p: MoscapParams) -> MoscapParams:
     one_of(p.kind, KINDS, "kind")
     what_w, what_l = "w (unit width)", "l (unit gate length)"
     # the values as given in the messages (on_grid returns the grid value, with its float noise)
-    kit.on_grid(p.w, what_w)
-    kit.at_least(p.w, "difftap.2", what_w)
-    in_range(p.w, kit.rule("difftap.2"), W_MAX, "w (unit width, um)")
-    kit.on_grid(p.l, what_l)
-    kit.at_most_model_l(kit.at_least(p.l, "poly.1a", what_l), what_l)
+    device_size(p.w, p.l, W_MAX, what_w, what_l)
     whole(p.rows, 1, N_MAX, "rows")
     whole(p.cols, 1, N_MAX, "cols")
     for name in ("dummies", "ring"):

@@ -87,3 +87,28 @@ def run_magic(script: str, params: dict[str, object], run_dir: Path, kit: Kit, n
             f" (a Tcl error in the script or in {prologue.name}): {' | '.join(errors) or 'no error printed'}; log {log}"
         )
     return out
+
+
+def read_gds(gds: str | Path, cell: str, who: str):
+    """(layout, top cell) of `cell` in the GDS file, for a check of our own that reads the layout
+    itself (klayout.db); a missing or unreadable file, or a cell it lacks, is a ToolError naming `who`."""
+    import klayout.db as kdb  # the layout checks' reader only; the tool runners above need none
+
+    path = Path(gds)
+    if not path.is_file():
+        raise ToolError(f"{who}: GDS file {path} does not exist")
+    with path.open("rb") as f:
+        head = f.read(4)
+    if len(head) < 4 or head[2:4] != b"\x00\x02":  # a GDSII stream opens with its HEADER record
+        raise ToolError(f"{who}: {path} is not a GDS file (no GDSII HEADER record)")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as e:
+        raise ToolError(f"{who}: cannot read GDS {path}: {e}") from None
+    top = layout.cell(cell)
+    if top is None:
+        names = sorted(c.name for c in layout.each_cell())
+        shown = ", ".join(names[:40]) + (f" ... ({len(names)} in all)" if len(names) > 40 else "")
+        raise ToolError(f"{who}: cell {cell!r} is not in {path}; its cells: {shown or 'none'}")
+    return layout, top

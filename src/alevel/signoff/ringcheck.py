@@ -29,6 +29,7 @@ import klayout.db as kdb
 
 from .. import kit
 from ..errors import ToolError
+from ._run import read_gds
 
 # um: every point of the tap lies within 0.5 um of a contact along the ring, so that the ring's
 # resistance is set by its contacts, not by the tap diffusion's sheet resistance.
@@ -99,25 +100,9 @@ def _fmt_gaps(gaps: dict[str, float]) -> str:
 
 # --------------------------------------------------------------------------- input
 def _load(gds: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
-    path = Path(gds)
-    if not path.is_file():
-        raise ToolError(f"ringcheck: GDS file {path} does not exist")
-    with path.open("rb") as f:
-        head = f.read(4)
-    if len(head) < 4 or head[2:4] != b"\x00\x02":  # a GDSII stream opens with its HEADER record
-        raise ToolError(f"ringcheck: {path} is not a GDS file (no GDSII HEADER record)")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as e:
-        raise ToolError(f"ringcheck: cannot read GDS {path}: {e}") from None
-    top = layout.cell(cell)
-    if top is None:
-        names = sorted(c.name for c in layout.each_cell())
-        shown = ", ".join(names[:40]) + (f" ... ({len(names)} in all)" if len(names) > 40 else "")
-        raise ToolError(f"ringcheck: cell {cell!r} is not in {path}; its cells: {shown or 'none'}")
+    layout, top = read_gds(gds, cell, "ringcheck")
     if top.bbox().empty():
-        raise ToolError(f"ringcheck: cell {cell!r} in {path} is empty (no shapes, none in its subcells)")
+        raise ToolError(f"ringcheck: cell {cell!r} in {gds} is empty (no shapes, none in its subcells)")
     return layout, top
 
 

@@ -4,10 +4,12 @@ SKY130 1.8 V analog blocks that a designer can tape out, each generated in Pytho
 sign-off. The first block is **ssls**, the single-supply level shifter of Khan, Wadhwa and Misri,
 "Reducing system complexity by using a single-supply logic-level shifter", Figure 7 (IN from a
 low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
-built from the library's own device primitive. The library's layout primitives are the
-**guard ring** (with a ring check of our own), the **MOS-cap array** and the **cross-coupled pfet
-latch**: each one typed generator that makes its Hdl21 module and its layout from the same
-parameters, signed off by the same flow as the shifter. Every row of its table is benched with IN driven as
+built from the library's own device primitive. The library's five layout primitives are the
+**guard ring** (with a ring check of our own), the **MOS-cap array**, the **cross-coupled pfet
+latch**, the **matched pair** (interdigitated, common centroid or cross-quad, with dummies and a
+centroid check of our own) and the **stacked series devices**: each one typed generator that makes
+its Hdl21 module and its layout from the same parameters, signed off by the same flow as the shifter,
+and each placeable in a block as a cell instance (the test block `tryout` places all five). Every row of its table is benched with IN driven as
 in use: by an inverter of the 1.2 V domain (the **1x drive**, the size of the smallest standard
 inverter), on the schematic and on the R+C extraction of its layout.
 
@@ -81,13 +83,14 @@ what every block shares is written once and names no block.
 | geometry helpers every generator uses: um/dbu, rules in dbu, grid snapping, layers, a pen that draws boxes and pins | `src/alevel/geom.py` |
 | device primitive: nfet_01v8 / pfet_01v8 layout and its Hdl21 twin side by side | `src/alevel/primitives/mos.py` |
 | what every generator offers (typed `@paramclass` parameters, check, schematic, layout, declared port order, sampler) | `src/alevel/primitives/base.py` |
-| layout primitives, each one generator with its own bench beside it: guard ring, MOS-cap array (+ its C-V bench `moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `latch_caps.*`) | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py` |
+| layout primitives, each one generator with its own bench beside it: guard ring, MOS-cap array (+ its C-V bench `moscap_cv.*`), cross-coupled pfet latch (+ its drain capacitances `latch_caps.py`), matched pair (+ its checks `pair_checks.py`), stacked series devices | `src/alevel/primitives/ring.py`, `moscap.py`, `latch.py`, `pair.py`, `stack.py` |
+| placing primitives in a block: a primitive's cell and pins in the block's layout, its Hdl21 module as an instance, met2 drops to met1 buses; the test block of all five | `src/alevel/primitives/place.py`; `src/alevel/tryout.py` |
 | the cells the flow knows (primitives and blocks), each cell's declared port order; the block registry | `src/alevel/library.py`; `src/alevel/blocks/__init__.py` |
-| our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`) | `src/alevel/signoff/ringcheck.py` |
+| our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`); our own matched-pair check: gate-area centroids and finger orientation from the GDS (`python -m alevel.signoff.centroid GDS CELL`) | `src/alevel/signoff/ringcheck.py`; `src/alevel/signoff/centroid.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
-| shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `datasheet.py`) |
+| shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, named nodes' parasitic capacitances and couplings from an R+C extraction (netlist sum and ngspice AC), the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `node_caps.*`, `datasheet.py`) |
 | the specification checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` |
 | the primitives' sign-off: default instances, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
 | **ssls**, the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/blocks/ssls/schematic.py` / `layout.py` |
@@ -110,6 +113,8 @@ their checks hold (below) and the sweep counts are the specification's, in their
 | `ring` | closed p+ tap ring in the substrate (around nfets) or n+ tap ring in its nwell (around pfets) around a content box; licons along every side at the rules' pitch, li1, optional met1, one pin. Its own cell rings one minimum device, so that LVS proves the ring is that device's body | planted: ring removed, cut, one side uncontacted -> the ring check |
 | `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
 | `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | drain capacitances of DA and DB from the R+C netlist, by summing its capacitors and by an ngspice AC run: equal sides agree within 5 %; planted: cross-coupling cut -> LVS |
+| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored; in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from the R+C netlist (summed and by ngspice AC, which agree within 2 %) C(DA) against C(DB), C(GA) against C(GB) and each coupling to another net against its twin (C(GA,S) against C(GB,S), ...) within 2 %; planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
+| `stack` | 2..16 devices of one kind in series in one diffusion, the inner nodes without contacts, gates joined (one long weak device) or each its own pin (a switch stack), in a guard ring | LVS sees N devices: the kit's netgen setup merges parallel MOS devices but has no series rule for them (read from the setup file; its characterization shows N devices on both sides, and that a schematic of one device of N x L does not match); planted: an inner node contacted and shorted to the rail -> LVS |
 
 The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds, for every device
 group (a diffusion that carries gates), a closed tap ring of the right kind around it, contacted along
@@ -137,6 +142,10 @@ a missing report fails the test. The fixed list, run on every landing:
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
+| pair | `finger_moved`: in the one-row common centroid, A's first unit and B's swap places in one half | the centroid check |
+| pair | `dummy_removed`: the left dummy of the row left out (layout and schematic alike, so LVS matches) | the capacitance match (C(GA,S) against C(GB,S): 14.6 %) |
+| stack | `inner_short`: an inner node contacted and shorted to S | LVS |
+| tryout | `load_crossed`: the latch load's drains routed to the other sides in the layout | LVS of the block |
 
 The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
 ring. It stands in the open-figures list.
@@ -145,9 +154,25 @@ LVS (`alevel.signoff.lvs`) holds every cell to the port order its generator decl
 benches and a parent use): the extraction takes that order, and a schematic or layout whose
 `.subckt` line differs fails, as do pins, devices and sizes (the kit's netgen setup holds W and L to
 its declared tolerance, read from the setup file). `tests/test_lvs.py` damages copies of every cell's
-schematic (ssls and each primitive's default instance): one device's W, and in another copy its L,
-just past the tolerance on both sides must fail, the same change just inside passes, and two ports
-swapped in the `.subckt` line fail. CI prints each damage with its verdict.
+schematic (ssls, each primitive's default instance and the test block `tryout`): one device's W, and
+in another copy its L, just past the tolerance on both sides must fail, the same change just inside
+passes, and two ports swapped in the `.subckt` line fail. CI prints each damage with its verdict. The
+matched pair's halves are twins (A with DA and GA is B with DB and GB), a symmetry netgen resolves by
+property value: a device sized past the tolerance is matched to its twin, so its size damages fail on
+pins as well as on sizes.
+
+## Placing primitives in a block
+
+`alevel.primitives.place`: `place(cell, generator, params, trans, name)` draws the primitive with its
+own generator into a cell of the block's layout named as its Hdl21 module (once per parameter set),
+places it and reads its pins back from the GDS pin purpose; `twin(modules, generator, params)` gives
+the module (one object per cell name). Magic extracts such a block hierarchically and netgen compares
+each primitive's cell with its module, then the block. `tryout` (`src/alevel/tryout.py`, `make cell
+CELL=tryout`) is the proof: the input half of a latched comparator made of all five primitives (the
+ring's own cell as the bias diode, an nfet MOS-cap on the bias, a four-device stack as the tail, an
+nfet common-centroid pair, the pfet latch as the load), its nets run as met2 drops to met1 buses; it
+signs off with DRC 0 on both decks, the ring check, LVS with sizes level by level and R+C extraction,
+in CI (`tests/test_tryout.py`) and in `make prims`.
 
 ## The specification and the open-figures list
 

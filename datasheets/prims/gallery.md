@@ -1,6 +1,6 @@
 # alevel primitives: gallery
 
-Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line, its planted faults, and a sweep of 100 random parameter sets (seed 20261217). 465 s on 6 workers.
+Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 398 s on 8 workers. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
 
 ## ring: guard ring: p+ tap in the substrate or n+ tap in its nwell, around a content box
 
@@ -9,12 +9,6 @@ Written by `make prims` (`python -m alevel.prims`): each primitive's default ins
 Default instance `ring_p_2x2_t0p29_m1` (kind = p, content_w = 2.0, content_h = 2.0, tap_w = 0.29, met1 = True, pin = B).
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
-
-| planted fault | what it does | check | caught |
-|---|---|---|---|
-| removed | the ring is left out: its content has no guard ring | ringcheck | yes |
-| gap | the ring is cut across its left side (tap, implant, contacts, li1, met1; an n ring's nwell stays): it is not closed | ringcheck | yes |
-| no_contacts_side | the left side has no licons (nor mcons): it is not contacted along every side | ringcheck | yes |
 
 Sweep: 81 clean, 19 refused before drawing, 0 failed.
 
@@ -49,10 +43,6 @@ Default instance `moscap_p_w2_l2_2x2_d_r` (kind = p, w = 2.0, l = 2.0, rows = 2,
 - C(Vgb = -1.8 V, strong inversion) / (Cox W L x 4 units = 130.6 fF): tt/27 sch 0.94, rcx 1.02; ss/-40 sch 0.94, rcx 1.03; ff/125 sch 0.93, rcx 1.02
 - AC and charge methods agree within 0.10 % over 6 runs (Vgb -1.8..1.8 V, 37 points)
 
-| planted fault | what it does | check | caught |
-|---|---|---|---|
-| gate_open | one active unit's gate rail is left off its row's gate line and met1: its gate floats | lvs | yes |
-
 Sweep: 77 clean, 23 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
@@ -76,10 +66,6 @@ Default instance `latch_w1_l0p15_a2_b2` (w = 1.0, l = 0.15, nfa = 2, nfb = 2).
 - DA 1.459 fF, DB 1.459 fF (netlist sum) / 1.459, 1.459 fF (ngspice AC): match 0.00 % (limit 5 %)
 - methods agree within 0.000 % (limit 2 %)
 
-| planted fault | what it does | check | caught |
-|---|---|---|---|
-| cross_cut | side B's gate contacts are left out of the DA rail: the cross-coupling is cut, B's gates float | lvs | yes |
-
 Sweep: 79 clean, 21 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
@@ -92,4 +78,66 @@ Refusals (each names the parameter and the rule or limit):
 - w (unit finger width) = 1.002 um is off the 5 nm manufacturing grid
 - w (unit finger width) = 2.002 um is off the 5 nm manufacturing grid
 - w (unit finger width) = 3.622 um is off the 5 nm manufacturing grid
+
+## pair: matched pair: two devices in units of two fingers, interdigitated, common centroid or cross-quad, with tied-off dummies, in a guard ring
+
+![pair_n_w1_l0p5_nf4_centroid](pair.png)
+
+Default instance `pair_n_w1_l0p5_nf4_centroid` (kind = n, w = 1.0, l = 0.5, nf = 4, pattern = centroid, mirror = False).
+
+- sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
+- centroids (from the GDS): A (4.4150, 0.5000) um, B (4.4150, 0.5000) um, offset 0.0 nm (limit 5 nm)
+- fingers vertical: A 4, B 4, dummies 3; drain sides A left 2, right 2; B left 2, right 2
+- C (R+C, netlist sum): DA 3.737 fF, DB 3.733 fF, GA 5.277 fF, GB 5.258 fF; totals C(DA) / C(DB) 0.11 %, C(GA) / C(GB) 0.37 %
+- worst judged term C(GA,B) / C(GB,B): 3.6601 / 3.6404 fF, 0.54 % (limit 2 %; 8 of 10 terms judged, couplings from 2 % of the total)
+- netlist sum and ngspice AC agree within 0.0000 % (limit 2 %)
+
+Sweep: 82 clean, 18 refused before drawing, 0 failed.
+
+Refusals (each names the parameter and the rule or limit):
+
+- l (gate length) = 0.145 um is below rule poly.1a (poly width = minimum gate length) = 0.15 um
+- nf (fingers of each device) = 3: an even number is required (fingers come in pairs around a shared drain, so each device has as many drains left as right)
+- nf (fingers of each device) = 6 with pattern 'centroid': a multiple of 4 is required (each device's units split evenly between the two halves of a common centroid)
+- nf (fingers of each device) = 6 with pattern 'crossquad': a multiple of 4 is required (each device's units split evenly between the two halves of a common centroid)
+- w (unit finger width) = 0.422 um is off the 5 nm manufacturing grid
+- w (unit finger width) = 2.002 um is off the 5 nm manufacturing grid
+- w (unit finger width) = 2.522 um is off the 5 nm manufacturing grid
+- w (unit finger width) = 3.582 um is off the 5 nm manufacturing grid
+
+## stack: stacked series devices in one diffusion, the inner nodes uncontacted, gates joined or split, in a guard ring
+
+![stack_n_w0p42_l0p5_n4](stack.png)
+
+Default instance `stack_n_w0p42_l0p5_n4` (kind = n, w = 0.42, l = 0.5, n = 4, split = False).
+
+- sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
+- LVS against the schematic: Circuits match uniquely. sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (4); Number of devices: 4 | Number of devices: 4
+- against one device of L = 2 um: no match, as it must: netlists do not match; sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (1) **Mismatch**; Number of devices: 4 **Mismatch** | Number of devices: 1 **Mismatch**
+
+Sweep: 79 clean, 21 refused before drawing, 0 failed.
+
+Refusals (each names the parameter and the rule or limit):
+
+- l (gate length) = 0.145 um is below rule poly.1a (poly width = minimum gate length) = 0.15 um
+- l (gate length) = 0.153 um is off the 5 nm manufacturing grid
+- l (gate length) = 0.183 um is off the 5 nm manufacturing grid
+- n (devices in series) = 0 is out of its range 2..16
+- n (devices in series) = 17 is out of its range 2..16
+- n = 16 devices of l = 12.255 um make a diffusion 200.01 um long (with its implant), beyond the guard ring's 200 um content limit (ring.W_MAX): use fewer devices or a shorter l
+- w (device width) = 0.415 um is below rule difftap.2 (transistor width (1.8 V devices)) = 0.42 um
+- w (device width) = 0.502 um is off the 5 nm manufacturing grid
+- w (device width) = 0.842 um is off the 5 nm manufacturing grid
+- w (device width) = 1.002 um is off the 5 nm manufacturing grid
+- w (device width) = 2.002 um is off the 5 nm manufacturing grid
+
+## tryout: the five primitives placed as cell instances: input half of a latched comparator
+
+![tryout](tryout.png)
+
+Default instance `tryout` ().
+
+- sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
+
+A test cell: signed off whole (each primitive's cell compared level by level in LVS); no sweep.
 
