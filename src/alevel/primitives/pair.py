@@ -40,7 +40,8 @@ With the gates joined (mirror), met1 straps at both row ends tie GA's rail to GB
 
 The cross-quad stacks two such rows (the second with its units in the other order, B A ...) and joins
 them in met2: A's drain and gate rails at the left end, B's at the right end, each strap at the same
-distance from the rows, so that the pair is point-symmetric in its wiring; S straps at both ends.
+distance from the rows, so that a half turn maps A's rails and straps onto B's (not the drain strips:
+A's rise in the left half of one row and the right half of the other); S straps at both ends.
 
 Its own checks (alevel.signoff.centroid on the GDS, and the pair's node capacitances from its R+C
 extraction) are in pair_checks.
@@ -135,11 +136,13 @@ def check(p: PairParams) -> PairParams:
     device_size(p.w, p.l, W_MAX, "w (unit finger width)")
     whole(p.nf, 2, NF_MAX, "nf (fingers of each device)")
     if p.nf % 2:
-        raise RuleError(f"nf (fingers of each device) = {p.nf}: an even number is required (fingers come in "
-                        "pairs around a shared drain, so each device has as many drains left as right)")
+        raise RuleError(f"nf (fingers of each device) = {p.nf} is out of its range: an even number from 2 to "
+                        f"{NF_MAX} (fingers come in pairs around a shared drain, so each device has as many drains "
+                        "left as right)")
     if p.pattern != "interdigitated" and p.nf % 4:
-        raise RuleError(f"nf (fingers of each device) = {p.nf} with pattern {p.pattern!r}: a multiple of 4 is "
-                        "required (each device's units split evenly between the two halves of a common centroid)")
+        raise RuleError(f"nf (fingers of each device) = {p.nf} with pattern {p.pattern!r} is out of its range: a "
+                        f"multiple of 4 from 4 to {NF_MAX} (each device's units split evenly between the two halves "
+                        "of a common centroid)")
     # what the ring goes around: the rows with their dummies and implant, and the straps beside them
     # (mirror, crossquad), measured by laying them out in a scratch layout with the drawing code itself
     scratch = geom.new_layout()
