@@ -120,8 +120,9 @@ The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds
 group (a diffusion that carries gates), a closed tap ring of the right kind around it, contacted along
 every side (no stretch over 1 um without a licon, nor an mcon where the ring carries met1) and joined
 to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow runs it on every cell
-that has rings. The last `make prims` (100 random instances each, 465 s on 6 workers): its gallery,
-pictures and counts are committed in `datasheets/prims/`.
+that has rings. The last `make prims` (100 random instances of each of the five primitives and the test block
+`tryout`, 506 sign-offs: 371 s on 8 workers at commit ebd0188): its gallery, pictures and counts are
+committed in `datasheets/prims/`.
 
 ## Planted faults and damaged copies
 

@@ -1,6 +1,6 @@
 # alevel primitives: gallery
 
-Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 398 s on 8 workers. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
+Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 371 s on 8 workers, at commit ebd0188. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
 
 ## ring: guard ring: p+ tap in the substrate or n+ tap in its nwell, around a content box
 
@@ -97,9 +97,9 @@ Sweep: 82 clean, 18 refused before drawing, 0 failed.
 Refusals (each names the parameter and the rule or limit):
 
 - l (gate length) = 0.145 um is below rule poly.1a (poly width = minimum gate length) = 0.15 um
-- nf (fingers of each device) = 3: an even number is required (fingers come in pairs around a shared drain, so each device has as many drains left as right)
-- nf (fingers of each device) = 6 with pattern 'centroid': a multiple of 4 is required (each device's units split evenly between the two halves of a common centroid)
-- nf (fingers of each device) = 6 with pattern 'crossquad': a multiple of 4 is required (each device's units split evenly between the two halves of a common centroid)
+- nf (fingers of each device) = 3 is out of its range: an even number from 2 to 16 (fingers come in pairs around a shared drain, so each device has as many drains left as right)
+- nf (fingers of each device) = 6 with pattern 'centroid' is out of its range: a multiple of 4 from 4 to 16 (each device's units split evenly between the two halves of a common centroid)
+- nf (fingers of each device) = 6 with pattern 'crossquad' is out of its range: a multiple of 4 from 4 to 16 (each device's units split evenly between the two halves of a common centroid)
 - w (unit finger width) = 0.422 um is off the 5 nm manufacturing grid
 - w (unit finger width) = 2.002 um is off the 5 nm manufacturing grid
 - w (unit finger width) = 2.522 um is off the 5 nm manufacturing grid
@@ -135,7 +135,7 @@ Refusals (each names the parameter and the rule or limit):
 
 ![tryout](tryout.png)
 
-Default instance `tryout` ().
+Default instance `tryout` (no parameters).
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
 
