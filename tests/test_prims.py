@@ -118,6 +118,30 @@ def test_sweep_is_seeded(name):
     gen = library.generator(name)
     assert prims.samples(gen, 5, prims.SEED) == prims.samples(gen, 5, prims.SEED)
     assert prims.samples(gen, 5, prims.SEED) != prims.samples(gen, 5, prims.SEED + 1)
+    # the seed is the primitive's own (its place in the library), so --only draws the same instances
+    assert prims.seed_of(name) == prims.SEED + library.PRIMITIVES.index(name)
+
+
+def test_only_draws_the_same_instances_as_the_whole_run(tmp_path, kit, monkeypatch):
+    """`--only stack` signs off the very instances the whole run does (a sweep seeded by position in
+    --only would draw others); the sign-off is stubbed, only the drawn parameter sets are compared."""
+    from alevel import cellflow
+
+    seen: dict[str, list] = {"whole": [], "only": []}
+    which = ["whole"]
+
+    def stub(gen, params, out, kit, upto="pex"):
+        seen[which[0]].append((gen.name, cellflow.params_json(params)))
+        return cellflow.Signoff(gen.cell_name(params), gen.name, {}, out)
+
+    monkeypatch.setattr(cellflow, "signoff", stub)
+    monkeypatch.setattr(cellflow, "run_cell", lambda n, v, out, kit=None: cellflow.Signoff(
+        library.generator(n).cell_name(library.generator(n).make()), n, {}, out))
+    monkeypatch.setattr(prims.render, "png", lambda gds, cell, out: out)
+    prims.run(tmp_path / "whole", count=4, jobs=1, kit=kit)
+    which[0] = "only"
+    prims.run(tmp_path / "only", count=4, jobs=1, kit=kit, names=("stack",))
+    assert seen["only"] and seen["only"] == [s for s in seen["whole"] if s[0] == "stack"]
 
 
 def test_characterizations_have_no_problem(res):

@@ -87,6 +87,12 @@ def sweep_one(gen, index: int, values: dict, out: Path, kit: Kit) -> Outcome:
     return Outcome(index, values, verdict, cell, "; ".join(so.problems), so.line())
 
 
+def seed_of(name: str) -> int:
+    """A primitive's sweep seed: SEED + its place in the library, so that `--only` draws the same
+    instances as the whole run."""
+    return SEED + library.PRIMITIVES.index(name)
+
+
 def samples(gen, count: int, seed: int) -> list[dict]:
     if gen.sample is None:
         raise AlevelError(f"{gen.name} has no sampler: every primitive must offer random parameter sets")
@@ -110,10 +116,10 @@ def run(out: Path, count: int = COUNT_CI, jobs: int | None = None, kit: Kit | No
 
     # one task list over every primitive, so that the workers stay busy
     tasks = []
-    for k, (n, gen) in enumerate(gens.items()):
+    for n, gen in gens.items():
         tasks.append(("default", n, None, None))
         if n in names:
-            tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, SEED + k))]
+            tasks += [("sweep", n, i, v) for i, v in enumerate(samples(gen, count, seed_of(n)))]
     say(f"primitives {', '.join(names)}: {len(tasks)} tasks (default instance, {count} random "
         f"instances each{'; test cells ' + ', '.join(cells) if cells else ''}), {jobs} at a time")
     prog = Progress("primitives", len(tasks))

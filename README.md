@@ -26,7 +26,7 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # 8 cores, 1952 s on 2 cores, at commit a7c7189)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
-            # (733 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 1fc2541)
+            # (1007 s on 2 cores from a fresh clone with an empty HOME, venv included, commit cd453cc)
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
@@ -40,7 +40,8 @@ use. `.ci/run` installs any missing Debian package it uses and runs `make test`;
 empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
 
 Besides: `make prims` signs off each primitive's default instance and 100 random parameter sets
-(seeded), each into `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
+(seeded by each primitive's place in the library, so `--only` draws the same ones), each into
+`build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
 picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
 takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
 lists every cell and its parameters with their units and limits; a block, `make cell CELL=ssls`, goes
