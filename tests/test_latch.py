@@ -5,7 +5,6 @@ Tests that need the kit or a tool fail (never skip) when it is missing.
 """
 from __future__ import annotations
 
-import inspect
 import io
 import random
 import re
@@ -20,7 +19,7 @@ import faultlib
 from alevel import geom, kit as kitmod
 from alevel.primitives import latch_caps
 from alevel.primitives.latch_caps import CAP_MATCH_MAX, METHODS_AGREE
-from alevel.errors import AlevelError, RuleError
+from alevel.errors import RuleError
 from alevel.primitives import latch
 from alevel.signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs
 from alevel.sim import node_caps
@@ -68,23 +67,6 @@ def test_accepts_each_limit_and_draws_it(change):
     layout = GEN.draw(p)  # the cell lives as long as its layout
     top = layout.cell(latch.cell_name(p))
     assert top is not None and not top.bbox().empty()
-
-
-def test_draws_only_into_an_empty_cell():
-    layout = geom.new_layout()
-    cell = layout.create_cell("c")
-    cell.shapes(geom.layer(layout, kitmod.LI)).insert(kdb.Box(0, 0, 170, 170))
-    with pytest.raises(AlevelError, match="not empty"):
-        latch.draw_latch(cell, make())
-
-
-def test_draw_takes_no_fault():
-    """The product draws the latch from its parameters alone: its planted fault is a patch that the
-    tests apply to a copy of the source (tests/faults/latch/), never a switch here."""
-    assert list(inspect.signature(GEN.draw).parameters) == ["p"]
-    assert list(inspect.signature(latch.draw_latch).parameters) == ["cell", "p"]
-    with pytest.raises(TypeError):
-        GEN.draw(make(), fault="cross_cut")
 
 
 # --------------------------------------------------------------------------- plan and schematic

@@ -5,7 +5,6 @@ $PDK_ROOT the `kit` fixture raises.
 """
 from __future__ import annotations
 
-import inspect
 import random
 import re
 import shutil
@@ -84,14 +83,6 @@ def test_ring_refused_around_an_array_beyond_its_limit():
     with pytest.raises(RuleError, match=r"ring = True.*ring\.W_MAX"):
         G.make(l=hi, cols=16, dummies=True, ring=True)
     G.make(l=hi, cols=16, dummies=True, ring=False)
-
-
-def test_draw_takes_no_fault():
-    """The product draws the array from its parameters alone: its planted fault is a patch that the
-    tests apply to a copy of the source (tests/faults/moscap/), never a switch here."""
-    assert list(inspect.signature(G.draw).parameters) == ["p"]
-    with pytest.raises(TypeError):
-        G.draw(G.make(), fault="gate_open")
 
 
 def test_sample_is_fixed_by_its_rng_and_reaches_both_paths():

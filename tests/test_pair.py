@@ -8,7 +8,6 @@ Tests that need the kit or a tool fail (never skip) when it is missing.
 """
 PART = "primitive pair"  # where CI counts this file's time (conftest)
 
-import inspect
 import io
 import random
 import re
@@ -132,24 +131,6 @@ def test_accepts_each_limit_and_draws_it(change):
     top = layout.cell(pair.cell_name(p))
     assert top is not None and not top.bbox().empty()
     assert sorted(pin_texts(layout, top)) == sorted(pair.ports(p))
-
-
-def test_draws_only_into_an_empty_cell():
-    layout = geom.new_layout()
-    cell = layout.create_cell("c")
-    cell.shapes(geom.layer(layout, kitmod.LI)).insert(kdb.Box(0, 0, 170, 170))
-    with pytest.raises(AlevelError, match="not empty"):
-        pair.draw_pair(cell, make())
-
-
-def test_draw_takes_no_fault():
-    """The product draws the pair from its parameters alone: its planted faults are patches that the
-    tests apply to a copy of the source (tests/faults/pair/), never a switch here."""
-    assert list(inspect.signature(GEN.draw).parameters) == ["p"]
-    assert list(inspect.signature(pair.draw_pair).parameters) == ["cell", "p"]
-    assert "fault" not in pair.PairParams.__params__
-    with pytest.raises(TypeError):
-        GEN.draw(make(), fault="finger_moved")
 
 
 # --------------------------------------------------------------------------- plan

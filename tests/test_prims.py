@@ -5,13 +5,16 @@ is printed at the end of the run. (The planted faults run on copies of the sourc
 """
 from __future__ import annotations
 
+import inspect
 import re
 from dataclasses import fields
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from alevel import library, prims
+from alevel import geom, kit as kitmod, library, prims
+from alevel.errors import AlevelError
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
 
 PART = "primitives (all)"  # where CI counts this file's time (conftest)
@@ -198,3 +201,34 @@ def test_an_instance_drawn_then_failing_signoff_fails_the_run(tmp_path, kit, mon
                             "LVS: netlists do not match (planted)"]
     refused = prims.sweep_one(gen, 8, {"tap_w": 0.1}, tmp_path, kit)
     assert refused.verdict == "refused" and "tap_w" in refused.reason
+
+
+# --------------------------------------------------------------------------- every generator alike
+# the function that draws each primitive into a cell of the caller's (a block's): the cell must be empty,
+# since the primitive's ring (where it has one) goes around all the cell holds
+DRAW_INTO = {"latch": "draw_latch", "pair": "draw_pair", "stack": "draw_stack"}
+
+
+@pytest.mark.parametrize("name", library.PRIMITIVES)
+def test_each_primitive_draws_from_its_parameters_alone(name):
+    """The product draws a primitive from its parameters alone: its planted faults are patches that the
+    tests apply to a copy of the source (tests/faults/<name>/), never a switch here."""
+    gen = library.generator(name)
+    assert list(inspect.signature(gen.draw).parameters) == ["p"]
+    assert not [n for n in gen.params.__params__ if "fault" in n.lower()]
+    with pytest.raises(TypeError):
+        gen.draw(gen.make(), fault="any")
+    if name in DRAW_INTO:
+        module = __import__(gen.draw.__module__, fromlist=["_"])
+        assert list(inspect.signature(getattr(module, DRAW_INTO[name])).parameters) == ["cell", "p"]
+
+
+@pytest.mark.parametrize("name", sorted(DRAW_INTO))
+def test_a_primitive_draws_only_into_an_empty_cell(name):
+    gen = library.generator(name)
+    module = __import__(gen.draw.__module__, fromlist=["_"])
+    layout = geom.new_layout()
+    cell = layout.create_cell("c")
+    cell.shapes(geom.layer(layout, kitmod.LI)).insert(kdb.Box(0, 0, 170, 170))
+    with pytest.raises(AlevelError, match="not empty"):
+        getattr(module, DRAW_INTO[name])(cell, gen.make())

@@ -6,7 +6,6 @@ Tests that need the kit or a tool fail (never skip) when it is missing.
 """
 from __future__ import annotations
 
-import inspect
 import io
 import random
 import re
@@ -17,7 +16,7 @@ import pytest
 
 import faultlib
 from alevel import cellflow, geom, kit as kitmod, library
-from alevel.errors import AlevelError, RuleError
+from alevel.errors import RuleError
 from alevel.primitives import stack
 from alevel.signoff import extract_lvs, netgen_lvs
 
@@ -64,23 +63,6 @@ def test_accepts_each_limit_and_draws_it(change):
     layout = GEN.draw(p)  # the cell lives as long as its layout
     top = layout.cell(stack.cell_name(p))
     assert top is not None and not top.bbox().empty()
-
-
-def test_draws_only_into_an_empty_cell():
-    layout = geom.new_layout()
-    cell = layout.create_cell("c")
-    cell.shapes(geom.layer(layout, kitmod.LI)).insert(kdb.Box(0, 0, 170, 170))
-    with pytest.raises(AlevelError, match="not empty"):
-        stack.draw_stack(cell, make())
-
-
-def test_draw_takes_no_fault():
-    """The product draws the stack from its parameters alone: its planted fault is a patch that the
-    tests apply to a copy of the source (tests/faults/stack/), never a switch here."""
-    assert list(inspect.signature(GEN.draw).parameters) == ["p"]
-    assert list(inspect.signature(stack.draw_stack).parameters) == ["cell", "p"]
-    with pytest.raises(TypeError):
-        GEN.draw(make(), fault="inner_short")
 
 
 # --------------------------------------------------------------------------- names and ports

@@ -122,10 +122,10 @@ def test_router_keeps_drops_a_column_apart_and_refuses_a_net_without_pins():
     pen = Pen(top, "t")
     rail = place.Pin("X", kitmod.LI, pen.box(kitmod.LI, 0, 0, 5_000, 170))
     r = place.Router(pen, 1_000)
-    xs = [r._column(rail, None) for _ in range(4)]
+    xs = [r._column(rail) for _ in range(4)]
     assert all(abs(a - b) >= place.COLUMN for i, a in enumerate(xs) for b in xs[i + 1:])
     with pytest.raises(AlevelError, match="no free column"):
         for _ in range(20):
-            r._column(rail, None)
+            r._column(rail)
     with pytest.raises(AlevelError, match="net N has no pin"):
         place.Router(pen, 1_000).route({"N": []})

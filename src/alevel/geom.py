@@ -6,6 +6,8 @@ sums and differences stay exact and on the 5 nm grid.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import klayout.db as kdb
 
 from . import kit
@@ -102,6 +104,21 @@ class Pen:
             raise RuleError(f"{self.who} layout: mcon {c} does not fit on li1 {li} (mcon must sit on li1)")
         return self.box(kit.MCON, c.left, c.bottom, c.right, c.top)
 
+    def via1(self, on: kdb.Box, vx: int, from_li: bool) -> kdb.Box:
+        """A via1 with its left edge at vx, centred across the horizontal box `on` (li1, with an mcon
+        under the via; or met1), on a met1 pad that holds the via (via.4a, via.5a along x), the mcon
+        (m1.4) and m1.6's area; returns the via box (a met2 shape over it lands there)."""
+        via, ct = r("via.1a"), r("ct.1")
+        cy = on.center().y
+        vy = down(cy - via // 2)
+        lo, hi = vy - r("via.4a"), vy + via + r("via.4a")
+        if from_li:
+            mx, my = vx - (ct - via) // 2, down(cy - ct // 2)
+            self.box(kit.MCON, mx, my, mx + ct, my + ct)
+            lo, hi = min(lo, my - r("m1.4")), max(hi, my + ct + r("m1.4"))
+        self.box(kit.MET1, vx - r("via.5a"), down(lo), vx + via + r("via.5a"), up(hi))
+        return self.box(kit.VIA1, vx, vy, vx + via, vy + via)
+
     def boundary(self) -> kdb.Box:
         """The prBoundary over everything drawn so far."""
         b = self.cell.bbox()
@@ -117,6 +134,33 @@ def bridge(pen: Pen, lay: kit.Layer, gap: int) -> None:
             lo, hi = max(a.bottom, b.bottom), min(a.top, b.top)
             if 0 < b.left - a.right < gap and hi > lo:
                 pen.box(lay, a.right, lo, b.left, hi)
+
+
+@dataclass(frozen=True)
+class SdColumn:
+    """The S/D licon column across a diffusion of width w (dbu), centred, licon.5c all round (so
+    licon.5a / 5c hold either way): ncon licons from c_lo, `column` long; the li1 strip over it
+    reaches li.5 past its ends, strip_lo..strip_hi, symmetric about w / 2 even when the column
+    cannot be (w - column an odd number of grid steps)."""
+
+    ncon: int
+    c_lo: int
+    column: int
+    strip_lo: int
+    strip_hi: int
+
+    def ys(self) -> list[int]:
+        """The licons' lower edges."""
+        return [self.c_lo + k * (r("licon.1") + r("licon.2")) for k in range(self.ncon)]
+
+
+def sd_column(w: int) -> SdColumn:
+    lc, lcs = r("licon.1"), r("licon.2")
+    ncon = (w - 2 * r("licon.5c") + lcs) // (lc + lcs)
+    column = ncon * lc + (ncon - 1) * lcs
+    c_lo = down((w - column) // 2)
+    strip_lo = c_lo - r("li.5")
+    return SdColumn(ncon, c_lo, column, strip_lo, w - strip_lo)
 
 
 def row(size: int, space: int, span: int, count: int | None = None) -> list[int]:

@@ -42,7 +42,7 @@ import klayout.db as kdb
 
 from .. import geom, kit
 from ..errors import AlevelError, RuleError
-from ..geom import Pen, r, u
+from ..geom import Pen, r, sd_column, u
 from . import ring
 from .base import Characterization, Generator, device_size, grid_uniform, own_layout, um_name, whole
 
@@ -185,12 +185,8 @@ def draw_latch(cell: kdb.Cell, p: LatchParams) -> LatchLayout:
 
     # S/D licon column across the diffusion, licon.5c all round; the li1 strips are symmetric in y
     # even when the column cannot be (w - column an odd number of grid steps)
-    enc = r("licon.5c")
-    ncon = (w - 2 * enc + LCS) // (LC + LCS)
-    column = ncon * LC + (ncon - 1) * LCS
-    c_lo = geom.down((w - column) // 2)
-    strip_lo = c_lo - r("li.5")
-    strip_hi = w - strip_lo
+    col = sd_column(w)
+    ncon, c_lo, column, strip_lo, strip_hi = col.ncon, col.c_lo, col.column, col.strip_lo, col.strip_hi
     g_off = max(G_OFF, r("li.3") - strip_lo)  # S strips end li.3 short of the rails
     bot = (-g_off - LC, -g_off)  # DB row: A's gate contacts
     top = (w + g_off, w + g_off + LC)  # DA row: B's gate contacts

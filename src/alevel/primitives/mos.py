@@ -28,7 +28,7 @@ import sky130_hdl21 as s130
 from .. import kit
 from ..errors import AlevelError, RuleError
 from .. import geom
-from ..geom import DBU, down, r, u, up
+from ..geom import DBU, down, r, sd_column, u, up
 
 
 # --------------------------------------------------------------------------- spec
@@ -146,12 +146,11 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
     strip_x = [ext - r("licon.11") - lc + j * pitch for j in range(nf + 1)]  # licon left edges
     left, right = strip_x[0], strip_x[-1] + lc  # every rail spans this
 
-    # y: the S/D licon column, centred, with licon.5c all round so licon.5a/5c hold either way
-    enc = r("licon.5c")
-    ncon = (w - 2 * enc + lcs) // (lc + lcs)
-    column = ncon * lc + (ncon - 1) * lcs
-    c_lo = down((w - column) // 2)
-    c_hi = c_lo + column
+    # y: the S/D licon column (sd_column); this device's li1 strips end li.5 past the column's ends
+    col = sd_column(w)
+    ncon, c_lo = col.ncon, col.c_lo
+    enc = r("licon.5c")  # the tap strip's licon enclosure across it
+    c_hi = c_lo + col.column
     strip_lo, strip_hi = c_lo - li5, c_hi + li5
     s_rail = (strip_lo - r("li.3") - rail_h, strip_lo - r("li.3"))  # clear of the D strips
     d_rail = (strip_hi + r("li.3"), strip_hi + r("li.3") + rail_h)  # clear of the S strips

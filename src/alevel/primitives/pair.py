@@ -57,7 +57,7 @@ import klayout.db as kdb
 
 from .. import geom, kit
 from ..errors import AlevelError, RuleError
-from ..geom import Pen, r, u
+from ..geom import Pen, r, sd_column, u
 from . import ring
 from .base import Characterization, Generator, device_size, grid_uniform, one_of, own_layout, um_name, whole
 
@@ -95,9 +95,7 @@ RAIL = max(r("li.1"), r("ct.1"))  # li1 drain rails: an mcon fits
 G_OFF = max(r("licon.14"), r("licon.9") + r("nsd.5a"))
 YA = r("licon.8a")  # poly past a licon along y
 XA = r("licon.8")  # poly past a licon along x
-VIA, MCON = r("via.1a"), r("ct.1")
-PAD_W = VIA + 2 * r("via.5a")  # met1 landing under a via: via.5a along the rail
-PAD_H = max(VIA + 2 * r("via.4a"), MCON + 2 * r("m1.4"))
+VIA = r("via.1a")
 STRAP = VIA + 2 * r("m2.4")  # met2 strap width
 
 
@@ -217,17 +215,13 @@ def _licon_row(lo: int, hi: int) -> list[int]:
 def row_height(w: int) -> tuple[int, dict[str, int]]:
     """The y plan of one row above its diffusion (0..w): each level's lower edge, and the row's top
     extent (the npc over the gate contacts). The bottom half is the top half mirrored about w/2."""
-    enc = r("licon.5c")
-    ncon = (w - 2 * enc + LCS) // (LC + LCS)
-    column = ncon * LC + (ncon - 1) * LCS
-    c_lo = geom.down((w - column) // 2)
-    strip_lo = c_lo - r("li.5")
-    strip_hi = w - strip_lo
+    col = sd_column(w)
+    strip_lo, strip_hi = col.strip_lo, col.strip_hi
     dummy = max(w + G_OFF, strip_hi + r("li.3"))  # the dummies' poly contacts
     da = dummy + LC + r("li.3")  # the drain rail
     ga = da + RAIL + r("li.3")  # the gate contacts and their li1 rail
     top = ga + LC + r("npc.5")
-    return top, {"ncon": ncon, "c_lo": c_lo, "strip_lo": strip_lo, "strip_hi": strip_hi, "dummy": dummy,
+    return top, {"licons": col.ys(), "strip_lo": strip_lo, "strip_hi": strip_hi, "dummy": dummy,
                  "da": da, "ga": ga}
 
 
@@ -255,8 +249,7 @@ def _draw_row(pen: Pen, p: PairParams, tokens: list[str], y0: int) -> PairRow:
 
     # S/D licon columns
     for x in strip_x:
-        for k in range(y["ncon"]):
-            yy = y["c_lo"] + k * (LC + LCS)
+        for yy in y["licons"]:
             pen.box(kit.LICON, x, y0 + yy, x + LC, y0 + yy + LC)
 
     # the two bars span the active gates, the same width for A and B
@@ -319,20 +312,6 @@ def _draw_row(pen: Pen, p: PairParams, tokens: list[str], y0: int) -> PairRow:
     rails["S"] = pen.box(kit.MET1, min(b.left for b in s_mcons) - m15, y0 + m_lo - m14,
                          max(b.right for b in s_mcons) + m15, y0 + m_lo + ct + m14)
     return PairRow(tuple(gates), tuple(strips), rails, y0)
-
-
-def _stack_via(pen: Pen, rail: kdb.Box, x: int) -> kdb.Box:
-    """mcon + met1 pad + via at x (the via's left edge) on a horizontal li1 rail; returns the via box."""
-    cy = rail.center().y
-    mc = geom.down(cy - MCON // 2)
-    vx = x
-    mx = vx - (MCON - VIA) // 2  # the mcon centred under the via
-    pen.box(kit.MCON, mx, mc, mx + MCON, mc + MCON)
-    vy = geom.down(cy - VIA // 2)
-    lo = min(vy - (PAD_H - VIA) // 2, mc - r("m1.4"))
-    hi = max(vy + VIA + (PAD_H - VIA) // 2, mc + MCON + r("m1.4"))
-    pen.box(kit.MET1, vx - r("via.5a"), geom.down(lo), vx + VIA + r("via.5a"), geom.up(hi))
-    return pen.box(kit.VIA1, vx, vy, vx + VIA, vy + VIA)
 
 
 def draw_pair(cell: kdb.Cell, p: PairParams) -> PairLayout:
@@ -426,7 +405,7 @@ def _join_rows(pen: Pen, rows: list[PairRow], mirror: bool) -> dict[str, kdb.Box
                 vx = sx + r("m2.4")
                 lo, hi = (vx - r("via.5a"), rail.left) if sign < 0 else (rail.right, vx + VIA + r("via.5a"))
                 pen.box(kit.LI, lo, rail.bottom, hi, rail.top)
-                vias.append(_stack_via(pen, rail, vx))
+                vias.append(pen.via1(rail, vx, from_li=True))
             ylo = min(v.bottom for v in vias) - r("m2.5")
             yhi = max(v.top for v in vias) + r("m2.5")
             pins[net] = pen.box(kit.MET2, sx, ylo, sx + STRAP, yhi)

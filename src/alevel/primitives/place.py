@@ -104,8 +104,7 @@ def twin(modules: dict[str, h.Module], gen: Generator, params: Any) -> h.Module:
 
 # --------------------------------------------------------------------------- routing
 VIA = r("via.1a")
-PAD_X = VIA + 2 * r("via.5a")  # met1 pad under a via: via.5a along x, via.4a along y
-PAD_Y = max(VIA + 2 * r("via.4a"), r("ct.1") + 2 * r("m1.4"))
+PAD_X = VIA + 2 * r("via.5a")  # the met1 pad under a via (Pen.via1): via.5a along x
 DROP = VIA + 2 * r("m2.4")  # met2 drop width
 COLUMN = max(DROP + r("m2.2"), PAD_X + r("m1.2"))  # drop to drop: met2 and the pads' met1 spacing
 BUS = max(VIA + 2 * r("via.4a"), r("m1.1"))  # met1 bus width
@@ -120,7 +119,7 @@ class Router:
     top: int
     columns: list[int] = field(default_factory=list)  # the drops' left edges so far
 
-    def _column(self, pin: Pin, prefer: int | None) -> int:
+    def _column(self, pin: Pin) -> int:
         """A drop's left edge over the pin, clear of every drop so far by COLUMN."""
         b = pin.box
         lo, hi = b.left, b.right - DROP
@@ -130,7 +129,7 @@ class Router:
         if hi < lo:  # a narrow pin: the drop centred on it
             c = geom.down(b.center().x - DROP // 2)
             lo = hi = c
-        start = geom.down(prefer if prefer is not None else (lo + hi) // 2)
+        start = geom.down((lo + hi) // 2)
         for step in range(0, 200):
             for x in (start + step * geom.STEP * 4, start - step * geom.STEP * 4):
                 if lo <= x <= hi and all(abs(x - c) >= COLUMN for c in self.columns):
@@ -142,19 +141,12 @@ class Router:
         """Via (and mcon + pad for li1) at the drop's foot; returns the via box."""
         pen = self.pen
         vx = x + r("m2.4")
-        cy = pin.box.center().y
-        vy = geom.down(cy - VIA // 2)
         if pin.metal == kit.MET2:
+            vy = geom.down(pin.box.center().y - VIA // 2)
             return kdb.Box(vx, vy, vx + VIA, vy + VIA)  # the drop joins the met2 pin itself
-        if pin.metal == kit.LI:
-            ct = r("ct.1")
-            mx, my = vx - (ct - VIA) // 2, geom.down(cy - ct // 2)
-            pen.box(kit.MCON, mx, my, mx + ct, my + ct)
-        lo = geom.down(min(vy - (PAD_Y - VIA) // 2, cy - r("ct.1") // 2 - r("m1.4")))
-        pen.box(kit.MET1, vx - r("via.5a"), lo, vx + VIA + r("via.5a"), lo + PAD_Y)
-        return pen.box(kit.VIA1, vx, vy, vx + VIA, vy + VIA)
+        return pen.via1(pin.box, vx, from_li=pin.metal == kit.LI)
 
-    def route(self, nets: dict[str, list[Pin]], prefer: dict[tuple[str, str], int] | None = None) -> dict[str, kdb.Box]:
+    def route(self, nets: dict[str, list[Pin]]) -> dict[str, kdb.Box]:
         """Every net's pins to its bus; returns each net's bus (met1), the block's pin shapes."""
         pen = self.pen
         buses = {}
@@ -165,7 +157,7 @@ class Router:
                 raise AlevelError(f"net {net} has no pin")
             drops[net] = []
             for p in pins:
-                x = self._column(p, (prefer or {}).get((net, p.name)))
+                x = self._column(p)
                 drops[net].append((x, self._land(p, x)))
         for k, (net, ds) in enumerate(drops.items()):
             by = y0 + k * BUS_PITCH

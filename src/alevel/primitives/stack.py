@@ -54,7 +54,7 @@ import klayout.db as kdb
 
 from .. import geom, kit
 from ..errors import AlevelError, RuleError
-from ..geom import Pen, r, u
+from ..geom import Pen, r, sd_column, u
 from . import ring
 from .base import Characterization, Generator, device_size, grid_uniform, one_of, own_layout, um_name, whole
 
@@ -182,16 +182,11 @@ def draw_stack(cell: kdb.Cell, p: StackParams) -> StackLayout:
 
     # the end strips: a licon column across the diffusion, licon.5c all round, li1 over it with li.5
     # at its ends (symmetric in y even when the column cannot be)
-    enc = r("licon.5c")
-    ncon = (w - 2 * enc + LCS) // (LC + LCS)
-    column = ncon * LC + (ncon - 1) * LCS
-    c_lo = geom.down((w - column) // 2)
-    strip_lo = c_lo - r("li.5")
-    strip_hi = w - strip_lo
+    col = sd_column(w)
+    strip_lo, strip_hi = col.strip_lo, col.strip_hi
     strips = {}
     for name, x in (("D", EXT - r("licon.11") - LC), ("S", width - EXT + r("licon.11"))):
-        for k in range(ncon):
-            y = c_lo + k * (LC + LCS)
+        for y in col.ys():
             pen.box(kit.LICON, x, y, x + LC, y + LC)
         strips[name] = pen.box(kit.LI, x, strip_lo, x + LC, strip_hi)
 
