@@ -22,6 +22,10 @@ and <check> is one of
     row ROW sch|rcx       ROW's bench at the specification's CI corners on the damaged schematic (sch)
                           or on the R+C extraction of the damaged layout (rcx): caught when ROW fails
                           at one corner at least, with its figure
+    views                 the damaged copy's own block flow (sign-off, then its benches cut down to the
+                          first nominal run of each view, no analyses, no datasheet): caught when the
+                          flow's record of the views finds a problem (a run not on the view its label
+                          names, an R+C netlist that is not the extraction of the signed-off layout)
 
 A catch is the check's own verdict. A patch that no longer applies, a copy that imports the product
 instead of itself, a tool that crashes, times out or writes no report: each is an ERROR of the fault's
@@ -42,7 +46,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 MARK = "DELIBERATE TEST BUG"
-CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row")
+CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views")
 TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
 
 
@@ -111,12 +115,12 @@ def parse(path: Path) -> Fault:
             what = m.group(1).strip()
         elif m := re.match(r"catch:\s*(.+)", line):
             words = tuple(m.group(1).split())
-            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",)) or (words[:1] == ("drc",) and len(words) == 2
+            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",)) or (words[:1] == ("drc",) and len(words) == 2
                   and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
                   and words[2] in ("sch", "rcx")))
             if not ok:
                 raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
-                                 "centroid; capmatch; row ROW sch|rcx)")
+                                 "centroid; capmatch; row ROW sch|rcx; views)")
             catches.append(words)
     if not what or not catches:
         raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
@@ -142,11 +146,20 @@ def copy_tree(dest: Path) -> Path:
 
 
 def apply(fault: Fault, dest: Path) -> None:
-    """git apply the fault's patch to the copy in dest (not a repository: git applies it to the files)."""
-    r = subprocess.run(["git", "apply", "--verbose", str(fault.path)], cwd=dest, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL, timeout=120)
+    """git apply the fault's patch to the copy in dest. The copy is made a repository of its own first:
+    inside another work tree (the clone's build folder) git takes a `diff --git` patch's paths from that
+    tree's top and skips them, exit 0. A patch that skips or applies no file is an error, never a copy
+    left undamaged."""
+    git = dict(cwd=dest, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    if not (dest / ".git").exists():
+        subprocess.run(["git", "init", "-q", "."], check=True, **git)
+    r = subprocess.run(["git", "apply", "--verbose", str(fault.path)], **git)
+    said = r.stderr + r.stdout
     if r.returncode != 0:
-        raise RuntimeError(f"the patch no longer applies to the source: {(r.stderr or r.stdout).strip()[-400:]}")
+        raise RuntimeError(f"the patch no longer applies to the source: {said.strip()[-400:]}")
+    applied = re.findall(r"^Applied patch (\S+) cleanly", said, re.M)
+    if "Skipped patch" in said or not applied:
+        raise RuntimeError(f"the patch changed nothing in the copy ({said.strip()[-300:] or 'git said nothing'})")
 
 
 VIEWS = textwrap.dedent("""
@@ -161,6 +174,65 @@ VIEWS = textwrap.dedent("""
     sch, gds = flow.make_views(gen, gen.make(**json.loads(sys.argv[4])), Path(sys.argv[3]))
     print("VIEWS", sch, gds)
 """)
+
+
+# The damaged copy's block flow, cut down by the test (not by any switch of the product): its own cases,
+# of which the first nominal main run on each view; its analyses and datasheet left out. What is judged
+# is the flow's own problems list, as `python -m alevel.flow BLOCK` would end with it.
+FLOW = textwrap.dedent("""
+    import json, sys
+    from pathlib import Path
+    import alevel
+    from alevel import blockflow, blocks
+    copy = Path(sys.argv[1]).resolve()
+    if copy not in Path(alevel.__file__).resolve().parents:
+        sys.exit(f"the damaged copy imported the product instead: {alevel.__file__}")
+    base = type(blocks.block(sys.argv[2]))
+
+    class Cut(base):
+        def cases(self, sp, views, short):
+            first = {}
+            for c in super().cases(sp, views, short):
+                if getattr(c, "method", "main") == "main" and getattr(c, "seed", None) is None:
+                    first.setdefault(c.netlist, c)
+            return list(first.values())
+
+        def again(self, results):
+            return []
+
+        def analyses(self, *args):
+            pass
+
+        def write_datasheet(self, rep, sp):
+            return rep.out / "datasheet.md"
+
+        def summary(self, rep, sp):
+            return "\\n".join(rep.problems)
+
+    rep = blockflow.run_block(Cut(), Path(sys.argv[3]), short=True, jobs=1)
+    print("FLOW " + json.dumps({"problems": rep.problems, "view_decks": rep.view_decks,
+                               "stopped_after": rep.stopped_after, "runs": [r["name"] for r in rep.runs]}))
+""")
+
+
+def flow_verdict(fault: Fault, work: Path) -> tuple[bool, str]:
+    """The damaged copy's cut-down block flow (FLOW); (caught, verdict line)."""
+    copy = work.parent / "tree"
+    env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
+    work.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run([sys.executable, "-c", FLOW, str(copy / "src"), fault.cell, str(work / "run")], cwd=work,
+                       env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+    (work / "flow.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^FLOW (\{.*\})$", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        raise RuntimeError(f"the damaged copy's flow ended without its verdict (exit {r.returncode}): "
+                           f"{(r.stderr or r.stdout)[-400:]}")
+    d = json.loads(m.group(1))
+    views = [p for p in d["problems"] if p.startswith(("views:", "R+C view:"))]
+    tied = ", ".join(f"{n} decks on {k}" for k, n in d["view_decks"].items()) or "no deck tied to its view"
+    if views:
+        return True, f"views FAIL: {len(views)} problems: " + " | ".join(views[:2])
+    return False, f"views hold ({tied}; runs {', '.join(d['runs']) or 'none'}; stopped after {d['stopped_after']})"
 
 
 def damaged_views(fault: Fault, work: Path, values: dict | None = None) -> tuple[Path, Path]:
@@ -249,6 +321,8 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
             f" (limit {pair_checks.CAP_MATCH_MAX * 100:g} %; methods agree within {mworst * 100:.3f} %)")
     elif kind == "row":
         v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)
+    elif kind == "views":
+        v.caught, v.line = flow_verdict(fault, work)
     else:
         raise ValueError(f"unknown check {check}")
     return v
@@ -301,7 +375,7 @@ def run_fault(fault: Fault, work: Path, kit, jobs: int = 1, nominal: dict | None
         return out
     for check in fault.catches:
         try:
-            out.verdicts.append(run_check(check, fault, damaged, nom, work / "_".join(check), kit, jobs))
+            out.verdicts.append(run_check(check, fault, damaged, nom, work / ("check_" + "_".join(check)), kit, jobs))
         except Exception as e:  # noqa: BLE001 - a crash is an error of the test, never a catch
             out.verdicts.append(Verdict(" ".join(check), error=f"{type(e).__name__}: {e}"))
     return out

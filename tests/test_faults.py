@@ -24,6 +24,12 @@ EXPECTED = {
     "ssls:open_mpc": {"lvs", "row powerup rcx"},  # the brief: hold capacitor opened -> power-up row and LVS
     "ssls:short_out_outb": {"lvs"},  # the brief: OUT shorted to OUTB -> LVS
     "ssls:spacing_cut": {"drc magic", "drc klayout"},  # CI's spacing cut, judged by both decks
+    # a figure labelled R+C (or schematic) simulated on another netlist, wherever the flow goes wrong:
+    # where it chooses the views, where the sign-off writes the R+C netlist, where a bench includes it
+    "ssls:rcx_view_lvs": {"views"},
+    "ssls:sch_view_rcx": {"views"},
+    "ssls:rcx_written_from_lvs": {"views"},
+    "ssls:bench_includes_schematic": {"views"},
     "ring:removed": {"ringcheck"},  # the brief: a removed guard ring -> a layout check of our own
     "ring:gap": {"ringcheck"},
     "ring:no_contacts_side": {"ringcheck"},
@@ -44,6 +50,10 @@ WORDS = {
     ("ssls:short_out_outb", "lvs"): ("LVS FAILED",),
     ("ssls:spacing_cut", "drc magic"): ("met1.2",),
     ("ssls:spacing_cut", "drc klayout"): ("m1.2",),
+    ("ssls:rcx_view_lvs", "views"): ("views FAIL", "labelled rcx", "which is Magic's LVS extraction"),
+    ("ssls:sch_view_rcx", "views"): ("views FAIL", "labelled sch", "which is Magic's R+C extraction"),
+    ("ssls:rcx_written_from_lvs", "views"): ("views FAIL", "R+C view", "no parasitic capacitance"),
+    ("ssls:bench_includes_schematic", "views"): ("views FAIL", "labelled rcx", "which is the schematic"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

@@ -73,14 +73,42 @@ def test_every_binding_row_is_met(rep, sp):
     assert not bad, bad
 
 
-def test_rc_extraction_slows_the_cell_a_little(rep):
-    """Parasitics add delay; more than 2x (or less than 0.9x) would mean a broken netlist or bench."""
+def test_rc_extraction_slows_the_cell(rep):
+    """Parasitics add delay at every corner, drive and edge: the extraction hangs wiring capacitance on
+    every switching node (the short form: 1.21x to 1.50x at 9aa2996). A ratio under 1.05 means the R+C
+    figures did not come from an extraction with parasitics (an R+C figure equal to the schematic's is
+    one); more than 2x a broken netlist or bench."""
     figs = {(f.corner, f.temp, f.what, f.drive, f.netlist): f.value for f in rep.figures
             if f.row == "delay" and "#" not in f.corner}
+    ratios = []
     for (corner, temp, edge, drive, nl), v in figs.items():
         if nl == "rcx":
             sch = figs[(corner, temp, edge, drive, "sch")]
-            assert 0.9 * sch <= v <= 2.0 * sch, (corner, temp, edge, drive, sch, v)
+            ratios.append(v / sch)
+            assert 1.05 * sch <= v <= 2.0 * sch, (corner, temp, edge, drive, sch, v)
+    assert len(ratios) == len(figs) // 2 > 0
+
+
+def test_every_run_simulated_the_view_its_label_names(rep):
+    """The flow read every run's decks back: each R+C run included the R+C extraction that the sign-off
+    wrote from this GDS, each schematic run the schematic (alevel.signoff.views; test_views.py holds
+    the audit to its failing cases, test_faults.py and test_cases.py the flow broken where it chooses,
+    writes or includes a view)."""
+    from collections import Counter
+
+    from alevel.signoff import views
+
+    data = json.loads((rep.out / "results.json").read_text())
+    assert data["view_decks"] == dict(Counter(r["netlist"] for r in data["runs"])), data["view_decks"]
+    assert set(data["view_decks"]) == {"sch", "rcx"}
+    v = rep.views
+    for label, key in (("gds", "gds"), ("sch", "schematic"), ("lvs", "lvs_netlist"), ("rcx", "rcx_netlist")):
+        assert v[label]["file"] == rep.files[key] and v[label]["sha256"] == views.digest(rep.files[key]), label
+    assert len({v[k]["sha256"] for k in ("sch", "lvs", "rcx")}) == 3
+    f = v["rcx"]["facts"]
+    assert f["transistors"] == 13 and f["nonzero_capacitors"] > 100 and f["resistors"] > 100, f
+    summary = (rep.out / "summary.txt").read_text()
+    assert "netlist rcx: ssls.rcx.spice sha256 " + v["rcx"]["sha256"][:12] in summary
 
 
 def test_each_figure_has_its_independent_check_and_they_agree(rep, sp):

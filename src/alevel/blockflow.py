@@ -27,6 +27,7 @@ from .errors import AlevelError
 from .cellflow import STEPS, allowed_cores, signoff
 from .kit import Kit, load_kit
 from .progress import Timer, clock, say
+from .signoff import views as viewsmod
 from .sim.runner import run_cases, time_by_kind
 from .spec import released  # the release gate lives with the open list it guards
 
@@ -41,6 +42,8 @@ class Report:
     files: dict[str, str] = field(default_factory=dict)
     drc: dict[str, dict] = field(default_factory=dict)
     lvs: dict = field(default_factory=dict)
+    views: dict[str, dict] = field(default_factory=dict)  # the sign-off's record of each view (signoff.views)
+    view_decks: dict[str, int] = field(default_factory=dict)  # decks read back and found on the view of their label
     figures: list[specmod.Figure] = field(default_factory=list)
     crosscheck: list[dict] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
@@ -176,7 +179,7 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
     t = time.time()
     so = signoff(gen, gen.make(), out, kit, upto=min(upto, "pex", key=STEPS.index))
     timer.part("sign-off (layout, DRC, LVS, R+C)", time.time() - t)
-    rep.files, rep.drc, rep.lvs = so.files, so.drc, so.lvs
+    rep.files, rep.drc, rep.lvs, rep.views = so.files, so.drc, so.lvs, so.views
     rep.problems += so.problems
     rep.bbox_um, rep.area_um2 = block.cell_size(Path(so.files["gds"]))
     say(f"  {so.line()}")
@@ -197,6 +200,12 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
     results += run_cases(again, out / "runs", kit, jobs, block.run_one(sp), block.line, "checks", secs, block.cost)
     timer.part(f"benches ({len(cases) + len(again)} runs)", time.time() - t)
     rep.bench_times = time_by_kind(cases + again, secs)
+    # what each run simulated, read back from its decks against the sign-off's record of the views
+    rep.view_decks, probs = viewsmod.audit(((c.name, c.netlist, out / "runs" / c.name) for c in cases + again),
+                                           so.cell, so.views)
+    rep.problems += probs
+    say("views: decks read back, " + ", ".join(f"{n} on {k}" for k, n in rep.view_decks.items())
+        + (f"; {len(probs)} NOT on the view their label names" if probs else ", each on the view its label names"))
     rep.figures, rep.crosscheck = block.figures(results, sp)
     rep.runs = [block.record(r) for r in results]
     rep.problems += [p for p in map(block.check_problem, rep.crosscheck) if p]

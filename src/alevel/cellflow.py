@@ -21,6 +21,7 @@ from .kit import Kit, load_kit
 from .primitives.base import Generator
 from .progress import say
 from .signoff import extract_rc, klayout_drc, magic_drc
+from .signoff import views as viewsmod
 
 SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
 STEPS = SIGNOFF_STEPS + ("sim",)
@@ -123,6 +124,8 @@ class Signoff:
     drc: dict[str, dict] = field(default_factory=dict)
     ringcheck: dict | None = None
     lvs: dict = field(default_factory=dict)
+    # each view written: {label: {file, sha256, what}}, the R+C netlist with its facts (signoff.views)
+    views: dict[str, dict] = field(default_factory=dict)
     stopped_after: str | None = None  # the step it stopped after (a gate failed, or --upto)
     problems: list[str] = field(default_factory=list)
     characterization: dict = field(default_factory=dict)
@@ -167,6 +170,7 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex")
 
     sch, gds = make_views(gen, params, out)
     so.files.update(schematic=str(sch), gds=str(gds))
+    so.views = viewsmod.record(so.files)  # the GDS hashed as drawn, before DRC and LVS read it
     if upto == "layout":
         return stop("layout")
 
@@ -192,14 +196,33 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex")
         dst = out / f"{cell}.{name}.spice"
         dst.write_text(src.read_text())
         so.files[f"{name}_netlist"] = str(dst)
+    # What is handed on as the R+C netlist must be the R+C extraction of the layout signed off above:
+    # the same GDS bytes, Magic's netlist with parasitics, the transistors that passed LVS.
+    drawn = so.views["gds"]["sha256"]
+    so.views = viewsmod.record(so.files)
+    if so.views["gds"]["sha256"] != drawn:
+        so.problems.append(f"R+C view: {gds.name} changed between drawing (DRC, LVS) and the R+C extraction "
+                           f"(sha256 {drawn[:12]} then {so.views['gds']['sha256'][:12]})")
+    rcx_file, lvs_file = Path(so.files["rcx_netlist"]), Path(so.files["lvs_netlist"])
+    so.problems += [f"R+C view: {p}" for p in viewsmod.rcx_problems(rcx_file, lvs_file, cell, gen.ports(params))]
+    if not so.problems:
+        so.views["rcx"]["facts"] = viewsmod.rcx_facts(rcx_file, cell)
     return stop("pex")
 
 
 def views(so: Signoff) -> dict[str, Path]:
-    """The files a characterization reads: gds, sch, lvs, rcx."""
+    """The files a characterization reads: gds, sch, lvs, rcx; each must still be, byte for byte, the
+    view the sign-off recorded under that name (an R+C figure is never made from another file)."""
     f = so.files
-    return {"gds": Path(f["gds"]), "sch": Path(f["schematic"]), "lvs": Path(f["lvs_netlist"]),
-            "rcx": Path(f["rcx_netlist"])}
+    out = {"gds": Path(f["gds"]), "sch": Path(f["schematic"]), "lvs": Path(f["lvs_netlist"]),
+           "rcx": Path(f["rcx_netlist"])}
+    for label, path in out.items():
+        rec = so.views.get(label)
+        if rec is None or viewsmod.digest(path) != rec["sha256"]:
+            raise AlevelError(f"{so.cell}: the {label} view handed to the characterization ({path.name}) is not "
+                              f"{viewsmod.WHAT.get(label, label)} the sign-off recorded"
+                              + ("" if rec is None else f" ({Path(rec['file']).name}, sha256 {rec['sha256'][:12]})"))
+    return out
 
 
 def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", kit: Kit | None = None) -> Signoff:

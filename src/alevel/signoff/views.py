@@ -1,0 +1,270 @@
+"""Which netlist a figure was simulated on.
+
+A figure is labelled by the view its run was given: `sch` (the Hdl21 schematic) or `rcx` (Magic's
+R+C extraction of the layout). The label is only a word on a case; this module ties it to files:
+
+  record        the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist)
+                with the SHA-256 of its bytes; the GDS is hashed when it is drawn and again after the
+                extraction, so the R+C netlist is the extraction of the layout that passed DRC and LVS;
+  rcx_problems  the R+C netlist is what it claims to be: Magic's netlist of the cell, a flat .subckt
+                with the cell's ports, parasitic capacitors (value above 0) and resistors, and the same
+                transistors (model, W, L, count) as the LVS netlist that matched the schematic;
+  audit         every deck a run wrote (read back from its run folder, after it ran) defines the cell
+                under test through exactly one included file, and that file's bytes are the view its
+                label names: an R+C figure simulated on the schematic, on the LVS netlist, on a changed
+                copy or on nothing found is a problem that names the run, the file and what it is.
+
+Nothing here takes the path a flow passed on as proof: the decks and the files' bytes are read.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from collections import Counter
+from pathlib import Path
+from typing import Iterable, Sequence
+
+from ..errors import ToolError
+
+# the views a run can be labelled with, and what each is
+LABELS = {"sch": "schematic", "rcx": "R+C"}
+# the sign-off's name of each recorded file (Signoff.files key), and its label where runs use it
+FILES = {"gds": "gds", "schematic": "sch", "lvs_netlist": "lvs", "rcx_netlist": "rcx"}
+WHAT = {"gds": "the layout", "sch": "the schematic", "lvs": "Magic's LVS extraction of the layout (no parasitics)",
+        "rcx": "Magic's R+C extraction of the layout"}
+_INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.I)
+_MAGIC_HEAD = re.compile(r"^\*\s*NGSPICE file created from (\S+)\.ext\b")
+MAX_DEPTH = 4  # include nesting followed from a deck
+
+
+def digest(path: Path) -> str:
+    """SHA-256 of a file's bytes."""
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
+def record(files: dict[str, str]) -> dict[str, dict]:
+    """The sign-off's record of its views: {label: {"file", "sha256", "what"}} for each file written."""
+    out = {}
+    for key, label in FILES.items():
+        if key in files:
+            p = Path(files[key])
+            out[label] = {"file": str(p), "sha256": digest(p), "what": WHAT[label]}
+    return out
+
+
+# --------------------------------------------------------------------------- reading netlists
+def _lines(path: Path) -> list[str]:
+    """Lines with continuations joined; comment lines kept (the caller skips them)."""
+    return re.sub(r"\n[ \t]*\+", " ", Path(path).read_text(errors="replace")).splitlines()
+
+
+def _subckts(path: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """{name (lower case): (ports, element lines as words)} of every .subckt in a netlist."""
+    out: dict[str, tuple[list[str], list[list[str]]]] = {}
+    cur = None
+    for n, line in enumerate(_lines(path), 1):
+        line = re.sub(r"\s\$.*$", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if cur is not None:
+                raise ToolError(f"{path} line {n}: .subckt {words[1]} inside .subckt {cur}")
+            cur = words[1].lower()
+            out[cur] = ([w for w in words[2:] if "=" not in w and w.lower() != "params:"], [])
+        elif head == ".ends":
+            cur = None
+        elif cur is not None:
+            out[cur][1].append(words)
+    return out
+
+
+def _instance(words: list[str]) -> tuple[str, dict[str, str]]:
+    """(model or subckt, {parameter: value}) of an X line: the last word before the first k=v."""
+    plain = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    if not plain:
+        raise ToolError(f"cannot read the instance line {' '.join(words)!r}")
+    return plain[-1], {k.lower(): v.strip("'\"") for k, v in params.items()}
+
+
+def transistors(path: Path, cell: str) -> Counter:
+    """The transistors of `cell` in a netlist, flattened through its own subcircuits: a Counter of
+    (model, W, L) in um, each finger a device as Magic writes them."""
+    from ..sim.node_caps import spice_number
+
+    subs = _subckts(path)
+    if cell.lower() not in subs:
+        raise ToolError(f"{path} has no .subckt {cell}")
+
+    def walk(name: str, depth: int) -> Counter:
+        if depth > 20:
+            raise ToolError(f"{path}: subcircuits nested deeper than 20 under {cell}")
+        found: Counter = Counter()
+        for words in subs[name][1]:
+            head = words[0][0].lower()
+            if head not in "xm":
+                continue
+            model, params = _instance(words)
+            if model.lower() in subs:
+                found += walk(model.lower(), depth + 1)
+                continue
+            try:
+                w, l = spice_number(params["w"]), spice_number(params["l"])
+            except KeyError as e:
+                raise ToolError(f"{path}: transistor {words[0]} of {name} has no {e.args[0]}=") from None
+            mult = int(round(spice_number(params.get("m", "1")) * spice_number(params.get("mult", "1"))))
+            found[(model.lower(), round(w, 6), round(l, 6))] += mult
+        return found
+
+    return walk(cell.lower(), 0)
+
+
+def rcx_facts(rcx: Path, cell: str) -> dict:
+    """What the R+C netlist holds: its parasitic capacitors (count, sum), resistors, transistors."""
+    from ..sim.node_caps import spice_number
+
+    subs = _subckts(rcx)
+    body = subs.get(cell.lower(), ([], []))[1]
+    caps = [spice_number(w[3]) for w in body if w[0][0].lower() == "c" and len(w) >= 4]
+    res = [w for w in body if w[0][0].lower() == "r" and len(w) >= 4]
+    return {"capacitors": len(caps), "nonzero_capacitors": sum(c > 0 for c in caps), "cap_sum_fF": sum(caps) * 1e15,
+            "resistors": len(res), "transistors": sum(transistors(rcx, cell).values()) if cell.lower() in subs else 0,
+            "subckts": len(subs)}
+
+
+def rcx_problems(rcx: Path, lvs: Path, cell: str, ports: Sequence[str]) -> list[str]:
+    """Why the file handed on as the R+C netlist of `cell` is not Magic's R+C extraction of the layout
+    whose LVS netlist is `lvs` (empty when it is)."""
+    rcx, lvs = Path(rcx), Path(lvs)
+    head = next((l for l in _lines(rcx) if l.strip()), "")
+    m = _MAGIC_HEAD.match(head)
+    if not m or m.group(1).lower() != cell.lower():
+        return [f"{rcx.name} does not open as Magic's netlist of {cell} ('* NGSPICE file created from {cell}.ext'): "
+                f"it opens {head[:80]!r}"]
+    subs = _subckts(rcx)
+    if list(subs) != [cell.lower()]:
+        return [f"{rcx.name} is not one flat .subckt {cell}: it defines {', '.join(subs) or 'none'}"]
+    got_ports, body = subs[cell.lower()]
+    probs = []
+    odd = [w[0] for w in body if w[0][0].lower() not in "rcxm"]
+    if odd:
+        probs.append(f"{rcx.name}: .subckt {cell} holds elements other than R, C and transistors: {', '.join(odd[:5])}")
+    if {p.lower() for p in got_ports} != {p.lower() for p in ports}:
+        probs.append(f"{rcx.name}: .subckt {cell} has the ports {' '.join(got_ports)}, the cell declares {' '.join(ports)}")
+    f = rcx_facts(rcx, cell)
+    if not f["nonzero_capacitors"]:
+        probs.append(f"{rcx.name} holds no parasitic capacitance above 0 ({f['capacitors']} C lines): not extracted "
+                     "with capacitance")
+    if not f["resistors"]:
+        probs.append(f"{rcx.name} holds no parasitic resistor: not extracted with resistance (extresist)")
+    got, want = transistors(rcx, cell), transistors(lvs, cell)
+    if not want:
+        probs.append(f"{lvs.name} holds no transistor of {cell}: the R+C netlist has nothing to be held to")
+    elif got != want:
+        diff = [f"{m.split('__')[-1]} W {w:g} L {l:g}: {got.get(k, 0)} in the R+C netlist, {want.get(k, 0)} in LVS"
+                for k in sorted(set(got) | set(want)) if got.get(k, 0) != want.get(k, 0) for m, w, l in [k]]
+        probs.append(f"{rcx.name}: its transistors are not those of the layout that passed LVS ({lvs.name}): "
+                     + "; ".join(diff[:4]))
+    return probs
+
+
+# --------------------------------------------------------------------------- what a run simulated
+def definitions(deck: Path, cell: str) -> list[Path]:
+    """The files a deck includes (.include, followed through nested includes) that define .subckt
+    `cell`; the deck itself when it defines it inline. A .lib line loads a model library section and
+    is not followed: a cell given that way is not found, and an audit that finds no definition fails."""
+    deck = Path(deck).resolve()
+    found: list[Path] = []
+    seen: set[Path] = set()
+    pat = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.I | re.M)
+
+    def visit(path: Path, depth: int) -> None:
+        if path in seen:
+            return
+        seen.add(path)
+        if not path.is_file():
+            raise ToolError(f"{deck.name} includes {path}, which does not exist")
+        text = re.sub(r"\n[ \t]*\+", " ", path.read_text(errors="replace"))
+        if pat.search(text):
+            found.append(path)
+        if depth >= MAX_DEPTH:
+            return
+        for line in text.splitlines():
+            if m := _INCLUDE.match(line):
+                inc = Path(next(g for g in m.groups() if g))
+                visit(inc if inc.is_absolute() else (path.parent / inc).resolve(), depth + 1)
+
+    visit(deck, 0)
+    return found
+
+
+def audit(runs: Iterable[tuple[str, str, Path]], cell: str, views: dict[str, dict]) -> tuple[dict[str, int], list[str]]:
+    """Each run (name, label, run folder) against the sign-off's record of its views: every deck in
+    the folder must define `cell` through exactly one file, whose bytes are the view the label names.
+    Returns the decks checked per label and the problems (each names the run and the file)."""
+    counts: dict[str, int] = {}
+    probs: list[str] = []
+    by_sha = {v["sha256"]: (label, v) for label, v in views.items()}  # what a wrong file is, when it is a view
+    cache: dict[Path, str] = {}
+
+    def sha(p: Path) -> str:
+        if p not in cache:
+            cache[p] = digest(p)
+        return cache[p]
+
+    for name, label, folder in runs:
+        want = views.get(label)
+        if label not in LABELS or want is None:
+            probs.append(f"views: run {name} is labelled {label!r}, which names no view the sign-off wrote "
+                         f"({', '.join(l for l in LABELS if l in views)})")
+            continue
+        decks = sorted(Path(folder).glob("*.sp"))
+        if not decks:
+            probs.append(f"views: run {name} left no deck in {folder}: what it simulated cannot be told")
+            continue
+        for deck in decks:
+            try:
+                defs = definitions(deck, cell)
+            except ToolError as e:
+                probs.append(f"views: run {name}: {e}")
+                continue
+            if len(defs) != 1:
+                probs.append(f"views: run {name} ({label}): {deck.name} defines .subckt {cell} through "
+                             f"{len(defs)} files ({', '.join(p.name for p in defs) or 'none found'}), not one")
+                continue
+            got = sha(defs[0])
+            if got != want["sha256"]:
+                is_view = by_sha.get(got, (None, None))[1]
+                what = (f"which is {is_view['what']}" if is_view else
+                        "a file the sign-off did not write, or one changed since")
+                probs.append(f"views: run {name} is labelled {label}, {want['what']} ({Path(want['file']).name}, "
+                             f"sha256 {want['sha256'][:12]}), but its deck {deck.name} simulated {defs[0].name} "
+                             f"(sha256 {got[:12]}), {what}: its figures are not {LABELS[label]} figures")
+                continue
+            counts[label] = counts.get(label, 0) + 1
+    return counts, probs
+
+
+def lines(views: dict[str, dict], decks: dict[str, int]) -> list[str]:
+    """The views' record for a summary: each file's hash, the R+C netlist's contents, decks tied."""
+    out = []
+    for label in ("sch", "rcx"):
+        v = views.get(label)
+        if not v:
+            continue
+        s = f"{label}: {Path(v['file']).name} sha256 {v['sha256'][:12]}"
+        if label == "rcx" and "facts" in v:
+            f = v["facts"]
+            gds = views.get("gds", {})
+            s += (f", Magic's R+C extraction of {Path(gds.get('file', '?')).name} (sha256 {gds.get('sha256', '?')[:12]}, "
+                  f"unchanged since DRC and LVS): {f['transistors']} transistors as in the LVS netlist, "
+                  f"{f['capacitors']} C ({f['cap_sum_fF']:.2f} fF summed), {f['resistors']} R")
+        s += f"; simulated by {decks.get(label, 0)} decks (each run's decks read back: the one file defining the cell)"
+        out.append(s)
+    return out

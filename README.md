@@ -11,7 +11,10 @@ centroid check of our own) and the **stacked series devices**: each one typed ge
 its Hdl21 module and its layout from the same parameters, signed off by the same flow as the shifter,
 and each placeable in a block as a cell instance (the test block `tryout` places all five). Every row of its table is benched with IN driven as
 in use: by an inverter of the 1.2 V domain (the **1x drive**, the size of the smallest standard
-inverter), on the schematic and on the R+C extraction of its layout.
+inverter), on the schematic and on the R+C extraction of its layout. A figure labelled R+C is
+one whose run simulated that extraction: the flow reads every run's deck back after it ran and
+fails the run when the one file defining the cell is not, byte for byte, the view its label names
+(see "Which netlist a figure was simulated on").
 
 ## Two commands
 
@@ -89,6 +92,7 @@ what every block shares is written once and names no block.
 | the cells the flow knows (primitives and blocks), each cell's declared port order; the block registry | `src/alevel/library.py`; `src/alevel/blocks/__init__.py` |
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`); our own matched-pair check: gate-area centroids and finger orientation from the GDS (`python -m alevel.signoff.centroid GDS CELL`) | `src/alevel/signoff/ringcheck.py`; `src/alevel/signoff/centroid.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
+| which netlist a figure was simulated on: each view's SHA-256, the R+C netlist's own check, every run's decks read back | `src/alevel/signoff/views.py` |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
 | shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, named nodes' parasitic capacitances and couplings from an R+C extraction (netlist sum and ngspice AC), the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `node_caps.*`, `datasheet.py`) |
@@ -125,6 +129,33 @@ that has rings. The last `make prims` (100 random instances of each of the five 
 `tryout`, 506 sign-offs: 371 s on 8 workers at commit ebd0188): its gallery, pictures and counts are
 committed in `datasheets/prims/`.
 
+## Which netlist a figure was simulated on
+
+A run's label (`sch` or `rcx`) is a word on its case; `alevel.signoff.views` ties it to files, in
+every cell's sign-off and in every block's flow:
+
+- the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist) with the
+  SHA-256 of its bytes; the GDS is hashed as drawn and again after the R+C extraction, and a change
+  between the two is a problem of the sign-off;
+- the R+C netlist handed on must be Magic's netlist of the cell (its header), one flat `.subckt`
+  with the cell's declared ports, R, C and transistor lines only, at least one capacitor above 0 and
+  one resistor, and the same transistors (model, W, L, count; the LVS netlist flattened through its
+  subcircuits) as the LVS netlist that matched the schematic. Otherwise the sign-off stops there;
+- after the benches, the block flow reads every deck in every run's folder and follows its
+  `.include` lines: exactly one file must define the cell, and its SHA-256 must be the recorded
+  view the run's label names. A run on another view, on a copy changed since, on two definitions or
+  on none found (a `.lib` line is not followed) is a problem that names the run, the file and what
+  the file is; the run then ends with exit 1. The summary and the datasheet print each view's hash,
+  the R+C netlist's contents and how many decks were found on each;
+- a primitive's characterization gets its views from `cellflow.views`, which refuses a file whose
+  bytes are not the view recorded under that name.
+
+What this does not prove: that Magic's R+C extraction counts each capacitance once (it is the
+extraction the kit's Magic makes, checked for parasitics present and transistors matching, not for
+the parasitics' values). The R+C figures' slowdown over the schematic is held in CI by
+`tests/test_flow.py` (every nominal delay, each corner, drive and edge: R+C at least 1.05x and at
+most 2x the schematic's; 1.21x to 1.50x measured in the short form).
+
 ## Planted faults and damaged copies
 
 A planted fault is never a switch in the product: no generator, flow, bench or command line takes
@@ -141,6 +172,10 @@ a missing report fails the test. The fixed list, run on every landing:
 | ssls | `open_mpc`: the hold capacitor's gate left off VC | LVS; the power-up row on the R+C extraction |
 | ssls | `short_out_outb`: OUT shorted to OUTB | LVS |
 | ssls | `spacing_cut`: met1 0.10 um from the VDDH rail | Magic drc(full) and the KLayout deck, each |
+| ssls | `rcx_view_lvs`: the block flow hands the LVS netlist (no parasitics) to the R+C runs | the views audit of the copy's own flow |
+| ssls | `sch_view_rcx`: the block flow hands the R+C netlist to the schematic runs | the views audit of the copy's own flow |
+| ssls | `rcx_written_from_lvs`: the sign-off writes the LVS netlist where the R+C netlist belongs | the R+C netlist's check in the copy's sign-off (no parasitic C or R) |
+| ssls | `bench_includes_schematic`: every ssls bench deck includes the schematic, whatever its case names | the views audit of the copy's own flow |
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
@@ -151,6 +186,15 @@ a missing report fails the test. The fixed list, run on every landing:
 
 The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
 ring. It stands in the open-figures list.
+
+A fault caught by the views audit runs the damaged copy's own block flow (`views` in
+`tests/faultlib.py`): its sign-off, then its benches cut down by the test to the first nominal run on
+each view (no switch of the product: the test subclasses the block's hooks), no analyses, no
+datasheet; the catch is the flow's own problem line. The checker's cases under `../shared/cases/`
+with a `break.patch` are applied the same way by `tests/test_cases.py` (`c-rcx-view`: the block
+flow hands the schematic to every R+C run; caught by the views audit, naming the schematic).
+`git apply` runs in the copy made a repository of its own: inside the clone's work tree git would
+skip a `diff --git` patch's files and exit 0; a patch that skips or applies no file is an error.
 
 LVS (`alevel.signoff.lvs`) holds every cell to the port order its generator declares (the order its
 benches and a parent use): the extraction takes that order, and a schematic or layout whose
