@@ -29,7 +29,7 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # 8 cores, 1952 s on 2 cores, at commit a7c7189)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
-            # (1007 s on 2 cores from a fresh clone with an empty HOME, venv included, commit cd453cc)
+            # (745 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 280e46c)
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
