@@ -19,6 +19,8 @@ and <check> is one of
                           pair's centroids and finger orientation): exit 1
     capmatch              the matched pair's capacitance match (alevel.primitives.pair_checks) on the R+C
                           extraction of the damaged layout: caught when a judged term is past its limit
+                          that the undamaged layout's same term is not past (a listed miss of the
+                          product is no catch)
     row ROW sch|rcx       ROW's bench at the specification's CI corners on the damaged schematic (sch)
                           or on the R+C extraction of the damaged layout (rcx): caught when ROW fails
                           at one corner at least, with its figure
@@ -311,13 +313,20 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
         from alevel.primitives import pair_checks
         from alevel.signoff import extract_rc
 
-        rcx = extract_rc(gds, cell, work / "pex", kit)
-        ts, mworst, _ = pair_checks.capacitance(params, rcx, work / "caps", kit)
-        bad = [t for t in ts if t.judged and t.mismatch > pair_checks.CAP_MATCH_MAX]
-        w = pair_checks.worst(ts)
-        v.caught = bool(bad)
-        v.line = (f"capacitance match FAILS: " + "; ".join(f"{t.what} {t.mismatch * 100:.2f} %" for t in bad[:3])
-                  if bad else f"capacitance match holds: worst {w.what} {w.mismatch * 100:.2f} %") + (
+        def past(g: Path, where: str) -> tuple[list, float, object]:
+            rcx = extract_rc(g, cell, work / where, kit)
+            ts, mworst, _ = pair_checks.capacitance(params, rcx, rcx.parent / f"{cell}.ext", work / f"{where}_caps", kit)
+            return [t for t in ts if t.judged and t.mismatch > pair_checks.CAP_MATCH_MAX], mworst, pair_checks.worst(ts)
+
+        # the product's own default instance may already miss a term (a listed miss of the open list):
+        # only a term past the limit that the undamaged layout holds is the damage's catch
+        intact = {t.what for t in past(nominal[1], "pex_intact")[0]}
+        bad, mworst, w = past(gds, "pex")
+        new = [t for t in bad if t.what not in intact]
+        v.caught = bool(new)
+        v.line = (f"capacitance match FAILS: " + "; ".join(f"{t.what} {t.mismatch * 100:.2f} %" for t in new[:3])
+                  if new else f"capacitance match holds past the undamaged layout's misses "
+                              f"({', '.join(sorted(intact)) or 'none'}): worst {w.what} {w.mismatch * 100:.2f} %") + (
             f" (limit {pair_checks.CAP_MATCH_MAX * 100:g} %; methods agree within {mworst * 100:.3f} %)")
     elif kind == "row":
         v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)

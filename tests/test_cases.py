@@ -1,10 +1,12 @@
-"""The checker's cases (../shared/cases/<case>/, laid beside the clone read-only): each break is a
-patch that a test applies to a copy of the source (tests/faultlib.py), never to the product; the
-product's own check must fail on the copy and name the cause. A case that cannot be read or applied
-is an error of its test, never a pass.
+"""The checker's cases (../shared/cases/<case>/, laid beside the clone read-only): a break is a patch
+that a test applies to a copy of the source (tests/faultlib.py), never to the product; the product's
+own check must fail on the copy and name the cause. A case with a known answer instead (its README's
+table) is held against the product's own run. A case that cannot be read or applied is an error of
+its test, never a pass.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -35,3 +37,42 @@ def test_c_rcx_view_a_post_layout_figure_on_the_schematic_fails(kit):
     for words in ("views FAIL", "labelled rcx", "simulated ssls.sch.spice", "which is the schematic",
                   "its figures are not R+C figures"):
         assert words in line, (words, line)
+
+
+def known_answer(name: str) -> tuple[dict[str, float], float]:
+    """({net: total capacitance in fF}, relative tolerance) from a case's README: its table's rows
+    `| net | ... | total |` and its `within N %`."""
+    readme = SHARED_CASES / name / "README.md"
+    assert readme.is_file(), f"the checker's case {name} is missing ({readme}): CI lays ../shared beside the clone"
+    text = readme.read_text()
+    rows = {net: float(total) for net, total in re.findall(r"^\|\s*(\w+)\s*\|.*\|\s*([\d.]+) fF\s*\|\s*$", text, re.M)}
+    tol = re.search(r"within (\d+(?:\.\d+)?) %", text)
+    assert rows and tol, f"{readme}: no table of totals or no tolerance to read"
+    return rows, float(tol.group(1)) / 100
+
+
+def test_c_double_count_each_capacitance_once(ci_prims):
+    """c-double-count: the latch's default instance (w 1, l 0.15, nfa 2, nfb 2), CI's own run of it.
+    Its drain capacitances, as reported (Magic's records and ngspice AC on the R+C netlist) and as the
+    R+C netlist that benches simulate holds them (summed per net), are the case's known answer within
+    its tolerance; Magic's own extresist netlist beside it, which counts the couplings twice, fails the
+    sign-off's check."""
+    from alevel.signoff import parasitics
+
+    want, tol = known_answer("c-double-count")
+    assert set(want) == {"DA", "DB"}, want
+    d = ci_prims["latch"].default
+    assert d["params"] == {"w": 1.0, "l": 0.15, "nfa": 2, "nfb": 2}, d["params"]
+    f = d["characterization"]["figures"]
+    rcx, ext = Path(d["files"]["rcx_netlist"]), Path(d["files"]["rcx_ext"])
+    got, probs = parasitics.netlist_pairs(rcx, d["cell"], parasitics.read_ext(ext))
+    assert probs == [], probs
+    for net, c in want.items():
+        netlist = sum(v for k, v in got.items() if net in k) * 1e15
+        for what, value in (("Magic's records", f[f"c_{net.lower()}_fF"]), ("ngspice AC", f[f"c_{net.lower()}_ac_fF"]),
+                            ("the R+C netlist summed", netlist)):
+            print(f"c-double-count: C({net}) {value:.4f} fF by {what}, known answer {c} fF")
+            assert abs(value - c) <= tol * c, (net, what, value, c)
+    magic = rcx.parent / "pex" / f"{d['cell']}.magic_rcx.spice"
+    bad = parasitics.cap_problems(magic, ext, d["cell"])
+    assert bad and "DA 1.4590 / 0.7439 fF" in bad[0], bad

@@ -30,6 +30,10 @@ EXPECTED = {
     "ssls:sch_view_rcx": {"views"},
     "ssls:rcx_written_from_lvs": {"views"},
     "ssls:bench_includes_schematic": {"views"},
+    # each extracted capacitance once: Magic's own R+C netlist handed on, and the assembly grounding
+    # each coupling again, both held to Magic's records by the sign-off
+    "ssls:rcx_caps_twice": {"views"},
+    "ssls:assembly_couplings_grounded": {"views"},
     "ring:removed": {"ringcheck"},  # the brief: a removed guard ring -> a layout check of our own
     "ring:gap": {"ringcheck"},
     "ring:no_contacts_side": {"ringcheck"},
@@ -51,9 +55,11 @@ WORDS = {
     ("ssls:spacing_cut", "drc magic"): ("met1.2",),
     ("ssls:spacing_cut", "drc klayout"): ("m1.2",),
     ("ssls:rcx_view_lvs", "views"): ("views FAIL", "labelled rcx", "which is Magic's LVS extraction"),
-    ("ssls:sch_view_rcx", "views"): ("views FAIL", "labelled sch", "which is Magic's R+C extraction"),
+    ("ssls:sch_view_rcx", "views"): ("views FAIL", "labelled sch", "which is the R+C extraction"),
     ("ssls:rcx_written_from_lvs", "views"): ("views FAIL", "R+C view", "no parasitic capacitance"),
     ("ssls:bench_includes_schematic", "views"): ("views FAIL", "labelled rcx", "which is the schematic"),
+    ("ssls:rcx_caps_twice", "views"): ("views FAIL", "R+C view", "differ from Magic's records", "each once"),
+    ("ssls:assembly_couplings_grounded", "views"): ("views FAIL", "R+C view", "differ from Magic's records"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

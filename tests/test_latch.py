@@ -155,6 +155,11 @@ class Signed:
             self._rcx = extract_rc(self.gds, self.cell, self.dir / "rcx", self.kit)
         return self._rcx
 
+    @property
+    def ext(self) -> Path:
+        """Magic's extraction records of the R+C extraction, beside its netlist."""
+        return self.rcx.parent / f"{self.cell}.ext"
+
 
 SIGNOFF = {
     "1+1 min": dict(w=0.42, l=0.15, nfa=1, nfb=1),
@@ -229,14 +234,15 @@ def test_cross_cut_fails_lvs(kit, tmp_path):
 @pytest.mark.parametrize("name", ["2+2", "3+3 odd grid"])
 def test_equal_sides_drain_caps_match(name, signed, kit):
     s = signed(name)
-    ch = latch.characterize(s.p, {"gds": s.gds, "sch": s.sch, "rcx": s.rcx}, s.dir / "caps", kit)
+    ch = latch.characterize(s.p, {"gds": s.gds, "sch": s.sch, "rcx": s.rcx, "ext": s.ext}, s.dir / "caps", kit)
     f = ch.figures
-    assert not ch.problems, ch.problems
+    assert not ch.problems and not ch.misses, (ch.problems, ch.misses)
+    assert ch.judged == ("cap_match_max",)
     assert 0.3 < f["c_da_fF"] < 10 and 0.3 < f["c_db_fF"] < 10, f  # a latch's wiring: fF, not aF or pF
     assert f["match"] <= CAP_MATCH_MAX
     assert f["methods_worst"] <= METHODS_AGREE
-    assert re.search(r"DA [\d.]+ fF, DB [\d.]+ fF \(netlist sum\) / [\d.]+, [\d.]+ fF \(ngspice AC\): "
-                     r"match [\d.]+ % \(limit 5 %\)", ch.lines[0]), ch.lines
+    assert re.search(r"DA [\d.]+ fF, DB [\d.]+ fF \(Magic's records\) / [\d.]+, [\d.]+ fF \(ngspice AC on the "
+                     r"R\+C netlist\): match [\d.]+ % \(limit 5 %\)", ch.lines[0]), ch.lines
     # the gate bites: one node's C 6 % higher fails it
     assert not latch_caps.matched(f["c_da_fF"] * 1.06, f["c_db_fF"])
 
@@ -245,11 +251,11 @@ def test_unequal_sides_show_in_the_match(signed, kit):
     """1 A finger against 2 B fingers: the measure sees the real layout difference (over 5 %), and
     the limit, which holds for equal sides only, is not applied."""
     s = signed("1+2")
-    caps = latch_caps.measure(s.rcx, s.cell, s.dir / "caps", kit)
+    caps = latch_caps.measure(s.rcx, s.ext, s.cell, s.dir / "caps", kit)
     assert caps.match("DA", "DB") > CAP_MATCH_MAX
     assert caps.agree(METHODS_AGREE)[0], caps
-    ch = latch_caps.characterize(s.p, {"rcx": s.rcx}, s.dir / "caps2", kit)
-    assert not ch.problems and ch.figures["match_limit"] is None
+    ch = latch_caps.characterize(s.p, {"rcx": s.rcx, "ext": s.ext}, s.dir / "caps2", kit)
+    assert not ch.problems and not ch.misses and ch.figures["match_limit"] is None and ch.judged == ()
 
 
 def cap_pair(m: float) -> tuple[float, float]:
@@ -272,14 +278,12 @@ def test_methods_gate_at_its_limit(rel, ok):
     assert latch_caps.agree(a, b)[0] is ok
 
 
-def test_netlist_sum_groups_a_nets_nodes(tmp_path):
-    """DA, DA.n1 and DA.t0 are one net; a C inside a net counts for nothing; values take SPICE scales."""
+def test_wiring_groups_a_nets_nodes(tmp_path):
+    """DA, DA.n1 and DA.t0 are one net of the wiring that ngspice AC drives; VSUBS comes out as a port."""
     rcx = tmp_path / "x.spice"
     rcx.write_text(".subckt x S DA DB\nX0 S DA.t0 DB S sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
                    "C0 S DA 0.5f\nC1 DB DA 1e-16\nC2 DA.n1 VSUBS 0.2f $ **FLOATING\nC3 DA.n1 DA.t0 9f\n"
                    "C4 DB.n2 VSUBS 300a\nR0 DA DA.n1 10\nR1 DA.n1 DA.t0 20\n.ends\n")
-    c = node_caps.netlist_caps(rcx, "x", latch_caps.DRAINS)
-    assert c["DA"] == pytest.approx(0.8e-15) and c["DB"] == pytest.approx(0.4e-15)
     wiring = tmp_path / "w.spice"
     assert node_caps.wiring_netlist(rcx, "x", wiring, latch.PORTS) == ["S", "DA", "DB", "VSUBS"]
     text = wiring.read_text()

@@ -1,7 +1,9 @@
-"""The shared node-capacitance method (alevel.sim.node_caps) on a hand-written R+C netlist: the netlist
-sum against sums worked by hand, ngspice AC giving the same values, the match and agreement figures at
-their tolerance in both orders of their inputs, and the refusals (a node that is no port, a netlist
-without C lines or transistors, ngspice printing no value) as errors naming their cause.
+"""The shared node-capacitance method (alevel.sim.node_caps) on a hand-written R+C netlist and the
+extraction records of the same cell: the records' sums against sums worked by hand, ngspice AC on the
+netlist giving the same values (and differing when the netlist counts a coupling twice), the match and
+agreement figures at their tolerance in both orders of their inputs, and the refusals (a node that is
+no port, a netlist without C lines or transistors, ngspice printing no value) as errors naming their
+cause.
 
 Tests that need ngspice or the kit fail (never skip) when it is missing.
 """
@@ -18,6 +20,7 @@ from alevel.sim import ngspice, node_caps
 PART = "node caps"  # where CI counts this file's time (conftest)
 
 CASE = Path(__file__).parent / "cases" / "node_caps_rc.spice"
+EXT = Path(__file__).parent / "cases" / "node_caps_rc.ext"  # the same capacitances, each once, as Magic records them
 CELL = "cell"
 NODES = ("A", "B", "T")
 BY_HAND = {"A": 0.70e-15, "B": 1.67e-15, "T": 3.225e-15}  # F: the sums in the fixture's header
@@ -32,16 +35,16 @@ def variant(tmp_path: Path, drop: str = "", add: str = "") -> Path:
     return out
 
 
-# --------------------------------------------------------------------------- netlist sum
-def test_netlist_sum_is_the_sum_by_hand():
-    """Couplings between measured nodes count on both (C0 on A and B, C3 on B and T); a C with both
-    ends on one net (C2 on A, C10 on T) counts for nothing; a C to the net M inside the cell counts;
-    a continuation line and SPICE scales (f, a, e-17) are read."""
-    c = node_caps.netlist_caps(CASE, CELL, NODES)
+# --------------------------------------------------------------------------- Magic's records
+def test_the_records_give_the_sums_by_hand():
+    """Each node's capacitance to the substrate and its couplings, each once; a coupling to the inner net
+    M counts in the total and under INSIDE, one to a port or VSUBS under that net's name."""
+    c = node_caps.records_caps(EXT, NODES, NODES)
     assert set(c) == set(NODES)
     for n in NODES:
         assert c[n] == pytest.approx(BY_HAND[n], rel=1e-12), (n, c)
-    assert node_caps.netlist_caps(CASE, CELL, ["T"]) == {"T": pytest.approx(BY_HAND["T"], rel=1e-12)}
+    cc = node_caps.records_couplings(EXT, ["A"], NODES)["A"]
+    assert cc == pytest.approx({"B": 0.25e-15, "VSUBS": 0.4e-15, node_caps.INSIDE: 0.05e-15}, rel=1e-12)
 
 
 def test_wiring_takes_out_the_transistors_and_grounds_the_inner_nets(tmp_path):
@@ -57,7 +60,7 @@ def test_wiring_takes_out_the_transistors_and_grounds_the_inner_nets(tmp_path):
 
 
 # --------------------------------------------------------------------------- ngspice AC
-def test_ac_gives_the_netlist_sums_in_one_run(kit, tmp_path, monkeypatch):
+def test_ac_gives_the_records_sums_in_one_run(kit, tmp_path, monkeypatch):
     runs = []
     real = ngspice.run
 
@@ -66,7 +69,7 @@ def test_ac_gives_the_netlist_sums_in_one_run(kit, tmp_path, monkeypatch):
         return real(*a, **kw)
 
     monkeypatch.setattr(ngspice, "run", counted)
-    caps = node_caps.measure(CASE, CELL, NODES, tmp_path / "ac", kit, ports=NODES)
+    caps = node_caps.measure(CASE, EXT, CELL, NODES, tmp_path / "ac", kit, ports=NODES)
     assert runs == ["node_caps"]  # one ngspice run for the three nodes
     deck = (tmp_path / "ac" / "node_caps.sp").read_text()
     assert all(re.search(rf"^X{k} ", deck, re.M) for k in range(3)) and not re.search(r"^X3 ", deck, re.M)
@@ -74,7 +77,7 @@ def test_ac_gives_the_netlist_sums_in_one_run(kit, tmp_path, monkeypatch):
     assert len(re.findall(r"^Vg\d+_\d+ .* AC 0$", deck, re.M)) == 3 * 3  # the other ports and VSUBS
     for n in NODES:
         assert caps.ac[n] == pytest.approx(BY_HAND[n], rel=1e-6), (n, caps.ac)
-        assert caps.netlist[n] == pytest.approx(BY_HAND[n], rel=1e-12)
+        assert caps.records[n] == pytest.approx(BY_HAND[n], rel=1e-12)
     ok, worst = caps.agree(1e-6)
     assert ok and worst < 1e-6
     assert caps.match("A", "B") == pytest.approx(0.97 / 1.185)
@@ -153,8 +156,8 @@ def test_agree_refuses_what_cannot_be_compared():
 def test_a_node_that_is_no_port_is_refused(kit, tmp_path, nodes, missing):
     """VSUBS and the inner net M are nets of the netlist but no ports; a piece of a net is no port."""
     want = rf"has no port {re.escape(missing)} \(ports: A, B, T\)"
-    with pytest.raises(ToolError, match=want):
-        node_caps.netlist_caps(CASE, CELL, nodes)
+    with pytest.raises(ToolError, match=rf"{re.escape(missing)} is no port of the cell \(ports: A, B, T\)"):
+        node_caps.records_caps(EXT, nodes, NODES)
     with pytest.raises(ToolError, match=want):
         node_caps.ac_caps(CASE, CELL, nodes, tmp_path / "run", kit)
     assert not (tmp_path / "run").exists()  # refused before anything ran
@@ -163,7 +166,7 @@ def test_a_node_that_is_no_port_is_refused(kit, tmp_path, nodes, missing):
 def test_a_netlist_without_c_lines_is_refused(kit, tmp_path):
     rcx = variant(tmp_path, drop=r"C\d+ |\+ ")
     with pytest.raises(ToolError, match="has no C lines in .subckt cell: was it extracted with capacitance"):
-        node_caps.netlist_caps(rcx, CELL, NODES)
+        node_caps.read_extraction(rcx, CELL)
     with pytest.raises(ToolError, match="has no C lines"):
         node_caps.ac_caps(rcx, CELL, NODES, tmp_path / "run", kit)
 
@@ -171,17 +174,38 @@ def test_a_netlist_without_c_lines_is_refused(kit, tmp_path):
 def test_a_netlist_without_transistors_is_refused(kit, tmp_path):
     rcx = variant(tmp_path, drop=r"X\d+ ")
     with pytest.raises(ToolError, match="has no transistors in .subckt cell"):
-        node_caps.netlist_caps(rcx, CELL, NODES)
+        node_caps.read_extraction(rcx, CELL)
     with pytest.raises(ToolError, match="has no transistors"):
         node_caps.ac_caps(rcx, CELL, NODES, tmp_path / "run", kit)
 
 
-def test_a_port_no_c_line_touches_is_an_error_not_a_zero(kit, tmp_path):
+def test_a_port_with_no_capacitance_is_an_error_not_a_zero(kit, tmp_path):
     rcx = variant(tmp_path, drop=r"C[0348] ")
-    with pytest.raises(ToolError, match=r"no C line of .subckt cell touches B$"):
-        node_caps.netlist_caps(rcx, CELL, NODES)
     with pytest.raises(ToolError, match=r"ngspice AC found no capacitance on B -?0 F"):
         node_caps.ac_caps(rcx, CELL, NODES, tmp_path / "run", kit)
+    ext = tmp_path / "b.ext"
+    ext.write_text("\n".join(l for l in EXT.read_text().splitlines()
+                             if not re.match(r'(cap .*"B"|node "B")', l)) + '\nnode "B" 100 0 0 20 li\n')
+    with pytest.raises(ToolError, match=r"no capacitance of B in Magic's records"):
+        node_caps.records_caps(ext, NODES, NODES)
+
+
+def test_a_netlist_that_counts_a_coupling_twice_differs_from_the_records(kit, tmp_path):
+    """The error the two methods are there to see: Magic's extresist writes a coupling and adds it again
+    to the substrate. Here A-B's 0.25 fF is written again from A and from B to VSUBS."""
+    rcx = variant(tmp_path, add="C20 A VSUBS 0.25f\nC21 B VSUBS 0.25f")
+    caps = node_caps.measure(rcx, EXT, CELL, NODES, tmp_path / "ac", kit, ports=NODES)
+    assert caps.ac["A"] == pytest.approx(BY_HAND["A"] + 0.25e-15, rel=1e-6)
+    assert caps.records["A"] == pytest.approx(BY_HAND["A"], rel=1e-12)
+    ok, worst = caps.agree(0.02)
+    assert not ok and worst == pytest.approx(0.25 / 0.95, rel=1e-5)  # A: 0.95 fF against 0.70 fF
+
+
+def test_records_of_another_cell_are_refused(tmp_path):
+    ext = tmp_path / "other.ext"
+    ext.write_text(EXT.read_text().replace('"T"', '"Q"'))
+    with pytest.raises(ToolError, match=r"holds no node record of T: not the records of this cell"):
+        node_caps.records_caps(ext, NODES, NODES)
 
 
 @pytest.mark.parametrize("drop, add, cause", [
@@ -192,16 +216,18 @@ def test_a_port_no_c_line_touches_is_an_error_not_a_zero(kit, tmp_path):
 def test_a_netlist_the_method_cannot_read_is_refused(tmp_path, drop, add, cause):
     rcx = variant(tmp_path, drop=drop, add=add)
     with pytest.raises(ToolError, match=cause):
-        node_caps.netlist_caps(rcx, CELL, NODES)
+        node_caps.read_extraction(rcx, CELL)
     with pytest.raises(ToolError, match=cause.split(":")[0]):
         node_caps.wiring_netlist(rcx, CELL, tmp_path / "w.spice")
 
 
 def test_a_cell_the_netlist_does_not_hold_and_nodes_named_twice(tmp_path):
     with pytest.raises(ToolError, match="has no .subckt absent"):
-        node_caps.netlist_caps(CASE, "absent", NODES)
+        node_caps.read_extraction(CASE, "absent")
     with pytest.raises(AlevelError, match="nodes named twice: A"):
-        node_caps.netlist_caps(CASE, CELL, ("A", "B", "A"))
+        node_caps.read_extraction(CASE, CELL).check_nodes(("A", "B", "A"))
     with pytest.raises(AlevelError, match="no nodes to measure"):
-        node_caps.netlist_caps(CASE, CELL, ())
+        node_caps.read_extraction(CASE, CELL).check_nodes(())
+    with pytest.raises(AlevelError, match="no nodes to measure"):
+        node_caps.records_caps(EXT, (), NODES)
 

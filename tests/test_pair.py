@@ -459,19 +459,20 @@ def fake_capacitance(ts: list[Term], mworst: float):
     totals = {"DA": 100e-15, "DB": 100e-15, "GA": 50e-15, "GB": 50e-15}
     caps = NodeCaps(totals, dict(totals))
 
-    def capacitance(p, rcx, run_dir, kit):
+    def capacitance(p, rcx, ext, run_dir, kit):
         return ts, mworst, caps
     return capacitance
 
 
-@pytest.mark.parametrize("m, mworst, problems", [
-    (CAP_MATCH_MAX, METHODS_AGREE, []),
-    (CAP_MATCH_MAX + 1e-6, METHODS_AGREE, ["capacitance match: C(GA,S) / C(GB,S)"]),
-    (0.0, METHODS_AGREE + 1e-6, ["capacitances: the netlist sum and ngspice AC differ"]),
+@pytest.mark.parametrize("m, mworst, problems, misses", [
+    (CAP_MATCH_MAX, METHODS_AGREE, [], []),
+    (CAP_MATCH_MAX + 1e-6, METHODS_AGREE, [], ["capacitance match: C(GA,S) / C(GB,S)"]),
+    (0.0, METHODS_AGREE + 1e-6, ["capacitances: Magic's records and ngspice AC on the R+C netlist differ"], []),
 ])
-def test_characterize_judges_at_the_limits(m, mworst, problems, default_gds, tmp_path, monkeypatch):
+def test_characterize_judges_at_the_limits(m, mworst, problems, misses, default_gds, tmp_path, monkeypatch):
     """The real centroid check on the drawn default, hand-made capacitances: a term exactly at
-    CAP_MATCH_MAX passes, one 1e-6 past it fails; likewise the methods' agreement."""
+    CAP_MATCH_MAX passes, one 1e-6 past it is a miss of cap_match_max (which fails the flow unless the
+    open-figures list holds it); the methods' agreement 1e-6 past its limit is a problem."""
     a, b = (99.0, 101.0) if m == CAP_MATCH_MAX else around(m)
     # the judgment reads the ratio alone: values in whole units keep the limit exact (2 / 100)
     ts = [Term("C(DA) / C(DB)", 100.0, 100.0, True), Term("C(GA,S) / C(GB,S)", a, b, True),
@@ -479,10 +480,15 @@ def test_characterize_judges_at_the_limits(m, mworst, problems, default_gds, tmp
     if m == CAP_MATCH_MAX:
         assert ts[1].mismatch == CAP_MATCH_MAX
     monkeypatch.setattr(pair_checks, "capacitance", fake_capacitance(ts, mworst))
-    ch = pair_checks.characterize(make(), {"gds": default_gds, "rcx": tmp_path / "unused"}, tmp_path, None)
+    views = {"gds": default_gds, "rcx": tmp_path / "unused", "ext": tmp_path / "unused.ext"}
+    ch = pair_checks.characterize(make(), views, tmp_path, None)
     assert len(ch.problems) == len(problems), ch.problems
     for found, want in zip(ch.problems, problems):
         assert found.startswith(want), ch.problems
+    assert [k for k in ch.misses] == (["cap_match_max"] if misses else []), ch.misses
+    for want in misses:
+        assert ch.misses["cap_match_max"].startswith(want), ch.misses
+    assert ch.judged == ("cap_match_max",)
     assert ch.figures["worst_term"] == ("C(GA,S) / C(GB,S)" if m else "C(DA) / C(DB)")
     assert ch.figures["centroid_offset_um"] == 0.0
 
@@ -520,13 +526,18 @@ def test_default_characterization_on_real_views(default_run):
     whats = {t["what"]: t for t in f["terms"]}
     assert whats["C(DA) / C(DB)"]["judged"] and whats["C(GA) / C(GB)"]["judged"]
     assert any(t["judged"] and "," in t["what"] for t in f["terms"]), f["terms"]  # couplings judged too
-    assert 0 <= f["cap_mismatch"] <= CAP_MATCH_MAX, f
+    # a term past the limit is a miss, and the run is clean only when the open-figures list holds it
+    missed = f["cap_mismatch"] > CAP_MATCH_MAX
+    assert ("cap_match_max" in ch["misses"]) is missed, (f["cap_mismatch"], ch["misses"])
+    if missed:
+        shown = default_run.listed_misses
+        assert shown and "(listed: figure:pair:cap_match_max)" in shown[0], shown
     assert f["cap_match_limit"] == CAP_MATCH_MAX and f["methods_limit"] == METHODS_AGREE
     assert 0 <= f["methods_worst"] <= METHODS_AGREE, f
     text = "\n".join(lines)
     assert "(limit 5 nm)" in text, lines
     assert re.search(r"worst judged term C\(.*\): .* % \(limit 2 %;", text), lines
-    assert re.search(r"agree within [\d.]+ % \(limit 2 %\)", text), lines
+    assert re.search(r"Magic's records and ngspice AC on the R\+C netlist agree within [\d.]+ % \(limit 2 %,", text), lines
 
 
 # --------------------------------------------------------------------------- sweep sampler

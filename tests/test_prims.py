@@ -16,6 +16,7 @@ import pytest
 from alevel import geom, kit as kitmod, library, prims
 from alevel.errors import AlevelError
 from alevel.blocks.ssls import PIN as SSLS_PIN, TABLE as SSLS_TABLE  # noqa: F401
+from conftest import CI_PRIMS
 
 PART = "primitives (all)"  # where CI counts this file's time (conftest)
 
@@ -151,6 +152,24 @@ def test_characterizations_have_no_problem(res):
     for name in ("moscap", "latch", "pair", "stack"):
         ch = res[name].default["characterization"]
         assert ch["lines"] and ch["figures"] and ch["problems"] == [], (name, ch)
+
+
+def test_default_instances_miss_just_what_the_open_list_holds(res):
+    """A limit of the primitives' table that a default instance misses must stand in the one open list
+    (figure:<primitive>:<limit>), printed as a listed miss; an entry whose figure the default meets must
+    go. Read from the run's own results, not from the flow's judgement of them."""
+    from alevel import spec as specmod
+
+    listed = {o.key for o in specmod.load_open() if o.kind == "figure"}
+    missed = {f"figure:{n}:{k}" for n, r in res.items() for k in r.default.get("characterization", {}).get("misses", {})}
+    assert missed == listed, (missed, listed)
+    for key in listed:
+        name = key.split(":")[1]
+        shown = res[name].default["listed_misses"]
+        assert any(f"(listed: {key})" in m for m in shown), shown
+    summary = (CI_PRIMS / "summary.txt").read_text()
+    for name in {k.split(":")[1] for k in listed}:
+        assert re.search(rf"^{name}: default \S+: clean but for \d+ listed miss", summary, re.M), summary
 
 
 def test_gallery_has_a_picture_and_a_line_of_each(res):

@@ -424,17 +424,23 @@ def test_the_committed_list_is_honest(sp, committed, met):
     assert specmod.audit_open(sp, committed, None, ALL_CAUGHT) == []  # and every planted fault caught
     keys = [o.key for o in committed]
     for k in ("block:dsls", "block:schmitt", "block:rail_frontend",
-              "block:ssls_3v3", "fault:ssls:no_guard_ring", "powerup", "delay"):
+              "block:ssls_3v3", "fault:ssls:no_guard_ring", "delay"):
         assert k in keys, k
+    # the power-up tail is met since each extracted capacitance is counted once (979 ps, full run)
+    assert "powerup" not in keys
     # the five primitives are built: none is listed
     assert not [k for k in keys if k.startswith("primitive:")]
+    # the pair's capacitance match, missed by its default instance (held by tests/test_prims.py)
+    assert "figure:pair:cap_match_max" in keys
 
 
 def test_an_inventory_item_neither_built_nor_listed_is_a_problem(sp, committed):
     for key in ("primitive:pair", "block:schmitt"):
         # a library without the pair (as before it was built): its primitive must then be listed
         prims = tuple(p for p in library.PRIMITIVES if f"primitive:{p}" != key)
-        problems = specmod.audit_open(sp, [o for o in committed if o.key != key], primitives=prims)
+        name = key.split(":")[1]  # its figures' entries go with it
+        problems = specmod.audit_open(sp, [o for o in committed if o.key != key and not o.key.startswith(f"figure:{name}:")],
+                                      primitives=prims)
         assert problems == [p for p in problems if p.startswith(f"{key} (")] and len(problems) == 1
         assert "is not built" in problems[0] and "not in the open-figures list" in problems[0]
 
@@ -493,6 +499,39 @@ def test_entries_must_name_a_known_kind(sp, committed):
     # a fault that neither the brief names nor the runner ran
     assert any("names no planted fault" in p for p in specmod.audit_open(
         sp, committed + [specmod.OpenFigure("fault:ssls:nothing", "x")], None, ALL_CAUGHT))
+    # a primitive's figure: a built primitive and a limit of its table
+    for key, message in (("figure:nope:cap_match_max", "names no built primitive"),
+                         ("figure:latch:nope", "names no limit of latch in the primitives' table"),
+                         ("figure:latch:centroid_offset_max", "names no limit of latch")):
+        assert any(message in p for p in specmod.audit_open(sp, committed + [specmod.OpenFigure(key, "x")])), key
+    with pytest.raises(SpecError, match="names no known kind"):
+        specmod.check_key("figure:latch", "here")
+    assert specmod.audit_open(sp, committed + [specmod.OpenFigure("figure:latch:cap_match_max", "x")]) == []
+
+
+LISTED = [specmod.OpenFigure("figure:pair:cap_match_max", "x")]
+
+
+@pytest.mark.parametrize("misses, judged, default, items, shown, problems", [
+    # a miss the list holds: shown, no problem, on the default instance and on any other
+    ({"cap_match_max": "C 2.1 %"}, ("cap_match_max",), True, LISTED, ["C 2.1 % (listed: figure:pair:cap_match_max)"], []),
+    ({"cap_match_max": "C 2.1 %"}, ("cap_match_max",), False, LISTED, ["C 2.1 % (listed: figure:pair:cap_match_max)"], []),
+    # a miss the list does not hold: a problem
+    ({"cap_match_max": "C 2.1 %"}, ("cap_match_max",), True, [], [], ["C 2.1 %"]),
+    ({"methods_agree": "M 3 %"}, ("cap_match_max", "methods_agree"), True, LISTED, [],
+     ["M 3 %", "figure:pair:cap_match_max is met by the default instance but still stands in the open-figures list"]),
+    # met on the default instance while listed: the entry must go; on another instance it may be met
+    ({}, ("cap_match_max",), True, LISTED, [],
+     ["figure:pair:cap_match_max is met by the default instance but still stands in the open-figures list"]),
+    ({}, ("cap_match_max",), False, LISTED, [], []),
+    # a limit not judged (a latch of unequal sides has no match limit) can be neither met nor missed
+    ({}, (), True, LISTED, [], []),
+])
+def test_a_primitive_s_miss_is_listed_or_a_problem(misses, judged, default, items, shown, problems):
+    got = specmod.judge_primitive("pair", misses, judged, default, items)
+    assert got == (shown, problems)
+    # another primitive's entry says nothing of this one
+    assert specmod.judge_primitive("latch", {}, ("cap_match_max",), True, items) == ([], [])
 
 
 def test_open_list_rows_against_the_figures(sp, met):
@@ -539,7 +578,10 @@ def _draw(**kw):
 
 def test_the_delay_tail_stands_by_its_review_draw(sp, committed, met):
     (entry,) = [o for o in committed if o.key == "delay"]
-    assert entry.scope == "tail" and entry.draw == _draw()
+    # the draw on the R+C netlist that counts each capacitance once (seeds 300-329, the delay bench)
+    committed_draw = {k: v for k, v in _draw(mean=0.6171e-9, sigma=0.08874e-9, worst=0.849e-9, tail=1.0164e-9).items()
+                      if k != "other_bench_worst"}
+    assert entry.scope == "tail" and entry.draw == committed_draw
     k = sp.conditions["mc_sigmas"]
     assert entry.draw["mean"] + k * entry.draw["sigma"] == pytest.approx(entry.draw["tail"], rel=1e-3)
     assert entry.draw["tail"] > sp.row("delay").limit

@@ -160,7 +160,7 @@ def test_each_run_on_the_view_its_label_names_passes(files, tmp_path):
 @pytest.mark.parametrize("label, on, words", [
     ("rcx", "sch", "which is the schematic"),  # the checker's case: an R+C figure made on the schematic
     ("rcx", "lvs", "which is Magic's LVS extraction of the layout (no parasitics)"),
-    ("sch", "rcx", "which is Magic's R+C extraction of the layout"),  # the other state
+    ("sch", "rcx", "which is the R+C extraction of the layout"),  # the other state
 ])
 def test_a_run_on_another_view_than_its_label_fails_naming_both(files, tmp_path, label, on, words):
     f, rec = files
@@ -228,12 +228,18 @@ def test_the_characterization_gets_only_the_views_signed_off(files, tmp_path):
     f, _ = files
     gds = tmp_path / f"{CELL}.gds"
     gds.write_bytes(b"not really a GDS, hashed all the same")
-    paths = {"gds": str(gds), "schematic": str(f["sch"]), "lvs_netlist": str(f["lvs"]), "rcx_netlist": str(f["rcx"])}
+    ext = tmp_path / f"{CELL}.rcx.ext"
+    ext.write_text("scale 1000 1 500000\n")
+    paths = {"gds": str(gds), "schematic": str(f["sch"]), "lvs_netlist": str(f["lvs"]), "rcx_netlist": str(f["rcx"]),
+             "rcx_ext": str(ext)}
     so = Signoff(CELL, "test", {}, tmp_path, files=dict(paths), views=views.record(paths))
-    assert handed(so)["rcx"] == f["rcx"]
+    assert handed(so)["rcx"] == f["rcx"] and handed(so)["ext"] == ext
     swapped = Signoff(CELL, "test", {}, tmp_path, files={**paths, "rcx_netlist": str(f["sch"])}, views=so.views)
-    with pytest.raises(AlevelError, match="the rcx view handed to the characterization .* is not Magic's R\\+C"):
+    with pytest.raises(AlevelError, match="the rcx view handed to the characterization .* is not the R\\+C extraction"):
         handed(swapped)
+    records = Signoff(CELL, "test", {}, tmp_path, files={**paths, "rcx_ext": str(f["lvs"])}, views=so.views)
+    with pytest.raises(AlevelError, match="the ext view handed to the characterization .* is not Magic's extraction records"):
+        handed(records)
     f["rcx"].write_text(f["rcx"].read_text() + "* changed\n")
     with pytest.raises(AlevelError, match="rcx view"):
         handed(so)

@@ -20,7 +20,9 @@ from .errors import AlevelError, RuleError
 from .kit import Kit, load_kit
 from .primitives.base import Generator
 from .progress import say
+from .spec import judge_primitive
 from .signoff import extract_rc, klayout_drc, magic_drc
+from .signoff import parasitics
 from .signoff import views as viewsmod
 
 SIGNOFF_STEPS = ("layout", "drc", "lvs", "pex")
@@ -129,6 +131,8 @@ class Signoff:
     stopped_after: str | None = None  # the step it stopped after (a gate failed, or --upto)
     problems: list[str] = field(default_factory=list)
     characterization: dict = field(default_factory=dict)
+    # the characterization's misses that the open-figures list holds (figure:<primitive>:<limit>)
+    listed_misses: list[str] = field(default_factory=list)
     seconds: float = 0.0
 
     @property
@@ -196,6 +200,10 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex")
         dst = out / f"{cell}.{name}.spice"
         dst.write_text(src.read_text())
         so.files[f"{name}_netlist"] = str(dst)
+    # Magic's records of the same extraction, which the R+C netlist's capacitances are held to
+    ext = out / f"{cell}.rcx.ext"
+    ext.write_text((rcx.parent / f"{cell}.ext").read_text())
+    so.files["rcx_ext"] = str(ext)
     # What is handed on as the R+C netlist must be the R+C extraction of the layout signed off above:
     # the same GDS bytes, Magic's netlist with parasitics, the transistors that passed LVS.
     drawn = so.views["gds"]["sha256"]
@@ -205,8 +213,11 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex")
                            f"(sha256 {drawn[:12]} then {so.views['gds']['sha256'][:12]})")
     rcx_file, lvs_file = Path(so.files["rcx_netlist"]), Path(so.files["lvs_netlist"])
     so.problems += [f"R+C view: {p}" for p in viewsmod.rcx_problems(rcx_file, lvs_file, cell, gen.ports(params))]
+    # each capacitance once: the netlist against Magic's records, which it was not written from
+    so.problems += [f"R+C view: {p}" for p in parasitics.cap_problems(rcx_file, Path(so.files["rcx_ext"]), cell)]
     if not so.problems:
         so.views["rcx"]["facts"] = viewsmod.rcx_facts(rcx_file, cell)
+        so.views["rcx"]["facts"]["records_pairs"] = len(parasitics.read_ext(Path(so.files["rcx_ext"])).pairs)
     return stop("pex")
 
 
@@ -215,7 +226,7 @@ def views(so: Signoff) -> dict[str, Path]:
     view the sign-off recorded under that name (an R+C figure is never made from another file)."""
     f = so.files
     out = {"gds": Path(f["gds"]), "sch": Path(f["schematic"]), "lvs": Path(f["lvs_netlist"]),
-           "rcx": Path(f["rcx_netlist"])}
+           "rcx": Path(f["rcx_netlist"]), "ext": Path(f["rcx_ext"])}
     for label, path in out.items():
         rec = so.views.get(label)
         if rec is None or viewsmod.digest(path) != rec["sha256"]:
@@ -239,11 +250,16 @@ def run_cell(name: str, values: dict[str, Any], out: Path, upto: str = "sim", ki
     if not so.stopped_after and upto == "sim" and gen.characterize is not None:
         say(f"{gen.name}: characterization")
         ch = gen.characterize(params, views(so), out / "char", kit)
-        so.characterization = {"lines": ch.lines, "figures": ch.figures, "problems": ch.problems}
-        so.problems += [f"{gen.name}: {p}" for p in ch.problems]
+        # a figure beyond its limit fails the run unless the open-figures list holds it (listed miss)
+        listed, unlisted = judge_primitive(gen.name, ch.misses, ch.judged, default=params == gen.make())
+        so.characterization = {"lines": ch.lines, "figures": ch.figures, "problems": ch.problems,
+                               "misses": ch.misses, "judged": list(ch.judged)}
+        so.listed_misses = listed
+        so.problems += [f"{gen.name}: {p}" for p in ch.problems + unlisted]
     (out / "results.json").write_text(json.dumps(so.to_json(), indent=1, default=str))
     lines = [f"{so.cell} ({gen.name}, {', '.join(f'{k}={v}' for k, v in so.params.items())})", f"  {so.line()}"]
     lines += [f"  {line}" for line in so.characterization.get("lines", [])]
+    lines += [f"  LISTED MISS: {m}" for m in so.listed_misses]
     if so.stopped_after:
         lines.append(f"  stopped after {so.stopped_after}")
     lines += [f"  PROBLEM: {p}" for p in so.problems]

@@ -179,6 +179,9 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
         c = r.counts()
         d = r.default
         verdict = 'clean' if not d.get('problems') else 'FAILED'
+        listed = d.get("listed_misses", [])
+        if listed and verdict == "clean":
+            verdict = f"clean but for {len(listed)} listed miss{'es' if len(listed) > 1 else ''}: " + "; ".join(listed)
         if r.name in library.TEST_CELLS:
             lines.append(f"{r.name} (test cell, no sweep): {d.get('cell')}: {verdict}; {clock(r.seconds)} of work")
             continue
@@ -224,6 +227,7 @@ def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: in
                           d.get("drc", {}), d.get("ringcheck"), d.get("lvs", {}))
         md += [f"- sign-off: {so.line()}"]
         md += [f"- {line}" for line in d.get("characterization", {}).get("lines", [])]
+        md += [f"- LISTED MISS: {m}" for m in d.get("listed_misses", [])]
         md += [f"- PROBLEM: {p}" for p in d.get("problems", [])]
         c = r.counts()
         if r.name in library.TEST_CELLS:

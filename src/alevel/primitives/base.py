@@ -26,11 +26,16 @@ class Characterization:
     """What a generator measures on its signed-off default instance (the flow's last step).
 
     lines: the datasheet/gallery lines; figures: the numbers (JSON), each with its independent check;
-    problems: what failed (a gate of the primitive, two methods that disagree): the flow fails on any."""
+    problems: what failed (two methods that disagree, a check that could not run): the flow fails on
+    any; misses: a figure of the primitives' table beyond its limit."""
 
     lines: list[str] = field(default_factory=list)
     figures: dict[str, Any] = field(default_factory=dict)
     problems: list[str] = field(default_factory=list)
+    # {limit name of the primitives' table: what missed it}: a figure beyond its limit. The flow fails
+    # on it unless figure:<primitive>:<limit> stands in the open-figures list (alevel.spec.judge_primitive)
+    misses: dict[str, str] = field(default_factory=dict)
+    judged: tuple[str, ...] = ()  # the limits the figures were held to
 
 
 def _never(_p: Any) -> bool:

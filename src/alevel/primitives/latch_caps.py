@@ -4,9 +4,12 @@ With equal sides the extracted capacitance of the two drain nodes must agree wit
 specification's CAP_MATCH_MAX (spec/primitives.toml, [latch.cap_match_max]: 5 %), the match figure
 being |C_DA - C_DB| / their mean. Each node's C is its total parasitic capacitance with every other
 node at AC ground (to the substrate, to S and to the other drain), found by the shared method
-(alevel.sim.node_caps) twice: the sum of the extracted netlist's C lines on the node, and ngspice AC
-on the extracted wiring alone. The two must agree within METHODS_AGREE (spec/primitives.toml,
-[latch.methods_agree]) before either is quoted.
+(alevel.sim.node_caps) from two sources that share no netlist: Magic's extraction records of the
+layout (the `.ext` file, each capacitance once) and ngspice AC on the wiring of the R+C netlist that
+the benches simulate. The two must agree within METHODS_AGREE (spec/primitives.toml,
+[latch.methods_agree]) before either is quoted: a capacitance that the R+C netlist counts twice, or
+drops, makes them differ. A match past CAP_MATCH_MAX is a miss of the primitive's figure (it fails
+the flow unless the open-figures list holds it).
 """
 from __future__ import annotations
 
@@ -19,7 +22,7 @@ from alevel.sim import node_caps
 from alevel.spec.primitives import primitive_limit
 
 CAP_MATCH_MAX = primitive_limit("latch", "cap_match_max")  # |C_DA - C_DB| / mean, equal sides
-METHODS_AGREE = primitive_limit("latch", "methods_agree")  # netlist sum against ngspice AC, relative, per node
+METHODS_AGREE = primitive_limit("latch", "methods_agree")  # Magic's records against ngspice AC, relative, per node
 DRAINS = ("DA", "DB")
 
 
@@ -32,32 +35,33 @@ def agree(a: dict[str, float], b: dict[str, float], tol: float = METHODS_AGREE) 
     return node_caps.agree(a, b, tol)
 
 
-def measure(rcx: Path, cell: str, run_dir: Path, kit: Kit) -> node_caps.NodeCaps:
+def measure(rcx: Path, ext: Path, cell: str, run_dir: Path, kit: Kit) -> node_caps.NodeCaps:
     """The drain nodes' capacitances by both methods, the extraction held to the latch's ports."""
-    return node_caps.measure(rcx, cell, DRAINS, run_dir, kit, PORTS)
+    return node_caps.measure(rcx, ext, cell, DRAINS, run_dir, kit, PORTS)
 
 
 def characterize(p, views: dict[str, Path], run_dir: Path, kit: Kit) -> Characterization:
-    """The drain-node match of a signed-off latch (views: gds, sch, lvs, rcx)."""
+    """The drain-node match of a signed-off latch (views: gds, sch, lvs, rcx, ext)."""
     cell = cell_name(p)
-    caps = measure(views["rcx"], cell, run_dir, kit)
-    ok, worst = agree(caps.netlist, caps.ac)
+    caps = measure(views["rcx"], views["ext"], cell, run_dir, kit)
+    ok, worst = agree(caps.records, caps.ac)
     m = caps.match(*DRAINS)
-    fF = {k: {n: v * 1e15 for n, v in d.items()} for k, d in (("netlist", caps.netlist), ("ac", caps.ac))}
+    fF = {k: {n: v * 1e15 for n, v in d.items()} for k, d in (("records", caps.records), ("ac", caps.ac))}
     equal = p.nfa == p.nfb
-    line = (f"DA {fF['netlist']['DA']:.3f} fF, DB {fF['netlist']['DB']:.3f} fF (netlist sum) / "
-            f"{fF['ac']['DA']:.3f}, {fF['ac']['DB']:.3f} fF (ngspice AC): match {m * 100:.2f} %"
+    line = (f"DA {fF['records']['DA']:.3f} fF, DB {fF['records']['DB']:.3f} fF (Magic's records) / "
+            f"{fF['ac']['DA']:.3f}, {fF['ac']['DB']:.3f} fF (ngspice AC on the R+C netlist): match {m * 100:.2f} %"
             + (f" (limit {CAP_MATCH_MAX * 100:g} %)" if equal else f" (unequal sides {p.nfa}:{p.nfb}: no limit)"))
     problems = []
     if not ok:
-        problems.append(f"drain capacitances: the netlist sum and ngspice AC differ by {worst * 100:.2f} % "
+        problems.append(f"drain capacitances: Magic's records and ngspice AC on the R+C netlist differ by {worst * 100:.2f} % "
                         f"(allowed {METHODS_AGREE * 100:g} %)")
+    misses = {}
     if equal and m > CAP_MATCH_MAX:
-        problems.append(f"drain capacitances of equal sides differ by {m * 100:.2f} % "
-                        f"(limit {CAP_MATCH_MAX * 100:g} %, the specification's)")
-    figures = {"c_da_fF": fF["netlist"]["DA"], "c_db_fF": fF["netlist"]["DB"],
+        misses["cap_match_max"] = (f"drain capacitances of equal sides differ by {m * 100:.2f} % "
+                                   f"(limit {CAP_MATCH_MAX * 100:g} %, the specification's)")
+    figures = {"c_da_fF": fF["records"]["DA"], "c_db_fF": fF["records"]["DB"],
                "c_da_ac_fF": fF["ac"]["DA"], "c_db_ac_fF": fF["ac"]["DB"],
                "match": m, "match_limit": CAP_MATCH_MAX if equal else None,
                "methods_worst": worst, "methods_limit": METHODS_AGREE}
     return Characterization([line, f"methods agree within {worst * 100:.3f} % (limit {METHODS_AGREE * 100:g} %)"],
-                            figures, problems)
+                            figures, problems, misses, ("cap_match_max",) if equal else ())

@@ -8,7 +8,9 @@ R+C extraction. Limits are the specification's (spec/primitives.toml, [pair.*]).
                   judged (it is not a common-centroid pattern). Orientation and device problems fail
                   every pattern.
     capacitance   each pair node's parasitic capacitance from the R+C extraction (alevel.sim.node_caps:
-                  netlist sum and ngspice AC, which must agree within METHODS_AGREE) held against its
+                  Magic's records (.ext) and ngspice AC on the R+C netlist, which share no netlist and
+                  must agree within METHODS_AGREE, the couplings below COUPLING_FLOOR of the node's
+                  total left out of that comparison) held against its
                   twin: C(DA) against C(DB) and C(GA) against C(GB) in total, and each coupling to
                   another net against the twin coupling (C(GA,S) against C(GB,S), C(DA,GB) against
                   C(DB,GA), ...), |a - b| / mean within CAP_MATCH_MAX. A coupling is judged on its own
@@ -96,21 +98,22 @@ def worst(ts: list[Term]) -> Term:
 
 
 def methods_worst(caps: node_caps.NodeCaps) -> float:
-    """Netlist sum against ngspice AC, relative: over the totals and over every coupling of at least
-    COUPLING_FLOOR of its node's total (the ones that can be judged)."""
+    """Magic's records against ngspice AC, relative: over the totals and over every coupling of at
+    least COUPLING_FLOOR of its node's total (the ones that can be judged)."""
     _, w = caps.agree(METHODS_AGREE)
     for x, cc in caps.ac_couplings.items():
         for other, a in cc.items():
-            n = caps.netlist_couplings[x].get(other, 0.0)
-            if max(n, a) >= COUPLING_FLOOR * caps.netlist[x]:
+            n = caps.records_couplings[x].get(other, 0.0)
+            if max(n, a) >= COUPLING_FLOOR * caps.records[x]:
                 w = max(w, abs(n - a) / max(n, a))
     return w
 
 
-def capacitance(p: PairParams, rcx: Path, run_dir: Path, kit: Kit) -> tuple[list[Term], float, node_caps.NodeCaps]:
+def capacitance(p: PairParams, rcx: Path, ext: Path, run_dir: Path,
+                kit: Kit) -> tuple[list[Term], float, node_caps.NodeCaps]:
     """(terms, methods' worst difference, the measurement) of a pair's R+C extraction."""
-    caps = node_caps.measure(rcx, cell_name(p), nodes(p), run_dir, kit, ports=ports(p))
-    ts = terms(caps.netlist, caps.netlist_couplings)
+    caps = node_caps.measure(rcx, ext, cell_name(p), nodes(p), run_dir, kit, ports=ports(p))
+    ts = terms(caps.records, caps.records_couplings)
     return ts, methods_worst(caps), caps
 
 
@@ -136,25 +139,29 @@ def characterize(p: PairParams, views: dict[str, Path], run_dir: Path, kit: Kit)
                    centroid_judged=judge, centroid_limit_um=limit_um, dummies=rep.dummies,
                    orientation=split)
 
-    ts, mworst, caps = capacitance(p, views["rcx"], run_dir, kit)
+    ts, mworst, caps = capacitance(p, views["rcx"], views["ext"], run_dir, kit)
     w = worst(ts)
-    fF = {n: v * 1e15 for n, v in caps.netlist.items()}
+    fF = {n: v * 1e15 for n, v in caps.records.items()}
     totals = [t for t in ts if "," not in t.what]
-    lines.append("C (R+C, netlist sum): " + ", ".join(f"{n} {v:.3f} fF" for n, v in fF.items()) + "; totals "
+    lines.append("C (Magic's records of the R+C extraction): " + ", ".join(f"{n} {v:.3f} fF" for n, v in fF.items()) + "; totals "
                  + ", ".join(f"{t.what} {t.mismatch * 100:.2f} %" for t in totals))
     lines.append(f"worst judged term {w.what}: {w.a * 1e15:.4f} / {w.b * 1e15:.4f} fF, {w.mismatch * 100:.2f} % "
                  f"(limit {CAP_MATCH_MAX * 100:g} %; {sum(t.judged for t in ts)} of {len(ts)} terms judged, "
                  f"couplings from {COUPLING_FLOOR * 100:g} % of the total)")
-    lines.append(f"netlist sum and ngspice AC agree within {mworst * 100:.4f} % (limit {METHODS_AGREE * 100:g} %)")
+    lines.append(f"Magic's records and ngspice AC on the R+C netlist agree within {mworst * 100:.4f} % "
+                 f"(limit {METHODS_AGREE * 100:g} %, totals and couplings from {COUPLING_FLOOR * 100:g} % of the total)")
     bad = [t for t in ts if t.judged and t.mismatch > CAP_MATCH_MAX]
-    problems += [f"capacitance match: {t.what} {t.a * 1e15:.4f} / {t.b * 1e15:.4f} fF differ by "
-                 f"{t.mismatch * 100:.2f} % (limit {CAP_MATCH_MAX * 100:g} %, the specification's)" for t in bad]
+    misses = {}
+    if bad:
+        misses["cap_match_max"] = "; ".join(
+            f"capacitance match: {t.what} {t.a * 1e15:.4f} / {t.b * 1e15:.4f} fF differ by "
+            f"{t.mismatch * 100:.2f} % (limit {CAP_MATCH_MAX * 100:g} %, the specification's)" for t in bad)
     if mworst > METHODS_AGREE:
-        problems.append(f"capacitances: the netlist sum and ngspice AC differ by {mworst * 100:.3f} % "
+        problems.append(f"capacitances: Magic's records and ngspice AC on the R+C netlist differ by {mworst * 100:.3f} % "
                         f"(allowed {METHODS_AGREE * 100:g} %)")
     figures.update(c_fF=fF, c_ac_fF={n: v * 1e15 for n, v in caps.ac.items()},
                    terms=[{"what": t.what, "a_fF": t.a * 1e15, "b_fF": t.b * 1e15, "judged": t.judged,
                            "mismatch": t.mismatch} for t in ts],
                    worst_term=w.what, cap_mismatch=w.mismatch, cap_match_limit=CAP_MATCH_MAX,
                    methods_worst=mworst, methods_limit=METHODS_AGREE)
-    return Characterization(lines, figures, problems)
+    return Characterization(lines, figures, problems, misses, ("cap_match_max",))

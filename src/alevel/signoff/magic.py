@@ -9,6 +9,7 @@ from typing import Sequence
 from ..errors import ToolError
 from ..kit import Kit
 from ._run import need_file, run_magic
+from . import parasitics, spice
 from .results import DrcResult
 
 
@@ -97,15 +98,23 @@ def declared_order(ports: Sequence[str], cell: str) -> tuple[str, ...]:
 
 
 def extract_rc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> Path:
-    """R+C extraction of `cell` into run_dir/<cell>.rcx.spice (an ngspice .subckt). Run after LVS passed."""
+    """R+C extraction of `cell` into run_dir/<cell>.rcx.spice (an ngspice .subckt). Run after LVS passed.
+
+    Magic writes two netlists of one flat extraction (extract_rc.tcl): its extresist netlist
+    (<cell>.magic_rcx.spice: transistors, resistors, capacitors with each coupling counted twice) and
+    its capacitance-only netlist (<cell>.cap.spice); the R+C netlist handed on is assembled from the
+    two (alevel.signoff.parasitics), each capacitance once. Magic's extraction records <cell>.ext stay
+    beside it for the check."""
     gds = need_file(gds, "GDS")
     run_dir = Path(run_dir).resolve()
     out = run_dir / f"{cell}.rcx.spice"
-    out.unlink(missing_ok=True)
+    raw, cap = run_dir / f"{cell}.magic_rcx.spice", run_dir / f"{cell}.cap.spice"
+    for stale in (out, raw, cap, run_dir / f"{cell}.ext", run_dir / f"{cell}.res.ext"):
+        stale.unlink(missing_ok=True)  # nothing an earlier run left may pass for this one
     name = f"{cell}.extract_rc"
     log = run_dir / f"{name}.log"
     try:
-        run_magic("extract_rc.tcl", {"gds": gds, "cell": cell, "out": out}, run_dir, kit, name)
+        run_magic("extract_rc.tcl", {"gds": gds, "cell": cell, "raw": raw, "cap": cap}, run_dir, kit, name)
     except ToolError as e:
         shorts = _shorted_ports(log)
         if shorts:
@@ -116,20 +125,15 @@ def extract_rc(gds: Path, cell: str, run_dir: Path, kit: Kit) -> Path:
     if shorts := _shorted_ports(log):
         raise ToolError(f"ports shorted in the layout of {cell}: {', '.join(shorts)}; "
                         f"fix the layout and pass LVS before R+C extraction; log {log}")
-    _require_ports(out, cell, log)
+    for f in (raw, cap):
+        _require_ports(f, cell, log)
+    parasitics.assemble(raw, cap, run_dir / f"{cell}.res.ext", cell, out)
     return out
 
 
 def subckt_ports(spice_path: Path, cell: str) -> list[str]:
     """Port names of `.subckt cell` in a SPICE file, in their order (benches connect by name)."""
-    text = Path(spice_path).read_text(errors="replace")
-    # Join continuation lines first: Hdl21 writes one port per `+` line.
-    lines = re.sub(r"\n[ \t]*\+", " ", text).splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-    raise ToolError(f"{spice_path} has no .subckt {cell}: check the cell name passed to the extraction")
+    return spice.subckt_ports(spice_path, cell)
 
 
 def _require_ports(netlist: Path, cell: str, log: Path) -> None:

@@ -1,14 +1,17 @@
 """Which netlist a figure was simulated on.
 
-A figure is labelled by the view its run was given: `sch` (the Hdl21 schematic) or `rcx` (Magic's
-R+C extraction of the layout). The label is only a word on a case; this module ties it to files:
+A figure is labelled by the view its run was given: `sch` (the Hdl21 schematic) or `rcx` (the R+C
+extraction of the layout, Magic's, with each capacitance once: alevel.signoff.parasitics). The label
+is only a word on a case; this module ties it to files:
 
-  record        the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist)
-                with the SHA-256 of its bytes; the GDS is hashed when it is drawn and again after the
-                extraction, so the R+C netlist is the extraction of the layout that passed DRC and LVS;
-  rcx_problems  the R+C netlist is what it claims to be: Magic's netlist of the cell, a flat .subckt
-                with the cell's ports, parasitic capacitors (value above 0) and resistors, and the same
-                transistors (model, W, L, count) as the LVS netlist that matched the schematic;
+  record        the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist,
+                Magic's extraction records) with the SHA-256 of its bytes; the GDS is hashed when it
+                is drawn and again after the extraction, so the R+C netlist is the extraction of the
+                layout that passed DRC and LVS;
+  rcx_problems  the R+C netlist is what it claims to be: Magic's extraction of the cell (its header),
+                a flat .subckt with the cell's ports, parasitic capacitors (value above 0) and
+                resistors, and the same transistors (model, W, L, count) as the LVS netlist that
+                matched the schematic (its values are held to Magic's records by parasitics);
   audit         every deck a run wrote (read back from its run folder, after it ran) defines the cell
                 under test through exactly one included file, and that file's bytes are the view its
                 label names: an R+C figure simulated on the schematic, on the LVS netlist, on a changed
@@ -25,13 +28,15 @@ from pathlib import Path
 from typing import Iterable, Sequence
 
 from ..errors import ToolError
+from . import parasitics, spice
 
 # the views a run can be labelled with, and what each is
 LABELS = {"sch": "schematic", "rcx": "R+C"}
 # the sign-off's name of each recorded file (Signoff.files key), and its label where runs use it
-FILES = {"gds": "gds", "schematic": "sch", "lvs_netlist": "lvs", "rcx_netlist": "rcx"}
+FILES = {"gds": "gds", "schematic": "sch", "lvs_netlist": "lvs", "rcx_netlist": "rcx", "rcx_ext": "ext"}
 WHAT = {"gds": "the layout", "sch": "the schematic", "lvs": "Magic's LVS extraction of the layout (no parasitics)",
-        "rcx": "Magic's R+C extraction of the layout"}
+        "rcx": "the R+C extraction of the layout (each capacitance once)",
+        "ext": "Magic's extraction records of the R+C extraction (.ext)"}
 _INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.I)
 _MAGIC_HEAD = re.compile(r"^\*\s*NGSPICE file created from (\S+)\.ext\b")
 MAX_DEPTH = 4  # include nesting followed from a deck
@@ -57,31 +62,9 @@ def record(files: dict[str, str]) -> dict[str, dict]:
 
 
 # --------------------------------------------------------------------------- reading netlists
-def _lines(path: Path) -> list[str]:
-    """Lines with continuations joined; comment lines kept (the caller skips them)."""
-    return re.sub(r"\n[ \t]*\+", " ", Path(path).read_text(errors="replace")).splitlines()
-
-
 def _subckts(path: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
     """{name (lower case): (ports, element lines as words)} of every .subckt in a netlist."""
-    out: dict[str, tuple[list[str], list[list[str]]]] = {}
-    cur = None
-    for n, line in enumerate(_lines(path), 1):
-        line = re.sub(r"\s\$.*$", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if cur is not None:
-                raise ToolError(f"{path} line {n}: .subckt {words[1]} inside .subckt {cur}")
-            cur = words[1].lower()
-            out[cur] = ([w for w in words[2:] if "=" not in w and w.lower() != "params:"], [])
-        elif head == ".ends":
-            cur = None
-        elif cur is not None:
-            out[cur][1].append(words)
-    return out
+    return {k: (list(v.ports), v.elements) for k, v in spice.subckts(path).items()}
 
 
 def _instance(words: list[str]) -> tuple[str, dict[str, str]]:
@@ -96,8 +79,6 @@ def _instance(words: list[str]) -> tuple[str, dict[str, str]]:
 def transistors(path: Path, cell: str) -> Counter:
     """The transistors of `cell` in a netlist, flattened through its own subcircuits: a Counter of
     (model, W, L) in um, each finger a device as Magic writes them."""
-    from ..sim.node_caps import spice_number
-
     subs = _subckts(path)
     if cell.lower() not in subs:
         raise ToolError(f"{path} has no .subckt {cell}")
@@ -115,10 +96,10 @@ def transistors(path: Path, cell: str) -> Counter:
                 found += walk(model.lower(), depth + 1)
                 continue
             try:
-                w, l = spice_number(params["w"]), spice_number(params["l"])
+                w, l = spice.number(params["w"]), spice.number(params["l"])
             except KeyError as e:
                 raise ToolError(f"{path}: transistor {words[0]} of {name} has no {e.args[0]}=") from None
-            mult = int(round(spice_number(params.get("m", "1")) * spice_number(params.get("mult", "1"))))
+            mult = int(round(spice.number(params.get("m", "1")) * spice.number(params.get("mult", "1"))))
             found[(model.lower(), round(w, 6), round(l, 6))] += mult
         return found
 
@@ -127,11 +108,9 @@ def transistors(path: Path, cell: str) -> Counter:
 
 def rcx_facts(rcx: Path, cell: str) -> dict:
     """What the R+C netlist holds: its parasitic capacitors (count, sum), resistors, transistors."""
-    from ..sim.node_caps import spice_number
-
     subs = _subckts(rcx)
     body = subs.get(cell.lower(), ([], []))[1]
-    caps = [spice_number(w[3]) for w in body if w[0][0].lower() == "c" and len(w) >= 4]
+    caps = [spice.number(w[3]) for w in body if w[0][0].lower() == "c" and len(w) >= 4]
     res = [w for w in body if w[0][0].lower() == "r" and len(w) >= 4]
     return {"capacitors": len(caps), "nonzero_capacitors": sum(c > 0 for c in caps), "cap_sum_fF": sum(caps) * 1e15,
             "resistors": len(res), "transistors": sum(transistors(rcx, cell).values()) if cell.lower() in subs else 0,
@@ -142,7 +121,7 @@ def rcx_problems(rcx: Path, lvs: Path, cell: str, ports: Sequence[str]) -> list[
     """Why the file handed on as the R+C netlist of `cell` is not Magic's R+C extraction of the layout
     whose LVS netlist is `lvs` (empty when it is)."""
     rcx, lvs = Path(rcx), Path(lvs)
-    head = next((l for l in _lines(rcx) if l.strip()), "")
+    head = next((l for l in spice.joined(rcx) if l.strip()), "")
     m = _MAGIC_HEAD.match(head)
     if not m or m.group(1).lower() != cell.lower():
         return [f"{rcx.name} does not open as Magic's netlist of {cell} ('* NGSPICE file created from {cell}.ext'): "
@@ -262,9 +241,12 @@ def lines(views: dict[str, dict], decks: dict[str, int]) -> list[str]:
         if label == "rcx" and "facts" in v:
             f = v["facts"]
             gds = views.get("gds", {})
-            s += (f", Magic's R+C extraction of {Path(gds.get('file', '?')).name} (sha256 {gds.get('sha256', '?')[:12]}, "
+            s += (f", the R+C extraction of {Path(gds.get('file', '?')).name} (sha256 {gds.get('sha256', '?')[:12]}, "
                   f"unchanged since DRC and LVS): {f['transistors']} transistors as in the LVS netlist, "
-                  f"{f['capacitors']} C ({f['cap_sum_fF']:.2f} fF summed), {f['resistors']} R")
+                  f"{f['capacitors']} C ({f['cap_sum_fF']:.2f} fF summed), {f['resistors']} R"
+                  + (f"; every capacitance, summed per pair of nets, Magic's records' ({f['records_pairs']} pairs, "
+                     f"each once) within {parasitics.CAP_REL * 100:g} % or {parasitics.CAP_ABS * 1e18:g} aF"
+                     if "records_pairs" in f else ""))
         s += f"; simulated by {decks.get(label, 0)} decks (each run's decks read back: the one file defining the cell)"
         out.append(s)
     return out

@@ -1,19 +1,22 @@
 """The parasitic capacitance of named nodes of a cell, from its R+C extraction, by two methods that
-check each other; for any cell whose nodes to compare are ports of its extracted .subckt.
+share no netlist; for any cell whose nodes to compare are ports of its extracted .subckt.
 
 A node's C is its total parasitic capacitance with every other net at AC ground: to the substrate,
 to the other ports and to the nets inside the cell. It is found twice:
 
-    netlist sum   the C lines of the extracted netlist whose one end is on the node's net and the
-                  other end off it (DA, DA.n1, DA.t0, ...: extresist splits a net into such nodes);
-    ngspice AC    node_caps.sp drives the node with 1 V AC on the extracted wiring alone (the
-                  transistor lines taken out, the substrate node VSUBS brought out as a port, every
-                  net that is no port's tied to ground) and reads C = -Im(I)/(2 pi f).
+    Magic's records  the extraction's own `.ext` file (alevel.signoff.parasitics.read_ext), where the
+                     node's capacitance to the substrate and each of its couplings is written once:
+                     their sum, and each coupling by the net at its other end;
+    ngspice AC       node_caps.sp drives the node with 1 V AC on the R+C netlist's wiring alone (the
+                     transistor lines taken out, the substrate node brought out as a port, every net
+                     that is no port's tied to ground) and reads C = -Im(I)/(2 pi f): the netlist the
+                     benches simulate, as they simulate it.
 
-The transistors' own capacitances (gate, junctions: in the device models) are not parasitics and
-are not counted. A user quotes the figures only when the two methods agree within its own limit
-(`agree`). The extraction is read as Magic writes it: one flat .subckt of R, C and device lines,
-each net's nodes named after the net.
+A capacitance counted twice in the R+C netlist, or dropped from it, makes the two differ. The
+transistors' own capacitances (gate, junctions: in the device models) are not parasitics and are not
+counted. A user quotes the figures only when the two methods agree within its own limit (`agree`).
+The R+C netlist is read as the sign-off writes it: one flat .subckt of R, C and device lines, each
+net's nodes named after the net.
 """
 from __future__ import annotations
 
@@ -25,7 +28,7 @@ from typing import Sequence
 
 from alevel.errors import AlevelError, ToolError
 from alevel.kit import Kit
-from alevel.signoff import subckt_ports
+from alevel.signoff import parasitics, spice
 from alevel.sim import ngspice
 from alevel.sim.cv import read_table
 
@@ -36,31 +39,9 @@ SUBSTRATE = "VSUBS"  # Magic's substrate node: inside the subckt, not a port
 GROUND = "0"  # ngspice's ground, global inside a subckt too
 INSIDE = "(inside)"  # the couplings' key of the nets inside the cell (no port's), at ground in the AC run
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 _PIECE = re.compile(r"\.[nt]\d+$")  # extresist's name for a piece of a net: <net>.n3, <net>.t0
 _RESULT = re.compile(r"^\s*cap(\d+)\s*=\s*(\S+)\s*$", re.M)
 _COUPLING = re.compile(r"^\s*cc(\d+)_(\d+)\s*=\s*(\S+)\s*$", re.M)
-
-
-def spice_number(text: str) -> float:
-    """A SPICE value: 0.58f, 1.2e-15, 303.161, 2meg (a unit after the scale letter is ignored)."""
-    m = _NUMBER.match(text.strip().strip("'\""))
-    if not m:
-        raise ToolError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
-
-
-def _lines(path: Path) -> list[str]:
-    """The netlist's lines with continuations joined and comments ($ ... and * lines) dropped."""
-    text = re.sub(r"\n[ \t]*\+", " ", Path(path).read_text(errors="replace"))
-    out = []
-    for line in text.splitlines():
-        line = re.sub(r"\s\$.*$", "", line).rstrip()
-        if line and not line.lstrip().startswith("*"):
-            out.append(line)
-    return out
 
 
 def net_of(node: str, nets: Sequence[str]) -> str:
@@ -108,26 +89,20 @@ def read_extraction(rcx: Path, cell: str) -> Extraction:
     capacitance), no transistors (not a circuit's extraction), another .subckt (not flat), an element
     other than R, C and transistors, or an R joining two nets (its nodes not named after their nets)."""
     rcx = Path(rcx)
-    ports = tuple(subckt_ports(rcx, cell))  # a ToolError when the file has no .subckt cell
-    elements, devices, inside = [], 0, False
-    for line in _lines(rcx):
-        words = line.split()
+    sub = spice.subckt(rcx, cell)  # a ToolError when the file has no .subckt cell
+    others = [s.name for k, s in spice.subckts(rcx).items() if k != cell.lower()]
+    if others:
+        raise ToolError(f"{rcx} holds .subckt {others[0]} besides {cell}: the method reads a flat extraction")
+    elements, devices = [], 0
+    for words in sub.elements:
         head = words[0].lower()
-        if head == ".subckt":
-            if words[1].lower() != cell.lower():
-                raise ToolError(f"{rcx} holds .subckt {words[1]} besides {cell}: the method reads a flat extraction")
-            inside = True
-        elif head == ".ends":
-            inside = False
-        elif not inside:
-            continue
-        elif head[0] in "xm":
+        if head[0] in "xm":
             devices += 1
         elif head[0] in "rc" and len(words) >= 4:
             elements.append(words)
         else:
-            raise ToolError(f"{rcx}: unexpected line in .subckt {cell} (R, C and transistors only): {line}")
-    x = Extraction(rcx, cell, ports, elements, devices)
+            raise ToolError(f"{rcx}: unexpected line in .subckt {cell} (R, C and transistors only): {' '.join(words)}")
+    x = Extraction(rcx, cell, sub.ports, elements, devices)
     if not any(w[0][0].lower() == "c" for w in elements):
         raise ToolError(f"{rcx} has no C lines in .subckt {cell}: was it extracted with capacitance (extract_rc)?")
     if not devices:
@@ -141,48 +116,42 @@ def read_extraction(rcx: Path, cell: str) -> Extraction:
 
 
 # --------------------------------------------------------------------------- the two methods
-def netlist_caps(rcx: Path, cell: str, nodes: Sequence[str]) -> dict[str, float]:
-    """Total capacitance (F) of each named port's net: the sum of the C lines with one end on it.
-    A port no C line touches is an error, not a zero."""
-    x = read_extraction(rcx, cell)
-    nodes = x.check_nodes(nodes)
-    total = {n: 0.0 for n in nodes}
-    touched: set[str] = set()
-    for w in x.elements:
-        if w[0][0].lower() != "c":
-            continue
-        a, b = x.ends(w)
-        value = spice_number(w[3])
-        if a == b:
-            continue  # both ends on one net: no charge flows when the net moves as one
-        for n in nodes:
-            if n in (a, b):
-                total[n] += value
-                touched.add(n)
-    untouched = [n for n in nodes if n not in touched]
-    if untouched:
-        raise ToolError(f"{rcx}: no C line of .subckt {cell} touches {', '.join(untouched)}")
-    return total
+def _held(ext: parasitics.ExtCaps, nodes: Sequence[str], ports: Sequence[str]) -> tuple[str, ...]:
+    """The nodes, each a net of Magic's records, or an error naming what the records hold."""
+    nodes = tuple(nodes)
+    if not nodes:
+        raise AlevelError("no nodes to measure")
+    missing = [n for n in nodes if n not in ports]
+    if missing:
+        raise ToolError(f"{ext.path}: {', '.join(missing)} is no port of the cell (ports: {', '.join(ports)})")
+    unknown = [n for n in nodes if n not in ext.nets]
+    if unknown:
+        raise ToolError(f"{ext.path} holds no node record of {', '.join(unknown)}: not the records of this cell")
+    return nodes
 
 
-def netlist_couplings(rcx: Path, cell: str, nodes: Sequence[str]) -> dict[str, dict[str, float]]:
-    """The capacitance (F) of each named port's net to each other net held from outside the cell (its
-    ports and the substrate), by the netlist sum; what goes to the nets inside the cell is under
-    INSIDE. The couplings of a node add up to its netlist_caps total."""
-    x = read_extraction(rcx, cell)
-    nodes = x.check_nodes(nodes)
-    out: dict[str, dict[str, float]] = {n: {} for n in nodes}
-    for w in x.elements:
-        if w[0][0].lower() != "c":
-            continue
-        a, b = x.ends(w)
-        if a == b:
-            continue
-        for n, other in ((a, b), (b, a)):
-            if n in out:
-                key = other if other in x.nets else INSIDE
-                out[n][key] = out[n].get(key, 0.0) + spice_number(w[3])
+def records_couplings(ext_path: Path, nodes: Sequence[str], ports: Sequence[str]) -> dict[str, dict[str, float]]:
+    """The capacitance (F) of each named port's net to each other net held from outside the cell (the
+    ports and the substrate), from Magic's records (`.ext`, each capacitance once); what goes to the
+    nets inside the cell is under INSIDE. A node with no capacitance at all is an error, not a zero."""
+    ext = parasitics.read_ext(ext_path)
+    nodes = _held(ext, nodes, ports)
+    held = set(ports) | {ext.substrate}
+    out: dict[str, dict[str, float]] = {}
+    for n in nodes:
+        out[n] = {}
+        for other, c in ext.couplings(n).items():
+            key = other if other in held else INSIDE
+            out[n][key] = out[n].get(key, 0.0) + c
+        if not sum(out[n].values()) > 0:
+            raise ToolError(f"{ext.path}: no capacitance of {n} in Magic's records")
     return out
+
+
+def records_caps(ext_path: Path, nodes: Sequence[str], ports: Sequence[str]) -> dict[str, float]:
+    """Total capacitance (F) of each named port's net in Magic's records: to the substrate and every
+    coupling, each once."""
+    return {n: sum(cc.values()) for n, cc in records_couplings(ext_path, nodes, ports).items()}
 
 
 def wiring_netlist(rcx: Path, cell: str, out: Path, ports: Sequence[str] | None = None) -> list[str]:
@@ -286,21 +255,24 @@ def agree(m1: dict[str, float], m2: dict[str, float], tol: float) -> tuple[bool,
 
 @dataclass(frozen=True)
 class NodeCaps:
-    netlist: dict[str, float]  # F, netlist sum
-    ac: dict[str, float]  # F, ngspice AC
-    # F, each node's coupling to each other held net: netlist sum (with INSIDE) and ngspice AC
-    netlist_couplings: dict[str, dict[str, float]] | None = None
+    records: dict[str, float]  # F, Magic's records (.ext)
+    ac: dict[str, float]  # F, ngspice AC on the R+C netlist
+    # F, each node's coupling to each other held net: Magic's records (with INSIDE) and ngspice AC
+    records_couplings: dict[str, dict[str, float]] | None = None
     ac_couplings: dict[str, dict[str, float]] | None = None
 
     def match(self, x: str, y: str) -> float:
-        """The match figure of nodes x and y (netlist sum)."""
-        return match(self.netlist[x], self.netlist[y])
+        """The match figure of nodes x and y (Magic's records)."""
+        return match(self.records[x], self.records[y])
 
     def agree(self, tol: float) -> tuple[bool, float]:
-        return agree(self.netlist, self.ac, tol)
+        return agree(self.records, self.ac, tol)
 
 
-def measure(rcx: Path, cell: str, nodes: Sequence[str], run_dir: Path, kit: Kit,
+def measure(rcx: Path, ext: Path, cell: str, nodes: Sequence[str], run_dir: Path, kit: Kit,
             ports: Sequence[str] | None = None) -> NodeCaps:
+    """Both methods on the named nodes: Magic's records `ext` and ngspice AC on the R+C netlist `rcx`."""
     caps, couplings = ac_run(rcx, cell, nodes, run_dir, kit, ports)
-    return NodeCaps(netlist_caps(rcx, cell, nodes), caps, netlist_couplings(rcx, cell, nodes), couplings)
+    held = tuple(ports) if ports is not None else read_extraction(rcx, cell).ports
+    recs = records_couplings(ext, nodes, held)
+    return NodeCaps({n: sum(cc.values()) for n, cc in recs.items()}, caps, recs, couplings)

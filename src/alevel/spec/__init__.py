@@ -376,7 +376,7 @@ def check(figures: list[Figure], spec: Spec) -> list[Figure]:
 SCOPES = ("all", "tail")
 # an entry's key: a bare row id of the table the audit is given (a block's; with more than one block
 # with rows, a row key will need its block), or <kind>:<name> (fault:<cell>:<name>)
-KEY_PARTS = {"primitive": 2, "block": 2, "fault": 3}
+KEY_PARTS = {"primitive": 2, "block": 2, "fault": 3, "figure": 3}
 _NAME = re.compile(r"[A-Za-z0-9_]+$")
 _DRAW_NUMBERS = ("temp", "n", "mean", "sigma", "tail")
 _DRAW_OPTIONAL = ("worst", "other_bench_worst")
@@ -391,7 +391,7 @@ def key_kind(key: str) -> str:
 
 @dataclass(frozen=True)
 class OpenFigure:
-    key: str  # a row id, primitive:<name>, block:<name> or fault:<cell>:<name>
+    key: str  # a row id, primitive:<name>, block:<name>, fault:<cell>:<name> or figure:<primitive>:<limit>
     why: str
     # "tail": only the row's mismatch tails (mean + 4.5 sigma) stand open; a run that gates no tail
     # (CI's 8 seeds) can neither meet nor miss such an entry
@@ -413,8 +413,9 @@ class OpenFigure:
 
 
 def check_key(key: str, where: str) -> None:
-    """An entry's key must name a known kind: a row id, primitive:<name>, block:<name> or
-    fault:<cell>:<name>; anything else is refused."""
+    """An entry's key must name a known kind: a row id, primitive:<name>, block:<name>,
+    fault:<cell>:<name> or figure:<primitive>:<limit> (a limit of the primitives' table that the
+    primitive's default instance misses); anything else is refused."""
     kind = key_kind(key)
     parts = key.split(":")
     if kind == "row":
@@ -423,7 +424,7 @@ def check_key(key: str, where: str) -> None:
         ok = kind in KEY_PARTS and len(parts) == KEY_PARTS[kind] and all(_NAME.match(p) for p in parts[1:])
     if not ok:
         raise SpecError(f"{where}: key {key!r} names no known kind: a row id of the table, primitive:<name>, "
-                        "block:<name> or fault:<cell>:<name>")
+                        "block:<name>, fault:<cell>:<name> or figure:<primitive>:<limit>")
 
 
 def _draw(d, where: str) -> dict:
@@ -604,6 +605,12 @@ def audit_open(spec: Spec, open_items: list[OpenFigure], figures: list[Figure] |
         elif o.kind in ("primitive", "block"):
             if o.key not in inv_keys:
                 problems.append(f"open-figures entry {o.key!r} names no {o.kind} of the brief's inventory")
+        elif o.kind == "figure":
+            _, prim, limit = o.key.split(":")
+            if prim not in primitives:
+                problems.append(f"open-figures entry {o.key!r} names no built primitive")
+            elif limit not in _primitive_limits().get(prim, {}):
+                problems.append(f"open-figures entry {o.key!r} names no limit of {prim} in the primitives' table")
         else:  # fault:<cell>:<name>
             cell = o.key.split(":")[1]
             if cell not in cells and f"block:{cell}" not in inv_keys:
@@ -669,6 +676,37 @@ def _audit_rows(spec: Spec, listed: dict[str, OpenFigure], figures: list[Figure]
                 what = "every figure" if entry.scope == "all" else "every mismatch tail"
                 problems.append(f"row {row.id!r} is met at {what} but still stands in the open-figures list")
     return problems
+
+
+def _primitive_limits() -> dict:
+    from .primitives import load_primitive_limits  # the primitives' table reads this package's errors
+
+    return load_primitive_limits()
+
+
+def judge_primitive(name: str, misses: dict[str, str], judged, default: bool,
+                    open_items: list[OpenFigure] | None = None) -> tuple[list[str], list[str]]:
+    """(listed misses, problems) of one primitive instance's characterization against the open list.
+
+    misses: {limit name: what missed it}; judged: the limits the characterization held its figures
+    to. A miss whose figure:<name>:<limit> stands in the list is a listed miss (printed, not a failure);
+    any other miss is a problem. On the default instance, which the list's figure entries are about, a
+    listed figure that was judged and met is a problem: the entry must go."""
+    items = load_open() if open_items is None else open_items
+    listed = {o.key for o in items if o.kind == "figure"}
+    shown, problems = [], []
+    for limit, what in misses.items():
+        key = f"figure:{name}:{limit}"
+        if key in listed:
+            shown.append(f"{what} (listed: {key})")
+        else:
+            problems.append(what)
+    if default:
+        for key in sorted(listed):
+            _, prim, limit = key.split(":")
+            if prim == name and limit in judged and limit not in misses:
+                problems.append(f"{key} is met by the default instance but still stands in the open-figures list")
+    return shown, problems
 
 
 def open_report(path: Path = OPEN_LIST) -> str:

@@ -122,11 +122,13 @@ every junction) is of the same size: both are far below 1 % of the limit.
 
 ### 8. After extraction
 
-The R+C netlist is ~40 % slower than the schematic. The layout keeps OUTB, OUTI and IN short; the
-rest is contact and li1 resistance in series with MP2's and MP4's sources. The R+C figures are
-upper bounds: Magic's `extresist` moves each coupling capacitance onto the substrate *and*
-`ext2spice` still writes the coupling capacitor (Magic's bug report RTimothyEdwards/magic#550), so
-every coupling is counted about twice.
+The R+C netlist is 15 % to 36 % slower than the schematic (the nominal delays at VDDL 1.2 V, every
+corner, drive and edge of the full run). The layout keeps OUTB, OUTI and IN short; the rest is the
+wiring's capacitance (IN carries 1.70 fF of it, OUTB 3.26 fF, VC 3.39 fF) and contact and li1
+resistance in series with MP2's and MP4's sources. Each extracted capacitance is in the R+C netlist
+once: Magic's own R+C netlist counts every coupling a second time to the substrate (Magic's bug
+report RTimothyEdwards/magic#550), so the sign-off assembles the netlist from Magic's
+capacitance-only extraction and holds it to Magic's records of the layout.
 
 ### 9. Hold (100 us, IN low, 125 C)
 

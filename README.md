@@ -59,7 +59,8 @@ python -m alevel.spec open                          # the open-figures list with
 
 ## What `make ssls` writes (build/ssls/, never committed)
 
-`ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` and `ssls.rcx.spice` (Magic), the DRC and LVS
+`ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` (Magic), `ssls.rcx.spice` (the R+C netlist,
+each capacitance once) with Magic's records `ssls.rcx.ext`, the DRC and LVS
 reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `results.json` (one entry
 per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, drive, pass;
 `runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
@@ -93,9 +94,10 @@ what every block shares is written once and names no block.
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`); our own matched-pair check: gate-area centroids and finger orientation from the GDS (`python -m alevel.signoff.centroid GDS CELL`) | `src/alevel/signoff/ringcheck.py`; `src/alevel/signoff/centroid.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
 | which netlist a figure was simulated on: each view's SHA-256, the R+C netlist's own check, every run's decks read back | `src/alevel/signoff/views.py` |
+| each extracted capacitance once: Magic's `.ext` records read, the R+C netlist assembled from Magic's two netlists, the check against the records; the one SPICE netlist reader every check shares | `src/alevel/signoff/parasitics.py`; `src/alevel/signoff/spice.py` |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
-| shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, named nodes' parasitic capacitances and couplings from an R+C extraction (netlist sum and ngspice AC), the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `node_caps.*`, `datasheet.py`) |
+| shared by every block's verification: the ngspice runner (run folder, `.spiceinit`, measures, raw reader), running cases in their run folders, the independent-check agreement and mismatch tails, a MOS capacitor's C-V method, named nodes' parasitic capacitances and couplings from an R+C extraction (Magic's records and ngspice AC on the R+C netlist), the datasheet's skeleton | `src/alevel/sim/` (`ngspice.py`, `runner.py`, `checks.py`, `cv.py`, `node_caps.*`, `datasheet.py`) |
 | the specification checker, **the one open-figures list** and the brief's inventory it is audited against; the primitives' limits | `src/alevel/spec/__init__.py`, `spec/open_figures.toml`, `spec/brief_inventory.toml`; `spec/primitives.toml` |
 | the primitives' sign-off: default instances, seeded random sweeps, gallery (`make prims`) | `src/alevel/prims.py` (pictures: `render.py`) |
 | **ssls**, the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/blocks/ssls/schematic.py` / `layout.py` |
@@ -117,8 +119,8 @@ their checks hold (below) and the sweep counts are the specification's, in their
 |---|---|---|
 | `ring` | closed p+ tap ring in the substrate (around nfets) or n+ tap ring in its nwell (around pfets) around a content box; licons along every side at the rules' pitch, li1, optional met1, one pin. Its own cell rings one minimum device, so that LVS proves the ring is that device's body | planted: ring removed, cut, one side uncontacted -> the ring check |
 | `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
-| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | drain capacitances of DA and DB from the R+C netlist, by summing its capacitors and by an ngspice AC run: equal sides agree within 5 %; planted: cross-coupling cut -> LVS |
-| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored; in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from the R+C netlist (summed and by ngspice AC, which agree within 2 %) C(DA) against C(DB), C(GA) against C(GB) and each coupling to another net against its twin (C(GA,S) against C(GB,S), ...) within 2 %; planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
+| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | drain capacitances of DA and DB, from Magic's extraction records (the `.ext` file, each capacitance once) and by an ngspice AC run on the R+C netlist, two sources that share no netlist and must agree within 2 %: with equal sides C(DA) and C(DB) within 5 % of each other (the default instance: 0.744 fF each); planted: cross-coupling cut -> LVS |
+| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored; in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from Magic's extraction records and by ngspice AC on the R+C netlist (which agree within 2 %, on the totals and on every coupling of at least 2 % of its node's total) C(DA) against C(DB), C(GA) against C(GB) and each coupling to another net of at least 2 % of the nodes' mean total against its twin (C(GA,S) against C(GB,S), ...) within 2 %; a smaller coupling counts only in the totals. **Not met** by the default instance (C(DA,B) against C(DB,B): 2.12 %, a listed miss, `figure:pair:cap_match_max`, see below); planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
 | `stack` | 2..16 devices of one kind in series in one diffusion, the inner nodes without contacts, gates joined (one long weak device) or each its own pin (a switch stack), in a guard ring | LVS sees N devices: the kit's netgen setup merges parallel MOS devices but has no series rule for them (read from the setup file; its characterization shows N devices on both sides, and that a schematic of one device of N x L does not match); planted: an inner node contacted and shorted to the rail -> LVS |
 
 The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds, for every device
@@ -134,13 +136,14 @@ committed in `datasheets/prims/`.
 A run's label (`sch` or `rcx`) is a word on its case; `alevel.signoff.views` ties it to files, in
 every cell's sign-off and in every block's flow:
 
-- the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist) with the
-  SHA-256 of its bytes; the GDS is hashed as drawn and again after the R+C extraction, and a change
-  between the two is a problem of the sign-off;
-- the R+C netlist handed on must be Magic's netlist of the cell (its header), one flat `.subckt`
+- the sign-off records each view it writes (GDS, schematic, LVS netlist, R+C netlist, Magic's
+  extraction records of it) with the SHA-256 of its bytes; the GDS is hashed as drawn and again
+  after the R+C extraction, and a change between the two is a problem of the sign-off;
+- the R+C netlist handed on must open with Magic's header for the cell, be one flat `.subckt`
   with the cell's declared ports, R, C and transistor lines only, at least one capacitor above 0 and
-  one resistor, and the same transistors (model, W, L, count; the LVS netlist flattened through its
-  subcircuits) as the LVS netlist that matched the schematic. Otherwise the sign-off stops there;
+  one resistor, the same transistors (model, W, L, count; the LVS netlist flattened through its
+  subcircuits) as the LVS netlist that matched the schematic, and its capacitances Magic's records'
+  (next section). Otherwise the sign-off stops there;
 - after the benches, the block flow reads every deck in every run's folder and follows its
   `.include` lines: exactly one file must define the cell, and its SHA-256 must be the recorded
   view the run's label names. A run on another view, on a copy changed since, on two definitions or
@@ -150,11 +153,59 @@ every cell's sign-off and in every block's flow:
 - a primitive's characterization gets its views from `cellflow.views`, which refuses a file whose
   bytes are not the view recorded under that name.
 
-What this does not prove: that Magic's R+C extraction counts each capacitance once (it is the
-extraction the kit's Magic makes, checked for parasitics present and transistors matching, not for
-the parasitics' values). The R+C figures' slowdown over the schematic is held in CI by
-`tests/test_flow.py` (every nominal delay, each corner, drive and edge: R+C at least 1.05x and at
-most 2x the schematic's; 1.21x to 1.50x measured in the short form).
+What this proves is which file a run simulated; that the file's capacitances are right is the next
+section's check. The R+C figures' slowdown over the schematic is held in CI by `tests/test_flow.py`
+(every nominal delay, each corner, drive and edge: R+C at least 1.05x and at most 2x the
+schematic's).
+
+## Each extracted capacitance once
+
+Magic's R+C netlist, as Magic 8.3 writes it (`extresist` then `ext2spice extresist on`), counts each
+coupling capacitance of a net twice: `extresist` adds every coupling to the ground capacitance of
+both its nets, and `ext2spice` still writes the coupling itself (Magic's bug report
+RTimothyEdwards/magic#550; no option of `extresist all` turns it off). A net that `extresist`
+renames (`killnode`) loses its own capacitance to the substrate instead. The latch's default
+instance came out at C(DA) = 1.459 fF where Magic's own records of the layout hold 0.744 fF (the
+checker's case `c-double-count`). So the netlist Magic writes is not the one simulated
+(`alevel.signoff.parasitics`, called by the R+C extraction, `extract_rc.tcl` then `magic.extract_rc`):
+
+- Magic extracts the cell flat (it is flattened first, as Magic's author advises for `extresist`)
+  and writes, from one extraction, its extresist netlist and its capacitance-only netlist
+  (`ext2spice` without extresist: each capacitance once, between whole nets);
+- the R+C netlist handed on keeps the extresist netlist's transistor and resistor lines word for
+  word and takes its capacitors from the capacitance-only netlist: a net's capacitance to the
+  substrate spread over the net's pieces in proportion to what `extresist` gave each piece (its
+  `.res.ext` records: where the net's area lies), each coupling between the two nodes that carry the
+  nets' names, where Magic's `ext2spice` puts it. That placement within a net is the approximate
+  part; no value is changed. The transistors' S/D areas are the extresist netlist's, as before;
+- the sign-off holds the result to Magic's extraction records (the flat `.ext` file, read by our own
+  reader, which shares no netlist with what it checks): every capacitance of the R+C netlist summed
+  per pair of nets, the substrate one of them, within 0.5 % of the larger or 1 aF (`ext2spice`
+  writes a coupling below about 1 aF as 0). A pair off, a node of no net, a capacitor inside one
+  net, an unreadable or hierarchical record file: each stops the sign-off;
+- the primitives' capacitance figures (latch, pair) come from those records and from ngspice AC on
+  the R+C netlist, which must agree: the netlist the benches simulate is measured, not trusted.
+
+Measured on this project's cells (`python -m alevel.flow CELL --upto pex`, the netlist's sum per net
+against the records): every pair within the tolerance for ssls (21 pairs), `tryout` (36) and every
+primitive's default instance. Magic's own netlist of ssls would have carried IN 2.62 fF against
+1.70 fF (x1.54), OUTB 5.43 against 3.26 fF, VC 5.78 against 3.39 fF. Tests: `tests/test_parasitics.py`
+(a hand-written extraction in Magic's four files: the records read and refused when garbled,
+hierarchical or missing; the assembly; each pair just past the tolerance on either side failing while
+the rest pass), `tests/test_cases.py` (the checker's case `c-double-count`: the latch's C(DA) and
+C(DB) within 5 % of 0.744 fF by the records, by ngspice AC and summed from the R+C netlist; Magic's
+own netlist beside it failing the check), two planted faults (below).
+
+Counting each capacitance once brought two misses of the matched pair to light, which the doubled
+netlist had hidden (its totals were ~2x, so a coupling's share fell under the judged floor, and every
+coupling added to the substrate diluted that term): the default instance's C(DA,B) against C(DB,B)
+differ by 2.12 % (limit 2 %), and the cross-quad pattern's C(DA,GB) against C(DB,GA) by 8.61 %
+(`python -m alevel.flow pair --param pattern=crossquad`, not run in CI). Both drains have the same
+wiring area and perimeter and the same couplings to 0.01 aF; Magic finds their fringe to the
+substrate shielded differently because A's units sit at the row ends and B's in the middle. The
+layout is not changed in this fix: the miss stands in the open-figures list as
+`figure:pair:cap_match_max`, printed as a listed miss by the flow and by CI, and a test holds the
+default instances' misses to exactly the list's figure entries.
 
 ## Planted faults and damaged copies
 
@@ -176,11 +227,13 @@ a missing report fails the test. The fixed list, run on every landing:
 | ssls | `sch_view_rcx`: the block flow hands the R+C netlist to the schematic runs | the views audit of the copy's own flow |
 | ssls | `rcx_written_from_lvs`: the sign-off writes the LVS netlist where the R+C netlist belongs | the R+C netlist's check in the copy's sign-off (no parasitic C or R) |
 | ssls | `bench_includes_schematic`: every ssls bench deck includes the schematic, whatever its case names | the views audit of the copy's own flow |
+| ssls | `rcx_caps_twice`: the R+C extraction hands on Magic's extresist netlist as written (each coupling counted again to the substrate) | the R+C netlist's capacitance check in the copy's sign-off (6 of 21 pairs off Magic's records) |
+| ssls | `assembly_couplings_grounded`: the R+C netlist's assembly adds each coupling again from both nets to the substrate | the same check |
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
 | pair | `finger_moved`: in the one-row common centroid, A's first unit and B's swap places in one half | the centroid check |
-| pair | `dummy_removed`: the left dummy of the row left out (layout and schematic alike, so LVS matches) | the capacitance match (C(GA,S) against C(GB,S): 14.6 %) |
+| pair | `dummy_removed`: the left dummy of the row left out (layout and schematic alike, so LVS matches) | the capacitance match, on a term the undamaged layout holds (C(GA,S) against C(GB,S): 14.6 %); the undamaged default's own listed miss is no catch |
 | stack | `inner_short`: an inner node contacted and shorted to S | LVS |
 | tryout | `load_crossed`: the latch load's drains routed to the other sides in the layout | LVS of the block |
 
@@ -192,7 +245,8 @@ A fault caught by the views audit runs the damaged copy's own block flow (`views
 each view (no switch of the product: the test subclasses the block's hooks), no analyses, no
 datasheet; the catch is the flow's own problem line. The checker's cases under `../shared/cases/`
 with a `break.patch` are applied the same way by `tests/test_cases.py` (`c-rcx-view`: the block
-flow hands the schematic to every R+C run; caught by the views audit, naming the schematic).
+flow hands the schematic to every R+C run; caught by the views audit, naming the schematic); a case
+with a known answer (`c-double-count`: the latch's drain capacitances) is held against CI's own run.
 `git apply` runs in the copy made a repository of its own: inside the clone's work tree git would
 skip a `diff --git` patch's files and exit 0; a patch that skips or applies no file is an error.
 
@@ -234,9 +288,11 @@ the pin holds (0.18 V, 10 % of VDDH).
 Under mismatch a binding row holds when the mean + 4.5 sigma of its samples meets the limit, judged
 where a corner has at least 30 samples (the full run; CI's 8 seeds are reported).
 The one open-figures list, `src/alevel/spec/open_figures.toml`, holds the whole brief: every binding
-figure not yet met or not yet benched, and every primitive, block and planted fault of the brief
-(`spec/brief_inventory.toml`) not yet built. CI prints it with its count at the end of every run. It
-is audited: the flow against what it measured (a met row still listed is an error), the library
+figure not yet met or not yet benched, every limit of the primitives' table that a primitive's default
+instance misses (`figure:<primitive>:<limit>`), and every primitive, block and planted fault of the
+brief (`spec/brief_inventory.toml`) not yet built. CI prints it with its count at the end of every run. It
+is audited: the flow against what it measured (a met row still listed is an error; a primitive's
+miss not listed fails its flow, a listed figure its default instance meets is an error), the library
 against the inventory (a built primitive or block still listed, or one neither built nor listed, is
 an error), the tests' fault runner against the faults it caught. An entry with `scope = "tail"` holds
 only the row's mismatch tails open: CI, whose 8 seeds gate no tail, can neither meet nor miss it; the
