@@ -1,6 +1,6 @@
 # alevel primitives: gallery
 
-Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 371 s on 8 workers, at commit ebd0188. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
+Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 306 s on 6 workers, at commit c924201. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
 
 ## ring: guard ring: p+ tap in the substrate or n+ tap in its nwell, around a content box
 
@@ -39,8 +39,8 @@ Refusals (each names the parameter and the rule or limit):
 Default instance `moscap_p_w2_l2_2x2_d_r` (kind = p, w = 2.0, l = 2.0, rows = 2, cols = 2, dummies = True, ring = True).
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
-- C(Vgb = -0.6 V, the shifter's bias): tt/27 sch 35.0 fF, rcx 46.5 fF (x1.327); ss/-40 sch 31.4 fF, rcx 42.8 fF (x1.364); ff/125 sch 51.4 fF, rcx 62.8 fF (x1.223)
-- C(Vgb = -1.8 V, strong inversion) / (Cox W L x 4 units = 130.6 fF): tt/27 sch 0.94, rcx 1.02; ss/-40 sch 0.94, rcx 1.03; ff/125 sch 0.93, rcx 1.02
+- C(Vgb = -0.6 V, the shifter's bias): tt/27 sch 35.0 fF, rcx 40.8 fF (x1.164); ss/-40 sch 31.4 fF, rcx 37.1 fF (x1.182); ff/125 sch 51.4 fF, rcx 57.1 fF (x1.112)
+- C(Vgb = -1.8 V, strong inversion) / (Cox W L x 4 units = 130.6 fF): tt/27 sch 0.94, rcx 0.98; ss/-40 sch 0.94, rcx 0.98; ff/125 sch 0.93, rcx 0.98
 - AC and charge methods agree within 0.10 % over 6 runs (Vgb -1.8..1.8 V, 37 points)
 
 Sweep: 77 clean, 23 refused before drawing, 0 failed.
@@ -63,7 +63,7 @@ Refusals (each names the parameter and the rule or limit):
 Default instance `latch_w1_l0p15_a2_b2` (w = 1.0, l = 0.15, nfa = 2, nfb = 2).
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
-- DA 1.459 fF, DB 1.459 fF (netlist sum) / 1.459, 1.459 fF (ngspice AC): match 0.00 % (limit 5 %)
+- DA 0.744 fF, DB 0.744 fF (Magic's records) / 0.744, 0.744 fF (ngspice AC on the R+C netlist): match 0.00 % (limit 5 %)
 - methods agree within 0.000 % (limit 2 %)
 
 Sweep: 79 clean, 21 refused before drawing, 0 failed.
@@ -88,9 +88,10 @@ Default instance `pair_n_w1_l0p5_nf4_centroid` (kind = n, w = 1.0, l = 0.5, nf =
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
 - centroids (from the GDS): A (4.4150, 0.5000) um, B (4.4150, 0.5000) um, offset 0.0 nm (limit 5 nm)
 - fingers vertical: A 4, B 4, dummies 3; drain sides A left 2, right 2; B left 2, right 2
-- C (R+C, netlist sum): DA 3.737 fF, DB 3.733 fF, GA 5.277 fF, GB 5.258 fF; totals C(DA) / C(DB) 0.11 %, C(GA) / C(GB) 0.37 %
-- worst judged term C(GA,B) / C(GB,B): 3.6601 / 3.6404 fF, 0.54 % (limit 2 %; 8 of 10 terms judged, couplings from 2 % of the total)
-- netlist sum and ngspice AC agree within 0.0000 % (limit 2 %)
+- C (Magic's records of the R+C extraction): DA 1.984 fF, DB 1.980 fF, GA 3.660 fF, GB 3.640 fF; totals C(DA) / C(DB) 0.23 %, C(GA) / C(GB) 0.54 %
+- worst judged term C(DA,B) / C(DB,B): 0.2312 / 0.2263 fF, 2.12 % (limit 2 %; 9 of 10 terms judged, couplings from 2 % of the total)
+- Magic's records and ngspice AC on the R+C netlist agree within 0.0055 % (limit 2 %, totals and couplings from 2 % of the total)
+- LISTED MISS: capacitance match: C(DA,B) / C(DB,B) 0.2312 / 0.2263 fF differ by 2.12 % (limit 2 %, the specification's) (listed: figure:pair:cap_match_max)
 
 Sweep: 82 clean, 18 refused before drawing, 0 failed.
 
