@@ -25,11 +25,11 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 432 s on
-            # 8 cores, 1952 s on 2 cores, at commit a7c7189)
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 453 s on
+            # 8 cores at commit 69ef12b; 1952 s on 2 cores at commit a7c7189, not measured since)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
-            # (745 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 280e46c)
+            # (749 s on 2 cores from a fresh clone with an empty HOME, venv included, commit c924201)
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
@@ -67,7 +67,7 @@ per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch
 check; `times` and `bench_times`: where the wall time went; `commit`: the source it was made from),
 `summary.txt` and `datasheet.md` with its plots. `make ssls` runs as many simulations at a time as
 the cores it may use (`taskset` limits it), one ngspice thread each. The datasheet of the last full
-run (`make ssls` at commit a7c7189: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 432 s
+run (`make ssls` at commit 69ef12b: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 453 s
 on 8 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
 
 How the benches spend their time: each deck takes fine time points only where the cell switches (a
@@ -128,7 +128,7 @@ group (a diffusion that carries gates), a closed tap ring of the right kind arou
 every side (no stretch over 1 um without a licon, nor an mcon where the ring carries met1) and joined
 to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow runs it on every cell
 that has rings. The last `make prims` (100 random instances of each of the five primitives and the test block
-`tryout`, 506 sign-offs: 371 s on 8 workers at commit ebd0188): its gallery, pictures and counts are
+`tryout`, 506 sign-offs: 306 s on 6 workers at commit c924201): its gallery, pictures and counts are
 committed in `datasheets/prims/`.
 
 ## Which netlist a figure was simulated on
@@ -195,6 +195,14 @@ hierarchical or missing; the assembly; each pair just past the tolerance on eith
 the rest pass), `tests/test_cases.py` (the checker's case `c-double-count`: the latch's C(DA) and
 C(DB) within 5 % of 0.744 fF by the records, by ngspice AC and summed from the R+C netlist; Magic's
 own netlist beside it failing the check), two planted faults (below).
+
+With each capacitance once the shifter's R+C figures came down (`make ssls` at commit 69ef12b,
+against the earlier full run at a7c7189 on the doubled netlist): nominal R+C delays are 1.15x to 1.36x
+the schematic's; the power-up's first rising edge under mismatch at sf_mm/-40 C has a tail (mean +
+4.5 sigma of 200) of 979 ps, which meets the 1 ns limit by 21 ps (it was 1044 ps), so its entry left
+the open-figures list; the falling delay's tail at fs_mm/-40 C is 855 ps on the fixed seeds (969 ps
+before). The review draw of other seeds (300-329, the project's delay bench) was run again on this
+netlist: 1.016 ns, so the delay's tail entry stays.
 
 Counting each capacitance once brought two misses of the matched pair to light, which the doubled
 netlist had hidden (its totals were ~2x, so a coupling's share fell under the judged floor, and every
