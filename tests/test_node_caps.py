@@ -20,7 +20,7 @@ from alevel.sim import ngspice, node_caps
 PART = "node caps"  # where CI counts this file's time (conftest)
 
 CASE = Path(__file__).parent / "cases" / "node_caps_rc.spice"
-EXT = Path(__file__).parent / "cases" / "node_caps_rc.ext"  # the same capacitances, each once, as Magic records them
+EXT = Path(__file__).parent / "cases" / "node_caps_rc.ext.txt"  # the same capacitances, each once, as Magic records them
 CELL = "cell"
 NODES = ("A", "B", "T")
 BY_HAND = {"A": 0.70e-15, "B": 1.67e-15, "T": 3.225e-15}  # F: the sums in the fixture's header

@@ -3,8 +3,9 @@ netlist assembled from Magic's extresist and capacitance-only netlists, and the 
 R+C netlist to the records.
 
 The hand-written extraction in tests/cases/parasitics/ is one cell (ports A, B, T; an inner net
-m_5_5# that extresist renames; the substrate VSUBS) in the four files Magic writes: `cell.ext` (the
-records, each capacitance once), `cell.cap.spice` (ext2spice without extresist), `cell.res.ext`
+m_5_5# that extresist renames; the substrate VSUBS) in the four files Magic writes (the two record
+files named .txt, apart from extraction output, which is never committed): `cell.ext.txt` (the
+records, each capacitance once), `cell.cap.spice` (ext2spice without extresist), `cell.res.ext.txt`
 (extresist's pieces, one of them in two records that add up) and `cell.magic_rcx.spice` (ext2spice
 with extresist: every coupling of a net that keeps its name counted again to VSUBS, the renamed net's
 own 0.7 fF to VSUBS lost). The sums by hand, fF, each once:
@@ -45,7 +46,7 @@ def copy(tmp_path: Path) -> Path:
 def rcx(tmp_path) -> Path:
     d = copy(tmp_path)
     out = d / "cell.rcx.spice"
-    parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext", CELL, out)
+    parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext.txt", CELL, out)
     return out
 
 
@@ -58,7 +59,7 @@ def edit(path: Path, old: str, new: str) -> Path:
 
 # --------------------------------------------------------------------------- Magic's records
 def test_records_hold_each_capacitance_once():
-    ext = parasitics.read_ext(HERE / "cell.ext")
+    ext = parasitics.read_ext(HERE / "cell.ext.txt")
     assert ext.substrate == "VSUBS" and set(ext.nets) == {"A", "B", "T", "m_5_5#"}
     assert ext.alias == {"inner.B": "B"}  # the coupling written on B's other name is B's
     assert {k: v * 1e15 for k, v in ext.pairs.items()} == pytest.approx(PAIRS, rel=1e-12)
@@ -79,7 +80,7 @@ def test_records_hold_each_capacitance_once():
     ('cap "A" "B" 250', 'cap "A "B" 250', r"line 17: cannot read"),
 ])
 def test_records_that_cannot_be_read_are_an_error(tmp_path, old, new, cause):
-    ext = edit(copy(tmp_path) / "cell.ext", old, new)
+    ext = edit(copy(tmp_path) / "cell.ext.txt", old, new)
     with pytest.raises(ToolError, match=cause):
         parasitics.read_ext(ext)
 
@@ -106,8 +107,8 @@ def test_the_assembly_counts_each_capacitance_once(rcx):
         ("A.t0", "VSUBS"): 0.4 * 150 / 650, ("A.t1", "VSUBS"): 0.4 * 50 / 650, ("A", "m_5_5.t0"): 0.05,
         ("B", "T"): 1.1, ("B", "VSUBS"): 0.3, ("B", "m_5_5.t0"): 0.02, ("T", "VSUBS"): 2.125,
         ("m_5_5.t0", "VSUBS"): 0.7 * 30 / 40, ("m_5_5.t1", "VSUBS"): 0.7 * 10 / 40}, rel=1e-5)
-    assert parasitics.cap_problems(rcx, HERE / "cell.ext", CELL) == []
-    got, probs = parasitics.netlist_pairs(rcx, CELL, parasitics.read_ext(HERE / "cell.ext"))
+    assert parasitics.cap_problems(rcx, HERE / "cell.ext.txt", CELL) == []
+    got, probs = parasitics.netlist_pairs(rcx, CELL, parasitics.read_ext(HERE / "cell.ext.txt"))
     assert probs == [] and {k: v * 1e15 for k, v in got.items()} == pytest.approx(PAIRS, rel=1e-5)
     lines = rcx.read_text().splitlines()
     assert lines[0] == "* NGSPICE file created from cell.ext - technology: sky130A"  # Magic's header kept
@@ -116,12 +117,12 @@ def test_the_assembly_counts_each_capacitance_once(rcx):
 
 def test_the_assembly_spreads_evenly_when_extresist_gave_the_pieces_nothing(tmp_path):
     d = copy(tmp_path)
-    edit(d / "cell.res.ext", 'rnode "m_5_5.t0" 0 30', 'rnode "m_5_5.t0" 0 0')
-    edit(d / "cell.res.ext", 'rnode "m_5_5.t1" 0 10', 'rnode "m_5_5.t1" 0 0')
-    parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext", CELL, d / "o.spice")
+    edit(d / "cell.res.ext.txt", 'rnode "m_5_5.t0" 0 30', 'rnode "m_5_5.t0" 0 0')
+    edit(d / "cell.res.ext.txt", 'rnode "m_5_5.t1" 0 10', 'rnode "m_5_5.t1" 0 0')
+    parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext.txt", CELL, d / "o.spice")
     text = (d / "o.spice").read_text()
     assert re.search(r"^C\d+ m_5_5.t0 VSUBS 0.35f$", text, re.M) and re.search(r"^C\d+ m_5_5.t1 VSUBS 0.35f$", text, re.M)
-    assert parasitics.cap_problems(d / "o.spice", d / "cell.ext", CELL) == []
+    assert parasitics.cap_problems(d / "o.spice", d / "cell.ext.txt", CELL) == []
 
 
 @pytest.mark.parametrize("f, old, new, cause", [
@@ -141,7 +142,7 @@ def test_netlists_that_are_not_one_extraction_are_refused(tmp_path, f, old, new,
     d = copy(tmp_path)
     edit(d / f, old, new)
     with pytest.raises(ToolError, match=cause):
-        parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext", CELL, d / "o.spice")
+        parasitics.assemble(d / "cell.magic_rcx.spice", d / "cell.cap.spice", d / "cell.res.ext.txt", CELL, d / "o.spice")
     assert not (d / "o.spice").exists()
 
 
@@ -149,10 +150,10 @@ def test_netlists_that_are_not_one_extraction_are_refused(tmp_path, f, old, new,
 def test_magic_s_own_r_c_netlist_fails_the_check():
     """Magic's extresist netlist as it is written: A, B and T carry their couplings again to VSUBS, the
     renamed net has lost its own 0.7 fF. The check names the pairs and the nets' totals."""
-    probs = parasitics.cap_problems(HERE / "cell.magic_rcx.spice", HERE / "cell.ext", CELL)
+    probs = parasitics.cap_problems(HERE / "cell.magic_rcx.spice", HERE / "cell.ext.txt", CELL)
     assert len(probs) == 1, probs
     p = probs[0]
-    assert "6 of 8 capacitances differ from Magic's records (cell.ext, each once" in p
+    assert "6 of 8 capacitances differ from Magic's records (cell.ext.txt, each once" in p
     assert "C(A,VSUBS) 1.2000 fF in the netlist, 0.4000 fF in the records" in p
     assert "C(VSUBS,m_5_5#) 0.0700 fF in the netlist, 0.7000 fF in the records" in p
     assert "A 1.4500 / 0.7000 fF" in p and "m_5_5# 0.0700 / 0.7700 fF" in p
@@ -183,7 +184,7 @@ def _scale(rcx: Path, line: str, factor: float) -> Path:
     ("C2", "C(A,VSUBS)", 1.0083, False), ("C2", "C(A,VSUBS)", 1.0080, True),
 ])
 def test_one_capacitance_just_past_its_tolerance_fails_the_rest_passing(rcx, line, pair, factor, ok):
-    probs = parasitics.cap_problems(_scale(rcx, line, factor), HERE / "cell.ext", CELL)
+    probs = parasitics.cap_problems(_scale(rcx, line, factor), HERE / "cell.ext.txt", CELL)
     assert (probs == []) is ok, probs
     if not ok:
         assert f"1 of 8 capacitances differ" in probs[0] and pair in probs[0], probs
@@ -193,7 +194,7 @@ def test_the_records_side_is_held_too(rcx, tmp_path):
     """The same margin on the records' side: a record just past it fails, in both directions."""
     for value, ok in (("1105.6", False), ("1105.4", True), ("1094.4", False), ("1094.6", True)):
         ext = tmp_path / f"r{value}.ext"
-        ext.write_text((HERE / "cell.ext").read_text().replace('cap "inner.B" "T" 1100', f'cap "inner.B" "T" {value}'))
+        ext.write_text((HERE / "cell.ext.txt").read_text().replace('cap "inner.B" "T" 1100', f'cap "inner.B" "T" {value}'))
         assert (parasitics.cap_problems(rcx, ext, CELL) == []) is ok, value
 
 
@@ -202,11 +203,11 @@ def test_the_records_side_is_held_too(rcx, tmp_path):
      r"C\(A,B\) 0.0000 fF in the netlist, 0.2500 fF"),
     ("a coupling written twice", "C0 A B 0.25f\n", "C0 A B 0.25f\nC99 A B 0.25f\n", r"C\(A,B\) 0.5000 fF in the netlist"),
     ("a capacitor dropped", "C6 B T 1.1f\n", "", r"C\(B,T\) 0.0000 fF in the netlist, 1.1000 fF"),
-    ("a node of no net", "C6 B T 1.1f", "C6 B Q 1.1f", r"C6 is on B Q, a node of no net of cell.ext"),
+    ("a node of no net", "C6 B T 1.1f", "C6 B Q 1.1f", r"C6 is on B Q, a node of no net of cell.ext.txt"),
     ("both ends on one net", "C6 B T 1.1f", "C6 A.n1 A.t0 1.1f", r"C6 has both ends on A"),
 ])
 def test_what_the_check_finds(rcx, what, old, new, cause):
-    probs = parasitics.cap_problems(edit(rcx, old, new), HERE / "cell.ext", CELL)
+    probs = parasitics.cap_problems(edit(rcx, old, new), HERE / "cell.ext.txt", CELL)
     assert any(re.search(cause, p) for p in probs), (what, probs)
 
 

@@ -1,5 +1,6 @@
 * A hand-written R+C netlist in the form the sign-off hands on (Magic's extresist pieces: DA, DA.n1, DA.t0),
-* for tests/test_node_caps.py, with Magic's records of the same capacitances in node_caps_rc.ext.
+* for tests/test_node_caps.py, with Magic's records of the same capacitances in node_caps_rc.ext.txt
+* (a hand-written .ext file; the .txt keeps it apart from extraction output, which is never committed).
 * Ports A, B, T; the substrate node VSUBS; one net inside the cell, M.
 * The sums by hand (fF), each C with one end on the port's net and the other off it:
 *   A: C0 0.25 + C1 0.4 + C5 0.05                     = 0.70  (C2 lies on A at both ends)
