@@ -16,7 +16,7 @@ from typing import Any
 import hdl21 as h
 
 from . import library
-from .errors import AlevelError, RuleError
+from .errors import AlevelError, RuleError, ToolError
 from .kit import Kit, load_kit
 from .primitives.base import Generator
 from .progress import say
@@ -201,8 +201,10 @@ def signoff(gen: Generator, params: Any, out: Path, kit: Kit, upto: str = "pex")
         dst.write_text(src.read_text())
         so.files[f"{name}_netlist"] = str(dst)
     # Magic's records of the same extraction, which the R+C netlist's capacitances are held to
-    ext = out / f"{cell}.rcx.ext"
-    ext.write_text((rcx.parent / f"{cell}.ext").read_text())
+    ext, records = out / f"{cell}.rcx.ext", rcx.parent / f"{cell}.ext"
+    if not records.is_file():
+        raise ToolError(f"Magic wrote no extraction records {records} for {cell}: the R+C netlist cannot be checked")
+    ext.write_text(records.read_text())
     so.files["rcx_ext"] = str(ext)
     # What is handed on as the R+C netlist must be the R+C extraction of the layout signed off above:
     # the same GDS bytes, Magic's netlist with parasitics, the transistors that passed LVS.

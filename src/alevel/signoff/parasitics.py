@@ -39,7 +39,7 @@ from . import spice
 # coupling below about 1 aF as 0: one of 0.43 aF in the records was written so)
 CAP_REL = 0.005
 CAP_ABS = 1e-18  # F
-_PIECE = re.compile(r"\.[nt]\d+$")  # extresist's name for a piece of a net: <net>.n3, <net>.t0
+PIECE = re.compile(r"\.[nt]\d+$")  # extresist's name for a piece of a net: <net>.n3, <net>.t0
 _HEAD = "* alevel.signoff.parasitics:"  # the assembled netlist's second line begins so
 
 
@@ -158,7 +158,7 @@ def net_of(node: str, nets: set[str] | dict[str, str]) -> str | None:
     its name without extresist's piece suffix (.n3, .t0), which drops a generated name's trailing
     `#` (a_3079_163# -> a_3079_163.t0). None when it is none of them."""
     look = nets if isinstance(nets, dict) else {n: n for n in nets}
-    for name in (node, _PIECE.sub("", node)):
+    for name in (node, PIECE.sub("", node)):
         for cand in (name, name + "#"):
             if cand in look:
                 return look[cand]

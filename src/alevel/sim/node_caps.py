@@ -39,7 +39,6 @@ SUBSTRATE = "VSUBS"  # Magic's substrate node: inside the subckt, not a port
 GROUND = "0"  # ngspice's ground, global inside a subckt too
 INSIDE = "(inside)"  # the couplings' key of the nets inside the cell (no port's), at ground in the AC run
 
-_PIECE = re.compile(r"\.[nt]\d+$")  # extresist's name for a piece of a net: <net>.n3, <net>.t0
 _RESULT = re.compile(r"^\s*cap(\d+)\s*=\s*(\S+)\s*$", re.M)
 _COUPLING = re.compile(r"^\s*cc(\d+)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 
@@ -50,7 +49,7 @@ def net_of(node: str, nets: Sequence[str]) -> str:
     for net in nets:
         if node == net or node.startswith(net + "."):
             return net
-    return _PIECE.sub("", node)
+    return parasitics.PIECE.sub("", node)
 
 
 @dataclass(frozen=True)
