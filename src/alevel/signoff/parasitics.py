@@ -334,10 +334,3 @@ def cap_problems(rcx: Path, ext_path: Path, cell: str) -> list[str]:
             + ". Net totals, netlist / records: "
             + ", ".join(f"{n} {tot(got, n) * 1e15:.4f} / {tot(ext.pairs, n) * 1e15:.4f} fF" for n in nets[:6]))
     return probs
-
-
-def summary(rcx: Path, ext_path: Path, cell: str) -> dict:
-    """The R+C netlist's capacitance per net against the records' (F), for reports."""
-    ext = read_ext(ext_path)
-    got, _ = netlist_pairs(Path(rcx), cell, ext)
-    return {n: (sum(v for k, v in got.items() if n in k), ext.total(n)) for n in (*ext.nets,)}
