@@ -28,6 +28,9 @@ and <check> is one of
                           first nominal run of each view, no analyses, no datasheet): caught when the
                           flow's record of the views finds a problem (a run not on the view its label
                           names, an R+C netlist that is not the extraction of the signed-off layout)
+    load                  the damaged copy's own block flow, cut down as for views: caught when the flow
+                          finds a wrong load on an output, read back from a deck ("load:" problems) or
+                          measured from the charge the output gave it (the independent check "load")
 
 A catch is the check's own verdict. A patch that no longer applies, a copy that imports the product
 instead of itself, a tool that crashes, times out or writes no report: each is an ERROR of the fault's
@@ -48,7 +51,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 MARK = "DELIBERATE TEST BUG"
-CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views")
+CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views", "load")
 TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
 
 
@@ -117,12 +120,12 @@ def parse(path: Path) -> Fault:
             what = m.group(1).strip()
         elif m := re.match(r"catch:\s*(.+)", line):
             words = tuple(m.group(1).split())
-            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",)) or (words[:1] == ("drc",) and len(words) == 2
+            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",), ("load",)) or (words[:1] == ("drc",) and len(words) == 2
                   and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
                   and words[2] in ("sch", "rcx")))
             if not ok:
                 raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
-                                 "centroid; capmatch; row ROW sch|rcx; views)")
+                                 "centroid; capmatch; row ROW sch|rcx; views; load)")
             catches.append(words)
     if not what or not catches:
         raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
@@ -212,13 +215,17 @@ FLOW = textwrap.dedent("""
             return "\\n".join(rep.problems)
 
     rep = blockflow.run_block(Cut(), Path(sys.argv[3]), short=True, jobs=1)
-    print("FLOW " + json.dumps({"problems": rep.problems, "view_decks": rep.view_decks,
+    print("FLOW " + json.dumps({"problems": rep.problems, "view_decks": rep.view_decks, "load_decks": rep.load_decks,
                                "stopped_after": rep.stopped_after, "runs": [r["name"] for r in rep.runs]}))
 """)
 
 
-def flow_verdict(fault: Fault, work: Path) -> tuple[bool, str]:
-    """The damaged copy's cut-down block flow (FLOW); (caught, verdict line)."""
+# what each flow check counts as its catch among the flow's problems
+FLOW_FINDS = {"views": ("views:", "R+C view:"), "load": ("load:", "independent check disagrees (load)")}
+
+
+def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, str]:
+    """The damaged copy's cut-down block flow (FLOW); (caught, verdict line) of the check `kind`."""
     copy = work.parent / "tree"
     env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
     work.mkdir(parents=True, exist_ok=True)
@@ -230,10 +237,17 @@ def flow_verdict(fault: Fault, work: Path) -> tuple[bool, str]:
         raise RuntimeError(f"the damaged copy's flow ended without its verdict (exit {r.returncode}): "
                            f"{(r.stderr or r.stdout)[-400:]}")
     d = json.loads(m.group(1))
-    views = [p for p in d["problems"] if p.startswith(("views:", "R+C view:"))]
+    finds = [p for p in d["problems"] if p.startswith(FLOW_FINDS[kind])]
+    if kind == "load":
+        if finds:
+            read = [p for p in finds if p.startswith("load:")]
+            return True, (f"load FAIL: {len(read)} read back from the decks, {len(finds) - len(read)} from the "
+                          "charge: " + " | ".join(([read[0]] if read else []) + [p for p in finds if p not in read][:1]))
+        return False, (f"loads hold ({d['load_decks']} instances read back; runs {', '.join(d['runs']) or 'none'}; "
+                       f"stopped after {d['stopped_after']})")
     tied = ", ".join(f"{n} decks on {k}" for k, n in d["view_decks"].items()) or "no deck tied to its view"
-    if views:
-        return True, f"views FAIL: {len(views)} problems: " + " | ".join(views[:2])
+    if finds:
+        return True, f"views FAIL: {len(finds)} problems: " + " | ".join(finds[:2])
     return False, f"views hold ({tied}; runs {', '.join(d['runs']) or 'none'}; stopped after {d['stopped_after']})"
 
 
@@ -330,8 +344,8 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
             f" (limit {pair_checks.CAP_MATCH_MAX * 100:g} %; methods agree within {mworst * 100:.3f} %)")
     elif kind == "row":
         v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)
-    elif kind == "views":
-        v.caught, v.line = flow_verdict(fault, work)
+    elif kind in FLOW_FINDS:
+        v.caught, v.line = flow_verdict(fault, work, kind)
     else:
         raise ValueError(f"unknown check {check}")
     return v

@@ -39,6 +39,19 @@ def test_c_rcx_view_a_post_layout_figure_on_the_schematic_fails(kit):
         assert words in line, (words, line)
 
 
+def test_c_load_half_the_tables_load_on_out_fails_naming_it(kit):
+    """c-load: every ssls deck gets half the table's load on OUT (10 fF for 20 fF). The copy's own block
+    flow reads each deck back and finds 10 fF on OUT against the delay row's 20 fF, and the charge the
+    load capacitor took on OUT's edges gives 10 fF against the same; both name the load."""
+    o = faultlib.run_fault(case_fault("c-load", "ssls", ("load",)), BUILD / "ci_cases" / "c-load", kit)
+    print("\n".join(o.lines()))
+    assert o.error is None and o.caught, "\n".join(o.lines())
+    line = o.verdicts[0].line
+    for words in ("load FAIL", "2 read back from the decks, 4 from the charge", "loads OUT of Xdut with 10 fF",
+                  "the table's delay row 20 fF", "independent check disagrees (load)", "against the table's 20 fF"):
+        assert words in line, (words, line)
+
+
 def known_answer(name: str) -> tuple[dict[str, float], float]:
     """({net: total capacitance in fF}, relative tolerance) from a case's README: its table's rows
     `| net | ... | total |` and its `within N %`."""

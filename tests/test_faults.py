@@ -34,6 +34,10 @@ EXPECTED = {
     # each coupling again, both held to Magic's records by the sign-off
     "ssls:rcx_caps_twice": {"views"},
     "ssls:assembly_couplings_grounded": {"views"},
+    # OUT's load as the table says: a resistor in series (only the deck read back sees it) and the
+    # load capacitor altered before the run (only the charge it took sees it)
+    "ssls:load_through_resistor": {"load"},
+    "ssls:load_altered_before_run": {"load"},
     "ring:removed": {"ringcheck"},  # the brief: a removed guard ring -> a layout check of our own
     "ring:gap": {"ringcheck"},
     "ring:no_contacts_side": {"ringcheck"},
@@ -60,6 +64,9 @@ WORDS = {
     ("ssls:bench_includes_schematic", "views"): ("views FAIL", "labelled rcx", "which is the schematic"),
     ("ssls:rcx_caps_twice", "views"): ("views FAIL", "R+C view", "differ from Magic's records", "each once"),
     ("ssls:assembly_couplings_grounded", "views"): ("views FAIL", "R+C view", "differ from Magic's records"),
+    ("ssls:load_through_resistor", "load"): ("load FAIL", "2 read back", "0 from the charge", "not a capacitor", "Rload out lo 1k"),
+    ("ssls:load_altered_before_run", "load"): ("load FAIL", "0 read back", "independent check disagrees (load)",
+                                               "against the table's 20 fF"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

@@ -12,10 +12,13 @@ from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.blocks.ssls import schematic as ssls
 from alevel.errors import AlevelError
 from alevel.primitives.mos import MosSpec
+from alevel.spec import load_spec
+from alevel.blocks.ssls import TABLE as SSLS_TABLE
 
 PART = "block ssls"  # where CI counts this file's time (conftest)
 
 CORNER, TEMP = "ff", 125  # the hold row's leakiest corner
+LOAD = load_spec(SSLS_TABLE).row("delay").extra["load"]  # OUT's load, the table's, as on every bench
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +34,7 @@ def leak_ff(kit, tmp_path_factory):
 @pytest.fixture(scope="module")
 def node_ff(kit, tmp_path_factory):
     d = tmp_path_factory.mktemp("vcnode")
-    return d, leak.node_c(d, kit, CORNER, TEMP, step=0.3)
+    return d, leak.node_c(d, kit, CORNER, TEMP, step=0.3, load=LOAD)
 
 
 # --------------------------------------------------------------------------- C-V
@@ -100,7 +103,7 @@ def test_a_resized_mpc_goes_into_the_deck(tmp_path, kit):
 @pytest.mark.parametrize("corner", ["typ", "ff_mm", "TT"])
 def test_unknown_corner_is_refused(tmp_path, kit, corner):
     for call in (lambda: cv.run(tmp_path, kit, corner, 27), lambda: leak.run(tmp_path, kit, corner, 27),
-                 lambda: leak.node_c(tmp_path, kit, corner, 27)):
+                 lambda: leak.node_c(tmp_path, kit, corner, 27, load=LOAD)):
         with pytest.raises(AlevelError, match=f"unknown corner '{corner}'.*tt, ss, ff, sf, fs"):
             call()
     assert not list(tmp_path.iterdir())  # refused before anything was written or run

@@ -28,6 +28,7 @@ from .cellflow import STEPS, allowed_cores, signoff
 from .kit import Kit, load_kit
 from .progress import Timer, clock, say
 from .signoff import views as viewsmod
+from .sim import loads as loadsmod
 from .sim.runner import run_cases, time_by_kind
 from .spec import released  # the release gate lives with the open list it guards
 
@@ -44,6 +45,7 @@ class Report:
     lvs: dict = field(default_factory=dict)
     views: dict[str, dict] = field(default_factory=dict)  # the sign-off's record of each view (signoff.views)
     view_decks: dict[str, int] = field(default_factory=dict)  # decks read back and found on the view of their label
+    load_decks: int = 0  # the cell's instances whose output load was read back from their decks and held
     figures: list[specmod.Figure] = field(default_factory=list)
     crosscheck: list[dict] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
@@ -110,6 +112,12 @@ class Block:
         return []
 
     def figures(self, results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list[dict]]:
+        raise NotImplementedError
+
+    def loads(self, sp: specmod.Spec) -> dict[str, tuple[float, str]]:
+        """The load the table puts on each output port: {port: (farads, the row that names it)}.
+        Every deck of every run is read back against it (alevel.sim.loads). A block must say: an
+        empty dict is a block whose outputs the table leaves unloaded."""
         raise NotImplementedError
 
     def record(self, result) -> dict:
@@ -206,6 +214,13 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
     rep.problems += probs
     say("views: decks read back, " + ", ".join(f"{n} on {k}" for k, n in rep.view_decks.items())
         + (f"; {len(probs)} NOT on the view their label names" if probs else ", each on the view its label names"))
+    # what each deck hung on the cell's outputs, read back against the table's load
+    for port, (want, row) in block.loads(sp).items():
+        n, probs = loadsmod.audit(((c.name, out / "runs" / c.name) for c in cases + again), so.cell, port, want, row)
+        rep.load_decks += n
+        rep.problems += probs
+        say(f"loads: decks read back, {n} instances of {so.cell} load {port} with {want * 1e15:g} fF (the {row} "
+            f"row's)" + (f"; {len(probs)} problems: {probs[0]}" if probs else ""))
     rep.figures, rep.crosscheck = block.figures(results, sp)
     rep.runs = [block.record(r) for r in results]
     rep.problems += [p for p in map(block.check_problem, rep.crosscheck) if p]

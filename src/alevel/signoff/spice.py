@@ -34,8 +34,13 @@ def joined(path: Path) -> list[str]:
 def statements(path: Path) -> list[tuple[int, list[str]]]:
     """(line number, words) of every statement: continuations joined, `*` lines and `$` comments
     dropped."""
+    return statements_of(joined(path))
+
+
+def statements_of(lines: list[str]) -> list[tuple[int, list[str]]]:
+    """`statements` of lines already joined (a deck's text read once)."""
     out = []
-    for n, line in enumerate(joined(path), 1):
+    for n, line in enumerate(lines, 1):
         line = re.sub(r"\s\$.*$", "", line).strip()
         if line and not line.startswith("*"):
             out.append((n, line.split()))

@@ -154,14 +154,14 @@ def rcx_problems(rcx: Path, lvs: Path, cell: str, ports: Sequence[str]) -> list[
 
 
 # --------------------------------------------------------------------------- what a run simulated
-def definitions(deck: Path, cell: str) -> list[Path]:
-    """The files a deck includes (.include, followed through nested includes) that define .subckt
-    `cell`; the deck itself when it defines it inline. A .lib line loads a model library section and
-    is not followed: a cell given that way is not found, and an audit that finds no definition fails."""
+def included(deck: Path) -> list[tuple[Path, str]]:
+    """The deck and every file it includes (.include, followed through nested includes up to
+    MAX_DEPTH), each once in the order ngspice reads them, with its text (continuation lines joined).
+    A .lib line loads a section of the kit's model library and is not followed. An included file
+    that does not exist is a ToolError naming it."""
     deck = Path(deck).resolve()
-    found: list[Path] = []
+    out: list[tuple[Path, str]] = []
     seen: set[Path] = set()
-    pat = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.I | re.M)
 
     def visit(path: Path, depth: int) -> None:
         if path in seen:
@@ -170,8 +170,7 @@ def definitions(deck: Path, cell: str) -> list[Path]:
         if not path.is_file():
             raise ToolError(f"{deck.name} includes {path}, which does not exist")
         text = re.sub(r"\n[ \t]*\+", " ", path.read_text(errors="replace"))
-        if pat.search(text):
-            found.append(path)
+        out.append((path, text))
         if depth >= MAX_DEPTH:
             return
         for line in text.splitlines():
@@ -180,7 +179,15 @@ def definitions(deck: Path, cell: str) -> list[Path]:
                 visit(inc if inc.is_absolute() else (path.parent / inc).resolve(), depth + 1)
 
     visit(deck, 0)
-    return found
+    return out
+
+
+def definitions(deck: Path, cell: str) -> list[Path]:
+    """The files a deck includes (`included`) that define .subckt `cell`; the deck itself when it
+    defines it inline. A cell given through a .lib line is not found, and an audit that finds no
+    definition fails."""
+    pat = re.compile(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", re.I | re.M)
+    return [path for path, text in included(deck) if pat.search(text)]
 
 
 def audit(runs: Iterable[tuple[str, str, Path]], cell: str, views: dict[str, dict]) -> tuple[dict[str, int], list[str]]:

@@ -134,6 +134,7 @@ CHECK_NAMES = {
                  "another step",
     "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
     "state": "the static windows hold the states they are meant to",
+    "load": "OUT's load in every run with a waveform, from the charge Cload took on each edge of OUT, against the table's",
     "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}
 
 
@@ -236,6 +237,10 @@ def summary(rep, sp: specmod.Spec) -> str:
     if rep.lvs:
         out.append(f"LVS: {'circuits match uniquely, pins match, no property errors' if rep.lvs['match'] else 'MISMATCH'}")
     out += [f"netlist {l}" for l in views_lines(rep.views, rep.view_decks)]
+    if rep.load_decks:
+        out.append(f"loads: {rep.load_decks} instances of the cell in the runs' decks read back, each loading OUT "
+                   f"with the table's {sp.row('delay').extra['load'] * 1e15:g} fF"
+                   + ("" if not any(p.startswith("load:") for p in rep.problems) else " but for the problems below"))
     if rep.figures:
         out.append(f"figures: {len(rep.figures)} (IN driven by the {sp.conditions['drive']} inverter of the VDDL "
                    f"domain unless a figure says otherwise); each row's worst:")
@@ -446,7 +451,10 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
          f"**1x drive**: nfet_01v8 W {d1['nfet_w']:g} / pfet_01v8 W {d1['pfet_w']:g}, L {d1['l']:g} um, the size of "
          "the smallest standard inverter; its input has 50 ps edges). A 2x inverter and an ideal source with "
          f"{c['ideal_edge'] * 1e12:g} ps edges are extra cases. OUT loaded with "
-         f"{sp.row('delay').extra['load'] * 1e15:g} fF. Delays from 50 % of IN at the pin to 50 % of OUT. A sampled 1 "
+         f"{sp.row('delay').extra['load'] * 1e15:g} fF: each deck's load read back after the run "
+         f"({rep.load_decks} instances of the cell, in the benches', the design window's and the VC capacitance "
+         "runs' decks) and measured from the charge the load capacitor took on OUT's edges (the independent "
+         "check \"load\" below). Delays from 50 % of IN at the pin to 50 % of OUT. A sampled 1 "
          f"is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
          "## Figures against the specification", ""]
     L += table_rows(rep, sp) if rep.figures else ["(no figures: the run stopped before the benches)"]

@@ -23,10 +23,11 @@ from alevel.blocks.ssls import TABLE
 from alevel.blocks.ssls import hand
 from alevel.blocks.ssls import schematic as ssls
 from alevel.blocks.ssls import window as windowmod
-from alevel.blocks.ssls.benches import devices, plan
+from alevel.blocks.ssls.benches import devices, leak, plan
 from alevel.errors import AlevelError
 from alevel.kit import Kit
 from alevel.progress import Timer, say
+from alevel.sim import loads
 
 
 @dataclass
@@ -80,6 +81,9 @@ class SslsBlock(blockflow.Block):
     def record(self, result) -> dict:
         return plan.record(result)
 
+    def loads(self, sp):
+        return {"OUT": (sp.row("delay").extra["load"], "delay")}
+
     def check_problem(self, check):
         return plan.check_problem(check)
 
@@ -92,7 +96,10 @@ class SslsBlock(blockflow.Block):
         out = rep.out
         rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
         rep.states = devices.run_states(out / "runs" / "devices", kit)
-        rep.holdnode = hand.holdnode(out / "runs" / "holdnode", kit)
+        want = self.loads(sp)["OUT"][0]
+        rep.holdnode = hand.holdnode(out / "runs" / "holdnode", kit, want)
+        # the VC-port copy's decks load OUT as the benches do: read back too
+        self._read_loads(rep, sp, out / "runs" / "holdnode", "node_*", leak.VCPORT_CELL, "VC's capacitance")
         if not all(c["agree"] for c in rep.holdnode["cv"].values()):
             rep.problems.append("MPC's C-V: the AC and the charge-ramp methods disagree (hand.holdnode)")
         rep.hand = hand.estimates(rep, sp)
@@ -107,10 +114,24 @@ class SslsBlock(blockflow.Block):
 
         t = time.time()
         outs, n_runs = windowmod.run(sp, kit, out / "window", jobs, short)
+        self._read_loads(rep, sp, out / "window" / "runs", "*", ssls.CELL, "the design window")
         rep.window = [o.to_json() for o in outs]
         rep.window_margins = windowmod.margins(sp, outs) if not short else []
         rep.problems += windowmod.problems(sp, outs)
         timer.part(f"design window ({len(outs)} points, {n_runs} runs)", time.time() - t)
+
+    def _read_loads(self, rep, sp, runs: Path, pattern: str, cell: str, what: str) -> None:
+        """The decks of an analysis's runs (folders `pattern` in `runs`) load OUT with the table's
+        load (alevel.sim.loads), as the benches' decks do; none found is a problem."""
+        want, row = self.loads(sp)["OUT"]
+        folders = sorted(p for p in runs.glob(pattern) if p.is_dir())
+        n, probs = loads.audit(((f"{runs.name}/{p.name}", p) for p in folders), cell, "OUT", want, row)
+        if not folders:
+            probs = [f"load: {what} left no run folder in {runs} to read back"]
+        rep.load_decks += n
+        rep.problems += probs
+        say(f"loads ({what}): decks read back, {n} instances of {cell} load OUT with {want * 1e15:g} fF"
+            + (f"; {len(probs)} problems: {probs[0]}" if probs else ""))
 
     def write_datasheet(self, rep, sp):
         from alevel.blocks.ssls.datasheet import write_datasheet

@@ -385,9 +385,10 @@ HOLD_LEAK = (("ff", 125), ("ss", 125))  # the hold row binds at 125 C
 HOLD_NODE = (("ss", -40), ("sf", -40), ("ff", 125))  # VC's coupling to VDDH: the power-up corners
 
 
-def holdnode(run_dir: Path, kit, sizes=None) -> dict:
-    """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py),
-    as the datasheet and the estimates read them ({"corner/temp": {...}}, SI units)."""
+def holdnode(run_dir: Path, kit, load: float, sizes=None) -> dict:
+    """MPC's C-V, VC's leakage paths and VC's in-circuit capacitance (benches/cv.py, leak.py; OUT
+    loaded with `load`, the table's), as the datasheet and the estimates read them
+    ({"corner/temp": {...}}, SI units)."""
     spec = (sizes or ssls.Sizes()).specs["MPC"]
     out: dict = {"cox_wl": simcv.cox_area(spec, kit), "cv": {}, "leak": {}, "node": {}}
     for corner, temp in HOLD_CV:
@@ -399,7 +400,7 @@ def holdnode(run_dir: Path, kit, sizes=None) -> dict:
         lk = leak.run(run_dir / f"leak_{corner}_{temp:g}", kit, corner, temp, sizes)
         out["leak"][f"{corner}/{temp:g}"] = {"paths": lk.paths_bench, "total": lk.total(bench=True), "c_parts": lk.c_parts}
     for corner, temp in HOLD_NODE:
-        nc = leak.node_c(run_dir / f"node_{corner}_{temp:g}", kit, corner, temp, sizes)
+        nc = leak.node_c(run_dir / f"node_{corner}_{temp:g}", kit, corner, temp, sizes, load=load)
         out["node"][f"{corner}/{temp:g}"] = {**nc.at(cv.VDDH, cv.VC_HOLD), **leak.powerup_estimates(nc)}
     return out
 

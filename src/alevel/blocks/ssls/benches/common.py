@@ -5,7 +5,10 @@ small Python driver beside it that fills the deck, runs it in its own folder and
 measures. Every bench drives IN the same way, as in use: a logic waveform `bit` (0/1) and the VDDL
 supply `vl`, turned into the pin voltage either by an inverter of the VDDL domain (drive.sp; the
 1x drive is the condition of every row) or, as an extra case, by an ideal source with 50 ps edges.
-A 0 V source `Vpin` between the drive and the DUT's IN measures the current into the pin.
+A 0 V source `Vpin` between the drive and the DUT's IN measures the current into the pin. OUT is
+loaded by one capacitor, Cload, whose current each deck saves: the load ngspice applied is measured
+from the charge it took on OUT's edges (`charge_loads`), and what each deck hangs on OUT is read back
+from the deck (alevel.sim.loads, after the runs).
 """
 from __future__ import annotations
 
@@ -17,6 +20,7 @@ import numpy as np
 from alevel.errors import AlevelError, ToolError
 from alevel.kit import CORNERS, MC_CORNERS, Kit  # the kit's corner sections, named once in kit.py
 from alevel.signoff import subckt_ports
+from alevel.sim import loads, ngspice
 
 HERE = Path(__file__).parent
 DRIVE_LIB = HERE / "drive.sp"
@@ -26,6 +30,7 @@ DRIVES: dict[str, float | None] = {"1x": 1.0, "2x": 2.0, "ideal": None}
 NETLISTS = ("sch", "rcx")
 # bench net of each ssls port; the extracted netlist orders its ports differently (KIT_NOTES)
 BENCH_NETS = {"in": "in", "out": "out", "vddh": "vddh", "vss": "vss"}
+PROBE = "i(@cload[i])"  # the raw's name of Cload's current (the decks save @cload[i]), positive into it
 
 
 @dataclass(frozen=True)
@@ -173,3 +178,14 @@ def common_values(case: Case, kit: Kit, bits: Pwl, vddl: Pwl | None = None) -> d
         drive=drive_lines(case.drive, bits, vddl), cload=f"{case.load:g}",
         options="" if case.seed is None else f".options seed={case.seed}",
     )
+
+
+def charge_loads(raw: Path, windows: dict[str, tuple[float, float]]) -> dict[str, float | None]:
+    """The load OUT drove in each window (an edge of OUT, settled at both ends: {"rise": (t0, t1),
+    ...}), from the charge Cload took over the change of OUT (alevel.sim.loads). A waveform without
+    Cload's current (the deck saved no @cload[i], or has no Cload) measures nothing: each window's
+    value is None, which its check against the table counts as a disagreement."""
+    w = ngspice.read_raw(raw)
+    if PROBE not in w or "v(out)" not in w:
+        return {k: None for k in windows}
+    return {k: loads.from_charge(w["time"], w[PROBE], w["v(out)"], t0, t1) for k, (t0, t1) in windows.items()}

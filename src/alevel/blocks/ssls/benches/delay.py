@@ -8,14 +8,14 @@ bench at VDDL 1.2 V; at the stretch row's VDDL 1.0 V, where no pattern runs, it 
 with Gear and half the step (method "check"). """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from alevel.sim import ngspice
 from alevel.kit import Kit
-from alevel.blocks.ssls.benches.common import Case, bit_points, common_values, grid_pwl
+from alevel.blocks.ssls.benches.common import Case, bit_points, charge_loads, common_values, grid_pwl
 
 T_PRESET = 5e-9  # IN starts high (a defined DC state) and falls here to preset the latch
 T_RISE = 21e-9  # measured rising edge of IN
@@ -75,8 +75,13 @@ class DelayResult:
     meas: dict[str, float | None]  # tplh (rising OUT), tphl (falling OUT), pin charge and current
     levels: dict[str, float]
     raw: Path
+    c_load: dict[str, float | None] = field(default_factory=dict)  # the load OUT drove on its rising and its falling edge (F)
+
+
+# OUT's edges, each from IN's edge to the next (OUT settled at both ends): the load from their charge
+LOAD_WINDOWS = {"rise": (T_RISE, T_FALL), "fall": (T_FALL, T_STOP)}
 
 
 def run(case: Case, run_dir: Path, kit: Kit) -> DelayResult:
     res = ngspice.run(deck(case, kit), run_dir, case.name, kit, MEASURES, raw=True)
-    return DelayResult(case, res.measures, levels(res.raw), res.raw)
+    return DelayResult(case, res.measures, levels(res.raw), res.raw, charge_loads(res.raw, LOAD_WINDOWS))

@@ -17,6 +17,7 @@ Vvl   vl   0 PWL(${vddl_pwl})
 ${drive}
 Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
+* OUT's load; its current (@cload[i], saved) gives back the load ngspice applied
 Cload out 0 ${cload}
 * Not a circuit element: its PWL corners every ${grid_step} through the first ${grid_span} after each
 * measured edge of IN make ngspice resolve the pin current's peak there (ipk_rise, ipk_fall).
@@ -51,11 +52,11 @@ ${method}
 .meas tran in_outi50 FIND v(in) WHEN v(xdut.outi)='vddh/2' TD=${t_fall} FALL=1
 * keep only what the measures and the waveform use (ngspice otherwise keeps every node of
 * the R+C netlist at every time point)
-.save v(vl) v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin)
+.save v(vl) v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin) @cload[i]
 
 .control
 run
-write ${raw} v(vl) v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin)
+write ${raw} v(vl) v(in) v(out) v(xdut.outb) v(xdut.outi) v(xdut.vc) i(vpin) @cload[i]
 echo ${done}
 .endc
 .end

@@ -8,12 +8,12 @@ time points twice as fine through the edges: its figures must agree with the mai
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from alevel.sim import ngspice
 from alevel.kit import Kit
-from alevel.blocks.ssls.benches.common import Case, bit_points, common_values, grid_pwl, seconds
+from alevel.blocks.ssls.benches.common import Case, bit_points, charge_loads, common_values, grid_pwl, seconds
 
 RAMP = 10e-6  # powerup: VDDH 0 -> 1.8 V (brief)
 AFTER = 1e-6  # powerup: the held period goes on this long after the ramp (the powerup row's figure)
@@ -69,8 +69,15 @@ class HeldResult:
     case: Case
     meas: dict[str, float | None]
     raw: Path
+    c_load: dict[str, float | None] = field(default_factory=dict)  # the load OUT drove on the edges after the held period (F)
+
+
+def load_windows(bench: str, settle: float) -> dict[str, tuple[float, float]]:
+    """The edges of OUT after the held period, each from IN's edge to the next or the end."""
+    tt = powerup_times() if bench == "powerup" else hold_times(settle)
+    return {"rise": (tt["t_rise"], tt["t_fall"]), "fall": (tt["t_fall"], tt["tstop"])}
 
 
 def run(case: Case, run_dir: Path, kit: Kit, settle: float) -> HeldResult:
     res = ngspice.run(deck(case, kit, settle), run_dir, case.name, kit, MEASURES[case.bench], raw=True)
-    return HeldResult(case, res.measures, res.raw)
+    return HeldResult(case, res.measures, res.raw, charge_loads(res.raw, load_windows(case.bench, settle)))

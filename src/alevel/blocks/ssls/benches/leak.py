@@ -40,7 +40,6 @@ HOLD_POINTS = (("ff", 125), ("tt", 125), ("ss", 125), ("tt", 27))
 POWERUP_POINTS = (("tt", 27), ("ss", -40), ("ff", 125), ("fs", -40), ("sf", -40))  # the power-up row's
 HOLD_TIME = 100e-6  # the hold row's IN-low period
 GMIN_MODEL = 1e-15
-CLOAD = 20e-15  # the benches' load on OUT
 VCPORT_CELL = "ssls_vcport"
 
 
@@ -240,7 +239,8 @@ def node_points(vddh: float = VDDH, step: float = 0.1) -> list[tuple[float, floa
 
 
 def node_deck(corner: str, temp: float, kit: Kit, dut: Path, points: list[tuple[float, float]],
-              vddh: float = VDDH, table: str = "vcnode.txt") -> str:
+              vddh: float = VDDH, table: str = "vcnode.txt", *, load: float) -> str:
+    """`load`: OUT's load, the table's (the delay row's), as on every bench."""
     w = f"(2*pi*{FREQ:g})"
     blocks = []
     for hv, v in points:
@@ -255,7 +255,7 @@ def node_deck(corner: str, temp: float, kit: Kit, dut: Path, points: list[tuple[
         ]))
     return ngspice.render(Path(__file__).with_name("vcnode.sp"), lib=kit.spice_lib, corner=check_corner(corner), temp=f"{temp:g}",
                           dut=Path(dut).resolve(), cell=VCPORT_CELL, vddh=f"{vddh:g}", vc=f"{VC_HOLD:g}",
-                          cload=f"{CLOAD:g}", freq=f"{FREQ:g}", points="\n".join(blocks), table=table,
+                          cload=f"{load:g}", freq=f"{FREQ:g}", points="\n".join(blocks), table=table,
                           done=ngspice.DONE)
 
 
@@ -264,7 +264,8 @@ _X = re.compile(r"^vcx\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def node_c(run_dir: Path, kit: Kit, corner: str = "tt", temp: float = 27, sizes: ssls.Sizes | None = None,
-           step: float = 0.1, vddh: float = VDDH) -> NodeC:
+           step: float = 0.1, vddh: float = VDDH, *, load: float) -> NodeC:
+    """VC's capacitance in the whole schematic at each (VDDH, VC) point; `load` on OUT (the table's)."""
     check_corner(corner)
     run_dir = Path(run_dir)
     dut = write_vc_port_schematic(run_dir / f"{VCPORT_CELL}.spice", sizes)
@@ -272,7 +273,7 @@ def node_c(run_dir: Path, kit: Kit, corner: str = "tt", temp: float = 27, sizes:
     name = f"vcnode_{corner}_{temp:g}".replace("-", "m")
     table = run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)  # ngspice appends to it
-    res = ngspice.run(node_deck(corner, temp, kit, dut, points, vddh, table.name), run_dir, name, kit, [])
+    res = ngspice.run(node_deck(corner, temp, kit, dut, points, vddh, table.name, load=load), run_dir, name, kit, [])
     text = read_table(table, res.log)
     key = lambda a, b: (round(float(a), 6), round(float(b), 6))  # noqa: E731
     ac = {key(a, b): tuple(map(float, r)) for a, b, *r in _NODE.findall(text)}
@@ -322,9 +323,13 @@ def main(argv: list[str] | None = None) -> None:
     ap.add_argument("--step", type=float, default=0.1, help="grid of the in-circuit C (V)")
     a = ap.parse_args(argv)
     kit = load_kit()
+    from alevel import spec as specmod
+    from alevel.blocks.ssls import TABLE
+
+    load = specmod.load_spec(TABLE).row("delay").extra["load"]
     nodes = {}
     for corner, temp in dict.fromkeys(POWERUP_POINTS + HOLD_POINTS):
-        nodes[(corner, temp)] = node_c(a.out / "vcnode" / f"{corner}_{temp}", kit, corner, temp, step=a.step)
+        nodes[(corner, temp)] = node_c(a.out / "vcnode" / f"{corner}_{temp}", kit, corner, temp, step=a.step, load=load)
     print("VC in the schematic (IN low, VDDH 1.8 V, VC 1.2 V) and the power-up coupling estimate of VC_end:")
     for (corner, temp), nc in nodes.items():
         p = nc.at(VDDH, VC_HOLD)

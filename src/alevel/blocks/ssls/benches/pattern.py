@@ -10,14 +10,14 @@ bit errors must agree, and the edge delays within the cross-check tolerance.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from alevel.sim import ngspice
 from alevel.kit import Kit
-from alevel.blocks.ssls.benches.common import Case, bit_points, common_values, grid_pwl, seconds
+from alevel.blocks.ssls.benches.common import Case, bit_points, charge_loads, common_values, grid_pwl, seconds
 from alevel.blocks.ssls.benches.delay import crossing
 
 RATE = 100e6
@@ -100,6 +100,7 @@ class PatternResult:
     # after each step down of VDDL: how long IN had to be high before VC came within VC_SETTLE of
     # it (s; None: never within the level)
     vc_settle: list[float | None] = ()
+    c_load: dict[str, float | None] = field(default_factory=dict)  # the load OUT drove on its first rising and falling bit (F)
 
     def worst_delay(self, rising: bool, vddl: float) -> float | None:
         """The slowest edge of one sense at one VDDL (None when any such edge never came)."""
@@ -111,7 +112,18 @@ def analyse(case: Case, raw: Path) -> PatternResult:
     w = ngspice.read_raw(raw)
     errors, failed, margin, edges = analyse_wave(w["time"], w["v(in)"], w["v(out)"], case.vddh, bits())
     settle = vc_settle(w["time"], w["v(in)"], w["v(xdut.vc)"], bits())
-    return PatternResult(case, errors, failed, margin, edges, raw, settle)
+    return PatternResult(case, errors, failed, margin, edges, raw, settle, charge_loads(raw, load_windows(bits())))
+
+
+def load_windows(b: list[int]) -> dict[str, tuple[float, float]]:
+    """The first bit that starts with a rising and with a falling edge of IN (the preset left IN
+    low), each over its bit time: OUT settles within it (a bit error otherwise)."""
+    out, prev = {}, 0
+    for k, v in enumerate(b):
+        if v != prev:
+            out.setdefault("rise" if v else "fall", (T0 + k * TBIT, T0 + (k + 1) * TBIT))
+        prev = v
+    return out
 
 
 VC_SETTLE = 0.05  # V: VC within this of IN's high level counts as recharged (MN3 at Vgs 50 mV: ~3x its Vgs = 0 leak at 125 C)

@@ -16,6 +16,7 @@ Vvl   vl   0 PWL(${vddl_pwl})
 ${drive}
 Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
+* OUT's load; its current (@cload[i], saved) gives back the load ngspice applied
 Cload out 0 ${cload}
 
 * Not a circuit element: its PWL corners every ${grid_step} from each edge of IN to ${grid_span}
@@ -34,11 +35,11 @@ ${method}
 .tran ${tstep} ${tstop} 0 ${tmax}
 * keep only what the measures and the waveform use (ngspice otherwise keeps every node of
 * the R+C netlist at every time point)
-.save v(in) v(out) v(vl) v(xdut.vc) v(xdut.outb) v(xdut.outi)
+.save v(in) v(out) v(vl) v(xdut.vc) v(xdut.outb) v(xdut.outi) @cload[i]
 
 .control
 run
-write ${raw} v(in) v(out) v(vl) v(xdut.vc) v(xdut.outb) v(xdut.outi)
+write ${raw} v(in) v(out) v(vl) v(xdut.vc) v(xdut.outb) v(xdut.outi) @cload[i]
 echo ${done}
 .endc
 .end

@@ -9,6 +9,9 @@ measured into spec figures, plus the independent checks:
   static (.tran)   <-> .op       settled currents by two analyses
   pattern (trap)   <-> Gear      bit errors and edge delays with another integration method and step
   powerup, hold    <-> Gear      held level and the edges after it, another method and step
+  every run        <-> table     the load ngspice applied on OUT, from the charge Cload took on each
+                                 edge of OUT, against the table's load (each deck's text is read back
+                                 too, by alevel.sim.loads after the runs)
 """
 from __future__ import annotations
 
@@ -34,6 +37,9 @@ AGREE = {
     "pattern~gear": (0.03, 0.0),
     "delay~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
+    # the load ngspice applied (the charge Cload took over OUT's swing) against the table's load:
+    # exact under the trapezoidal rule, Gear's truncation error otherwise; observed < 0.1 %
+    "load": (0.01, 0.0),
 }
 
 
@@ -183,6 +189,7 @@ def record(r) -> dict:
             d.update(r.levels)
     raw = getattr(r, "raw", None)
     d["raw"] = None if raw is None else str(raw)
+    d["c_load"] = dict(r.c_load)
     return d
 
 
@@ -274,8 +281,53 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
                 for key in ("out_max", "tplh", "tphl"):
                     cross.append(_cross("held~gear", f"{bench} {key} {_where(c)}: trap vs Gear", m[key], k.meas[key],
                                         floor=AGREE["held~gear"][1] if key == "out_max" else 0.0))
+    cross += load_checks(results, sp)
     figs += tails(figs, sp)
     return specmod.check(figs, sp), cross
+
+
+def load_edges(case: Case) -> tuple[str, ...]:
+    """OUT's edges whose charge each run measures: every deck but the .op check of the static
+    currents, which has no waveform."""
+    return () if (case.bench, case.method) == ("static", "check") else ("rise", "fall")
+
+
+def edge_missing(r, edge: str, sp: specmod.Spec) -> bool:
+    """The run's own figure says OUT never made this edge (its delay has no value, or the static
+    window never reached its state): then no charge can tell the load, and the figure fails its row."""
+    c = r.case
+    rising = edge == "rise"
+    if c.bench in ("delay", "powerup", "hold"):
+        return r.meas.get("tplh" if rising else "tphl") is None
+    if c.bench == "static":
+        v = r.meas.get("out_high" if rising else "out_low")
+        lim = sp.conditions["logic_high" if rising else "logic_low"] * c.vddh
+        return v is None or (v < lim if rising else v > lim)
+    if c.bench == "pattern":
+        first = next((e for e in r.edges if e.rising == rising), None)
+        return first is None or first.delay is None
+    return False
+
+
+def load_checks(results: list, sp: specmod.Spec) -> list[dict]:
+    """Every run's load, from the charge Cload took on each edge of OUT, against the table's (the
+    delay row's load, every row's condition). A run that measured none disagrees, unless its own
+    figure says the edge never came (not compared, as two benches that both saw no edge: the figure
+    fails its row)."""
+    want = sp.row("delay").extra["load"]
+    out = []
+    for r in results:
+        c = r.case
+        for edge in load_edges(c):
+            value = r.c_load.get(edge)
+            x = _cross("load", f"OUT's load from the charge on its {edge} edge, {c.bench} "
+                       f"{'' if c.method == 'main' else 'check '}{_where(c)}, against the table's "
+                       f"{want * 1e15:g} fF", value, want)
+            if value is None and edge_missing(r, edge, sp):
+                x["missing"] = "both"
+                x["what"] += " (no edge of OUT: not compared)"
+            out.append(x)
+    return out
 
 
 def _worst_settle(settle) -> float | None:

@@ -16,6 +16,7 @@ Vvl   vl   0 PWL(${vddl_pwl})
 ${drive}
 Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
+* OUT's load; its current (@cload[i], saved) gives back the load ngspice applied
 Cload out 0 ${cload}
 * Not a circuit element: its PWL corners every ${grid_step} from the first measured edge to
 * the end of the second make ngspice take time points at least that fine there, without a fine
@@ -37,11 +38,11 @@ ${method}
 .meas tran tphl TRIG v(in) VAL='vddl/2' TD=${t_fall} FALL=1 TARG v(out) VAL='vddh/2' TD=${t_fall} FALL=1
 * keep only what the measures and the waveform use (ngspice otherwise keeps every node of
 * the R+C netlist at every time point)
-.save v(vddh) v(in) v(out) v(xdut.vc) v(xdut.outb) v(xdut.outi)
+.save v(vddh) v(in) v(out) v(xdut.vc) v(xdut.outb) v(xdut.outi) @cload[i]
 
 .control
 run
-write ${raw} v(vddh) v(in) v(out) v(xdut.vc) v(xdut.outb) v(xdut.outi)
+write ${raw} v(vddh) v(in) v(out) v(xdut.vc) v(xdut.outb) v(xdut.outi) @cload[i]
 echo ${done}
 .endc
 .end

@@ -16,7 +16,13 @@ Vvl   vl   0 PWL(${vddl_pwl})
 ${drive}
 Vpin  pin  in 0
 Xdut ${dut_nets} ${cell}
+* OUT's load; its current (@cload[i], saved) gives back the load ngspice applied
 Cload out 0 ${cload}
+* Not a circuit element: its PWL corners every ${grid_step} through the first ${grid_span} after each
+* measured edge of IN make ngspice resolve OUT's edges, so that the charge Cload takes on them gives
+* back its capacitance (1 ns steps alone: up to 7 % off); the settled currents move by < 0.01 %.
+Vgrid grid 0 PWL(${grid_pwl})
+Rgrid grid 0 1k
 
 * Gear, not the default trapezoidal rule: at these long steps trap rings by microamps on the
 * capacitive currents, which an average would have to cancel to a part in 10^4.
@@ -25,6 +31,8 @@ Cload out 0 ${cload}
 * small" (seen on the pattern deck): merge breakpoints closer than 0.1 ps.
 .options minbreak=1e-13
 .tran ${tstep} ${tstop}
+* every node and source current (the default), and the load's current
+.save all @cload[i]
 .meas tran ivddh_high AVG par('-i(vvddh)') FROM=${high_from} TO=${high_to}
 .meas tran ivddh_low  AVG par('-i(vvddh)') FROM=${low_from} TO=${low_to}
 .meas tran iin_high AVG i(vpin) FROM=${high_from} TO=${high_to}
@@ -35,7 +43,7 @@ Cload out 0 ${cload}
 
 .control
 run
-write ${raw} v(in) v(out) v(xdut.vc) i(vpin) i(vvddh)
+write ${raw} v(in) v(out) v(xdut.vc) i(vpin) i(vvddh) @cload[i]
 echo ${done}
 .endc
 .end

@@ -94,6 +94,7 @@ what every block shares is written once and names no block.
 | our own guard-ring check (`python -m alevel.signoff.ringcheck GDS CELL`); our own matched-pair check: gate-area centroids and finger orientation from the GDS (`python -m alevel.signoff.centroid GDS CELL`) | `src/alevel/signoff/ringcheck.py`; `src/alevel/signoff/centroid.py` |
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
 | which netlist a figure was simulated on: each view's SHA-256, the R+C netlist's own check, every run's decks read back | `src/alevel/signoff/views.py` |
+| the load each run put on the cell's output: read back from its decks, and from the charge the load capacitor took | `src/alevel/sim/loads.py` |
 | each extracted capacitance once: Magic's `.ext` records read, the R+C netlist assembled from Magic's two netlists, the check against the records; the one SPICE netlist reader every check shares | `src/alevel/signoff/parasitics.py`; `src/alevel/signoff/spice.py` |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
@@ -157,6 +158,41 @@ What this proves is which file a run simulated; that the file's capacitances are
 section's check. The R+C figures' slowdown over the schematic is held in CI by `tests/test_flow.py`
 (every nominal delay, each corner, drive and edge: R+C at least 1.05x and at most 2x the
 schematic's).
+
+## The load each run put on OUT
+
+Every row is measured into the table's load (the delay row: "into 20 fF"; every row's conditions:
+OUT into 20 fF). The benches take it from the table (`plan.cases`), but a deck is a template filled in
+per case, so the load is checked where it ends up, twice (`alevel.sim.loads`):
+
+- **read back from the decks.** After the benches, the block flow reads every deck of every run (and
+  the files it `.include`s; the kit's `.lib` is not followed): each instance of the cell, its OUT
+  port's net by the port order of the one file that defines the cell, the net followed through 0 V
+  sources, and every element on it. Each must be a capacitor with a plain value to a net a voltage
+  source holds; their sum must be the delay row's 20 fF within 0.1 %. A resistor, a source or another
+  subcircuit on OUT, a value given as an expression, extra words after a value, a second instance of
+  the cell on the same net, no instance or no definition: each is a problem (`load: ...`) naming the
+  run, the deck and the line, and the run ends with exit 1. The decks of the hand analysis' VC
+  capacitance runs (the cell with VC brought out) and of the design window are read the same way.
+- **measured from the charge.** Every deck with a waveform saves the load capacitor's current
+  (`@cload[i]`); over one rising and one falling edge of OUT (settled at both ends) its integral over
+  the change of OUT is the capacitance ngspice applied, whatever the deck's text says. It must come
+  within 1 % of the table's load (the independent check "load"; observed within 0.05 %). A run
+  that measured nothing disagrees, unless its own figure says OUT never made that edge (the figure
+  then has no value and fails its row; the stretch row at fs/-40 C, VDDL 1.0 V). The `.op` check of
+  the static currents has no waveform: its load is only read back. The static deck gained time points
+  every 20 ps through the first 3 ns of each edge for it (with 1 ns steps the charge was up to 7 %
+  off; the settled currents moved by less than 0.01 %).
+
+The charge sees the one capacitor the decks name; that nothing else hangs on OUT is the read-back's
+part. A 0 V source between OUT and its load, which would measure the whole pin current, made
+ngspice's KLU solver stop with "timestep too small" on a delay deck that runs without it; the
+benches are not changed for a probe. The checker's case `c-load` (every deck with half the load) is
+caught by both (`tests/test_cases.py`), and two planted faults each by one alone (below).
+Tests: `tests/test_loads.py` (the reader on hand-written decks: units, port order, probes, every
+element it refuses; one run of several just past the tolerance on either side named alone; every
+deck of CI's short form rendered and read back; the charge on synthetic edges; the check one edge
+of many just past either side).
 
 ## Each extracted capacitance once
 
@@ -237,6 +273,8 @@ a missing report fails the test. The fixed list, run on every landing:
 | ssls | `bench_includes_schematic`: every ssls bench deck includes the schematic, whatever its case names | the views audit of the copy's own flow |
 | ssls | `rcx_caps_twice`: the R+C extraction hands on Magic's extresist netlist as written (each coupling counted again to the substrate) | the R+C netlist's capacitance check in the copy's sign-off (6 of 21 pairs off Magic's records) |
 | ssls | `assembly_couplings_grounded`: the R+C netlist's assembly adds each coupling again from both nets to the substrate | the same check |
+| ssls | `load_through_resistor`: the delay deck hangs its 20 fF on OUT through 1 kohm | the load read back from the copy's decks (the charge over a settled edge is unchanged) |
+| ssls | `load_altered_before_run`: the delay deck writes 20 fF but its control block alters the capacitor to 10 fF before the run | the load from the charge in the copy's runs (the deck's lines read back right) |
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
@@ -248,12 +286,14 @@ a missing report fails the test. The fixed list, run on every landing:
 The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
 ring. It stands in the open-figures list.
 
-A fault caught by the views audit runs the damaged copy's own block flow (`views` in
-`tests/faultlib.py`): its sign-off, then its benches cut down by the test to the first nominal run on
+A fault caught by the views audit or by the load checks runs the damaged copy's own block flow
+(`views` and `load` in `tests/faultlib.py`): its sign-off, then its benches cut down by the test to the first nominal run on
 each view (no switch of the product: the test subclasses the block's hooks), no analyses, no
 datasheet; the catch is the flow's own problem line. The checker's cases under `../shared/cases/`
 with a `break.patch` are applied the same way by `tests/test_cases.py` (`c-rcx-view`: the block
-flow hands the schematic to every R+C run; caught by the views audit, naming the schematic); a case
+flow hands the schematic to every R+C run; caught by the views audit, naming the schematic;
+`c-load`: every ssls deck puts half the table's load on OUT; caught by the load read back from the
+decks and by the charge, each naming 10 fF against the delay row's 20 fF); a case
 with a known answer (`c-double-count`: the latch's drain capacitances) is held against CI's own run.
 `git apply` runs in the copy made a repository of its own: inside the clone's work tree git would
 skip a `diff --git` patch's files and exit 0; a patch that skips or applies no file is an error.
