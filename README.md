@@ -25,11 +25,12 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
             # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
             # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
-            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 453 s on
-            # 8 cores at commit 69ef12b; 1952 s on 2 cores at commit a7c7189, not measured since)
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 579 s on
+            # 6 cores at commit bb0aa6d, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
+            # 1952 s on 2 cores at commit a7c7189, not measured since)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
-            # (749 s on 2 cores from a fresh clone with an empty HOME, venv included, commit c924201)
+            # (767 s on 2 cores from a fresh clone with an empty HOME, venv included, commit bb0aa6d)
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
@@ -67,8 +68,8 @@ per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch
 check; `times` and `bench_times`: where the wall time went; `commit`: the source it was made from),
 `summary.txt` and `datasheet.md` with its plots. `make ssls` runs as many simulations at a time as
 the cores it may use (`taskset` limits it), one ngspice thread each. The datasheet of the last full
-run (`make ssls` at commit 69ef12b: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 453 s
-on 8 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
+run (`make ssls` at commit bb0aa6d: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 579 s
+on 6 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
 
 How the benches spend their time: each deck takes fine time points only where the cell switches (a
 grid of breakpoints through each edge, or a 20 ps largest step on the 40 ns delay deck) and coarse
@@ -177,7 +178,8 @@ per case, so the load is checked where it ends up, twice (`alevel.sim.loads`):
 - **measured from the charge.** Every deck with a waveform saves the load capacitor's current
   (`@cload[i]`); over one rising and one falling edge of OUT (settled at both ends) its integral over
   the change of OUT is the capacitance ngspice applied, whatever the deck's text says. It must come
-  within 1 % of the table's load (the independent check "load"; observed within 0.05 %). A run
+  within 1 % of the table's load (the independent check "load"; within 0.04 % in all 4224 compared
+edges of `make ssls` at commit bb0aa6d, whose 2818 decks' instances all read back 20 fF). A run
   that measured nothing disagrees, unless its own figure says OUT never made that edge (the figure
   then has no value and fails its row; the stretch row at fs/-40 C, VDDL 1.0 V). The `.op` check of
   the static currents has no waveform: its load is only read back. The static deck gained time points
