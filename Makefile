@@ -1,8 +1,8 @@
 # alevel: SKY130 analog blocks, generated in Python and signed off.
 #   make ssls   - venv, generate the single-supply level shifter, DRC, LVS, R+C extraction,
 #                 benches on schematic and extracted netlists, datasheet  (build/ssls/)
-#   make prims  - every primitive: default instance, planted faults, 100 random instances, gallery
-#                 (build/prims/gallery.md)
+#   make prims  - every primitive: default instance (whole flow and characterization), 100 random
+#                 instances (up to LVS), gallery (build/prims/gallery.md); no planted faults (make test)
 #   make test   - the whole test suite (CI runs exactly this)
 #   make drc | lvs | pex - one sign-off step of ssls (runs what it needs before it)
 #   make cell CELL=latch PARAMS="nfa=2 nfb=4" - any cell through the same flow (build/CELL)

@@ -48,7 +48,7 @@ def test_c_load_half_the_tables_load_on_out_fails_naming_it(kit):
     assert o.error is None and o.caught, "\n".join(o.lines())
     line = o.verdicts[0].line
     for words in ("load FAIL", "2 read back from the decks, 4 from the charge", "loads OUT of Xdut with 10 fF",
-                  "the table's delay row 20 fF", "independent check disagrees (load)", "against the table's 20 fF"):
+                  "the table's delay row 20 fF", "independent check disagrees (load)", "10 fF against the table's 20 fF"):
         assert words in line, (words, line)
 
 

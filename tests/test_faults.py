@@ -66,7 +66,7 @@ WORDS = {
     ("ssls:assembly_couplings_grounded", "views"): ("views FAIL", "R+C view", "differ from Magic's records"),
     ("ssls:load_through_resistor", "load"): ("load FAIL", "2 read back", "0 from the charge", "not a capacitor", "Rload out lo 1k"),
     ("ssls:load_altered_before_run", "load"): ("load FAIL", "0 read back", "independent check disagrees (load)",
-                                               "against the table's 20 fF"),
+                                               "10 fF against the table's 20 fF"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

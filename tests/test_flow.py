@@ -181,7 +181,7 @@ def test_results_json_has_every_field(rep):
 def test_datasheet_has_every_section_and_plot(rep):
     text = (rep.out / "datasheet.md").read_text()
     for heading in ("## Figures against the specification", "## The table, fixed at milestone 1", "## Analysis",
-                    "**Estimates against simulation**", "**The held node VC**", "## Design window", "## The IN pin",
+                    "**Estimates from single-device runs against the whole-cell benches**", "**The held node VC**", "## Design window", "## The IN pin",
                     "## static_current and input_current", "## pattern:", "## powerup:", "## hold:",
                     "## Mismatch", "## Independent checks", "## Planted faults", "## Open figures"):
         assert heading in text, heading

@@ -1,4 +1,4 @@
-"""The hand analysis's gate (an estimate within a factor of 2 of the simulation it predicts), its
+"""The analysis' gate (an estimate within a factor of 2 of the simulation it predicts), its
 little solvers, the leakage budget's bookkeeping, and the mismatch tails that gate a row."""
 from __future__ import annotations
 

@@ -241,8 +241,10 @@ def test_equal_sides_drain_caps_match(name, signed, kit):
     assert 0.3 < f["c_da_fF"] < 10 and 0.3 < f["c_db_fF"] < 10, f  # a latch's wiring: fF, not aF or pF
     assert f["match"] <= CAP_MATCH_MAX
     assert f["methods_worst"] <= METHODS_AGREE
-    assert re.search(r"DA [\d.]+ fF, DB [\d.]+ fF \(Magic's records\) / [\d.]+, [\d.]+ fF \(ngspice AC on the "
-                     r"R\+C netlist\): match [\d.]+ % \(limit 5 %\)", ch.lines[0]), ch.lines
+    assert re.search(r"^extracted wiring C \(the transistors' own not counted\): DA [\d.]+ fF, DB [\d.]+ fF "
+                     r"\(Magic's records\) / [\d.]+, [\d.]+ fF \(ngspice AC on the R\+C wiring, transistors taken "
+                     r"out\): match of the records' figures [\d.]+ % \(limit 5 %\)$", ch.lines[0]), ch.lines
+    assert re.search(r"^the two methods agree on DA's and DB's totals within [\d.]+ % \(limit 2 %\)$", ch.lines[1]), ch.lines
     # the gate bites: one node's C 6 % higher fails it
     assert not latch_caps.matched(f["c_da_fF"] * 1.06, f["c_db_fF"])
 

@@ -287,7 +287,7 @@ def test_no_charge_where_the_runs_own_figure_says_the_edge_never_came_is_not_com
 
 
 def test_the_charge_check_uses_the_tables_load():
-    assert "against the table's 20 fF" in plan.load_checks([_R(_case(), {"rise": WANT, "fall": WANT})], SP)[0]["what"]
+    assert "20 fF against the table's 20 fF" in plan.load_checks([_R(_case(), {"rise": WANT, "fall": WANT})], SP)[0]["what"]
     assert WANT == 20e-15  # the brief's "into 20 fF" (test_spec holds the table to the brief)
 
 

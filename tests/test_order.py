@@ -407,7 +407,7 @@ def test_datasheet_largest_duty_cycle_distortion_in_both_orders(tmp_path):
         rep = Report("ssls", tmp_path, True, jobs=1)
         rep.figures = specmod.check([fig("dcd", v, c, 27, "sch", "rise-fall") for v, c in zip(vals, ("tt", "ss", "ff"))], sp)
         text = ds.write_datasheet(rep, sp).read_text()
-        assert "largest -70 ps at ss/27 C" in text, [l for l in text.splitlines() if "Duty" in l]
+        assert "the largest in size is -70 ps at ss/27 C" in text, [l for l in text.splitlines() if "Duty" in l]
 
 
 def test_hand_largest_leakage_paths_in_both_orders():

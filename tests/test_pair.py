@@ -391,6 +391,24 @@ def test_mirror_compares_the_drains_alone_with_g_its_own_twin():
     assert pair_checks.nodes(make()) == ("DA", "DB", "GA", "GB")
 
 
+def test_a_drain_gate_coupling_stands_twice_each_time_against_its_nodes_totals():
+    """terms() lists A's nodes in turn, so C(DA,GA) and C(DA,GB) stand under the drains and again under
+    the gates, each time judged against that pair of nodes' mean total (the printed line says so)."""
+    totals = {"DA": 100.0, "DB": 100.0, "GA": 50.0, "GB": 50.0}
+    couplings = {"DA": {"GA": 1.5, "GB": 3.0, "S": 10.0}, "DB": {"GB": 1.5, "GA": 3.0, "S": 10.0},
+                 "GA": {"DA": 1.5, "DB": 3.0, "S": 10.0}, "GB": {"DB": 1.5, "DA": 3.0, "S": 10.0}}
+    ts = terms(totals, couplings)
+    t = by_what(ts)
+    assert len(ts) == 8 and {x.what for x in pair_checks.listed_twice(ts)} == {"C(GA,DA) / C(GB,DB)",
+                                                                               "C(GA,DB) / C(GB,DA)"}
+    # 1.5 fF: under 2 % of the drains' mean total (2.0), at least 2 % of the gates' (1.0)
+    assert not t["C(DA,GA) / C(DB,GB)"].judged and t["C(GA,DA) / C(GB,DB)"].judged
+    assert t["C(DA,GB) / C(DB,GA)"].judged and t["C(GA,DB) / C(GB,DA)"].judged
+    # joined gates: no coupling stands twice
+    mirror = terms({"DA": 100.0, "DB": 100.0}, {"DA": {"G": 5.0}, "DB": {"G": 5.0}})
+    assert pair_checks.listed_twice(mirror) == []
+
+
 def swapped(totals, couplings):
     """The same pair with A's and B's values exchanged."""
     tw = pair_checks.twin
@@ -491,6 +509,8 @@ def test_characterize_judges_at_the_limits(m, mworst, problems, misses, default_
     assert ch.judged == ("cap_match_max",)
     assert ch.figures["worst_term"] == ("C(GA,S) / C(GB,S)" if m else "C(DA) / C(DB)")
     assert ch.figures["centroid_offset_um"] == 0.0
+    # no drain-gate coupling among these terms: none is said to stand twice
+    assert any(line.endswith("2 of 3 terms judged)") for line in ch.lines), ch.lines
 
 
 # --------------------------------------------------------------------------- the default instance, real views
@@ -536,8 +556,21 @@ def test_default_characterization_on_real_views(default_run):
     assert 0 <= f["methods_worst"] <= METHODS_AGREE, f
     text = "\n".join(lines)
     assert "(limit 5 nm)" in text, lines
-    assert re.search(r"worst judged term C\(.*\): .* % \(limit 2 %;", text), lines
-    assert re.search(r"Magic's records and ngspice AC on the R\+C netlist agree within [\d.]+ % \(limit 2 %,", text), lines
+    # the printed rules are the code's: which terms are judged (terms) and which the two methods compare
+    # (methods_worst), each drain-gate coupling listed twice
+    assert re.search(r"worst judged term C\(.*\): .* % \(limit 2 %; the totals always judged, a coupling when the "
+                     r"mean of it and its twin is at least 2 % of the two nodes' mean total; the couplings to nets "
+                     r"inside the cell summed as one term, \(inside\); C\(DA,DB\) and C\(GA,GB\) not compared \(each its own "
+                     r"twin\); (\d+) of (\d+) terms judged, (\d+) distinct: "
+                     r"each drain-gate coupling listed twice, once against the drains' totals and once against the "
+                     r"gates'\)", text), lines
+    judged, n, distinct = map(int, re.search(r"(\d+) of (\d+) terms judged, (\d+) distinct", text).groups())
+    assert (judged, n) == (sum(t["judged"] for t in f["terms"]), len(f["terms"]))
+    assert distinct == n - sum(t["what"].startswith(("C(GA,DA)", "C(GA,DB)")) for t in f["terms"]) < n
+    assert re.search(r"Magic's records and ngspice AC on the R\+C wiring \(transistors taken out, the nets that are no "
+                     r"port grounded\) agree within [\d.]+ % \(limit 2 %; compared: each node's total, and each "
+                     r"coupling to a port or the substrate at 2 % of that node's total in the records or more; the "
+                     r"couplings to nets inside the cell are not compared\)", text), lines
 
 
 # --------------------------------------------------------------------------- sweep sampler

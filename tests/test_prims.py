@@ -1,7 +1,8 @@
 """CI's sign-off of every primitive (conftest.ci_prims, alevel.prims): the default instance through the
 whole flow and its characterization, and a seeded sweep of random instances, each refused before
-drawing or clean in both DRC decks, the ring check and LVS. Its summary (the count of each verdict)
-is printed at the end of the run. (The planted faults run on copies of the source: test_faults.py.)
+drawing or clean in both DRC decks, the ring check (where the instance has a ring) and LVS; a sweep
+instance is not extracted or characterized. Its summary (the count of each verdict) is printed at the
+end of the run. (The planted faults run on copies of the source: test_faults.py.)
 """
 from __future__ import annotations
 
@@ -117,6 +118,59 @@ def test_each_refusal_names_the_parameter_and_the_rule(res, name):
             assert CAUSE.search(o.reason), o.reason
 
 
+def test_reports_say_what_the_code_runs():
+    """The summary's and the gallery's sentences, on results made here (no tool runs): each sweep line
+    names its own seed and the checks a sweep instance gets (cellflow.signoff upto="lvs": no R+C
+    extraction, no characterization); the verdict names a default instance's listed miss instead of
+    calling every default instance clean; the seeds are the base seed plus the library place."""
+    clean = prims.Outcome(0, {}, "clean", "c")
+    refused = prims.Outcome(1, {}, "refused", reason="w = 0 is out of its range")
+    miss = "capacitance match: C(DA,B) / C(DB,B) 0.2312 / 0.2263 fF differ by 2.12 % (listed: figure:pair:cap_match_max)"
+    results = {"ring": prims.PrimResult("ring", default={"cell": "ring_x", "problems": []}, sweep=[clean, refused]),
+               "pair": prims.PrimResult("pair", default={"cell": "pair_x", "problems": [], "listed_misses": [miss]},
+                                        sweep=[clean])}
+    assert prims.verdict_line(results) == (
+        "verdict: nothing failed; every default instance clean except pair (1 listed miss: "
+        "figure:pair:cap_match_max); every sweep instance clean in DRC, ring check and LVS, or refused")
+    results["pair"].default["listed_misses"] = []
+    assert prims.verdict_line(results) == ("verdict: nothing failed; every default instance clean; every sweep "
+                                           "instance clean in DRC, ring check and LVS, or refused")
+    lines = prims.summary_lines(results, 2)
+    assert lines[0] == (f"ring: default ring_x: clean; sweep of 2 (seed {prims.SEED}; DRC both decks, ring check "
+                        "where there is a ring, LVS; no R+C extraction, no characterization): 1 clean, 1 refused, "
+                        "0 failed; 0 s of work")
+    assert f"(seed {prims.SEED + library.PRIMITIVES.index('pair')};" in lines[1]
+    assert prims.seeds_text() == (f"seed {prims.SEED} + the primitive's place in the library (ring 0, moscap 1, "
+                                  "latch 2, pair 3, stack 4)")
+    md = prims.gallery(results, 2, 1.0, 1, "abc1234")
+    assert f"a sweep of 2 random parameter sets, {prims.seeds_text()}, each refused before drawing or signed off " \
+           f"up to LVS only ({prims.SWEEP_CHECKS})" in md
+    assert (f"Sweep (seed {prims.SEED}; DRC in both decks, the ring check where the instance has a ring, LVS; "
+            "no R+C extraction, none of its checks and no characterization): 1 clean, 1 refused before drawing, "
+            "0 failed.") in md
+    assert prims.planted_text() in md
+
+
+def test_the_gallery_names_just_the_planted_faults_there_are():
+    """What the gallery says the planted faults cover (prims.PLANTED) is what the fault files of the
+    primitives and their test cell hold, each with the checks its header names; the checks it says no
+    fault of theirs covers have none among them (DRC's and the R+C views' faults are the ssls block's)."""
+    import faultlib
+
+    cells = set(library.PRIMITIVES) | set(library.TEST_CELLS)
+    faults = faultlib.discover()
+    found = {f.key: tuple(" ".join(c) for c in f.catches) for f in faults if f.cell in cells}
+    assert found == prims.PLANTED, (found, prims.PLANTED)
+    assert set(c for checks in prims.PLANTED.values() for c in checks) == set(prims.PLANTED_CHECKS)
+    others = {" ".join(c[:1]) for f in faults if f.cell not in cells for c in f.catches}
+    assert {"drc", "views"} <= others and not {"drc", "views"} & {c.split()[0] for v in found.values() for c in v}
+    assert {f.cell for f in faults if any(c[0] == "capmatch" for c in f.catches)} == {"pair"}  # not the latch's
+    text = prims.planted_text()
+    assert "LVS (latch, moscap, stack, tryout), the ring check (ring x 3), the centroid check (pair) and the " \
+           "capacitance match (pair) alone" in text, text
+    assert f"tests/faults/, {len(prims.PLANTED)} of them)" in text and prims.NOT_PLANTED in text
+
+
 @pytest.mark.parametrize("name", library.PRIMITIVES)
 def test_sweep_is_seeded(name):
     gen = library.generator(name)
@@ -170,6 +224,14 @@ def test_default_instances_miss_just_what_the_open_list_holds(res):
     summary = (CI_PRIMS / "summary.txt").read_text()
     for name in {k.split(":")[1] for k in listed}:
         assert re.search(rf"^{name}: default \S+: clean but for \d+ listed miss", summary, re.M), summary
+    # the verdict names each listed miss: "every default instance clean" is never said of one that missed
+    verdict = [line for line in summary.splitlines() if line.startswith("verdict: ")]
+    assert len(verdict) == 1, summary
+    assert verdict[0].startswith("verdict: nothing failed; every default instance clean"), verdict
+    for key in listed:
+        assert key in verdict[0] and f"{key.split(':')[1]} (" in verdict[0], (key, verdict)
+    if not listed:
+        assert " except " not in verdict[0], verdict
 
 
 def test_gallery_has_a_picture_and_a_line_of_each(res):
@@ -180,7 +242,16 @@ def test_gallery_has_a_picture_and_a_line_of_each(res):
         assert f"![{r.default['cell']}]({Path(r.picture).name})" in gallery
         assert f"## {name}:" in gallery
     summary = (out / "summary.txt").read_text()
-    assert "verdict: every default instance clean" in summary and "PROBLEM" not in summary
+    assert "verdict: nothing failed; every default instance clean" in summary and "PROBLEM" not in summary
+    assert "every sweep instance clean in DRC, ring check and LVS, or refused" in summary
+    # each sweep's line says what its instances went through, and its own seed
+    for name in library.PRIMITIVES:
+        assert (f"Sweep (seed {prims.seed_of(name)}; DRC in both decks, the ring check where the instance has a "
+                "ring, LVS; no R+C extraction, none of its checks and no characterization): ") in gallery, name
+        assert re.search(rf"^{name}: default \S+: .*sweep of {prims.COUNT_CI} \(seed {prims.seed_of(name)}; DRC both "
+                         r"decks, ring check where there is a ring, LVS; no R\+C extraction, no characterization\)",
+                         summary, re.M), summary
+    assert prims.planted_text() in gallery
 
 
 def test_a_failed_tool_run_is_named_and_fails_the_run(tmp_path, kit, monkeypatch):

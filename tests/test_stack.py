@@ -224,7 +224,8 @@ def test_characterize_quotes_the_counts(signed, kit):
     assert ch.figures["merged_match"] is False
     assert re.search(rf"Circuits match uniquely\. sky130_fd_pr__pfet_01v8 \({p.n}\) \| sky130_fd_pr__pfet_01v8 "
                      rf"\({p.n}\); Number of devices: {p.n} \| Number of devices: {p.n}", ch.lines[0]), ch.lines
-    assert ch.lines[1].startswith(f"against one device of L = {round(p.n * p.l, 4):g} um: no match"), ch.lines
+    assert ch.lines[1].startswith(f"against one device of L = {round(p.n * p.l, 4):g} um: netgen reports no match "
+                                  "(the check requires only that): "), ch.lines
 
 
 def test_a_merged_match_is_a_problem(signed, kit, monkeypatch):

@@ -44,9 +44,9 @@ CHARGE_REL = 0.01
 # first 300 ps of each edge keeps it within 2 %; 3 % leaves room across corners and netlists
 # (measured at most 1.6 %).
 PEAK_REL = 0.03
-# Node voltages the hand analysis is checked against (IN at the trip, VC around the falling edge),
+# Node voltages the analysis' estimates are checked against (IN at the trip, VC around the falling edge),
 # and the levels the delay deck reads back from its waveform: 0.5 % is ~6 mV at 1.2 V, a tenth of
-# what the hand analysis is held to (measured at most 0.13 %).
+# what the analysis' estimates are held to (measured at most 0.13 %).
 LEVEL_REL = 0.005
 # The highest OUT over a held period (hold, power-up) is mV against a 180 mV limit: 1 mV absolute.
 OUT_MAX_ABS = 1e-3

@@ -1,7 +1,7 @@
-"""The table is fixed at milestone 1: every limit and every condition of ssls's table, as it
-was confirmed against the hand analysis, is written out here once more. Any later change of the
-table (blocks/ssls/spec.toml) fails this test: a changed figure must come with a new milestone, not a
-quiet edit. The brief's own figures are held by tests/test_spec.py."""
+"""The table is fixed at milestone 1: every limit, every condition and every row's milestone text
+of ssls's table, and its full run's corners, as they were confirmed at that milestone, are written out
+here once more. Any later change of them (blocks/ssls/spec.toml) fails this test: a changed figure must come with a new
+milestone, not a quiet edit. The brief's own figures are held by tests/test_spec.py."""
 from __future__ import annotations
 
 import copy
@@ -62,10 +62,10 @@ PINNED_ROWS = {'delay': {'kind': 'binding',
                          'edge after 10 ns low, the falling edge after 10 ns high (one 100 Mb/s bit); tt ss '
                          'ff sf fs at -40, 27 and 125 C on the schematic and the R+C extraction; under '
                          'mismatch, mean + 4.5 sigma of the samples',
-           'milestone': 'confirmed: the analysis puts both edges near 0.5 ns at ss/-40 on the schematic (MN3 '
-                        'against a weak MP1; MN2 against MP2 gated by OUTI = IN), 0.7 ns after R+C '
-                        'extraction; 1 ns leaves the margin that mismatch of the 1x driver takes (section '
-                        '4), and a tighter limit would cost the VDDL 1.0 V stretch more'},
+           'milestone': "confirmed: the analysis' estimates put both edges under 1 ns at ss/-40 and fs/-40 on "
+                        'the schematic (sections 3 and 4: MN3 against a weak MP1; MN2 against MP2 gated by '
+                        'OUTI = IN); it makes no estimate after R+C extraction or under mismatch, where the '
+                        "benches measure the row against the brief's 1 ns"},
  'static_current': {'kind': 'binding',
                     'text': 'static VDDH current of 100 nA or less in either state at 125 C',
                     'figure': 'VDDH supply current with IN settled high, and settled low',
@@ -104,8 +104,9 @@ PINNED_ROWS = {'delay': {'kind': 'binding',
                                  'driver, IN settled high and settled low, at every corner set the static '
                                  'bench runs',
                    'milestone': 'confirmed: with IN settled only junctions and subthreshold channels reach '
-                                'IN (tens of pA, section 7); the transient leak of MN3 after VDDL steps down '
-                                'ends once MP3 has brought VC down (tens of ns, section 5)'},
+                                'IN (section 7 estimates picoamps, the static bench measures tens of pA); the '
+                                'transient leak of MN3 after VDDL steps down ends once MP3 has brought VC down '
+                                '(section 5 estimates a few ns, within one bit of 10 ns)'},
  'pattern': {'kind': 'binding',
              'text': 'a correct 100 Mb/s pattern with VDDL swept from 1.2 to 1.8 V',
              'figure': 'bit errors of OUT against IN',
@@ -143,8 +144,9 @@ PINNED_ROWS = {'delay': {'kind': 'binding',
                            '(VDDL 1.2 V from the start), OUT into 20 fF; "held low": OUT <= 10 % of VDDH '
                            '(0.18 V) from the start of the ramp to 1 us after it; then one rising and one '
                            'falling edge, each within the delay limit',
-             'milestone': 'confirmed: with IN low MN2 is off, so the latch comes up right (section 6; OUT '
-                          'stays below 45 mV); "held low" is a logic low of the VDDH domain, 10 % of VDDH'},
+             'milestone': 'confirmed: with IN low MN2 is off, so the latch comes up right (section 6 argues '
+                          "it; its estimate is VC's level only, OUT's level is the power-up bench's figure); "
+                          '"held low" is a logic low of the VDDH domain, 10 % of VDDH'},
  'hold': {'kind': 'binding',
           'text': 'OUT held low through 100 us with IN low at 125 C, with the next rising edge still passing',
           'figure': 'highest OUT over 100 us with IN low (from the delay limit after the falling edge); then '
@@ -177,8 +179,8 @@ PINNED_ROWS = {'delay': {'kind': 'binding',
               'load': 2e-14,
               'vddl': [1.0],
               'conditions': "as delay, with VDDL (and the drive's supply) at 1.0 V",
-              'milestone': 'stretch, measured and printed; what it would take is in the analysis (section '
-                           '10)'},
+              'milestone': 'stretch, measured and printed; what it would take is argued in the analysis '
+                           'from earlier studies outside the flow (section 10)'},
  'dcd': {'kind': 'stretch',
          'text': 'duty-cycle distortion',
          'figure': 'rising delay minus falling delay',

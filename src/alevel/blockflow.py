@@ -127,7 +127,7 @@ class Block:
         raise NotImplementedError
 
     def analyses(self, rep: Report, sp: specmod.Spec, kit: Kit, jobs: int, short: bool, timer: Timer) -> None:
-        """The block's own analyses after its benches (hand analysis, design window); they add to
+        """The block's own analyses after its benches (e.g. the analysis' estimates, a design window); they add to
         the report and its problems, and their times to the timer."""
 
     def cell_size(self, gds: Path) -> tuple[tuple[float, float], float]:

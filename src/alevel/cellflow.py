@@ -1,7 +1,10 @@
-"""The cell flow's steps, the same for every cell: layout, DRC (Magic drc(full) and the kit's KLayout
-deck), ring check (our own), LVS with pins and sizes, R+C extraction, then a primitive's own
-characterization. The command line (`python -m alevel.flow`) is alevel.flow; a block's benches
-follow in the one block flow (alevel.blockflow), which builds on these steps.
+"""The cell flow's steps, in this order: layout, DRC (Magic drc(full) and the kit's KLayout deck), the
+ring check (our own; only on a cell with rings, `Generator.rings`), LVS with pins and sizes, R+C
+extraction with its checks, then a primitive's own characterization. A run stops after the step that
+finds a problem (DRC and the ring check are one step) or where it is told (`upto`: the primitives'
+sweep instances stop after LVS, without R+C extraction or characterization). The command line
+(`python -m alevel.flow`) is alevel.flow; a block's benches follow in the one block flow
+(alevel.blockflow), which builds on these steps.
 """
 from __future__ import annotations
 

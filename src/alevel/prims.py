@@ -5,19 +5,24 @@
 
 For each primitive (library.PRIMITIVES):
   default  the default instance through the whole flow (alevel.cellflow.run_cell: layout, DRC on both
-           decks, the ring check where it has rings, LVS with pins and sizes, R+C extraction) and its
-           characterization (the moscap's C-V, the latch's drain capacitances);
+           decks, the ring check where it has rings, LVS with pins and sizes, R+C extraction and its
+           checks) and its characterization (the moscap's C-V, the latch's drain capacitances, the
+           pair's centroids and capacitance match, the stack's LVS against one device);
   sweep    `count` random parameter sets from the generator's own sampler, seeded (SEED + the
-           primitive's place): each is refused before drawing (the error names the parameter and the
-           rule or limit) or signed off (DRC both decks, ring check, LVS). An instance that is drawn and
-           then fails sign-off is a failure of the generator.
+           primitive's place in the library): each is refused before drawing (the error names the
+           parameter and the rule or limit) or signed off up to LVS only (cellflow.signoff with
+           upto="lvs": DRC both decks, the ring check where the instance has a ring, LVS); no R+C
+           extraction, none of its checks and no characterization. An instance that is drawn and then
+           fails that sign-off is a failure of the generator.
 With every primitive (no --only), the library's test cells (library.TEST_CELLS: `tryout`, the five
 primitives placed as cell instances in one block) sign off whole too, into the gallery beside them.
 Each instance signs off into its own folder, --out/<primitive>/<instance>/ (the default under its cell
 name, sweep instances as NNN_<cell name>: GDS, schematic SPICE, reports). It writes results.json,
 summary.txt and gallery.md (a PNG of each default layout with its sign-off line) into --out, and
-exits non-zero when anything failed. The planted faults that prove each check are not here: the
-tests apply each to a copy of the source (tests/faults/) and run the check that must catch it.
+exits non-zero when anything failed. The planted faults are not here: the tests apply each to a copy
+of the source (tests/faults/) and run, on the default instance, the check its file names. Among the
+primitives they cover only the checks PLANTED names (LVS, the ring check, the pair's centroid and
+capacitance match); NOT_PLANTED says which checks have none.
 """
 from __future__ import annotations
 
@@ -36,10 +41,29 @@ from .kit import Kit, load_kit
 from .progress import Progress, clock, say
 from .spec.primitives import primitive_limit
 
-SEED = 20261217  # the sweep's seed: the same instances on every run
+SEED = 20261217  # the sweeps' base seed: each primitive's is SEED + its place in the library (seed_of)
 # random instances per primitive: in CI, and in make prims (the specification's, spec/primitives.toml [sweep])
 COUNT_CI = int(primitive_limit("sweep", "count_ci"))
 COUNT_FULL = int(primitive_limit("sweep", "count_full"))
+
+# What a sweep instance is put through, as printed beside its counts: cellflow.signoff(..., upto="lvs")
+SWEEP_CHECKS = ("DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, "
+                "none of its checks and no characterization")
+# The planted faults of the primitives and their test cell (tests/faults/<cell>/<name>.patch, each run
+# by the tests on a copy of the source, on the default instance): {cell:name: the checks that must
+# catch it}. tests/test_prims.py holds this against the fault files' own headers.
+PLANTED = {
+    "ring:removed": ("ringcheck",), "ring:gap": ("ringcheck",), "ring:no_contacts_side": ("ringcheck",),
+    "latch:cross_cut": ("lvs",), "moscap:gate_open": ("lvs",), "pair:finger_moved": ("centroid",),
+    "pair:dummy_removed": ("capmatch",), "stack:inner_short": ("lvs",), "tryout:load_crossed": ("lvs",),
+}
+PLANTED_CHECKS = {"lvs": "LVS", "ringcheck": "the ring check", "centroid": "the centroid check",
+                  "capmatch": "the capacitance match"}
+# the primitives' checks that no planted fault of theirs covers (their fault files' checks are PLANTED's)
+NOT_PLANTED = ("DRC or the R+C view checks (their planted faults are on a block, not on a primitive), the latch's "
+               "capacitance match, the agreement of two methods (the latch's and the pair's capacitances, "
+               "the moscap's C-V), the moscap's C-V window and hand factor, or the stack's LVS against one "
+               "device")
 
 
 @dataclass
@@ -91,6 +115,45 @@ def seed_of(name: str) -> int:
     """A primitive's sweep seed: SEED + its place in the library, so that `--only` draws the same
     instances as the whole run."""
     return SEED + library.PRIMITIVES.index(name)
+
+
+def seeds_text() -> str:
+    """The sweeps' seeds in words: the base seed and each primitive's place in the library."""
+    places = ", ".join(f"{n} {i}" for i, n in enumerate(library.PRIMITIVES))
+    return f"seed {SEED} + the primitive's place in the library ({places})"
+
+
+def planted_text() -> str:
+    """What the planted faults of the primitives cover, from PLANTED: each check with its faults' cells."""
+    by_check: dict[str, dict[str, int]] = {}
+    for key, checks in PLANTED.items():
+        for check in checks:
+            cells = by_check.setdefault(check, {})
+            cells[key.split(":")[0]] = cells.get(key.split(":")[0], 0) + 1
+    order = list(PLANTED_CHECKS)
+    parts = [f"{PLANTED_CHECKS.get(c, c)} ("
+             + ", ".join(f"{n}{f' x {k}' if k > 1 else ''}" for n, k in cells.items()) + ")"
+             for c, cells in sorted(by_check.items(), key=lambda kv: order.index(kv[0]) if kv[0] in order else 99)]
+    listed = ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
+    return (f"The planted faults of the primitives and their test cell (tests/faults/, {len(PLANTED)} of them), "
+            f"each applied by the tests to a copy of the source and run on the default instance, cover {listed} "
+            f"alone; none covers {NOT_PLANTED}.")
+
+
+def listed_keys(default: dict) -> list[str]:
+    """The open-list keys (figure:<primitive>:<limit>) of a default instance's listed misses."""
+    return [m.rsplit("(listed: ", 1)[1].rstrip(")") if "(listed: " in m else m
+            for m in default.get("listed_misses", [])]
+
+
+def verdict_line(results: dict[str, PrimResult]) -> str:
+    """The summary's verdict when nothing failed: the listed misses of the default instances named."""
+    with_misses = [f"{n} ({len(k)} listed miss{'es' if len(k) > 1 else ''}: {', '.join(k)})"
+                   for n, r in results.items() if (k := listed_keys(r.default))]
+    swept = any(r.sweep for r in results.values())
+    return ("verdict: nothing failed; every default instance clean"
+            + (" except " + ", ".join(with_misses) if with_misses else "")
+            + ("; every sweep instance clean in DRC, ring check and LVS, or refused" if swept else ""))
 
 
 def samples(gen, count: int, seed: int) -> list[dict]:
@@ -186,8 +249,9 @@ def summary_lines(results: dict[str, PrimResult], count: int) -> list[str]:
             lines.append(f"{r.name} (test cell, no sweep): {d.get('cell')}: {verdict}; {clock(r.seconds)} of work")
             continue
         lines.append(f"{r.name}: default {d.get('cell')}: {verdict}; "
-                     f"sweep of {count} (seeded): {c['clean']} clean, {c['refused']} refused, {c['failed']} failed; "
-                     f"{clock(r.seconds)} of work")
+                     f"sweep of {count} (seed {seed_of(r.name)}; DRC both decks, ring check where there is a "
+                     f"ring, LVS; no R+C extraction, no characterization): {c['clean']} clean, {c['refused']} refused, "
+                     f"{c['failed']} failed; {clock(r.seconds)} of work")
     return lines
 
 
@@ -200,11 +264,10 @@ def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float,
                                "sweep": [o.__dict__ for o in r.sweep], "picture": r.picture}
                            for n, r in results.items()}}
     (out / "results.json").write_text(json.dumps(data, indent=1, default=str))
-    lines = [f"==== alevel primitives: {count} random instances each, seed {SEED}, "
+    lines = [f"==== alevel primitives: {count} random instances each, {seeds_text()}, "
              f"{seconds:.0f} s on {jobs} workers, commit {commit} ===="]
     lines += summary_lines(results, count)
-    lines += [f"PROBLEM: {p}" for p in problems] or ["verdict: every default instance clean, every sweep "
-                                                     "instance clean or refused"]
+    lines += [f"PROBLEM: {p}" for p in problems] or [verdict_line(results)]
     (out / "summary.txt").write_text("\n".join(lines) + "\n")
     (out / "gallery.md").write_text(gallery(results, count, seconds, jobs, commit))
 
@@ -212,9 +275,9 @@ def write(out: Path, results: dict[str, PrimResult], count: int, seconds: float,
 def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: int, commit: str = "") -> str:
     md = ["# alevel primitives: gallery", "",
           f"Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its "
-          f"sign-off line and a sweep of {count} random parameter sets (seed {SEED}), "
-          f"{seconds:.0f} s on {jobs} workers, at commit {commit or source_commit()}. The planted faults that prove each check run in the tests "
-          f"(tests/faults/), on copies of the source.", ""]
+          f"sign-off line and, where it has one, its characterization, and a sweep of {count} random parameter "
+          f"sets, {seeds_text()}, each refused before drawing or signed off up to LVS only ({SWEEP_CHECKS}); "
+          f"{seconds:.0f} s on {jobs} workers, at commit {commit or source_commit()}. {planted_text()}", ""]
     for r in results.values():
         gen = library.generator(r.name)
         d = r.default
@@ -234,7 +297,8 @@ def gallery(results: dict[str, PrimResult], count: int, seconds: float, jobs: in
             md += ["", "A test cell: signed off whole (each primitive's cell compared level by level in LVS); "
                        "no sweep.", ""]
             continue
-        md += ["", f"Sweep: {c['clean']} clean, {c['refused']} refused before drawing, {c['failed']} failed.", ""]
+        md += ["", f"Sweep (seed {seed_of(r.name)}; {SWEEP_CHECKS}): {c['clean']} clean, {c['refused']} refused "
+                   f"before drawing, {c['failed']} failed.", ""]
         refusals = sorted({o.reason for o in r.sweep if o.verdict == "refused"})
         if refusals:
             md += ["Refusals (each names the parameter and the rule or limit):", ""]

@@ -4,9 +4,9 @@ A generator takes one typed parameter object (an Hdl21 `@paramclass`: units and 
 each field's description) and makes from it both views, named alike: the Hdl21 module (the
 schematic, the LVS reference) and the klayout.db layout (top cell of the same name, pins on the pin
 purpose). `check` refuses a parameter set before anything is drawn, naming the parameter and the
-rule or limit. A generator draws only the cell as designed: the planted faults that prove each
-sign-off check are patches that the tests apply to a copy of the source (tests/faults/), never a
-switch here.
+rule or limit. A generator draws only the cell as designed: the planted faults are patches that the
+tests apply to a copy of the source (tests/faults/), never a switch here (which checks they cover:
+alevel.prims, PLANTED).
 """
 from __future__ import annotations
 

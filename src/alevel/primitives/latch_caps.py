@@ -2,14 +2,17 @@
 
 With equal sides the extracted capacitance of the two drain nodes must agree within the
 specification's CAP_MATCH_MAX (spec/primitives.toml, [latch.cap_match_max]: 5 %), the match figure
-being |C_DA - C_DB| / their mean. Each node's C is its total parasitic capacitance with every other
-node at AC ground (to the substrate, to S and to the other drain), found by the shared method
-(alevel.sim.node_caps) from two sources that share no netlist: Magic's extraction records of the
-layout (the `.ext` file, each capacitance once) and ngspice AC on the wiring of the R+C netlist that
-the benches simulate. The two must agree within METHODS_AGREE (spec/primitives.toml,
-[latch.methods_agree]) before either is quoted: a capacitance that the R+C netlist counts twice, or
-drops, makes them differ. A match past CAP_MATCH_MAX is a miss of the primitive's figure (it fails
-the flow unless the open-figures list holds it).
+being |C_DA - C_DB| / their mean, from Magic's records. Each node's C is its total parasitic (wiring)
+capacitance with every other node at AC ground (to the substrate, to S, to the other drain and to
+the nets inside the cell); the transistors' own capacitances, in the device models, are not counted.
+It is found by the shared method (alevel.sim.node_caps) from two sources that share no netlist:
+Magic's extraction records of the layout (the `.ext` file, each capacitance once) and ngspice AC on
+the wiring of the R+C netlist that the benches simulate (its transistors taken out, the nets that
+are no port grounded). The two totals of each drain must agree within METHODS_AGREE
+(spec/primitives.toml, [latch.methods_agree]) before either is quoted: a capacitance that the R+C
+netlist counts twice, or drops, makes them differ (the couplings one by one are not compared). A
+match past CAP_MATCH_MAX is a miss of the primitive's figure (it fails the flow unless the
+open-figures list holds it).
 """
 from __future__ import annotations
 
@@ -48,8 +51,9 @@ def characterize(p, views: dict[str, Path], run_dir: Path, kit: Kit) -> Characte
     m = caps.match(*DRAINS)
     fF = {k: {n: v * 1e15 for n, v in d.items()} for k, d in (("records", caps.records), ("ac", caps.ac))}
     equal = p.nfa == p.nfb
-    line = (f"DA {fF['records']['DA']:.3f} fF, DB {fF['records']['DB']:.3f} fF (Magic's records) / "
-            f"{fF['ac']['DA']:.3f}, {fF['ac']['DB']:.3f} fF (ngspice AC on the R+C netlist): match {m * 100:.2f} %"
+    line = (f"extracted wiring C (the transistors' own not counted): DA {fF['records']['DA']:.3f} fF, "
+            f"DB {fF['records']['DB']:.3f} fF (Magic's records) / {fF['ac']['DA']:.3f}, {fF['ac']['DB']:.3f} fF "
+            f"(ngspice AC on the R+C wiring, transistors taken out): match of the records' figures {m * 100:.2f} %"
             + (f" (limit {CAP_MATCH_MAX * 100:g} %)" if equal else f" (unequal sides {p.nfa}:{p.nfb}: no limit)"))
     problems = []
     if not ok:
@@ -63,5 +67,6 @@ def characterize(p, views: dict[str, Path], run_dir: Path, kit: Kit) -> Characte
                "c_da_ac_fF": fF["ac"]["DA"], "c_db_ac_fF": fF["ac"]["DB"],
                "match": m, "match_limit": CAP_MATCH_MAX if equal else None,
                "methods_worst": worst, "methods_limit": METHODS_AGREE}
-    return Characterization([line, f"methods agree within {worst * 100:.3f} % (limit {METHODS_AGREE * 100:g} %)"],
+    return Characterization([line, f"the two methods agree on DA's and DB's totals within {worst * 100:.3f} % "
+                                   f"(limit {METHODS_AGREE * 100:g} %)"],
                             figures, problems, misses, ("cap_match_max",) if equal else ())

@@ -7,16 +7,24 @@ R+C extraction. Limits are the specification's (spec/primitives.toml, [pair.*]).
                   CENTROID_MAX of each other; the interdigitated pattern's offset is reported, not
                   judged (it is not a common-centroid pattern). Orientation and device problems fail
                   every pattern.
-    capacitance   each pair node's parasitic capacitance from the R+C extraction (alevel.sim.node_caps:
-                  Magic's records (.ext) and ngspice AC on the R+C netlist, which share no netlist and
-                  must agree within METHODS_AGREE, the couplings below COUPLING_FLOOR of the node's
-                  total left out of that comparison) held against its
-                  twin: C(DA) against C(DB) and C(GA) against C(GB) in total, and each coupling to
-                  another net against the twin coupling (C(GA,S) against C(GB,S), C(DA,GB) against
-                  C(DB,GA), ...), |a - b| / mean within CAP_MATCH_MAX. A coupling is judged on its own
-                  when the twins' mean is at least COUPLING_FLOOR of the nodes' mean total; a smaller
-                  one counts only in the total. With the gates joined (mirror) the drains alone are
-                  compared (G is one node), their couplings to G included.
+    capacitance   each pair node's parasitic capacitance in Magic's records of the R+C extraction
+                  (.ext; alevel.sim.node_caps) held against its twin: C(DA) against C(DB) and C(GA)
+                  against C(GB) in total (always judged), and each coupling to another net against the
+                  twin coupling (C(GA,S) against C(GB,S), C(DA,GB) against C(DB,GA), ...), |a - b| / mean
+                  within CAP_MATCH_MAX. A coupling is judged on its own when the mean of it and its twin
+                  is at least COUPLING_FLOOR of the mean of the two nodes' totals; a smaller one counts
+                  only in the total. The couplings to the nets inside the cell (no port's) are summed
+                  into one term, (inside); C(DA,DB) and C(GA,GB) are their own twins and not compared.
+                  The terms are listed by A's nodes, DA then GA, so a drain-gate coupling stands twice,
+                  under the drains (against their totals) and under the gates (against theirs). With the
+                  gates joined (mirror) the drains alone are compared (G is one node), their couplings
+                  to G included.
+    methods       the same nodes by ngspice AC on the R+C netlist's wiring (its transistors taken out,
+                  every net that is no port's grounded), which shares no netlist with Magic's records:
+                  the two must agree within METHODS_AGREE on each node's total and on each coupling to a
+                  port or the substrate that either method puts at COUPLING_FLOOR of the node's records
+                  total or more. The AC run has no coupling to a net inside the cell (those nets are at
+                  ground, in the totals only), so those couplings are never compared.
 
 A pair drawn symmetric gives equal couplings term by term, so the judged couplings show a broken
 symmetry that the totals average away: a dummy left out at one row end takes ~0.9 % off one gate's
@@ -89,6 +97,11 @@ def terms(totals: dict[str, float], couplings: dict[str, dict[str, float]],
     return out
 
 
+def listed_twice(ts: list[Term]) -> list[Term]:
+    """The drain-gate couplings under the gates: each stands under the drains too (`terms`)."""
+    return [t for t in ts if t.what.startswith(("C(GA,DA)", "C(GA,DB)"))]
+
+
 def worst(ts: list[Term]) -> Term:
     """The judged term with the greatest mismatch."""
     judged = [t for t in ts if t.judged]
@@ -98,8 +111,10 @@ def worst(ts: list[Term]) -> Term:
 
 
 def methods_worst(caps: node_caps.NodeCaps) -> float:
-    """Magic's records against ngspice AC, relative: over the totals and over every coupling of at
-    least COUPLING_FLOOR of its node's total (the ones that can be judged)."""
+    """Magic's records against ngspice AC, relative (|a - b| / max): over the nodes' totals and over
+    each coupling the AC run measures (to a port or the substrate; the nets inside the cell are at
+    ground there) that either method puts at COUPLING_FLOOR of its node's records total or more. This
+    floor is the node's own total, not the twins' mean that `terms` judges by."""
     _, w = caps.agree(METHODS_AGREE)
     for x, cc in caps.ac_couplings.items():
         for other, a in cc.items():
@@ -145,11 +160,19 @@ def characterize(p: PairParams, views: dict[str, Path], run_dir: Path, kit: Kit)
     totals = [t for t in ts if "," not in t.what]
     lines.append("C (Magic's records of the R+C extraction): " + ", ".join(f"{n} {v:.3f} fF" for n, v in fF.items()) + "; totals "
                  + ", ".join(f"{t.what} {t.mismatch * 100:.2f} %" for t in totals))
+    twice = listed_twice(ts)
+    own = " and ".join(f"C({x},{twin(x)})" for x in ("DA", "GA") if x in caps.records)  # their own twins
     lines.append(f"worst judged term {w.what}: {w.a * 1e15:.4f} / {w.b * 1e15:.4f} fF, {w.mismatch * 100:.2f} % "
-                 f"(limit {CAP_MATCH_MAX * 100:g} %; {sum(t.judged for t in ts)} of {len(ts)} terms judged, "
-                 f"couplings from {COUPLING_FLOOR * 100:g} % of the total)")
-    lines.append(f"Magic's records and ngspice AC on the R+C netlist agree within {mworst * 100:.4f} % "
-                 f"(limit {METHODS_AGREE * 100:g} %, totals and couplings from {COUPLING_FLOOR * 100:g} % of the total)")
+                 f"(limit {CAP_MATCH_MAX * 100:g} %; the totals always judged, a coupling when the mean of it and its "
+                 f"twin is at least {COUPLING_FLOOR * 100:g} % of the two nodes' mean total; the couplings to nets "
+                 f"inside the cell summed as one term, (inside); {own} not compared (each its own twin); "
+                 f"{sum(t.judged for t in ts)} of {len(ts)} terms judged"
+                 + (f", {len(ts) - len(twice)} distinct: each drain-gate coupling listed twice, once against the "
+                    f"drains' totals and once against the gates'" if twice else "") + ")")
+    lines.append(f"Magic's records and ngspice AC on the R+C wiring (transistors taken out, the nets that are no "
+                 f"port grounded) agree within {mworst * 100:.4f} % (limit {METHODS_AGREE * 100:g} %; compared: each "
+                 f"node's total, and each coupling to a port or the substrate at {COUPLING_FLOOR * 100:g} % of that "
+                 f"node's total in the records or more; the couplings to nets inside the cell are not compared)")
     bad = [t for t in ts if t.judged and t.mismatch > CAP_MATCH_MAX]
     misses = {}
     if bad:

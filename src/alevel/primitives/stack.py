@@ -29,12 +29,13 @@ contact's pad (licon.1 + 2 x licon.8) alternate above and below the diffusion, e
 poly.2 above the end caps of its neighbours; longer gates all take their contacts above.
 
 LVS sees n devices, not one merged device (found with the kit's netgen setup and shown by
-experiment; `characterize` repeats the experiment on each signed-off instance). The kit's netgen
-setup (its "(MOS) transistors" section) gives nfet_01v8 and pfet_01v8 `permute 1 3` (source and
-drain swap), `parallel enable` with `{l critical} {w add}`, a 1 % W/L tolerance, and no `series`
-property at all; its first lines set `property parallel none` for everything, and only the
-resistor sections say `series enable` (with `{w critical} {l add}`). So netgen merges parallel MOS
-devices of equal L but never series ones. Measured on the default instance (nfet, w 0.42, l 0.5,
+experiment; `characterize` repeats it on each instance it is run on: the default instance in the
+primitives' sign-off, whose sweep instances stop after LVS). The kit's netgen setup (its "(MOS)
+transistors" section) gives nfet_01v8 and pfet_01v8 `permute 1 3` (source and drain swap),
+`parallel enable` with `{l critical} {w add}`, a 1 % W/L tolerance, and no `series` property at all;
+its first lines set `property parallel none` for everything, and only the resistor sections say
+`series enable` (with `{w critical} {l add}`). So netgen merges parallel MOS devices of equal L but
+never series ones. Measured on the default instance (nfet, w 0.42, l 0.5,
 n 4; netgen 1.5.321): against the 4-device schematic the report's summary reads
 `sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (4)` and `Number of devices: 4 | Number of
 devices: 4`, "Circuits match uniquely"; against a schematic of ONE device of W 0.42, L = 4 x 0.5 = 2 um
@@ -351,7 +352,8 @@ def series_finding(p: StackParams, layout_netlist: Path, sch: Path, run_dir: Pat
 
 def characterize(p: StackParams, views: dict[str, Path], run_dir: Path, kit_: kit.Kit) -> Characterization:
     """What LVS makes of the stack (views: lvs, sch): n devices on both sides against the schematic,
-    and no match against one device of length n x l."""
+    and no match against one device of length n x l (there only the match is checked: the device
+    counts of that run are printed, not judged)."""
     f = series_finding(p, views["lvs"], views["sch"], run_dir, kit_)
     s, m = f["schematic"], f["merged"]
     problems = []
@@ -366,7 +368,8 @@ def characterize(p: StackParams, views: dict[str, Path], run_dir: Path, kit_: ki
     lines = [f"LVS against the schematic: {s['final'].removeprefix('Final result: ')} "
              + "; ".join(s["lines"]),
              f"against one device of L = {round(p.n * p.l, 4):g} um: "
-             + ("MATCH (the series devices were merged)" if m["match"] else "no match, as it must: "
+             + ("MATCH (the series devices were merged)" if m["match"] else
+                "netgen reports no match (the check requires only that): "
                 + ", ".join(m["failed"]) + "; " + "; ".join(m["lines"]))]
     figures = {"devices_layout": s["devices"][0], "devices_schematic": s["devices"][1],
                "model_counts": s["model"], "schematic_match": s["match"],

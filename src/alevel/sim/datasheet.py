@@ -168,8 +168,10 @@ def fixed_table(sp: specmod.Spec) -> list[str]:
     """Each row with its conditions written out and its limit: the brief's and the one in force."""
     c = sp.conditions
     fixed = c.get("fixed")
-    out = [(f"Confirmed and fixed: {fixed}. From here every block and release is held to it, and "
-            "`tests/test_table_fixed.py` fails on any change of a limit or a condition." if fixed else
+    out = [(f"Confirmed and fixed: {fixed}. This table is held to it: the table's checker refuses a change of "
+            "a limit or a condition (it holds the table to its pin, a copy kept beside it), and "
+            "`tests/test_table_fixed.py` fails on any change of its conditions, its full run's corners or its rows, "
+            "the milestone text included." if fixed else
             "Not fixed yet: the first milestone confirms or revises it."), "",
            "| row | kind | conditions | brief | limit | milestone 1 |", "|---|---|---|---|---|---|"]
     for row in sp.rows.values():

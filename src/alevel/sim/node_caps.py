@@ -9,8 +9,10 @@ to the other ports and to the nets inside the cell. It is found twice:
                      their sum, and each coupling by the net at its other end;
     ngspice AC       node_caps.sp drives the node with 1 V AC on the R+C netlist's wiring alone (the
                      transistor lines taken out, the substrate node brought out as a port, every net
-                     that is no port's tied to ground) and reads C = -Im(I)/(2 pi f): the netlist the
-                     benches simulate, as they simulate it.
+                     that is no port's tied to ground) and reads C = -Im(I)/(2 pi f): the R and C
+                     lines of the netlist the benches simulate, read by ngspice. Its couplings are to
+                     the ports and the substrate only: what goes to a net inside the cell goes to
+                     ground there, counted in the total and in no coupling.
 
 A capacitance counted twice in the R+C netlist, or dropped from it, makes the two differ. The
 transistors' own capacitances (gate, junctions: in the device models) are not parasitics and are not

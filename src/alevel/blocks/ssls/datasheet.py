@@ -6,6 +6,7 @@ every bench run), so a datasheet can be read against results.json line by line.
 from __future__ import annotations
 
 import os
+import re
 import statistics
 from pathlib import Path
 
@@ -13,7 +14,7 @@ from alevel import spec as specmod
 from alevel.blocks.ssls import window as wmod
 from alevel.blocks.ssls.benches import devices, held, pattern
 from alevel.blocks.ssls.benches.common import DRIVES
-from alevel.blocks.ssls.hand import HAND_ANALYSIS, HAND_TOL
+from alevel.blocks.ssls.hand import HAND_ANALYSIS, HAND_TOL, agrees
 from alevel.blocks.ssls import schematic as ssls
 from alevel.progress import clock
 from alevel.sim import datasheet as sim_ds
@@ -31,12 +32,13 @@ def _key_order(k):
 
 # --------------------------------------------------------------------------- tables
 def device_table(rep) -> list[str]:
-    """The currents the analysis quotes: each device alone at the bias of its edge (devices.py)."""
+    """The currents the analysis quotes: each device alone at fixed terminal voltages chosen for its
+    edge (devices.py; constants, not the voltages it sees in the cell's runs)."""
     if not rep.devices:
         return []
     corners = list(rep.devices)
-    lines = ["**Device currents** (`benches/devices.py`: each device alone at the bias it sees in the edge; "
-             "uA into the drain, negative = a pfet sourcing)", "",
+    lines = ["**Device currents** (`benches/devices.py`: each device alone at fixed terminal voltages chosen for "
+             "the edge; uA into the drain, negative = a pfet sourcing)", "",
              "| edge | device and bias | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for b in devices.biases():
         vals = [rep.devices[c].get(b.key) for c in corners]
@@ -134,8 +136,15 @@ CHECK_NAMES = {
                  "another step",
     "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
     "state": "the static windows hold the states they are meant to",
-    "load": "OUT's load in every run with a waveform, from the charge Cload took on each edge of OUT, against the table's",
+    "load": "OUT's load in every bench run with a waveform, from the charge Cload took on each edge of OUT, "
+            "against the table's",
     "vc_recharge": "design check: VC within 50 mV of IN after one bit of IN high, after each VDDL step down"}
+
+
+CHECKS_ARE = ("Each pairing sets a figure against another deck (the pattern's edges), another analysis (.op), "
+              "another integration method and step (Gear), or another reading of the same run (the deck's levels, "
+              "the states, the load's charge, VC's recharge), all on the same netlist and the same models: they "
+              "catch mistakes of integration, decks and measurement, not errors of the models or the netlist.")
 
 
 def check_lines(rep) -> list[str]:
@@ -153,17 +162,90 @@ def _num(v: float | None, unit: str) -> str:
     return _val(v, unit)
 
 
+def _estimates(rep) -> list[dict]:
+    return [e if isinstance(e, dict) else e.to_json() for e in rep.hand]
+
+
+def _by_floor(d: dict) -> bool:
+    """The estimate and its figure are both below the estimate's floor: they agree, the factor untested."""
+    est, sim, floor = d["estimate"], d["simulated"], d.get("floor") or 0.0
+    return bool(floor) and est is not None and sim is not None and abs(est) <= floor and abs(sim) <= floor
+
+
+def _and(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def _at(d: dict) -> str:
+    """The corner of the bench run an estimate is held against (from its `where`)."""
+    m = re.search(r"(\w+/-?[\d.]+) C\b", d["where"])
+    return m.group(1) if m else "?"
+
+
+def analysis_intro(rep) -> list[str]:
+    """What the analysis' estimates are, counted from this run's own list (rep.hand)."""
+    est = _estimates(rep)
+    out = ["Every estimate in this section is computed by this run, after its benches: a one-line formula over "
+           "single-device ngspice runs (each device alone at fixed terminal voltages chosen for its edge, "
+           "`benches/devices.py`, not the voltages it sees in the cell's runs; every device alone at the node "
+           "voltages of the two settled states, for its currents, operating-point capacitances and charges; MPC "
+           "alone, for its C-V; each device on VC alone, for VC's leakage, `benches/cv.py`, `benches/leak.py`) and "
+           "over AC runs of VC in a copy of the schematic (its capacitance)."]
+    if not est:
+        return out + ["", "This run made no estimates."]
+    groups: dict[str, list[str]] = {}
+    for d in est:
+        base = re.sub(r", \w+/-?[\d.]+ C$", "", d["what"])
+        groups.setdefault(base, []).append(_at(d))
+    listed = "; ".join(f"{base}{',' if ',' in base else ''} at {_and(list(dict.fromkeys(ats)))} C"
+                       for base, ats in groups.items())
+    alone = [d for d in est if d["key"] == "mpc_inversion"]
+    cell = len(est) - len(alone)
+    para = (f"This run makes {len(est)} estimates: {listed}. "
+            + (f"Of these, {cell} are each held against one figure of a whole-cell bench run on the schematic with "
+               "the 1x drive; MPC's inversion capacitance is held against the C-V run of MPC alone, not against the "
+               "cell. " if alone else "Each is held against one figure of a whole-cell bench run on the schematic "
+               "with the 1x drive. ")
+            + "None is made for the R+C netlist, the pattern's bit errors, OUT's level during power-up and hold, "
+              "VDDL 1.0 V, the duty-cycle distortion or mismatch.")
+    floored = [d for d in est if d.get("floor")]
+    gate = (f"The flow reports a problem, and the run fails, when an estimate or its figure is missing, or the two "
+            f"differ in sign or by more than a factor of {HAND_TOL:g}")
+    if floored:
+        floors = sorted({d["floor"] for d in floored})
+        fl = _val(floors[0], floored[0]["unit"]) if len(floors) == 1 else "1 % of its row's limit"
+        by_floor = [d for d in floored if _by_floor(d)]
+        outside = [d for d in by_floor if not agrees(d["estimate"], d["simulated"], 0.0)]
+        every = len(by_floor) == len(floored)
+        below = f"all {len(floored)}" if every else f"{len(by_floor)} of the {len(floored)}"
+        tested = "none of them" if every else f"{len(floored) - len(by_floor)} of them"
+        gate += (f", except that the {len(floored)} estimates of the settled currents count as agreeing whenever "
+                 f"both numbers are below 1 % of their row's limit ({fl}), and then the factor is not tested. In "
+                 f"this run {below} are below it, so the factor was tested on {tested}")
+        if outside:
+            gate += ("; " + _and([f"{d['what']} (estimated {_num(d['estimate'], d['unit'])}, simulated "
+                                  f"{_num(d['simulated'], d['unit'])})" for d in outside])
+                     + (" is" if len(outside) == 1 else " are") + " not within it")
+        gate += "."
+    else:
+        gate += "."
+    return out + ["", para, "", gate, "", "The numbers in the prose below (the device currents it quotes, the R+C "
+                  "slowdown, the wiring's capacitances, the studies it names) are fixed text from earlier runs, "
+                  "compared with nothing; the table after it is what this run computed."]
+
+
 def estimate_lines(rep) -> list[str]:
     if not rep.hand:
         return []
-    out = [f"**Estimates against simulation** (each must land within a factor {HAND_TOL:g} of the simulation it "
-           "predicts, or both below 1 % of the row's limit; the flow checks it)", "",
+    out = [f"**Estimates from single-device runs against the whole-cell benches** (a problem of the run when one "
+           f"is not within a factor {HAND_TOL:g} of its figure, or of the other sign, unless, for a settled current, "
+           "both are below 1 % of its row's limit)", "",
            "| section | quantity | estimate | simulated | ratio | how it was estimated | simulated by |",
            "|---|---|---|---|---|---|---|"]
-    for e in rep.hand:
-        d = e if isinstance(e, dict) else e.to_json()
+    for d in _estimates(rep):
         ratio = "-" if d["ratio"] is None else f"{d['ratio']:.2f}"
-        flag = "" if d["agrees"] else " **(off)**"
+        flag = (" **(off)**" if not d["agrees"] else
+                " (both below 1 % of the limit: the ratio is not judged)" if _by_floor(d) else "")
         out.append(f"| {d['section']} | {d['what']} | {_num(d['estimate'], d['unit'])} | {_num(d['simulated'], d['unit'])} | "
                    f"{ratio}{flag} | {d['how']} | {d['where']} |")
     return out
@@ -181,8 +263,9 @@ def holdnode_lines(rep) -> list[str]:
     for key, c in hn["cv"].items():
         out.append(f"| {key} C | {c['c_hold'] * 1e15:.1f} fF | {c['c_inv'] * 1e15:.1f} fF | {c['c_hold'] / hn['cox_wl']:.2f} | "
                    f"{'agree' if c['agree'] else 'DISAGREE'} ({c['worst']:.2%}) |")
+    share = [c["c_hold"] / hn["cox_wl"] for c in hn["cv"].values()]
     out += ["", "At the hold bias (VC - VDDH = -0.6 V) MPC's channel is at the edge of inversion: it gives only "
-            "a fifth to a third of its oxide capacitance, more when hot (lower threshold).", "",
+            f"{min(share):.0%} to {max(share):.0%} of its oxide capacitance, more when hot (lower threshold).", "",
             "| corner | VC's leakage paths at the hold bias (into VC) | total | C_VC in the circuit | to VDDH |",
             "|---|---|---|---|---|"]
     for key, lk in hn["leak"].items():
@@ -194,9 +277,12 @@ def holdnode_lines(rep) -> list[str]:
     for key, nd in hn["node"].items():
         if key not in hn["leak"]:
             out.append(f"| {key} C | - | - | {nd['c_vc'] * 1e15:.1f} fF | {nd['c_x'] * 1e15:.1f} fF |")
+    chan = [lk["paths"]["mp3_channel"] for lk in hn["leak"].values() if lk["paths"].get("mp3_channel") is not None]
+    carries = (f"carries at most {max(map(abs, chan)):.0e} A in size (the model's own split of its current)" if chan
+               else "carries next to nothing")
     out += ["", "The kit's 1.8 V models carry no gate tunnelling (igcmod = igbmod = 0), so MPC's and MN3's gate "
             "paths are zero in simulation; MP3's channel is off the wrong way (gate 0.6 V above its source) and "
-            "carries ~1e-21 A. MP3's drain junction in the VDDH well is the one path: VC drifts up, "
+            f"{carries}. MP3's drain junction in the VDDH well is the one path: VC drifts up, "
             "towards VDDH, which keeps MN3 on and cannot flip OUT."]
     return out
 
@@ -241,13 +327,21 @@ def summary(rep, sp: specmod.Spec) -> str:
         out.append(f"loads: {rep.load_decks} instances of the cell in the runs' decks read back, each loading OUT "
                    f"with the table's {sp.row('delay').extra['load'] * 1e15:g} fF"
                    + ("" if not any(p.startswith("load:") for p in rep.problems) else " but for the problems below"))
+    if getattr(rep, "window_loads", None):
+        from alevel.blocks.ssls.benches.plan import AGREE
+
+        wl = rep.window_loads
+        out.append(f"loads (the design window): from the charge, {wl[0]} of {wl[1]} edges within "
+                   f"{AGREE['load'][0]:.0%} of the table's load" + (f", {wl[2]} with no edge of OUT (not compared)"
+                                                                     if len(wl) > 2 and wl[2] else ""))
     if rep.figures:
         out.append(f"figures: {len(rep.figures)} (IN driven by the {sp.conditions['drive']} inverter of the VDDL "
                    f"domain unless a figure says otherwise); each row's worst:")
         out += table_rows(rep, sp)
         out += ["mismatch:"] + mc_lines(rep, sp)[2:]
     if rep.crosscheck:
-        out += ["independent checks:"] + [f"  {l}" for l in check_lines(rep)]
+        out += ["independent checks (each against another deck, analysis, integration method or reading of the same "
+                "netlist and models):"] + [f"  {l}" for l in check_lines(rep)]
     out.append(specmod.open_report())
     for p in rep.problems:
         out.append(f"PROBLEM: {p}")
@@ -402,7 +496,8 @@ def _plots(rep, sp: specmod.Spec) -> list[tuple[str, str]]:
             ax.set_xlabel(xl)
             ax.set_ylabel(yl)
             ax.legend(fontsize=7)
-            ax.set_title(f"window {panel}: green passes every binding row, red fails (rows named)", fontsize=8)
+            ax.set_title(f"window {panel}: green: no binding row fails at the {len(wmod.checks(sp))} bounding runs\n"
+                         "(schematic, 1x drive); red: fails (rows named)", fontsize=8)
         fig.tight_layout()
         fig.savefig(rep.out / "window.png", dpi=100)
         plt.close(fig)
@@ -438,29 +533,40 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
     c = sp.conditions
     d1 = c["drive_1x"]
     sizes = ssls.Sizes()
+    from alevel.blocks.ssls.benches.plan import AGREE
+
+    wl = getattr(rep, "window_loads", None) or []
+    window_charge = (f"in the design window's runs ({wl[0]} of {wl[1]} edges within {AGREE['load'][0]:.0%} of it"
+                     + (f", {wl[2]} with no edge of OUT, not compared" if len(wl) > 2 and wl[2] else "") + ")"
+                     if wl else "in the design window's runs (not recorded in this run's results)")
     L = ["# ssls - single-supply level shifter, SKY130 1.8 V", "",
          "IN from a low domain (1.2 V nominal, 1.2 to 1.8 V in use, no VDDL pin) to OUT in the VDDH = 1.8 V "
          "domain. Ports `IN OUT VDDH VSS`; internal nets OUTB, VC, OUTI as in Figure 7 (\"The single-supply "
          "level shifter\") of \"Reducing system complexity by using a single-supply logic-level shifter\", "
          "with MN1's source moved from VSS to IN (see the analysis).", "",
          f"Generated by `make ssls` ({'short form' if rep.short else 'full set'}, at commit {rep.commit or 'unknown'}, "
-         f"{rep.seconds:.0f} s on {rep.jobs} cores, one ngspice thread each); every figure below is measured by ngspice on the schematic (sch) and on Magic's "
-         "R+C extraction of the layout (R+C); the file each run simulated is read back from its deck and held to "
-         "the view its label names (the netlists' hashes under \"Layout and sign-off\").", "",
+         f"{rep.seconds:.0f} s on {rep.jobs} cores, one ngspice thread each). The bench figures below are measured "
+         "by ngspice on the schematic (sch) and on Magic's R+C extraction of the layout (R+C), and the file each "
+         "bench run simulated is read back from its deck and held to the view its label names (the netlists' "
+         "hashes under \"Layout and sign-off\"). The design window runs on its own resized copies of the "
+         "schematic, the analysis simulates single devices (and VC in a copy of the schematic), and the figures "
+         "quoted under \"Open figures\" come from runs outside this one.", "",
          "**Conditions of every row**: IN driven by an inverter of the VDDL domain, its supply = VDDL (the "
          f"**1x drive**: nfet_01v8 W {d1['nfet_w']:g} / pfet_01v8 W {d1['pfet_w']:g}, L {d1['l']:g} um, the size of "
          "the smallest standard inverter; its input has 50 ps edges). A 2x inverter and an ideal source with "
          f"{c['ideal_edge'] * 1e12:g} ps edges are extra cases. OUT loaded with "
-         f"{sp.row('delay').extra['load'] * 1e15:g} fF: each deck's load read back after the run "
-         f"({rep.load_decks} instances of the cell, in the benches', the design window's and the VC capacitance "
-         "runs' decks) and measured from the charge the load capacitor took on OUT's edges (the independent "
-         "check \"load\" below). Delays from 50 % of IN at the pin to 50 % of OUT. A sampled 1 "
-         f"is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
+         f"{sp.row('delay').extra['load'] * 1e15:g} fF: each deck's load is read back after the run "
+         f"({rep.load_decks} instances of the cell, in the bench runs', the design window's and the VC capacitance "
+         "runs' decks), and measured from the charge the load capacitor took on OUT's edges in the bench runs "
+         f"with a waveform (the independent check \"load\" below) and {window_charge}; the .op check of the "
+         "static currents and the VC capacitance runs (AC) have no such measure. Delays from 50 % of IN at the "
+         f"pin to 50 % of OUT. A sampled 1 is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
          "## Figures against the specification", ""]
     L += table_rows(rep, sp) if rep.figures else ["(no figures: the run stopped before the benches)"]
     L += ["", "## The table, fixed at milestone 1", ""] + fixed_table(sp)
-    L += ["", "## Analysis (by hand, before simulation; each estimate beside what the benches measured)", "",
-          HAND_ANALYSIS, ""] + estimate_lines(rep) + [""] + holdnode_lines(rep) + [""] + device_table(rep) + ["",
+    L += ["", "## Analysis (estimates computed by this run: one-line formulas over single-device ngspice runs and "
+          "AC runs of VC, beside the whole-cell bench figures)", ""] + analysis_intro(rep) + ["", HAND_ANALYSIS, ""]
+    L += estimate_lines(rep) + [""] + holdnode_lines(rep) + [""] + device_table(rep) + ["",
           "## Devices", "", "| device | type | W/finger (um) | fingers | W total (um) | L (um) | d g s b |",
           "|---|---|---|---|---|---|---|"]
     for d in sizes.devices():
@@ -495,10 +601,12 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
     dcd = [f for f in rep.figures if f.row == "dcd" and f.value is not None and _nominal(f)]
     if dcd:
         w = max(dcd, key=lambda f: abs(f.value))
-        L += ["", f"**Duty-cycle distortion** (stretch, reported): rising minus falling delay at 100 Mb/s, largest "
-              f"{_ps(w.value)} at {_where(w)}."]
+        mm = any(f.row == "dcd" and not _nominal(f) for f in rep.figures)
+        L += ["", f"**Duty-cycle distortion** (stretch, reported): rising minus falling delay at 100 Mb/s; at the "
+              f"nominal corners the largest in size is {_ps(w.value)} at {_where(w)}"
+              + (" (the mismatch samples' largest is in the first table)." if mm else ".")]
     if rep.crosscheck:
-        L += ["", "## Independent checks", ""] + [f"- {l}" for l in check_lines(rep)]
+        L += ["", "## Independent checks", "", CHECKS_ARE, ""] + [f"- {l}" for l in check_lines(rep)]
     for name, caption in plots:
         L += ["", f"![{name}]({name})", "", f"*{caption}*"]
     L += ["", "## Planted faults", "", "Not run by this flow: each planted fault of the brief is a patch of the "

@@ -1,8 +1,8 @@
 """ssls's hooks into the one block flow (alevel.blockflow): which benches run where (benches/plan.py),
-its figures and independent checks, and its own analyses after the benches: the hand analysis
-(hand.py) and the design window of MP3 and MPC (window.py); its datasheet (datasheet.py). The
-planted faults are not here: the tests apply each to a copy of the source (tests/faults/ssls/) and
-run the check that must catch it.
+its figures and independent checks, and its own analyses after the benches: the analysis'
+estimates over single-device runs (hand.py) and the design window of MP3 and MPC (window.py); its
+datasheet (datasheet.py). The planted faults are not here: the tests apply each to a copy of the
+source (tests/faults/ssls/) and run the check that must catch it.
 
     python -m alevel.flow ssls --out build/ssls            # 15 PVT points, the full mismatch set (make ssls)
     python -m alevel.flow ssls --out build/ci --short      # CI's short form
@@ -32,12 +32,14 @@ from alevel.sim import loads
 
 @dataclass
 class SslsReport(blockflow.Report):
-    devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): hand analysis
+    devices: dict = field(default_factory=dict)  # "corner/temp" -> device -> current (A): the analysis' device runs
     states: dict = field(default_factory=dict)  # "corner/temp" -> state -> device -> terminal currents, caps
     holdnode: dict = field(default_factory=dict)  # MPC's C-V, VC's leakage and capacitance (hand.holdnode)
     hand: list = field(default_factory=list)  # the analysis's estimates beside their simulations
     window: list = field(default_factory=list)  # the design window's points (window.Outcome.to_json)
     window_margins: list = field(default_factory=list)
+    # [edges whose charge agrees with the table's load, edges, edges OUT never made (not compared)]
+    window_loads: list = field(default_factory=list)
 
     def to_json(self) -> dict:
         d = super().to_json()
@@ -92,7 +94,8 @@ class SslsBlock(blockflow.Block):
 
     def analyses(self, rep: SslsReport, sp, kit: Kit, jobs: int, short: bool, timer: Timer) -> None:
         t = time.time()
-        say("hand analysis: device currents and capacitances, MPC's C-V, VC's leakage and coupling")
+        say("analysis' estimates: single-device runs (device currents and capacitances, MPC's C-V, VC's leakage "
+            "and coupling), one-line formulas over them beside the bench figures")
         out = rep.out
         rep.devices = {f"{k}/{t:g}": v for (k, t), v in devices.run(out / "runs" / "devices", kit).items()}
         rep.states = devices.run_states(out / "runs" / "devices", kit)
@@ -107,14 +110,21 @@ class SslsBlock(blockflow.Block):
             est, sim = (None if v is None else f"{v:.3g}" for v in (e.estimate, e.simulated))
             say(f"  {e.what}: estimate {est}, simulated {sim} {e.unit}")
             if not e.agrees:
-                rep.problems.append(f"hand analysis: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
-                                    f"{hand.HAND_TOL:g} of the simulation ({e.simulated}, {e.where}): the analysis "
-                                    "no longer explains the cell")
-        timer.part("hand analysis", time.time() - t)
+                rep.problems.append(f"analysis' estimate: {e.what}: estimate {e.estimate} {e.unit} is not within a factor "
+                                    f"{hand.HAND_TOL:g} of the bench figure ({e.simulated}, {e.where}): the "
+                                    "formula no longer tracks the cell")
+        timer.part("analysis' estimates (single-device runs)", time.time() - t)
 
         t = time.time()
-        outs, n_runs = windowmod.run(sp, kit, out / "window", jobs, short)
+        outs, n_runs, charge = windowmod.run(sp, kit, out / "window", jobs, short)
         self._read_loads(rep, sp, out / "window" / "runs", "*", ssls.CELL, "the design window")
+        bad = [p for p in map(plan.check_problem, charge) if p]
+        none = sum(c.get("missing") == "both" for c in charge)  # no edge of OUT: not compared
+        rep.window_loads = [sum(c["agree"] for c in charge), len(charge), none]
+        rep.problems += bad
+        say(f"loads (the design window): from the charge, {rep.window_loads[0]} of {len(charge)} edges within "
+            f"{plan.AGREE['load'][0]:.0%} of the table's load, {none} with no edge of OUT (not compared)"
+            + (f"; {len(bad)} problems: {bad[0]}" if bad else ""))
         rep.window = [o.to_json() for o in outs]
         rep.window_margins = windowmod.margins(sp, outs) if not short else []
         rep.problems += windowmod.problems(sp, outs)

@@ -1,11 +1,13 @@
-"""The hand analysis of ssls as the datasheet prints it: why the topology and the sizes are what
-they are (HAND_ANALYSIS), and each estimate computed from device-level numbers (`estimates`) beside
-the whole-cell simulation it predicts.
+"""The analysis of ssls as the datasheet prints it: why the topology and the sizes are what they
+are (HAND_ANALYSIS, fixed prose whose numbers come from earlier runs and are compared with
+nothing), and the estimates the flow computes in the same run, after the benches (`estimates`):
+one-line formulas over single-device ngspice runs, each set beside one whole-cell bench figure.
 
-Device-level numbers: each device alone at its bias (benches/devices.py: currents, thresholds,
-operating-point capacitances and charges), MPC's C-V (benches/cv.py; Cox from the kit model's own
-oxide thickness, 4.23 nm for the pfet) and VC's leakage and in-circuit capacitance (benches/leak.py).
-Off-currents quoted in the text: KIT_NOTES.
+Single-device numbers: each device alone at fixed terminal voltages chosen for its edge
+(benches/devices.py: currents, thresholds), every device alone at the two settled states' node
+voltages (operating-point capacitances and charges, the model's overlap cgdo x W added), MPC's C-V
+(benches/cv.py; Cox from the kit model's own oxide thickness, 4.23 nm for the pfet) and VC's
+leakage and in-circuit capacitance (benches/leak.py). Off-currents quoted in the text: KIT_NOTES.
 """
 from __future__ import annotations
 
@@ -18,19 +20,14 @@ from alevel.sim import cv as simcv  # the C-V method every MOS capacitor shares
 from alevel.blocks.ssls import schematic as ssls
 
 HAND_ANALYSIS = """\
-The analysis explains each figure by a one-line formula over device-level numbers: each device
-alone at the bias it sees (`benches/devices.py`: its current, its operating-point capacitances
-and charges), MPC's C-V and VC's leakage (`benches/cv.py`, `benches/leak.py`). The table after
-this text puts every estimate beside the whole-cell simulation it predicts (schematic, 1x drive);
-the flow fails when one misses by more than a factor of 2, so the text cannot drift from the cell.
-
 ### 1. Why the cell as first landed could not be driven by a gate of its own domain
 
 With IN low, VC holds near VDDL, so MN3 is on and ties IN to OUTI. In the first landed cell MN1
 (W 0.84, L 0.15, gate OUTB = 1.8 V) held OUTI at **VSS**: on the rising edge the driver's pfet had
 to pull IN up against MN1 through MN3, a DC fight. The device table (rows *rise*) gives both sides:
 the 1x driver's pfet delivers 16-40 uA at IN = 0.5 V, that MN1 sank 92-122 uA already at
-IN = 0.1 V. IN stalled near 0.1 V and OUT never rose; a 2x driver only doubles the weaker side.
+IN = 0.1 V; a 2x driver only doubles the weaker side. (An earlier simulation of the landed cell,
+outside this flow and not re-run, saw IN stall near 0.1 V and OUT never rise.)
 
 ### 2. The change: MN1's source at IN
 
@@ -43,14 +40,14 @@ recharges VC, MPC holds VC and is the start-up device.
 
 ### 3. Rising edge (table: *rising delay*)
 
-MN2 (gate IN) beats MP2 (gate OUTI = IN) only once IN is nearly up (the simulated IN when OUTB
-crosses its middle is ~0.8 x VDDL), so the 1x driver's pfet must lift IN and OUTI (C_IN + C_OUTI)
-through VDDL/2; then MN2, less what MP2 still gives, swings OUTB (its gates and drains, with the
-gate-drain capacitance of MN2, MP2, MP4 and MN4 counted twice: their other sides swing the other
-way), and MP4 lifts OUT and its 20 fF to the middle. An internal node must swing nearly all the
-way before the next stage has its full drive, so OUTB is taken over VDDH, OUT over VDDH/2. The
-driver's own share is the largest at the slow cold corners: the pin asks it for the charge of
-IN and OUTI, about 10 fF on the schematic.
+MN2 (gate IN) beats MP2 (gate OUTI = IN) only once IN is nearly up (the delay bench measures IN
+when OUTB crosses its middle: three quarters of VDDL or more), so the 1x driver's pfet must lift
+IN and OUTI (C_IN + C_OUTI) through VDDL/2; then MN2, less what MP2 still gives, swings OUTB (its
+gates and drains, with the gate-drain capacitance of MN2, MP2, MP4 and MN4 counted twice: their
+other sides swing the other way), and MP4 lifts OUT and its 20 fF to the middle. An internal node
+must swing nearly all the way before the next stage has its full drive, so OUTB is taken over
+VDDH, OUT over VDDH/2. The driver's own share is the largest at the slow cold corners: the pin
+asks it for the charge of IN and OUTI, about 10 fF on the schematic.
 
 ### 4. Falling edge (table: *VC's drop*, *IN while OUTI discharges*, *falling delay*)
 
@@ -60,18 +57,19 @@ and with OUTI (1.8 V), the largest part; MN3's channel forms under its gate as I
 channel gives up its charge at VC's end; and MP3, still on while OUTB is low (OUTB even dips below
 VSS through MN2's gate-drain capacitance), conducts VC into IN until OUTB rises. The channel
 charges are read as the change of the device's terminal charge between the two settled states
-(BSIM reports them without the overlaps, which are added by hand). Over C_VC, VC drops by a few
-tens of mV: a few percent of MN3's gate drive.
+(BSIM reports them without the overlaps; the flow adds the model's cgdo x W for those, in
+`benches/devices.py`). Over C_VC, VC drops by tens of mV: a few percent of MN3's gate drive.
 OUTI's charge then flows through MN3 **into IN**, and the driver's nfet must sink it: IN sits at
 V = I_MN3(V) x R_on(driver nfet), solved with MN3 square-law from its current at IN = 0.1 V. That
 takes MN3's gate drive down to VC - IN ~ 1 V, a small overdrive at -40 C. MN3 less MP1 (W 0.42,
 L 2: long and narrow on purpose) swings OUTI (with MP2's gate-drain capacitance counted twice),
 MP2 swings OUTB, MN4 takes OUT down.
 
-**Mismatch.** The falling edge's spread comes mostly from the **driver's** nfet (W 0.65, L 0.15 is a
-small device): a sample whose driver nfet sits high lets IN sit higher while OUTI discharges into
-it, which takes MN3's small overdrive down further. It belongs to the condition of use (a 1x gate
-of the VDDL domain), so it stays in the figures.
+**Mismatch.** This analysis makes no estimate under mismatch; an earlier one-off study outside this
+flow (not re-run) found the falling edge's spread to come mostly from the **driver's** nfet (W 0.65,
+L 0.15 is a small device). The reasoning: a sample whose driver nfet sits high lets IN sit higher
+while OUTI discharges into it, which takes MN3's small overdrive down further. The driver belongs
+to the condition of use (a 1x gate of the VDDL domain), so its mismatch stays in the figures.
 
 ### 5. MP3 and MPC
 
@@ -80,17 +78,19 @@ when VDDL steps 1.8 -> 1.5 -> 1.2 V while the pattern runs: else MN3 (gate VC, s
 from OUTI into IN. MP3 conducts only while IN is high (OUTB low); near the end its on-resistance
 with 50 mV across it, times C_VC, sets the time constant, and ln(0.3 V / 50 mV) of them bring VC
 within 50 mV. The worst is the last step (1.5 -> 1.2 V): MP3's gate drive is smallest there and its
-body (VDDH) lifts its threshold. Within 50 mV, MN3 leaks at most ~3x its Vgs = 0 current at 125 C;
-even at VC - IN = 0.4 V its leak is ~12 nA at ff/125 C (source at IN, body at VSS: the body effect
-holds it off), under the input-current limit. The design check asks VC within 50 mV in one bit
-(10 ns) of IN-high time at every corner the pattern runs.
+body (VDDH) lifts its threshold. Earlier single-device runs outside this flow (not re-run) put
+MN3's leak within 50 mV at most ~3x its Vgs = 0 current at 125 C, and even at VC - IN = 0.4 V at
+~12 nA at ff/125 C (source at IN, body at VSS: the body effect holds it off), under the
+input-current limit. The design check asks VC within 50 mV in one bit (10 ns) of IN-high time at
+every corner the pattern runs.
 
 *MP3 weak enough.* During the falling edge MP3's gate is still low: its DC current (VC - IN ~ 1 V,
-body at VDDH) is tens of nA at the cold corners, negligible; its channel charge is in VC's drop
-above. **An MP3 as strong as MN3** (W 2 in two fingers, L 0.15: W/L 16 times MP3's, and at the
-minimum length) would empty VC while OUTI is still high, MN3 would turn off and the falling edge
-would slow past the limit or never come: the design window's MP3 panel fails at L 0.15, and the
-brief's planted fault, which the tests apply to a copy of the source, must fail the delay row.
+body at VDDH) is in the device table (row *MP3 bleeds VC into IN*), negligible beside MN3's current
+in the same table; its channel charge is in VC's drop above. **An MP3 as strong as MN3** (W 2 in
+two fingers, L 0.15: W/L 16 times MP3's, and at the minimum length) would empty VC while OUTI is
+still high, MN3 would turn off and the falling edge would slow past the limit or never come: the
+design window's MP3 panel fails at L 0.15, and the brief's planted fault, which the tests apply
+to a copy of the source, must fail the delay row.
 
 *MPC* (table *MPC in inversion* and the C-V below). MPC (W 4, L 4, source, drain and well at VDDH)
 holds VC at VC - VDDH = -0.6 V: at the edge of inversion it gives only a fifth (cold) to a third
@@ -107,8 +107,9 @@ VDDH x C(VC to VDDH) / C_VC, both read at the hold bias (MPC is more inverted ea
 so the one-line estimate lands a little low). With VC near VDDH, MN3 is hard on and ties OUTI to
 IN. That is also why the first rising edge after power-up is the slowest edge of the cell: VC
 must come down through MP3 while MN3 still holds OUTI to IN. The power-up row asks for that edge
-and the falling edge after it within the delay limit; without MPC (the brief's planted fault of
-an opened hold capacitor) VC stays near 0.2 V, and the falling edge fails.
+and the falling edge after it within the delay limit; with MPC opened (the planted fault of an
+opened hold capacitor, run by the tests on a copy of the source, not by this flow) the power-up
+row fails on the falling edge after the ramp.
 
 ### 7. Static currents (table: *VDDH current*, *current into IN*)
 
@@ -116,7 +117,8 @@ In each settled state every internal node is held to a rail by the device that i
 that device brings from its rail what the off devices draw from the node: the sum gives the
 supply current with each path named. IN high: MN4 (off, OUT held high by MP4) and MP2 (off) leak;
 IN low: MN2 (off, OUTB held by MP2) and MP4 (off). Every pfet that is off with VDDH across it is
->= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (KIT_NOTES). The
+>= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (a device run in
+the kit's notes, "SKY130 sign-off: verified recipes and traps", not re-run here). The
 current into IN is junction and subthreshold leakage of picoamps, and ngspice's gmin (1e-12 S on
 every junction) is of the same size: both are far below 1 % of the limit.
 
@@ -137,33 +139,39 @@ up (section 5), and the next edges come as fast as the delay bench's.
 
 ### 10. Stretch: VDDL 1.0 V (what it would take)
 
-*Rising edge.* At VDDL 1.0 V the 1x driver's pfet has 1.0 V of gate drive, near its threshold at
--40 C: 3.4 uA/um in saturation at sf/-40 against 18.8 at 1.2 V. Alone into 10 fF it takes
-2.3 ns to bring IN to its 50 % point and 1.7 ns more to 70 % (sf/-40). The cell trips (OUTB at its
-middle) only at IN ~ 0.74 V (sf), 0.86 V (ss), 0.95 V (fs): MN2 must beat MP2, whose gate follows
-IN. An idealised lower bound (the driver charges MN2's gate alone, nothing fights) is 0.85 ns at
-sf/-40 with a minimum MN2, and every further fF on IN adds ~0.22 ns; the cell hangs ~8.5 fF of
-OUTI on IN (that is what weakens MP2 on the 1.2 V rising edge). Sizes alone cannot bring it in
-(schematic study, MP3 at L 0.5: a wider MN2 adds input capacitance faster than it lowers the trip;
-a weaker MP2 costs the falling edge; the best rise found is 2.6 ns at sf/-40, beyond even a 2x
-revision of the limit). Meeting it needs an input stage that puts under ~1 fF on IN besides a
-minimum nfet gate and does not hang OUTI on IN (a topology change), or a drive far stronger than
-8x (8x still gives 1.4 ns).
+This run measures the row (table *vddl_1v0*) and estimates nothing for it. The numbers in this
+section come from earlier one-off studies outside this flow (single devices, and the schematic with
+other sizes and with drives stronger than the 1x and 2x this flow runs); they are not re-run here.
 
-*Falling edge.* At VDDL 1.0 V MN3's gate drive VC - IN is ~0.85 V with IN held at 0.1-0.15 V by
-the driver's nfet sinking MP1's current: at fs/-40 (slow nfet, fast pfet) MN3 and MP1 settle at
-equal currents (~9 uA) with OUTI near 1.1 V, and the edge does not come. A longer MP1 (L 8 instead
-of 2) brings every 1.0 V fall under 1 ns but slows the 1.2 V rising edge by ~40 % (OUTI is lifted
-more slowly, MP2 stays on longer), which the mismatch margin after extraction cannot afford: MP1
-stays at L 2, and the stretch row stays open (measured and printed; it gates nothing).
+*Rising edge.* At VDDL 1.0 V the 1x driver's pfet has 1.0 V of gate drive, near its threshold at
+-40 C (the study: 3.4 uA/um in saturation at sf/-40 against 18.8 at 1.2 V; alone into 10 fF,
+2.3 ns to bring IN to its 50 % point and 1.7 ns more to 70 %). The cell trips (OUTB at its middle)
+only late in IN's swing (the study: IN ~ 0.74 V at sf, 0.86 V at ss, 0.95 V at fs): MN2 must beat
+MP2, whose gate follows IN. The study's idealised lower bound (the driver charges MN2's gate alone,
+nothing fights) was 0.85 ns at sf/-40 with a minimum MN2, each further fF on IN adding ~0.22 ns;
+the cell hangs OUTI on IN (~8.5 fF; that is what weakens MP2 on the 1.2 V rising edge). In the
+study sizes alone did not bring it in (MP3 at L 0.5: a wider MN2 added input capacitance faster
+than it lowered the trip; a weaker MP2 cost the falling edge; the best rise found was 2.6 ns at
+sf/-40, beyond even a 2x revision of the limit). By that reasoning meeting it needs an input stage
+that puts under ~1 fF on IN besides a minimum nfet gate and does not hang OUTI on IN (a topology
+change), or a drive far stronger than 2x (the study's 8x still gave 1.4 ns).
+
+*Falling edge.* At VDDL 1.0 V MN3's gate drive VC - IN is smaller (the study: ~0.85 V, with IN held
+at 0.1-0.15 V by the driver's nfet sinking MP1's current); at fs/-40 (slow nfet, fast pfet) MN3 and
+MP1 settled there at equal currents (~9 uA) with OUTI near 1.1 V, and the edge did not come. In the
+study a longer MP1 (L 8 instead of 2) brought every 1.0 V fall under 1 ns but slowed the 1.2 V
+rising edge by ~40 % (OUTI is lifted more slowly, MP2 stays on longer), more than the delay row's
+margin after extraction under mismatch: MP1 stays at L 2, and the stretch row stays open
+(measured and printed; it gates nothing).
 """
 
 
 # --------------------------------------------------------------------------- estimates, computed
-# Each estimate is a one-line formula over device-level numbers (benches/devices.py: every device
-# alone at its bias, its current and its operating-point capacitances; benches/cv.py and leak.py
-# for VC), printed beside the figure of the whole-cell simulation it predicts. An estimate that
-# misses its simulation by more than HAND_TOL means the analysis no longer explains the cell.
+# Each estimate is a one-line formula over single-device numbers (benches/devices.py: every device
+# alone at fixed terminal voltages, its current and its operating-point capacitances; benches/cv.py
+# and leak.py for VC), computed after the benches and printed beside one whole-cell bench figure.
+# An estimate that misses its figure by more than HAND_TOL is a problem of the run; where both are
+# below the estimate's floor (the static currents: 1 % of the row's limit) they agree without it.
 
 HAND_TOL = 2.0
 EDGE_CORNERS = (("ss", -40), ("fs", -40))  # the corners that bound the edges (the window's)

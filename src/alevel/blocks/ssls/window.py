@@ -221,13 +221,16 @@ def outcomes_of(figs: list[specmod.Figure], sp: specmod.Spec, where: dict[str, l
     return [Outcome(p, o.failed, o.worst) for label, o in by_point.items() for p in where[label]]
 
 
-def run(sp: specmod.Spec, kit: Kit, out: Path, jobs: int, short: bool) -> tuple[list[Outcome], int]:
-    """Every point's outcome, and the number of runs it took (points of the same sizes run once)."""
+def run(sp: specmod.Spec, kit: Kit, out: Path, jobs: int, short: bool) -> tuple[list[Outcome], int, list[dict]]:
+    """Every point's outcome, the number of runs it took (points of the same sizes run once), and
+    each run's load from the charge Cload took on OUT's edges against the table's (plan.load_checks:
+    the window's runs are the benches' decks, loaded as theirs)."""
     pts = points(sp, short)
     cs, where = cases(sp, pts, out)
     say(f"design window ({'chosen point and its neighbours' if short else 'full grid'}): {len(pts)} points, "
              f"{len(where)} size sets x {len(checks(sp))} bounding runs = {len(cs)} runs")
-    return outcomes(plan.run(cs, out / "runs", kit, jobs, sp, "window"), sp, where), len(cs)
+    results = plan.run(cs, out / "runs", kit, jobs, sp, "window")
+    return outcomes(results, sp, where), len(cs), plan.load_checks(results, sp)
 
 
 # --------------------------------------------------------------------------- verdicts

@@ -1,4 +1,4 @@
-"""C-V of ssls's hold capacitor MPC alone (cv.sp), for the datasheet's hand analysis of VC.
+"""C-V of ssls's hold capacitor MPC alone (cv.sp), for the datasheet's analysis of VC (its estimates).
 
 MPC is a pfet with source, drain and body at VDDH and its gate on VC, so its capacitance is set by
 Vgb = VC - VDDH alone: at the hold bias (VC = VDDL = 1.2 V, Vgb = -0.6 V) the channel is only

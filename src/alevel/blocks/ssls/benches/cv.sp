@@ -1,4 +1,4 @@
-* ssls hand analysis: C-V of the hold capacitor MPC alone (${spec}), S/D/body at VDDH = ${vddh} V,
+* ssls analysis (its estimates): C-V of the hold capacitor MPC alone (${spec}), S/D/body at VDDH = ${vddh} V,
 * gate VC swept ${vmin}..${vmax} V. Two copies of the device, two methods, so that one checks the other:
 *   Xac: small signal. At each DC bias an AC analysis at ${freq} Hz; C = -Im(I)/(2 pi f x 1 V).
 *   Xtr: charge. VC ramps at ${rate} V/s from ${v0} to ${v1} V (past both ends of the sweep, so

@@ -42,7 +42,7 @@ ${method}
 .meas tran q_fall INTEG i(vpin) FROM=${t_fall} TO='${t_fall}+2n'
 .meas tran ipk_rise MAX i(vpin) FROM=${t_rise} TO='${t_rise}+2n'
 .meas tran ipk_fall MIN i(vpin) FROM=${t_fall} TO='${t_fall}+2n'
-* the nodes the hand analysis predicts (datasheet): IN where OUTB turns on the rising edge (the
+* the nodes the analysis' estimates predict (datasheet): IN where OUTB turns on the rising edge (the
 * MN2/MP2 trip); on the falling edge VC before it, VC once IN is down (its coupling step through
 * MN3), VC as OUT crosses (what MP3 bled meanwhile) and IN while OUTI discharges into it (the bump)
 .meas tran in_trip FIND v(in) WHEN v(xdut.outb)='vddh/2' TD=${t_rise} FALL=1

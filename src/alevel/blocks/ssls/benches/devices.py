@@ -1,8 +1,11 @@
-"""Device currents for the hand analysis (devices.sp): each device that drives or fights an edge,
-alone, at the terminal voltages it sees during that edge (the datasheet's analysis quotes them).
+"""Device currents for the analysis's estimates (devices.sp): each device that drives or fights an
+edge, alone, at fixed terminal voltages chosen for that edge (the datasheet's device table prints
+them, and the analysis quotes them).
 
-The bias points are the analysis's own estimates (IN's bump on the falling edge, VC after its
-coupling step, the rising edge's trip point), so a change of sizes changes the table with them.
+The voltages are constants (IN_BUMP, VC_FALL, IN_TRIP, MP3_ON_VSD below: values chosen once, from
+earlier estimates), not what each device sees in the cell's runs: the delay bench measures IN at
+the rising edge's trip higher than IN_TRIP, for one. A change of sizes changes the devices in the
+table, not these voltages.
 """
 from __future__ import annotations
 
@@ -20,7 +23,7 @@ from alevel.sim.cv import model_facts  # the overlap per width (the kit model's 
 LANDED_MN1 = MosSpec("n", 0.84, 0.15)
 VC_FALL = 1.13  # VC as the falling edge starts: 1.2 V less its coupling step (see the analysis)
 IN_BUMP = 0.2  # IN as the falling edge's charge flows into the driver's nfet
-IN_TRIP = 0.73  # IN where MN2 overcomes MP2 on the rising edge (hand estimate at ss/-40)
+IN_TRIP = 0.73  # IN where MN2 overcomes MP2 on the rising edge (an earlier estimate at ss/-40; fixed)
 MP3_ON_VSD = 0.05  # V across MP3 when it is nearly done bringing VC to IN: its on-resistance there
 CORNERS = (("ss", -40), ("fs", -40), ("sf", -40), ("tt", 27))
 
@@ -44,8 +47,8 @@ def biases(sizes: ssls.Sizes | None = None) -> list[Bias]:
     return [
         Bias("drv_p", "rise", "1x driver's pfet lifts IN (IN = 0.5 V, VDDL 1.2 V)", drv_p, 0, 0.5, 1.2, 1.2),
         Bias("landed_mn1", "rise", "landed MN1 (0.84/0.15, source VSS) holds IN through MN3 (IN = 0.1 V)", LANDED_MN1, 1.8, 0.1, 0, 0),
-        Bias("mn2", "rise", f"MN2 pulls OUTB at the trip (IN = {IN_TRIP} V, OUTB = 0.9 V)", s["MN2"], IN_TRIP, 0.9, 0, 0),
-        Bias("mp2_rise", "rise", f"MP2 holds OUTB at the trip (OUTI = IN = {IN_TRIP} V)", s["MP2"], IN_TRIP, 0.9, 1.8, 1.8),
+        Bias("mn2", "rise", f"MN2 pulls OUTB (IN = {IN_TRIP} V, OUTB = 0.9 V)", s["MN2"], IN_TRIP, 0.9, 0, 0),
+        Bias("mp2_rise", "rise", f"MP2 holds OUTB (OUTI = IN = {IN_TRIP} V, OUTB = 0.9 V)", s["MP2"], IN_TRIP, 0.9, 1.8, 1.8),
         Bias("mp4", "rise", "MP4 charges OUT (OUTB = 0, OUT = 0.9 V)", s["MP4"], 0, 0.9, 1.8, 1.8),
         Bias("drv_n", "fall", f"1x driver's nfet holds IN down (IN = {IN_BUMP} V)", drv_n, 1.2, IN_BUMP, 0, 0),
         Bias("mn3", "fall", f"MN3 discharges OUTI into IN (VC = {VC_FALL}, IN = 0.1, OUTI = 0.9 V)", s["MN3"], VC_FALL, 0.9, 0.1, 0),
@@ -139,7 +142,7 @@ def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict
     devs = (sizes or ssls.Sizes()).devices()
     names = [d.name for d in devs]
     # BSIM4 reports the intrinsic capacitances and charges only: the gate's overlap with source and
-    # drain (cgso = cgdo per width) is added by hand, per device
+    # drain (cgso = cgdo per width) is added here, per device (the model's cgdo x W)
     overlap = {d.name: model_facts(kit, d.spec.kind).cgdo * d.spec.total_w * 1e-6 for d in devs}
     for corner, temp in STATE_CORNERS:
         deck, keys = state_deck(corner, temp, kit, sizes)

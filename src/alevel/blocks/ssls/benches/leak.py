@@ -1,4 +1,4 @@
-"""VC in the hold state, for the datasheet's hand analysis: its leakage paths (leak.sp), its
+"""VC in the hold state, for the datasheet's analysis (its estimates): its leakage paths (leak.sp), its
 capacitance in the whole schematic (vcnode.sp), the droop they make over the hold, and the
 coupling that carries VC up with VDDH at power-up.
 
@@ -12,7 +12,8 @@ Vds = 0 the channel carries nothing, while the drain's junction (and its gate-ed
 same Vbd and Vgd as in the hold bias, so that source reads the drain's junction alone; the channel
 is the hold bias's current less it. (2) the model's own split (BSIM4's channel current [id]). In
 the hold state MP3 is off by 0.6 V the wrong way (gate 1.8 V above a 1.2 V source), its channel
-carries ~1e-21 A: (1) can only say it is far below the junction, (2) gives its value and sign.
+carries ~1e-20 A (the datasheet prints each run's value): (1) can only say it is far below the
+junction, (2) gives its value and sign.
 
 ngspice's gmin (1e-12 S across each junction) adds gmin x 0.6 V = 0.6 pA to MP3's junction: the
 deck reads both the currents the transient benches see (default gmin) and the model's own (gmin

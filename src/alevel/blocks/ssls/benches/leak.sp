@@ -1,4 +1,4 @@
-* ssls hand analysis: VC's leakage paths in the hold state (IN low, OUTB at VDDH, OUTI = OUT = IN),
+* ssls analysis (its estimates): VC's leakage paths in the hold state (IN low, OUTB at VDDH, OUTI = OUT = IN),
 * each device that touches VC alone, at the bias it sees there, with VC held at ${vc} V by its own
 * source: the current of that source is the device's current INTO VC (ngspice's branch current of
 * a source is the current the circuit pushes into its + node). Per device:

@@ -132,7 +132,7 @@ VC_SETTLE = 0.05  # V: VC within this of IN's high level counts as recharged (MN
 def vc_settle(t: np.ndarray, vin: np.ndarray, vc: np.ndarray, b: list[int]) -> list[float | None]:
     """After each step down of VDDL, VC must come down to IN's new high level through MP3, which
     conducts only while IN is high (OUTB low): the time IN spent high, from the end of the step,
-    until VC - IN < VC_SETTLE. The hand analysis predicts it from MP3's on-resistance and VC's
+    until VC - IN < VC_SETTLE. The analysis estimates it from MP3's on-resistance and VC's
     capacitance; a bit is 10 ns."""
     out: list[float | None] = []
     for i in range(1, len(LEVELS)):

@@ -320,8 +320,9 @@ def load_checks(results: list, sp: specmod.Spec) -> list[dict]:
         c = r.case
         for edge in load_edges(c):
             value = r.c_load.get(edge)
+            got = "nothing" if value is None else f"{value * 1e15:.4g} fF"
             x = _cross("load", f"OUT's load from the charge on its {edge} edge, {c.bench} "
-                       f"{'' if c.method == 'main' else 'check '}{_where(c)}, against the table's "
+                       f"{'' if c.method == 'main' else 'check '}{_where(c)}: {got} against the table's "
                        f"{want * 1e15:g} fF", value, want)
             if value is None and edge_missing(r, edge, sp):
                 x["missing"] = "both"

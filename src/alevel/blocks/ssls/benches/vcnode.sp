@@ -1,4 +1,4 @@
-* ssls hand analysis: the small-signal capacitance of the held node VC in the whole schematic.
+* ssls analysis (its estimates): the small-signal capacitance of the held node VC in the whole schematic.
 * ngspice cannot attach a source to a node inside a subckt, so the DUT is the schematic's devices
 * re-instantiated with VC brought out as a fifth port (${cell}, built from ssls.CONNECTIONS and the
 * same sizes); IN is held low, VC and VDDH are set per point. At each point, two AC analyses at

@@ -1,20 +1,22 @@
 # alevel
 
-SKY130 1.8 V analog blocks that a designer can tape out, each generated in Python and proven by
-sign-off. The first block is **ssls**, the single-supply level shifter of Khan, Wadhwa and Misri,
-"Reducing system complexity by using a single-supply logic-level shifter", Figure 7 (IN from a
-low domain to VDDH = 1.8 V with no VDDL pin; the low level is held on node VC by a MOS capacitor),
-built from the library's own device primitive. The library's five layout primitives are the
-**guard ring** (with a ring check of our own), the **MOS-cap array**, the **cross-coupled pfet
-latch**, the **matched pair** (interdigitated, common centroid or cross-quad, with dummies and a
-centroid check of our own) and the **stacked series devices**: each one typed generator that makes
-its Hdl21 module and its layout from the same parameters, signed off by the same flow as the shifter,
-and each placeable in a block as a cell instance (the test block `tryout` places all five). Every row of its table is benched with IN driven as
-in use: by an inverter of the 1.2 V domain (the **1x drive**, the size of the smallest standard
-inverter), on the schematic and on the R+C extraction of its layout. A figure labelled R+C is
-one whose run simulated that extraction: the flow reads every run's deck back after it ran and
-fails the run when the one file defining the cell is not, byte for byte, the view its label names
-(see "Which netlist a figure was simulated on").
+SKY130 1.8 V analog blocks, each generated in Python and signed off (DRC, LVS, R+C extraction,
+benches); what is not met yet stands in the open-figures list, printed by CI. The first block is
+**ssls**, the single-supply level shifter of Khan, Wadhwa and Misri, "Reducing system complexity by
+using a single-supply logic-level shifter", Figure 7 (IN from a low domain to VDDH = 1.8 V with no
+VDDL pin; the low level is held on node VC by a MOS capacitor), built from the library's own device
+primitive. The library's five layout primitives are the **guard ring** (with a ring check of our
+own), the **MOS-cap array**, the **cross-coupled pfet latch**, the **matched pair** (interdigitated,
+common centroid or cross-quad, with dummies and a centroid check of our own) and the **stacked
+series devices**: each one typed generator that makes its Hdl21 module and its layout from the same
+parameters, signed off by the same flow as the shifter, and each placeable in a block as a cell
+instance (the test block `tryout` places all five). Every row of the shifter's table is benched with
+IN driven as in use: by an inverter supplied from VDDL (the **1x drive**, the size of the smallest
+standard inverter; VDDL is 1.2 V, 1.0 V in the stretch row, stepped from 1.2 to 1.8 V and back in
+the pattern row), on the schematic and on the R+C extraction of its layout. A bench figure labelled
+R+C is one whose run simulated that extraction: the block flow reads every bench run's decks back
+after it ran and fails the run when the one file defining the cell is not, byte for byte, the view
+its label names (see "Which netlist a figure was simulated on").
 
 ## Two commands
 
@@ -23,8 +25,10 @@ Python 3.10-3.12), from a fresh clone with `../shared` beside it:
 
 ```sh
 make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extraction, every bench at
-            # 15 PVT points on the schematic and R+C netlists, the hand analysis against simulation,
-            # the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds per bounding corner),
+            # 15 PVT points (hold: each process corner at 125 C) on the schematic and R+C netlists,
+            # the analysis' estimates (formulas over single-device ngspice runs of the same flow)
+            # against the benches, the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds
+            # per bounding corner; pattern and hold on the schematic only),
             # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 579 s on
             # 6 cores at commit bb0aa6d, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
             # 1952 s on 2 cores at commit a7c7189, not measured since)
@@ -34,17 +38,22 @@ make test   # the whole test suite: CI's short form of the flow, every planted f
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
-its wall time, its workers, the number of runs, the time of each part (sign-off, benches, hand
-analysis, design window, datasheet) and where the benches' time went (each kind of run: bench,
-method, netlist, nominal or mismatch, its runs and their seconds). CI prints the time of each part of
-the project (each block, each primitive, the planted faults, the LVS damages, the rest) and its total.
+its wall time, its workers, the number of runs, the time of each part (sign-off, benches, the
+analysis' device runs and estimates, design window, datasheet) and where the benches' time went
+(each kind of run: bench, method, netlist, nominal or mismatch, its runs and their seconds). CI
+prints the time of each part of the project (each block, each primitive, the planted faults, the LVS
+damages, the rest) and its total.
 
 Both create the project's own venv (`.venv`, pinned `hdl21==7.0.0`, `sky130-hdl21==7.0.0`) on first
-use. `.ci/run` installs any missing Debian package it uses and runs `make test`; it passes with an
-empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before it).
+use. `.ci/run` installs the Debian packages it needs if missing (make, git, magic, netgen-lvs,
+ngspice, klayout; not Python itself, which the machine must have) and runs `make test`; it passes
+with an empty HOME. Single steps: `make drc`, `make lvs`, `make pex` (each runs what it needs before
+it).
 
-Besides: `make prims` signs off each primitive's default instance and 100 random parameter sets
-(seeded by each primitive's place in the library, so `--only` draws the same ones), each into
+Besides: `make prims` signs off each primitive's default instance in full (DRC, ring check, LVS,
+R+C extraction and the primitive's own checks) and draws 100 random parameter sets (seeded by each
+primitive's place in the library, so `--only` draws the same ones), each either refused before it is
+drawn or taken through DRC, the ring check where it has rings, and LVS only, each into
 `build/prims/<primitive>/<instance>/`, and writes `build/prims/gallery.md` with a
 picture of each default layout and its sign-off line; `make cell CELL=latch PARAMS="nfa=2 nfb=4"`
 takes any one instance through the same flow into `build/<cell>/` (`python -m alevel.flow --list`
@@ -52,35 +61,46 @@ lists every cell and its parameters with their units and limits; a block, `make 
 on through its benches, analyses and datasheet as `make ssls` does). Sign-off tools on any files:
 
 ```sh
-python -m alevel.signoff.lvs GDS SCHEMATIC CELL     # exit 0 full match, 1 mismatch (the term named), 2 cannot run
+python -m alevel.signoff.lvs GDS SCHEMATIC CELL [--ports P1,P2,...]  # exit 0 full match, 1 mismatch (the term named), 2 cannot run (--ports: a cell the library does not make)
 python -m alevel.signoff.ringcheck GDS CELL         # exit 0 every device group ringed, 1 what is missing, 2 bad input
-python -m alevel.spec check TABLE                   # exit 0 valid, 1 a limit eased or a fixed table changed, 2 unreadable
+python -m alevel.spec check TABLE                   # exit 0 valid, 1 refused (the row and why: a limit eased, a pinned value changed, a malformed row), 2 unreadable
 python -m alevel.spec open                          # the open-figures list with its count
 ```
 
 ## What `make ssls` writes (build/ssls/, never committed)
 
 `ssls.gds`, `ssls.sch.spice` (Hdl21), `ssls.lvs.spice` (Magic), `ssls.rcx.spice` (the R+C netlist,
-each capacitance once) with Magic's records `ssls.rcx.ext`, the DRC and LVS
-reports under `drc/` and `lvs/`, one run folder per simulation under `runs/`, `results.json` (one entry
-per figure: row, value in SI units, unit, limit, corner, temp, vddl, netlist sch|rcx, drive, pass;
-`runs`: every bench run with all it measured; `crosscheck`: each figure against its independent
-check; `times` and `bench_times`: where the wall time went; `commit`: the source it was made from),
-`summary.txt` and `datasheet.md` with its plots. `make ssls` runs as many simulations at a time as
-the cores it may use (`taskset` limits it), one ngspice thread each. The datasheet of the last full
-run (`make ssls` at commit bb0aa6d: 15 PVT points, 200 / 50 mismatch seeds per bounding corner, 579 s
-on 6 cores) is committed in `datasheets/ssls/` (Markdown and its plots).
+each capacitance once) with Magic's records `ssls.rcx.ext`, the DRC and LVS reports under `drc/` and
+`lvs/`, one run folder per simulation under `runs/` (the design window's under `window/runs/`),
+`results.json` (one entry per figure: row, value in SI units, unit, limit, corner, temp, vddl,
+netlist sch|rcx, drive, pass; `runs`: every bench run with all it measured; `crosscheck`: the
+independent checks that exist, each a figure against another deck, analysis or integration method
+(the delay against the pattern's edges with the 1x drive at VDDL 1.2 V; Gear re-runs of the delay at
+VDDL 1.0 V, of the pattern on the schematic, of power-up and hold, and of the slowest mismatch
+sample of each group; `.tran` against `.op` for the static currents), the deck levels read back from
+each waveform, and every run's load on OUT; the 2x and ideal drives, the duty-cycle row, the other
+mismatch samples and the tails have no second run; `times` and `bench_times`: where the wall time
+went; `commit`: the source it was made from), `summary.txt` and `datasheet.md` with its plots. `make
+ssls` runs as many simulations at a time as the cores it may use (`taskset` limits it), one ngspice
+thread each. The datasheet of the last full run (`make ssls` at commit bb0aa6d: 15 PVT points, 200 /
+50 mismatch seeds per bounding corner, 579 s on 6 cores) is committed in `datasheets/ssls/`
+(Markdown and its plots).
 
-How the benches spend their time: each deck takes fine time points only where the cell switches (a
-grid of breakpoints through each edge, or a 20 ps largest step on the 40 ns delay deck) and coarse
-ones elsewhere, solves with KLU and keeps only the vectors it measures; `tests/test_steps.py` holds
-every figure these decks touch to the earlier, uniformly fine steps on the same cases (delays within
-0.5 %, measured at most 0.12 %).
+How the benches spend their time: the delay, pattern, hold and power-up decks take fine time points
+only where the cell switches (a grid of breakpoints through each edge, or a 20 ps largest step on
+the 40 ns delay deck) and coarse ones elsewhere, solve with KLU and save only what they measure;
+`tests/test_steps.py` runs 9 fixed cases (listed in it) once as they are and once with the earlier
+settings put back (a uniform fine step for delay and pattern, a 5 ps grid through the edges for hold
+and power-up, no KLU, every vector saved) and holds every measure to them (delays within 0.5 %). The
+static deck keeps ngspice's default solver and saves every vector; it has a 20 ps grid through the
+first 3 ns of each edge (for the load's charge, below), which `tests/test_steps.py` does not cover.
 
 ## Where things are
 
-One folder per block (`src/alevel/blocks/<name>/`, registered by one line in `alevel/blocks/__init__.py`);
-what every block shares is written once and names no block.
+One folder per block (`src/alevel/blocks/<name>/`, registered by one line in
+`alevel/blocks/__init__.py`); what every block shares is written once and names no block
+(`tests/test_structure.py` holds the shared sources to that by name; the MOS-cap primitive's C-V
+takes one bias point, -0.6 V, from the shifter's hold state without naming it).
 
 | what | where |
 |---|---|
@@ -105,33 +125,39 @@ what every block shares is written once and names no block.
 | **ssls**, the level shifter: sizes and schematic / layout and the flow's view of the cell | `src/alevel/blocks/ssls/schematic.py` / `layout.py` |
 | ssls's specification table and its pin | `src/alevel/blocks/ssls/spec.toml`, `spec.pin.toml` |
 | ssls's benches: ngspice decks (`.sp`, each with its `.control` block) and their drivers: `delay`, `static` (+ `static_op` check), `pattern`, `powerup` and `hold` (`held.py`), the input drive `drive.sp`, the hand analysis' device currents `devices`, MPC's C-V `cv`, VC's leakage `leak`; which bench runs where, figures and independent checks `plan.py` | `src/alevel/blocks/ssls/benches/` |
-| ssls's hand analysis, design window of MP3 and MPC, hooks into the block flow, datasheet | `src/alevel/blocks/ssls/hand.py`, `window.py`, `flow.py`, `datasheet.py` |
+| ssls's analysis (estimates from single-device runs against the benches), design window of MP3 and MPC, hooks into the block flow, datasheet | `src/alevel/blocks/ssls/hand.py`, `window.py`, `flow.py`, `datasheet.py` |
 | the planted faults: one patch file each, applied to a copy of the source by the tests (`tests/faultlib.py`, `tests/test_faults.py`) | `tests/faults/<cell>/` |
 
 ## The primitives
 
 Each is one generator (`primitives/<name>.py`): an Hdl21 `@paramclass` whose field descriptions give
-units and limits, `check` (refuses a parameter set before anything is drawn, naming the parameter and
-the rule or limit), the Hdl21 module and the klayout.db layout from the same parameter object (ports
-alike, pins on the pin purpose, port order declared once) and a seeded sampler for sweeps. The limits
-their checks hold (below) and the sweep counts are the specification's, in their own table
-`src/alevel/spec/primitives.toml`, each with its unit, sense and reason.
+units and limits, `check` (refuses a parameter set before the cell is drawn, naming the parameter
+and the rule or limit; the pair lays its rows out in a scratch layout to measure them), the Hdl21
+module and the klayout.db layout from the same parameter object (ports alike, pins on the pin
+purpose, port order declared once) and a seeded sampler for sweeps. The limits their checks hold
+(below) and the sweep counts are the specification's, in their own table
+`src/alevel/spec/primitives.toml`, each with its unit, sense and reason (the ring check's 1 um
+contact gap is the ring check's own constant, in `ringcheck.py`). The checks below run on each
+default instance (`make prims`, CI) and on any instance through `make cell`; the random instances of
+the sweep get DRC, the ring check and LVS only.
 
 | primitive | what | its check of its own |
 |---|---|---|
 | `ring` | closed p+ tap ring in the substrate (around nfets) or n+ tap ring in its nwell (around pfets) around a content box; licons along every side at the rules' pitch, li1, optional met1, one pin. Its own cell rings one minimum device, so that LVS proves the ring is that device's body | planted: ring removed, cut, one side uncontacted -> the ring check |
-| `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
-| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | drain capacitances of DA and DB, from Magic's extraction records (the `.ext` file, each capacitance once) and by an ngspice AC run on the R+C netlist, two sources that share no netlist and must agree within 2 %: with equal sides C(DA) and C(DB) within 5 % of each other (the default instance: 0.744 fF each); planted: cross-coupling cut -> LVS |
-| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored; in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from Magic's extraction records and by ngspice AC on the R+C netlist (which agree within 2 %, on the totals and on every coupling of at least 2 % of its node's total) C(DA) against C(DB), C(GA) against C(GB) and each coupling to another net of at least 2 % of the nodes' mean total against its twin (C(GA,S) against C(GB,S), ...) within 2 %; a smaller coupling counts only in the totals. **Not met** by the default instance (C(DA,B) against C(DB,B): 2.12 %, a listed miss, `figure:pair:cap_match_max`, see below); planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
-| `stack` | 2..16 devices of one kind in series in one diffusion, the inner nodes without contacts, gates joined (one long weak device) or each its own pin (a switch stack), in a guard ring | LVS sees N devices: the kit's netgen setup merges parallel MOS devices but has no series rule for them (read from the setup file; its characterization shows N devices on both sides, and that a schematic of one device of N x L does not match); planted: an inner node contacted and shorted to the rail -> LVS |
+| `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; optional dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
+| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | the extracted wiring capacitance of DA and DB (device capacitances not counted), from Magic's extraction records (the `.ext` file, each capacitance once), with equal sides C(DA) and C(DB) within 5 % of each other (the default instance: 0.744 fF each, `make prims` at commit c924201); an ngspice AC run on the R+C netlist's wiring (transistor lines removed; its capacitors are Magic's own for the same extraction, so this checks the netlist the benches simulate, not the extraction) must give each total within 2 % of the records; planted: cross-coupling cut -> LVS |
+| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored (cross-quad: A's straps turned half a turn, the drain strips not); in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from Magic's extraction records of the R+C extraction: C(DA) against C(DB), C(GA) against C(GB) (gates joined: the drains alone, their couplings to G included), and each coupling to another net against its twin (C(GA,S) against C(GB,S), C(DA,GB) against C(DB,GA), ...; the nets inside the cell lumped as one), each \|a - b\| / mean within 2 %. **A coupling is judged only when the mean of it and its twin is at least 2 % of the mean of the two nodes' totals**; a smaller one counts only in the totals, and C(DA,DB), C(GA,GB) are not judged. ngspice AC on the R+C netlist's wiring must match the records within 2 % (of the larger) on each total, and on each coupling to a port or the substrate that is at least 2 % of its node's own total; couplings to nets inside the cell are not compared. **Not met**, and listed (`figure:pair:cap_match_max`, which covers every pair instance while it stands, so a pair's capacitance miss does not fail the flow): the default instance by 2.12 % (C(DA,B) against C(DB,B); `make prims` at commit c924201), the cross-quad by 8.61 % (C(DA,GB) against C(DB,GA); `python -m alevel.flow pair --param pattern=crossquad`, not run in CI); see below; planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
+| `stack` | 2..16 devices of one kind in series in one diffusion, the inner nodes without contacts, gates joined (one long weak device) or each its own pin (a switch stack), in a guard ring | LVS sees N devices: the kit's netgen setup merges parallel MOS devices but has no series rule for them (read from the setup file; its characterization shows N devices on both sides, and that netgen reports no match against a schematic of one device of N x L, which is all that test requires); planted: an inner node contacted and shorted to the rail -> LVS |
 
 The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds, for every device
 group (a diffusion that carries gates), a closed tap ring of the right kind around it, contacted along
 every side (no stretch over 1 um without a licon, nor an mcon where the ring carries met1) and joined
 to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow runs it on every cell
-that has rings. The last `make prims` (100 random instances of each of the five primitives and the test block
-`tryout`, 506 sign-offs: 306 s on 6 workers at commit c924201): its gallery, pictures and counts are
-committed in `datasheets/prims/`.
+that has rings (not on ssls, which has none yet: open list). Planted ring faults exist for the ring
+primitive; the clean latch and MOS-cap pass it. The last `make prims` (each of the five primitives'
+default instance and 100 random instances each, and the test block `tryout`: 506 instances, of which
+404 signed off and 102 refused before drawing; 306 s on 6 workers at commit c924201): its gallery,
+pictures and counts are committed in `datasheets/prims/`.
 
 ## Which netlist a figure was simulated on
 
@@ -150,15 +176,17 @@ every cell's sign-off and in every block's flow:
   `.include` lines: exactly one file must define the cell, and its SHA-256 must be the recorded
   view the run's label names. A run on another view, on a copy changed since, on two definitions or
   on none found (a `.lib` line is not followed) is a problem that names the run, the file and what
-  the file is; the run then ends with exit 1. The summary and the datasheet print each view's hash,
-  the R+C netlist's contents and how many decks were found on each;
+  the file is; the run then ends with exit 1. Only the bench runs' decks are tied to views this way
+  (the design window simulates its own resized schematics, the analysis single devices). The
+  summary and the datasheet print the schematic's, the R+C netlist's and the GDS's hashes, the R+C
+  netlist's contents and how many decks were found on each view;
 - a primitive's characterization gets its views from `cellflow.views`, which refuses a file whose
-  bytes are not the view recorded under that name.
+  bytes are not the view recorded under that name (its decks are not read back).
 
 What this proves is which file a run simulated; that the file's capacitances are right is the next
 section's check. The R+C figures' slowdown over the schematic is held in CI by `tests/test_flow.py`
-(every nominal delay, each corner, drive and edge: R+C at least 1.05x and at most 2x the
-schematic's).
+(every nominal figure of the delay row at CI's four corners, each drive and edge: R+C at least 1.05x
+and at most 2x the schematic's; the VDDL 1.0 V row and the full run are not held to it).
 
 ## The load each run put on OUT
 
@@ -166,35 +194,48 @@ Every row is measured into the table's load (the delay row: "into 20 fF"; every 
 OUT into 20 fF). The benches take it from the table (`plan.cases`), but a deck is a template filled in
 per case, so the load is checked where it ends up, twice (`alevel.sim.loads`):
 
-- **read back from the decks.** After the benches, the block flow reads every deck of every run (and
-  the files it `.include`s; the kit's `.lib` is not followed): each instance of the cell, its OUT
-  port's net by the port order of the one file that defines the cell, the net followed through 0 V
-  sources, and every element on it. Each must be a capacitor with a plain value to a net a voltage
-  source holds; their sum must be the delay row's 20 fF within 0.1 %. A resistor, a source or another
-  subcircuit on OUT, a value given as an expression, extra words after a value, a second instance of
-  the cell on the same net, no instance or no definition: each is a problem (`load: ...`) naming the
-  run, the deck and the line, and the run ends with exit 1. The decks of the hand analysis' VC
-  capacitance runs (the cell with VC brought out) and of the design window are read the same way.
-- **measured from the charge.** Every deck with a waveform saves the load capacitor's current
-  (`@cload[i]`); over one rising and one falling edge of OUT (settled at both ends) its integral over
-  the change of OUT is the capacitance ngspice applied, whatever the deck's text says. It must come
-  within 1 % of the table's load (the independent check "load"; within 0.04 % in all 4224 compared
-edges of `make ssls` at commit bb0aa6d, whose 2818 decks' instances all read back 20 fF). A run
-  that measured nothing disagrees, unless its own figure says OUT never made that edge (the figure
-  then has no value and fails its row; the stretch row at fs/-40 C, VDDL 1.0 V). The `.op` check of
-  the static currents has no waveform: its load is only read back. The static deck gained time points
-  every 20 ps through the first 3 ns of each edge for it (with 1 ns steps the charge was up to 7 %
-  off; the settled currents moved by less than 0.01 %).
+- **read back from the decks.** After the benches, the block flow reads every deck of every bench
+  run (and the files it `.include`s; the kit's `.lib` is not followed): each instance of the cell,
+  its OUT port's net by the port order of the one file that defines the cell, the net followed
+  through 0 V sources, and every element on it. Each must be a capacitor with a plain value to a net
+  a voltage source holds; their sum must be the delay row's 20 fF within 0.1 %. A resistor, a source
+  or another subcircuit on OUT, a value given as an expression, extra words after a value, a second
+  instance of the cell on the same net, OUT tied to another of the instance's ports, no instance or
+  no definition: each is a problem (`load: ...`) naming the run, the deck and the line, and the run
+  ends with exit 1. The decks of the design window and of the analysis' VC-capacitance runs (the
+  cell with VC brought out) are read the same way. Commands in a deck's `.control` block are not
+  read (an `alter` there is the charge's to catch).
+- **measured from the charge.** The bench decks with a waveform (all but the `.op` check of the
+  static currents) save the load capacitor's current (`@cload[i]`); over one rising and one falling
+  edge of OUT (settled at both ends) its integral over the change of OUT is the capacitance ngspice
+  applied, whatever the deck's text says. It must come within 1 % of the table's load: for the
+  bench runs and their check runs the independent check "load", for the design window's runs a
+  problem of the run. A run that measured nothing disagrees, unless its own figure says OUT never
+  made that edge (the figure then has no value and fails its row; e.g. the stretch row at fs/-40 C,
+  VDDL 1.0 V). The VC-capacitance runs are AC analyses: their load is only read back. The static
+  deck gained time points every 20 ps through the first 3 ns of each edge for this (with its 1 ns
+  steps the charge came out up to 7 % low, and with a 1.5 ns span 0.5 % at ss/-40 C on the R+C
+  netlist: CI's short form, run while this check was made, before commit bb0aa6d; the settled
+  currents moved by less than 0.01 % in the two decks compared then; no test holds the static deck
+  to its earlier steps).
+
+`make ssls` at commit bb0aa6d read back 2818 instances of the cell (in 2788 decks: 2145 bench runs,
+whose 30 `.op` decks hold two instances each, 640 design-window runs and 3 VC-capacitance runs), each
+20 fF; the charge of 4224 of its 4230 bench edges came within 0.04 % of 20 fF, the other 6 had no
+edge of OUT (not compared). The design window's charge was not compared in that run (it is from
+the next commit on; see the datasheet for its count).
 
 The charge sees the one capacitor the decks name; that nothing else hangs on OUT is the read-back's
-part. A 0 V source between OUT and its load, which would measure the whole pin current, made
-ngspice's KLU solver stop with "timestep too small" on a delay deck that runs without it; the
-benches are not changed for a probe. The checker's case `c-load` (every deck with half the load) is
-caught by both (`tests/test_cases.py`), and two planted faults each by one alone (below).
-Tests: `tests/test_loads.py` (the reader on hand-written decks: units, port order, probes, every
-element it refuses; one run of several just past the tolerance on either side named alone; every
-deck of CI's short form rendered and read back; the charge on synthetic edges; the check one edge
-of many just past either side).
+part. A 0 V source between OUT and its load, which would measure the whole pin current, was tried:
+with it ngspice's KLU solver stopped with "timestep too small" on the delay deck with the ideal
+drive at ss/-40 C on the schematic (CI's short form, while this check was made; not kept as a test);
+the benches are not changed for a probe. The checker's case `c-load` (every deck with half the
+load) is caught by both on the cut-down flow's two runs (`tests/test_cases.py`), and two planted
+faults each by one alone (below).
+Tests: `tests/test_loads.py` (the reader on hand-written decks: units, port order, probes, the
+elements it refuses among R, C, V, I and X lines; one run of several just past 0.1 % on either side
+named alone; every bench deck of CI's short form rendered around a stand-in cell and read back, not
+run; the charge on synthetic edges; the check one edge of many just past 1 % on either side).
 
 ## Each extracted capacitance once
 
@@ -213,26 +254,34 @@ checker's case `c-double-count`). So the netlist Magic writes is not the one sim
 - the R+C netlist handed on keeps the extresist netlist's transistor and resistor lines word for
   word and takes its capacitors from the capacitance-only netlist: a net's capacitance to the
   substrate spread over the net's pieces in proportion to what `extresist` gave each piece (its
-  `.res.ext` records: where the net's area lies), each coupling between the two nodes that carry the
-  nets' names, where Magic's `ext2spice` puts it. That placement within a net is the approximate
-  part; no value is changed. The transistors' S/D areas are the extresist netlist's, as before;
+  `.res.ext` records: where the net's area lies; a negative weight counts as 0, and a net whose
+  pieces got nothing is spread evenly), each coupling between the two nodes that carry the nets'
+  names, where Magic's `ext2spice` puts it (a net that `extresist` renamed: on its piece with the
+  most capacitance). That placement within a net is the approximate part; no value is changed. The
+  transistors' S/D areas are the extresist netlist's, as before;
 - the sign-off holds the result to Magic's extraction records (the flat `.ext` file, read by our own
   reader, which shares no netlist with what it checks): every capacitance of the R+C netlist summed
   per pair of nets, the substrate one of them, within 0.5 % of the larger or 1 aF (`ext2spice`
   writes a coupling below about 1 aF as 0). A pair off, a node of no net, a capacitor inside one
   net, an unreadable or hierarchical record file: each stops the sign-off;
-- the primitives' capacitance figures (latch, pair) come from those records and from ngspice AC on
-  the R+C netlist, which must agree: the netlist the benches simulate is measured, not trusted.
+- the primitives' capacitance figures (latch, pair) are the records'; ngspice AC on the R+C
+  netlist's wiring (transistor lines removed) must give each node's total within 2 % (the pair: also
+  each coupling to a port or the substrate of at least 2 % of its node's total; smaller ones and
+  couplings to nets inside the cell are not compared): the netlist the benches simulate is measured,
+  not trusted.
 
-Measured on this project's cells (`python -m alevel.flow CELL --upto pex`, the netlist's sum per net
-against the records): every pair within the tolerance for ssls (21 pairs), `tryout` (36) and every
-primitive's default instance. Magic's own netlist of ssls would have carried IN 2.62 fF against
-1.70 fF (x1.54), OUTB 5.43 against 3.26 fF, VC 5.78 against 3.39 fF. Tests: `tests/test_parasitics.py`
-(a hand-written extraction in Magic's four files: the records read and refused when garbled,
-hierarchical or missing; the assembly; each pair just past the tolerance on either side failing while
-the rest pass), `tests/test_cases.py` (the checker's case `c-double-count`: the latch's C(DA) and
-C(DB) within 5 % of 0.744 fF by the records, by ngspice AC and summed from the R+C netlist; Magic's
-own netlist beside it failing the check), two planted faults (below).
+Measured on this project's cells (`python -m alevel.flow CELL --upto pex` at commit c924201, the
+netlist's sum per net against the records; every CI run repeats it, since the sign-off stops on a
+pair off): every pair within the tolerance for ssls (21 pairs), `tryout` (36) and every primitive's
+default instance. Magic's own netlist of ssls would have carried IN 2.62 fF against 1.70 fF (x1.54),
+OUTB 5.43 against 3.26 fF, VC 5.78 against 3.39 fF (the planted fault `rcx_caps_twice`'s verdict in
+CI; not asserted by its test). Tests: `tests/test_parasitics.py` (a hand-written extraction in
+Magic's four files: the records read and refused when garbled, hierarchical or missing; the
+assembly; four of its eight pairs just past the tolerance, a coupling and the 1 aF floor on both
+sides, a substrate term and a spread piece, each failing while the rest pass), `tests/test_cases.py`
+(the checker's case `c-double-count`: the latch's C(DA) and C(DB) within 5 % of 0.744 fF by the
+records, by ngspice AC and summed from the R+C netlist; Magic's own netlist beside it failing the
+check), two planted faults (below).
 
 With each capacitance once the shifter's R+C figures came down (`make ssls` at commit 69ef12b,
 against the earlier full run at a7c7189 on the doubled netlist): nominal R+C delays are 1.15x to 1.36x
@@ -240,14 +289,16 @@ the schematic's; the power-up's first rising edge under mismatch at sf_mm/-40 C 
 4.5 sigma of 200) of 979 ps, which meets the 1 ns limit by 21 ps (it was 1044 ps), so its entry left
 the open-figures list; the falling delay's tail at fs_mm/-40 C is 855 ps on the fixed seeds (969 ps
 before). The review draw of other seeds (300-329, the project's delay bench) was run again on this
-netlist: 1.016 ns, so the delay's tail entry stays.
+netlist, as a separate run outside the flow (no command of the project makes it; its figures are
+recorded in the open-figures list's entry): 1.016 ns, so the delay's tail entry stays.
 
 Counting each capacitance once brought two misses of the matched pair to light, which the doubled
 netlist had hidden (its totals were ~2x, so a coupling's share fell under the judged floor, and every
 coupling added to the substrate diluted that term): the default instance's C(DA,B) against C(DB,B)
 differ by 2.12 % (limit 2 %), and the cross-quad pattern's C(DA,GB) against C(DB,GA) by 8.61 %
 (`python -m alevel.flow pair --param pattern=crossquad`, not run in CI). Both drains have the same
-wiring area and perimeter and the same couplings to 0.01 aF; Magic finds their fringe to the
+wiring area and perimeter and the same couplings to 0.01 aF (read from the default instance's
+records at commit c924201); Magic finds their fringe to the
 substrate shielded differently because A's units sit at the row ends and B's in the middle. The
 layout is not changed in this fix: the miss stands in the open-figures list as
 `figure:pair:cap_match_max`, printed as a listed miss by the flow and by CI, and a test holds the
@@ -258,22 +309,24 @@ default instances' misses to exactly the list's figure entries.
 A planted fault is never a switch in the product: no generator, flow, bench or command line takes
 one. Each is a patch file in `tests/faults/<cell>/` whose first line says it is a deliberate test bug
 and whose header names the check that must catch it; `tests/test_faults.py` applies it with `git
-apply` to a copy of `src/`, has the copy draw the damaged views, and runs the product's check on them.
+apply` to a copy of `src/`, has the copy draw the damaged views, and runs the product's check on them
+(LVS holds the damaged layout to the product's own, undamaged schematic: a fault that changes both
+views alike, as `mp3_strong` does, would pass the copy's own LVS).
 A catch is that check's own failing verdict (the DRC deck's count, an LVS term, the ring check's exit
 1, a specification row's FAIL with its figure); a patch that no longer applies, a crash, a time-out or
 a missing report fails the test. The fixed list, run on every landing:
 
 | cell | fault | caught by |
 |---|---|---|
-| ssls | `mp3_strong`: MP3 as strong as MN3, schematic and layout | the delay row (schematic, CI corners); LVS (property errors) |
+| ssls | `mp3_strong`: MP3 as strong as MN3, schematic and layout | the delay row (the damaged schematic, CI corners); LVS of the damaged layout against the undamaged schematic (property errors) |
 | ssls | `open_mpc`: the hold capacitor's gate left off VC | LVS; the power-up row on the R+C extraction |
 | ssls | `short_out_outb`: OUT shorted to OUTB | LVS |
 | ssls | `spacing_cut`: met1 0.10 um from the VDDH rail | Magic drc(full) and the KLayout deck, each |
 | ssls | `rcx_view_lvs`: the block flow hands the LVS netlist (no parasitics) to the R+C runs | the views audit of the copy's own flow |
 | ssls | `sch_view_rcx`: the block flow hands the R+C netlist to the schematic runs | the views audit of the copy's own flow |
-| ssls | `rcx_written_from_lvs`: the sign-off writes the LVS netlist where the R+C netlist belongs | the R+C netlist's check in the copy's sign-off (no parasitic C or R) |
+| ssls | `rcx_written_from_lvs`: the sign-off writes the LVS netlist where the R+C netlist belongs | the R+C netlist's check in the copy's sign-off (no parasitic capacitance) |
 | ssls | `bench_includes_schematic`: every ssls bench deck includes the schematic, whatever its case names | the views audit of the copy's own flow |
-| ssls | `rcx_caps_twice`: the R+C extraction hands on Magic's extresist netlist as written (each coupling counted again to the substrate) | the R+C netlist's capacitance check in the copy's sign-off (6 of 21 pairs off Magic's records) |
+| ssls | `rcx_caps_twice`: the R+C extraction hands on Magic's extresist netlist as written (each coupling counted again to the substrate) | the R+C netlist's capacitance check in the copy's sign-off (6 of 21 pairs off Magic's records in CI's run) |
 | ssls | `assembly_couplings_grounded`: the R+C netlist's assembly adds each coupling again from both nets to the substrate | the same check |
 | ssls | `load_through_resistor`: the delay deck hangs its 20 fF on OUT through 1 kohm | the load read back from the copy's decks (the charge over a settled edge is unchanged) |
 | ssls | `load_altered_before_run`: the delay deck writes 20 fF but its control block alters the capacitor to 10 fF before the run | the load from the charge in the copy's runs (the deck's lines read back right) |
@@ -281,7 +334,7 @@ a missing report fails the test. The fixed list, run on every landing:
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
 | pair | `finger_moved`: in the one-row common centroid, A's first unit and B's swap places in one half | the centroid check |
-| pair | `dummy_removed`: the left dummy of the row left out (layout and schematic alike, so LVS matches) | the capacitance match, on a term the undamaged layout holds (C(GA,S) against C(GB,S): 14.6 %); the undamaged default's own listed miss is no catch |
+| pair | `dummy_removed`: the left dummy of the row left out (layout and schematic alike; LVS is not run on it) | the capacitance match, on a term the undamaged layout holds (in CI's run C(GA,S) against C(GB,S): 14.6 %, the test asserts the term's name); the undamaged default's own listed miss is no catch |
 | stack | `inner_short`: an inner node contacted and shorted to S | LVS |
 | tryout | `load_crossed`: the latch load's drains routed to the other sides in the layout | LVS of the block |
 
@@ -289,27 +342,28 @@ The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet:
 ring. It stands in the open-figures list.
 
 A fault caught by the views audit or by the load checks runs the damaged copy's own block flow
-(`views` and `load` in `tests/faultlib.py`): its sign-off, then its benches cut down by the test to the first nominal run on
-each view (no switch of the product: the test subclasses the block's hooks), no analyses, no
-datasheet; the catch is the flow's own problem line. The checker's cases under `../shared/cases/`
-with a `break.patch` are applied the same way by `tests/test_cases.py` (`c-rcx-view`: the block
-flow hands the schematic to every R+C run; caught by the views audit, naming the schematic;
-`c-load`: every ssls deck puts half the table's load on OUT; caught by the load read back from the
-decks and by the charge, each naming 10 fF against the delay row's 20 fF); a case
-with a known answer (`c-double-count`: the latch's drain capacitances) is held against CI's own run.
-`git apply` runs in the copy made a repository of its own: inside the clone's work tree git would
-skip a `diff --git` patch's files and exit 0; a patch that skips or applies no file is an error.
+(`views` and `load` in `tests/faultlib.py`): its sign-off, then its benches cut down by the test to
+the first nominal run on each view (no switch of the product: the test subclasses the block's
+hooks), no analyses, no datasheet; the catch is the flow's own problem line. The checker's cases
+under `../shared/cases/` with a `break.patch` are applied the same way by `tests/test_cases.py`
+(`c-rcx-view`: the block flow hands the schematic to every R+C run; caught by the views audit,
+naming the schematic; `c-load`: every ssls deck puts half the table's load on OUT; caught on the
+cut-down flow's two runs, the delay deck at tt/27 C on each view, by the load read back from the
+decks and by the charge, each naming 10 fF against the table's 20 fF); a case with a known answer
+(`c-double-count`: the latch's drain capacitances) is held against CI's own run. `git apply` runs in
+the copy made a repository of its own: inside the clone's work tree git would skip a `diff --git`
+patch's files and exit 0; a patch that skips or applies no file is an error.
 
 LVS (`alevel.signoff.lvs`) holds every cell to the port order its generator declares (the order its
 benches and a parent use): the extraction takes that order, and a schematic or layout whose
 `.subckt` line differs fails, as do pins, devices and sizes (the kit's netgen setup holds W and L to
-its declared tolerance, read from the setup file). `tests/test_lvs.py` damages copies of every cell's
-schematic (ssls, each primitive's default instance and the test block `tryout`): one device's W, and
-in another copy its L, just past the tolerance on both sides must fail, the same change just inside
-passes, and two ports swapped in the `.subckt` line fail. CI prints each damage with its verdict. The
-matched pair's halves are twins (A with DA and GA is B with DB and GB), a symmetry netgen resolves by
-property value: a device sized past the tolerance is matched to its twin, so its size damages fail on
-pins as well as on sizes.
+its declared tolerance, read from the setup file). `tests/test_lvs.py` damages copies of every
+cell's schematic (ssls, each primitive's default instance and the test block `tryout`): one device's
+W, and in another copy its L, 1.5 times the tolerance past it on both sides must fail, half the
+tolerance passes (where a device has a parallel twin, the group is scaled), and two ports swapped in
+the `.subckt` line fail. CI prints each damage with its verdict. The matched pair's halves are twins
+(A with DA and GA is B with DB and GB), a symmetry netgen resolves by property value: a device sized
+past the tolerance is matched to its twin, so its size damages fail on pins as well as on sizes.
 
 ## Placing primitives in a block
 
@@ -326,31 +380,36 @@ in CI (`tests/test_tryout.py`) and in `make prims`.
 
 ## The specification and the open-figures list
 
-`src/alevel/blocks/ssls/spec.toml` holds the brief's table: six binding rows and two stretch rows, each with
-the brief's figure beside the limit in force. No limit is ever eased against the brief's figure (a max
-row above it, a min row below it); a limit could only have been tightened, once, at the first
-milestone, by a factor of 2 at most, with its reason; none was. A test reads `../shared/BRIEF.md` and
-compares its numbers with the table. The table was confirmed and fixed at milestone 1: each row has
-its conditions written out and its verdict, and its pinned copy `blocks/ssls/spec.pin.toml` holds every
-limit and condition: `python -m alevel.spec check TABLE` (and every load of the table) refuses an
-eased limit, a changed fixed table, and a row whose source gives words ("held low") without the limit
-the pin holds (0.18 V, 10 % of VDDH).
-Under mismatch a binding row holds when the mean + 4.5 sigma of its samples meets the limit, judged
-where a corner has at least 30 samples (the full run; CI's 8 seeds are reported).
-The one open-figures list, `src/alevel/spec/open_figures.toml`, holds the whole brief: every binding
-figure not yet met or not yet benched, every limit of the primitives' table that a primitive's default
-instance misses (`figure:<primitive>:<limit>`), and every primitive, block and planted fault of the
-brief (`spec/brief_inventory.toml`) not yet built. CI prints it with its count at the end of every run. It
+`src/alevel/blocks/ssls/spec.toml` holds the brief's table: six binding rows and two stretch rows,
+each with the brief's figure beside the limit in force. No limit is ever eased against the brief's
+figure (a max row above it, a min row below it); a limit could only have been tightened, once, at
+the first milestone, by a factor of 2 at most, with its reason; none was. A test reads
+`../shared/BRIEF.md` and compares its numbers with the table. The table was confirmed and fixed at
+milestone 1: each row has its conditions written out and its verdict, and its pinned copy
+`blocks/ssls/spec.pin.toml` holds the conditions, the full run's corners and every row's limit and
+conditions (not CI's corners, the mismatch sample sets or the design window's grid;
+`tests/test_table_fixed.py` holds the same values once more, and `tests/test_spec.py` the mismatch
+sets' corners and counts and CI's temperatures): `python -m alevel.spec check TABLE` (and every load
+of the table) refuses an eased limit, a change of a pinned value, and a row whose source gives words
+("held low") without the limit the pin holds (0.18 V, 10 % of VDDH). Under mismatch each sample is
+held to the limit, and where a corner has at least 30 samples (the full run) so is their mean + 4.5
+sigma; from CI's 8 seeds the tail is only reported. The one open-figures list,
+`src/alevel/spec/open_figures.toml`, holds the whole brief: every binding figure not yet met or not
+yet benched, every limit of the primitives' table that a primitive's default instance misses
+(`figure:<primitive>:<limit>`), and every primitive, block and planted fault of the brief
+(`spec/brief_inventory.toml`) not yet built. CI prints it with its count at the end of every run. It
 is audited: the flow against what it measured (a met row still listed is an error; a primitive's
 miss not listed fails its flow, a listed figure its default instance meets is an error), the library
 against the inventory (a built primitive or block still listed, or one neither built nor listed, is
-an error), the tests' fault runner against the faults it caught. An entry with `scope = "tail"` holds
-only the row's mismatch tails open: CI, whose 8 seeds gate no tail, can neither meet nor miss it; the
-full run must. An entry may carry a recorded draw of other mismatch seeds (the delay row's tail): a
-random draw is a score, not a gate, and the entry stands until the draw's figures meet the limit.
+an error), the tests' fault runner against the faults it caught. An entry with `scope = "tail"`
+holds only the row's mismatch tails open: CI, whose 8 seeds gate no tail, can neither meet nor miss
+it; the full run must. An entry may carry a recorded draw of other mismatch seeds (the delay row's
+tail): a random draw is a score, not a gate, and the entry stands until the draw's figures meet the
+limit.
 
 ## Packages
 
-Every package the brief names is served: hdl21 and sky130-hdl21 7.0.0 from PyPI (they need
-Python < 3.13; the Makefile picks the first suitable interpreter), klayout from PyPI for `klayout.db`
-(0.30.12, the `klayout` program used for the kit's DRC deck is the machine's), numpy, matplotlib, pytest.
+Every package the brief names is served: hdl21 and sky130-hdl21 7.0.0 from PyPI (they need Python <
+3.13; the Makefile picks the first suitable interpreter), klayout from PyPI for `klayout.db`
+(0.30.x, 0.30.12 in the venv here; the `klayout` program used for the kit's DRC deck is the
+machine's), numpy, matplotlib, pytest.
