@@ -270,20 +270,26 @@ def test_a_run_that_measured_no_load_disagrees_and_the_op_check_measures_none(be
     assert all(plan.check_problem(c) for c in cs)
 
 
-@pytest.mark.parametrize("bench, meas, rising", [
-    ("delay", {"tplh": 3e-10, "tphl": None}, False), ("hold", {"tplh": None, "tphl": 3e-10}, True),
-    ("static", {"out_high": 1.8 * 0.89, "out_low": 0.0}, True), ("static", {"out_high": 1.8, "out_low": 1.8 * 0.11}, False),
-    ("pattern", None, True), ("pattern", None, False)])
-def test_no_charge_where_the_runs_own_figure_says_the_edge_never_came_is_not_compared(bench, meas, rising):
-    """OUT never made the edge (the stretch row at fs/-40 C, VDDL 1.0 V): the figure fails its row; the
-    load there is not compared. The other edge, with no charge, still disagrees."""
-    r = _R(_case(bench), {}, meas)
-    if bench == "pattern":
-        r.edges = [pattern.Edge(0, rising, 1.2, None), pattern.Edge(7, not rising, 1.2, 3e-10)]
+@pytest.mark.parametrize("bench", ["delay", "static", "pattern", "powerup", "hold"])
+@pytest.mark.parametrize("gone", ["rise", "fall"])
+def test_no_charge_where_out_never_moved_is_not_compared(bench, gone):
+    """OUT never made the edge (the stretch row at fs/-40 C, VDDL 1.0 V; a design-window point whose
+    latch never flips): no charge can tell the load; not compared. The other edge, with no charge
+    and a full swing, still disagrees; so does a swing just past the threshold with no charge."""
+    other = "fall" if gone == "rise" else "rise"
+    r = _R(_case(bench), {gone: None, f"{gone}_swing": 0.99 * loads.SWING_MIN, other: None, f"{other}_swing": -1.8})
     cs = {c["what"].split(" edge,")[0].split()[-1]: c for c in plan.load_checks([r], SP)}
-    gone, other = ("rise", "fall") if rising else ("fall", "rise")
     assert cs[gone]["missing"] == "both" and plan.check_problem(cs[gone]) is None and "not compared" in cs[gone]["what"]
     assert cs[other]["missing"] == "value" and plan.check_problem(cs[other])
+    r = _R(_case(bench), {gone: None, f"{gone}_swing": -1.01 * loads.SWING_MIN, other: WANT, f"{other}_swing": 1.8})
+    cs = {c["what"].split(" edge,")[0].split()[-1]: c for c in plan.load_checks([r], SP)}
+    assert cs[gone]["missing"] == "value" and plan.check_problem(cs[gone]) and cs[other]["agree"]
+
+
+def test_a_run_with_no_swing_recorded_disagrees():
+    """No swing recorded (the deck saved no load current): a disagreement, never a skip."""
+    cs = plan.load_checks([_R(_case(), {"rise": None, "rise_swing": None, "fall": None})], SP)
+    assert all(c["missing"] == "value" and plan.check_problem(c) for c in cs)
 
 
 def test_the_charge_check_uses_the_tables_load():
@@ -293,4 +299,12 @@ def test_the_charge_check_uses_the_tables_load():
 
 def test_charge_loads_without_the_current_measures_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(common.ngspice, "read_raw", lambda raw: {"time": np.arange(3.0), "v(out)": np.zeros(3)})
-    assert common.charge_loads(tmp_path / "x.raw", {"rise": (0.0, 1.0)}) == {"rise": None}
+    assert common.charge_loads(tmp_path / "x.raw", {"rise": (0.0, 1.0)}) == {"rise": None, "rise_swing": None}
+
+
+def test_charge_loads_gives_the_swing_beside_the_load(tmp_path, monkeypatch):
+    t, i, v = wave(20e-15)
+    monkeypatch.setattr(common.ngspice, "read_raw", lambda raw: {"time": t, "v(out)": v, common.PROBE: i})
+    got = common.charge_loads(tmp_path / "x.raw", {"rise": (0.5e-9, 3e-9), "flat": (2e-9, 3e-9)})
+    assert got["rise"] == pytest.approx(20e-15, rel=1e-2) and got["rise_swing"] == pytest.approx(1.8)
+    assert got["flat"] is None and got["flat_swing"] == pytest.approx(0.0)

@@ -225,19 +225,24 @@ def audit(runs: Iterable[tuple[str, Path]], cell: str, port: str, want: float, r
     return n, probs
 
 
+def swing(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float | None:
+    """How far the output moved from t0 to t1 (V); None when the window is not inside the run."""
+    end = t[-1] + END_SLACK * (t[-1] - t[0])  # a run's last time point is tstop to rounding
+    if not (t[0] <= t0 < t1 <= end):
+        return None
+    return float(np.interp(min(t1, float(t[-1])), t, v) - np.interp(t0, t, v))
+
+
 def from_charge(t: np.ndarray, i: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float | None:
     """The capacitance the output drove from t0 to t1: the load capacitor's current `i` (into it)
     integrated over the window, over the change of the output's voltage `v`. None when the output
-    moved less than SWING_MIN (nothing to tell) or the window is not inside the run."""
-    end = t[-1] + END_SLACK * (t[-1] - t[0])  # a run's last time point is tstop to rounding
-    if not (t[0] <= t0 < t1 <= end):
+    moved less than SWING_MIN (no edge: nothing to tell) or the window is not inside the run."""
+    dv = swing(t, v, t0, t1)
+    if dv is None or abs(dv) < SWING_MIN:
         return None
     t1 = min(t1, float(t[-1]))
     inner = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inner], [t1]))
     ii = np.concatenate(([np.interp(t0, t, i)], i[inner], [np.interp(t1, t, i)]))
-    dv = float(np.interp(t1, t, v) - np.interp(t0, t, v))
-    if abs(dv) < SWING_MIN:
-        return None
     q = float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2)  # trapezoidal, over the run's own points
     return q / dv

@@ -182,10 +182,15 @@ def common_values(case: Case, kit: Kit, bits: Pwl, vddl: Pwl | None = None) -> d
 
 def charge_loads(raw: Path, windows: dict[str, tuple[float, float]]) -> dict[str, float | None]:
     """The load OUT drove in each window (an edge of OUT, settled at both ends: {"rise": (t0, t1),
-    ...}), from the charge Cload took over the change of OUT (alevel.sim.loads). A waveform without
-    Cload's current (the deck saved no @cload[i], or has no Cload) measures nothing: each window's
-    value is None, which its check against the table counts as a disagreement."""
+    ...}), from the charge Cload took over the change of OUT (alevel.sim.loads), and how far OUT
+    moved in it ("rise_swing", V). A waveform without Cload's current (the deck saved no @cload[i],
+    or has no Cload) measures nothing: each window's value and swing are None, which its check
+    against the table counts as a disagreement."""
     w = ngspice.read_raw(raw)
     if PROBE not in w or "v(out)" not in w:
-        return {k: None for k in windows}
-    return {k: loads.from_charge(w["time"], w[PROBE], w["v(out)"], t0, t1) for k, (t0, t1) in windows.items()}
+        return {k2: None for k in windows for k2 in (k, f"{k}_swing")}
+    out: dict[str, float | None] = {}
+    for k, (t0, t1) in windows.items():
+        out[k] = loads.from_charge(w["time"], w[PROBE], w["v(out)"], t0, t1)
+        out[f"{k}_swing"] = loads.swing(w["time"], w["v(out)"], t0, t1)
+    return out

@@ -21,7 +21,7 @@ from typing import Callable
 from alevel import spec as specmod
 from alevel.errors import AlevelError
 from alevel.kit import Kit
-from alevel.sim import checks
+from alevel.sim import checks, loads
 from alevel.sim.checks import tails
 from alevel.sim.runner import run_cases
 from alevel.blocks.ssls.benches import delay, held, pattern, static
@@ -292,28 +292,12 @@ def load_edges(case: Case) -> tuple[str, ...]:
     return () if (case.bench, case.method) == ("static", "check") else ("rise", "fall")
 
 
-def edge_missing(r, edge: str, sp: specmod.Spec) -> bool:
-    """The run's own figure says OUT never made this edge (its delay has no value, or the static
-    window never reached its state): then no charge can tell the load, and the figure fails its row."""
-    c = r.case
-    rising = edge == "rise"
-    if c.bench in ("delay", "powerup", "hold"):
-        return r.meas.get("tplh" if rising else "tphl") is None
-    if c.bench == "static":
-        v = r.meas.get("out_high" if rising else "out_low")
-        lim = sp.conditions["logic_high" if rising else "logic_low"] * c.vddh
-        return v is None or (v < lim if rising else v > lim)
-    if c.bench == "pattern":
-        first = next((e for e in r.edges if e.rising == rising), None)
-        return first is None or first.delay is None
-    return False
-
-
 def load_checks(results: list, sp: specmod.Spec) -> list[dict]:
     """Every run's load, from the charge Cload took on each edge of OUT, against the table's (the
-    delay row's load, every row's condition). A run that measured none disagrees, unless its own
-    figure says the edge never came (not compared, as two benches that both saw no edge: the figure
-    fails its row)."""
+    delay row's load, every row's condition). A run that measured none disagrees, unless its
+    waveform shows that OUT never made the edge (it moved less than loads.SWING_MIN in the window:
+    no charge can tell the load there; not compared, as two benches that both saw no edge: the
+    run's own figures say what failed)."""
     want = sp.row("delay").extra["load"]
     out = []
     for r in results:
@@ -324,9 +308,10 @@ def load_checks(results: list, sp: specmod.Spec) -> list[dict]:
             x = _cross("load", f"OUT's load from the charge on its {edge} edge, {c.bench} "
                        f"{'' if c.method == 'main' else 'check '}{_where(c)}: {got} against the table's "
                        f"{want * 1e15:g} fF", value, want)
-            if value is None and edge_missing(r, edge, sp):
+            moved = r.c_load.get(f"{edge}_swing")
+            if value is None and moved is not None and abs(moved) < loads.SWING_MIN:
                 x["missing"] = "both"
-                x["what"] += " (no edge of OUT: not compared)"
+                x["what"] += f" (OUT moved {moved * 1e3:.0f} mV: no edge, not compared)"
             out.append(x)
     return out
 

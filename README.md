@@ -145,8 +145,8 @@ the sweep get DRC, the ring check and LVS only.
 |---|---|---|
 | `ring` | closed p+ tap ring in the substrate (around nfets) or n+ tap ring in its nwell (around pfets) around a content box; licons along every side at the rules' pitch, li1, optional met1, one pin. Its own cell rings one minimum device, so that LVS proves the ring is that device's body | planted: ring removed, cut, one side uncontacted -> the ring check |
 | `moscap` | rows x cols unit MOS capacitors (nfet or pfet), gates on plate G, S/D/body on B; optional dummy units around the edge (in the schematic too, tied to B); optional guard ring on B | C-V of the schematic and the R+C extraction at tt/27, ss/-40, ff/125 (AC and a charge ramp, which must agree), C at the shifter's hold bias (Vgb = -0.6 V); planted: one unit's gate open -> LVS |
-| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | the extracted wiring capacitance of DA and DB (device capacitances not counted), from Magic's extraction records (the `.ext` file, each capacitance once), with equal sides C(DA) and C(DB) within 5 % of each other (the default instance: 0.744 fF each, `make prims` at commit c924201); an ngspice AC run on the R+C netlist's wiring (transistor lines removed; its capacitors are Magic's own for the same extraction, so this checks the netlist the benches simulate, not the extraction) must give each total within 2 % of the records; planted: cross-coupling cut -> LVS |
-| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored (cross-quad: A's straps turned half a turn, the drain strips not); in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from Magic's extraction records of the R+C extraction: C(DA) against C(DB), C(GA) against C(GB) (gates joined: the drains alone, their couplings to G included), and each coupling to another net against its twin (C(GA,S) against C(GB,S), C(DA,GB) against C(DB,GA), ...; the nets inside the cell lumped as one), each \|a - b\| / mean within 2 %. **A coupling is judged only when the mean of it and its twin is at least 2 % of the mean of the two nodes' totals**; a smaller one counts only in the totals, and C(DA,DB), C(GA,GB) are not judged. ngspice AC on the R+C netlist's wiring must match the records within 2 % (of the larger) on each total, and on each coupling to a port or the substrate that is at least 2 % of its node's own total; couplings to nets inside the cell are not compared. **Not met**, and listed (`figure:pair:cap_match_max`, which covers every pair instance while it stands, so a pair's capacitance miss does not fail the flow): the default instance by 2.12 % (C(DA,B) against C(DB,B); `make prims` at commit c924201), the cross-quad by 8.61 % (C(DA,GB) against C(DB,GA); `python -m alevel.flow pair --param pattern=crossquad`, not run in CI); see below; planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
+| `latch` | two pfet sides, sources on one rail, each gate on the other's drain; one unit finger, strength ratio by finger count; interdigitated in one diffusion, point-symmetric, in an n+ ring | the extracted wiring capacitance of DA and DB (device capacitances not counted), from Magic's extraction records (the `.ext` file, each capacitance once), with equal sides C(DA) and C(DB) within 5 % of each other (the default instance: 0.744 fF each, `make prims` at commit 851d79b); an ngspice AC run on the R+C netlist's wiring (transistor lines removed; its capacitors are Magic's own for the same extraction, so this checks the netlist the benches simulate, not the extraction) must give each total within 2 % of the records; planted: cross-coupling cut -> LVS |
+| `pair` | two devices A and B of one kind (nfet or pfet), one unit finger, the same finger count, as a differential pair (GA, GB) or with the gates joined (G); fingers in units of two around a shared drain, every gate vertical, each device with as many drains left as right; patterns interdigitated (one row, A B A B), common centroid (one row, A B B A, a dummy in the middle) and cross-quad (two rows, A B over B A, joined in met2); a tied-off dummy at each row end (in the schematic too); B's routing A's mirrored (cross-quad: A's straps turned half a turn, the drain strips not); in a guard ring | centroids of A's and B's gate area from the GDS within 5 nm (the common-centroid patterns; `alevel.signoff.centroid`); from Magic's extraction records of the R+C extraction: C(DA) against C(DB), C(GA) against C(GB) (gates joined: the drains alone, their couplings to G included), and each coupling to another net against its twin (C(GA,S) against C(GB,S), C(DA,GB) against C(DB,GA), ...; the nets inside the cell lumped as one), each \|a - b\| / mean within 2 %. **A coupling is judged only when the mean of it and its twin is at least 2 % of the mean of the two nodes' totals**; a smaller one counts only in the totals, and C(DA,DB), C(GA,GB) are not judged. ngspice AC on the R+C netlist's wiring must match the records within 2 % (of the larger) on each total, and on each coupling to a port or the substrate that is at least 2 % of its node's own total; couplings to nets inside the cell are not compared. **Not met**, and listed (`figure:pair:cap_match_max`, which covers every pair instance while it stands, so a pair's capacitance miss does not fail the flow): the default instance by 2.12 % (C(DA,B) against C(DB,B); `make prims` at commit 851d79b), the cross-quad by 8.61 % (C(DA,GB) against C(DB,GA); `python -m alevel.flow pair --param pattern=crossquad`, not run in CI); see below; planted: one of A's units in B's place -> the centroid check; a dummy removed on one side -> the capacitance match |
 | `stack` | 2..16 devices of one kind in series in one diffusion, the inner nodes without contacts, gates joined (one long weak device) or each its own pin (a switch stack), in a guard ring | LVS sees N devices: the kit's netgen setup merges parallel MOS devices but has no series rule for them (read from the setup file; its characterization shows N devices on both sides, and that netgen reports no match against a schematic of one device of N x L, which is all that test requires); planted: an inner node contacted and shorted to the rail -> LVS |
 
 The ring check (`python -m alevel.signoff.ringcheck GDS CELL`, klayout.db) finds, for every device
@@ -156,7 +156,8 @@ to a pin; it exits 1 naming what is missing and where, 2 on bad input. The flow 
 that has rings (not on ssls, which has none yet: open list). Planted ring faults exist for the ring
 primitive; the clean latch and MOS-cap pass it. The last `make prims` (each of the five primitives'
 default instance and 100 random instances each, and the test block `tryout`: 506 instances, of which
-404 signed off and 102 refused before drawing; 306 s on 6 workers at commit c924201): its gallery,
+404 signed off and 102 refused before drawing; 558 s on 3 workers at commit 851d79b, while a `make
+ssls` ran on the other cores; 306 s on 6 workers at commit c924201): its gallery,
 pictures and counts are committed in `datasheets/prims/`.
 
 ## Which netlist a figure was simulated on

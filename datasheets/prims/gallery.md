@@ -1,6 +1,6 @@
 # alevel primitives: gallery
 
-Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and a sweep of 100 random parameter sets (seed 20261217), 306 s on 6 workers, at commit c924201. The planted faults that prove each check run in the tests (tests/faults/), on copies of the source.
+Written by `make prims` (`python -m alevel.prims`): each primitive's default instance with its sign-off line and, where it has one, its characterization, and a sweep of 100 random parameter sets, seed 20261217 + the primitive's place in the library (ring 0, moscap 1, latch 2, pair 3, stack 4), each refused before drawing or signed off up to LVS only (DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization); 558 s on 3 workers, at commit 851d79b. The planted faults of the primitives and their test cell (tests/faults/, 9 of them), each applied by the tests to a copy of the source and run on the default instance, cover LVS (latch, moscap, stack, tryout), the ring check (ring x 3), the centroid check (pair) and the capacitance match (pair) alone; none covers DRC or the R+C view checks (their planted faults are on a block, not on a primitive), the latch's capacitance match, the agreement of two methods (the latch's and the pair's capacitances, the moscap's C-V), the moscap's C-V window and hand factor, or the stack's LVS against one device.
 
 ## ring: guard ring: p+ tap in the substrate or n+ tap in its nwell, around a content box
 
@@ -10,7 +10,7 @@ Default instance `ring_p_2x2_t0p29_m1` (kind = p, content_w = 2.0, content_h = 2
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
 
-Sweep: 81 clean, 19 refused before drawing, 0 failed.
+Sweep (seed 20261217; DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization): 81 clean, 19 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
 
@@ -43,7 +43,7 @@ Default instance `moscap_p_w2_l2_2x2_d_r` (kind = p, w = 2.0, l = 2.0, rows = 2,
 - C(Vgb = -1.8 V, strong inversion) / (Cox W L x 4 units = 130.6 fF): tt/27 sch 0.94, rcx 0.98; ss/-40 sch 0.94, rcx 0.98; ff/125 sch 0.93, rcx 0.98
 - AC and charge methods agree within 0.10 % over 6 runs (Vgb -1.8..1.8 V, 37 points)
 
-Sweep: 77 clean, 23 refused before drawing, 0 failed.
+Sweep (seed 20261218; DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization): 77 clean, 23 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
 
@@ -63,10 +63,10 @@ Refusals (each names the parameter and the rule or limit):
 Default instance `latch_w1_l0p15_a2_b2` (w = 1.0, l = 0.15, nfa = 2, nfb = 2).
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
-- DA 0.744 fF, DB 0.744 fF (Magic's records) / 0.744, 0.744 fF (ngspice AC on the R+C netlist): match 0.00 % (limit 5 %)
-- methods agree within 0.000 % (limit 2 %)
+- extracted wiring C (the transistors' own not counted): DA 0.744 fF, DB 0.744 fF (Magic's records) / 0.744, 0.744 fF (ngspice AC on the R+C wiring, transistors taken out): match of the records' figures 0.00 % (limit 5 %)
+- the two methods agree on DA's and DB's totals within 0.000 % (limit 2 %)
 
-Sweep: 79 clean, 21 refused before drawing, 0 failed.
+Sweep (seed 20261219; DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization): 79 clean, 21 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
 
@@ -89,11 +89,11 @@ Default instance `pair_n_w1_l0p5_nf4_centroid` (kind = n, w = 1.0, l = 0.5, nf =
 - centroids (from the GDS): A (4.4150, 0.5000) um, B (4.4150, 0.5000) um, offset 0.0 nm (limit 5 nm)
 - fingers vertical: A 4, B 4, dummies 3; drain sides A left 2, right 2; B left 2, right 2
 - C (Magic's records of the R+C extraction): DA 1.984 fF, DB 1.980 fF, GA 3.660 fF, GB 3.640 fF; totals C(DA) / C(DB) 0.23 %, C(GA) / C(GB) 0.54 %
-- worst judged term C(DA,B) / C(DB,B): 0.2312 / 0.2263 fF, 2.12 % (limit 2 %; 9 of 10 terms judged, couplings from 2 % of the total)
-- Magic's records and ngspice AC on the R+C netlist agree within 0.0055 % (limit 2 %, totals and couplings from 2 % of the total)
+- worst judged term C(DA,B) / C(DB,B): 0.2312 / 0.2263 fF, 2.12 % (limit 2 %; the totals always judged, a coupling when the mean of it and its twin is at least 2 % of the two nodes' mean total; the couplings to nets inside the cell summed as one term, (inside); C(DA,DB) and C(GA,GB) not compared (each its own twin); 9 of 10 terms judged, 8 distinct: each drain-gate coupling listed twice, once against the drains' totals and once against the gates')
+- Magic's records and ngspice AC on the R+C wiring (transistors taken out, the nets that are no port grounded) agree within 0.0055 % (limit 2 %; compared: each node's total, and each coupling to a port or the substrate at 2 % of that node's total in the records or more; the couplings to nets inside the cell are not compared)
 - LISTED MISS: capacitance match: C(DA,B) / C(DB,B) 0.2312 / 0.2263 fF differ by 2.12 % (limit 2 %, the specification's) (listed: figure:pair:cap_match_max)
 
-Sweep: 82 clean, 18 refused before drawing, 0 failed.
+Sweep (seed 20261220; DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization): 82 clean, 18 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
 
@@ -114,9 +114,9 @@ Default instance `stack_n_w0p42_l0p5_n4` (kind = n, w = 0.42, l = 0.5, n = 4, sp
 
 - sign-off: DRC magic 0, klayout 0; rings ok; LVS match (pins, sizes); R+C extracted
 - LVS against the schematic: Circuits match uniquely. sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (4); Number of devices: 4 | Number of devices: 4
-- against one device of L = 2 um: no match, as it must: netlists do not match; sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (1) **Mismatch**; Number of devices: 4 **Mismatch** | Number of devices: 1 **Mismatch**
+- against one device of L = 2 um: netgen reports no match (the check requires only that): netlists do not match; sky130_fd_pr__nfet_01v8 (4) | sky130_fd_pr__nfet_01v8 (1) **Mismatch**; Number of devices: 4 **Mismatch** | Number of devices: 1 **Mismatch**
 
-Sweep: 79 clean, 21 refused before drawing, 0 failed.
+Sweep (seed 20261221; DRC in both decks, the ring check where the instance has a ring, LVS; no R+C extraction, none of its checks and no characterization): 79 clean, 21 refused before drawing, 0 failed.
 
 Refusals (each names the parameter and the rule or limit):
 
