@@ -7,7 +7,7 @@
 #   make drc | lvs | pex - one sign-off step of ssls (runs what it needs before it)
 #   make cell CELL=latch PARAMS="nfa=2 nfb=4" - any cell through the same flow (build/CELL)
 SHELL := /bin/bash
-# hdl21 / sky130-hdl21 need Python < 3.13 (KIT_NOTES); take the first suitable interpreter.
+# hdl21 / sky130-hdl21 need Python < 3.13 (the kit notes); take the first suitable interpreter.
 PYTHON ?= $(shell for p in python3.12 python3.11 python3; do \
 	command -v $$p >/dev/null 2>&1 && $$p -c 'import sys; sys.exit(not (3,10) <= sys.version_info[:2] < (3,13))' 2>/dev/null \
 	&& { echo $$p; break; }; done)

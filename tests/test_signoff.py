@@ -1,4 +1,5 @@
-"""Sign-off drivers against the real tools: each trap of KIT_NOTES must end in a failure.
+"""Sign-off drivers against the real tools: each trap of the kit notes ("SKY130 sign-off: verified
+recipes and traps") must end in a failure.
 
 Layouts are drawn here into pytest's tmp_path (GDS is never committed); the SPICE cases
 are tests/cases/signoff_*.spice. No test skips: without $PDK_ROOT load_kit() raises.

@@ -90,7 +90,7 @@ class Pen:
         self.shapes(lay).insert(kdb.Text(name, kdb.Trans(at.x, at.y)))
 
     def pin(self, name: str, box: kdb.Box, metal: kit.Layer = kit.MET1) -> None:
-        """A port: pin shape and text on the pin purpose (KIT_NOTES: labels are not ports)."""
+        """A port: pin shape and text on the pin purpose (the kit notes: labels are not ports)."""
         pin = kit.PIN_OF[metal]
         self.box(pin, box.left, box.bottom, box.right, box.top)
         self.text(pin, name, box.center())

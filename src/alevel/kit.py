@@ -32,7 +32,7 @@ class Kit:
 
     @property
     def spice_lib_full(self) -> Path:
-        # The combined (continuous) model set: newer and about 4x faster to load (KIT_NOTES).
+        # The combined (continuous) model set: newer and about 4x faster to load (the kit notes).
         return self.tech / "combined" / "sky130.lib.spice"
 
     @property
@@ -120,7 +120,7 @@ MET2_LABEL = Layer("met2.label", 69, 5)
 MET2_PIN = Layer("met2.pin", 69, 16)
 BOUNDARY = Layer("prBoundary", 235, 4)
 
-# pin purpose of each routing layer (labels that are ports; KIT_NOTES: labels are not ports)
+# pin purpose of each routing layer (labels that are ports; the kit notes: labels are not ports)
 PIN_OF = {LI: LI_PIN, MET1: MET1_PIN, MET2: MET2_PIN}
 LABEL_OF = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL}
 

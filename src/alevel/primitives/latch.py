@@ -68,7 +68,7 @@ EXT = max(r("poly.7"), r("licon.11") + LC + r("licon.5a"))  # diffusion past the
 SD = max(r("poly.2"), 2 * r("licon.11") + LC)  # diffusion between gates: a licon column clear of both
 BAR_MIN = LC + 2 * r("licon.8")  # a bar's width along x: one contact with licon.8 each side
 # gate contacts off the diffusion: licon.14, and Magic keeps a poly contact off the psdm of p-diff
-# (licon.9 + psdm.5a, KIT_NOTES)
+# (licon.9 + psdm.5a, the kit notes)
 G_OFF = max(r("licon.14"), r("licon.9") + r("nsd.5a"))
 
 

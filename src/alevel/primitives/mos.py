@@ -83,7 +83,7 @@ def hdl21_device(spec: MosSpec) -> h.ExternalModuleCall:
     """The kit primitive for the spec; connect it with d=, g=, s=, b=.
 
     sky130-hdl21 wants plain floats in um (an SI value is emitted unscaled) and the TOTAL width
-    when nf > 1 (KIT_NOTES)."""
+    when nf > 1 (the kit notes)."""
     prim = s130.primitives.NMOS_1p8V_STD if spec.kind == "n" else s130.primitives.PMOS_1p8V_STD
     return prim(s130.MosParams(w=spec.total_w, l=spec.l, nf=spec.nf))
 
@@ -157,7 +157,7 @@ def draw_mos(cell: kdb.Cell, spec: MosSpec, trans: kdb.Trans | None = None) -> M
     g_lo = max(
         d_rail[1] + track if spec.d_rail else strip_hi + r("li.3"),
         w + r("licon.14"),
-        # Magic keeps a poly contact off the psdm of p-diff (licon.9 + psdm.5a, KIT_NOTES)
+        # Magic keeps a poly contact off the psdm of p-diff (licon.9 + psdm.5a, the kit notes)
         w + (r("licon.9") + r("nsd.5a") if is_p else 0),
     )
     g_hi = g_lo + lc
@@ -279,7 +279,7 @@ def add_pins(
     names: dict[str, str] | None = None,
     layer: kit.Layer = kit.LI,
 ) -> None:
-    """Mark terminal rails as ports: pin shape and text on the pin purpose (KIT_NOTES: labels on the
+    """Mark terminal rails as ports: pin shape and text on the pin purpose (the kit notes: labels on the
     label purpose are not ports). Default names D G S B on the li1 rails."""
     layout = cell.layout()
     pin = geom.layer(layout, kit.PIN_OF[layer])

@@ -6,7 +6,7 @@
              tied off: drain, gate and source on S, body on B, so they carry no current (Vgs = 0)
 
 The schematic twin is one device per side (total width w x nf, nf fingers) and one device for all
-the dummies (netgen merges parallel devices of equal terminals on both sides, KIT_NOTES).
+the dummies (netgen merges parallel devices of equal terminals on both sides, the kit notes).
 
 Fingers come in units of two that share a drain strip (S X DX X S), so that every finger of A and of B
 has its gate vertical and each device has as many fingers with its drain on the left as on the
@@ -91,7 +91,7 @@ EXT = max(r("poly.7"), r("licon.11") + LC + r("licon.5a"))  # diffusion past the
 SD = max(r("poly.2"), 2 * r("licon.11") + LC)  # diffusion between gates: a licon column clear of both
 RAIL = max(r("li.1"), r("ct.1"))  # li1 drain rails: an mcon fits
 # gate contacts off the diffusion: licon.14, and Magic keeps a poly contact off the psdm of p-diff
-# (licon.9 + psdm.5a, KIT_NOTES)
+# (licon.9 + psdm.5a, the kit notes)
 G_OFF = max(r("licon.14"), r("licon.9") + r("nsd.5a"))
 YA = r("licon.8a")  # poly past a licon along y
 XA = r("licon.8")  # poly past a licon along x

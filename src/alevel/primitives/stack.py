@@ -85,7 +85,7 @@ EXT = max(r("poly.7"), r("licon.11") + LC + r("licon.5a"))  # diffusion past the
 INNER = r("poly.2")  # diffusion between two gates: their poly spacing, no contact
 PAD_MIN = LC + 2 * r("licon.8")  # a gate pad's width along x: one licon with licon.8 each side
 # gate contacts off the diffusion: licon.14, and Magic keeps a poly contact off the psdm of p-diff
-# (licon.9 + psdm.5a, KIT_NOTES)
+# (licon.9 + psdm.5a, the kit notes)
 G_OFF = max(r("licon.14"), r("licon.9") + r("nsd.5a"))
 # a pad wider than its gate overhangs towards its neighbours: it sits poly.2 above their end caps
 RAISE = r("poly.8") + r("poly.2")

@@ -34,7 +34,7 @@ def run_tool(cmd: list[str], run_dir: Path, log: Path, kit: Kit) -> int:
                 stdout=f, stderr=subprocess.STDOUT, timeout=TIMEOUT,
             )
         except FileNotFoundError:
-            raise ToolError(f"{cmd[0]} is not on PATH: install it (see KIT_NOTES for the versions)") from None
+            raise ToolError(f"{cmd[0]} is not on PATH: install it (the kit notes, 'SKY130 sign-off: verified recipes and traps', give the versions)") from None
         except subprocess.TimeoutExpired:
             raise ToolError(f"{cmd[0]} ran longer than {TIMEOUT} s and was stopped; see {log}") from None
     return proc.returncode

@@ -1,7 +1,7 @@
 """Batch ngspice: one deck, one run folder, one thread; measures and waveforms back to Python.
 
 ngspice exits 0 when a .meas fails and reads $HOME/.spiceinit when the run folder has none
-(KIT_NOTES), so every run gets its own .spiceinit, every deck ends its control block with a
+(the kit notes), so every run gets its own .spiceinit, every deck ends its control block with a
 marker line, and every expected measure is looked up by name: a measure that printed no value
 comes back as None (the figure is missing, which fails its row), a run without the marker is
 a ToolError.
@@ -21,7 +21,7 @@ from alevel.signoff._run import run_tool
 
 DONE = "ALEVEL_SIM_DONE"
 
-# hsa changes results for nf > 1 and the kit's combined models expect it (KIT_NOTES);
+# hsa changes results for nf > 1 and the kit's combined models expect it (the kit notes);
 # one thread per run so that parallel runs share the cores fairly.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 

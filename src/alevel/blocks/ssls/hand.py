@@ -7,7 +7,8 @@ Single-device numbers: each device alone at fixed terminal voltages chosen for i
 (benches/devices.py: currents, thresholds), every device alone at the two settled states' node
 voltages (operating-point capacitances and charges, the model's overlap cgdo x W added), MPC's C-V
 (benches/cv.py; Cox from the kit model's own oxide thickness, 4.23 nm for the pfet) and VC's
-leakage and in-circuit capacitance (benches/leak.py). Off-currents quoted in the text: KIT_NOTES.
+leakage and in-circuit capacitance (benches/leak.py). Off-currents quoted in the text: the kit
+notes, "SKY130 sign-off: verified recipes and traps".
 """
 from __future__ import annotations
 

@@ -69,7 +69,7 @@ CONNECTIONS = {
 def _default_sizes() -> dict[str, MosSpec]:
     # Sized for the 1x drive of the 1.2 V domain (the condition of every row; the reasoning and the numbers are in the
     # datasheet's analysis, hand.HAND_ANALYSIS). Every pfet that sits off with VDDH
-    # across it is >= 0.25 um long: at L = 0.15 one micron leaks 149 nA at ff/125 C (KIT_NOTES),
+    # across it is >= 0.25 um long: at L = 0.15 one micron leaks 149 nA at ff/125 C (the kit notes),
     # more than the whole static-current budget.
     return {
         "MN1": MosSpec("n", 0.42, 0.15),  # a keeper only: small, so OUTB and OUTI carry little of it

@@ -28,7 +28,7 @@ EDGE = 50e-12  # edges of the ideal source, and of the drive inverter's input
 # drive name -> size factor k of the VDDL inverter (drive.sp); None: the ideal source
 DRIVES: dict[str, float | None] = {"1x": 1.0, "2x": 2.0, "ideal": None}
 NETLISTS = ("sch", "rcx")
-# bench net of each ssls port; the extracted netlist orders its ports differently (KIT_NOTES)
+# bench net of each ssls port; the extracted netlist orders its ports differently (the kit notes)
 BENCH_NETS = {"in": "in", "out": "out", "vddh": "vddh", "vss": "vss"}
 PROBE = "i(@cload[i])"  # the raw's name of Cload's current (the decks save @cload[i]), positive into it
 

@@ -29,8 +29,8 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # the analysis' estimates (formulas over single-device ngspice runs of the same flow)
             # against the benches, the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds
             # per bounding corner; pattern and hold on the schematic only),
-            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 579 s on
-            # 6 cores at commit bb0aa6d, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 544 s on
+            # 6 cores at commit e80e440, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
             # 1952 s on 2 cores at commit a7c7189, not measured since)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
@@ -82,8 +82,8 @@ each waveform, and every run's load on OUT; the 2x and ideal drives, the duty-cy
 mismatch samples and the tails have no second run; `times` and `bench_times`: where the wall time
 went; `commit`: the source it was made from), `summary.txt` and `datasheet.md` with its plots. `make
 ssls` runs as many simulations at a time as the cores it may use (`taskset` limits it), one ngspice
-thread each. The datasheet of the last full run (`make ssls` at commit bb0aa6d: 15 PVT points, 200 /
-50 mismatch seeds per bounding corner, 579 s on 6 cores) is committed in `datasheets/ssls/`
+thread each. The datasheet of the last full run (`make ssls` at commit e80e440: 15 PVT points, 200 /
+50 mismatch seeds per bounding corner, 544 s on 6 cores) is committed in `datasheets/ssls/`
 (Markdown and its plots).
 
 How the benches spend their time: the delay, pattern, hold and power-up decks take fine time points
@@ -220,11 +220,11 @@ per case, so the load is checked where it ends up, twice (`alevel.sim.loads`):
   currents moved by less than 0.01 % in the two decks compared then; no test holds the static deck
   to its earlier steps).
 
-`make ssls` at commit bb0aa6d read back 2818 instances of the cell (in 2788 decks: 2145 bench runs,
+`make ssls` at commit e80e440 read back 2818 instances of the cell (in 2788 decks: 2145 bench runs,
 whose 30 `.op` decks hold two instances each, 640 design-window runs and 3 VC-capacitance runs), each
 20 fF; the charge of 4224 of its 4230 bench edges came within 0.04 % of 20 fF, the other 6 had no
-edge of OUT (not compared). The design window's charge was not compared in that run (it is from
-the next commit on; see the datasheet for its count).
+edge of OUT (not compared); of the design window's 1280 edges 1191 came within 1 %, and 89 had no
+edge of OUT (points at the window's edges whose latch never flips; not compared).
 
 The charge sees the one capacitor the decks name; that nothing else hangs on OUT is the read-back's
 part. A 0 V source between OUT and its load, which would measure the whole pin current, was tried:
