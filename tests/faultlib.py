@@ -31,6 +31,11 @@ and <check> is one of
     load                  the damaged copy's own block flow, cut down as for views: caught when the flow
                           finds a wrong load on an output, read back from a deck ("load:" problems) or
                           measured from the charge the output gave it (the independent check "load")
+    temp                  the damaged copy's own block flow, cut down to the first nominal run of each
+                          bench, method and view away from ngspice's default 27 C (a deck that lost its
+                          temperature runs at 27 C and shows only away from it): caught when the flow
+                          finds a run that did not simulate at its case's temperature ("temp:" problems,
+                          read back from ngspice's log and the deck)
 
 A catch is the check's own verdict. A patch that no longer applies, a copy that imports the product
 instead of itself, a tool that crashes, times out or writes no report: each is an ERROR of the fault's
@@ -51,7 +56,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 MARK = "DELIBERATE TEST BUG"
-CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views", "load")
+CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views", "load", "temp")
 TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
 
 
@@ -120,12 +125,12 @@ def parse(path: Path) -> Fault:
             what = m.group(1).strip()
         elif m := re.match(r"catch:\s*(.+)", line):
             words = tuple(m.group(1).split())
-            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",), ("load",)) or (words[:1] == ("drc",) and len(words) == 2
+            ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",), ("load",), ("temp",)) or (words[:1] == ("drc",) and len(words) == 2
                   and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
                   and words[2] in ("sch", "rcx")))
             if not ok:
                 raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
-                                 "centroid; capmatch; row ROW sch|rcx; views; load)")
+                                 "centroid; capmatch; row ROW sch|rcx; views; load; temp)")
             catches.append(words)
     if not what or not catches:
         raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
@@ -194,11 +199,18 @@ FLOW = textwrap.dedent("""
         sys.exit(f"the damaged copy imported the product instead: {alevel.__file__}")
     base = type(blocks.block(sys.argv[2]))
 
+    kind = sys.argv[4]
+
     class Cut(base):
         def cases(self, sp, views, short):
             first = {}
             for c in super().cases(sp, views, short):
-                if getattr(c, "method", "main") == "main" and getattr(c, "seed", None) is None:
+                if getattr(c, "seed", None) is not None:
+                    continue
+                if kind == "temp":  # every bench, method and view, away from ngspice's default 27 C
+                    if c.temp != 27:
+                        first.setdefault((c.bench, c.method, c.netlist), c)
+                elif getattr(c, "method", "main") == "main":
                     first.setdefault(c.netlist, c)
             return list(first.values())
 
@@ -216,12 +228,14 @@ FLOW = textwrap.dedent("""
 
     rep = blockflow.run_block(Cut(), Path(sys.argv[3]), short=True, jobs=1)
     print("FLOW " + json.dumps({"problems": rep.problems, "view_decks": rep.view_decks, "load_decks": rep.load_decks,
-                               "stopped_after": rep.stopped_after, "runs": [r["name"] for r in rep.runs]}))
+                               "temp_runs": rep.temp_runs, "stopped_after": rep.stopped_after,
+                               "runs": [r["name"] for r in rep.runs]}))
 """)
 
 
 # what each flow check counts as its catch among the flow's problems
-FLOW_FINDS = {"views": ("views:", "R+C view:"), "load": ("load:", "independent check disagrees (load)")}
+FLOW_FINDS = {"views": ("views:", "R+C view:"), "load": ("load:", "independent check disagrees (load)"),
+              "temp": ("temp:",)}
 
 
 def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, str]:
@@ -229,7 +243,7 @@ def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, s
     copy = work.parent / "tree"
     env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
     work.mkdir(parents=True, exist_ok=True)
-    r = subprocess.run([sys.executable, "-c", FLOW, str(copy / "src"), fault.cell, str(work / "run")], cwd=work,
+    r = subprocess.run([sys.executable, "-c", FLOW, str(copy / "src"), fault.cell, str(work / "run"), kind], cwd=work,
                        env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT)
     (work / "flow.log").write_text(r.stdout + r.stderr)
     m = re.search(r"^FLOW (\{.*\})$", r.stdout, re.M)
@@ -244,6 +258,11 @@ def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, s
             return True, (f"load FAIL: {len(read)} read back from the decks, {len(finds) - len(read)} from the "
                           "charge: " + " | ".join(([read[0]] if read else []) + [p for p in finds if p not in read][:1]))
         return False, (f"loads hold ({d['load_decks']} instances read back; runs {', '.join(d['runs']) or 'none'}; "
+                       f"stopped after {d['stopped_after']})")
+    if kind == "temp":
+        if finds:
+            return True, f"temp FAIL: {len(finds)} of {d['temp_runs']} runs read back: " + " | ".join(finds[:4])
+        return False, (f"temperatures hold ({d['temp_runs']} runs read back; runs {', '.join(d['runs']) or 'none'}; "
                        f"stopped after {d['stopped_after']})")
     tied = ", ".join(f"{n} decks on {k}" for k, n in d["view_decks"].items()) or "no deck tied to its view"
     if finds:

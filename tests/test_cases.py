@@ -52,6 +52,22 @@ def test_c_load_half_the_tables_load_on_out_fails_naming_it(kit):
         assert words in line, (words, line)
 
 
+def test_c_static_temp_settled_currents_simulated_at_27_C_fail_naming_the_temperature(kit):
+    """c-static-temp: both static-current decks (the .tran bench and its .op check) simulate at 27 C
+    whatever their case names. The copy's own block flow reads back the temperature ngspice reports
+    for each run's analyses and finds 27 C against the case's, on every static run away from 27 C (in
+    the full flow the analysis' estimates of the settled currents at ff/125 C, ~30x above the 27 C
+    figures, disagree as well; the cut-down flow runs no analyses)."""
+    o = faultlib.run_fault(case_fault("c-static-temp", "ssls", ("temp",)), BUILD / "ci_cases" / "c-static-temp", kit)
+    print("\n".join(o.lines()))
+    assert o.error is None and o.caught, "\n".join(o.lines())
+    line = o.verdicts[0].line
+    for words in ("temp FAIL: 4 of", "temp: run static_", "temp: run static_check_", "at 27 C, not at the -40 C the run names"):
+        assert words in line, (words, line)
+    # the static runs alone: every other bench's decks keep their temperature
+    assert re.findall(r"temp: run (\w+?)_", line) == ["static"] * 4, line
+
+
 def known_answer(name: str) -> tuple[dict[str, float], float]:
     """({net: total capacitance in fF}, relative tolerance) from a case's README: its table's rows
     `| net | ... | total |` and its `within N %`."""
@@ -89,3 +105,4 @@ def test_c_double_count_each_capacitance_once(ci_prims):
     magic = rcx.parent / "pex" / f"{d['cell']}.magic_rcx.spice"
     bad = parasitics.cap_problems(magic, ext, d["cell"])
     assert bad and "DA 1.4590 / 0.7439 fF" in bad[0], bad
+

@@ -38,6 +38,9 @@ EXPECTED = {
     # load capacitor altered before the run (only the charge it took sees it)
     "ssls:load_through_resistor": {"load"},
     "ssls:load_altered_before_run": {"load"},
+    # the temperature a run simulated at as its case says: set again in a control block after the
+    # deck's .temp line (only what ngspice reports running at shows it)
+    "ssls:temp_set_in_control": {"temp"},
     "ring:removed": {"ringcheck"},  # the brief: a removed guard ring -> a layout check of our own
     "ring:gap": {"ringcheck"},
     "ring:no_contacts_side": {"ringcheck"},
@@ -67,6 +70,8 @@ WORDS = {
     ("ssls:load_through_resistor", "load"): ("load FAIL", "2 read back", "0 from the charge", "not a capacitor", "Rload out lo 1k"),
     ("ssls:load_altered_before_run", "load"): ("load FAIL", "0 read back", "independent check disagrees (load)",
                                                "10 fF against the table's 20 fF"),
+    ("ssls:temp_set_in_control", "temp"): ("temp FAIL: 4 of", "temp: run hold_sch_", "temp: run hold_check_rcx_",
+                                           "at 27 C, not at the 125 C the run names"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

@@ -111,6 +111,19 @@ def test_every_run_simulated_the_view_its_label_names(rep):
     assert "netlist rcx: ssls.rcx.spice sha256 " + v["rcx"]["sha256"][:12] in summary
 
 
+def test_every_run_was_read_back_at_its_temperature(rep):
+    """The flow read the temperature of every bench run (and of the design window's runs) back from
+    ngspice's log and found each at its case's (alevel.sim.temps; test_temps.py holds the reading to
+    its failing cases, test_cases.py and test_faults.py the decks broken)."""
+    data = json.loads((rep.out / "results.json").read_text())
+    assert rep.window_runs > 0 and data["temp_runs"] == len(data["runs"]) + rep.window_runs
+    assert not [p for p in rep.problems if p.startswith(("temp:", "coverage:"))]
+    # the settled currents' estimates, judged with no floor, sit within a few % of the bench at ff/125 C
+    est = {e.key: e for e in rep.hand}
+    for k in ("ivddh_high", "ivddh_low", "iin_high", "iin_low"):
+        assert est[k].ratio is not None and 0.9 < est[k].ratio < 1.1, (k, est[k].estimate, est[k].simulated)
+
+
 def test_each_figure_has_its_independent_check_and_they_agree(rep, sp):
     pairings = {c["pairing"] for c in rep.crosscheck}
     assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state",

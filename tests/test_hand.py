@@ -25,10 +25,27 @@ def test_an_estimate_agrees_within_a_factor_of_two(est, sim, ok):
     assert hand.agrees(est, sim) is ok
 
 
-def test_below_the_floor_both_are_negligible_but_not_one():
-    assert hand.agrees(1e-12, -3e-11, floor=1e-9)  # pA against a 100 nA row: both negligible
-    assert not hand.agrees(1e-12, 2e-9, floor=1e-9)
-    assert hand.Estimate("k", "1", "w", "A", 1e-12, -3e-11, "x", "y", floor=1e-9).agrees
+@pytest.mark.parametrize("state", ["IN high", "IN low"])
+@pytest.mark.parametrize("meas", ["ivddh", "iin"])  # the VDDH current, the current into IN
+@pytest.mark.parametrize("factor, ok", [(1.99, True), (2.01, False), (0.501, True), (0.499, False), (-1.0, False)])
+def test_settled_current_estimates_judge_picoamps_with_no_floor(state, meas, factor, ok):
+    """The settled currents are picoamps against a 100 nA limit; their estimates are held to the factor
+    of 2 all the same, each of the four alone, just past it on either side and in sign: a static run at
+    27 C in place of the row's 125 C (about 30x smaller) disagrees."""
+    sp = specmod.load_spec(SSLS_TABLE)
+    tag = state.split()[1]
+    # in either state MP2 draws 20 pA from VDDH through its source, MN3 20 pA from IN through its source
+    st = {s_: _state({"MP2": {"s": 2e-11}, "MN3": {"s": 2e-11}}) for s_ in ("IN high", "IN low")}
+    for s_ in st:
+        for r in ("VDDH", "IN"):
+            assert devices.rail_current(st[s_], s_, r)[0] == pytest.approx(2e-11)
+    meas_all = {f"{m}_{t}": 2e-11 for m in ("ivddh", "iin") for t in ("high", "low")}
+    meas_all[f"{meas}_{tag}"] = 2e-11 * factor
+    rep = _rep(True, runs=[_run_record("static", "ff", 125, **meas_all)], states={"ff/125": st})
+    es = {e.key: e for e in hand.static_estimates(rep, sp)}
+    assert len(es) == 4 and not hasattr(es[f"{meas}_{tag}"], "floor")
+    assert es[f"{meas}_{tag}"].agrees is ok, es[f"{meas}_{tag}"]
+    assert all(e.agrees for k, e in es.items() if k != f"{meas}_{tag}")  # the others, equal, agree
 
 
 def test_in_bump_solves_its_equation():

@@ -55,7 +55,7 @@ def numbers(text: str) -> dict[str, float]:
 
 
 def _run(lib: Path, corner: str, run_dir: Path, kit) -> dict[str, float]:
-    r = ngspice.run(DECK.format(lib=lib, corner=corner), run_dir, "eq", kit, [])
+    r = ngspice.run(DECK.format(lib=lib, corner=corner), run_dir, "eq", kit, [], temp=27.0)
     return numbers(r.log.read_text())
 
 
@@ -95,7 +95,7 @@ def test_a_deck_with_another_device_fails_on_the_cut_down_library(kit, tmp_path)
     deck = DECK.format(lib=kit.spice_lib, corner="tt").replace("sky130_fd_pr__nfet_01v8 w=1",
                                                                 "sky130_fd_pr__nfet_01v8_lvt w=1")
     with pytest.raises(ToolError):
-        ngspice.run(deck, tmp_path, "other", kit, [])
+        ngspice.run(deck, tmp_path, "other", kit, [], temp=27.0)
 
 
 # --------------------------------------------------------------------------- the slicer's own gates

@@ -16,7 +16,8 @@ from conftest import CASES
 
 
 def run_case(name, tmp_path, kit, measures=(), raw=False):
-    return ngspice.run((CASES / name).read_text(), tmp_path, name.removesuffix(".sp"), kit, list(measures), raw=raw)
+    return ngspice.run((CASES / name).read_text(), tmp_path, name.removesuffix(".sp"), kit, list(measures), raw=raw,
+                       temp=27.0)
 
 
 def test_failed_meas_is_none_not_a_pass(tmp_path, kit):
@@ -56,7 +57,7 @@ def test_missing_end_marker_is_a_tool_error(tmp_path, kit):
 def test_missing_raw_is_a_tool_error(tmp_path, kit):
     deck = (CASES / "rc_step.sp").read_text().replace("write rc_step.raw v(in) v(out)\n", "")
     with pytest.raises(ToolError, match="no waveform"):
-        ngspice.run(deck, tmp_path, "rc_step", kit, [], raw=True)
+        ngspice.run(deck, tmp_path, "rc_step", kit, [], raw=True, temp=27.0)
 
 
 def test_truncated_raw_is_refused(tmp_path, kit):

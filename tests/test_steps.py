@@ -285,7 +285,7 @@ def _measures(pair: Pair) -> list[str]:
 
 def _run(deck_text: str, run_dir: Path, pair: Pair, kit):
     t0 = time.perf_counter()
-    res = ngspice.run(deck_text, run_dir, pair.case.name, kit, _measures(pair), raw=True)
+    res = ngspice.run(deck_text, run_dir, pair.case.name, kit, _measures(pair), raw=True, temp=pair.case.temp)
     return res, time.perf_counter() - t0
 
 

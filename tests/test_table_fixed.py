@@ -104,7 +104,9 @@ PINNED_ROWS = {'delay': {'kind': 'binding',
                                  'driver, IN settled high and settled low, at every corner set the static '
                                  'bench runs',
                    'milestone': 'confirmed: with IN settled only junctions and subthreshold channels reach '
-                                'IN (section 7 estimates picoamps, the static bench measures tens of pA); the '
+                                "IN (the static bench measures tens of pA at ff/125 C; section 7's estimate, "
+                                'which at the milestone left the junctions out and gave picoamps of the other '
+                                'sign, now gives the same within a few %); the '
                                 'transient leak of MN3 after VDDL steps down ends once MP3 has brought VC down '
                                 '(section 5 estimates a few ns, within one bit of 10 ns)'},
  'pattern': {'kind': 'binding',

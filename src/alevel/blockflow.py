@@ -29,6 +29,7 @@ from .kit import Kit, load_kit
 from .progress import Timer, clock, say
 from .signoff import views as viewsmod
 from .sim import loads as loadsmod
+from .sim import temps as tempsmod
 from .sim.runner import run_cases, time_by_kind
 from .spec import released  # the release gate lives with the open list it guards
 
@@ -46,6 +47,7 @@ class Report:
     views: dict[str, dict] = field(default_factory=dict)  # the sign-off's record of each view (signoff.views)
     view_decks: dict[str, int] = field(default_factory=dict)  # decks read back and found on the view of their label
     load_decks: int = 0  # the cell's instances whose output load was read back from their decks and held
+    temp_runs: int = 0  # runs whose temperature was read back from ngspice's log and their decks (sim.temps)
     figures: list[specmod.Figure] = field(default_factory=list)
     crosscheck: list[dict] = field(default_factory=list)
     problems: list[str] = field(default_factory=list)
@@ -221,8 +223,19 @@ def run_block(block: Block, out: Path, short: bool = False, upto: str = "sim", j
         rep.problems += probs
         say(f"loads: decks read back, {n} instances of {so.cell} load {port} with {want * 1e15:g} fF (the {row} "
             f"row's)" + (f"; {len(probs)} problems: {probs[0]}" if probs else ""))
+    # the temperature each run simulated at, read back from ngspice's log, against its case's
+    rep.temp_runs, probs = tempsmod.audit((c.name, c.temp, out / "runs" / c.name) for c in cases + again)
+    rep.problems += probs
+    say(f"temperatures: {rep.temp_runs} runs read back from ngspice's logs"
+        + (f"; {len(probs)} problems: {probs[0]}" if probs else ", each at its case's temperature"))
     rep.figures, rep.crosscheck = block.figures(results, sp)
     rep.runs = [block.record(r) for r in results]
+    # every binding row measured where the table binds it, at the temperature it names
+    probs = specmod.uncovered(sp, rep.figures, sp.ci_corners if short else sp.full_corners, list(views),
+                              sp.conditions.get("drive"))
+    rep.problems += probs
+    if probs:
+        say(f"coverage: {len(probs)} problems: {probs[0]}")
     rep.problems += [p for p in map(block.check_problem, rep.crosscheck) if p]
 
     block.analyses(rep, sp, kit, jobs, short, timer)

@@ -117,7 +117,7 @@ def run(netlist: Path, cell: str, run_dir: Path, kit: Kit, corner: str, temp: fl
         tstop=f(2 * t0 + ramp), tstep=f(ramp / RAMP_STEPS), gates=" ".join(f"{vb + p:g}" for p in pts),
         raw=f"{name}.raw", done=ngspice.DONE,
     )
-    res = ngspice.run(deck, run_dir, name, kit, [], raw=True)
+    res = ngspice.run(deck, run_dir, name, kit, [], raw=True, temp=temp)
     found = {round(float(v) - vb, 6): float(c)
              for v, c in re.findall(r"^cv_ac\s+(\S+)\s+(\S+)\s*$", read_table(table, res.log), re.M)}
     missing = [float(p) for p in pts if round(float(p), 6) not in found]

@@ -47,6 +47,21 @@ def statements_of(lines: list[str]) -> list[tuple[int, list[str]]]:
     return out
 
 
+def circuit_statements(text: str) -> list[tuple[int, list[str]]]:
+    """`statements_of` a deck's text (continuation lines joined) that make its circuit: those before
+    `.end`, outside `.control` ... `.endc` (ngspice's commands, not elements)."""
+    out, control = [], False
+    for n, words in statements_of(text.splitlines()):
+        head = words[0].lower()
+        if head == ".end":
+            break
+        if head in (".control", ".endc"):
+            control = head == ".control"
+        elif not control:
+            out.append((n, words))
+    return out
+
+
 @dataclass(frozen=True)
 class Subckt:
     name: str

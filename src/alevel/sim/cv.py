@@ -4,6 +4,7 @@ each device netlisted by Hdl21 as a schematic netlists it, and the agreement of 
 same bias points (the AC method against the charge-ramp method)."""
 from __future__ import annotations
 
+import io
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -91,21 +92,30 @@ class DeviceCell:
         return f"@m.x{inst}.{self.path}[{name}]".lower()
 
 
-def write_devices(path: Path, specs: dict[str, MosSpec], kit: Kit) -> dict[str, DeviceCell]:
-    """One subckt per device (ports d g s b), netlisted by Hdl21 as the schematic is."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w") as f:
-        for name, spec in specs.items():
-            h.netlist(hdl21_module(spec, f"hold_{name.lower()}"), f, fmt="spice")
-    text = path.read_text()
+def device_subckts(specs: dict[str, MosSpec], kit: Kit, prefix: str) -> tuple[str, dict[str, DeviceCell]]:
+    """One subckt `<prefix>_<name>` per device (ports d g s b), netlisted by Hdl21 as the schematic
+    is: the same instance parameters, the drain and source areas and perimeters (their junctions)
+    included. Returns the netlist text and each device's cell."""
+    f = io.StringIO()
+    for name, spec in specs.items():
+        h.netlist(hdl21_module(spec, f"{prefix}_{name.lower()}"), f, fmt="spice")
+    text = f.getvalue()
     cells = {}
     for name, spec in specs.items():
-        sub = f"hold_{name.lower()}"
+        sub = f"{prefix}_{name.lower()}"
         m = re.search(rf"^\.SUBCKT\s+{sub}\b.*?^(x\S+)", text, re.M | re.S | re.I)
         if not m:
-            raise ToolError(f"{path}: no instance inside subckt {sub}")
+            raise ToolError(f"Hdl21's netlist of {sub} has no instance inside the subckt")
         cells[name] = DeviceCell(sub, f"{m.group(1)}.{model_facts(kit, spec.kind).instance}".lower())
+    return text, cells
+
+
+def write_devices(path: Path, specs: dict[str, MosSpec], kit: Kit, prefix: str = "hold") -> dict[str, DeviceCell]:
+    """device_subckts written to `path`."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text, cells = device_subckts(specs, kit, prefix)
+    path.write_text(text)
     return cells
 
 

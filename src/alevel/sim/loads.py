@@ -103,16 +103,10 @@ def read(deck: Path, cell: str, port: str) -> list[Found]:
     top: list[list[str]] = []  # the element lines outside any .subckt, of the deck and its includes
     defining: list[tuple[Path, str]] = []
     for path, text in files:
-        depth, control = 0, False
-        for _, words in spice.statements_of(text.splitlines()):
+        depth = 0
+        for _, words in spice.circuit_statements(text):  # a .control block's commands are not elements
             head = words[0].lower()
-            if head == ".end":
-                break
-            if head in (".control", ".endc"):  # ngspice's commands, not elements
-                control = head == ".control"
-            elif control:
-                continue
-            elif head == ".subckt":
+            if head == ".subckt":
                 depth += 1
                 if len(words) > 1 and words[1].lower() == cell.lower():
                     defining.append((path, words[1]))

@@ -5,6 +5,13 @@ ngspice exits 0 when a .meas fails and reads $HOME/.spiceinit when the run folde
 marker line, and every expected measure is looked up by name: a measure that printed no value
 comes back as None (the figure is missing, which fails its row), a run without the marker is
 a ToolError.
+
+ngspice also says at what temperature it ran: "Doing analysis at TEMP = t and TNOM = tn" for every
+analysis (op, dc, ac, tran), whatever set it (a .temp line, .options temp, a control block's
+`option temp`). `run` reads those lines back (`SimResult.temps`) and, given the temperature the
+caller asked for, fails the run when one names another or none is printed; a block's benches
+instead pass temp=None and have every run's log read back after the runs (alevel.sim.temps), so
+that a wrong one is a problem of the run, not a crash.
 """
 from __future__ import annotations
 
@@ -25,6 +32,10 @@ DONE = "ALEVEL_SIM_DONE"
 # one thread per run so that parallel runs share the cores fairly.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# one line per analysis ngspice ran; TNOM is read but not judged: the kit's device models carry their
+# own (tnom = 30 in every card), so the circuit's nominal temperature moves none of them
+_TEMP = re.compile(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)\s+and\s+TNOM\s*=\s*(\S+)", re.M)
+TEMP_TOL = 1e-3  # C: ngspice prints the temperature to 6 decimals; a deck's is a whole number
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
@@ -34,6 +45,7 @@ class SimResult:
     log: Path
     raw: Path | None
     measures: dict[str, float | None]
+    temps: tuple[float, ...] = ()  # the temperature (C) of each analysis ngspice ran, from its log
 
 
 def render(template: Path, **values: object) -> str:
@@ -55,9 +67,39 @@ def parse_measures(text: str, names: list[str]) -> dict[str, float | None]:
     return {n: found.get(n) for n in names}
 
 
+def reported_temps(text: str) -> tuple[list[float], list[str]]:
+    """(the temperature of each analysis ngspice reports in a log, the lines it could not read)."""
+    temps, bad = [], []
+    for m in _TEMP.finditer(text):
+        try:
+            temps.append(float(m.group(1)))
+        except ValueError:
+            bad.append(m.group(0).strip())
+    return temps, bad
+
+
+def temp_problem(text: str, want: float) -> str | None:
+    """Why a log's analyses did not all run at `want` (C), or None: each analysis line must name it
+    within TEMP_TOL, and there must be one at least (none: nothing ran, or ngspice no longer says)."""
+    temps, bad = reported_temps(text)
+    if bad:
+        return f"ngspice's temperature line cannot be read: {bad[0]!r}"
+    if not temps:
+        return "ngspice reported no analysis temperature (no 'Doing analysis at TEMP' line in its log)"
+    off = [t for t in temps if abs(t - want) > TEMP_TOL]
+    if off:
+        return (f"ngspice ran {len(off)} of its {len(temps)} analyses at {off[0]:g} C, not at the {want:g} C "
+                "the run names")
+    return None
+
+
 def run(deck_text: str, run_dir: Path, name: str, kit: Kit, measures: list[str],
-        raw: bool = False) -> SimResult:
-    """Run one deck in run_dir. The deck's control block must `echo ALEVEL_SIM_DONE` last."""
+        raw: bool = False, *, temp: float | None) -> SimResult:
+    """Run one deck in run_dir. The deck's control block must `echo ALEVEL_SIM_DONE` last.
+
+    `temp` (C), required: the temperature the run must simulate at; every analysis ngspice reports
+    at another, or none reported, is a ToolError naming both. None: the caller reads the log back
+    itself (a block's benches, alevel.sim.temps)."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
@@ -76,7 +118,10 @@ def run(deck_text: str, run_dir: Path, name: str, kit: Kit, measures: list[str],
         )
     if raw and not raw_path.is_file():
         raise ToolError(f"ngspice wrote no waveform {raw_path}; log {log}")
-    return SimResult(deck, log, raw_path if raw else None, parse_measures(text, [m.lower() for m in measures]))
+    if temp is not None and (why := temp_problem(text, temp)):
+        raise ToolError(f"temp: {deck}: {why}; log {log}")
+    return SimResult(deck, log, raw_path if raw else None, parse_measures(text, [m.lower() for m in measures]),
+                     tuple(reported_temps(text)[0]))
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

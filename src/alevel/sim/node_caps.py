@@ -214,7 +214,9 @@ def ac_run(rcx: Path, cell: str, nodes: Sequence[str], run_dir: Path, kit: Kit,
     deck = ngspice.render(DECK, cell=cell, netlist=wiring, nodes=" ".join(nodes), copies="\n".join(copies),
                           indices=" ".join(str(k) for k in range(len(nodes))), pairs=" ".join(pairs), freq=f"{FREQ:g}",
                           table=table.name, done=ngspice.DONE)
-    res = ngspice.run(deck, run_dir, "node_caps", kit, [])
+    # the wiring netlist holds capacitors and resistors alone and the deck sets no temperature:
+    # ngspice's default 27 C, read back
+    res = ngspice.run(deck, run_dir, "node_caps", kit, [], temp=27.0)
     text = read_table(table, res.log)
     found = {int(k): float(v) for k, v in _RESULT.findall(text)}
     coupled = {(int(k), int(j)): float(v) for k, j, v in _COUPLING.findall(text)}

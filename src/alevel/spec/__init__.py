@@ -372,6 +372,27 @@ def check(figures: list[Figure], spec: Spec) -> list[Figure]:
     return figures
 
 
+def uncovered(spec: Spec, figures: list[Figure], corners, netlists, drive: str | None) -> list[str]:
+    """Where a binding row has no figure though the table binds it there: at every process corner of
+    the run's corner set, at the row's own temperature where it names one (`temp`, e.g. 125 C) and at
+    the corner's otherwise, on every netlist, with the rows' drive (None: any) and no mismatch
+    sample. A figure at another temperature does not stand in for it. Problems start with
+    "coverage:"."""
+    have = {(f.row, f.corner, float(f.temp), f.netlist) for f in figures
+            if "#" not in f.corner and (drive is None or f.drive == drive)}
+    out = []
+    for row in (r for r in spec.rows.values() if r.binding):
+        t_row = row.extra.get("temp")
+        want = dict.fromkeys((k, float(t_row if t_row is not None else t), nl) for k, t in corners for nl in netlists)
+        miss = [w for w in want if (row.id, *w) not in have]
+        if miss:
+            at = f" (the row binds at {t_row:g} C)" if t_row is not None else ""
+            out.append(f"coverage: row {row.id!r} has no figure at " + ", ".join(
+                f"{k}/{t:g}C/{nl}" for k, t, nl in miss[:6]) + (f" and {len(miss) - 6} more" if len(miss) > 6 else "")
+                + at)
+    return out
+
+
 # --------------------------------------------------------------------------- open figures
 SCOPES = ("all", "tail")
 # an entry's key: a bare row id of the table the audit is given (a block's; with more than one block

@@ -166,12 +166,6 @@ def _estimates(rep) -> list[dict]:
     return [e if isinstance(e, dict) else e.to_json() for e in rep.hand]
 
 
-def _by_floor(d: dict) -> bool:
-    """The estimate and its figure are both below the estimate's floor: they agree, the factor untested."""
-    est, sim, floor = d["estimate"], d["simulated"], d.get("floor") or 0.0
-    return bool(floor) and est is not None and sim is not None and abs(est) <= floor and abs(sim) <= floor
-
-
 def _and(items: list[str]) -> str:
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
@@ -186,7 +180,8 @@ def analysis_intro(rep) -> list[str]:
     """What the analysis' estimates are, counted from this run's own list (rep.hand)."""
     est = _estimates(rep)
     out = ["Every estimate in this section is computed by this run, after its benches: a one-line formula over "
-           "single-device ngspice runs (each device alone at fixed terminal voltages chosen for its edge, "
+           "single-device ngspice runs (each device netlisted by Hdl21 as the schematic is, its drain and source "
+           "areas, so its junctions, included; each device alone at fixed terminal voltages chosen for its edge, "
            "`benches/devices.py`, not the voltages it sees in the cell's runs; every device alone at the node "
            "voltages of the two settled states, for its currents, operating-point capacitances and charges; MPC "
            "alone, for its C-V; each device on VC alone, for VC's leakage, `benches/cv.py`, `benches/leak.py`) and "
@@ -208,27 +203,9 @@ def analysis_intro(rep) -> list[str]:
                "with the 1x drive. ")
             + "None is made for the R+C netlist, the pattern's bit errors, OUT's level during power-up and hold, "
               "VDDL 1.0 V, the duty-cycle distortion or mismatch.")
-    floored = [d for d in est if d.get("floor")]
     gate = (f"The flow reports a problem, and the run fails, when an estimate or its figure is missing, or the two "
-            f"differ in sign or by more than a factor of {HAND_TOL:g}")
-    if floored:
-        floors = sorted({d["floor"] for d in floored})
-        fl = _val(floors[0], floored[0]["unit"]) if len(floors) == 1 else "1 % of its row's limit"
-        by_floor = [d for d in floored if _by_floor(d)]
-        outside = [d for d in by_floor if not agrees(d["estimate"], d["simulated"], 0.0)]
-        every = len(by_floor) == len(floored)
-        below = f"all {len(floored)}" if every else f"{len(by_floor)} of the {len(floored)}"
-        tested = "none of them" if every else f"{len(floored) - len(by_floor)} of them"
-        gate += (f", except that the {len(floored)} estimates of the settled currents count as agreeing whenever "
-                 f"both numbers are below 1 % of their row's limit ({fl}), and then the factor is not tested. In "
-                 f"this run {below} are below it, so the factor was tested on {tested}")
-        if outside:
-            gate += ("; " + _and([f"{d['what']} (estimated {_num(d['estimate'], d['unit'])}, simulated "
-                                  f"{_num(d['simulated'], d['unit'])})" for d in outside])
-                     + (" is" if len(outside) == 1 else " are") + " not within it")
-        gate += "."
-    else:
-        gate += "."
+            f"differ in sign or by more than a factor of {HAND_TOL:g}. This holds for every estimate, the settled "
+            "currents' included, however small they are.")
     return out + ["", para, "", gate, "", "The numbers in the prose below (the device currents it quotes, the R+C "
                   "slowdown, the wiring's capacitances, the studies it names) are fixed text from earlier runs, "
                   "compared with nothing; the table after it is what this run computed."]
@@ -238,14 +215,12 @@ def estimate_lines(rep) -> list[str]:
     if not rep.hand:
         return []
     out = [f"**Estimates from single-device runs against the whole-cell benches** (a problem of the run when one "
-           f"is not within a factor {HAND_TOL:g} of its figure, or of the other sign, unless, for a settled current, "
-           "both are below 1 % of its row's limit)", "",
+           f"is not within a factor {HAND_TOL:g} of its figure, or of the other sign)", "",
            "| section | quantity | estimate | simulated | ratio | how it was estimated | simulated by |",
            "|---|---|---|---|---|---|---|"]
     for d in _estimates(rep):
         ratio = "-" if d["ratio"] is None else f"{d['ratio']:.2f}"
-        flag = (" **(off)**" if not d["agrees"] else
-                " (both below 1 % of the limit: the ratio is not judged)" if _by_floor(d) else "")
+        flag = " **(off)**" if not d["agrees"] else ""
         out.append(f"| {d['section']} | {d['what']} | {_num(d['estimate'], d['unit'])} | {_num(d['simulated'], d['unit'])} | "
                    f"{ratio}{flag} | {d['how']} | {d['where']} |")
     return out
@@ -327,6 +302,10 @@ def summary(rep, sp: specmod.Spec) -> str:
         out.append(f"loads: {rep.load_decks} instances of the cell in the runs' decks read back, each loading OUT "
                    f"with the table's {sp.row('delay').extra['load'] * 1e15:g} fF"
                    + ("" if not any(p.startswith("load:") for p in rep.problems) else " but for the problems below"))
+    if rep.temp_runs:
+        bad = sum(p.startswith("temp:") for p in rep.problems)
+        out.append(f"temperatures: {rep.temp_runs} runs (bench and design window) read back from ngspice's logs, "
+                   + ("each at its case's temperature" if not bad else f"{bad} problems below"))
     if getattr(rep, "window_loads", None):
         from alevel.blocks.ssls.benches.plan import AGREE
 
@@ -559,7 +538,9 @@ def write_datasheet(rep, sp: specmod.Spec) -> Path:
          f"({rep.load_decks} instances of the cell, in the bench runs', the design window's and the VC capacitance "
          "runs' decks), and measured from the charge the load capacitor took on OUT's edges in the bench runs "
          f"with a waveform (the independent check \"load\" below) and {window_charge}; the .op check of the "
-         "static currents and the VC capacitance runs (AC) have no such measure. Delays from 50 % of IN at the "
+         "static currents and the VC capacitance runs (AC) have no such measure. Each run's temperature is "
+         f"read back from what ngspice reports for its analyses ({rep.temp_runs} bench and design-window runs, each "
+         "at its case's) and from its deck (no element of its own temperature). Delays from 50 % of IN at the "
          f"pin to 50 % of OUT. A sampled 1 is OUT >= {c['logic_high']:.0%} of VDDH, a low (held) OUT is <= {c['logic_low']:.0%} of VDDH.", "",
          "## Figures against the specification", ""]
     L += table_rows(rep, sp) if rep.figures else ["(no figures: the run stopped before the benches)"]

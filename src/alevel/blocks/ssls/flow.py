@@ -40,6 +40,7 @@ class SslsReport(blockflow.Report):
     window_margins: list = field(default_factory=list)
     # [edges whose charge agrees with the table's load, edges, edges OUT never made (not compared)]
     window_loads: list = field(default_factory=list)
+    window_runs: int = 0  # the design window's runs (points of the same sizes run once)
 
     def to_json(self) -> dict:
         d = super().to_json()
@@ -116,7 +117,12 @@ class SslsBlock(blockflow.Block):
         timer.part("analysis' estimates (single-device runs)", time.time() - t)
 
         t = time.time()
-        outs, n_runs, charge = windowmod.run(sp, kit, out / "window", jobs, short)
+        outs, n_runs, charge, (n_temps, temp_probs) = windowmod.run(sp, kit, out / "window", jobs, short)
+        rep.temp_runs += n_temps
+        rep.window_runs = n_runs
+        rep.problems += temp_probs
+        say(f"temperatures (the design window): {n_temps} runs read back from ngspice's logs"
+            + (f"; {len(temp_probs)} problems: {temp_probs[0]}" if temp_probs else ", each at its case's temperature"))
         self._read_loads(rep, sp, out / "window" / "runs", "*", ssls.CELL, "the design window")
         bad = [p for p in map(plan.check_problem, charge) if p]
         none = sum(c.get("missing") == "both" for c in charge)  # no edge of OUT: not compared

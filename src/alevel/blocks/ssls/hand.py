@@ -120,8 +120,13 @@ supply current with each path named. IN high: MN4 (off, OUT held high by MP4) an
 IN low: MN2 (off, OUTB held by MP2) and MP4 (off). Every pfet that is off with VDDH across it is
 >= 0.25 um long: at L 0.15 one micron alone would leak 149 nA at ff/125 C (a device run in
 the kit's notes, "SKY130 sign-off: verified recipes and traps", not re-run here). The
-current into IN is junction and subthreshold leakage of picoamps, and ngspice's gmin (1e-12 S on
-every junction) is of the same size: both are far below 1 % of the limit.
+current into IN is the leakage of the junctions on IN and VC (MN1's and MN3's sources into the
+substrate, MP3's junctions from the VDDH well) and subthreshold current: tens of pA at ff/125 C,
+with ngspice's gmin (1e-12 S across every junction) a picoamp of it. Each device of the estimate is
+netlisted as the schematic netlists it, its drain and source areas included (an earlier form left
+them out: the junctions were missing and the estimate of the current into IN had the other sign). The estimates are judged at every size against the factor of 2, so a
+static run at another temperature than its row's (at 27 C the currents are ~30x smaller) is caught
+by them as well as by the temperature ngspice reports.
 
 ### 8. After extraction
 
@@ -171,8 +176,10 @@ margin after extraction under mismatch: MP1 stays at L 2, and the stretch row st
 # Each estimate is a one-line formula over single-device numbers (benches/devices.py: every device
 # alone at fixed terminal voltages, its current and its operating-point capacitances; benches/cv.py
 # and leak.py for VC), computed after the benches and printed beside one whole-cell bench figure.
-# An estimate that misses its figure by more than HAND_TOL is a problem of the run; where both are
-# below the estimate's floor (the static currents: 1 % of the row's limit) they agree without it.
+# An estimate that misses its figure by more than HAND_TOL, or has the other sign, is a problem of the
+# run, however small both are: the settled currents' estimates sum each device's own junction and
+# channel currents (devices.rail_current) and come within a few % of the bench at ff/125 C, so a
+# figure simulated at another temperature (30x off at 27 C) or with another load is caught.
 
 HAND_TOL = 2.0
 EDGE_CORNERS = (("ss", -40), ("fs", -40))  # the corners that bound the edges (the window's)
@@ -189,7 +196,6 @@ class Estimate:
     simulated: float | None
     where: str  # the simulation it is held against
     how: str  # the formula, in words
-    floor: float = 0.0  # both below this in size: negligible against the row, they agree
 
     @property
     def ratio(self) -> float | None:
@@ -199,18 +205,16 @@ class Estimate:
 
     @property
     def agrees(self) -> bool:
-        return agrees(self.estimate, self.simulated, self.floor)
+        return agrees(self.estimate, self.simulated)
 
     def to_json(self) -> dict:
         return {**self.__dict__, "ratio": self.ratio, "agrees": self.agrees}
 
 
-def agrees(estimate: float | None, simulated: float | None, floor: float = 0.0, tol: float = HAND_TOL) -> bool:
-    """Within a factor tol of each other, and of the same sign; or both below the floor in size."""
+def agrees(estimate: float | None, simulated: float | None, tol: float = HAND_TOL) -> bool:
+    """Within a factor tol of each other, and of the same sign."""
     if estimate is None or simulated is None:
         return False
-    if abs(estimate) <= floor and abs(simulated) <= floor:
-        return True
     if estimate == 0 or simulated == 0 or (estimate > 0) != (simulated > 0):
         return False
     r = estimate / simulated
@@ -368,19 +372,17 @@ def static_estimates(rep, sp) -> list[Estimate]:
     s = s or {}
     out = []
     for state, tag in (("IN high", "high"), ("IN low", "low")):
-        for rail, meas, row in (("VDDH", "ivddh", "static_current"), ("IN", "iin", "input_current")):
-            floor = 0.01 * sp.row(row).limit  # below 1 % of the limit both are negligible
+        for rail, meas in (("VDDH", "ivddh"), ("IN", "iin")):
             what = f"{'VDDH current' if rail == 'VDDH' else 'current into IN'}, {state}"
             if not st or state not in st:
                 out.append(Estimate(f"{meas}_{tag}", "7", what, "A", None, s.get(f"{meas}_{tag}"), where,
-                                    f"cannot be estimated: no operating point of the devices with {state} at {key}",
-                                    floor=floor))
+                                    f"cannot be estimated: no operating point of the devices with {state} at {key}"))
                 continue
             total, paths = devices.rail_current(st[state], state, rail)
             top = sorted(paths.items(), key=lambda kv: -abs(kv[1]))[:3]
             out.append(Estimate(f"{meas}_{tag}", "7", what, "A", total, s.get(f"{meas}_{tag}"), where,
                                 "sum of what every device draws from the rail and from the nodes held to it; largest: "
-                                + ", ".join(f"{k} {v * 1e12:.0f} pA" for k, v in top), floor=floor))
+                                + ", ".join(f"{k} {v * 1e12:.0f} pA" for k, v in top)))
     return out
 
 

@@ -24,6 +24,7 @@ from alevel.blocks.ssls.benches import plan
 from alevel.blocks.ssls.benches.common import Case
 from alevel.blocks.ssls import schematic as ssls
 from alevel.progress import say
+from alevel.sim import temps
 from alevel.errors import AlevelError
 from alevel.kit import Kit
 from alevel.primitives.mos import MosSpec
@@ -221,16 +222,19 @@ def outcomes_of(figs: list[specmod.Figure], sp: specmod.Spec, where: dict[str, l
     return [Outcome(p, o.failed, o.worst) for label, o in by_point.items() for p in where[label]]
 
 
-def run(sp: specmod.Spec, kit: Kit, out: Path, jobs: int, short: bool) -> tuple[list[Outcome], int, list[dict]]:
-    """Every point's outcome, the number of runs it took (points of the same sizes run once), and
+def run(sp: specmod.Spec, kit: Kit, out: Path, jobs: int, short: bool) -> tuple[list[Outcome], int, list[dict],
+                                                                          tuple[int, list[str]]]:
+    """Every point's outcome, the number of runs it took (points of the same sizes run once),
     each run's load from the charge Cload took on OUT's edges against the table's (plan.load_checks:
-    the window's runs are the benches' decks, loaded as theirs)."""
+    the window's runs are the benches' decks, loaded as theirs), and the temperature each run
+    simulated at, read back from ngspice's logs (alevel.sim.temps: runs read, problems)."""
     pts = points(sp, short)
     cs, where = cases(sp, pts, out)
     say(f"design window ({'chosen point and its neighbours' if short else 'full grid'}): {len(pts)} points, "
              f"{len(where)} size sets x {len(checks(sp))} bounding runs = {len(cs)} runs")
     results = plan.run(cs, out / "runs", kit, jobs, sp, "window")
-    return outcomes(results, sp, where), len(cs), plan.load_checks(results, sp)
+    read = temps.audit((c.name, c.temp, out / "runs" / c.name) for c in cs)
+    return outcomes(results, sp, where), len(cs), plan.load_checks(results, sp), read
 
 
 # --------------------------------------------------------------------------- verdicts

@@ -106,7 +106,7 @@ def run(run_dir: Path, kit: Kit, corner: str = "tt", temp: float = 27, spec: Mos
     table = run_dir / f"{name}.ac.txt"
     table.unlink(missing_ok=True)  # ngspice appends to it
     res = ngspice.run(deck(corner, temp, kit, run_dir / "mpc.spice", cell, spec, points, vddh, f"{name}.raw",
-                           table.name), run_dir, name, kit, [], raw=True)
+                           table.name), run_dir, name, kit, [], raw=True, temp=temp)
     found = {round(float(v), 6): float(c) for v, c in _CV_LINE.findall(read_table(table, res.log))}
     missing = [p for p in points if round(float(p), 6) not in found]
     if missing:

@@ -83,5 +83,5 @@ LOAD_WINDOWS = {"rise": (T_RISE, T_FALL), "fall": (T_FALL, T_STOP)}
 
 
 def run(case: Case, run_dir: Path, kit: Kit) -> DelayResult:
-    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, MEASURES, raw=True)
+    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, MEASURES, raw=True, temp=None)
     return DelayResult(case, res.measures, levels(res.raw), res.raw, charge_loads(res.raw, LOAD_WINDOWS))

@@ -17,7 +17,9 @@ from alevel.blocks.ssls import schematic as ssls
 from alevel.kit import Kit
 from alevel.primitives.mos import MosSpec
 from alevel.blocks.ssls.benches.common import DRIVES
-from alevel.sim.cv import model_facts  # the overlap per width (the kit model's cgdo)
+# the overlap per width (the kit model's cgdo); each device netlisted by Hdl21 as the schematic is,
+# its junctions' areas included
+from alevel.sim.cv import device_subckts, model_facts
 
 # the landed cell's MN1 (source at VSS): why a 1x drive could not lift IN
 LANDED_MN1 = MosSpec("n", 0.84, 0.15)
@@ -64,16 +66,17 @@ def biases(sizes: ssls.Sizes | None = None) -> list[Bias]:
 
 
 def deck(corner: str, temp: float, kit: Kit, sizes: ssls.Sizes | None = None) -> str:
-    lines, prints = [], []
-    for b in biases(sizes):
+    bs = biases(sizes)
+    subckts, cells = device_subckts({b.key: b.spec for b in bs}, kit, "bias")
+    lines, prints = [subckts], []
+    for b in bs:
         n = b.key
         lines.append(f"* {b.what}")
         lines += [f"V{n}_d {n}_d 0 {b.vd:g}", f"V{n}_g {n}_g 0 {b.vg:g}", f"V{n}_s {n}_s 0 {b.vs:g}",
-                  f"V{n}_b {n}_b 0 {b.vb:g}",
-                  f"X{n} {n}_d {n}_g {n}_s {n}_b {b.spec.model} w={b.spec.total_w:g} l={b.spec.l:g} nf={b.spec.nf}"]
+                  f"V{n}_b {n}_b 0 {b.vb:g}", f"X{n} {n}_d {n}_g {n}_s {n}_b {cells[n].subckt}"]
         prints.append(f"let i_{n} = -v{n}_d#branch")
         prints.append(f"print i_{n}")
-        prints.append(f"let vth_{n} = @m.x{n}.m{b.spec.model}[vth]")  # the threshold at that bias
+        prints.append(f"let vth_{n} = {cells[n].param(n, 'vth')}")  # the threshold at that bias
         prints.append(f"print vth_{n}")
     return ngspice.render(Path(__file__).with_name("devices.sp"), lib=kit.spice_lib, corner=corner, temp=f"{temp:g}",
                           devices="\n".join(lines), prints="\n".join(prints), done=ngspice.DONE)
@@ -85,7 +88,7 @@ def run(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict[tuple[
     out = {}
     keys = [f"{q}_{b.key}" for b in biases(sizes) for q in ("i", "vth")]
     for corner, temp in CORNERS:
-        res = ngspice.run(deck(corner, temp, kit, sizes), Path(run_dir) / f"{corner}_{temp:g}", "devices", kit, keys)
+        res = ngspice.run(deck(corner, temp, kit, sizes), Path(run_dir) / f"{corner}_{temp:g}", "devices", kit, keys, temp=temp)
         out[(corner, temp)] = {k[2:] if k.startswith("i_") else k: v for k, v in res.measures.items()}
     return out
 
@@ -113,22 +116,23 @@ def state_deck(corner: str, temp: float, kit: Kit, sizes: ssls.Sizes | None = No
     """Every device of the cell alone, at each settled state's node voltages: the current into
     each terminal and the capacitance at each terminal (the budget of rows 2 and 3, and the node
     capacitances of the analysis)."""
-    lines, prints, keys = [], [], []
+    devs = (sizes or ssls.Sizes()).devices()
+    subckts, cells = device_subckts({d.name: d.spec for d in devs}, kit, "dev")
+    lines, prints, keys = [subckts], [], []
     for si, (state, v) in enumerate(states().items()):
-        for dev in (sizes or ssls.Sizes()).devices():
+        for dev in devs:
             n = f"s{si}{dev.name.lower()}"
             nets = {t: getattr(dev, t) for t in TERMINALS}
             lines.append(f"* {state}: {dev.name} " + " ".join(f"{t}={nets[t]}" for t in TERMINALS))
             lines += [f"V{n}_{t} {n}_{t} 0 {v[nets[t]]:g}" for t in TERMINALS]
-            lines.append(f"X{n} " + " ".join(f"{n}_{t}" for t in TERMINALS)
-                         + f" {dev.spec.model} w={dev.spec.total_w:g} l={dev.spec.l:g} nf={dev.spec.nf}")
+            lines.append(f"X{n} " + " ".join(f"{n}_{t}" for t in TERMINALS) + f" {cells[dev.name].subckt}")
             for t in TERMINALS:  # current INTO the terminal: ngspice's branch current is the other way
                 prints.append(f"let i_{n}_{t} = -v{n}_{t}#branch")
                 keys.append(f"i_{n}_{t}")
-            inst = f"@m.x{n}.m{dev.spec.model}"
             for t, params in TERMINAL_CAPS.items():
-                prints.append(f"let c_{n}_{t} = " + " + ".join(f"{inst}[{p}]" if p.startswith("q") else f"abs({inst}[{p}])"
-                                                              for p in params))
+                prints.append(f"let c_{n}_{t} = " + " + ".join(
+                    cells[dev.name].param(n, p) if p.startswith("q") else f"abs({cells[dev.name].param(n, p)})"
+                    for p in params))
                 keys.append(f"c_{n}_{t}")
     prints += [f"print {k}" for k in keys]
     deck = ngspice.render(Path(__file__).with_name("devices.sp"), lib=kit.spice_lib, corner=corner, temp=f"{temp:g}",
@@ -146,7 +150,7 @@ def run_states(run_dir: Path, kit: Kit, sizes: ssls.Sizes | None = None) -> dict
     overlap = {d.name: model_facts(kit, d.spec.kind).cgdo * d.spec.total_w * 1e-6 for d in devs}
     for corner, temp in STATE_CORNERS:
         deck, keys = state_deck(corner, temp, kit, sizes)
-        res = ngspice.run(deck, Path(run_dir) / f"states_{corner}_{temp:g}", "states", kit, keys)
+        res = ngspice.run(deck, Path(run_dir) / f"states_{corner}_{temp:g}", "states", kit, keys, temp=temp)
         per: dict[str, dict] = {}
         for si, state in enumerate(states()):
             per[state] = {}

@@ -79,5 +79,5 @@ def load_windows(bench: str, settle: float) -> dict[str, tuple[float, float]]:
 
 
 def run(case: Case, run_dir: Path, kit: Kit, settle: float) -> HeldResult:
-    res = ngspice.run(deck(case, kit, settle), run_dir, case.name, kit, MEASURES[case.bench], raw=True)
+    res = ngspice.run(deck(case, kit, settle), run_dir, case.name, kit, MEASURES[case.bench], raw=True, temp=None)
     return HeldResult(case, res.measures, res.raw, charge_loads(res.raw, load_windows(case.bench, settle)))

@@ -140,7 +140,7 @@ def run(run_dir: Path, kit: Kit, corner: str = "ff", temp: float = 125, sizes: s
     table.unlink(missing_ok=True)  # ngspice appends to it
     text = deck(corner, temp, kit, run_dir / "devices.spice", cells, sizes, vc, vddh, table.name)
     names = [l.split()[1] for l in text.splitlines() if l.startswith("let ")]
-    res = ngspice.run(text, run_dir, name, kit, [])
+    res = ngspice.run(text, run_dir, name, kit, [], temp=temp)
     m = ngspice.parse_measures(read_table(table, res.log), names)
     missing = [k for k, v in m.items() if v is None]
     if missing:
@@ -274,7 +274,8 @@ def node_c(run_dir: Path, kit: Kit, corner: str = "tt", temp: float = 27, sizes:
     name = f"vcnode_{corner}_{temp:g}".replace("-", "m")
     table = run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)  # ngspice appends to it
-    res = ngspice.run(node_deck(corner, temp, kit, dut, points, vddh, table.name, load=load), run_dir, name, kit, [])
+    res = ngspice.run(node_deck(corner, temp, kit, dut, points, vddh, table.name, load=load), run_dir, name, kit, [],
+                      temp=temp)
     text = read_table(table, res.log)
     key = lambda a, b: (round(float(a), 6), round(float(b), 6))  # noqa: E731
     ac = {key(a, b): tuple(map(float, r)) for a, b, *r in _NODE.findall(text)}

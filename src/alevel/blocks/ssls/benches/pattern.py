@@ -188,5 +188,5 @@ def _run_length(b: list[int], k: int) -> int:
 
 
 def run(case: Case, run_dir: Path, kit: Kit) -> PatternResult:
-    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, [], raw=True)
+    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, [], raw=True, temp=None)
     return analyse(case, res.raw)

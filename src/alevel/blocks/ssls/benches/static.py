@@ -65,5 +65,6 @@ class StaticResult:
 
 
 def run(case: Case, run_dir: Path, kit: Kit) -> StaticResult:
-    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, MEASURES, raw=case.method == "main")
+    res = ngspice.run(deck(case, kit), run_dir, case.name, kit, MEASURES, raw=case.method == "main",
+                       temp=None)  # read back after the runs (alevel.sim.temps)
     return StaticResult(case, res.measures, {} if res.raw is None else charge_loads(res.raw, LOAD_WINDOWS))

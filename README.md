@@ -116,6 +116,7 @@ takes one bias point, -0.6 V, from the shifter's hold state without naming it).
 | sign-off: Magic Tcl scripts, netgen, KLayout deck drivers; the project's LVS (`lvs.py`: declared port order, pins, sizes to the kit setup's tolerance) | `src/alevel/signoff/` |
 | which netlist a figure was simulated on: each view's SHA-256, the R+C netlist's own check, every run's decks read back | `src/alevel/signoff/views.py` |
 | the load each run put on the cell's output: read back from its decks, and from the charge the load capacitor took | `src/alevel/sim/loads.py` |
+| the temperature each run simulated at: read back from ngspice's log and from its decks | `src/alevel/sim/temps.py` (the log's reading: `ngspice.py`) |
 | each extracted capacitance once: Magic's `.ext` records read, the R+C netlist assembled from Magic's two netlists, the check against the records; the one SPICE netlist reader every check shares | `src/alevel/signoff/parasitics.py`; `src/alevel/signoff/spice.py` |
 | one flow for every cell: layout, DRC, ring check, LVS, R+C extraction (its steps; its command line `python -m alevel.flow`, `--list`) | `src/alevel/cellflow.py`; `src/alevel/flow.py` |
 | one flow for every block: the cell flow, then its benches with done / total and the time left, their independent checks, the block's analyses, the open-list audit, the datasheet, the time of each part | `src/alevel/blockflow.py` |
@@ -238,6 +239,53 @@ elements it refuses among R, C, V, I and X lines; one run of several just past 0
 named alone; every bench deck of CI's short form rendered around a stand-in cell and read back, not
 run; the charge on synthetic edges; the check one edge of many just past 1 % on either side).
 
+## The temperature each run simulated at
+
+A row binds at a temperature (the corner sets' -40, 27 and 125 C; the static-current and hold rows at
+125 C), and a figure is printed at its case's temperature; but the case reaches ngspice only through
+its deck. So the temperature is read back after the runs (`alevel.sim.temps`):
+
+- **what ngspice reports.** ngspice prints "Doing analysis at TEMP = ..." in its log for every
+  analysis it runs (op, dc, ac, tran), whatever set the temperature (a `.temp` line, `.options temp`,
+  a control block's `option temp`, a template value). Every such line of every bench run's log, of
+  the design window's runs too, must name the case's temperature within 0.001 C; a log with none, or
+  one that cannot be read, is a problem (`temp: ...`) naming the run, and the run ends with exit 1.
+  The analysis' single-device, C-V, leakage and VC-capacitance runs, the primitives' C-V runs and
+  the AC runs of the wiring are held the same way as they run: each passes the temperature it asked
+  for, and a run at another fails (`alevel.sim.ngspice.run`, its `temp` argument, which every caller
+  must give). TNOM is not judged: the kit's device models carry their own (tnom = 30 in every card).
+- **what the decks set.** An element can carry its own temperature (`temp=` or `dtemp=` on its line),
+  which the circuit temperature does not show: each bench run's deck and the files it includes are
+  read for them, outside the control block, and any one is a problem.
+- **every row where the table binds it.** After the figures, the flow checks that every binding row
+  has a figure at every process corner of the run's corner set, at the row's own temperature where
+  it names one (125 C for static_current and hold) and at the corner's otherwise, on both netlists,
+  with the 1x drive (`alevel.spec.uncovered`; `coverage: ...` problems). A figure at another
+  temperature does not stand in for it.
+- **the analysis' estimates of the settled currents.** Section 7 of the analysis sums, for each
+  settled state, what every device alone draws from the rail at the state's node voltages, at
+  ff/125 C. Its devices are netlisted as the schematic netlists them, drain and source areas
+  included (they were left out before: the junctions were missing, and the estimate of the current
+  into IN had the other sign, -0.6 pA against +18.3 pA). The four estimates are now held to the
+  factor of 2 like every other, with no floor: they had counted as agreeing whenever both numbers
+  were under 1 nA (1 % of the limit), which every one was, so the factor had been tested on none.
+  In CI's short form at this commit they come within 2 % (VDDH current 376 / 406 pA estimated
+  against 376 / 400 pA simulated, IN high / low; current into IN 18.3 / -18.9 pA against 18.3 /
+  -19.2 pA); at 27 C the same currents are about 30x smaller, so a static run at 27 C labelled
+  125 C fails them.
+
+The checker's case `c-static-temp` (both static decks at 27 C whatever the case names) is caught on
+the cut-down flow by what ngspice reports: the static runs away from 27 C on each view, main and
+check, 4 of 19 runs (`tests/test_cases.py`); with the patch on the product itself CI's full short
+form also fails the four estimates. The planted fault `temp_set_in_control` (the hold deck's
+control block sets 27 C after its `.temp` line) is caught the same way. Tests:
+`tests/test_temps.py` (the log just past 0.001 C on either side, one analysis or one run of several
+off, a log with no or a garbled temperature line, a missing log, deck or include, an element's own
+temperature in the deck and in an included file, real ngspice runs with and without `.temp` and with
+`option temp` in the control block; coverage with one figure of many missing and a row measured at
+its corners' temperatures instead of its own), `tests/test_hand.py` (each of the four settled-current
+estimates just past the factor of 2 on either side and in sign, with picoamp figures).
+
 ## Each extracted capacitance once
 
 Magic's R+C netlist, as Magic 8.3 writes it (`extresist` then `ext2spice extresist on`), counts each
@@ -331,6 +379,7 @@ a missing report fails the test. The fixed list, run on every landing:
 | ssls | `assembly_couplings_grounded`: the R+C netlist's assembly adds each coupling again from both nets to the substrate | the same check |
 | ssls | `load_through_resistor`: the delay deck hangs its 20 fF on OUT through 1 kohm | the load read back from the copy's decks (the charge over a settled edge is unchanged) |
 | ssls | `load_altered_before_run`: the delay deck writes 20 fF but its control block alters the capacitor to 10 fF before the run | the load from the charge in the copy's runs (the deck's lines read back right) |
+| ssls | `temp_set_in_control`: the hold deck's control block sets ngspice's temperature to 27 C after the deck's `.temp` line | the temperature ngspice reports in the copy's runs (the hold runs at 125 C, main and check, on each view) |
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
 | moscap | `gate_open`: one unit's gate floating | LVS |
@@ -342,18 +391,23 @@ a missing report fails the test. The fixed list, run on every landing:
 The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
 ring. It stands in the open-figures list.
 
-A fault caught by the views audit or by the load checks runs the damaged copy's own block flow
-(`views` and `load` in `tests/faultlib.py`): its sign-off, then its benches cut down by the test to
-the first nominal run on each view (no switch of the product: the test subclasses the block's
-hooks), no analyses, no datasheet; the catch is the flow's own problem line. The checker's cases
+A fault caught by the views audit, the load checks or the temperature read-back runs the damaged
+copy's own block flow (`views`, `load` and `temp` in `tests/faultlib.py`): its sign-off, then its
+benches cut down by the test to the first nominal run on each view (`temp`: the first nominal run of
+each bench, method and view away from ngspice's default 27 C, 19 runs; no switch of the product:
+the test subclasses the block's hooks), no analyses, no datasheet; the catch is the flow's own
+problem line. The checker's cases
 under `../shared/cases/` with a `break.patch` are applied the same way by `tests/test_cases.py`
 (`c-rcx-view`: the block flow hands the schematic to every R+C run; caught by the views audit,
 naming the schematic; `c-load`: every ssls deck puts half the table's load on OUT; caught on the
 cut-down flow's two runs, the delay deck at tt/27 C on each view, by the load read back from the
-decks and by the charge, each naming 10 fF against the table's 20 fF); a case with a known answer
+decks and by the charge, each naming 10 fF against the table's 20 fF; `c-static-temp`: both static
+decks at 27 C; caught by the temperature ngspice reports, naming 27 C against the case's); a case with a known answer
 (`c-double-count`: the latch's drain capacitances) is held against CI's own run. `git apply` runs in
 the copy made a repository of its own: inside the clone's work tree git would skip a `diff --git`
-patch's files and exit 0; a patch that skips or applies no file is an error.
+patch's files and exit 0; a patch that skips or applies no file is an error. A case folder laid under
+`../shared/cases/` that no test of `tests/test_cases.py` names fails that file's last test, so a new
+case is never skipped silently.
 
 LVS (`alevel.signoff.lvs`) holds every cell to the port order its generator declares (the order its
 benches and a parent use): the extraction takes that order, and a schematic or layout whose
