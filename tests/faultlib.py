@@ -31,6 +31,9 @@ and <check> is one of
     load                  the damaged copy's own block flow, cut down as for views: caught when the flow
                           finds a wrong load on an output, read back from a deck ("load:" problems) or
                           measured from the charge the output gave it (the independent check "load")
+    check PAIRING         the damaged copy's own block flow, cut down to the first nominal run of each
+                          bench, method and view: caught when one of the flow's independent checks of
+                          that pairing disagrees ("independent check disagrees (PAIRING)")
     temp                  the damaged copy's own block flow, cut down to the first nominal run of each
                           bench, method and view away from ngspice's default 27 C (a deck that lost its
                           temperature runs at 27 C and shows only away from it): caught when the flow
@@ -56,7 +59,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 MARK = "DELIBERATE TEST BUG"
-CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views", "load", "temp")
+CHECKS = ("lvs", "drc", "ringcheck", "centroid", "capmatch", "row", "views", "load", "temp", "check")
 TIMEOUT = 900  # s, for building the damaged views from the copy (a hung copy is an error)
 
 
@@ -126,11 +129,12 @@ def parse(path: Path) -> Fault:
         elif m := re.match(r"catch:\s*(.+)", line):
             words = tuple(m.group(1).split())
             ok = (words in (("lvs",), ("ringcheck",), ("centroid",), ("capmatch",), ("views",), ("load",), ("temp",)) or (words[:1] == ("drc",) and len(words) == 2
-                  and words[1] in ("magic", "klayout")) or (words[:1] == ("row",) and len(words) == 3
+                  and words[1] in ("magic", "klayout")) or (words[:1] == ("check",) and len(words) == 2)
+                  or (words[:1] == ("row",) and len(words) == 3
                   and words[2] in ("sch", "rcx")))
             if not ok:
                 raise ValueError(f"{path}: unknown check {' '.join(words)!r} (lvs; drc magic|klayout; ringcheck; "
-                                 "centroid; capmatch; row ROW sch|rcx; views; load; temp)")
+                                 "centroid; capmatch; row ROW sch|rcx; views; load; temp; check PAIRING)")
             catches.append(words)
     if not what or not catches:
         raise ValueError(f"{path}: the header needs a 'fault:' line and at least one 'catch:' line")
@@ -210,6 +214,8 @@ FLOW = textwrap.dedent("""
                 if kind == "temp":  # every bench, method and view, away from ngspice's default 27 C
                     if c.temp != 27:
                         first.setdefault((c.bench, c.method, c.netlist), c)
+                elif kind == "check":  # every bench, method and view
+                    first.setdefault((c.bench, c.method, c.netlist), c)
                 elif getattr(c, "method", "main") == "main":
                     first.setdefault(c.netlist, c)
             return list(first.values())
@@ -238,8 +244,9 @@ FLOW_FINDS = {"views": ("views:", "R+C view:"), "load": ("load:", "independent c
               "temp": ("temp:",)}
 
 
-def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, str]:
-    """The damaged copy's cut-down block flow (FLOW); (caught, verdict line) of the check `kind`."""
+def flow_verdict(fault: Fault, work: Path, kind: str = "views", pairing: str = "") -> tuple[bool, str]:
+    """The damaged copy's cut-down block flow (FLOW); (caught, verdict line) of the check `kind`
+    (for "check", of the independent check `pairing`)."""
     copy = work.parent / "tree"
     env = {**os.environ, "PYTHONPATH": str(copy / "src"), "PYTHONDONTWRITEBYTECODE": "1"}
     work.mkdir(parents=True, exist_ok=True)
@@ -251,7 +258,13 @@ def flow_verdict(fault: Fault, work: Path, kind: str = "views") -> tuple[bool, s
         raise RuntimeError(f"the damaged copy's flow ended without its verdict (exit {r.returncode}): "
                            f"{(r.stderr or r.stdout)[-400:]}")
     d = json.loads(m.group(1))
-    finds = [p for p in d["problems"] if p.startswith(FLOW_FINDS[kind])]
+    finds = [p for p in d["problems"] if p.startswith(FLOW_FINDS[kind] if kind != "check"
+                                                        else f"independent check disagrees ({pairing})")]
+    if kind == "check":
+        if finds:
+            return True, f"check {pairing} FAIL: {len(finds)} disagree: " + " | ".join(finds[:3])
+        return False, (f"check {pairing} holds (runs {', '.join(d['runs']) or 'none'}; "
+                       f"stopped after {d['stopped_after']})")
     if kind == "load":
         if finds:
             read = [p for p in finds if p.startswith("load:")]
@@ -365,6 +378,8 @@ def run_check(check: tuple[str, ...], fault: Fault, damaged: tuple[Path, Path], 
         v.caught, v.line = row_fails(check[1], check[2], fault, sch, gds, work, kit, jobs)
     elif kind in FLOW_FINDS:
         v.caught, v.line = flow_verdict(fault, work, kind)
+    elif kind == "check":
+        v.caught, v.line = flow_verdict(fault, work, kind, check[1])
     else:
         raise ValueError(f"unknown check {check}")
     return v

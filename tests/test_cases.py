@@ -68,6 +68,27 @@ def test_c_static_temp_settled_currents_simulated_at_27_C_fail_naming_the_temper
     assert re.findall(r"temp: run (\w+?)_", line) == ["static"] * 4, line
 
 
+def test_c_powerup_window_out_measured_after_the_ramp_only_fails_naming_the_window(kit):
+    """c-powerup-window: the power-up deck measures OUT's highest level from the end of the ramp, not
+    from its start. The copy's own block flow reads OUT a second time from each run's waveform over
+    the row's window (the start of the ramp, found from VDDH in the waveform, to 1 us after its end)
+    and the deck's .meas window back: on each view and method of the cut-down flow's power-up runs
+    the waveform's reading disagrees with the figure, and the deck's window does not cover the row's."""
+    o = faultlib.run_fault(case_fault("c-powerup-window", "ssls", ("check", "held~wave")),
+                           BUILD / "ci_cases" / "c-powerup-window", kit)
+    print("\n".join(o.lines()))
+    assert o.error is None and o.caught, "\n".join(o.lines())
+    line = o.verdicts[0].line
+    for words in ("check held~wave FAIL: 4 disagree", "powerup OUT held tt/27C/1.2V/sch/1x",
+                  "powerup OUT held tt/27C/1.2V/rcx/1x", "vs the waveform over the row's (0 to 11 us)"):
+        assert words in line, (words, line)
+    # the figure as the break measures it (after the ramp: OUT near 0) against the waveform's (tens of mV)
+    got = [(float(a), float(b)) for a, b in re.findall(r"\): ([-\d.e+]+) vs ([-\d.e+]+)", line)]
+    assert got and all(abs(a) < 1e-3 and b > 5e-3 for a, b in got), got
+    flow_log = (BUILD / "ci_cases" / "c-powerup-window" / "check_check_held~wave" / "flow.log").read_text()
+    assert "independent check disagrees (window): powerup .meas window of OUT held tt/27C/1.2V/sch/1x" in flow_log
+
+
 def known_answer(name: str) -> tuple[dict[str, float], float]:
     """({net: total capacitance in fF}, relative tolerance) from a case's README: its table's rows
     `| net | ... | total |` and its `within N %`."""
@@ -106,3 +127,14 @@ def test_c_double_count_each_capacitance_once(ci_prims):
     bad = parasitics.cap_problems(magic, ext, d["cell"])
     assert bad and "DA 1.4590 / 0.7439 fF" in bad[0], bad
 
+
+def test_every_case_folder_is_run_by_a_test_here():
+    """A case folder that no test of this file names would be skipped silently: each one laid beside
+    the clone must be named by a test (its break through case_fault, its known answer through
+    known_answer), and each one named must be there."""
+    assert SHARED_CASES.is_dir(), f"the checker's cases are missing ({SHARED_CASES}): CI lays ../shared beside the clone"
+    laid = sorted(p.name for p in SHARED_CASES.iterdir() if p.is_dir())
+    named = sorted(set(re.findall(r'(?:case_fault|known_answer)\("([\w-]+)"', Path(__file__).read_text())))
+    assert laid, f"no case folder in {SHARED_CASES}"
+    assert laid == named, (f"case folders no test runs: {sorted(set(laid) - set(named))}; "
+                           f"named but not laid: {sorted(set(named) - set(laid))}")

@@ -41,6 +41,10 @@ EXPECTED = {
     # the temperature a run simulated at as its case says: set again in a control block after the
     # deck's .temp line (only what ngspice reports running at shows it)
     "ssls:temp_set_in_control": {"temp"},
+    # the held level over the row's window: the hold's .meas window starting 50 us late (only the deck's
+    # window read back sees it), the power-up ramp 1 us long (only its length in the waveform does)
+    "ssls:hold_window_starts_late": {"check window"},
+    "ssls:powerup_ramp_short": {"check span"},
     "ring:removed": {"ringcheck"},  # the brief: a removed guard ring -> a layout check of our own
     "ring:gap": {"ringcheck"},
     "ring:no_contacts_side": {"ringcheck"},
@@ -72,6 +76,10 @@ WORDS = {
                                                "10 fF against the table's 20 fF"),
     ("ssls:temp_set_in_control", "temp"): ("temp FAIL: 4 of", "temp: run hold_sch_", "temp: run hold_check_rcx_",
                                            "at 27 C, not at the 125 C the run names"),
+    ("ssls:hold_window_starts_late", "check window"): ("check window FAIL: 4 disagree", "hold .meas window of OUT held",
+                                                      "the deck's 50.03 to 100 us must cover the row's 0.03"),
+    ("ssls:powerup_ramp_short", "check span"): ("check span FAIL: 4 disagree", "powerup: VDDH's ramp in the waveform",
+                                                "1 us against the table's 10 us"),
     ("ring:removed", "ringcheck"): ("exit 1", "no ring"),
     ("ring:gap", "ringcheck"): ("exit 1", "not closed"),
     ("ring:no_contacts_side", "ringcheck"): ("exit 1", "left side", "not contacted"),

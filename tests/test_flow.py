@@ -127,7 +127,12 @@ def test_every_run_was_read_back_at_its_temperature(rep):
 def test_each_figure_has_its_independent_check_and_they_agree(rep, sp):
     pairings = {c["pairing"] for c in rep.crosscheck}
     assert {"delay~pattern", "delay~gear", "static~op", "pattern~gear", "held~gear", "level", "state",
-            "vc_recharge"} <= pairings
+            "vc_recharge", "held~wave", "window", "span"} <= pairings
+    # every power-up and hold run, main, check and mismatch sample, has its held level read again from
+    # its waveform over the row's window, its .meas window read back and its ramp or hold length
+    held_runs = [r for r in rep.runs if r["bench"] in ("powerup", "hold")]
+    for pairing in ("held~wave", "window", "span"):
+        assert len([c for c in rep.crosscheck if c["pairing"] == pairing]) == len(held_runs), pairing
     # every check agrees but where neither bench measured a value (the edge never came on either:
     # nothing was compared); there the figure has no value and fails its row, and only a stretch row
     # may be in that state without failing the run

@@ -134,7 +134,13 @@ CHECK_NAMES = {
                   "trapezoidal vs Gear and half the step",
     "held~gear": "power-up and hold (and the slowest mismatch sample of each group): trapezoidal vs Gear and "
                  "another step",
-    "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH)",
+    "held~wave": "power-up and hold, every run: the figure (.meas over the deck's window) against OUT's highest "
+                 "level in the run's waveform over the row's window (the ramp's start, found from VDDH, to 1 us after "
+                 "its end; the delay limit after IN falls to where IN starts to rise)",
+    "window": "power-up and hold, every run: the deck's .meas window, read back, covers the row's window in the waveform",
+    "span": "power-up and hold, every run: VDDH's ramp, and IN's low stretch, in the waveform against the table's",
+    "level": "deck levels read back from the waveform (VDDL; at VDDL 1.2 V also IN high = VDDL, OUT high = VDDH; VDDH "
+             "at the end of the power-up window)",
     "state": "the static windows hold the states they are meant to",
     "load": "OUT's load in every bench run with a waveform, from the charge Cload took on each edge of OUT, "
             "against the table's",
@@ -143,7 +149,7 @@ CHECK_NAMES = {
 
 CHECKS_ARE = ("Each pairing sets a figure against another deck (the pattern's edges), another analysis (.op), "
               "another integration method and step (Gear), or another reading of the same run (the deck's levels, "
-              "the states, the load's charge, VC's recharge), all on the same netlist and the same models: they "
+              "the states, the load's charge, VC's recharge, the held level over the row's window), all on the same netlist and the same models: they "
               "catch mistakes of integration, decks and measurement, not errors of the models or the netlist.")
 
 
@@ -151,7 +157,7 @@ def check_lines(rep) -> list[str]:
     """ssls's independent checks, per pairing (alevel.sim.datasheet.check_lines)."""
     from alevel.blocks.ssls.benches.plan import AGREE
 
-    return sim_ds.check_lines(rep, CHECK_NAMES, AGREE, no_gap=("state", "vc_recharge"))
+    return sim_ds.check_lines(rep, CHECK_NAMES, AGREE, no_gap=("state", "vc_recharge", "window"))
 
 
 def _num(v: float | None, unit: str) -> str:

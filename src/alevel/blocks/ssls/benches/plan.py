@@ -9,6 +9,11 @@ measured into spec figures, plus the independent checks:
   static (.tran)   <-> .op       settled currents by two analyses
   pattern (trap)   <-> Gear      bit errors and edge delays with another integration method and step
   powerup, hold    <-> Gear      held level and the edges after it, another method and step
+  powerup, hold    <-> waveform  the held level again, from the run's waveform over the row's window
+                                 (the table's ramp and 1 us after it, or its 100 us from the delay
+                                 limit after IN falls, placed by the waveform's VDDH ramp or IN's
+                                 edges); the deck's .meas window read back must cover that window,
+                                 and the ramp's (IN's low stretch's) length be the table's
   every run        <-> table     the load ngspice applied on OUT, from the charge Cload took on each
                                  edge of OUT, against the table's load (each deck's text is read back
                                  too, by alevel.sim.loads after the runs)
@@ -21,7 +26,7 @@ from typing import Callable
 from alevel import spec as specmod
 from alevel.errors import AlevelError
 from alevel.kit import Kit
-from alevel.sim import checks, loads
+from alevel.sim import checks, loads, ngspice
 from alevel.sim.checks import tails
 from alevel.sim.runner import run_cases
 from alevel.blocks.ssls.benches import delay, held, pattern, static
@@ -37,6 +42,12 @@ AGREE = {
     "pattern~gear": (0.03, 0.0),
     "delay~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
+    # the same run's waveform over the row's window: the same time points, so the two differ only
+    # where the windows' ends differ (the deck's starts at the drive's input edge, the row's at IN's
+    # 50 % crossing, ~0.1 ns later); 1 mV floor
+    "held~wave": (0.01, 1e-3),
+    # the ramp's length (IN's low stretch) in the waveform against the table's
+    "span": (0.01, 0.0),
     # the load ngspice applied (the charge Cload took over OUT's swing) against the table's load:
     # exact under the trapezoidal rule, Gear's truncation error otherwise; observed < 0.1 %
     "load": (0.01, 0.0),
@@ -273,6 +284,7 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
         elif bench in ("powerup", "hold"):
             m = r.meas
             figs.append(fig(bench, m["out_max"], c, "OUT held"))
+            cross += window_checks(r, sp)
             against = sp.row(bench).extra.get("edges_against", "delay")
             figs.append(fig(bench, m["tplh"], c, "rise after", against=against))
             figs.append(fig(bench, m["tphl"], c, "fall after", against=against))
@@ -281,9 +293,45 @@ def figures(results: list, sp: specmod.Spec) -> tuple[list[specmod.Figure], list
                 for key in ("out_max", "tplh", "tphl"):
                     cross.append(_cross("held~gear", f"{bench} {key} {_where(c)}: trap vs Gear", m[key], k.meas[key],
                                         floor=AGREE["held~gear"][1] if key == "out_max" else 0.0))
+    # the held level of every check run too, read from its own waveform over the row's window
+    cross += [x for r in check_runs.values() if r.case.bench in ("powerup", "hold") for x in window_checks(r, sp)]
     cross += load_checks(results, sp)
     figs += tails(figs, sp)
     return specmod.check(figs, sp), cross
+
+
+WINDOW_SLACK = 1e-9  # s: the deck's .meas window may fall short of the row's by this at either end
+
+
+def window_checks(r, sp: specmod.Spec) -> list[dict]:
+    """A held run's level read a second time, from its waveform over the row's window as the run
+    applied it (held.row_window), against the figure; the deck's .meas window against that window;
+    and the ramp's length (powerup) or IN's low stretch (hold) in the waveform against the table's.
+    A run without a waveform, or one that does not show the window, measures nothing: every check
+    of it disagrees."""
+    c = r.case
+    row = sp.row(c.bench)
+    settle = sp.row("delay").limit
+    raw = getattr(r, "raw", None)
+    w = (held.row_window(c.bench, ngspice.read_raw(raw), row.extra, c.vddl, c.vddh, settle, sp.conditions["logic_low"])
+         if raw else {})
+    deck = held.meas_window(Path(raw).with_suffix(".sp")) if raw else None
+    us = lambda v: "?" if v is None else f"{v * 1e6:.4g}"  # noqa: E731
+    where = _where(c) + ("" if c.method == "main" else " (check)")
+    wf, wt = w.get("from"), w.get("to")
+    out = [_cross("held~wave", f"{c.bench} OUT held {where}: .meas over the deck's window vs the waveform over the "
+                  f"row's ({us(wf)} to {us(wt)} us)", r.meas.get("out_max"), w.get("out_max"))]
+    covers = None not in (deck, wf, wt) and deck[0] <= wf + WINDOW_SLACK and deck[1] >= wt - WINDOW_SLACK
+    out.append({"pairing": "window", "what": f"{c.bench} .meas window of OUT held {where}: the deck's "
+                f"{us(deck and deck[0])} to {us(deck and deck[1])} us must cover the row's {us(wf)} to {us(wt)} us in "
+                "the waveform", "value": deck and deck[0], "check": wf, "agree": bool(covers),
+                "missing": None if deck and wf is not None else "value" if wf is not None else "check"})
+    span, what = (row.extra["ramp"], "VDDH's ramp") if c.bench == "powerup" else (row.extra["duration"], "IN low")
+    out.append(_cross("span", f"{c.bench}: {what} in the waveform {where}: {us(w.get('span'))} us against the "
+                      f"table's {span * 1e6:g} us", w.get("span"), span))
+    if c.bench == "powerup":
+        out.append(_cross("level", f"VDDH at the end of the power-up window read back {where}", w.get("level"), c.vddh))
+    return out
 
 
 def load_edges(case: Case) -> tuple[str, ...]:

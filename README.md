@@ -78,7 +78,8 @@ independent checks that exist, each a figure against another deck, analysis or i
 (the delay against the pattern's edges with the 1x drive at VDDL 1.2 V; Gear re-runs of the delay at
 VDDL 1.0 V, of the pattern on the schematic, of power-up and hold, and of the slowest mismatch
 sample of each group; `.tran` against `.op` for the static currents), the deck levels read back from
-each waveform, and every run's load on OUT; the 2x and ideal drives, the duty-cycle row, the other
+each waveform, every run's load on OUT, and the held level of every power-up and hold run read again
+from its waveform over the row's window; the 2x and ideal drives, the duty-cycle row, the other
 mismatch samples and the tails have no second run; `times` and `bench_times`: where the wall time
 went; `commit`: the source it was made from), `summary.txt` and `datasheet.md` with its plots. `make
 ssls` runs as many simulations at a time as the cores it may use (`taskset` limits it), one ngspice
@@ -286,6 +287,43 @@ temperature in the deck and in an included file, real ngspice runs with and with
 its corners' temperatures instead of its own), `tests/test_hand.py` (each of the four settled-current
 estimates just past the factor of 2 on either side and in sign, with picoamp figures).
 
+## The held level over the row's window
+
+The power-up row holds OUT low "from the start of the ramp to 1 us after it", the hold row "from
+the delay limit after the falling edge to the end of the 100 us". The figure is ngspice's `.meas`
+of OUT's highest level over the window the deck names, and the deck is a template: its window can
+leave the row's without any figure looking wrong (OUT at power-up peaks during the ramp, ~40 mV
+4 us into it at ss/-40 C; after the ramp it is below a microvolt). So each power-up and hold run,
+main, check and mismatch sample alike, is read again after it ran (`held.row_window`,
+`plan.window_checks`):
+
+- **the row's window, from the waveform.** The table's ramp (10 us) and `after` (1 us), or its
+  duration (100 us) and the delay limit, placed where the run applied them: VDDH's ramp found from
+  v(vddh) (its start and end extrapolated from its 10 % and 90 % points), the hold from IN's edges
+  (from the delay limit after IN's falling 50 % crossing to where IN starts to rise, its rising edge
+  extrapolated back from 10 % and 50 % of VDDL; on the R+C netlist OUT follows IN's first 0.1 V up by
+  ~1 mV, which is the next edge's, not the hold's).
+- **held~wave**: OUT's highest level in the waveform over that window against the figure, within
+  1 % or 1 mV. **window**: the deck's `.meas` window, read back from the deck, must cover the row's
+  within 1 ns at either end. **span**: the ramp's length (IN's low stretch) in the waveform against
+  the table's, within 1 %; and VDDH at the end of the power-up window against the condition's 1.8 V
+  (`level`). A run without its waveform, or a deck whose window cannot be read, disagrees.
+
+In CI's short form (run while this check was made, on 6 cores) the power-up figures and their
+waveforms' readings agree to 4e-7 of the figure (52 runs); the hold's differ by at most 0.3 mV (34
+runs; ff/125 C on the R+C netlist, at the window's end: the row's window, to IN's rising edge
+extrapolated back to its start, runs 39 ps past the deck's, when IN has begun to move). The
+checker's case `c-powerup-window` (the power-up deck measures from the end of the ramp) is caught
+on the cut-down flow's four power-up runs at tt/27 C (main and check, each view): the figure near
+0 V against the waveform's 22 to 28 mV, and the deck's window 10 to 11 us against the row's 0 to
+11 us. Two planted faults are each caught by one term alone: `hold_window_starts_late` (the hold's
+`.meas` starts 50 us late; OUT stays near 0 V, so the figure is unchanged: only the window read
+back sees it) and `powerup_ramp_short` (VDDH ramped in 1 us with the deck's window following it:
+only the ramp's length does). Tests: `tests/test_held_window.py` (synthetic waveforms: each term
+just past its limit on either side, the floor, a window past the run's end, a waveform or deck that
+does not tell, one run of three off named alone, a check run read too; the rendered decks' `.meas`
+windows against the row's).
+
 ## Each extracted capacitance once
 
 Magic's R+C netlist, as Magic 8.3 writes it (`extresist` then `ext2spice extresist on`), counts each
@@ -379,6 +417,8 @@ a missing report fails the test. The fixed list, run on every landing:
 | ssls | `assembly_couplings_grounded`: the R+C netlist's assembly adds each coupling again from both nets to the substrate | the same check |
 | ssls | `load_through_resistor`: the delay deck hangs its 20 fF on OUT through 1 kohm | the load read back from the copy's decks (the charge over a settled edge is unchanged) |
 | ssls | `load_altered_before_run`: the delay deck writes 20 fF but its control block alters the capacitor to 10 fF before the run | the load from the charge in the copy's runs (the deck's lines read back right) |
+| ssls | `hold_window_starts_late`: the hold bench measures OUT over the second half of the 100 us only | the deck's `.meas` window read back against the row's in the copy's runs |
+| ssls | `powerup_ramp_short`: the power-up bench ramps VDDH in 1 us, its window following | the ramp's length in the copy's waveforms against the table's 10 us |
 | ssls | `temp_set_in_control`: the hold deck's control block sets ngspice's temperature to 27 C after the deck's `.temp` line | the temperature ngspice reports in the copy's runs (the hold runs at 125 C, main and check, on each view) |
 | ring | `removed`, `gap`, `no_contacts_side` | the ring check |
 | latch | `cross_cut`: the cross-coupling cut | LVS |
@@ -391,18 +431,22 @@ a missing report fails the test. The fixed list, run on every landing:
 The brief's fourth fault (a guard ring removed from ssls) cannot be planted yet: ssls carries no
 ring. It stands in the open-figures list.
 
-A fault caught by the views audit, the load checks or the temperature read-back runs the damaged
-copy's own block flow (`views`, `load` and `temp` in `tests/faultlib.py`): its sign-off, then its
-benches cut down by the test to the first nominal run on each view (`temp`: the first nominal run of
-each bench, method and view away from ngspice's default 27 C, 19 runs; no switch of the product:
-the test subclasses the block's hooks), no analyses, no datasheet; the catch is the flow's own
-problem line. The checker's cases
+A fault caught by the views audit, the load checks, the temperature read-back or one of the
+independent checks runs the damaged copy's own block flow (`views`, `load`, `temp` and `check
+PAIRING` in `tests/faultlib.py`): its sign-off, then its benches cut down by the test to the first
+nominal run on each view (`temp`: the first nominal run of each bench, method and view away from
+ngspice's default 27 C, 19 runs; `check`: the first nominal run of each bench, method and view, 19
+runs; no switch of the product: the test subclasses the block's hooks), no analyses, no datasheet;
+the catch is the flow's own problem line. The checker's cases
 under `../shared/cases/` with a `break.patch` are applied the same way by `tests/test_cases.py`
 (`c-rcx-view`: the block flow hands the schematic to every R+C run; caught by the views audit,
 naming the schematic; `c-load`: every ssls deck puts half the table's load on OUT; caught on the
 cut-down flow's two runs, the delay deck at tt/27 C on each view, by the load read back from the
 decks and by the charge, each naming 10 fF against the table's 20 fF; `c-static-temp`: both static
-decks at 27 C; caught by the temperature ngspice reports, naming 27 C against the case's); a case with a known answer
+decks at 27 C; caught by the temperature ngspice reports, naming 27 C against the case's;
+`c-powerup-window`: the power-up deck measures OUT from the end of the ramp; caught by the held
+level read from the waveform over the row's window, and by the deck's window read back); a case
+with a known answer
 (`c-double-count`: the latch's drain capacitances) is held against CI's own run. `git apply` runs in
 the copy made a repository of its own: inside the clone's work tree git would skip a `diff --git`
 patch's files and exit 0; a patch that skips or applies no file is an error. A case folder laid under
