@@ -124,9 +124,10 @@ current into IN is the leakage of the junctions on IN and VC (MN1's and MN3's so
 substrate, MP3's junctions from the VDDH well) and subthreshold current: tens of pA at ff/125 C,
 with ngspice's gmin (1e-12 S across every junction) a picoamp of it. Each device of the estimate is
 netlisted as the schematic netlists it, its drain and source areas included (an earlier form left
-them out: the junctions were missing and the estimate of the current into IN had the other sign). The estimates are judged at every size against the factor of 2, so a
-static run at another temperature than its row's (at 27 C the currents are ~30x smaller) is caught
-by them as well as by the temperature ngspice reports.
+them out: the junctions were missing and the estimate of the current into IN had the other sign).
+The four estimates are held to the factor of 2 however small the currents are, so a static run at
+another temperature than its row's (at 27 C the currents are ~30x smaller) fails them as well as
+the temperature ngspice reports.
 
 ### 8. After extraction
 

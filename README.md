@@ -29,8 +29,8 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # the analysis' estimates (formulas over single-device ngspice runs of the same flow)
             # against the benches, the design window of MP3 and MPC, mismatch (200 / 50 fixed seeds
             # per bounding corner; pattern and hold on the schematic only),
-            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 544 s on
-            # 6 cores at commit e80e440, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
+            # datasheet -> build/ssls/datasheet.md (2145 bench runs and 640 window runs: 565 s on
+            # 6 cores at commit 362431d, a CI run on the other 2; 453 s on 8 cores at commit 69ef12b;
             # 1952 s on 2 cores at commit a7c7189, not measured since)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
@@ -83,8 +83,9 @@ from its waveform over the row's window; the 2x and ideal drives, the duty-cycle
 mismatch samples and the tails have no second run; `times` and `bench_times`: where the wall time
 went; `commit`: the source it was made from), `summary.txt` and `datasheet.md` with its plots. `make
 ssls` runs as many simulations at a time as the cores it may use (`taskset` limits it), one ngspice
-thread each. The datasheet of the last full run (`make ssls` at commit e80e440: 15 PVT points, 200 /
-50 mismatch seeds per bounding corner, 544 s on 6 cores) is committed in `datasheets/ssls/`
+thread each. The datasheet of the last full run (`make ssls` at commit 362431d: 15 PVT points, 200 /
+50 mismatch seeds per bounding corner, 565 s on 6 cores; its text written again from that run's
+results after one paragraph of section 7 was reworded) is committed in `datasheets/ssls/`
 (Markdown and its plots).
 
 How the benches spend their time: the delay, pattern, hold and power-up decks take fine time points
@@ -222,7 +223,7 @@ per case, so the load is checked where it ends up, twice (`alevel.sim.loads`):
   currents moved by less than 0.01 % in the two decks compared then; no test holds the static deck
   to its earlier steps).
 
-`make ssls` at commit e80e440 read back 2818 instances of the cell (in 2788 decks: 2145 bench runs,
+`make ssls` at commit 362431d read back 2818 instances of the cell (in 2788 decks: 2145 bench runs,
 whose 30 `.op` decks hold two instances each, 640 design-window runs and 3 VC-capacitance runs), each
 20 fF; the charge of 4224 of its 4230 bench edges came within 0.04 % of 20 fF, the other 6 had no
 edge of OUT (not compared); of the design window's 1280 edges 1191 came within 1 %, and 89 had no
@@ -270,10 +271,18 @@ its deck. So the temperature is read back after the runs (`alevel.sim.temps`):
   into IN had the other sign, -0.6 pA against +18.3 pA). The four estimates are now held to the
   factor of 2 like every other, with no floor: they had counted as agreeing whenever both numbers
   were under 1 nA (1 % of the limit), which every one was, so the factor had been tested on none.
-  In CI's short form at this commit they come within 2 % (VDDH current 376 / 406 pA estimated
-  against 376 / 400 pA simulated, IN high / low; current into IN 18.3 / -18.9 pA against 18.3 /
-  -19.2 pA); at 27 C the same currents are about 30x smaller, so a static run at 27 C labelled
-  125 C fails them.
+  In `make ssls` at commit 362431d (and CI's short form, the same runs at ff/125 C) they come within
+  2 % (VDDH current 376 / 406 pA estimated against 376 / 400 pA simulated, IN high / low; current
+  into IN 18.3 / -18.9 pA against 18.3 / -19.2 pA); at 27 C the same currents are about 30x smaller,
+  so a static run at 27 C labelled 125 C fails them (the patch of `c-static-temp` applied to a copy
+  of the source as it was committed in 8cf800b, CI's short form run on it outside the tests, 6
+  cores: all four estimates off, 24 bench and 6 design-window runs named by the temperature
+  read-back, exit 1). With the junctions in, the analysis' edge estimates moved too, all still
+  within the factor (CI's short form at 554bffa against 362431d): the falling delay's at ss/-40 C
+  from 1.45x to 1.57x its figure, the rising delay's from 1.18x to 1.38x (the drains' junction
+  capacitance now counts in the node capacitances).
+- **2785 runs** were read back in `make ssls` at commit 362431d (2145 bench, 640 design-window), each
+  at its case's temperature; every binding row covered at its temperature.
 
 The checker's case `c-static-temp` (both static decks at 27 C whatever the case names) is caught on
 the cut-down flow by what ngspice reports: the static runs away from 27 C on each view, main and
@@ -309,10 +318,11 @@ main, check and mismatch sample alike, is read again after it ran (`held.row_win
   the table's, within 1 %; and VDDH at the end of the power-up window against the condition's 1.8 V
   (`level`). A run without its waveform, or a deck whose window cannot be read, disagrees.
 
-In CI's short form (run while this check was made, on 6 cores) the power-up figures and their
-waveforms' readings agree to 4e-7 of the figure (52 runs); the hold's differ by at most 0.3 mV (34
-runs; ff/125 C on the R+C netlist, at the window's end: the row's window, to IN's rising edge
-extrapolated back to its start, runs 39 ps past the deck's, when IN has begun to move). The
+In `make ssls` at commit 362431d the power-up figures and their waveforms' readings agree to 4e-7
+of the figure (864 runs); the hold's differ by at most 0.3 mV (122 runs; ff/125 C on the R+C
+netlist, at the window's end: the row's window, to IN's rising edge extrapolated back to its start,
+runs 39 ps past the deck's, when IN has begun to move); every deck's window covers the row's, and
+every ramp and hold is the table's length to 0.01 %. CI's short form gives the same (86 runs). The
 checker's case `c-powerup-window` (the power-up deck measures from the end of the ramp) is caught
 on the cut-down flow's four power-up runs at tt/27 C (main and check, each view): the figure near
 0 V against the waveform's 22 to 28 mV, and the deck's window 10 to 11 us against the row's 0 to
