@@ -34,7 +34,8 @@ make ssls   # venv with hdl21/sky130-hdl21, generate ssls, DRC, LVS, R+C extract
             # 1952 s on 2 cores at commit a7c7189, not measured since)
 make test   # the whole test suite: CI's short form of the flow, every planted fault on a damaged
             # copy, LVS on damaged copies of every cell's schematic, the open-figures list
-            # (767 s on 2 cores from a fresh clone with an empty HOME, venv included, commit bb0aa6d)
+            # (969 s on 2 cores from a fresh clone with an empty HOME, venv included, commit 4ab5497;
+            # 1392 tests, the checker's 5 cases 5 min of it and the 24 planted faults 5 min)
 ```
 
 While it runs, `make ssls` prints each finished run with done / total and the time left; at the end
