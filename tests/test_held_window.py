@@ -88,6 +88,25 @@ def test_the_hold_window_runs_from_the_delay_limit_to_where_in_starts_to_rise():
     assert w["span"] == pytest.approx(DURATION, rel=1e-9)
 
 
+@pytest.mark.parametrize("short_first", [True, False])
+def test_the_hold_is_ins_longest_low_stretch_in_either_order(short_first):
+    """A 10 ns low bit before the 100 us hold, or after it: the held period is the longest stretch."""
+    t = np.linspace(0, 101e-6, 20001)
+    a, b = (30e-9, 40e-9), (50e-9, 50e-9 + DURATION)  # (fall, rise) of the short bit and of the hold
+    if not short_first:
+        a, b = (30e-9, 30e-9 + DURATION), (30e-9 + DURATION + 20e-9, 30e-9 + DURATION + 30e-9)
+    knots, levels = [0.0], [1.2]
+    for f, r in (a, b):
+        knots += [f, f + 50e-12, r, r + 50e-12]
+        levels += [1.2, 0.0, 0.0, 1.2]
+    knots.append(t[-1])
+    levels.append(1.2)
+    t = np.unique(np.concatenate([t, knots]))
+    w = {"time": t, "v(in)": np.interp(t, knots, levels), "v(out)": np.zeros_like(t)}
+    got = held.row_window("hold", w, SP.row("hold").extra, 1.2, 1.8, SETTLE, LOW)
+    assert got["span"] == pytest.approx(DURATION, rel=1e-6)
+
+
 @pytest.mark.parametrize("bench, wave, gone", [
     ("powerup", {"time": np.linspace(0, 1e-5, 10), "v(out)": np.zeros(10)}, "v(vddh)"),  # no VDDH saved
     ("powerup", {"time": np.linspace(0, 1e-5, 10), "v(vddh)": np.zeros(10), "v(out)": np.zeros(10)}, "ramp"),
@@ -194,6 +213,7 @@ def test_vddh_at_the_end_of_the_ramp_is_read_back(tmp_path, fake_raws, vddh, ok)
 def test_a_run_without_its_waveform_or_deck_window_disagrees(tmp_path, fake_raws):
     c = checks_of(result(tmp_path, "powerup", None, 0.04))  # no waveform
     assert not any(x["agree"] for x in c.values())
+    assert c["window"]["missing"] == "both" and plan.check_problem(c["window"]) is not None
     c = checks_of(result(tmp_path, "powerup", powerup_wave(), 0.04, name="nodeck"))  # no deck to read back
     assert c["held~wave"]["agree"] and not c["window"]["agree"] and c["window"]["missing"] == "value"
     assert plan.check_problem(c["window"]) is not None

@@ -43,8 +43,8 @@ AGREE = {
     "delay~gear": (0.03, 0.0),
     "held~gear": (0.10, 2e-3),  # 100 us of history at another step: observed < 5 %; 2 mV floor
     # the same run's waveform over the row's window: the same time points, so the two differ only
-    # where the windows' ends differ (the deck's starts at the drive's input edge, the row's at IN's
-    # 50 % crossing, ~0.1 ns later); 1 mV floor
+    # where the windows' ends differ (the deck's are set at the drive's input edges, the row's at
+    # IN's own edges in the waveform, tens of ps apart: up to 0.3 mV on the hold); 1 mV floor
     "held~wave": (0.01, 1e-3),
     # the ramp's length (IN's low stretch) in the waveform against the table's
     "span": (0.01, 0.0),
@@ -325,7 +325,8 @@ def window_checks(r, sp: specmod.Spec) -> list[dict]:
     out.append({"pairing": "window", "what": f"{c.bench} .meas window of OUT held {where}: the deck's "
                 f"{us(deck and deck[0])} to {us(deck and deck[1])} us must cover the row's {us(wf)} to {us(wt)} us in "
                 "the waveform", "value": deck and deck[0], "check": wf, "agree": bool(covers),
-                "missing": None if deck and wf is not None else "value" if wf is not None else "check"})
+                "missing": {(True, True): None, (False, True): "value", (True, False): "check"}.get(
+                    (deck is not None, wf is not None), "both")})
     span, what = (row.extra["ramp"], "VDDH's ramp") if c.bench == "powerup" else (row.extra["duration"], "IN low")
     out.append(_cross("span", f"{c.bench}: {what} in the waveform {where}: {us(w.get('span'))} us against the "
                       f"table's {span * 1e6:g} us", w.get("span"), span))
