@@ -47,18 +47,18 @@ def deck(case: Case, kit: Kit) -> str:
     )
 
 
+def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool, start: int = 0) -> list[float]:
+    """Every time v crosses level in the given sense from sample `start` on (linear interpolation)."""
+    above = v[start:] >= level
+    idx = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
+    return [float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])) for k in start + idx]
+
+
 def crossing(t: np.ndarray, v: np.ndarray, level: float, after: float, rising: bool) -> float | None:
     """First time at or after `after` that v crosses level in the given sense (linear
     interpolation); a crossing inside the sample interval that holds `after` counts too."""
     i0 = max(0, int(np.searchsorted(t, after)) - 1)
-    above = v[i0:] >= level
-    idx = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
-    for k in i0 + idx:
-        t0, t1, v0, v1 = t[k], t[k + 1], v[k], v[k + 1]
-        tc = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-        if tc >= after:
-            return tc
-    return None
+    return next((tc for tc in crossings(t, v, level, rising, i0) if tc >= after), None)
 
 
 def levels(raw: Path) -> dict[str, float]:

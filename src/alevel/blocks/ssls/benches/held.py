@@ -23,6 +23,7 @@ from alevel.errors import ToolError
 from alevel.signoff import spice
 from alevel.sim import ngspice
 from alevel.kit import Kit
+from alevel.blocks.ssls.benches.delay import crossings
 from alevel.blocks.ssls.benches.common import Case, bit_points, charge_loads, common_values, grid_pwl, seconds
 
 RAMP = 10e-6  # powerup: VDDH 0 -> 1.8 V (brief)
@@ -101,12 +102,6 @@ def run(case: Case, run_dir: Path, kit: Kit, settle: float) -> HeldResult:
 SPAN_LEVELS = (0.1, 0.9)  # VDDH's ramp found where it crosses 10 % and 90 % of its end level
 
 
-def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> list[float]:
-    above = v >= level
-    idx = np.nonzero(above[1:] & ~above[:-1])[0] if rising else np.nonzero(~above[1:] & above[:-1])[0]
-    return [float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])) for k in idx]
-
-
 def highest(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> float | None:
     """The highest value of v over [t0, t1] (the waveform's points inside, and the ends interpolated);
     None when the window is not inside the run."""
@@ -138,7 +133,7 @@ def row_window(bench: str, w: dict[str, np.ndarray], row_extra: dict, vddl: floa
         if v is None:
             return out
         end = float(v.max())
-        lo, hi = (_crossings(t, v, f * end, True) for f in SPAN_LEVELS)
+        lo, hi = (crossings(t, v, f * end, True) for f in SPAN_LEVELS)
         if not lo or not hi or end <= 0:
             return out
         # a linear ramp: its start and end extrapolated from its 10 % and 90 % points
@@ -152,13 +147,13 @@ def row_window(bench: str, w: dict[str, np.ndarray], row_extra: dict, vddl: floa
         v = w.get("v(in)")
         if v is None:
             return out
-        falls, rises = _crossings(t, v, vddl / 2, False), _crossings(t, v, vddl / 2, True)
+        falls, rises = crossings(t, v, vddl / 2, False), crossings(t, v, vddl / 2, True)
         stretches = [(f, next((r for r in rises if r > f), None)) for f in falls]
         stretches = [(f, r) for f, r in stretches if r is not None]
         if not stretches:
             return out
         f, r = max(stretches, key=lambda s: s[1] - s[0])
-        leaves = [x for x in _crossings(t, v, low * vddl, True) if f < x <= r]
+        leaves = [x for x in crossings(t, v, low * vddl, True) if f < x <= r]
         if not leaves:
             return out
         # where IN starts to rise: its edge extrapolated back from the logic low and the half-way point
